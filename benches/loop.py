@@ -9,21 +9,38 @@ from modulophase import measure, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 8e-9
-FIRST_REFERENCE = 20e-9
-PERIODS = int(os.environ.get("LOOP_PERIODS", "48"))
-BAND = int(os.environ.get("LOOP_BAND", "1"))
+# the whole deck does not find a DC operating point, so it starts from zero with the slow nets preset and
+# line_reset held until every bias has settled
+SETTLE = 30e-9
+FIRST_REFERENCE = SETTLE + 3e-9
+PERIODS = int(os.environ.get("LOOP_PERIODS", "36"))
+BAND = int(os.environ.get("LOOP_BAND", "3"))
+# preset about 0.03 V below the lock point of the line bench at tt, a few hundred ps early
+VC_START = float(os.environ.get("LOOP_VC_START", "0.60"))
 CODE = 37
 SETTLED_PERIODS = 8
+# a fixture file of behavioural blocks, for closing the loop before the transistor blocks exist
+FIXTURE = os.environ.get("LOOP_FIXTURE", "")
+
+
+def bias_preset(vc):
+    """i_main and i_skip of vtoi at the preset vc, from a small operating point."""
+    text = ngspice.run_operating_point("loop_bias", f"""
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+vvc vc 0 {vc}
+xvtoi vc i_main i_skip vcc vdd 0 vtoi
+""", ["v(i_main)", "v(i_skip)"])
+    return text["v(i_main)"], text["v(i_skip)"]
 
 
 def controls():
-    """Control inputs through kit buffers: reset and preset first, then the pump."""
-    release = 12e-9
+    """Control inputs through kit buffers: reset until the biases settle, then the pump."""
     levels = {
-        "line_reset": [(0, 1), (4e-9, 1), (4.05e-9, 0)],
-        "preset": [(0, 1), (release, 1), (release + 50e-12, 0)],
-        "cp_en": [(0, 0), (release + 1e-9, 0), (release + 1.05e-9, 1)],
-        "flag_clr": [(0, 1), (4e-9, 1), (4.05e-9, 0)],
+        "line_reset": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
+        "preset": [(0, 0)],
+        "cp_en": [(0, 0), (SETTLE + 1e-9, 0), (SETTLE + 1.05e-9, 1)],
+        "flag_clr": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
         "band0": [(0, BAND & 1)],
         "band1": [(0, BAND >> 1 & 1)],
     }
@@ -36,14 +53,15 @@ def controls():
     return "\n".join(lines)
 
 
-def deck(stop):
-    taps = " ".join(f"tap{k}_p tap{k}_n" for k in range(1, 17))
+def deck(stop, main_bias, skip_bias):
     codes = " ".join(f"code{k}" for k in range(7))
+    fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
     return f"""
+{fixture}
 .include "{ROOT}/spice/dll_core.spice"
-vcc vcc 0 {{vcc}}
-vdd vdd 0 {{vdd}}
-vdd_bench vdd_bench 0 {{vdd}}
+vcc vcc 0 pwl(0 0 0.5n {{vcc}})
+vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
 
 * reference through a kit buffer
 vreference reference_source 0 pulse(0 {{vdd}} {FIRST_REFERENCE} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})
@@ -54,23 +72,28 @@ xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4
 xdut ref_clk band0 band1 preset cp_en line_reset flag_clr {codes} slice_p slice_n vc early late ref_seen fb_seen
 + vcc vdd 0 dll_core
 
-* slice clock load
+* slice clock load, 100 fF a side
 xload_p slice_p 0 cap_cmim w=8.2u l=8.2u
 xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
 
-.tran 0.5p {stop} 0 2p
+* preset voltages; the kit's cap_cmim holds its charge on an inner node behind 55 mohm
+.ic v(vc)={VC_START} {" ".join(f"v(xdut.xcap.xc{unit}.1)={VC_START}" for unit in range(1, 5))}
+.ic v(xdut.xpump.rep)={VC_START} v(xdut.xpump.xc2.1)={VC_START}
+.ic v(xdut.i_main)={main_bias:.4f} v(xdut.i_skip)={skip_bias:.4f}
+.option klu
+.tran 0.5p {stop} 0 5p uic
 """
 
 
 def main():
-    stop = FIRST_REFERENCE + PERIODS * PERIOD + 2e-9
+    main_bias, skip_bias = bias_preset(VC_START)
+    stop = FIRST_REFERENCE + PERIODS * PERIOD + 1e-9
     probes = ["v(vc)", "v(xdut.feedback_p)-v(xdut.feedback_n)", "v(xdut.reference_p)-v(xdut.reference_n)",
               "v(xdut.tap16_p)-v(xdut.tap16_n)", "v(xdut.launch_main_p)-v(xdut.launch_main_n)",
-              "v(slice_p)-v(slice_n)", "i(vcc)", "i(vdd)"]
-    data = ngspice.run("loop", deck(stop), probes, minutes=55)
+              "v(slice_p)-v(slice_n)", "v(xdut.up)", "v(xdut.dn)", "i(vcc)", "i(vdd)"]
+    data = ngspice.run("loop", deck(stop, main_bias, skip_bias), probes, minutes=110)
     time = data["time"]
-    vectors = list(data.values())[1:]
-    vc, feedback, reference, tap16, launch, slice_clock, supply_vcc, supply_vdd = vectors
+    vc, feedback, reference, tap16, launch, slice_clock, up, down, supply_vcc, supply_vdd = list(data.values())[1:]
 
     feedback_edges = measure.crossings(time, feedback, 0.0, +1)
     reference_edges = measure.crossings(time, reference, 0.0, +1)
@@ -78,31 +101,35 @@ def main():
         raise SystemExit(f"loop: {feedback_edges.size} feedback and {reference_edges.size} reference edges")
     # each 128th edge is paired with the launch that follows the one that made it
     reference_after = reference_edges[reference_edges > feedback_edges[0] - PERIOD / 2]
-    error, wander = measure.settled_error(reference_after, feedback_edges, SETTLED_PERIODS)
-
-    last = time >= reference_edges[-SETTLED_PERIODS - 1]
-    tap_rises = measure.crossings(time[last], tap16[last], 0.0, +1)
-    launches = measure.crossings(time[last], launch[last], 0.0, +1)
-    laps = tap_rises.size / max(launches.size - 1, 1) if launches.size > 1 else float("nan")
-    window = (time >= reference_edges[-SETTLED_PERIODS - 1]) & (time <= reference_edges[-1])
-    power = -(np.trapezoid(supply_vcc[window], time[window]) * float(os.environ.get("SIGNOFF_VCC", "2.5"))
-              + np.trapezoid(supply_vdd[window], time[window]) * float(os.environ.get("SIGNOFF_VDD", "1.2")))
-    power /= time[window][-1] - time[window][0]
-    points, seconds = ngspice.statistics("loop")
-    simulated_periods = (time[-1] - FIRST_REFERENCE) / PERIOD
-
     errors = measure.paired_errors(reference_after, feedback_edges)
+    error, wander = measure.settled_error(reference_after, feedback_edges, SETTLED_PERIODS)
     np.savetxt(ngspice.work_folder("loop") / "lock.txt", np.column_stack([reference_after, errors]),
                header="launch edge (s), 128th edge minus launch (s)")
+
+    window = (time >= reference_edges[-SETTLED_PERIODS - 1]) & (time <= reference_edges[-1])
+    tap_rises = measure.crossings(time[window], tap16[window], 0.0, +1)
+    launches = measure.crossings(time[window], launch[window], 0.0, +1)
+    laps = tap_rises.size / (launches.size - 1) if launches.size > 1 else float("nan")
+    slices = measure.crossings(time[window], slice_clock[window], 0.0, +1)
+    vcc_level, vdd_level = (float(os.environ.get(name, default)) for name, default in
+                            (("SIGNOFF_VCC", "2.5"), ("SIGNOFF_VDD", "1.2")))
+    energy = -(np.trapezoid(supply_vcc[window], time[window]) * vcc_level
+               + np.trapezoid(supply_vdd[window], time[window]) * vdd_level)
+    power = energy / (time[window][-1] - time[window][0])
+    points, seconds = ngspice.statistics("loop")
+
+    print(f"initial_error_ps = {abs(errors[0]) * 1e12:.3f}")
+    print(f"initial_error_signed_ps = {errors[0] * 1e12:.3f}")
     print(f"settled_error_ps = {abs(error) * 1e12:.3f}")
     print(f"settled_error_signed_ps = {error * 1e12:.3f}")
     print(f"wander_ps = {wander * 1e12:.3f}")
     print(f"laps = {laps:.3f}")
+    print(f"slice_edges_per_period = {slices.size / max(launches.size - 1, 1):.3f}")
     print(f"vc_settled_v = {np.mean(vc[window]):.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     print(f"ms_per_point = {seconds / points * 1e3:.3f}")
-    print(f"points_per_period = {points / simulated_periods:.0f}")
+    print(f"points_per_period = {points / ((time[-1] - time[0]) / PERIOD):.0f}")
 
 
 if __name__ == "__main__":

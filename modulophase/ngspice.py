@@ -37,12 +37,8 @@ def deck(title, body, probes, data="data.txt"):
                       ".control", *control, ".endc", ".end", ""])
 
 
-def run(name, body, probes, title=None, minutes=30):
-    """Run one transient deck in its own folder and return its vectors by name, with 'time' as the scale."""
-    folder = work_folder(name)
-    (folder / "deck.sp").write_text(deck(title or f"{name} bench", body, probes))
-    data = folder / "data.txt"
-    data.unlink(missing_ok=True)
+def _simulate(folder, text, minutes):
+    (folder / "deck.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60)
@@ -53,6 +49,31 @@ def run(name, body, probes, title=None, minutes=30):
     if done.returncode != 0 or FATAL.search(log):
         found = FATAL.search(log)
         raise SimulationError(f"{folder}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'})")
+    return log
+
+
+def run_operating_point(name, body, probes, minutes=10):
+    """Run an operating point and return the probed node voltages by name."""
+    folder = work_folder(name)
+    header, netlist = environment_files()
+    text = "\n".join([f"{name} operating point", f'.include "{header}"', f'.include "{netlist}"', body.strip(),
+                      ".control", "set num_threads=1", "op", "print " + " ".join(probes), ".endc", ".end", ""])
+    log = _simulate(folder, text, minutes)
+    found = {}
+    for probe in probes:
+        match = re.search(rf"(?m)^{re.escape(probe)}\s*=\s*(\S+)", log)
+        if not match:
+            raise SimulationError(f"{folder}: the operating point gives no {probe}")
+        found[probe] = float(match[1])
+    return found
+
+
+def run(name, body, probes, title=None, minutes=30):
+    """Run one transient deck in its own folder and return its vectors by name, with 'time' as the scale."""
+    folder = work_folder(name)
+    data = folder / "data.txt"
+    data.unlink(missing_ok=True)
+    _simulate(folder, deck(title or f"{name} bench", body, probes), minutes)
     if not data.exists():
         raise SimulationError(f"{folder}: ngspice wrote no data")
     return read_data(data)

@@ -20,8 +20,10 @@ xcap vc preset vdd vss loop_cap
 xvtoi vc i_main i_skip vcc vdd vss vtoi
 xdetector ref fb flag_clr early late ref_seen fb_seen vdd vss lock_detector
 
-* reference gate enable held on
-xenable_drop vcc vcc enable_low vss npn13G2 Nx=1
+* reference gate enable held on, one vbe apart
+xenable_drop vcc enable_base enable_low vss npn13G2 Nx=1
+xenable_base vcc enable_base vss rppd w=0.5u l=2u
+* about 80 uA
 xenable_load enable_low vss vss rppd w=0.5u l=40u
 
 * slice 0

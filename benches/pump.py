@@ -1,0 +1,242 @@
+"""Pump bench: static phase error, reset overlap, pump mismatch and the missing-reference step."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from modulophase import measure as signals  # noqa: E402
+from modulophase import ngspice  # noqa: E402
+
+PERIOD = 8e-9
+WIDTH = 0.5e-9
+START = 1e-9
+ARM_DELAY = 2.5e-9
+ARM_WIDTH = 1e-9
+EDGE = 30e-12
+VC_POINTS = (0.35, 0.6, 0.85)
+MISMATCH_POINTS = (0.35, 0.475, 0.6, 0.725, 0.85)
+SLOPE = -0.08e-15 / 1e-12   # net charge per offset near zero, a first guess (C/s)
+BRACKET_MARGIN = 4e-12
+ATTEMPTS = 3
+PAIR_START = 3e-9
+ARM_FIRST = 1e-9
+VC_START = 0.6
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+
+def pwl(points, low, high):
+    """Waveform text of a 0/1 signal from (time, level) points with straight edges of EDGE."""
+    text, level = [f"0 {low}"], 0
+    for instant, new in points:
+        text += [f"{instant - EDGE / 2:.6e} {high if level else low}", f"{instant + EDGE / 2:.6e} {high if new else low}"]
+        level = new
+    return " ".join(text)
+
+
+def pulse_train(rises, width):
+    return [point for rise in rises for point in ((rise, 1), (rise + width, 0))]
+
+
+def cml(name, rises):
+    """Top-level CML edges: an ideal waveform through a 1 kohm kit resistor on each side."""
+    points = pulse_train(rises, WIDTH)
+    return "\n".join([
+        f"v{name}_ps {name}_ps 0 pwl({pwl(points, '{vcc-0.3}', '{vcc}')})",
+        f"v{name}_ns {name}_ns 0 pwl({pwl(points, '{vcc}', '{vcc-0.3}')})",
+        f"x{name}_pr {name}_ps {name}_p 0 rppd w=1u l=4u",
+        f"x{name}_nr {name}_ns {name}_n 0 rppd w=1u l=4u"])
+
+
+def control(name, points):
+    """A CMOS control input: an ideal waveform through a kit buffer on vdd."""
+    return "\n".join([f"v{name}_src {name}_src 0 pwl({pwl(points, 0, '{vdd}')})",
+                      f"x{name}_buf {name} {name}_src vdd 0 sg13g2_buf_1"])
+
+
+def supplies():
+    return "\n".join([f'.include "{STDCELL}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"])
+
+
+def chain(tag, ref_rises, fb_rises, arm_rises, vc_net):
+    """Both converters, the PFD and the pump; the caller closes vc."""
+    lines = [cml(f"ref{tag}", ref_rises), cml(f"fb{tag}", fb_rises),
+             control(f"arm{tag}", pulse_train(arm_rises, ARM_WIDTH)),
+             f"xrefc{tag} ref{tag}_p ref{tag}_n ref{tag} vcc vdd 0 cml2cmos",
+             f"xfbc{tag} fb{tag}_p fb{tag}_n fb{tag} vcc vdd 0 cml2cmos",
+             f"xpfd{tag} ref{tag} fb{tag} arm{tag} cp_en line_reset up{tag} dn{tag} vdd 0 pfd",
+             f"xpump{tag} up{tag} dn{tag} cp_en {vc_net} vdd 0 charge_pump"]
+    lines += [f"xcw{net}{tag} {net}{tag} 0 cparasitic c=3f" for net in ("ref", "fb", "up", "dn")]
+    return "\n".join(lines)
+
+
+def common_controls(end):
+    return "\n".join([control("cp_en", [(0.2e-9, 1)]), control("line_reset", [(end + 1e-9, 0)])])
+
+
+def static_run(name, points):
+    """Net pump charge of the second pair and its up/dn pulses for each (vc, offset) point, vc held.
+
+    The first pair (fb of one launch meeting the next reference) leaves the pump in its
+    running state; the second pair, one period later, is measured over a window of one period."""
+    refs = [PAIR_START, PAIR_START + PERIOD]
+    arms = [ARM_FIRST, refs[0] + ARM_DELAY]
+    end = refs[1] + PERIOD / 2
+    body = [supplies(), common_controls(end)]
+    # vc is the boundary between the pump and the loop capacitor; a bench source holds it at each point
+    for index, (vc, offset) in enumerate(points):
+        body.append(chain(index, refs, [rise + offset for rise in refs], arms, f"vc{index}"))
+        body.append(f"vhold{index} vc{index} 0 {vc}")
+    body.append(f".tran 10p {end + 0.2e-9:.6e}")
+    probes = [f"i(vhold{index})" for index in range(len(points))] + \
+        [f"v({net}{index})" for index in range(len(points)) for net in ("up", "dn")]
+    run = ngspice.run(name, "\n".join(body), probes)
+    time = run["time"]
+    window = (time >= refs[1] - PERIOD / 2) & (time <= end)
+    level = vdd() / 2
+    results = []
+    for index, (vc, offset) in enumerate(points):
+        current = run[f"i(vhold{index})"]
+        charge = float(np.trapezoid(current[window], time[window]))
+        up = [pulse for pulse in signals.pulses(time, run[f"v(up{index})"], level) if pulse[0] > refs[1] - PERIOD / 2]
+        dn = [pulse for pulse in signals.pulses(time, run[f"v(dn{index})"], level) if pulse[0] > refs[1] - PERIOD / 2]
+        if len(up) != 1 or len(dn) != 1:
+            raise ValueError(f"vc {vc}, offset {offset * 1e12:.1f} ps: {len(up)} up and {len(dn)} dn pulses, not one each")
+        overlap = min(up[0][1], dn[0][1]) - max(up[0][0], dn[0][0])
+        results.append((charge, overlap))
+    return results
+
+
+def static_points():
+    """Offset of zero net charge at each vc, between two offsets that bracket it.
+
+    The first run takes offset 0 at every vc (the reset overlap is read there); the second
+    offset is the zero predicted from the charge slope, pushed a little beyond it. A third run
+    moves out along the measured slope where the second did not bracket."""
+    zero_run = static_run("static_zero", [(vc, 0.0) for vc in VC_POINTS])
+    found = {vc: [(0.0, charge)] for vc, (charge, _) in zip(VC_POINTS, zero_run)}
+    overlaps = [overlap for _, overlap in zero_run]
+    slopes = {vc: SLOPE for vc in VC_POINTS}
+    for attempt in range(1, ATTEMPTS + 1):
+        open_points = [vc for vc in VC_POINTS if not bracketed(found[vc])]
+        if not open_points:
+            break
+        offsets = []
+        for vc in open_points:
+            offset, charge = found[vc][-1]
+            target = offset - charge / slopes[vc]
+            step = target - offset
+            offsets.append(target + np.sign(step) * max(BRACKET_MARGIN, 0.5 * abs(step)))
+        results = static_run(f"static_bracket{attempt}", list(zip(open_points, offsets)))
+        for vc, offset, (charge, _) in zip(open_points, offsets, results):
+            last_offset, last_charge = found[vc][-1]
+            if offset != last_offset and (charge - last_charge) / (offset - last_offset) < 0:
+                slopes[vc] = (charge - last_charge) / (offset - last_offset)
+            found[vc].append((offset, charge))
+    zeros = []
+    for vc in VC_POINTS:
+        pair = bracketed(found[vc])
+        if not pair:
+            raise ValueError(f"vc {vc}: no offset bracket of zero charge in {found[vc]}")
+        zeros.append(signals.zero_offset(np.array([point[0] for point in pair]), np.array([point[1] for point in pair])))
+    return zeros, overlaps, found
+
+
+def bracketed(points):
+    """The two nearest offsets whose charges change sign, sorted by offset, or None."""
+    ordered = sorted(points)
+    pairs = [(a, b) for a, b in zip(ordered, ordered[1:]) if np.sign(a[1]) != np.sign(b[1])]
+    return min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0])) if pairs else None
+
+
+def mismatch():
+    """Up and down currents in the middle of 2 ns single pulses, vc held at each point."""
+    up_start, dn_start, length = 20e-9, 60e-9, 2e-9
+    body = [supplies(), control("cp_en", [(0.2e-9, 1)]),
+            control("up", [(up_start, 1), (up_start + length, 0)]),
+            control("dn", [(dn_start, 1), (dn_start + length, 0)])]
+    for index, vc in enumerate(MISMATCH_POINTS):
+        body += [f"xpump{index} up dn cp_en vc{index} vdd 0 charge_pump", f"vhold{index} vc{index} 0 {vc}"]
+    # 5 ps steps on the edges; the long quiet stretches may take up to 50 ps
+    body.append(f".tran 5p {dn_start + 10e-9:.6e} 0 50p")
+    run = ngspice.run("mismatch", "\n".join(body), [f"i(vhold{index})" for index in range(len(MISMATCH_POINTS))])
+    time = run["time"]
+    results = []
+    for index, vc in enumerate(MISMATCH_POINTS):
+        current = run[f"i(vhold{index})"]
+        currents = []
+        for start, sign in ((up_start, 1), (dn_start, -1)):
+            window = (time >= start + 0.5e-9) & (time <= start + 1.5e-9)
+            currents.append(sign * float(np.trapezoid(current[window], time[window])) / 1e-9)
+        up, down = currents
+        results.append((vc, up, down, 100 * (up - down) / (0.5 * (up + down))))
+    return results
+
+
+def missing_reference():
+    """One reference edge missing: the up guard ends the pulse; vc floats on the loop capacitor."""
+    refs = [START + k * PERIOD for k in range(3)]
+    fbs = [START + k * PERIOD for k in range(1, 3)]
+    arms = [rise + ARM_DELAY for rise in refs[:2]]
+    end = refs[2] + PERIOD + 1e-9
+    body = [supplies(), common_controls(end), control("preset", [(end + 1e-9, 0)]),
+            chain("", refs[:2], fbs, arms, "vc"),
+            "xloop vc preset vdd 0 loop_cap",
+            f".ic v(vc)={VC_START}",
+            f".tran 10p {end + 0.2e-9:.6e}"]
+    probes = ["v(vc)", "v(up)", "v(dn)", "v(ref_p)-v(ref_n)", "v(ref)"]
+    run = ngspice.run("missing_reference", "\n".join(body), probes)
+    time = run["time"]
+    level = vdd() / 2
+    before = float(np.interp(refs[2] - 1e-9, time, run["v(vc)"]))
+    after = float(np.interp(end, time, run["v(vc)"]))
+    up = [pulse for pulse in signals.pulses(time, run["v(up)"], level) if pulse[0] > refs[2] - 1e-9]
+    if len(up) != 1:
+        raise ValueError(f"{len(up)} up pulses after the missing reference edge, not one")
+    differential = run["v(ref_p)-v(ref_n)"]
+    inputs = signals.crossings(time, differential, 0.0, +1)
+    outputs = signals.crossings(time, run["v(ref)"], level, +1)
+    delay = outputs[0] - inputs[0]
+    falls = signals.crossings(time, run["v(ref)"], level, -1) - signals.crossings(time, differential, 0.0, -1)[:1]
+    return after - before, up[0][1] - up[0][0], delay, falls[0]
+
+
+def main():
+    figures = {}
+    errors, overlaps, found = static_points()
+    for vc, zero, overlap in zip(VC_POINTS, errors, overlaps):
+        tag = f"{int(round(vc * 1000)):04d}"
+        figures[f"static_error_vc{tag}_ps"] = zero * 1e12
+        figures[f"reset_overlap_vc{tag}_ps"] = overlap * 1e12
+        log = "; ".join(f"{offset * 1e12:+.2f} ps {charge * 1e15:+.3f} fC" for offset, charge in found[vc])
+        ngspice.work_folder("static_zero").joinpath(f"charges_vc{tag}.txt").write_text(log + "\n")
+    figures["static_error_ps"] = signals.worst(np.array(errors)) * 1e12
+    figures["reset_overlap_ps"] = signals.worst(np.array(overlaps)) * 1e12
+    figures["reset_overlap_min_ps"] = float(np.min(overlaps)) * 1e12
+    currents = mismatch()
+    for vc, up, down, percent in currents:
+        figures[f"pump_mismatch_vc{int(round(vc * 1000)):04d}_pct"] = percent
+    figures["pump_mismatch_pct"] = signals.worst(np.array([row[3] for row in currents]))
+    middle = [row for row in currents if abs(row[0] - 0.6) < 1e-6][0]
+    figures["icp_up_ua"] = middle[1] * 1e6
+    figures["icp_dn_ua"] = middle[2] * 1e6
+    step, guard, rise, fall = missing_reference()
+    figures["vc_step_missing_ref_mv"] = step * 1e3
+    figures["guard_ns"] = guard * 1e9
+    figures["converter_delay_ps"] = rise * 1e12
+    figures["converter_fall_delay_ps"] = fall * 1e12
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, IndexError) as failure:
+        sys.stderr.write(f"pump bench: {failure}\n")
+        sys.exit(1)

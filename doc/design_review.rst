@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation; no circuit was simulated in
+that review. Each finding gave a failing case, and the plan was changed to remove it. The table lists the
+findings, the fix now in the design, and the test or run that covers each. A finding whose test is not
+built yet says so, and its part stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - At preset a cell follows its skip input, so with cell 2 taking tap 16 in every lap a launch into an
+       empty line dies at tap 2 and cold start ends in cal_fail.
+     - serious
+     - Cells 1 and 2 are both multiplexer cells on one select; cells 3 to 16 carry the select devices as
+       dummies.
+     - Line bench, one launch into an empty line at the fast and slow ends (``laps_fast``, ``laps_slow``,
+       ``extra_pulses``, ``missing_taps``).
+   * - R2
+     - The first replica cell sees the fresh pulse on both inputs, so two replica cells space the launch
+       edges by (1-w) d0, a DNL of 0.31 LSB at the slow corner.
+     - serious
+     - launch_skip and launch_main are the last taps of a six-cell launch chain.
+     - Line bench ``launch_spacing_error_ps``; DNL and INL from launch_main to the 128th edge.
+   * - R3
+     - At lock the launch flag is set at 136 tD while a level clear from c = 7 still holds it, so the new
+       pulse leaves after one lap.
+     - serious
+     - L1 is the difference of two toggles: one per accepted launch's trailing edge, one per 6 to 7 count.
+       Set and clear are separate edges and never race.
+     - Line bench launch at lap 8's trailing edge and 50 ps either side. The cycles bench at every corner
+       is not built yet.
+   * - R4
+     - A launch cut by the select leaves a runt that empties the line, and the PFD stays falsely paired.
+     - serious
+     - accept is latched while launch_skip is low; both launch gates are latch-based. The PFD is reset by
+       line_reset and cp_en, and is armed once each accepted launch (see case 4 below).
+     - Line bench sweep across the accept instant (``runt_pulses``). The logic bench case with fb lost is
+       not built yet.
+   * - R5
+     - A lost reference edge leaves UP on until the logic drops cp_en, and vc rails.
+     - serious
+     - An UP pulse longer than about 6 ns drops the pump and holds the PFD reset until cp_en rises.
+     - Pump bench ``vc_step_missing_ref_mv``. The logic bench case is not built yet.
+   * - R6
+     - Kit flip-flops give a 280 to 430 ps PFD reset overlap, so pump mismatch alone adds 19 to 29 ps of
+       static error.
+     - serious
+     - Hand-drawn sg13_lv PFD with a 120 to 200 ps reset path; pump currents matched within 2 %.
+     - Pump bench ``reset_overlap_ps``, ``pump_mismatch_pct`` and ``static_error_ps`` at each corner.
+   * - R7
+     - RC moves 0.74 to 1.31 times over the corners, more than interpolation alone can span.
+     - serious
+     - A 2-bit band of switched load capacitance, chosen at start-up.
+     - Line bench tuning sweep in every band at every corner and ``band_overlap_ps``. The logic bench case
+       where no band fits is not built yet.
+   * - R8
+     - A whole transistor loop takes 25 to 40 minutes at typical and more elsewhere.
+     - serious
+     - The whole transistor loop settles at the typical corner only; the settle and cycles runs stand in
+       at every corner.
+     - Loop bench (``cpu_minutes``, ``ms_per_point``). The settle and cycles benches are not built yet.
+   * - R9
+     - Coherent edge offsets over eight laps shrink the line's pulse to 350 to 390 ps.
+     - serious
+     - The selector sets on edge n and clears on edge n+8.
+     - Line bench ``lap8_width_ps`` across the mismatch samples. The selector rows are not built yet.
+   * - R10
+     - The lap code changes while taps 1 to 8 are high, so a plain gate passes two short pulses for 56
+       codes.
+     - serious
+     - Every gate on a tap is latch-based and retimes its lap match on its own tap's trailing edge.
+     - The selector bench over all 128 codes is not built yet.
+   * - R11
+     - Preset to vss leaves 0.3 V in which w does not move.
+     - moderate
+     - vc is preset to 0.30 V.
+     - The loop bench starts from the real preset. The model's cold-start time is not built yet.
+   * - R12
+     - The current budget did not add up.
+     - moderate
+     - The budget counts the replica chain, input stage, decodes and level shifters.
+     - The loop bench prints ``power_mw``; the power row's cycles bench is not built yet.

@@ -1,0 +1,478 @@
+.subckt selector_inv a y vdd vss
+* static logic, speed free
+xmp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+.ends selector_inv
+
+.subckt selector_nand2 a b y vdd vss
+* static logic
+xmpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* two in series
+xmna y a x vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmnb x b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+.ends selector_nand2
+
+.subckt selector_nor2 a b y vdd vss
+* two in series
+xmpa x a vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmpb y b x vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* static logic
+xmna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+.ends selector_nor2
+
+.subckt selector_xor2 a b y vdd vss
+x1 a b n1 vdd vss selector_nand2
+x2 a n1 n2 vdd vss selector_nand2
+x3 b n1 n3 vdd vss selector_nand2
+x4 n2 n3 y vdd vss selector_nand2
+.ends selector_xor2
+
+* y = s ? a : b
+.subckt selector_mux2 s a b y vdd vss
+xi s sb vdd vss selector_inv
+x1 s a n1 vdd vss selector_nand2
+x2 sb b n2 vdd vss selector_nand2
+x3 n1 n2 y vdd vss selector_nand2
+.ends selector_mux2
+
+* switched tail: the mirror gate is the output of a nor supplied from the bias
+* rail, so a 1.2 V code bit turns a tail fully on or off
+.subckt selector_tail tail a_n b_n vbias vdd vss w=4
+* passes the bias rail
+xmpa x a_n vbias vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmpb gate b_n x vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* grounds an idle tail
+xmna gate a_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmnb gate b_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* mirror of the reference
+xmt tail gate vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
+.ends selector_tail
+
+* emitter followers, one vbe down for a lower level
+.subckt selector_follower in_p in_n out_p out_n vbias vcc vss w=4
+* follower
+xqp vcc in_p out_p vss npn13G2 Nx=1 selft=0
+xqn vcc in_n out_n vss npn13G2 Nx=1 selft=0
+* follower sink
+xmp out_p vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
+xmn out_n vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
+xcwp out_p vss cparasitic c=2f
+xcwn out_n vss cparasitic c=2f
+.ends selector_follower
+
+* latch, transparent while ck is high; ck is one vbe below d and q
+.subckt selector_latch d_p d_n ck_p ck_n q_p q_n vbias vcc vss w=4 l=7.4
+* load, 0.3 V swing
+xrp q_p vcc vss rppd w=1u l={l*1u}
+xrn q_n vcc vss rppd w=1u l={l*1u}
+* track pair
+xqtp q_n d_p track vss npn13G2 Nx=1 selft=0
+xqtn q_p d_n track vss npn13G2 Nx=1 selft=0
+* hold pair
+xqhp q_n q_p hold vss npn13G2 Nx=1 selft=0
+xqhn q_p q_n hold vss npn13G2 Nx=1 selft=0
+* clock pair
+xqcp track ck_p tail vss npn13G2 Nx=1 selft=0
+xqcn hold ck_n tail vss npn13G2 Nx=1 selft=0
+* latch tail
+xmt tail vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
+xcwp q_p vss cparasitic c=2f
+xcwn q_n vss cparasitic c=2f
+.ends selector_latch
+
+* y = a and b, a one vbe below b
+.subckt selector_and a_p a_n b_p b_n y_p y_n vbias vcc vss w=4 l=3.7
+* load, 0.3 V swing
+xrp y_p vcc vss rppd w=1u l={l*1u}
+xrn y_n vcc vss rppd w=1u l={l*1u}
+* upper pair
+xqbp y_n b_p upper vss npn13G2 Nx=1 selft=0
+xqbn y_p b_n upper vss npn13G2 Nx=1 selft=0
+* lower pair
+xqap upper a_p tail vss npn13G2 Nx=1 selft=0
+xqan y_p a_n tail vss npn13G2 Nx=1 selft=0
+* gate tail
+xmt tail vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
+xcwp y_p vss cparasitic c=2f
+xcwn y_n vss cparasitic c=2f
+.ends selector_and
+
+.subckt selector tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n tap5_p tap5_n tap6_p tap6_n tap7_p tap7_n tap8_p tap8_n tap9_p tap9_n tap10_p tap10_n tap11_p tap11_n tap12_p tap12_n tap13_p tap13_n tap14_p tap14_n tap15_p tap15_n tap16_p tap16_n
++ lap0_p lap0_n lap1_p lap1_n lap2_p lap2_n launch_main_p launch_main_n
++ code0 code1 code2 code3 code4 code5 code6 out_p out_n vcc vdd vss
+
+* bias
+* 55 uA reference
+xrb vcc vbias vss rppd w=0.5u l=52u
+* rail near 1 V for the nors
+xmb vbias vbias vss vss sg13_hv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* quiet rail
+xcb vbias vss cap_cmim w=10u l=10u
+
+* code decode
+xic0 code0 code0_b vdd vss selector_inv
+xic1 code1 code1_b vdd vss selector_inv
+xic2 code2 code2_b vdd vss selector_inv
+xic3 code3 code3_b vdd vss selector_inv
+xic4 code4 code4_b vdd vss selector_inv
+xic5 code5 code5_b vdd vss selector_inv
+xic6 code6 code6_b vdd vss selector_inv
+xdlo0 code1_b code0_b lo0_b vdd vss selector_nand2
+xdlo1 code1_b code0 lo1_b vdd vss selector_nand2
+xdlo2 code1 code0_b lo2_b vdd vss selector_nand2
+xdlo3 code1 code0 lo3_b vdd vss selector_nand2
+xdhi0 code3_b code2_b hi0_b vdd vss selector_nand2
+xdhi1 code3_b code2 hi1_b vdd vss selector_nand2
+xdhi2 code3 code2_b hi2_b vdd vss selector_nand2
+xdhi3 code3 code2 hi3_b vdd vss selector_nand2
+xihi0 hi0_b hi0 vdd vss selector_inv
+xihi3 hi3_b hi3 vdd vss selector_inv
+
+* taps 4 to 11 use the retimed lap code, the others the lap code itself
+xgrp code3 code2 set_late vdd vss selector_xor2
+xigrp set_late set_early vdd vss selector_inv
+
+* gray code of the lap, g, and of the lap before it, m
+xg1 code6 code5 g1 vdd vss selector_xor2
+xg0 code5 code4 g0 vdd vss selector_xor2
+xnor54 code5 code4 nor54 vdd vss selector_nor2
+xm2 code6 nor54 m2 vdd vss selector_xor2
+xnand54 code5 code4 nand54 vdd vss selector_nand2
+xand54 nand54 and54 vdd vss selector_inv
+xm1 code6 and54 m1 vdd vss selector_xor2
+
+* set target: g for taps 12 to 15, else m; clear target: m for taps 16 to 3, else g
+xts2 hi3 code6 m2 set2 vdd vss selector_mux2
+xits2 set2 set2_b vdd vss selector_inv
+xtc2 hi0 m2 code6 clear2 vdd vss selector_mux2
+xitc2 clear2 clear2_b vdd vss selector_inv
+xts1 hi3 g1 m1 set1 vdd vss selector_mux2
+xits1 set1 set1_b vdd vss selector_inv
+xtc1 hi0 m1 g1 clear1 vdd vss selector_mux2
+xitc1 clear1 clear1_b vdd vss selector_inv
+xts0 hi3 g0 code5 set0 vdd vss selector_mux2
+xits0 set0 set0_b vdd vss selector_inv
+xtc0 hi0 code5 g0 clear0 vdd vss selector_mux2
+xitc0 clear0 clear0_b vdd vss selector_inv
+
+* set and clear tap multiplexers, one pair a tap each, one tail on
+* load, 0.3 V swing
+xrsp mset_p vcc vss rppd w=1u l=3.7u
+xrsn mset_n vcc vss rppd w=1u l=3.7u
+xrcp mclr_p vcc vss rppd w=1u l=3.7u
+xrcn mclr_n vcc vss rppd w=1u l=3.7u
+xcwsp mset_p vss cparasitic c=5f
+xcwsn mset_n vss cparasitic c=5f
+xcwcp mclr_p vss cparasitic c=5f
+xcwcn mclr_n vss cparasitic c=5f
+xcwt1p tap1_p vss cparasitic c=3f
+xcwt1n tap1_n vss cparasitic c=3f
+xcwt2p tap2_p vss cparasitic c=3f
+xcwt2n tap2_n vss cparasitic c=3f
+xcwt3p tap3_p vss cparasitic c=3f
+xcwt3n tap3_n vss cparasitic c=3f
+xcwt4p tap4_p vss cparasitic c=3f
+xcwt4n tap4_n vss cparasitic c=3f
+xcwt5p tap5_p vss cparasitic c=3f
+xcwt5n tap5_n vss cparasitic c=3f
+xcwt6p tap6_p vss cparasitic c=3f
+xcwt6n tap6_n vss cparasitic c=3f
+xcwt7p tap7_p vss cparasitic c=3f
+xcwt7n tap7_n vss cparasitic c=3f
+xcwt8p tap8_p vss cparasitic c=3f
+xcwt8n tap8_n vss cparasitic c=3f
+xcwt9p tap9_p vss cparasitic c=3f
+xcwt9n tap9_n vss cparasitic c=3f
+xcwt10p tap10_p vss cparasitic c=3f
+xcwt10n tap10_n vss cparasitic c=3f
+xcwt11p tap11_p vss cparasitic c=3f
+xcwt11n tap11_n vss cparasitic c=3f
+xcwt12p tap12_p vss cparasitic c=3f
+xcwt12n tap12_n vss cparasitic c=3f
+xcwt13p tap13_p vss cparasitic c=3f
+xcwt13n tap13_n vss cparasitic c=3f
+xcwt14p tap14_p vss cparasitic c=3f
+xcwt14n tap14_n vss cparasitic c=3f
+xcwt15p tap15_p vss cparasitic c=3f
+xcwt15n tap15_n vss cparasitic c=3f
+xcwt16p tap16_p vss cparasitic c=3f
+xcwt16n tap16_n vss cparasitic c=3f
+* tap 1
+xqs1p mset_n tap1_p es1 vss npn13G2 Nx=1 selft=0
+xqs1n mset_p tap1_n es1 vss npn13G2 Nx=1 selft=0
+xts1 es1 lo1_b hi0_b vbias vdd vss selector_tail w=21.8
+xqc1p mclr_n tap1_p ec1 vss npn13G2 Nx=1 selft=0
+xqc1n mclr_p tap1_n ec1 vss npn13G2 Nx=1 selft=0
+xtc1 ec1 lo1_b hi2_b vbias vdd vss selector_tail w=21.8
+* tap 2
+xqs2p mset_n tap2_p es2 vss npn13G2 Nx=1 selft=0
+xqs2n mset_p tap2_n es2 vss npn13G2 Nx=1 selft=0
+xts2 es2 lo2_b hi0_b vbias vdd vss selector_tail w=21.8
+xqc2p mclr_n tap2_p ec2 vss npn13G2 Nx=1 selft=0
+xqc2n mclr_p tap2_n ec2 vss npn13G2 Nx=1 selft=0
+xtc2 ec2 lo2_b hi2_b vbias vdd vss selector_tail w=21.8
+* tap 3
+xqs3p mset_n tap3_p es3 vss npn13G2 Nx=1 selft=0
+xqs3n mset_p tap3_n es3 vss npn13G2 Nx=1 selft=0
+xts3 es3 lo3_b hi0_b vbias vdd vss selector_tail w=21.8
+xqc3p mclr_n tap3_p ec3 vss npn13G2 Nx=1 selft=0
+xqc3n mclr_p tap3_n ec3 vss npn13G2 Nx=1 selft=0
+xtc3 ec3 lo3_b hi2_b vbias vdd vss selector_tail w=21.8
+* tap 4
+xqs4p mset_n tap4_p es4 vss npn13G2 Nx=1 selft=0
+xqs4n mset_p tap4_n es4 vss npn13G2 Nx=1 selft=0
+xts4 es4 lo0_b hi1_b vbias vdd vss selector_tail w=21.8
+xqc4p mclr_n tap4_p ec4 vss npn13G2 Nx=1 selft=0
+xqc4n mclr_p tap4_n ec4 vss npn13G2 Nx=1 selft=0
+xtc4 ec4 lo0_b hi3_b vbias vdd vss selector_tail w=21.8
+* tap 5
+xqs5p mset_n tap5_p es5 vss npn13G2 Nx=1 selft=0
+xqs5n mset_p tap5_n es5 vss npn13G2 Nx=1 selft=0
+xts5 es5 lo1_b hi1_b vbias vdd vss selector_tail w=21.8
+xqc5p mclr_n tap5_p ec5 vss npn13G2 Nx=1 selft=0
+xqc5n mclr_p tap5_n ec5 vss npn13G2 Nx=1 selft=0
+xtc5 ec5 lo1_b hi3_b vbias vdd vss selector_tail w=21.8
+* tap 6
+xqs6p mset_n tap6_p es6 vss npn13G2 Nx=1 selft=0
+xqs6n mset_p tap6_n es6 vss npn13G2 Nx=1 selft=0
+xts6 es6 lo2_b hi1_b vbias vdd vss selector_tail w=21.8
+xqc6p mclr_n tap6_p ec6 vss npn13G2 Nx=1 selft=0
+xqc6n mclr_p tap6_n ec6 vss npn13G2 Nx=1 selft=0
+xtc6 ec6 lo2_b hi3_b vbias vdd vss selector_tail w=21.8
+* tap 7
+xqs7p mset_n tap7_p es7 vss npn13G2 Nx=1 selft=0
+xqs7n mset_p tap7_n es7 vss npn13G2 Nx=1 selft=0
+xts7 es7 lo3_b hi1_b vbias vdd vss selector_tail w=21.8
+xqc7p mclr_n tap7_p ec7 vss npn13G2 Nx=1 selft=0
+xqc7n mclr_p tap7_n ec7 vss npn13G2 Nx=1 selft=0
+xtc7 ec7 lo3_b hi3_b vbias vdd vss selector_tail w=21.8
+* tap 8
+xqs8p mset_n tap8_p es8 vss npn13G2 Nx=1 selft=0
+xqs8n mset_p tap8_n es8 vss npn13G2 Nx=1 selft=0
+xts8 es8 lo0_b hi2_b vbias vdd vss selector_tail w=21.8
+xqc8p mclr_n tap8_p ec8 vss npn13G2 Nx=1 selft=0
+xqc8n mclr_p tap8_n ec8 vss npn13G2 Nx=1 selft=0
+xtc8 ec8 lo0_b hi0_b vbias vdd vss selector_tail w=21.8
+* tap 9
+xqs9p mset_n tap9_p es9 vss npn13G2 Nx=1 selft=0
+xqs9n mset_p tap9_n es9 vss npn13G2 Nx=1 selft=0
+xts9 es9 lo1_b hi2_b vbias vdd vss selector_tail w=21.8
+xqc9p mclr_n tap9_p ec9 vss npn13G2 Nx=1 selft=0
+xqc9n mclr_p tap9_n ec9 vss npn13G2 Nx=1 selft=0
+xtc9 ec9 lo1_b hi0_b vbias vdd vss selector_tail w=21.8
+* tap 10
+xqs10p mset_n tap10_p es10 vss npn13G2 Nx=1 selft=0
+xqs10n mset_p tap10_n es10 vss npn13G2 Nx=1 selft=0
+xts10 es10 lo2_b hi2_b vbias vdd vss selector_tail w=21.8
+xqc10p mclr_n tap10_p ec10 vss npn13G2 Nx=1 selft=0
+xqc10n mclr_p tap10_n ec10 vss npn13G2 Nx=1 selft=0
+xtc10 ec10 lo2_b hi0_b vbias vdd vss selector_tail w=21.8
+* tap 11
+xqs11p mset_n tap11_p es11 vss npn13G2 Nx=1 selft=0
+xqs11n mset_p tap11_n es11 vss npn13G2 Nx=1 selft=0
+xts11 es11 lo3_b hi2_b vbias vdd vss selector_tail w=21.8
+xqc11p mclr_n tap11_p ec11 vss npn13G2 Nx=1 selft=0
+xqc11n mclr_p tap11_n ec11 vss npn13G2 Nx=1 selft=0
+xtc11 ec11 lo3_b hi0_b vbias vdd vss selector_tail w=21.8
+* tap 12
+xqs12p mset_n tap12_p es12 vss npn13G2 Nx=1 selft=0
+xqs12n mset_p tap12_n es12 vss npn13G2 Nx=1 selft=0
+xts12 es12 lo0_b hi3_b vbias vdd vss selector_tail w=21.8
+xqc12p mclr_n tap12_p ec12 vss npn13G2 Nx=1 selft=0
+xqc12n mclr_p tap12_n ec12 vss npn13G2 Nx=1 selft=0
+xtc12 ec12 lo0_b hi1_b vbias vdd vss selector_tail w=21.8
+* tap 13
+xqs13p mset_n tap13_p es13 vss npn13G2 Nx=1 selft=0
+xqs13n mset_p tap13_n es13 vss npn13G2 Nx=1 selft=0
+xts13 es13 lo1_b hi3_b vbias vdd vss selector_tail w=21.8
+xqc13p mclr_n tap13_p ec13 vss npn13G2 Nx=1 selft=0
+xqc13n mclr_p tap13_n ec13 vss npn13G2 Nx=1 selft=0
+xtc13 ec13 lo1_b hi1_b vbias vdd vss selector_tail w=21.8
+* tap 14
+xqs14p mset_n tap14_p es14 vss npn13G2 Nx=1 selft=0
+xqs14n mset_p tap14_n es14 vss npn13G2 Nx=1 selft=0
+xts14 es14 lo2_b hi3_b vbias vdd vss selector_tail w=21.8
+xqc14p mclr_n tap14_p ec14 vss npn13G2 Nx=1 selft=0
+xqc14n mclr_p tap14_n ec14 vss npn13G2 Nx=1 selft=0
+xtc14 ec14 lo2_b hi1_b vbias vdd vss selector_tail w=21.8
+* tap 15
+xqs15p mset_n tap15_p es15 vss npn13G2 Nx=1 selft=0
+xqs15n mset_p tap15_n es15 vss npn13G2 Nx=1 selft=0
+xts15 es15 lo3_b hi3_b vbias vdd vss selector_tail w=21.8
+xqc15p mclr_n tap15_p ec15 vss npn13G2 Nx=1 selft=0
+xqc15n mclr_p tap15_n ec15 vss npn13G2 Nx=1 selft=0
+xtc15 ec15 lo3_b hi1_b vbias vdd vss selector_tail w=21.8
+* tap 16
+xqs16p mset_n tap16_p es16 vss npn13G2 Nx=1 selft=0
+xqs16n mset_p tap16_n es16 vss npn13G2 Nx=1 selft=0
+xts16 es16 lo0_b hi0_b vbias vdd vss selector_tail w=21.8
+xqc16p mclr_n tap16_p ec16 vss npn13G2 Nx=1 selft=0
+xqc16n mclr_p tap16_n ec16 vss npn13G2 Nx=1 selft=0
+xtc16 ec16 lo0_b hi2_b vbias vdd vss selector_tail w=21.8
+
+* launch_main is loaded like a tap; the static code does not use it
+* tap-like load
+xqlp vcc launch_main_p el vss npn13G2 Nx=1 selft=0
+xqln vcc launch_main_n el vss npn13G2 Nx=1 selft=0
+xtl el vdd vdd vbias vdd vss selector_tail w=21.8
+
+* retimed lap code: taken while tap 15 is high, so it moves at 15 tD into each lap
+xf15 tap15_p tap15_n t15_p t15_n vbias vcc vss selector_follower w=3.6
+xlb0 lap0_p lap0_n t15_p t15_n late0_p late0_n vbias vcc vss selector_latch w=7.3 l=11.3
+xlb1 lap1_p lap1_n t15_p t15_n late1_p late1_n vbias vcc vss selector_latch w=7.3 l=11.3
+xlb2 lap2_p lap2_n t15_p t15_n late2_p late2_n vbias vcc vss selector_latch w=7.3 l=11.3
+
+* lap match: every mismatching bit pulls the match node down 0.15 V
+* 0.15 V a mismatched bit
+xrms match_set vcc vss rppd w=1u l=5.5u
+xrmc match_clear vcc vss rppd w=1u l=5.5u
+* half a bit below vcc
+xrref vref_match vcc vss rppd w=1u l=5.5u
+* half the bit current
+xmref vref_match vbias vss vss sg13_hv_nmos w=3.6u l=0.5u ad=1.04p as=1.04p pd=7.78u ps=7.78u
+xcwms match_set vss cparasitic c=3f
+xcwmc match_clear vss cparasitic c=3f
+* bit 0 is one
+xqslap0a match_set lap0_p eslap0a vss npn13G2 Nx=1 selft=0
+xqslap0b vcc lap0_n eslap0a vss npn13G2 Nx=1 selft=0
+xtslap0a eslap0a set_late set0 vbias vdd vss selector_tail w=7.3
+* bit 0 is zero
+xqslap0c match_set lap0_n eslap0c vss npn13G2 Nx=1 selft=0
+xqslap0d vcc lap0_p eslap0c vss npn13G2 Nx=1 selft=0
+xtslap0c eslap0c set_late set0_b vbias vdd vss selector_tail w=7.3
+* bit 0 is one
+xqslate0a match_set late0_p eslate0a vss npn13G2 Nx=1 selft=0
+xqslate0b vcc late0_n eslate0a vss npn13G2 Nx=1 selft=0
+xtslate0a eslate0a set_early set0 vbias vdd vss selector_tail w=7.3
+* bit 0 is zero
+xqslate0c match_set late0_n eslate0c vss npn13G2 Nx=1 selft=0
+xqslate0d vcc late0_p eslate0c vss npn13G2 Nx=1 selft=0
+xtslate0c eslate0c set_early set0_b vbias vdd vss selector_tail w=7.3
+* bit 1 is one
+xqslap1a match_set lap1_p eslap1a vss npn13G2 Nx=1 selft=0
+xqslap1b vcc lap1_n eslap1a vss npn13G2 Nx=1 selft=0
+xtslap1a eslap1a set_late set1 vbias vdd vss selector_tail w=7.3
+* bit 1 is zero
+xqslap1c match_set lap1_n eslap1c vss npn13G2 Nx=1 selft=0
+xqslap1d vcc lap1_p eslap1c vss npn13G2 Nx=1 selft=0
+xtslap1c eslap1c set_late set1_b vbias vdd vss selector_tail w=7.3
+* bit 1 is one
+xqslate1a match_set late1_p eslate1a vss npn13G2 Nx=1 selft=0
+xqslate1b vcc late1_n eslate1a vss npn13G2 Nx=1 selft=0
+xtslate1a eslate1a set_early set1 vbias vdd vss selector_tail w=7.3
+* bit 1 is zero
+xqslate1c match_set late1_n eslate1c vss npn13G2 Nx=1 selft=0
+xqslate1d vcc late1_p eslate1c vss npn13G2 Nx=1 selft=0
+xtslate1c eslate1c set_early set1_b vbias vdd vss selector_tail w=7.3
+* bit 2 is one
+xqslap2a match_set lap2_p eslap2a vss npn13G2 Nx=1 selft=0
+xqslap2b vcc lap2_n eslap2a vss npn13G2 Nx=1 selft=0
+xtslap2a eslap2a set_late set2 vbias vdd vss selector_tail w=7.3
+* bit 2 is zero
+xqslap2c match_set lap2_n eslap2c vss npn13G2 Nx=1 selft=0
+xqslap2d vcc lap2_p eslap2c vss npn13G2 Nx=1 selft=0
+xtslap2c eslap2c set_late set2_b vbias vdd vss selector_tail w=7.3
+* bit 2 is one
+xqslate2a match_set late2_p eslate2a vss npn13G2 Nx=1 selft=0
+xqslate2b vcc late2_n eslate2a vss npn13G2 Nx=1 selft=0
+xtslate2a eslate2a set_early set2 vbias vdd vss selector_tail w=7.3
+* bit 2 is zero
+xqslate2c match_set late2_n eslate2c vss npn13G2 Nx=1 selft=0
+xqslate2d vcc late2_p eslate2c vss npn13G2 Nx=1 selft=0
+xtslate2c eslate2c set_early set2_b vbias vdd vss selector_tail w=7.3
+* bit 0 is one
+xqclap0a match_clear lap0_p eclap0a vss npn13G2 Nx=1 selft=0
+xqclap0b vcc lap0_n eclap0a vss npn13G2 Nx=1 selft=0
+xtclap0a eclap0a set_early clear0 vbias vdd vss selector_tail w=7.3
+* bit 0 is zero
+xqclap0c match_clear lap0_n eclap0c vss npn13G2 Nx=1 selft=0
+xqclap0d vcc lap0_p eclap0c vss npn13G2 Nx=1 selft=0
+xtclap0c eclap0c set_early clear0_b vbias vdd vss selector_tail w=7.3
+* bit 0 is one
+xqclate0a match_clear late0_p eclate0a vss npn13G2 Nx=1 selft=0
+xqclate0b vcc late0_n eclate0a vss npn13G2 Nx=1 selft=0
+xtclate0a eclate0a set_late clear0 vbias vdd vss selector_tail w=7.3
+* bit 0 is zero
+xqclate0c match_clear late0_n eclate0c vss npn13G2 Nx=1 selft=0
+xqclate0d vcc late0_p eclate0c vss npn13G2 Nx=1 selft=0
+xtclate0c eclate0c set_late clear0_b vbias vdd vss selector_tail w=7.3
+* bit 1 is one
+xqclap1a match_clear lap1_p eclap1a vss npn13G2 Nx=1 selft=0
+xqclap1b vcc lap1_n eclap1a vss npn13G2 Nx=1 selft=0
+xtclap1a eclap1a set_early clear1 vbias vdd vss selector_tail w=7.3
+* bit 1 is zero
+xqclap1c match_clear lap1_n eclap1c vss npn13G2 Nx=1 selft=0
+xqclap1d vcc lap1_p eclap1c vss npn13G2 Nx=1 selft=0
+xtclap1c eclap1c set_early clear1_b vbias vdd vss selector_tail w=7.3
+* bit 1 is one
+xqclate1a match_clear late1_p eclate1a vss npn13G2 Nx=1 selft=0
+xqclate1b vcc late1_n eclate1a vss npn13G2 Nx=1 selft=0
+xtclate1a eclate1a set_late clear1 vbias vdd vss selector_tail w=7.3
+* bit 1 is zero
+xqclate1c match_clear late1_n eclate1c vss npn13G2 Nx=1 selft=0
+xqclate1d vcc late1_p eclate1c vss npn13G2 Nx=1 selft=0
+xtclate1c eclate1c set_late clear1_b vbias vdd vss selector_tail w=7.3
+* bit 2 is one
+xqclap2a match_clear lap2_p eclap2a vss npn13G2 Nx=1 selft=0
+xqclap2b vcc lap2_n eclap2a vss npn13G2 Nx=1 selft=0
+xtclap2a eclap2a set_early clear2 vbias vdd vss selector_tail w=7.3
+* bit 2 is zero
+xqclap2c match_clear lap2_n eclap2c vss npn13G2 Nx=1 selft=0
+xqclap2d vcc lap2_p eclap2c vss npn13G2 Nx=1 selft=0
+xtclap2c eclap2c set_early clear2_b vbias vdd vss selector_tail w=7.3
+* bit 2 is one
+xqclate2a match_clear late2_p eclate2a vss npn13G2 Nx=1 selft=0
+xqclate2b vcc late2_n eclate2a vss npn13G2 Nx=1 selft=0
+xtclate2a eclate2a set_late clear2 vbias vdd vss selector_tail w=7.3
+* bit 2 is zero
+xqclate2c match_clear late2_n eclate2c vss npn13G2 Nx=1 selft=0
+xqclate2d vcc late2_p eclate2c vss npn13G2 Nx=1 selft=0
+xtclate2c eclate2c set_late clear2_b vbias vdd vss selector_tail w=7.3
+
+* lap-match gates: the match is latched while the tap is low, so a pulse passes whole or not at all
+xfset mset_p mset_n mset_sp mset_sn vbias vcc vss selector_follower w=3.6
+* the latch closes a little after the gate opens and opens after the gate has closed
+* clock delay, 30 ps
+xrdsetp mset_sp mset_dp vss rppd w=1u l=11.3u
+xrdsetn mset_sn mset_dn vss rppd w=1u l=11.3u
+xcdsetp mset_dp vss cparasitic c=4f
+xcdsetn mset_dn vss cparasitic c=4f
+xlset match_set vref_match mset_dn mset_dp held_set_p held_set_n vbias vcc vss selector_latch w=10.9 l=7.4
+xaset mset_sp mset_sn held_set_p held_set_n set_p set_n vbias vcc vss selector_and w=14.5 l=5.5
+xfclear mclr_p mclr_n mclr_sp mclr_sn vbias vcc vss selector_follower w=3.6
+* the latch closes a little after the gate opens and opens after the gate has closed
+* clock delay, 30 ps
+xrdclearp mclr_sp mclr_dp vss rppd w=1u l=11.3u
+xrdclearn mclr_sn mclr_dn vss rppd w=1u l=11.3u
+xcdclearp mclr_dp vss cparasitic c=4f
+xcdclearn mclr_dn vss cparasitic c=4f
+xlclear match_clear vref_match mclr_dn mclr_dp held_clear_p held_clear_n vbias vcc vss selector_latch w=10.9 l=7.4
+xaclear mclr_sp mclr_sn held_clear_p held_clear_n clear_p clear_n vbias vcc vss selector_and w=14.5 l=5.5
+
+* set/clear flip-flop, clear first: out rises with set and falls with clear
+xfclr clear_p clear_n clear_sp clear_sn vbias vcc vss selector_follower w=3.6
+* load, 0.3 V swing
+xrop out_p vcc vss rppd w=1u l=3.7u
+xron out_n vcc vss rppd w=1u l=3.7u
+* 0.12 V below vcc, nearer the high level, so a released clear leaves a zero
+xrsr vref_sr vcc vss rppd w=1u l=7.4u
+* 50 uA reference
+xmsr vref_sr vbias vss vss sg13_hv_nmos w=3.6u l=0.5u ad=1.04p as=1.04p pd=7.78u ps=7.78u
+* clear pair
+xqrp out_p clear_sp srtail vss npn13G2 Nx=1 selft=0
+xqrn srup clear_sn srtail vss npn13G2 Nx=1 selft=0
+* set input
+xqset out_n set_p srup vss npn13G2 Nx=1 selft=0
+* holds a one
+xqhold out_n out_p srup vss npn13G2 Nx=1 selft=0
+* holds a zero
+xqref out_p vref_sr srup vss npn13G2 Nx=1 selft=0
+* flip-flop tail
+xmsrt srtail vbias vss vss sg13_hv_nmos w=21.8u l=0.5u ad=6.32p as=6.32p pd=44.2u ps=44.2u
+* keeps the upper stage awake while clear is high, so it takes the current back at once
+xmbleed srup vbias vss vss sg13_hv_nmos w=1.8u l=0.5u ad=0.522p as=0.522p pd=4.18u ps=4.18u
+xcwop out_p vss cparasitic c=3f
+xcwon out_n vss cparasitic c=3f
+.ends selector
