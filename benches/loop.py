@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,25 +14,34 @@ PERIOD = 8e-9
 # line_reset held until every bias has settled
 SETTLE = 30e-9
 FIRST_REFERENCE = SETTLE + 3e-9
-PERIODS = int(os.environ.get("LOOP_PERIODS", "36"))
-BAND = int(os.environ.get("LOOP_BAND", "3"))
-# preset about 0.03 V below the lock point of the line bench at tt, a few hundred ps early
-VC_START = float(os.environ.get("LOOP_VC_START", "0.60"))
+PERIODS = int(os.environ.get("LOOP_PERIODS", "37"))
+BAND = int(os.environ.get("LOOP_BAND", "2"))
+# band 2 locks near vc 0.55 V in the line bench at tt; 0.025 V below it the line is about 170 ps early
+VC_START = float(os.environ.get("LOOP_VC_START", "0.525"))
 CODE = 37
 SETTLED_PERIODS = 8
 # a fixture file of behavioural blocks, for closing the loop before the transistor blocks exist
 FIXTURE = os.environ.get("LOOP_FIXTURE", "")
 
 
-def bias_preset(vc):
-    """i_main and i_skip of vtoi at the preset vc, from a small operating point."""
-    text = ngspice.run_operating_point("loop_bias", f"""
+def preset_nodes(vc):
+    """Node voltages of vtoi and the charge pump at the preset vc, from an operating point of the two alone.
+
+    Their compensation and bias nets settle over hundreds of ns from zero, far longer than the settle time.
+    """
+    log = ngspice.run_log("loop_preset", f"""
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 vvc vc 0 {vc}
+vidle idle 0 0
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
-""", ["v(i_main)", "v(i_skip)"])
-    return text["v(i_main)"], text["v(i_skip)"]
+xpump idle idle idle vc vdd 0 charge_pump
+""", ["op", "print all"])
+    found = {f"xdut.{name}": float(value) for name, value in
+             re.findall(r"(?m)^((?:xvtoi|xpump)\.[\w.]+|i_main|i_skip) = (\S+)$", log)}
+    if not {"xdut.i_main", "xdut.i_skip", "xdut.xpump.rep", "xdut.xpump.cz"} <= set(found):
+        raise SystemExit("loop: the preset operating point lacks vtoi's or the pump's nets")
+    return found
 
 
 def controls():
@@ -53,7 +63,7 @@ def controls():
     return "\n".join(lines)
 
 
-def deck(stop, main_bias, skip_bias):
+def deck(stop, preset):
     codes = " ".join(f"code{k}" for k in range(7))
     fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
     return f"""
@@ -78,20 +88,19 @@ xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
 
 * preset voltages; the kit's cap_cmim holds its charge on an inner node behind 55 mohm
 .ic v(vc)={VC_START} {" ".join(f"v(xdut.xcap.xc{unit}.1)={VC_START}" for unit in range(1, 5))}
-.ic v(xdut.xpump.rep)={VC_START} v(xdut.xpump.xc2.1)={VC_START}
-.ic v(xdut.i_main)={main_bias:.4f} v(xdut.i_skip)={skip_bias:.4f}
+.ic {" ".join(f"v({node})={value:.5f}" for node, value in preset.items())}
 .option klu
 .tran 0.5p {stop} 0 5p uic
 """
 
 
 def main():
-    main_bias, skip_bias = bias_preset(VC_START)
+    preset = preset_nodes(VC_START)
     stop = FIRST_REFERENCE + PERIODS * PERIOD + 1e-9
     probes = ["v(vc)", "v(xdut.feedback_p)-v(xdut.feedback_n)", "v(xdut.reference_p)-v(xdut.reference_n)",
               "v(xdut.tap16_p)-v(xdut.tap16_n)", "v(xdut.launch_main_p)-v(xdut.launch_main_n)",
               "v(slice_p)-v(slice_n)", "v(xdut.up)", "v(xdut.dn)", "i(vcc)", "i(vdd)"]
-    data = ngspice.run("loop", deck(stop, main_bias, skip_bias), probes, minutes=110)
+    data = ngspice.run("loop", deck(stop, preset), probes, minutes=110)
     time = data["time"]
     vc, feedback, reference, tap16, launch, slice_clock, up, down, supply_vcc, supply_vdd = list(data.values())[1:]
 
@@ -105,6 +114,9 @@ def main():
     error, wander = measure.settled_error(reference_after, feedback_edges, SETTLED_PERIODS)
     np.savetxt(ngspice.work_folder("loop") / "lock.txt", np.column_stack([reference_after, errors]),
                header="launch edge (s), 128th edge minus launch (s)")
+    grid = np.arange(time[0], time[-1], 100e-12)
+    np.savetxt(ngspice.work_folder("loop") / "vc.txt", np.column_stack([grid, np.interp(grid, time, vc)]),
+               header="time (s), vc (V)")
 
     window = (time >= reference_edges[-SETTLED_PERIODS - 1]) & (time <= reference_edges[-1])
     tap_rises = measure.crossings(time[window], tap16[window], 0.0, +1)

@@ -91,3 +91,65 @@ Findings on the plan
      - moderate
      - The budget counts the replica chain, input stage, decodes and level shifters.
      - The loop bench prints ``power_mw``; the power row's cycles bench is not built yet.
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan and the specification, again without simulation, gave six more cases. The
+table says what the design does about each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The lap counter moves at tap 16's trailing edge, one cell delay before tap 1's trailing edge, so a
+       lap match retimed on tap 1 can take the old count and set code 17 a lap late. The width and count
+       rows would still pass.
+     - serious
+     - The selector latches a second lap code while tap 15 is high and uses it for taps 4 to 11; taps 12
+       to 16 and 1 to 3 use the counter's code, so every gate has at least 4 tD from a code change to
+       its closing edge. Still open: code 12 moves 3.7 ps when the code comes 200 ps late, and the
+       counter's clock-to-code delay reaches 237 ps at ss.
+     - Behavioural-tap runs of 14 codes at tt and 7 at ss and ff, outside signoff. The selector bench
+       checking the output edge of all 128 codes is not built yet.
+   * - 2
+     - The band search picks the slowest band still early at vc 0.30 V, so a chip can lock near 0.31 V
+       and lose lock when warming slows the cells.
+     - serious
+     - To be built with the control logic: search with vc preset inside the range by the temperature
+       drift of the delay, then preset 0.30 V to acquire.
+     - Not built yet (control logic); the chosen band held from -40 to 125 C is not run yet.
+   * - 3
+     - A change from code 127 to code 2 at the period boundary loses a rising edge, because the new set
+       arrives while the old pulse is still high; 127 to 8 leaves a 62.5 ps low time.
+     - serious
+     - To be built with the code load path: a change that brings successive rising edges closer than 16
+       LSB goes through code 64 for one period.
+     - Not built yet (selector code-change bench, with 127 to 2 and 127 to 8 as fixed cases).
+   * - 4
+     - With a reference mask that lifts on the first fb edge, a restart with a late line pairs the fb edge
+       with the wrong reference, so recovery from HOLD times out.
+     - serious
+     - The PFD is armed by the lap counter at c = 2 of each accepted launch, ignores edges before that,
+       and disarms after one ref and fb pair. The mask is gone.
+     - The loop bench runs with the armed PFD. A case with a late line at restart is not run yet.
+   * - 5
+     - The 7-bit code crosses from the 20 MHz clock to the selector with no handshake, so the selector
+       can take a mixture of old and new bits.
+     - serious
+     - To be built with the code load path: a load toggle synchronised to launch_main, capturing the
+       stable code once for both paths.
+     - Not built yet (the first-cut selector takes a static code).
+   * - 6
+     - After one missing reference edge the UP guard holds the PFD off until cp_en rises, and ACQUIRE
+       keeps cp_en high, so the loop times out and recalibrates.
+     - serious
+     - To be built with the control logic: cp_en is held low for one 20 MHz cycle at every entry to
+       ACQUIRE.
+     - Not built yet (control logic bench case with one missing reference edge).

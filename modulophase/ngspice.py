@@ -68,6 +68,14 @@ def run_operating_point(name, body, probes, minutes=10):
     return found
 
 
+def run_log(name, body, commands, minutes=10):
+    """Run a deck with these control commands and return ngspice's log."""
+    header, netlist = environment_files()
+    text = "\n".join([f"{name} deck", f'.include "{header}"', f'.include "{netlist}"', body.strip(),
+                      ".control", "set num_threads=1", *commands, ".endc", ".end", ""])
+    return _simulate(work_folder(name), text, minutes)
+
+
 def run(name, body, probes, title=None, minutes=30):
     """Run one transient deck in its own folder and return its vectors by name, with 'time' as the scale."""
     folder = work_folder(name)

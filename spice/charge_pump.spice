@@ -24,63 +24,64 @@ xcw2 ys vss cparasitic c=1f
 xcw3 vc vss cparasitic c=3f
 
 * switch drive, two identical chains: the replica path opens only after
-* the vc path has closed and closes before it opens (make before break)
-xm10n up_g up up_x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm10m up_x1 cp_en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm10p up_g up vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm10q up_g cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm11n dn_g dn dn_x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm11m dn_x1 cp_en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm11p dn_g dn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm11q dn_g cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm12n up_u up_g vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ inverter
-xm12p up_u up_g vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ inverter
-xm12a up_d1 up_u vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
-xm12b up_d1 up_u vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
-xm12c up_d up_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
-xm12d up_d up_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
-xm13n dn_u dn_g vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ inverter
-xm13p dn_u dn_g vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ inverter
-xm13a dn_d1 dn_u vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
-xm13b dn_d1 dn_u vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
-xm13c dn_d dn_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
-xm13d dn_d dn_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
-xm14n up_vp up_u vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
-xm14m up_vp up_d vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
-xm14p up_vp up_u up_x2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
-xm14q up_x2 up_d vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
-xm14a up_vn up_vp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nmos half of vc path
-xm14b up_vn up_vp vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nmos half of vc path
-xm15n dn_vp dn_u vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
-xm15m dn_vp dn_d vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
-xm15p dn_vp dn_u dn_x2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
-xm15q dn_x2 dn_d vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
-xm15a dn_vn dn_vp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nmos half of vc path
-xm15b dn_vn dn_vp vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nmos half of vc path
-xm16n up_rn up_u up_x3 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nand: replica path off
-xm16m up_x3 up_d vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nand: replica path off
-xm16p up_rn up_u vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand: replica path off
-xm16q up_rn up_d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand: replica path off
-xm16a up_rp up_rn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pmos half of replica path
-xm16b up_rp up_rn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pmos half of replica path
-xm17n dn_rn dn_u dn_x3 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nand: replica path off
-xm17m dn_x3 dn_d vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nand: replica path off
-xm17p dn_rn dn_u vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand: replica path off
-xm17q dn_rn dn_d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand: replica path off
-xm17a dn_rp dn_rn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pmos half of replica path
-xm17b dn_rp dn_rn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pmos half of replica path
+* the vc path has closed and closes before it opens (make before break);
+* the slow delay keeps it partly on through the short pulses at lock
+xm30n up_g up up_x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
+xm30m up_x1 cp_en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
+xm30p up_g up vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
+xm30q up_g cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
+xm31n dn_g dn dn_x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
+xm31m dn_x1 cp_en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
+xm31p dn_g dn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
+xm31q dn_g cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
+xm32n up_u up_g vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ inverter
+xm32p up_u up_g vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ inverter
+xm32a up_d1 up_u vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
+xm32b up_d1 up_u vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
+xm32c up_d up_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
+xm32d up_d up_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
+xm33n dn_u dn_g vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ inverter
+xm33p dn_u dn_g vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ inverter
+xm33a dn_d1 dn_u vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
+xm33b dn_d1 dn_u vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
+xm33c dn_d dn_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
+xm33d dn_d dn_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
+xm34n up_vp up_u vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
+xm34m up_vp up_d vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
+xm34p up_vp up_u up_x2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
+xm34q up_x2 up_d vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
+xm34a up_vn up_vp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nmos half of vc path
+xm34b up_vn up_vp vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nmos half of vc path
+xm35n dn_vp dn_u vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
+xm35m dn_vp dn_d vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
+xm35p dn_vp dn_u dn_x2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
+xm35q dn_x2 dn_d vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
+xm35a dn_vn dn_vp vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nmos half of vc path
+xm35b dn_vn dn_vp vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nmos half of vc path
+xm36n up_rn up_u up_x3 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nand: replica path off
+xm36m up_x3 up_d vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nand: replica path off
+xm36p up_rn up_u vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand: replica path off
+xm36q up_rn up_d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand: replica path off
+xm36a up_rp up_rn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pmos half of replica path
+xm36b up_rp up_rn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pmos half of replica path
+xm37n dn_rn dn_u dn_x3 vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nand: replica path off
+xm37m dn_x3 dn_d vss vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nand: replica path off
+xm37p dn_rn dn_u vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand: replica path off
+xm37q dn_rn dn_d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand: replica path off
+xm37a dn_rp dn_rn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pmos half of replica path
+xm37b dn_rp dn_rn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pmos half of replica path
 
 * replica loop: a trim current into the up mirror moves until rep sits at vc;
 * an nmos and a pmos pair in parallel cover vc from 0.35 to 0.85 v
 xm26 vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ up mirror, 1:5
 xm27 vbp vbn vss vss sg13_lv_nmos w=1.1u l=1u ad=0.319p as=0.319p pd=2.78u ps=2.78u $ fixed part of the up mirror
-xm28 vbp ctl vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ trim part
-xm16 tn vbn vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small tail, slow trim
+xm28 vbp ctl vss vss sg13_lv_nmos w=1.3u l=2u ad=0.377p as=0.377p pd=3.18u ps=3.18u $ trim part
+xm16 tn vbn vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tail, trim gain at low vc
 xm17 na vc tn vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
 xm18 ctl rep tn vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
 xm19 na na vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load
 xm20 ctl na vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load
-xm21 tp vbp0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ small tail, slow trim
+xm21 tp vbp0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tail, trim gain at low vc
 xm22 pa vc tp vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
 xm23 ctl rep tp vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
 xm24 pa pa vss vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load

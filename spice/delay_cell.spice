@@ -1,23 +1,23 @@
 .subckt delay_cell in_main_p in_main_n in_skip_p in_skip_n i_main i_skip band0 band1 out_p out_n vcc vss
-* loads
-xr1 vcc out_p vss rppd w=1u l=4u
-* 300 mV at 0.28 mA
-xr2 vcc out_n vss rppd w=1u l=4u
+* first stage loads
+xr1 vcc mid_p vss rppd w=1u l=5.33u
+* 300 mV at 0.21 mA
+xr2 vcc mid_n vss rppd w=1u l=5.33u
 * gate oxide, steadier over corners than the mim
-xm11 vss out_p vss vss sg13_hv_nmos w=2.9u l=2.9u ad=0.84p as=0.84p pd=6.38u ps=6.38u
-xm12 vss out_n vss vss sg13_hv_nmos w=2.9u l=2.9u ad=0.84p as=0.84p pd=6.38u ps=6.38u
+xm11 vss mid_p vss vss sg13_hv_nmos w=1.8u l=1.8u ad=0.52p as=0.52p pd=4.18u ps=4.18u
+xm12 vss mid_n vss vss sg13_hv_nmos w=1.8u l=1.8u ad=0.52p as=0.52p pd=4.18u ps=4.18u
 
 * interpolating pairs
-xq1 out_n in_main_p main vss npn13G2 Nx=1
-xq2 out_p in_main_n main vss npn13G2 Nx=1
-xq3 out_n in_skip_p skip vss npn13G2 Nx=1
-xq4 out_p in_skip_n skip vss npn13G2 Nx=1
+xq1 mid_n in_main_p main vss npn13G2 Nx=1
+xq2 mid_p in_main_n main vss npn13G2 Nx=1
+xq3 mid_n in_skip_p skip vss npn13G2 Nx=1
+xq4 mid_p in_skip_n skip vss npn13G2 Nx=1
 
 * launch pairs of mux_cell, idle
-xq5 out_n vcc alt_main vss npn13G2 Nx=1
-xq6 out_p vcc alt_main vss npn13G2 Nx=1
-xq7 out_n vcc alt_skip vss npn13G2 Nx=1
-xq8 out_p vcc alt_skip vss npn13G2 Nx=1
+xq5 mid_n vcc alt_main vss npn13G2 Nx=1
+xq6 mid_p vcc alt_main vss npn13G2 Nx=1
+xq7 mid_n vcc alt_skip vss npn13G2 Nx=1
+xq8 mid_p vcc alt_skip vss npn13G2 Nx=1
 
 * select pairs held at recirculate
 xq9 main select tail_main vss npn13G2 Nx=1
@@ -36,20 +36,43 @@ xm1 deselect i_main vss vss sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps
 xm2 deselect i_skip vss vss sg13_hv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * tails
-xm3 tail_main i_main vss vss sg13_hv_nmos w=40u l=1u ad=11.6p as=11.6p pd=80.6u ps=80.6u
-* 1:1 with vtoi, long for matching
-xm4 tail_skip i_skip vss vss sg13_hv_nmos w=40u l=1u ad=11.6p as=11.6p pd=80.6u ps=80.6u
+xm3 tail_main i_main vss vss sg13_hv_nmos w=30u l=1u ad=8.7p as=8.7p pd=60.6u ps=60.6u
+* 3:4 of vtoi's share, long for matching
+xm4 tail_skip i_skip vss vss sg13_hv_nmos w=30u l=1u ad=8.7p as=8.7p pd=60.6u ps=60.6u
 
 * band capacitance
-xc3 out_p band0_p cap_cmim w=3u l=3u
-* about 9 % of d0
-xc4 out_n band0_n cap_cmim w=3u l=3u
-xm5 band0_p band0 vss vss sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.6u ps=20.6u
+xc3 mid_p band0_p cap_cmim w=1.8u l=1.8u
+xc4 mid_n band0_n cap_cmim w=1.8u l=1.8u
+xm5 band0_p band0 vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * ron well below the load
-xm6 band0_n band0 vss vss sg13_hv_nmos w=10u l=0.45u ad=2.9p as=2.9p pd=20.6u ps=20.6u
-xc5 out_p band1_p cap_cmim w=4.5u l=4.5u
-* twice band0
-xc6 out_n band1_n cap_cmim w=4.5u l=4.5u
-xm7 band1_p band1 vss vss sg13_hv_nmos w=20u l=0.45u ad=5.8p as=5.8p pd=40.6u ps=40.6u
-xm8 band1_n band1 vss vss sg13_hv_nmos w=20u l=0.45u ad=5.8p as=5.8p pd=40.6u ps=40.6u
+xm6 band0_n band0 vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xc5 mid_p band1_p cap_cmim w=2.6u l=2.6u
+* about twice band0
+xc6 mid_n band1_n cap_cmim w=2.6u l=2.6u
+xm7 band1_p band1 vss vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xm8 band1_n band1 vss vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xcw1 mid_p vss cparasitic c=2f
+xcw2 mid_n vss cparasitic c=2f
+
+* output stage, so no single load pole is long against the pulse
+xr5 vcc out_p vss rppd w=1u l=5.33u
+* 300 mV at 0.21 mA
+xr6 vcc out_n vss rppd w=1u l=5.33u
+xm13 vss out_p vss vss sg13_hv_nmos w=1.8u l=1.8u ad=0.52p as=0.52p pd=4.18u ps=4.18u
+* gate oxide, steadier over corners than the mim
+xm14 vss out_n vss vss sg13_hv_nmos w=1.8u l=1.8u ad=0.52p as=0.52p pd=4.18u ps=4.18u
+xq20 out_n mid_p buffer vss npn13G2 Nx=1
+xq21 out_p mid_n buffer vss npn13G2 Nx=1
+xm15 buffer i_main vss vss sg13_hv_nmos w=30u l=1u ad=8.7p as=8.7p pd=60.6u ps=60.6u
+* both bias nets, constant current
+xm16 buffer i_skip vss vss sg13_hv_nmos w=30u l=1u ad=8.7p as=8.7p pd=60.6u ps=60.6u
+xc7 out_p out_band0_p cap_cmim w=1.8u l=1.8u
+* as in the first stage
+xc8 out_n out_band0_n cap_cmim w=1.8u l=1.8u
+xm17 out_band0_p band0 vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xm18 out_band0_n band0 vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xc9 out_p out_band1_p cap_cmim w=2.6u l=2.6u
+xc10 out_n out_band1_n cap_cmim w=2.6u l=2.6u
+xm19 out_band1_p band1 vss vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xm20 out_band1_n band1 vss vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 .ends

@@ -1,0 +1,49 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+LINE = ROOT / "build/signoff/modulophase.sim.line/spec/line/tt/line"
+LOOP = ROOT / "build/signoff/modulophase.sim.loop/spec/loop/tt/loop"
+
+
+def tuning(folder, output):
+    table = np.genfromtxt(folder / "tuning.csv", delimiter=",", names=True)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for band in np.unique(table["band"]):
+        rows = table[table["band"] == band]
+        order = np.argsort(rows["vc"])
+        axes.plot(rows["vc"][order], rows["td_ps"][order], marker="o", label=f"band {int(band)}")
+    axes.axhline(62.5, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("vc (V)")
+    axes.set_ylabel("cell delay tD (ps)")
+    axes.set_title("Tuning curves, line bench, tt, schematic", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def lock(folder, output):
+    edges = np.loadtxt(folder / "lock.txt")
+    trace = np.loadtxt(folder / "vc.txt")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.2), dpi=100)
+    top.plot(trace[:, 0] * 1e9, trace[:, 1], linewidth=1)
+    top.set_ylabel("vc (V)")
+    bottom.plot(edges[:, 0] * 1e9, edges[:, 1] * 1e12, marker=".", linewidth=1)
+    bottom.axhspan(-31, 31, color="grey", alpha=0.2)
+    bottom.set_ylabel("128th edge error (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title("Lock transient, loop bench, tt, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    line, loop = (Path(argument) for argument in sys.argv[1:3]) if len(sys.argv) > 2 else (LINE, LOOP)
+    tuning(line, ROOT / "doc/tuning.png")
+    lock(loop, ROOT / "doc/lock.png")
