@@ -102,4 +102,4 @@ The measured current of each block is not tabulated yet; the loop bench gives th
 Results
 -------
 
-RESULTS
+The results, each with the bench, corner and kind of netlist that made it, are tabulated in the README.

@@ -24,8 +24,9 @@ Findings on the plan
      - serious
      - Cells 1 and 2 are both multiplexer cells on one select; cells 3 to 16 carry the select devices as
        dummies.
-     - Line bench, one launch into an empty line at the fast and slow ends (``laps_fast``, ``laps_slow``,
-       ``extra_pulses``, ``missing_taps``).
+     - Line bench lock run: one launch into an empty line makes 8 laps and nothing after lap 8 (``laps``,
+       ``pulses_after_lap8``). The same launch at the fast and slow ends of every band is not run yet on
+       the real line.
    * - R2
      - The first replica cell sees the fresh pulse on both inputs, so two replica cells space the launch
        edges by (1-w) d0, a DNL of 0.31 LSB at the slow corner.
@@ -38,15 +39,17 @@ Findings on the plan
      - serious
      - L1 is the difference of two toggles: one per accepted launch's trailing edge, one per 6 to 7 count.
        Set and clear are separate edges and never race.
-     - Line bench launch at lap 8's trailing edge and 50 ps either side. The cycles bench at every corner
-       is not built yet.
+     - The launch at lap 8's trailing edge and 50 ps either side passed on a behavioural ring with the
+       transistor lap counter and gates, outside signoff and not kept; it is not run yet on the real line. The cycles
+       bench at every corner is not built yet.
    * - R4
      - A launch cut by the select leaves a runt that empties the line, and the PFD stays falsely paired.
      - serious
      - accept is latched while launch_skip is low; both launch gates are latch-based. The PFD is reset by
        line_reset and cp_en, and is armed once each accepted launch (see case 4 below).
-     - Line bench sweep across the accept instant (``runt_pulses``). The logic bench case with fb lost is
-       not built yet.
+     - The sweep across the accept instant passed on a behavioural ring (whole launch or none, in 20 ps
+       steps), outside signoff and not kept; it is not run yet on the real line. The logic bench case with fb lost is not
+       built yet.
    * - R5
      - A lost reference edge leaves UP on until the logic drops cp_en, and vc rails.
      - serious
@@ -85,7 +88,8 @@ Findings on the plan
      - Preset to vss leaves 0.3 V in which w does not move.
      - moderate
      - vc is preset to 0.30 V.
-     - The loop bench starts from the real preset. The model's cold-start time is not built yet.
+     - The loop_cap preset to 0.30 V settles within 150 ns from either rail (a trial deck outside
+       signoff, not kept). The model's cold-start time, which must start from it, is not built yet.
    * - R12
      - The current budget did not add up.
      - moderate

@@ -25,9 +25,38 @@ Corner spread of the slow end
    the ceiling. The cap_cmim and rppd both move 10 % and vtoi's I0 falls 18 % at ss. The fixed load is now
    hv nmos gate oxide, which moves less, and the ratio fell to 1.49 (69.2 to 103.2 ps in the chain).
 
+Pulse narrowing in the ring
+   A launch entered the idle line whole, but its pulse narrowed by about 2.4 ps a cell (472 ps at launch,
+   301 ps at tap 1 in lap 5) and died after five laps. The one-stage cell's load time constant was about
+   133 ps, 2.2 tD, so at the falling edge of a 500 ps pulse the output had not settled and the edge crossed
+   early. At half a lap of duty this runs away: each loss makes the next larger. An inverted pulse narrowed
+   the same, so no p/n asymmetry was involved. Each cell now has two stages, the interpolating stage and a
+   constant-current buffer, each with half the time constant. The line draws about 1.5 times the current
+   it did.
+
+Self-heating memory
+   Open: after a long idle each npn13G2 of the idle state stays warmer (about 11 kK/W, 5 ns), so every pair
+   slightly favours the old state and a pulse still loses 6 to 9 ps a lap in the ring (535 ps at launch,
+   478 ps at lap 8 at tt). Nx=2 on the switching pairs made it worse.
+
 Simulation cost of the line
-   The whole line costs about 32 ms CPU a time point with SPARSE (20 ms with KLU), so the line bench
-   cannot afford one run for each band and vc point. Open: the bench is being restructured.
+   The whole line costs about 32 ms CPU a time point with SPARSE and about 17 ms with KLU and a 5 ps
+   largest step, and each operating point of the line needs true gmin stepping (60 to 110 s). A line bench
+   run at one corner takes about 25 minutes. Open: a start from preset nets would remove the operating
+   points.
+
+Operating points of the line bench
+   Open: the line bench's lock run (line, pulse former and lap counter from an operating point with vtoi's
+   nets given and guesses elsewhere) found no operating point at ff and in every mismatch sample (time
+   step too small at the first time point), and its one-pass sweep found none at ss in band 0 at vc 0.6 V.
+   So the bench gives no figure at any corner. The loop bench's start from zero with preset nets and a
+   settle under line_reset works for the same blocks at tt and is the fix to try.
+
+Start from zero with supplies ramped
+   With supplies ramped and only vtoi's outputs preset, the tails' gate-drain capacitance kicks i_main and
+   i_skip during the ramp, and their diodes restore them over about 12 ns, so a line measured 4 ns after
+   the ramp ran at 98 ps instead of 65 ps. The loop bench holds line_reset for 30 ns before the first
+   reference edge; the line bench takes an operating point instead.
 
 Lap control
 -----------
@@ -102,10 +131,88 @@ pmos-only up switch
    A pmos steering switch with its source at 0.35 V turned on late and off early, giving -100 ps of static
    error. Every steering switch has complementary halves.
 
-Static phase error
-   Open: about -4 fC lands on vc after the up and dn pulses end, giving -14 to -80 ps of static error
-   over vc 0.35 to 0.85 V at tt.
+Static phase error from the switch drive
+   About -4 fC landed on vc after the up and dn pulses ended, giving -14 to -80 ps of static error over vc
+   0.35 to 0.85 V at tt. The up and dn switch chains were slow and unlike, so the up current arrived after
+   up had fallen, and the source nodes jumped 0.2 to 0.3 V at the break between the vc and replica paths.
+   Up and dn now have identical drive chains and switches, and the vc path closes before the replica path
+   opens. Net charge at zero offset fell to under 1 fC.
+
+Fast replica path
+   Opening the replica path fully inside the 180 ps lock pulses raised the net charge to +1 to +2.8 fC,
+   because the replica pmos turned off after the nmos and its gate charge went into vc. A slow two-inverter
+   delay keeps the replica path partly on at lock.
+
+Replica offset at ss
+   At ss and vc 0.35 V the replica node sat 26 mV below vc, so during lock pulses the up current leaked to
+   the replica node and the static error reached -83 ps. Shorter amplifier tails cut the offset to 15 mV,
+   and a wider trim device (1.3 um) brought the ss static error to 15 ps and tt to 20 ps. Open: the offset
+   still rises about 10 mV from vc 0.35 to 0.85 V at every corner, because the pmos half's nmos loads sit
+   0.5 V below its output; cascoded or folded loads would keep it flat. Longer loads and 4 to 16 times the
+   tail current did not help.
+
+Static phase error across mismatch
+   Open: across 10 mismatch samples at tt the static error spreads from 11.6 to 78.1 ps, half of them over
+   25 ps. The replica amplifier's offset mismatch moves the pump's zero.
+
+Pump mismatch at ss
+   Open: at ss the up current exceeds the down current by 6 to 8 % in 2 ns pulses. The vc switch current
+   settles 0.6 to 0.7 ns after its edge, and once settled the current into vc differs from the source
+   current by 2 to 3 uA; where that current goes is not found yet.
+
+Missing reference edge beyond the run
+   The pump bench found no up pulse after the missing reference edge at ss, because the guard takes 7.1 ns
+   there (5.3 ns at tt, 3.8 ns at ff) and the run stopped 7 ns after the edge. The run is 2 ns longer. The
+   guard's spread follows its rppd bias.
+
+Icp against the missing-reference step
+   Raising Icp to 50.8 uA kept the static error under 10 ps at tt but raised the vc step after a lost
+   reference to 59.6 mV against 60 mV, because the step is Icp times the guard time. Icp stays at about
+   45.5 uA at tt until the guard time is steadier over the corners.
 
 Converter delay
    Open: cml2cmos takes 173 ps rising and 208 ps falling at tt. The mirror-load comparator's output
    stage sets it.
+
+Lock detector
+-------------
+
+Window set by a sampling flop
+   A flop sampling the delayed fb state on the ref state edge gave an effective window of about 250 ps,
+   from its setup time and slow state edges. Buffered state outputs and a nand mutex now race the delayed
+   fb state against the ref state.
+
+Flag following the reference
+   With fb missing, early rose with ref and fell at the time-out, because an output node reused a mutex
+   node's name. The nodes were renamed.
+
+Pairing time-out
+   The time-out fired 5.3 ns after the first edge, because the threshold of its inverter sits above vdd/2.
+   The resistor is 45 kohm, giving about 4 ns.
+
+Window too wide
+   Open: the window is 64 to 68 ps at ff and over 70 ps at tt against 30 to 60 ps. The delayed mutex input
+   comes from a weak inverter with a slow edge.
+
+Time step too small
+   Open: the detector's own bench stopped with a time step too small at tt and ss in the -48 ps case, and
+   at ss the -2 ns case set no flag. The cause is not isolated.
+
+Closed loop
+-----------
+
+No operating point for the whole deck
+   The whole dll_core deck found no DC operating point (gmin and source stepping failed, then the
+   transient fallback). The loop bench starts from zero with the supplies ramped, presets the slow nets
+   (vc, the loop capacitor, vtoi and the charge pump from an operating point of those two blocks alone),
+   and holds line_reset for 30 ns.
+
+Preset lost behind the capacitor's resistance
+   An initial condition on vc alone did not hold: the kit's cap_cmim keeps its charge on an inner node
+   behind 55 mohm, which started at zero and pulled vc to 0.05 V. The inner nodes are preset as well.
+
+Pump replica loop not preset
+   In a 14-period run from a late start the loop pulled vc through the lock point to the fast end, and up
+   pulses lowered vc. The pump's replica node and compensation net had started from zero, so the replica
+   node sat far from vc and each switching event shared charge between them. Both are now preset from the
+   pump's operating point at the start vc.

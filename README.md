@@ -24,7 +24,36 @@ not a listed cell.
 
 ## Results
 
-RESULTS
+Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
+extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
+All come from one run of `signoff run signoff/modulophase.toml` on this version, except the loop
+figures, which come from `make loop` on the same version (the same deck and seed).
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| cell delay, band 0 at vc 0.30 V | 42.5 ps | no value | 34.0 ps | at most 56.8 ps | line bench, one-pass runs |
+| cell delay, band 3 at vc 0.90 V | 92.3 ps | no value | 73.8 ps | 71.0 to 120 ps | line bench, one-pass runs |
+| lock point | band 1 at 0.632 V, band 2 at 0.549 V | | | inside 0.35 to 0.85 V | line bench, one-pass runs |
+| line gain K = d(128 tD)/d(vc) at lock, band 1 | 10.1 ns/V | | | | line bench, one-pass runs at 0.592 and 0.672 V |
+| static phase error, worst over vc 0.35 to 0.85 V | 19.7 ps | 15.1 ps | 16.1 ps | at most 25 ps | pump bench |
+| static phase error, 10 mismatch samples | 11.6 to 78.1 ps | | | at most 25 ps | pump bench |
+| PFD reset overlap | 182 ps | 253 ps | 133 ps | 120 to 200 ps | pump bench |
+| pump up/down mismatch | 0.69 % | 7.8 % | 0.89 % | at most 2 % | pump bench |
+| Icp (up) | 45.6 uA | 35.2 uA | 59.8 uA | 50 uA planned | pump bench |
+| vc step after a missing reference edge | 53.6 mV | 49.3 mV | 56.9 mV | at most 60 mV | pump bench |
+| UP guard time | 5.3 ns | 7.1 ns | 3.8 ns | about 6 ns | pump bench |
+| cml2cmos delay, rise / fall | 173 / 208 ps | 232 / 273 ps | 137 / 168 ps | | pump bench |
+LOOP_ROWS
+
+The line bench gives no signed-off figure yet: after its one-pass sweep its lock run (line, pulse former
+and lap counter) finds no operating point, at every corner and in every sample, and at ss the sweep itself
+fails in band 0. The one-pass delays above are read from the sweep's own runs by `doc/plots.py`, which also
+draws `doc/tuning.png`.
+
+The rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its
+best figure and reason. The control logic, the phase-domain model with its model, settle and cycles benches,
+the selector's code-change bench, the drawn line, the logic flow and the four planted faults are not built
+yet.
 
 ## Running
 
