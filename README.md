@@ -43,7 +43,17 @@ figures, which come from `make loop` on the same version (the same deck and seed
 | vc step after a missing reference edge | 53.6 mV | 49.3 mV | 56.9 mV | at most 60 mV | pump bench |
 | UP guard time | 5.3 ns | 7.1 ns | 3.8 ns | about 6 ns | pump bench |
 | cml2cmos delay, rise / fall | 173 / 208 ps | 232 / 273 ps | 137 / 168 ps | | pump bench |
-LOOP_ROWS
+| 128th-edge error, mean of the last 8 periods | 10.0 ps | | | at most 31 ps | loop bench (whole transistor deck), `make loop` |
+| wander over those periods | 0.63 ps | | | | loop bench |
+| tap 16 pulses per period | 9.14 | | | 8 | loop bench |
+| first paired error | 8.9 ps | | | at least 100 ps asked | loop bench |
+| vc settled | 0.469 V | | | | loop bench |
+| power, both supplies | 61.4 mW | | | at most 60 mW | loop bench |
+| CPU time, 37 periods after a 33 ns start | 78.4 min, 70.8 ms a point, 1612 points a period | | | | loop bench |
+
+The loop bench meets its row, but the run is not yet the case the row stands for: its first paired error
+was 8.9 ps, not the 100 ps or more that it must start from (vc drifts during the 30 ns start), and tap 16
+pulses 9.14 times a period instead of 8, so the lock may be a lap long. Both are open.
 
 The line bench gives no signed-off figure yet: after its one-pass sweep its lock run (line, pulse former
 and lap counter) finds no operating point, at every corner and in every sample, and at ss the sweep itself
