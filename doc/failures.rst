@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Entries marked open are not fixed yet and stand in
+Each entry gives what failed, its cause and the fix. Its figures come from schematic trial decks run outside
+signoff and not kept, unless an entry names a bench. Entries marked open are not fixed yet and stand in
 ``signoff/pending`` where they touch a row.
 
 Line

@@ -52,22 +52,6 @@ def _simulate(folder, text, minutes):
     return log
 
 
-def run_operating_point(name, body, probes, minutes=10):
-    """Run an operating point and return the probed node voltages by name."""
-    folder = work_folder(name)
-    header, netlist = environment_files()
-    text = "\n".join([f"{name} operating point", f'.include "{header}"', f'.include "{netlist}"', body.strip(),
-                      ".control", "set num_threads=1", "op", "print " + " ".join(probes), ".endc", ".end", ""])
-    log = _simulate(folder, text, minutes)
-    found = {}
-    for probe in probes:
-        match = re.search(rf"(?m)^{re.escape(probe)}\s*=\s*(\S+)", log)
-        if not match:
-            raise SimulationError(f"{folder}: the operating point gives no {probe}")
-        found[probe] = float(match[1])
-    return found
-
-
 def run_log(name, body, commands, minutes=10):
     """Run a deck with these control commands and return ngspice's log."""
     header, netlist = environment_files()
