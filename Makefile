@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/modulophase.toml
 
-.PHONY: setup loop test unit signoff plots
+.PHONY: setup loop test unit signoff plots line-sweep
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -16,6 +16,10 @@ signoff:
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# every band at three vc points, the lock point, its gain and the launch tests, decks side by side
+line-sweep: setup
+	LINE_SWEEP=1 LINE_WORKERS=12 signoff sim $(CONFIG) line --corner tt --samples 0
 
 plots: setup
 	$(PYTHON) doc/plots.py

@@ -1,148 +1,315 @@
-"""Line bench: tuning range per band, band overlap, lock points, line gain, and one launch over eight laps."""
+"""Line bench: tuning range per band, band overlap, lock point, line gain, and launches over eight laps."""
 import csv
 import os
+import re
 import sys
-import time
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from modulophase import measure as signals  # noqa: E402
-from modulophase import ngspice  # noqa: E402
+from modulophase import measure, ngspice  # noqa: E402
 
 TAPS = 16
 BANDS = 4
 LAPS = 8
-VC_POINTS = (0.30, 0.60, 0.90)
-GAIN_STEP = 0.04
-# a mismatch sample runs only the lock run, at the lock point that this bench finds at tt
-SAMPLE_BAND, SAMPLE_VC = 2, 0.549
 LOCK_DELAY = 62.5e-12
+PERIOD = 8e-9
+FAST_VC, MIDDLE_VC, SLOW_VC = 0.30, 0.60, 0.90
+GAIN_STEP = 0.03
+# a mismatch sample runs only the lock deck, at the lock deck's point that this bench finds at tt
+SAMPLE_BAND, SAMPLE_VC = 0, 0.575
+# accept instant: the launched flag falls about 121.4 tD after a launch's time zero at tt, and the next time
+# zero comes about 108 ps after its launch_skip edge
+ACCEPT_SPACING = 7.70e-9
+ACCEPT_STEPS = (100e-12, 30e-12, -30e-12, -100e-12)
+# after lap 8 of the launch before a refused one
+ANCHOR_SPACING = 1.6e-9
+# the whole line finds no DC operating point, so each deck starts from zero with vtoi's nets preset and
+# line_reset held until every bias has settled
+RAMP = 0.5e-9
+SETTLE = 30e-9
+FIRST_LAUNCH = SETTLE + 1e-9
+# long enough for the pulse former, short enough for a second edge 1.6 ns later
+REFERENCE_HIGH = 1e-9
 EDGE = 40e-12
-SETTLE = float(os.environ.get("LINE_SETTLE", "1e-9"))
-RESET_HOLD = float(os.environ.get("LINE_RESET_HOLD", "1.5e-9"))
-FIRST_GUESS = 130e-12
-START = os.environ.get("LINE_START", "")
-RAMP = float(os.environ.get("LINE_RAMP", "0.5e-9" if START == "uic" else "0"))
-STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# the whole sweep is a make target whose decks may run side by side, one thread each; the signoff bench runs
+# its decks one after another
+SWEEP = bool(os.environ.get("LINE_SWEEP"))
+WORKERS = int(os.environ.get("LINE_WORKERS", "8")) if SWEEP else 1
+CODE = 37
+# a 20 ps largest step lost the ring's pulse after one lap
+STEP_LIMIT = "5p"
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 TAP_NAMES = [f"tap{k}" for k in range(1, TAPS + 1)]
-VTOI_NETS = ["vc", "i_main", "i_skip", "xvtoi.bias", "xvtoi.center", "xvtoi.source_main", "xvtoi.source_skip"]
+VTOI_NETS = ["i_main", "i_skip", "xvtoi.bias", "xvtoi.center", "xvtoi.source_main", "xvtoi.source_skip"]
 TAP_LIST = " ".join(f"tap{k}_p tap{k}_n" for k in range(1, TAPS + 1))
 LOG = []
 
 
-def cml(name, points):
-    """Top-level CML levels from an ideal waveform through a kit resistor, like a cell output."""
-    high = " ".join(f"{t:.5e} {{vcc-0.3+0.3*{level}}}" for t, level in points)
-    low = " ".join(f"{t:.5e} {{vcc-0.3*{level}}}" for t, level in points)
-    return (f"v{name}_p_source {name}_p_source 0 pwl({high})\n"
-            f"v{name}_n_source {name}_n_source 0 pwl({low})\n"
-            f"x{name}_p_driver {name}_p_source {name}_p vss rppd w=1u l=4u\n"
-            f"x{name}_n_driver {name}_n_source {name}_n vss rppd w=1u l=4u")
+def vtoi_preset(name, vc):
+    """vtoi's nets at this vc, from an operating point of vtoi alone; they settle slowly from zero."""
+    log = ngspice.run_log(f"{name}_preset", f"""
+vcc vcc 0 {{vcc}}
+vdd vdd 0 {{vdd}}
+vvc vc 0 {vc:.4f}
+xvtoi vc i_main i_skip vcc vdd 0 vtoi
+""", ["op", "print all"])
+    found = {net: float(value) for net, value in re.findall(r"(?m)^(xvtoi\.[\w.]+|i_main|i_skip) = (\S+)$", log)}
+    if not set(VTOI_NETS) <= set(found):
+        raise ngspice.SimulationError("line: the preset operating point lacks vtoi's nets")
+    return {"vc": vc} | {net: found[net] for net in VTOI_NETS}
 
 
-def edges(*pairs):
-    """Waveform points of a 0/1 signal: (time, level) with straight edges of EDGE."""
-    points, level = [(0.0, 0)], 0
-    for instant, new in pairs:
-        points += [(instant - EDGE / 2, level), (instant + EDGE / 2, new)]
+def wave(points, scale="vdd"):
+    """pwl text of a 0/1 level list [(time, level)], edges of EDGE."""
+    text, level = [f"0 {{{scale}*{points[0][1]}}}"], points[0][1]
+    for instant, new in points[1:]:
+        if new == level:
+            continue
+        text += [f"{instant:.5e} {{{scale}*{level}}}", f"{instant + EDGE:.5e} {{{scale}*{new}}}"]
         level = new
-    return points
+    return " ".join(text)
 
 
-def nodesets():
-    """DC guesses for the line cells, for decks that start from an operating point."""
-    vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
-    below = {}
-    cells = [f"xline.xcell{k}" for k in range(1, TAPS + 1)] + [f"xline.xwidth{k}" for k in range(1, 9)] + \
-        [f"xline.xlaunch{k}" for k in range(1, 7)]
-    for cell in cells:
-        if cell not in ("xline.xcell1", "xline.xcell2"):
-            below[f"{cell}.select_base"] = 0.0
-        below.update({f"{cell}.select": 0.75, f"{cell}.deselect": 1.05, f"{cell}.main": 0.8, f"{cell}.skip": 0.8,
-                      f"{cell}.tail_main": 1.55, f"{cell}.tail_skip": 1.55, f"{cell}.alt_main": 0.4,
-                      f"{cell}.alt_skip": 0.4, f"{cell}.mid_p": 0.0, f"{cell}.mid_n": 0.3, f"{cell}.buffer": 0.85})
-    nets = TAP_NAMES + [f"xline.width{k}" for k in range(1, 8)] + ["width"] + \
-        [f"xline.launch{k}" for k in range(1, 5)] + ["launch_skip", "launch_main"]
-    for net in nets:
-        below.update({f"{net}_p": 0.3, f"{net}_n": 0.0})
-    guesses = [f"v({node})={vcc - drop:.3f}" for node, drop in below.items()]
-    return ".nodeset v(i_main)=0.9 v(i_skip)=0.9 " + " ".join(guesses)
+class Schedule:
+    """Reference edges of one deck, at one band and vc held from the start."""
+
+    def __init__(self, band, vc):
+        self.band, self.vc = band, vc
+        self.launches = []
+        self.time = FIRST_LAUNCH
+
+    def launch(self, kind, spacing=None):
+        """One reference edge, spacing after the last one or now; returns when its last lap has passed."""
+        if spacing is not None:
+            self.time = self.launches[-1]["reference"] + spacing
+        delay = guess(self.band, self.vc)
+        self.launches.append({"reference": self.time, "kind": kind, "band": self.band, "vc": self.vc})
+        zero = self.time + 0.2e-9 + 7 * delay
+        if kind == "short":
+            return zero + 20 * delay
+        return zero + (LAPS * TAPS + 20) * delay + 0.3e-9
+
+    def finish(self, end):
+        self.time = max(self.time, end)
+
+    def sources(self):
+        reference = [(0.0, 0)]
+        for launch in self.launches:
+            reference += [(launch["reference"], 1), (launch["reference"] + REFERENCE_HIGH, 0)]
+        levels = {"line_reset": [(0.0, 1), (SETTLE, 0)], "band0": [(0.0, self.band & 1)],
+                  "band1": [(0.0, self.band >> 1 & 1)]}
+        levels |= {f"code{bit}": [(0.0, CODE >> bit & 1)] for bit in range(7)}
+        lines = [f"vreference_source reference_source 0 pwl({wave(reference)})",
+                 "xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4",
+                 f"vvc_source vc_source 0 {self.vc:.4f}",
+                 "xvc_source vc_source vc 0 rppd w=1u l=4u"]
+        for name, points in levels.items():
+            lines.append(f"vsource_{name} source_{name} 0 pwl({wave(points)})")
+            lines.append(f"xdriver_{name} {name} source_{name} vdd_bench 0 sg13g2_buf_1")
+        return "\n".join(lines)
 
 
-def supplies(vc, band, ramp=RAMP):
-    on = f"pwl(0 0 {ramp:.3e} {{vcc}})" if ramp else "{vcc}"
-    on_vdd = f"pwl(0 0 {ramp:.3e} {{vdd}})" if ramp else "{vdd}"
+def guess(band, vc):
+    """A generous cell delay for the length of a launch window."""
+    scale = {"ss": 1.25, "ff": 0.9}.get(CORNER, 1.0)
+    return scale * (52e-12 + 9e-12 * band) * (1 + 0.45 * (vc - FAST_VC) / (SLOW_VC - FAST_VC))
+
+
+def deck(schedule, stop, preset):
+    codes = " ".join(f"code{k}" for k in range(7))
     return f"""
-.include "{STDCELL}"
-vcc vcc 0 {on}
-vdd vdd 0 {on_vdd}
-vss vss 0 0
-vband0_source band0_source 0 {{vdd*{band & 1}}}
-vband1_source band1_source 0 {{vdd*{band >> 1 & 1}}}
-xband0_driver band0 band0_source vdd vss sg13g2_buf_1
-xband1_driver band1 band1_source vdd vss sg13g2_buf_1
-vvc_source vc_source 0 {vc:.4f}
-xvc_source vc_source vc vss rppd w=1u l=4u
-xvtoi vc i_main i_skip vcc vdd vss vtoi
-"""
+vcc vcc 0 pwl(0 0 {RAMP} {{vcc}})
+vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
+vdd_bench vdd_bench 0 pwl(0 0 {RAMP} {{vdd}})
+{schedule.sources()}
 
-
-def record(name, started):
-    points, seconds = ngspice.statistics(name)
-    LOG.append(f"{name}: {points} points, {seconds:.1f} s transient, {time.time() - started:.1f} s wall")
-
-
-def vtoi_bias(vc):
-    """Bias nets of vtoi alone at this vc; the line's tails only load them with gates."""
-    name = f"line_vtoi_{int(round(vc * 1000)):04d}"
-    body = supplies(vc, 0, ramp=0) + ".tran 1p 4p\n"
-    data = ngspice.run(name, body, [f"v({net})" for net in VTOI_NETS])
-    values = [column[0] for key, column in data.items() if key != "time"]
-    if len(values) != len(VTOI_NETS):
-        raise ngspice.SimulationError(f"{name}: {len(values)} vectors, expected {len(VTOI_NETS)}")
-    return dict(zip(VTOI_NETS, values))
-
-
-def start(vc):
-    """Initial conditions: vtoi's operating point, everything else from zero with the supplies on."""
-    bias = vtoi_bias(vc)
-    guesses = nodesets().replace(".nodeset v(i_main)=0.9 v(i_skip)=0.9 ", "")
-    return (".option klu\n.ic " + " ".join(f"v({net})={value:.5f}" for net, value in bias.items()) +
-            "\n.nodeset " + guesses)
-
-
-def lap_body(vc, band, stop):
-    """The line alone in launch mode: one pulse through the launch chain and one pass of the ring."""
-    return supplies(vc, band) + f"""
-{cml("pulse", edges((SETTLE, 1), (SETTLE + 8 * LOCK_DELAY, 0)))}
-{cml("step", edges((SETTLE, 1)))}
-{cml("sel", [(0.0, 0)])}
-{cml("accept", [(0.0, 1)])}
+* launch path
+xpulse ref_clk width_p width_n step_p step_n pulse_p pulse_n vcc vdd 0 pulse_former
 xline pulse_p pulse_n step_p step_n sel_p sel_n accept_p accept_n i_main i_skip band0 band1
-+ width_p width_n launch_skip_p launch_skip_n launch_main_p launch_main_n {TAP_LIST} vcc vss line
-{start(vc)}
-.tran 0.5p {stop:.4e} 0 5p {START}
++ width_p width_n launch_skip_p launch_skip_n launch_main_p launch_main_n {TAP_LIST} vcc 0 line
+xcounter tap16_p tap16_n launch_skip_p launch_skip_n launch_main_p launch_main_n line_reset
++ sel_p sel_n accept_p accept_n fb_en_p fb_en_n lap0_p lap0_n lap1_p lap1_n lap2_p lap2_n arm vcc vdd 0 lap_counter
+xvtoi vc i_main i_skip vcc vdd 0 vtoi
+
+* phase detector gates and converters
+xfeedback_gate tap16_p tap16_n fb_en_p fb_en_n feedback_p feedback_n vcc 0 lap_gate
+xreference_gate launch_main_p launch_main_n vcc enable_low reference_p reference_n vcc 0 lap_gate
+xfeedback_converter feedback_p feedback_n fb vcc vdd 0 cml2cmos
+xreference_converter reference_p reference_n ref vcc vdd 0 cml2cmos
+xenable_drop vcc enable_base enable_low 0 npn13G2 Nx=1
+xenable_base vcc enable_base 0 rppd w=0.5u l=2u
+xenable_load enable_low 0 0 rppd w=0.5u l=40u
+* arm input of the phase detector, its arming flop held in reset
+xarm_load arm vdd 0 arm_q vdd 0 pfd_dff
+
+* slice 0 and its load, 100 fF a side
+xselector {TAP_LIST} lap0_p lap0_n lap1_p lap1_n lap2_p lap2_n launch_main_p launch_main_n {codes}
++ select_p select_n vcc vdd 0 selector
+xbuffer select_p select_n slice_p slice_n vcc 0 out_buffer
+xload_p slice_p 0 cap_cmim w=8.2u l=8.2u
+xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
+
+* wire loads as in the core
+{wires()}
+
+.ic {" ".join(f"v({node})={value:.5f}" for node, value in preset.items())}
+.save {saved()}
+.option klu
+.tran 0.5p {stop:.5e} 0 {STEP_LIMIT} uic
 """
 
 
-def one_lap(vc, band, guess):
-    """Cell delay from the first pass: a straight fit through the rising edges of taps 3 to 16."""
-    name = f"line_band{band}_vc{int(round(vc * 1000)):04d}"
-    stop = SETTLE + 0.4e-9 + 24 * guess
-    started = time.time()
-    data = ngspice.run(name, lap_body(vc, band, stop), [f"v({tap}_p)-v({tap}_n)" for tap in TAP_NAMES])
-    record(name, started)
+def wires():
+    loads = {name: 3 for name in ("pulse", "step", "width", "sel", "accept", "fb_en", "feedback", "reference",
+                                  "select")}
+    loads |= {"launch_main": 10, "lap0": 10, "lap1": 10, "lap2": 10}
+    lines = [f"xwire_{name}_{side} {name}_{side} 0 cparasitic c={value}f"
+             for name, value in loads.items() for side in "pn"]
+    lines += [f"xwire_{name} {name} 0 cparasitic c=5f" for name in ("fb", "ref", "arm", "vc")]
+    return "\n".join(lines)
+
+
+PROBES = {**{name: f"v({name}_p)-v({name}_n)" for name in TAP_NAMES + ["launch_skip", "launch_main", "sel",
+                                                                         "accept", "slice"]},
+          "gated_main": "v(xline.gated_main_p)-v(xline.gated_main_n)",
+          "gated_skip": "v(xline.gated_skip_p)-v(xline.gated_skip_n)",
+          "launched": "v(xcounter.l1_p)-v(xcounter.l1_n)",
+          "vc": "v(vc)", "i_main": "v(i_main)", "i_skip": "v(i_skip)"}
+
+
+def saved():
+    return " ".join(sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(PROBES.values())))))
+
+
+def simulated(name, text):
+    return ngspice.run(name, text, list(PROBES.values()), minutes=40)
+
+
+def simulate(name, schedule, stop, preset_vc):
+    started = clock.time()
+    data = simulated(name, deck(schedule, stop, vtoi_preset(name, preset_vc)))
+    points, seconds = ngspice.statistics(name)
+    LOG.append(f"{name}: {points} points, {seconds:.1f} s transient, {clock.time() - started:.1f} s wall")
     columns = [data[key] for key in data if key != "time"]
+    run = dict(zip(PROBES, columns))
+    run["time"] = data["time"]
+    return run, points, seconds
+
+
+def examine(run, schedule, lock_delay=None):
+    """Each launch of a deck: accepted or refused, its time zero, first-pass delay and pulses per tap."""
+    t = run["time"]
+    rises = {name: measure.crossings(t, run[name], 0.0, +1) for name in TAP_NAMES}
+    main_rises = measure.crossings(t, run["launch_main"], 0.0, +1)
+    skip_rises = measure.crossings(t, run["launch_skip"], 0.0, +1)
+    gated = measure.pulses(t, run["gated_main"])
+    gated_skip = measure.pulses(t, run["gated_skip"])
+    launched_falls = measure.crossings(t, run["launched"], 0.0, -1)
     found = []
-    for tap, column in zip(TAP_NAMES, columns):
-        rising = signals.crossings(data["time"], column, 0.0, +1)
-        rising = rising[rising > SETTLE]
-        if not rising.size:
-            raise ValueError(f"{name}: {tap} never rises before {stop * 1e9:.2f} ns")
-        found.append(rising[0])
-    return np.polyfit(np.arange(3, TAPS + 1), np.array(found[2:]), 1)[0]
+    for launch in schedule.launches:
+        reference = launch["reference"]
+        mains = main_rises[(main_rises > reference) & (main_rises < reference + 2e-9)]
+        if not mains.size:
+            raise ValueError(f"no launch_main edge after the reference edge at {reference * 1e9:.3f} ns")
+        skips = skip_rises[(skip_rises > reference) & (skip_rises < mains[0])]
+        entry = dict(launch, launch_main=mains[0], launch_skip=skips[-1] if skips.size else np.nan)
+        entered = [(rise, fall) for rise, fall in gated if mains[0] - 0.2e-9 < rise < mains[0] + 0.3e-9]
+        entry["gates"] = entered + [(rise, fall) for rise, fall in gated_skip
+                                    if mains[0] - 0.3e-9 < rise < mains[0] + 0.2e-9]
+        entry["accepted"] = bool(entered)
+        if entered:
+            entry["zero"], entry["gated_fall"] = entered[-1]
+        found.append(entry)
+    accepted = [entry for entry in found if entry["accepted"]]
+    for index, entry in enumerate(accepted):
+        zero = entry["zero"]
+        if entry["kind"] in ("full", "short", "lock"):
+            first = [edges[edges > zero][0] if np.any(edges > zero) else np.nan for edges in rises.values()]
+            entry["delay"] = measure.cell_delay(first)
+        else:
+            entry["delay"] = lock_delay or accepted[0]["delay"]
+        delay = entry["delay"]
+        following = accepted[index + 1]["zero"] if index + 1 < len(accepted) else t[-1] + TAPS * delay
+        entry["edges"] = [edges[(edges >= zero + (k - 4) * delay) & (edges < following + (k - 4) * delay)]
+                          for k, edges in enumerate(rises.values(), start=1)]
+        entry["counts"] = [edges.size for edges in entry["edges"]]
+        entry["laps"] = entry["counts"][-1]
+        entry["extra"] = sum(max(0, count - LAPS) for count in entry["counts"])
+        entry["whole"] = all(count == LAPS for count in entry["counts"])
+        widths = []
+        for name in TAP_NAMES:
+            for rise, fall in measure.pulses(t, run[name]):
+                k = TAP_NAMES.index(name) + 1
+                if zero + (k - 4) * delay <= rise < following + (k - 4) * delay:
+                    widths.append((name, rise, fall - rise))
+        entry["widths"] = widths
+        entry["runts"] = [w for w in widths if w[2] < 0.5 * LAPS * delay]
+        falls = launched_falls[launched_falls > zero]
+        entry["launched_fall"] = falls[0] if falls.size else np.nan
+    for entry in found:
+        expected = 0.5 * LAPS * (entry.get("delay") or lock_delay or LOCK_DELAY)
+        entry["gate_runts"] = [gate for gate in entry["gates"] if gate[1] - gate[0] < expected]
+    return found
+
+
+def checked(entries):
+    """Launch figures of a deck's whole launches: fewest laps, pulses after lap 8, runts, and failures."""
+    failures = []
+    for entry in entries:
+        label = (f"{entry['kind']} launch at {entry['reference'] * 1e9:.3f} ns "
+                 f"(band {entry['band']}, vc {entry['vc']:.3f})")
+        if entry["gate_runts"]:
+            failures.append(f"{label}: a runt entered the line")
+        if not entry["accepted"]:
+            if entry["kind"] not in ("r4", "anchor"):
+                failures.append(f"{label}: refused")
+            continue
+        if entry["kind"] == "short":
+            continue
+        if not entry["whole"]:
+            failures.append(f"{label}: pulses per tap {entry['counts']}")
+        if entry["runts"]:
+            failures.append(f"{label}: {len(entry['runts'])} runt pulses")
+    return failures
+
+
+def single_deck(band, vc, kind="full"):
+    """One launch into the empty line at this band and vc; a short one covers the first pass only."""
+    schedule = Schedule(band, vc)
+    schedule.finish(schedule.launch(kind))
+    return schedule
+
+
+def lock_deck(band, vc):
+    """A launch into the empty line, then launches at lap 8's trailing edge and 50 ps either side (R3)."""
+    schedule = Schedule(band, vc)
+    schedule.launch("lock")
+    for spacing in (PERIOD, PERIOD + 50e-12, PERIOD - 50e-12):
+        end = schedule.launch("r3", spacing)
+    schedule.finish(end)
+    return schedule
+
+
+def accept_deck(band, vc):
+    """Second launches swept across the accept instant (R4); a refused one is followed by a launch into the
+    line emptied after lap 8."""
+    schedule = Schedule(band, vc)
+    end = schedule.launch("lock")
+    for step in ACCEPT_STEPS:
+        end = schedule.launch("r4", ACCEPT_SPACING + step)
+        if step < 0:
+            end = schedule.launch("anchor", ANCHOR_SPACING)
+    schedule.finish(end)
+    return schedule
+
+
+def run_deck(job):
+    name, schedule, preset_vc = job
+    return simulate(name, schedule, schedule.time, preset_vc)
 
 
 def crossing_vc(points, target=LOCK_DELAY):
@@ -155,123 +322,154 @@ def crossing_vc(points, target=LOCK_DELAY):
     return float("nan")
 
 
-def lock_body(vc, band, launch, stop):
-    """Pulse former, line, lap counter and vtoi with one reference edge into an empty line."""
-    tap_loads = "\n".join(f"xcw_tap{k}_{side} tap{k}_{side} vss cparasitic c=5f"
-                          for k in range(1, TAPS + 1) for side in "pn")
-    reset = launch - RESET_HOLD
-    return supplies(vc, band) + f"""
-vref_source ref_source 0 pwl(0 0 {launch - 25e-12:.5e} 0 {launch + 25e-12:.5e} {{vdd}})
-xref_driver ref_clk ref_source vdd vss sg13g2_buf_4
-vreset_source reset_source 0 pwl(0 {{vdd}} {reset:.5e} {{vdd}} {reset + 50e-12:.5e} 0)
-xreset_driver line_reset reset_source vdd vss sg13g2_buf_1
-xpulse ref_clk width_p width_n step_p step_n pulse_p pulse_n vcc vdd vss pulse_former
-xline pulse_p pulse_n step_p step_n sel_p sel_n accept_p accept_n i_main i_skip band0 band1
-+ width_p width_n launch_skip_p launch_skip_n launch_main_p launch_main_n {TAP_LIST} vcc vss line
-xcounter tap16_p tap16_n launch_skip_p launch_skip_n launch_main_p launch_main_n line_reset
-+ sel_p sel_n accept_p accept_n fb_en_p fb_en_n lap0_p lap0_n lap1_p lap1_n lap2_p lap2_n arm vcc vdd vss lap_counter
-
-* phase detector gates and the arm input as loads
-xfeedback_gate tap16_p tap16_n fb_en_p fb_en_n feedback_p feedback_n vcc vss lap_gate
-xreference_gate launch_main_p launch_main_n vcc enable_low reference_p reference_n vcc vss lap_gate
-xenable_drop vcc vcc enable_low vss npn13G2 Nx=1
-xenable_load enable_low vss vss rppd w=0.5u l=40u
-xarm_load arm_load arm vdd vss sg13g2_inv_1
-{tap_loads}
-{start(vc)}
-.tran 0.5p {stop:.4e} 0 5p uic
-"""
-
-
-def lock_run(vc, band):
-    """One launch at the lock point: eight laps, nothing after lap 8, DNL, INL, spacing and lap 8 width."""
-    launch = SETTLE + RESET_HOLD
-    stop = launch + 0.6e-9 + 152 * LOCK_DELAY
-    labels = TAP_NAMES + ["launch_skip", "launch_main", "feedback"]
-    started = time.time()
-    data = ngspice.run("line_lock", lock_body(vc, band, launch, stop),
-                       [f"v({name}_p)-v({name}_n)" for name in labels])
-    record("line_lock", started)
-    columns = [data[key] for key in data if key != "time"]
-    run = dict(zip(labels, columns))
-    t = data["time"]
-    taps = [signals.crossings(t, run[name], 0.0, +1) for name in TAP_NAMES]
-    main = signals.crossings(t, run["launch_main"], 0.0, +1)
-    skip = signals.crossings(t, run["launch_skip"], 0.0, +1)
-    if not main.size or not skip.size:
-        raise ValueError("the launch chain never rises")
-    laps = len(signals.pulses(t, run[TAP_NAMES[-1]]))
-    extra = sum(max(0, edge.size - LAPS) for edge in taps)
-    figures = {"laps": laps, "pulses_after_lap8": extra}
-    if min(edge.size for edge in taps) < LAPS:
-        LOG.append(f"line_lock: rising edges per tap {[edge.size for edge in taps]}")
-        return figures, False
-    ordered = np.array([main[0]] + [taps[k][lap] for lap in range(LAPS) for k in range(TAPS)])
-    dnl, inl = signals.dnl_inl(ordered)
+def lock_figures(entries, figures):
+    """DNL, INL, launch spacing, lap 8 width and the R3 offsets from a lock deck."""
+    lock = entries[0]
+    if not lock["accepted"] or not lock["whole"]:
+        return
+    ordered = np.array([lock["zero"]] + [lock["edges"][k][lap] for lap in range(LAPS) for k in range(TAPS)])
+    dnl, inl = measure.dnl_inl(ordered)
     step = (ordered[-1] - ordered[0]) / (LAPS * TAPS)
-    widths = {name: [fall - rise for rise, fall in signals.pulses(t, run[name])] for name in ("tap1", "tap16")}
-    LOG.append("line_lock widths ps: " + "; ".join(f"{name} " + " ".join(f"{w * 1e12:.1f}" for w in found)
-                                                   for name, found in widths.items()))
-    figures.update({"dnl_lsb": dnl, "inl_lsb": inl, "lock_step_ps": step * 1e12,
-                    "launch_spacing_error_ps": (main[0] - skip[0] - step) * 1e12,
-                    "lap8_width_ps": widths["tap16"][LAPS - 1] * 1e12})
-    return figures, laps == LAPS and extra == 0
+    tap16 = [w for w in lock["widths"] if w[0] == TAP_NAMES[-1]]
+    figures.update({"lock_delay_ps": lock["delay"] * 1e12, "lock_step_ps": step * 1e12, "dnl_lsb": dnl,
+                    "inl_lsb": inl,
+                    "launch_spacing_error_ps": (lock["launch_main"] - lock["launch_skip"] - step) * 1e12,
+                    "lap8_width_ps": tap16[LAPS - 1][2] * 1e12 if len(tap16) >= LAPS else float("nan")})
+    offsets = []
+    previous = lock
+    for entry in entries[1:]:
+        if entry["kind"] != "r3" or not entry["accepted"] or not previous.get("whole"):
+            continue
+        lap8 = [w for w in previous["widths"] if w[0] == TAP_NAMES[-1]]
+        if len(lap8) >= LAPS:
+            offsets.append(entry["gated_fall"] - (lap8[LAPS - 1][1] + lap8[LAPS - 1][2]))
+        previous = entry
+    if offsets:
+        figures["r3_offset_min_ps"] = min(offsets) * 1e12
+        figures["r3_offset_max_ps"] = max(offsets) * 1e12
+    figures["r3_whole"] = sum(1 for e in entries if e["kind"] == "r3" and e["accepted"] and e["whole"])
 
 
-def main():
-    if os.environ.get("LINE_POINT"):
-        band, vc = os.environ["LINE_POINT"].split(",")
-        print(f"delay_ps = {one_lap(float(vc), int(band), FIRST_GUESS) * 1e12:.6g}")
-        print("\n".join(LOG), file=sys.stderr)
-        return
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if os.environ.get("SIGNOFF_SEED"):
-        locked, whole = lock_run(SAMPLE_VC, SAMPLE_BAND)
-        for name, value in locked.items():
-            print(f"{name} = {value:.6g}")
-        if not whole:
-            print(f"line bench failed: {locked['laps']} laps at tap 16", file=sys.stderr)
-            sys.exit(1)
-        return
-    figures, table, rows = {}, {}, []
-    previous_slow = FIRST_GUESS
-    for band in range(BANDS):
-        points = []
-        guess = 1.25 * previous_slow if band else FIRST_GUESS
-        for vc in sorted(VC_POINTS, reverse=True):
-            delay = one_lap(vc, band, guess)
-            guess = delay
-            points.append((vc, delay))
-            rows.append((band, vc, delay))
-        previous_slow = points[0][1]
-        table[band] = sorted(points)
-    figures["delay_min_ps"] = table[0][0][1] * 1e12
-    figures["delay_max_ps"] = table[BANDS - 1][-1][1] * 1e12
-    for band, points in table.items():
-        figures[f"lock_vc_band{band}"] = crossing_vc(points)
-    # slow end of a band against the fast end of the next, inside the 0.35 to 0.85 V window
+def accept_figures(entries, figures):
+    accepted = [e for e in entries if e["kind"] == "r4" and e["accepted"]]
+    refused = [e for e in entries if e["kind"] == "r4" and not e["accepted"]]
+    figures["r4_accepted"] = len(accepted)
+    figures["r4_refused"] = len(refused)
+    lines = []
+    base = None
+    for entry in entries:
+        if entry["kind"] == "r4" and base is not None:
+            offset = (entry["launch_skip"] - base["launched_fall"]) * 1e12
+            lines.append(f"r4 launch_skip minus launched fall {offset:.1f} ps: "
+                         + ("accepted" if entry["accepted"] else "refused")
+                         + (f", pulses per tap {entry['counts']}" if entry["accepted"] else ""))
+        if entry["accepted"]:
+            base = entry
+    LOG.extend(lines)
+
+
+def simulate_all(jobs):
+    """Run the decks, side by side only in the make target, and examine each deck's launches."""
+    with ThreadPoolExecutor(min(WORKERS, len(jobs))) as pool:
+        results = list(pool.map(run_deck, jobs))
+    examined = []
+    for (name, schedule, _), (run, points, seconds) in zip(jobs, results):
+        examined.append((name, examine(run, schedule), points, seconds))
+    return examined
+
+
+def sweep_table(examined):
+    """Cell delay of each accepted sweep launch, by band, sorted by vc."""
+    table = {}
+    for _, entries, _, _ in examined:
+        for entry in entries:
+            if entry["accepted"] and entry["kind"] == "full":
+                table.setdefault(entry["band"], []).append((entry["vc"], entry["delay"]))
+    for band in table:
+        table[band].sort()
+    return table
+
+
+def end_delays(table, figures):
+    try:
+        figures["delay_min_ps"] = dict(table[0])[FAST_VC] * 1e12
+        figures["delay_max_ps"] = dict(table[BANDS - 1])[SLOW_VC] * 1e12
+    except KeyError:
+        raise ValueError("a launch at an end of the tuning range was refused") from None
+
+
+def whole_sweep(figures, rows):
+    """Every band at three vc points, the lock point, its gain and the launch tests (make line-sweep)."""
+    jobs = [(f"line_band{band}_vc{round(vc * 1000):04d}", single_deck(band, vc), vc)
+            for band in range(BANDS) for vc in (FAST_VC, MIDDLE_VC, SLOW_VC)]
+    examined = simulate_all(jobs)
+    table = sweep_table(examined)
+    rows += [(band, vc, delay) for band, points in table.items() for vc, delay in points]
+    end_delays(table, figures)
     overlap = []
     for band in range(BANDS - 1):
         slow = np.interp(0.85, [p[0] for p in table[band]], [p[1] for p in table[band]])
         fast = np.interp(0.35, [p[0] for p in table[band + 1]], [p[1] for p in table[band + 1]])
         overlap.append(slow - fast)
     figures["band_overlap_ps"] = min(overlap) * 1e12
-
-    candidates = [(abs(figures[f"lock_vc_band{band}"] - 0.6), band) for band in range(BANDS)
-                  if np.isfinite(figures[f"lock_vc_band{band}"])]
+    crossings = {band: crossing_vc(table[band]) for band in table}
+    candidates = [(abs(vc - 0.6), band) for band, vc in crossings.items() if np.isfinite(vc)]
     if not candidates:
         raise ValueError("62.5 ps is inside no band")
     _, band = min(candidates)
-    vc = figures[f"lock_vc_band{band}"]
+    vc = round(crossings[band], 3)
     figures["lock_band"] = band
-    figures["lock_vc"] = vc
-    if corner == "tt":
-        low = one_lap(vc - GAIN_STEP, band, LOCK_DELAY * 1.3)
-        high = one_lap(vc + GAIN_STEP, band, LOCK_DELAY * 1.3)
-        rows += [(band, vc - GAIN_STEP, low), (band, vc + GAIN_STEP, high)]
-        figures["line_gain_ns_per_v"] = 128 * (high - low) / (2 * GAIN_STEP) * 1e9
-    locked, whole = lock_run(vc, band)
-    figures.update(locked)
+    figures["lock_vc_sweep"] = vc
+    jobs = [("line_lock", lock_deck(band, vc), vc),
+            ("line_gain", single_deck(band, vc + GAIN_STEP, "short"), vc + GAIN_STEP)]
+    if CORNER == "tt":
+        jobs.append(("line_accept", accept_deck(band, vc), vc))
+    later = simulate_all(jobs)
+    for name, entries, _, _ in later:
+        if name == "line_lock":
+            lock_figures(entries, figures)
+        elif name == "line_accept":
+            accept_figures(entries, figures)
+    gained = [entry for entry in later[1][1] if entry["accepted"]]
+    if gained and "lock_delay_ps" in figures:
+        slope = (gained[0]["delay"] - figures["lock_delay_ps"] * 1e-12) / GAIN_STEP
+        figures["line_gain_ns_per_v"] = 128 * slope * 1e9
+        figures["lock_vc"] = vc + (LOCK_DELAY - figures["lock_delay_ps"] * 1e-12) / slope
+        rows += [(band, vc, figures["lock_delay_ps"] * 1e-12), (band, vc + GAIN_STEP, gained[0]["delay"])]
+    return examined + later
+
+
+def main():
+    figures, rows = {}, []
+    if os.environ.get("SIGNOFF_SEED"):
+        examined = simulate_all([("line_lock", single_deck(SAMPLE_BAND, SAMPLE_VC, "lock"), SAMPLE_VC)])
+        lock_figures(examined[0][1], figures)
+        if "dnl_lsb" not in figures:
+            lock = examined[0][1][0]
+            widths = " ".join(f"{width * 1e12:.0f}" for name, _, width in lock.get("widths", []) if name == "tap16")
+            raise ValueError(f"the launch at the lock point did not make 8 whole laps: pulses per tap "
+                             f"{lock.get('counts')}, tap 16 widths {widths} ps")
+    elif SWEEP:
+        examined = whole_sweep(figures, rows)
+    else:
+        # the ends of the tuning range; the whole sweep takes about 250 CPU minutes and is a make target
+        jobs = [(f"line_band{band}_vc{round(vc * 1000):04d}", single_deck(band, vc), vc)
+                for band, vc in ((0, FAST_VC), (BANDS - 1, SLOW_VC))]
+        examined = simulate_all(jobs)
+        table = sweep_table(examined)
+        rows += [(band, vc, delay) for band, points in table.items() for vc, delay in points]
+        end_delays(table, figures)
+    entries = [entry for _, found, _, _ in examined for entry in found]
+    failures = checked(entries)
+    whole = [entry for entry in entries if entry["accepted"] and entry["kind"] != "short"]
+    full = [entry for entry in whole if entry["kind"] in ("full", "lock")]
+    if full:
+        figures["launch_laps_min"] = min(entry["laps"] for entry in full)
+    figures["pulses_after_lap8"] = sum(entry["extra"] for entry in whole)
+    figures["runt_pulses"] = sum(len(entry["runts"]) for entry in whole) + \
+        sum(len(entry["gate_runts"]) for entry in entries)
+    figures["points"] = sum(points for _, _, points, _ in examined)
+    figures |= ngspice.usage()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -280,18 +478,18 @@ def main():
         writer.writerow(["band", "vc_v", "delay_ps"])
         for band, vc, delay in sorted(rows):
             writer.writerow([band, f"{vc:.4f}", f"{delay * 1e12:.3f}"])
-    (folder / "line_runs.log").write_text("\n".join(LOG) + "\n")
+    (folder / "line_runs.log").write_text("\n".join(LOG + failures) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if not whole:
-        print(f"line bench failed: {figures['laps']} laps at tap 16, {figures['pulses_after_lap8']} pulses after lap 8",
-              file=sys.stderr)
-        sys.exit(1)
+    # the launch rows judge these; the run itself has worked
+    for failure in failures:
+        print(f"launch test: {failure}", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
     except (ngspice.SimulationError, ValueError) as failure:
+        print("\n".join(LOG), file=sys.stderr)
         print(f"line bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import sys
@@ -10,20 +11,38 @@ from modulophase import measure, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 8e-9
+DELAY = PERIOD / 128
 # the whole deck does not find a DC operating point, so it starts from zero with the slow nets preset and
-# line_reset held until every bias has settled
+# line_reset held until every bias has settled; i_skip is still 2.7 mV low at 25 ns and within 0.5 mV at 30 ns
 SETTLE = 30e-9
 FIRST_REFERENCE = SETTLE + 3e-9
-PERIODS = int(os.environ.get("LOOP_PERIODS", "37"))
+CP_ENABLE = SETTLE + 1.05e-9
+# paired periods after the first reference, as many as 45 CPU minutes allow; the loop takes 22 % of the error
+# a period, so the mean of the last 8 still holds about 12 ps of a 115 ps start
+PERIODS = int(os.environ.get("LOOP_PERIODS", "14"))
 BAND = int(os.environ.get("LOOP_BAND", "2"))
-# band 2 locks near vc 0.55 V in the line bench at tt; 0.025 V below it the line is about 170 ps early
-VC_START = float(os.environ.get("LOOP_VC_START", "0.525"))
+# band 2 locks near vc 0.469 V at tt and the line is about 9.6 ps late a mV above it; held at 0.4765 V the
+# first error is about +113 ps
+VC_HELD = float(os.environ.get("LOOP_VC_HELD", "0.4765"))
+# time step ceiling; 8 and 10 ps move the 128th edges by up to 7 and 16 ps against 5 ps, 15 ps loses the pulse
+STEP = 5e-12
 CODE = 37
 SETTLED_PERIODS = 8
 # a fixture file of behavioural blocks, for closing the loop before the transistor blocks exist
 FIXTURE = os.environ.get("LOOP_FIXTURE", "")
+PROBES = {
+    "vc": "v(vc)",
+    "feedback": "v(xdut.feedback_p)-v(xdut.feedback_n)",
+    "reference": "v(xdut.reference_p)-v(xdut.reference_n)",
+    "tap16": "v(xdut.tap16_p)-v(xdut.tap16_n)",
+    "launch": "v(xdut.launch_main_p)-v(xdut.launch_main_n)",
+    "slice": "v(slice_p)-v(slice_n)",
+    "supply_vcc": "i(vcc)",
+    "supply_vdd": "i(vdd)",
+}
 
 
+@functools.lru_cache
 def preset_nodes(vc):
     """Node voltages of vtoi and the charge pump at the preset vc, from an operating point of the two alone.
 
@@ -44,12 +63,52 @@ xpump idle idle idle vc vdd 0 charge_pump
     return found
 
 
+def vc_blocks(held, start, stop):
+    """Pump, loop capacitor and vtoi from the preset nets, with the bench's supply ramp."""
+    return f"""
+vcc vcc 0 pwl(0 0 0.5n {{vcc}})
+vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
+{controls()}
+vsource_idle source_idle 0 0
+xdriver_idle idle source_idle vdd_bench 0 sg13g2_buf_1
+xpump idle idle cp_en vc vdd 0 charge_pump
+xcap vc preset vdd 0 loop_cap
+xvtoi vc i_main i_skip vcc vdd 0 vtoi
+xwire_vc vc 0 cparasitic c=5f
+{preset_lines(held, start, "")}
+.save v(vc)
+.option klu
+.tran 0.5p {stop:.3g} 0 10p uic
+"""
+
+
+def preset_lines(held, start, prefix):
+    nodes = {node.removeprefix("xdut."): value for node, value in preset_nodes(held).items()}
+    inner = " ".join(f"v({prefix}xcap.xc{unit}.1)={start:.5f}" for unit in range(1, 5))
+    return "\n".join([f".ic v(vc)={start:.5f} {inner}",
+                      ".ic " + " ".join(f"v({prefix}{node})={value:.5f}" for node, value in nodes.items())])
+
+
+def start_vc(held):
+    """The vc preset that holds vc at held once the biases are up.
+
+    vtoi's steering gate sits on vc and its channel forms as vcc ramps; ngspice takes no .ic on the
+    transistors' inner nodes, so that charge comes off the loop capacitor, about 26 mV at 0.5 V.
+    """
+    start = held
+    for step in range(2):
+        data = ngspice.run(f"loop_start{step}", vc_blocks(held, start, SETTLE), ["v(vc)"])
+        start += held - data["v(vc)"][-1]
+    return start
+
+
 def controls():
     """Control inputs through kit buffers: reset until the biases settle, then the pump."""
     levels = {
         "line_reset": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
         "preset": [(0, 0)],
-        "cp_en": [(0, 0), (SETTLE + 1e-9, 0), (SETTLE + 1.05e-9, 1)],
+        "cp_en": [(0, 0), (CP_ENABLE - 50e-12, 0), (CP_ENABLE, 1)],
         "flag_clr": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
         "band0": [(0, BAND & 1)],
         "band1": [(0, BAND >> 1 & 1)],
@@ -63,7 +122,12 @@ def controls():
     return "\n".join(lines)
 
 
-def deck(stop, preset):
+def saves(probes):
+    """Only the vectors that the probes read, so the run keeps no other node."""
+    return ".save " + " ".join(sorted({found for probe in probes for found in re.findall(r"[vi]\([\w.]+\)", probe)}))
+
+
+def deck(stop, start, probes):
     codes = " ".join(f"code{k}" for k in range(7))
     fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
     return f"""
@@ -87,61 +151,70 @@ xload_p slice_p 0 cap_cmim w=8.2u l=8.2u
 xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
 
 * preset voltages; the kit's cap_cmim holds its charge on an inner node behind 55 mohm
-.ic v(vc)={VC_START} {" ".join(f"v(xdut.xcap.xc{unit}.1)={VC_START}" for unit in range(1, 5))}
-.ic {" ".join(f"v({node})={value:.5f}" for node, value in preset.items())}
+{preset_lines(VC_HELD, start, "xdut.")}
+{saves(probes)}
 .option klu
-.tran 0.5p {stop} 0 5p uic
+.tran 0.5p {stop} 0 {STEP:.3g} uic
 """
 
 
-def main():
-    preset = preset_nodes(VC_START)
-    stop = FIRST_REFERENCE + PERIODS * PERIOD + 1e-9
-    probes = ["v(vc)", "v(xdut.feedback_p)-v(xdut.feedback_n)", "v(xdut.reference_p)-v(xdut.reference_n)",
-              "v(xdut.tap16_p)-v(xdut.tap16_n)", "v(xdut.launch_main_p)-v(xdut.launch_main_n)",
-              "v(slice_p)-v(slice_n)", "v(xdut.up)", "v(xdut.dn)", "i(vcc)", "i(vdd)"]
-    data = ngspice.run("loop", deck(stop, preset), probes, minutes=110)
-    time = data["time"]
-    vc, feedback, reference, tap16, launch, slice_clock, up, down, supply_vcc, supply_vdd = list(data.values())[1:]
+def edges(time, signal, start):
+    found = measure.crossings(time, signal, 0.0, +1)
+    return found[found > start]
 
-    feedback_edges = measure.crossings(time, feedback, 0.0, +1)
-    reference_edges = measure.crossings(time, reference, 0.0, +1)
-    if feedback_edges.size < SETTLED_PERIODS + 2 or reference_edges.size < SETTLED_PERIODS + 2:
-        raise SystemExit(f"loop: {feedback_edges.size} feedback and {reference_edges.size} reference edges")
-    # each 128th edge is paired with the launch that follows the one that made it
-    reference_after = reference_edges[reference_edges > feedback_edges[0] - PERIOD / 2]
-    errors = measure.paired_errors(reference_after, feedback_edges)
-    error, wander = measure.settled_error(reference_after, feedback_edges, SETTLED_PERIODS)
-    np.savetxt(ngspice.work_folder("loop") / "lock.txt", np.column_stack([reference_after, errors]),
+
+def main():
+    preset_vc = start_vc(VC_HELD)
+    # the last pair's window closes half a period after its reference edge
+    end = FIRST_REFERENCE + PERIODS * PERIOD + PERIOD / 2 + 1e-9
+    data = ngspice.run("loop", deck(end, preset_vc, PROBES.values()), list(PROBES.values()), minutes=75)
+    time = data["time"]
+    wave = dict(zip(PROBES, list(data.values())[1:]))
+
+    # power-up crossings come before the first launch and are dropped
+    references = edges(time, wave["reference"], FIRST_REFERENCE)
+    feedbacks = edges(time, wave["feedback"], FIRST_REFERENCE)
+    reference_times, errors = measure.pair_edges(references, feedbacks, end=time[-1])
+    if errors.size < SETTLED_PERIODS + 1:
+        raise SystemExit(f"loop: {errors.size} paired edges, fewer than {SETTLED_PERIODS + 1}")
+    first = errors[np.nonzero(reference_times > CP_ENABLE)[0][0]]
+    error, wander = measure.settled_error(errors, SETTLED_PERIODS)
+    folder = ngspice.work_folder("loop")
+    np.savetxt(folder / "lock.txt", np.column_stack([reference_times, errors]),
                header="launch edge (s), 128th edge minus launch (s)")
     grid = np.arange(time[0], time[-1], 100e-12)
-    np.savetxt(ngspice.work_folder("loop") / "vc.txt", np.column_stack([grid, np.interp(grid, time, vc)]),
+    np.savetxt(folder / "vc.txt", np.column_stack([grid, np.interp(grid, time, wave["vc"])]),
                header="time (s), vc (V)")
 
-    window = (time >= reference_edges[-SETTLED_PERIODS - 1]) & (time <= reference_edges[-1])
-    tap_rises = measure.crossings(time[window], tap16[window], 0.0, +1)
-    launches = measure.crossings(time[window], launch[window], 0.0, +1)
-    laps = tap_rises.size / (launches.size - 1) if launches.size > 1 else float("nan")
-    slices = measure.crossings(time[window], slice_clock[window], 0.0, +1)
-    vcc_level, vdd_level = (float(os.environ.get(name, default)) for name, default in
-                            (("SIGNOFF_VCC", "2.5"), ("SIGNOFF_VDD", "1.2")))
-    energy = -(np.trapezoid(supply_vcc[window], time[window]) * vcc_level
-               + np.trapezoid(supply_vdd[window], time[window]) * vdd_level)
-    power = energy / (time[window][-1] - time[window][0])
+    # settled periods: from the launch that made the first settled 128th edge to the last paired reference
+    start, stop = reference_times[-SETTLED_PERIODS - 1], reference_times[-1]
+    launches = edges(time, wave["launch"], FIRST_REFERENCE)
+    launches = launches[(launches > start - PERIOD / 4) & (launches < stop + PERIOD / 4)]
+    laps = measure.lap_counts(launches, edges(time, wave["tap16"], FIRST_REFERENCE), 8 * DELAY)
+    slices = measure.lap_counts(launches, edges(time, wave["slice"], FIRST_REFERENCE), 8 * DELAY)
+    supplies = [(wave["supply_vcc"], float(os.environ.get("SIGNOFF_VCC", "2.5"))),
+                (wave["supply_vdd"], float(os.environ.get("SIGNOFF_VDD", "1.2")))]
+    power = measure.supply_power(time, supplies, start, stop)
+    window = (time >= start) & (time <= stop)
     points, seconds = ngspice.statistics("loop")
 
-    print(f"initial_error_ps = {abs(errors[0]) * 1e12:.3f}")
-    print(f"initial_error_signed_ps = {errors[0] * 1e12:.3f}")
+    print(f"vc_preset_v = {preset_vc:.4f}")
+    print(f"vc_release_v = {np.interp(SETTLE, time, wave['vc']):.4f}")
+    print(f"first_error_ps = {first * 1e12:.3f}")
     print(f"settled_error_ps = {abs(error) * 1e12:.3f}")
     print(f"settled_error_signed_ps = {error * 1e12:.3f}")
     print(f"wander_ps = {wander * 1e12:.3f}")
-    print(f"laps = {laps:.3f}")
-    print(f"slice_edges_per_period = {slices.size / max(launches.size - 1, 1):.3f}")
-    print(f"vc_settled_v = {np.mean(vc[window]):.4f}")
+    print(f"laps = {measure.worst_count(laps, 8)}")
+    print(f"slice_edges = {measure.worst_count(slices, 1)}")
+    print(f"vc_settled_v = {np.mean(wave['vc'][window]):.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     print(f"ms_per_point = {seconds / points * 1e3:.3f}")
     print(f"points_per_period = {points / ((time[-1] - time[0]) / PERIOD):.0f}")
+    for name, value in ngspice.usage().items():
+        print(f"{name} = {value:.2f}")
+    if laps.size != SETTLED_PERIODS or np.any(laps != 8):
+        raise SystemExit(f"loop: tap 16 rises per settled period {laps.tolist()}, not 8 in each of {SETTLED_PERIODS}")
 
 
 if __name__ == "__main__":

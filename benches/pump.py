@@ -97,12 +97,10 @@ def static_run(name, points):
         [f"v({net}{index})" for index in range(len(points)) for net in ("up", "dn")]
     run = ngspice.run(name, "\n".join(body), probes)
     time = run["time"]
-    window = (time >= refs[1] - PERIOD / 2) & (time <= end)
     level = vdd() / 2
     results = []
     for index, (vc, offset) in enumerate(points):
-        current = run[f"i(vhold{index})"]
-        charge = float(np.trapezoid(current[window], time[window]))
+        charge = signals.charge(time, run[f"i(vhold{index})"], refs[1] - PERIOD / 2, end)
         up = [pulse for pulse in signals.pulses(time, run[f"v(up{index})"], level) if pulse[0] > refs[1] - PERIOD / 2]
         dn = [pulse for pulse in signals.pulses(time, run[f"v(dn{index})"], level) if pulse[0] > refs[1] - PERIOD / 2]
         if len(up) != 1 or len(dn) != 1:
@@ -169,10 +167,8 @@ def mismatch():
     results = []
     for index, vc in enumerate(MISMATCH_POINTS):
         current = run[f"i(vhold{index})"]
-        currents = []
-        for start, sign in ((up_start, 1), (dn_start, -1)):
-            window = (time >= start + 0.5e-9) & (time <= start + 1.5e-9)
-            currents.append(sign * float(np.trapezoid(current[window], time[window])) / 1e-9)
+        currents = [sign * signals.charge(time, current, start + 0.5e-9, start + 1.5e-9) / 1e-9
+                    for start, sign in ((up_start, 1), (dn_start, -1))]
         up, down = currents
         results.append((vc, up, down, 100 * (up - down) / (0.5 * (up + down))))
     return results
@@ -230,6 +226,7 @@ def main():
     figures["guard_ns"] = guard * 1e9
     figures["converter_delay_ps"] = rise * 1e12
     figures["converter_fall_delay_ps"] = fall * 1e12
+    figures |= ngspice.usage()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

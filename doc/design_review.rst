@@ -24,32 +24,34 @@ Findings on the plan
      - serious
      - Cells 1 and 2 are both multiplexer cells on one select; cells 3 to 16 carry the select devices as
        dummies.
-     - Line bench lock run: one launch into an empty line makes 8 laps and nothing after lap 8 (``laps``,
-       ``pulses_after_lap8``). The same launch at the fast and slow ends of every band is not run yet on
-       the real line.
+     - Line bench: one launch into the empty line at the fast end (band 0, vc 0.30 V) and the slow end
+       (band 3, vc 0.90 V) at every corner, with the product's tap loads (rows ``launch_laps``,
+       ``launch_after_lap8``, ``launch_runts``); make line-sweep adds both ends of every band at tt. Missed:
+       at vc 0.30 V the pulse narrows every lap and dies in lap 6 to 8 at every corner (pending).
    * - R2
      - The first replica cell sees the fresh pulse on both inputs, so two replica cells space the launch
        edges by (1-w) d0, a DNL of 0.31 LSB at the slow corner.
      - serious
      - launch_skip and launch_main are the last taps of a six-cell launch chain.
-     - Line bench ``launch_spacing_error_ps``; DNL and INL from launch_main to the 128th edge.
+     - Line bench ``launch_spacing_error_ps`` at the lock point (7.7 ps at tt, open); DNL and INL over the
+       128 steps from gated_main to the 128th edge in the mismatch samples.
    * - R3
      - At lock the launch flag is set at 136 tD while a level clear from c = 7 still holds it, so the new
        pulse leaves after one lap.
      - serious
      - L1 is the difference of two toggles: one per accepted launch's trailing edge, one per 6 to 7 count.
        Set and clear are separate edges and never race.
-     - The launch at lap 8's trailing edge and 50 ps either side passed on a behavioural ring with the
-       transistor lap counter and gates, outside signoff and not kept; it is not run yet on the real line. The cycles
-       bench at every corner is not built yet.
+     - make line-sweep at tt: three launches after the lock launch, each made 8 whole laps, but they came
+       151 to 260 ps after lap 8's trailing edge instead of at it and 50 ps either side, so the case is not
+       covered yet (pending ``line_launch_tests``). The cycles bench at every corner is not built yet.
    * - R4
      - A launch cut by the select leaves a runt that empties the line, and the PFD stays falsely paired.
      - serious
      - accept is latched while launch_skip is low; both launch gates are latch-based. The PFD is reset by
        line_reset and cp_en, and is armed once each accepted launch (see case 4 below).
-     - The sweep across the accept instant passed on a behavioural ring (whole launch or none, in 20 ps
-       steps), outside signoff and not kept; it is not run yet on the real line. The logic bench case with fb lost is not
-       built yet.
+     - make line-sweep at tt: four second launches entered whole with no runt, but all came 59 to 185 ps
+       after the launched flag fell, so the accept instant was not bracketed (pending
+       ``line_launch_tests``). The logic bench case with fb lost is not built yet.
    * - R5
      - A lost reference edge leaves UP on until the logic drops cp_en, and vc rails.
      - serious
@@ -65,19 +67,22 @@ Findings on the plan
      - RC moves 0.74 to 1.31 times over the corners, more than interpolation alone can span.
      - serious
      - A 2-bit band of switched load capacitance, chosen at start-up.
-     - Line bench tuning sweep in every band at every corner and ``band_overlap_ps``. The logic bench case
-       where no band fits is not built yet.
+     - make line-sweep: every band at vc 0.30, 0.60 and 0.90 V and ``band_overlap_ps`` at tt; the line
+       bench in CI runs the two ends of the range at every corner. The sweep at ss and ff and the logic
+       bench case where no band fits are not run yet.
    * - R8
      - A whole transistor loop takes 25 to 40 minutes at typical and more elsewhere.
      - serious
      - The whole transistor loop settles at the typical corner only; the settle and cycles runs stand in
        at every corner.
-     - Loop bench (``cpu_minutes``, ``ms_per_point``). The settle and cycles benches are not built yet.
+     - Loop bench (``cpu_minutes``, ``ms_per_point``, ``bench_cpu_minutes``). The settle and cycles benches
+       are not built yet.
    * - R9
      - Coherent edge offsets over eight laps shrink the line's pulse to 350 to 390 ps.
      - serious
      - The selector sets on edge n and clears on edge n+8.
-     - Line bench ``lap8_width_ps`` across the mismatch samples. The selector rows are not built yet.
+     - Line bench ``lap8_width_ps`` at the lock point in the mismatch samples (344 ps at tt, below the
+       plan's 350 ps). The selector rows are not built yet.
    * - R10
      - The lap code changes while taps 1 to 8 are high, so a plain gate passes two short pulses for 56
        codes.
@@ -94,7 +99,76 @@ Findings on the plan
      - The current budget did not add up.
      - moderate
      - The budget counts the replica chain, input stage, decodes and level shifters.
-     - The loop bench prints ``power_mw``; the power row's cycles bench is not built yet.
+     - The loop bench prints ``power_mw`` over its settled periods; the power row's cycles bench and the
+       current of each block are not built yet.
+
+Findings on the first loop
+--------------------------
+
+The first transistor loop was read again, with its netlists, benches and records, and without new
+simulation. The table gives the state of each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The reference path is one launch gate short of the ring path, so the wrap step is tD + g, about
+       0.45 LSB of DNL in every sample.
+     - serious
+     - Not made yet: a dummy launch gate, enable held and loaded like gated_main, ahead of the reference
+       gate.
+     - Not covered yet. The line bench takes edge 0 at gated_main; the wrap step is not measured.
+   * - L2
+     - The line bench tuned an unloaded line, so its lock vc sat 80 mV above the loop's and the fast end
+       at ss moved above 62.5 ps.
+     - serious
+     - The line bench carries the selector with its output buffer and load on the taps, the counter clock
+       and feedback gate on tap 16, the reference gate and converters and the PFD's arm input. The cell is
+       not resized yet.
+     - Line bench at every corner: the fast end at ss is 63.6 ps (pending). make line-sweep puts band 2's
+       lock near 0.41 V at tt against the loop bench's 0.471 V, outside the 10 mV asked (pending
+       ``lock_vc_agreement``).
+   * - L3
+     - The loop bench divided the tap 16 rises of 8 periods by 7 and printed 9.14 laps.
+     - serious
+     - Rises counted per period from launch k + 8 tD to launch k+1 + 8 tD, exactly 8 in every settled
+       period.
+     - ``measure.lap_counts`` and ``worst_count`` with tests of 7, 8 and 9 laps; loop bench ``laps``.
+   * - L4
+     - The loop bench paired edges from power-up by nearest edge and printed a first error of 8.9 ps where
+       it was about +300 ps.
+     - serious
+     - Edges before the first reference dropped; each 128th edge paired one to one with the reference of
+       the launch after its own; a missing or doubled edge fails.
+     - ``measure.pair_edges`` with tests of a known sequence, a missing and a reused edge; loop bench
+       ``first_error_ps`` (at least 100 ps).
+   * - L5
+     - The line bench's lock run started every node at 0 V and failed at every corner and sample.
+     - serious
+     - Supplies ramped, vtoi's nets preset, line_reset held 30 ns before each launch, one deck a point.
+     - Line bench at tt, ss, ff and in the 10 samples.
+   * - L6
+     - Power is 61.4 mW against 60 mW.
+     - moderate
+     - Not made yet.
+     - Loop bench ``power_mw`` (61.3 mW at tt, pending); the cycles bench is not built yet.
+   * - L7
+     - Level-shifted lower pairs reach 1.7 to 2.0 V collector to emitter at ff.
+     - moderate
+     - Not made yet.
+     - Not covered yet: no bench prints the largest collector-to-emitter voltage.
+   * - L8
+     - The loop bench passed its 110-minute limit on a clean clone, holding 6.5 GB.
+     - serious
+     - The loop bench saves only what it reads, runs 14 periods from a preset 115 ps off lock, and keeps the
+       5 ps step, because 6 to 10 ps moved the 128th edge by 1.9 to 16 ps.
+     - Each bench prints ``bench_cpu_minutes`` and ``bench_memory_mb``; the README's table of CI's own run.
 
 Cases from a second review
 --------------------------

@@ -59,6 +59,48 @@ Start from zero with supplies ramped
    the ramp ran at 98 ps instead of 65 ps. The loop bench holds line_reset for 30 ns before the first
    reference edge; the line bench takes an operating point instead.
 
+Pulse dying at the fast end of the range
+   Open: on the loaded line a launch into the empty line at vc 0.30 V narrows every lap, faster each
+   lap, and dies: at tt in band 0 the tap 16 pulse goes 329, 313, 297, 277, 251, 214 and 136 ps and lap 8
+   never comes; it dies in lap 8 at ss and after lap 6 at ff, and in every band at tt. At vc 0.60 and
+   0.90 V all 8 laps pass whole (band 0 at 0.90 V: 585 to 502 ps). It is the runaway of the pulse
+   narrowing above: at the fast end 8 tD is short against the loaded output time constant, and with w
+   near 0.9 each cell follows tap k-2. A shorter output time constant at the fast end (buffered taps for
+   the selector, or more output stage current) or a wider launch there is the fix to try. Line bench,
+   make line-sweep at tt and single decks at ss and ff, schematic.
+
+Loaded line over the corners
+   Open: with the product's tap loads the fast end (band 0, vc 0.30 V) is 48.3 ps at tt, 63.6 ps at ss
+   and 38.4 ps at ff, and the slow end (band 3, vc 0.90 V) 106.0, 136.7 and 83.3 ps. At ss the fast end
+   misses 56.8 ps and is above 62.5 ps, so band 0 cannot lock there, and the slow end breaks the 120 ps
+   ceiling. The cell needs both a faster fast end and less corner spread.
+
+Launch spacing
+   Open: launch_main minus launch_skip is 69.3 ps against a ring step of 61.6 ps at the lock point at tt,
+   an error of 7.7 ps (0.12 LSB). launch_main carries the reference gate, a launch gate, a counter shift,
+   the selector's tap load and 10 fF, so the last replica cell is slower than a ring cell. launch_skip and
+   launch_main should be loaded like the taps.
+
+Lap 8 width
+   Open: the lap 8 pulse at tap 16 is 344 ps wide at the lock point at tt, below the plan's 350 ps.
+
+Slow follow of vc
+   After a vc step i_main and i_skip settle with a time constant of about 8 ns (vtoi and the line's
+   tails), so a deck cannot step vc between launches in less than about 25 ns. The line bench runs one
+   deck for each band and vc, each from its own start. A band step in a running deck also took 2 ns or
+   more to show; the cause is not found.
+
+Line bench cost
+   With the product's tap loads a line deck costs 70 to 100 ms CPU a point (about 3 Newton iterations),
+   and a 20 ps step ceiling lost the ring's pulse after one lap. The 30 ns start is about 6,000 points, 7
+   to 8 CPU minutes a deck, so the whole sweep (12 points, lock, gain and launch tests) takes about 250
+   CPU minutes a corner. The line bench in CI runs the two ends of the range at each corner and the lock
+   point in each sample; the whole sweep is make line-sweep.
+
+Step lost at the stop time
+   Open: one deck (band 2, vc 0.90 V, tt) stopped with a time step too small exactly at its stop time, at
+   vdd_bench's branch, with trap and with gear. The run is treated as failed.
+
 Lap control
 -----------
 
@@ -73,6 +115,11 @@ Refused launch toggling the launched flag
    when L1 cleared between launch_skip's fall (7 tD) and launch_main's fall (8 tD), so L1 stayed set over
    an empty line. accept is held once more in a latch closed while launch_main is high, and the toggle
    takes that held value.
+
+Dead pulse leaving the counter stuck
+   Open: once a launch dies in the ring, L1 stays set and c never reaches 7, so every later reference
+   edge is refused until line_reset. A 0.5 ns line_reset pulse did not clear L1 at tt or ss (it did at
+   ff). dll_ctrl must see the missing fb edges and hold line_reset long enough.
 
 Slow release of line_reset
    A 100 kohm pull-up in the reset level shifter released the counter about 2 ns late, so a launch 1 ns
@@ -171,6 +218,13 @@ Icp against the missing-reference step
    reference to 59.6 mV against 60 mV, because the step is Icp times the guard time. Icp stays at about
    45.5 uA at tt until the guard time is steadier over the corners.
 
+Pump current read from the samples inside its window
+   The pump bench integrated each current over the time points inside a 1 ns window and divided by 1 ns.
+   With steps of up to 50 ps the points covered less than the window, so Icp read 45.6 uA where it is
+   48.1 uA at tt, and up and down could read apart by a step's share. The window's bounds are now
+   interpolated (``measure.charge``). The pump mismatch at ss reads 7.0 % instead of 7.8 %, so most of it
+   is real.
+
 Converter delay
    Open: cml2cmos takes 173 ps rising and 208 ps falling at tt. The mirror-load comparator's output
    stage sets it.
@@ -211,6 +265,41 @@ No operating point for the whole deck
 Preset lost behind the capacitor's resistance
    An initial condition on vc alone did not hold: the kit's cap_cmim keeps its charge on an inner node
    behind 55 mohm, which started at zero and pulled vc to 0.05 V. The inner nodes are preset as well.
+
+vc lost at power-up
+   With vc preset to 0.525 V the loop bench released the line at 0.497 V, and its first error was about
+   +316 ps where about +170 ps was planned. vtoi's 200 um steering pmos has its gate on vc, and ngspice takes
+   no initial condition on a transistor's inner nodes, so the channel forms as vcc ramps and its charge comes
+   off the loop capacitor (25 to 28 mV). Removing vtoi from a trial deck removed the drop. The loop bench now
+   finds the preset that leaves vc at the wanted value at release, from two 30 ns runs of the pump, loop_cap
+   and vtoi alone.
+
+Edges paired from power-up
+   The loop bench took edges from t = 0 and paired each reference edge with the nearest feedback edge, so a
+   feedback edge could be used twice and power-up crossings counted. Its first error printed as 8.9 ps was
+   about +300 ps. Edges before the first reference are now dropped and each 128th edge is paired one to one
+   with the reference edge of the launch after the one that made it; a missing or doubled edge fails the
+   run (``measure.pair_edges``).
+
+Lap count divided by one period too few
+   The loop bench divided the tap 16 rises of 8 periods by 7 and printed 9.14 laps; a lock a lap short would
+   have printed 8.000. Tap 16 rises are now counted in each period from launch k + 8 tD to launch k+1 + 8 tD
+   (``measure.lap_counts``), and every settled period must count exactly 8.
+
+Loop bench memory
+   The loop bench kept every node of the deck for every time point, 6.5 GB. It now saves only the vectors
+   that it reads, 174 MB.
+
+Loop bench time step
+   A step ceiling above 5 ps does not hold the 128th edge: against 5 ps, 6 ps moved it by up to 1.9 ps, 8 ps
+   by 7.2 ps, 10 ps by 15.8 ps, and at 15 ps the ring lost its pulse in the second period (start plus 3
+   periods at tt, outside signoff, not kept). The moves grow with the square of the step, so the 5 ps run is
+   itself about 1.4 to 4.5 ps off on the first corrections. The ceiling stays at 5 ps.
+
+Repeated time rows
+   ngspice writes repeated time rows at a source's breakpoint once wrdata rounds to ten digits, and
+   ``measure.crossings`` refuses a time that does not rise. ``ngspice.read_data`` keeps the first row of
+   each time.
 
 Pump replica loop not preset
    In a 14-period run from a late start the loop pulled vc through the lock point to the fast end, and up

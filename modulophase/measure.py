@@ -78,18 +78,101 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
-def paired_errors(reference_edges, feedback_edges):
-    """feedback minus reference for each reference edge, against the feedback edge nearest to it."""
-    reference_edges, feedback_edges = _vectors(reference_edges), _vectors(feedback_edges)
-    (reference_edges,), (feedback_edges,) = reference_edges, feedback_edges
-    nearest = np.abs(feedback_edges[None, :] - reference_edges[:, None]).argmin(axis=1)
-    return feedback_edges[nearest] - reference_edges
+def pair_edges(references, feedbacks, end=None):
+    """Each 128th edge against the reference edge of the launch after the one that made it.
+
+    The edge made by launch k falls within half a period of reference k+1, so each reference edge after
+    the first owns the window from half a period after the one before it to half a period after itself.
+    Feedback edges before the first reference are left out, and so are windows that the run's end cuts.
+    Returns the paired reference times and the errors, feedback minus reference.
+    """
+    (references,), (feedbacks,) = _vectors(references), _vectors(feedbacks)
+    if references.size < 2 or np.any(np.diff(references) <= 0) or np.any(np.diff(feedbacks) < 0):
+        raise ValueError("pairing needs two or more rising reference edges and feedback edges in order")
+    half = np.median(np.diff(references)) / 2
+    end = np.inf if end is None else end
+    feedbacks = feedbacks[feedbacks > references[0]]
+    paired, errors = [], []
+    for before, reference in zip(references[:-1], references[1:]):
+        if reference + half > end:
+            break
+        inside = feedbacks[(feedbacks > before + half) & (feedbacks <= reference + half)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} feedback edges against the reference edge at {reference * 1e9:.3f} ns")
+        paired.append(reference)
+        errors.append(inside[0] - reference)
+    if not paired:
+        raise ValueError("no reference edge has a whole window before the end")
+    return np.array(paired), np.array(errors)
 
 
-def settled_error(reference_edges, feedback_edges, periods=8):
-    """Mean error and its wander (largest minus smallest) over the last periods reference edges."""
-    errors = paired_errors(reference_edges, feedback_edges)
+def settled_error(errors, periods=8):
+    """Mean error and its wander (largest minus smallest) over the last periods paired errors."""
+    (errors,) = _vectors(errors)
     if errors.size < periods:
         raise ValueError(f"{errors.size} paired edges, fewer than {periods}")
     last = errors[-periods:]
     return float(np.mean(last)), float(np.max(last) - np.min(last))
+
+
+def lap_counts(launches, rises, offset):
+    """Rises of tap 16 in each period, counted from launch k + offset to launch k+1 + offset.
+
+    With offset = 8 tD both bounds fall half a lap from any tap 16 edge, so a lock a lap long or short
+    shows as 9 or 7 in every period.
+    """
+    (launches,), (rises,) = _vectors(launches), _vectors(rises)
+    if launches.size < 2 or np.any(np.diff(launches) <= 0):
+        raise ValueError("counting needs two or more rising launch edges")
+    if not 0 < offset < np.min(np.diff(launches)):
+        raise ValueError("the offset must lie inside a period")
+    bounds = launches + offset
+    return np.array([np.count_nonzero((rises > low) & (rises <= high)) for low, high in zip(bounds[:-1], bounds[1:])])
+
+
+def worst_count(counts, expected):
+    """The count farthest from the expected one; on a tie, the first of them."""
+    (counts,) = _vectors(counts)
+    return int(counts[np.argmax(np.abs(counts - expected))])
+
+
+def _window(time, values, start, stop):
+    """Samples inside [start, stop] with both bounds interpolated in."""
+    time, values = _vectors(time, values)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise strictly")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the window lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return grid, np.interp(grid, time, values)
+
+
+def charge(time, current, start, stop):
+    """Integral of a current over [start, stop], trapezoidal."""
+    grid, values = _window(time, current, start, stop)
+    return float(np.trapezoid(values, grid))
+
+
+def supply_power(time, supplies, start, stop):
+    """Mean power that the sources deliver over [start, stop]; each supply is (current, volts).
+
+    The current is ngspice's i(source), which flows into the positive terminal, so a source that delivers
+    power shows a negative current.
+    """
+    if not supplies:
+        raise ValueError("no supply given")
+    energy = sum(-charge(time, current, start, stop) * volts for current, volts in supplies)
+    return energy / (stop - start)
+
+
+def cell_delay(tap_edges, first=3):
+    """Cell delay as the slope of a straight fit of tap k's edge against k, over taps first to the last."""
+    (tap_edges,) = _vectors(tap_edges)
+    taps = np.arange(1, tap_edges.size + 1)
+    used = taps >= first
+    if np.count_nonzero(used) < 3:
+        raise ValueError("a delay fit needs three or more taps")
+    if np.any(np.diff(tap_edges[used]) <= 0):
+        raise ValueError("tap edges must rise along the line")
+    return float(np.polyfit(taps[used], tap_edges[used], 1)[0])

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -77,9 +78,14 @@ def read_data(path):
     names = lines[0].split()
     if not names:
         raise SimulationError(f"{path}: no vector names")
-    rows = np.loadtxt(lines[1:], ndmin=2)
+    try:
+        rows = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as garbled:
+        raise SimulationError(f"{path}: {garbled}") from None
     if rows.shape[0] < 2 or rows.shape[1] != len(names):
         raise SimulationError(f"{path}: {rows.shape} does not fit {len(names)} vectors")
+    # ten digits merge the tiny steps that ngspice takes at a source's breakpoint; the first row of a time stays
+    rows = rows[np.concatenate([[True], rows[1:, 0] > np.maximum.accumulate(rows[:-1, 0])])]
     return {name.lower(): rows[:, index] for index, name in enumerate(names)}
 
 
@@ -91,3 +97,10 @@ def statistics(name):
     if not points or not seconds:
         raise SimulationError(f"{name}: the log gives no transient statistics")
     return int(points[1]), float(seconds[1])
+
+
+def usage():
+    """CPU minutes of this bench and its ngspice runs, and the largest resident memory of one run in MB."""
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+    return {"bench_cpu_minutes": seconds / 60, "bench_memory_mb": max(own.ru_maxrss, runs.ru_maxrss) / 1024}

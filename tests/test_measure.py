@@ -109,17 +109,162 @@ def test_worst_is_the_largest_magnitude_in_either_order():
         measure.worst([])
 
 
+PERIOD = 8e-9
+
+
+def loop_edges(errors, first=3e-9):
+    """Reference edges every period and the 128th edge of each launch, erring by the given amounts."""
+    references = first + np.arange(len(errors) + 1) * PERIOD
+    return references, references[1:] + np.array(errors)
+
+
+def test_pair_edges_known_sequence_and_sign():
+    errors = [-150e-12, 120e-12, -3.5e-9, 3.5e-9, 10e-12]
+    references, feedbacks = loop_edges(errors)
+    paired, found = measure.pair_edges(references, feedbacks)
+    assert found == pytest.approx(errors, abs=1e-15)
+    assert paired == pytest.approx(references[1:])
+
+
+def test_pair_edges_drops_edges_before_the_first_reference():
+    references, feedbacks = loop_edges([40e-12, 30e-12, 20e-12])
+    early = np.concatenate([[0.2e-9, 1.1e-9], feedbacks])
+    assert measure.pair_edges(references, early)[1] == pytest.approx([40e-12, 30e-12, 20e-12], abs=1e-15)
+
+
+def test_pair_edges_leaves_out_a_window_cut_by_the_end():
+    references, feedbacks = loop_edges([40e-12, 30e-12, 20e-12])
+    paired, found = measure.pair_edges(references, feedbacks[:-1], end=references[-1] + 1e-9)
+    assert found == pytest.approx([40e-12, 30e-12], abs=1e-15)
+
+
+def test_pair_edges_refuses_a_missing_edge():
+    references, feedbacks = loop_edges([40e-12, 30e-12, 20e-12, 10e-12])
+    with pytest.raises(ValueError):
+        measure.pair_edges(references, np.delete(feedbacks, 1))
+
+
+def test_pair_edges_refuses_a_reused_edge():
+    references, feedbacks = loop_edges([40e-12, 30e-12, 20e-12, 10e-12])
+    with pytest.raises(ValueError):
+        measure.pair_edges(references, np.sort(np.append(feedbacks, feedbacks[2])))
+
+
+def test_pair_edges_refuses_garbled_input():
+    references = 3e-9 + np.arange(5) * PERIOD
+    with pytest.raises(ValueError):
+        measure.pair_edges(references[::-1], references)
+    with pytest.raises(ValueError):
+        measure.pair_edges(references[:1], references[:1])
+    with pytest.raises(ValueError):
+        measure.pair_edges(references, [np.nan])
+
+
 def test_settled_error_sign_and_wander():
-    reference = np.arange(20) * 8e-9
-    feedback = reference - 20e-12
-    feedback[-1] -= 10e-12
-    error, wander = measure.settled_error(reference, feedback, periods=8)
+    errors = np.full(20, -20e-12)
+    errors[-1] -= 10e-12
+    error, wander = measure.settled_error(errors, periods=8)
     assert error == pytest.approx(-(20e-12 * 8 + 10e-12) / 8)
     assert wander == pytest.approx(10e-12)
-    late, _ = measure.settled_error(reference, reference + 20e-12, periods=8)
+    late, _ = measure.settled_error(-errors[::-1], periods=8)
     assert late == pytest.approx(20e-12)
 
 
 def test_settled_error_needs_enough_edges():
     with pytest.raises(ValueError):
-        measure.settled_error(np.arange(4) * 8e-9, np.arange(4) * 8e-9, periods=8)
+        measure.settled_error(np.zeros(4), periods=8)
+
+
+def lapping(laps_per_period, periods=6, lap=1e-9, first=3e-9):
+    """Launch edges every period and tap 16 rises a lap apart after each launch, a lap of 1 ns."""
+    launches = first + np.arange(periods + 1) * PERIOD
+    rises = np.concatenate([launch + lap * np.arange(1, laps_per_period + 1) for launch in launches])
+    return launches, rises
+
+
+@pytest.mark.parametrize("laps", [7, 8, 9])
+def test_lap_counts_find_seven_eight_and_nine(laps):
+    launches, rises = lapping(laps, lap=PERIOD / laps)
+    counts = measure.lap_counts(launches, rises, PERIOD / 16)
+    assert counts.size == launches.size - 1
+    assert np.all(counts == laps)
+
+
+def test_lap_counts_see_a_ninth_lap_in_one_period():
+    launches, rises = lapping(8)
+    rises = np.sort(np.append(rises, launches[3] + 7.5e-9))
+    counts = measure.lap_counts(launches, rises, PERIOD / 16)
+    assert list(counts) == [8, 8, 8, 9, 8, 8]
+
+
+def test_lap_counts_refuse_bad_input():
+    launches, rises = lapping(8)
+    with pytest.raises(ValueError):
+        measure.lap_counts(launches[:1], rises, PERIOD / 16)
+    with pytest.raises(ValueError):
+        measure.lap_counts(launches, rises, 2 * PERIOD)
+    with pytest.raises(ValueError):
+        measure.lap_counts(launches[::-1], rises, PERIOD / 16)
+    with pytest.raises(ValueError):
+        measure.lap_counts(launches, [np.nan], PERIOD / 16)
+
+
+def test_worst_count_in_either_order():
+    assert measure.worst_count([8, 8, 9, 8], 8) == 9
+    assert measure.worst_count([8, 6, 9, 8], 8) == 6
+    assert measure.worst_count([8, 9, 6, 8], 8) == 6
+    assert measure.worst_count([9, 7], 8) == 9
+    assert measure.worst_count([7, 9], 8) == 7
+    with pytest.raises(ValueError):
+        measure.worst_count([], 8)
+
+
+def test_charge_of_a_known_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time >= 2e-9) & (time < 4e-9), 50e-6, 0.0)
+    assert measure.charge(time, current, 0.0, 10e-9) == pytest.approx(100e-15, rel=1e-3)
+    assert measure.charge(time, current, 3e-9, 10e-9) == pytest.approx(50e-15, rel=1e-3)
+    assert measure.charge(time, -current, 0.0, 10e-9) == pytest.approx(-100e-15, rel=1e-3)
+
+
+def test_charge_interpolates_the_window_bounds():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.charge(time, np.array([0.0, 2.0, 2.0]), 0.5, 1.5) == pytest.approx(1.75)
+
+
+def test_charge_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.charge(time, np.ones(11), 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        measure.charge(time, np.ones(11), 0.6e-9, 0.4e-9)
+    with pytest.raises(ValueError):
+        measure.charge(time, np.ones(10), 0.0, 1e-9)
+
+
+def test_supply_power_sign_and_scale():
+    time = np.linspace(0, 8e-9, 801)
+    vcc = np.full(time.size, -20e-3)
+    vdd = np.full(time.size, -1.5e-3)
+    assert measure.supply_power(time, [(vcc, 2.5), (vdd, 1.2)], 0.0, 8e-9) == pytest.approx(51.8e-3)
+    assert measure.supply_power(time, [(vdd, 1.2), (vcc, 2.5)], 0.0, 8e-9) == pytest.approx(51.8e-3)
+    assert measure.supply_power(time, [(-vcc, 2.5)], 0.0, 8e-9) == pytest.approx(-50e-3)
+    with pytest.raises(ValueError):
+        measure.supply_power(time, [], 0.0, 8e-9)
+
+
+def test_cell_delay_known_slope():
+    edges = 30e-12 + 62.5e-12 * np.arange(1, 17)
+    edges[:2] += 9e-12
+    assert measure.cell_delay(edges) == pytest.approx(62.5e-12, rel=1e-9)
+    assert measure.cell_delay(2 * edges) == pytest.approx(125e-12, rel=1e-9)
+
+
+def test_cell_delay_refuses_bad_input():
+    edges = 62.5e-12 * np.arange(1, 17)
+    with pytest.raises(ValueError):
+        measure.cell_delay(edges[::-1])
+    with pytest.raises(ValueError):
+        measure.cell_delay(edges[:4])
+    with pytest.raises(ValueError):
+        measure.cell_delay(np.append(edges[:-1], np.nan))
