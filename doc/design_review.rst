@@ -132,7 +132,7 @@ simulation. The table gives the state of each finding.
        and feedback gate on tap 16, the reference gate and converters and the PFD's arm input. The cell is
        not resized yet.
      - Line bench at every corner: the fast end at ss is 63.6 ps (pending). make line-sweep puts band 2's
-       lock near 0.41 V at tt against the loop bench's 0.471 V, outside the 10 mV asked (pending
+       lock near 0.41 V at tt against the loop bench's 0.470 V, outside the 10 mV asked (pending
        ``lock_vc_agreement``).
    * - L3
      - The loop bench divided the tap 16 rises of 8 periods by 7 and printed 9.14 laps.
@@ -168,7 +168,8 @@ simulation. The table gives the state of each finding.
      - serious
      - The loop bench saves only what it reads, runs 14 periods from a preset 115 ps off lock, and keeps the
        5 ps step, because 6 to 10 ps moved the 128th edge by 1.9 to 16 ps.
-     - Each bench prints ``bench_cpu_minutes`` and ``bench_memory_mb``; the README's table of CI's own run.
+     - Each bench prints ``bench_cpu_minutes`` and ``bench_memory_mb``; the README's table of CI's own run
+       (85.5 minutes in all). The loop bench took 56.6 CPU minutes against 45 (pending ``loop_cpu_time``).
 
 Cases from a second review
 --------------------------

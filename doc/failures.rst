@@ -62,7 +62,7 @@ Start from zero with supplies ramped
 Pulse dying at the fast end of the range
    Open: on the loaded line a launch into the empty line at vc 0.30 V narrows every lap, faster each
    lap, and dies: at tt in band 0 the tap 16 pulse goes 329, 313, 297, 277, 251, 214 and 136 ps and lap 8
-   never comes; it dies in lap 8 at ss and after lap 6 at ff, and in every band at tt. At vc 0.60 and
+   never comes; at ss it makes 7 laps and at ff 5, and at tt it dies in every band. At vc 0.60 and
    0.90 V all 8 laps pass whole (band 0 at 0.90 V: 585 to 502 ps). It is the runaway of the pulse
    narrowing above: at the fast end 8 tD is short against the loaded output time constant, and with w
    near 0.9 each cell follows tap k-2. A shorter output time constant at the fast end (buffered taps for
@@ -295,6 +295,13 @@ Loop bench time step
    by 7.2 ps, 10 ps by 15.8 ps, and at 15 ps the ring lost its pulse in the second period (start plus 3
    periods at tt, outside signoff, not kept). The moves grow with the square of the step, so the 5 ps run is
    itself about 1.4 to 4.5 ps off on the first corrections. The ceiling stays at 5 ps.
+
+Loop settling against its CPU time
+   Open: the loop removes about 21 % of the 128th edge's error a period (a fit of the loop bench's 14
+   errors in CI, residuals under 0.6 ps), about twice the 0.10 that Icp, the 5 pF capacitor and the line
+   gain predict. From 115 ps it needs about 23 periods to settle within 2 ps, about 80 CPU minutes at a
+   5 ps step, where the loop bench may take 45. The bench runs 14 periods (56.6 CPU minutes in CI), and the
+   mean of its last 8 still holds about 12 ps of the start. The deck's cost a point is the lever left.
 
 Repeated time rows
    ngspice writes repeated time rows at a source's breakpoint once wrdata rounds to ten digits, and
