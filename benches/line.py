@@ -51,13 +51,12 @@ LOG = []
 
 def vtoi_preset(name, vc):
     """vtoi's nets at this vc, from an operating point of vtoi alone; they settle slowly from zero."""
-    log = ngspice.run_log(f"{name}_preset", f"""
+    found = ngspice.node_voltages(f"{name}_preset", f"""
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 vvc vc 0 {vc:.4f}
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
-""", ["op", "print all"])
-    found = {net: float(value) for net, value in re.findall(r"(?m)^(xvtoi\.[\w.]+|i_main|i_skip) = (\S+)$", log)}
+""", r"xvtoi\.[\w.]+|i_main|i_skip")
     if not set(VTOI_NETS) <= set(found):
         raise ngspice.SimulationError("line: the preset operating point lacks vtoi's nets")
     return {"vc": vc} | {net: found[net] for net in VTOI_NETS}
@@ -234,18 +233,11 @@ def examine(run, schedule, lock_delay=None):
             entry["delay"] = lock_delay or accepted[0]["delay"]
         delay = entry["delay"]
         following = accepted[index + 1]["zero"] if index + 1 < len(accepted) else t[-1] + TAPS * delay
-        entry["edges"] = [edges[(edges >= zero + (k - 4) * delay) & (edges < following + (k - 4) * delay)]
-                          for k, edges in enumerate(rises.values(), start=1)]
-        entry["counts"] = [edges.size for edges in entry["edges"]]
-        entry["laps"] = entry["counts"][-1]
-        entry["extra"] = sum(max(0, count - LAPS) for count in entry["counts"])
-        entry["whole"] = all(count == LAPS for count in entry["counts"])
+        entry |= measure.launch_tally(list(rises.values()), zero, following, delay, LAPS)
         widths = []
-        for name in TAP_NAMES:
-            for rise, fall in measure.pulses(t, run[name]):
-                k = TAP_NAMES.index(name) + 1
-                if zero + (k - 4) * delay <= rise < following + (k - 4) * delay:
-                    widths.append((name, rise, fall - rise))
+        for tap, name in enumerate(TAP_NAMES, start=1):
+            low, high = measure.launch_window(tap, zero, following, delay)
+            widths += [(name, rise, fall - rise) for rise, fall in measure.pulses(t, run[name]) if low <= rise < high]
         entry["widths"] = widths
         entry["runts"] = [w for w in widths if w[2] < 0.5 * LAPS * delay]
         falls = launched_falls[launched_falls > zero]
@@ -310,16 +302,6 @@ def accept_deck(band, vc):
 def run_deck(job):
     name, schedule, preset_vc = job
     return simulate(name, schedule, schedule.time, preset_vc)
-
-
-def crossing_vc(points, target=LOCK_DELAY):
-    """vc at which the delay passes the target, by linear interpolation; nan outside the points."""
-    vcs, delays = np.array([p[0] for p in points]), np.array([p[1] for p in points])
-    for index in range(len(vcs) - 1):
-        low, high = delays[index], delays[index + 1]
-        if (low - target) * (high - target) <= 0 and high != low:
-            return vcs[index] + (target - low) * (vcs[index + 1] - vcs[index]) / (high - low)
-    return float("nan")
 
 
 def lock_figures(entries, figures):
@@ -412,7 +394,7 @@ def whole_sweep(figures, rows):
         fast = np.interp(0.35, [p[0] for p in table[band + 1]], [p[1] for p in table[band + 1]])
         overlap.append(slow - fast)
     figures["band_overlap_ps"] = min(overlap) * 1e12
-    crossings = {band: crossing_vc(table[band]) for band in table}
+    crossings = {band: measure.level_crossing(*zip(*table[band]), LOCK_DELAY) for band in table}
     candidates = [(abs(vc - 0.6), band) for band, vc in crossings.items() if np.isfinite(vc)]
     if not candidates:
         raise ValueError("62.5 ps is inside no band")

@@ -48,16 +48,14 @@ def preset_nodes(vc):
 
     Their compensation and bias nets settle over hundreds of ns from zero, far longer than the settle time.
     """
-    log = ngspice.run_log("loop_preset", f"""
+    found = {f"xdut.{name}": value for name, value in ngspice.node_voltages("loop_preset", f"""
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 vvc vc 0 {vc}
 vidle idle 0 0
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
 xpump idle idle idle vc vdd 0 charge_pump
-""", ["op", "print all"])
-    found = {f"xdut.{name}": float(value) for name, value in
-             re.findall(r"(?m)^((?:xvtoi|xpump)\.[\w.]+|i_main|i_skip) = (\S+)$", log)}
+""", r"(?:xvtoi|xpump)\.[\w.]+|i_main|i_skip").items()}
     if not {"xdut.i_main", "xdut.i_skip", "xdut.xpump.rep", "xdut.xpump.cz"} <= set(found):
         raise SystemExit("loop: the preset operating point lacks vtoi's or the pump's nets")
     return found

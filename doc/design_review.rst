@@ -33,8 +33,9 @@ Findings on the plan
        edges by (1-w) d0, a DNL of 0.31 LSB at the slow corner.
      - serious
      - launch_skip and launch_main are the last taps of a six-cell launch chain.
-     - Line bench ``launch_spacing_error_ps`` at the lock point (7.7 ps at tt, open); DNL and INL over the
-       128 steps from gated_main to the 128th edge in the mismatch samples.
+     - Line bench ``launch_spacing_error_ps`` at the lock point: 4.5 to 11.2 ps in the mismatch samples
+       and 7.7 ps at tt in make line-sweep (open); DNL and INL over the 128 steps from gated_main to the
+       128th edge in the mismatch samples.
    * - R3
      - At lock the launch flag is set at 136 tD while a level clear from c = 7 still holds it, so the new
        pulse leaves after one lap.
@@ -81,8 +82,8 @@ Findings on the plan
      - Coherent edge offsets over eight laps shrink the line's pulse to 350 to 390 ps.
      - serious
      - The selector sets on edge n and clears on edge n+8.
-     - Line bench ``lap8_width_ps`` at the lock point in the mismatch samples (344 ps at tt, below the
-       plan's 350 ps). The selector rows are not built yet.
+     - Line bench ``lap8_width_ps`` at the lock point: 125 to 464 ps in the mismatch samples, 344 ps at tt
+       in make line-sweep, against the plan's 350 ps (open). The selector rows are not built yet.
    * - R10
      - The lap code changes while taps 1 to 8 are high, so a plain gate passes two short pulses for 56
        codes.

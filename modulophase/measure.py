@@ -176,3 +176,39 @@ def cell_delay(tap_edges, first=3):
     if np.any(np.diff(tap_edges[used]) <= 0):
         raise ValueError("tap edges must rise along the line")
     return float(np.polyfit(taps[used], tap_edges[used], 1)[0])
+
+
+def launch_window(tap, zero, following, delay, lead=4):
+    """One launch's share of tap k: from its time zero to the next launch's, both moved by k - lead delays.
+
+    Lap L of tap k rises about (16(L-1) + k) tD after the time zero, so the bounds fall lead cells ahead of
+    this launch's first edge and the next launch's first edge at that tap.
+    """
+    if not delay > 0 or not following > zero:
+        raise ValueError("a launch window needs a positive delay and a later following launch")
+    return zero + (tap - lead) * delay, following + (tap - lead) * delay
+
+
+def launch_tally(tap_rises, zero, following, delay, laps=8):
+    """Rises of one launch at each tap (tap 1 first) and their counts, the laps at the last tap, the rises
+    beyond laps, and whether every tap rose exactly laps times."""
+    edges = []
+    for tap, rises in enumerate(tap_rises, start=1):
+        (rises,) = _vectors(rises) if len(rises) else (np.array([]),)
+        low, high = launch_window(tap, zero, following, delay)
+        edges.append(rises[(rises >= low) & (rises < high)])
+    if not edges:
+        raise ValueError("no tap given")
+    counts = [found.size for found in edges]
+    return {"edges": edges, "counts": counts, "laps": counts[-1],
+            "extra": sum(max(0, count - laps) for count in counts), "whole": all(count == laps for count in counts)}
+
+
+def level_crossing(x, y, target):
+    """x at which y first passes the target, linearly interpolated; nan where it never does."""
+    x, y = _vectors(x, y)
+    for index in range(x.size - 1):
+        low, high = y[index], y[index + 1]
+        if (low - target) * (high - target) <= 0 and high != low:
+            return float(x[index] + (target - low) * (x[index + 1] - x[index]) / (high - low))
+    return float("nan")

@@ -61,6 +61,12 @@ def run_log(name, body, commands, minutes=10):
     return _simulate(work_folder(name), text, minutes)
 
 
+def node_voltages(name, body, nets):
+    """Node voltages of a deck's operating point, for the nets whose names match a regular expression."""
+    log = run_log(name, body, ["op", "print all"])
+    return {net: float(value) for net, value in re.findall(rf"(?m)^({nets}) = (\S+)$", log)}
+
+
 def run(name, body, probes, title=None, minutes=30):
     """Run one transient deck in its own folder and return its vectors by name, with 'time' as the scale."""
     folder = work_folder(name)

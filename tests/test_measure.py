@@ -268,3 +268,61 @@ def test_cell_delay_refuses_bad_input():
         measure.cell_delay(edges[:4])
     with pytest.raises(ValueError):
         measure.cell_delay(np.append(edges[:-1], np.nan))
+
+
+def ring_rises(zero, delay=62.5e-12, laps=8, taps=16):
+    """Rises of tap k in lap L at (16(L-1) + k) tD after the time zero."""
+    return [zero + (16 * np.arange(laps) + k) * delay for k in range(1, taps + 1)]
+
+
+def two_launches(drop_from_tap=None):
+    first, second = ring_rises(1e-9), ring_rises(9e-9)
+    if drop_from_tap:
+        first = [rises[:-1] if k >= drop_from_tap else rises for k, rises in enumerate(first, start=1)]
+    return [np.concatenate([a, b]) for a, b in zip(first, second)]
+
+
+def test_launch_tally_counts_eight_laps_and_leaves_the_next_launch_out():
+    tally = measure.launch_tally(two_launches(), 1e-9, 9e-9, 62.5e-12)
+    assert tally["counts"] == [8] * 16
+    assert tally["laps"] == 8 and tally["extra"] == 0 and tally["whole"]
+    assert tally["edges"][15][-1] == pytest.approx(1e-9 + 128 * 62.5e-12)
+
+
+def test_launch_tally_sees_a_pulse_that_dies_in_lap_8():
+    tally = measure.launch_tally(two_launches(drop_from_tap=7), 1e-9, 9e-9, 62.5e-12)
+    assert tally["counts"] == [8] * 6 + [7] * 10
+    assert tally["laps"] == 7 and not tally["whole"]
+
+
+def test_launch_tally_sees_a_ninth_lap():
+    rises = two_launches()
+    rises[15] = np.sort(np.append(rises[15], 1e-9 + 136 * 62.5e-12))
+    tally = measure.launch_tally(rises, 1e-9, 9e-9, 62.5e-12)
+    assert tally["laps"] == 9 and tally["extra"] == 1 and not tally["whole"]
+
+
+def test_launch_window_moves_with_tap_and_delay():
+    assert measure.launch_window(16, 1e-9, 9e-9, 62.5e-12) == pytest.approx((1.75e-9, 9.75e-9))
+    assert measure.launch_window(16, 1e-9, 9e-9, 125e-12) == pytest.approx((2.5e-9, 10.5e-9))
+    assert measure.launch_window(1, 1e-9, 9e-9, 62.5e-12) == pytest.approx((0.8125e-9, 8.8125e-9))
+
+
+def test_launch_tally_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.launch_tally(two_launches(), 1e-9, 1e-9, 62.5e-12)
+    with pytest.raises(ValueError):
+        measure.launch_tally(two_launches(), 1e-9, 9e-9, 0.0)
+    with pytest.raises(ValueError):
+        measure.launch_tally([np.array([np.nan])], 1e-9, 9e-9, 62.5e-12)
+    with pytest.raises(ValueError):
+        measure.launch_tally([], 1e-9, 9e-9, 62.5e-12)
+
+
+def test_level_crossing_in_either_direction():
+    vc = np.array([0.3, 0.6, 0.9])
+    assert measure.level_crossing(vc, np.array([50e-12, 70e-12, 100e-12]), 62.5e-12) == pytest.approx(0.4875)
+    assert measure.level_crossing(vc, np.array([100e-12, 70e-12, 50e-12]), 62.5e-12) == pytest.approx(0.7125)
+    assert np.isnan(measure.level_crossing(vc, np.array([70e-12, 80e-12, 90e-12]), 62.5e-12))
+    with pytest.raises(ValueError):
+        measure.level_crossing(vc, np.array([50e-12, np.nan, 100e-12]), 62.5e-12)
