@@ -170,7 +170,7 @@ simulation. The table gives the state of each finding.
      - The loop bench saves only what it reads, runs 14 periods from a preset 115 ps off lock, and keeps the
        5 ps step, because 6 to 10 ps moved the 128th edge by 1.9 to 16 ps.
      - Each bench prints ``bench_cpu_minutes`` and ``bench_memory_mb``; the README's table of CI's own run
-       (85.5 minutes in all). The loop bench took 56.6 CPU minutes against 45 (pending ``loop_cpu_time``).
+       (78.0 minutes in all). The loop bench took 50.8 CPU minutes against 45 (pending ``loop_cpu_time``).
 
 Cases from a second review
 --------------------------

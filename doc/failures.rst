@@ -300,7 +300,7 @@ Loop settling against its CPU time
    Open: the loop removes about 21 % of the 128th edge's error a period (a fit of the loop bench's 14
    errors in CI, residuals under 0.6 ps), about twice the 0.10 that Icp, the 5 pF capacitor and the line
    gain predict. From 115 ps it needs about 23 periods to settle within 2 ps, about 80 CPU minutes at a
-   5 ps step, where the loop bench may take 45. The bench runs 14 periods (56.6 CPU minutes in CI), and the
+   5 ps step, where the loop bench may take 45. The bench runs 14 periods (50.8 CPU minutes in CI), and the
    mean of its last 8 still holds about 12 ps of the start. The deck's cost a point is the lever left.
 
 Repeated time rows

@@ -27,7 +27,8 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from one run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of commit a43dd69, whose circuits and benches this version keeps.
+whole) on a clean clone of commit dae5d1f, whose circuits and benches this version keeps. An earlier run on
+a43dd69, before the line bench's windows moved into `modulophase/measure.py`, gave the same figures.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -80,14 +81,14 @@ best figure and reason. The control logic, the phase-domain model with its model
 the selector's code-change bench, the drawn line, the logic flow and the four planted faults are not built
 yet.
 
-Each bench prints its own CPU minutes and largest memory. CI's run of `.ci/run` on a clean clone took 85.5
-minutes of wall time on 8 cores, with the benches side by side.
+Each bench prints its own CPU minutes and largest memory. CI's run of `.ci/run` on a clean clone of dae5d1f
+took 78.0 minutes of wall time on 8 cores, with the benches side by side (the run on a43dd69 took 85.5).
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 25.5, 25.5, 29.7; samples 12.0 to 12.4 | 147 MB |
-| pump | tt, ss, ff and 10 samples | 2.2 to 3.1 | 103 MB |
-| loop | tt | 56.6 (111 ms a point, 1612 points a period) | 175 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 24.6, 24.6, 28.3; samples 11.7 to 11.9 | 147 MB |
+| pump | tt, ss, ff and 10 samples | 2.2 to 2.8 | 103 MB |
+| loop | tt | 50.8 (99.7 ms a point, 1612 points a period); 56.6 on a43dd69 with more runs beside it | 176 MB |
 
 The loop bench is over the 45 CPU minutes that it may take (listed in `signoff/pending` as
 `loop_cpu_time`). The whole sweep of the line bench, `make line-sweep`, took about 250 CPU minutes at tt.
