@@ -71,7 +71,7 @@ vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
 vsource_idle source_idle 0 0
 xdriver_idle idle source_idle vdd_bench 0 sg13g2_buf_1
 xpump idle idle cp_en vc vdd 0 charge_pump
-xcap vc preset vdd 0 loop_cap
+xcap vc preset search vdd 0 loop_cap
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
 xwire_vc vc 0 cparasitic c=5f
 {preset_lines(held, start, "")}
@@ -106,6 +106,7 @@ def controls():
     levels = {
         "line_reset": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
         "preset": [(0, 0)],
+        "search": [(0, 0)],
         "cp_en": [(0, 0), (CP_ENABLE - 50e-12, 0), (CP_ENABLE, 1)],
         "flag_clr": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
         "band0": [(0, BAND & 1)],
@@ -141,7 +142,7 @@ xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4
 
 {controls()}
 
-xdut ref_clk band0 band1 preset cp_en line_reset flag_clr {codes} slice_p slice_n vc early late ref_seen fb_seen
+xdut ref_clk band0 band1 preset search cp_en line_reset flag_clr {codes} slice_p slice_n vc early late ref_seen fb_seen
 + vcc vdd 0 dll_core
 
 * slice clock load, 100 fF a side

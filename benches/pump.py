@@ -182,7 +182,7 @@ def missing_reference():
     end = refs[2] + PERIOD + 1e-9
     body = [supplies(), common_controls(end), control("preset", [(end + 1e-9, 0)]),
             chain("", refs[:2], fbs, arms, "vc"),
-            "xloop vc preset vdd 0 loop_cap",
+            "xloop vc preset 0 vdd 0 loop_cap",
             f".ic v(vc)={VC_START}",
             f".tran 10p {end + 0.2e-9:.6e}"]
     probes = ["v(vc)", "v(up)", "v(dn)", "v(ref_p)-v(ref_n)", "v(ref)"]
