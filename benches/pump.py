@@ -226,9 +226,12 @@ def main():
     figures["guard_ns"] = guard * 1e9
     figures["converter_delay_ps"] = rise * 1e12
     figures["converter_fall_delay_ps"] = fall * 1e12
+    vce, where = ngspice.vce_figures()
+    figures |= vce
     figures |= ngspice.usage()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(where)
 
 
 if __name__ == "__main__":

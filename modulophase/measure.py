@@ -212,3 +212,37 @@ def level_crossing(x, y, target):
         if (low - target) * (high - target) <= 0 and high != low:
             return float(x[index] + (target - low) * (x[index + 1] - x[index]) / (high - low))
     return float("nan")
+
+
+def launch_entry(reference, main_rises, skip_rises, gated, gated_skip, reach=2e-9, early=0.2e-9, late=0.3e-9):
+    """One reference edge's launch: the first launch_main rise within reach after it, the last launch_skip rise
+    before that, and the gated pulses (rise, fall) that entered the ring with it.
+
+    A gated_main pulse belongs to the launch when it rises from early before to late after launch_main, and a
+    gated_skip pulse from late before to early after, since skip leads main by a cell. The launch is accepted
+    when a gated_main pulse entered, and its time zero is that pulse's rise.
+    """
+    main_rises = np.asarray(main_rises, dtype=float)
+    skip_rises = np.asarray(skip_rises, dtype=float)
+    if not reach > 0 or not early >= 0 or not late >= 0:
+        raise ValueError("the launch windows must be positive")
+    mains = main_rises[(main_rises > reference) & (main_rises < reference + reach)]
+    if not mains.size:
+        raise ValueError(f"no launch_main edge within {reach * 1e9:.1f} ns after the reference edge at "
+                         f"{reference * 1e9:.3f} ns")
+    main = mains[0]
+    skips = skip_rises[(skip_rises > reference) & (skip_rises < main)]
+    entered = [(rise, fall) for rise, fall in gated if main - early < rise < main + late]
+    entry = {"launch_main": main, "launch_skip": skips[-1] if skips.size else np.nan,
+             "gates": entered + [(rise, fall) for rise, fall in gated_skip if main - late < rise < main + early],
+             "accepted": bool(entered)}
+    if entered:
+        entry["zero"], entry["gated_fall"] = entered[-1]
+    return entry
+
+
+def runts(widths, delay, laps=8):
+    """Pulses narrower than half the launched width of laps cell delays; widths are (name, rise, width)."""
+    if not delay > 0:
+        raise ValueError("a runt threshold needs a positive delay")
+    return [pulse for pulse in widths if not pulse[2] >= 0.5 * laps * delay]

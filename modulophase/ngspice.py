@@ -11,6 +11,11 @@ FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s
                    r"could not find a valid modelname|unknown subckt")
 
 
+NPN = "npn13g2"
+# the largest collector-to-emitter voltage of any npn13G2 over this process's runs: (volts, device, run)
+largest_vce = [float("-inf"), "", ""]
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -30,11 +35,108 @@ def work_folder(name):
     return folder
 
 
-def deck(title, body, probes, data="data.txt"):
+def statements(text):
+    """A netlist's statements in lower case, continuation lines joined and comments dropped."""
+    joined = []
+    for line in text.lower().split("\n"):
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    return joined
+
+
+def npn_devices(body, library):
+    """ngspice names of the intrinsic transistor of every npn13G2 that the deck body reaches.
+
+    library is the text of every subcircuit the body may use (the cells' netlist and the files it includes);
+    kit subcircuits other than npn13G2 are leaves.
+    """
+    subcircuits, current = {}, None
+    for statement in statements(library):
+        words = statement.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise SimulationError(f"garbled subcircuit line: {statement}")
+            current = subcircuits.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            current.append(words)
+
+    def instance(words):
+        names = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
+        if not names:
+            raise SimulationError(f"garbled instance line: {' '.join(words)}")
+        return words[0], names[-1]
+
+    found = []
+
+    def walk(lines, path, depth):
+        if depth > 20:
+            raise SimulationError("subcircuits nest deeper than 20 levels")
+        for words in lines:
+            name, kind = instance(words)
+            if kind == NPN:
+                found.append("q." + ".".join(path + [name]) + "." + "q" + NPN)
+            elif kind in subcircuits:
+                walk(subcircuits[kind], path + [name], depth + 1)
+
+    top = []
+    for statement in statements(body):
+        if statement.startswith(".subckt"):
+            current = "inner"
+        elif statement.startswith(".ends"):
+            current = None
+        elif current is None and statement.startswith("x"):
+            top.append(statement.split())
+    walk(top, [], 0)
+    return found
+
+
+def _library(body):
+    """The cells' netlist and every project file the body includes."""
+    _, netlist = environment_files()
+    texts = [netlist.read_text()]
+    for included in re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?', body):
+        path = Path(included)
+        if path.suffix == ".spice" and path.exists() and "pdk" not in str(path).lower():
+            texts.append(path.read_text())
+    return "\n".join(texts)
+
+
+def vce_lines(devices):
+    """Saves of each device's junction voltages and the commands that print the largest of its run."""
+    saves = [f".save @{device}[vbe] @{device}[vbc]" for device in devices]
+    commands = [f"let vce_{index} = vecmax(@{device}[vbe] - @{device}[vbc])" for index, device in enumerate(devices)]
+    commands += [f"print vce_{index}" for index in range(len(devices))]
+    return saves, commands
+
+
+def read_vce(log, devices, run):
+    """The largest collector-to-emitter voltage in a run's log; every device must be found."""
+    values = dict(re.findall(r"(?m)^vce_(\d+) = (\S+)$", log))
+    if len(values) != len(devices):
+        raise SimulationError(f"{run}: the log gives {len(values)} of {len(devices)} npn13G2 voltages")
+    try:
+        volts = {devices[int(index)]: float(value) for index, value in values.items()}
+    except ValueError as garbled:
+        raise SimulationError(f"{run}: {garbled}") from None
+    device = max(volts, key=volts.get)
+    if volts[device] > largest_vce[0]:
+        largest_vce[:] = [volts[device], device, run]
+    return volts[device], device
+
+
+def deck(title, body, probes, data="data.txt", devices=()):
     header, netlist = environment_files()
+    saves, commands = vce_lines(devices)
+    if saves and not re.search(r"(?im)^\s*\.save\b", body):
+        saves.insert(0, ".save all")
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
-               f"wrdata {data} " + " ".join(probes), "rusage tranpoints trantime"]
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body.strip(),
+               f"wrdata {data} " + " ".join(probes), "rusage tranpoints trantime", *commands]
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body.strip(), *saves,
                       ".control", *control, ".endc", ".end", ""])
 
 
@@ -67,14 +169,20 @@ def node_voltages(name, body, nets):
     return {net: float(value) for net, value in re.findall(rf"(?m)^({nets}) = (\S+)$", log)}
 
 
-def run(name, body, probes, title=None, minutes=30):
-    """Run one transient deck in its own folder and return its vectors by name, with 'time' as the scale."""
+def run(name, body, probes, title=None, minutes=30, vce=True):
+    """Run one transient deck in its own folder and return its vectors by name, with 'time' as the scale.
+
+    With vce, the run also finds the largest collector-to-emitter voltage of every npn13G2 in the deck.
+    """
     folder = work_folder(name)
     data = folder / "data.txt"
     data.unlink(missing_ok=True)
-    _simulate(folder, deck(title or f"{name} bench", body, probes), minutes)
+    devices = npn_devices(body, _library(body)) if vce else []
+    log = _simulate(folder, deck(title or f"{name} bench", body, probes, devices=devices), minutes)
     if not data.exists():
         raise SimulationError(f"{folder}: ngspice wrote no data")
+    if devices:
+        read_vce(log, devices, name)
     return read_data(data)
 
 
@@ -103,6 +211,13 @@ def statistics(name):
     if not points or not seconds:
         raise SimulationError(f"{name}: the log gives no transient statistics")
     return int(points[1]), float(seconds[1])
+
+
+def vce_figures():
+    """The largest npn13G2 collector-to-emitter voltage over the bench's runs, and where it was."""
+    if not largest_vce[1]:
+        raise SimulationError("no run of this bench reported npn13G2 voltages")
+    return {"npn_vce_max_v": largest_vce[0]}, f"largest npn13G2 vce {largest_vce[0]:.3f} V at {largest_vce[1]} in run {largest_vce[2]}"
 
 
 def usage():

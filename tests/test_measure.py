@@ -326,3 +326,46 @@ def test_level_crossing_in_either_direction():
     assert np.isnan(measure.level_crossing(vc, np.array([70e-12, 80e-12, 90e-12]), 62.5e-12))
     with pytest.raises(ValueError):
         measure.level_crossing(vc, np.array([50e-12, np.nan, 100e-12]), 62.5e-12)
+
+
+def test_launch_entry_takes_the_gated_pulse_at_launch_main():
+    gated = [(5.05e-9, 5.55e-9), (13.0e-9, 13.5e-9)]
+    gated_skip = [(4.95e-9, 5.45e-9)]
+    entry = measure.launch_entry(4.0e-9, [3.0e-9, 5.0e-9, 13.0e-9], [4.9e-9, 12.9e-9], gated, gated_skip)
+    assert entry["launch_main"] == pytest.approx(5.0e-9)
+    assert entry["launch_skip"] == pytest.approx(4.9e-9)
+    assert entry["accepted"]
+    assert entry["zero"] == pytest.approx(5.05e-9)
+    assert entry["gated_fall"] == pytest.approx(5.55e-9)
+    assert len(entry["gates"]) == 2
+
+
+def test_launch_entry_windows_are_not_swapped():
+    # a gated_main pulse 0.25 ns after launch_main is inside; 0.25 ns before is outside
+    assert measure.launch_entry(0.0, [1e-9], [], [(1.25e-9, 1.7e-9)], [])["accepted"]
+    assert not measure.launch_entry(0.0, [1e-9], [], [(0.75e-9, 1.2e-9)], [])["accepted"]
+    # gated_skip: 0.25 ns before launch_main is inside, 0.25 ns after is outside
+    assert len(measure.launch_entry(0.0, [1e-9], [], [], [(0.75e-9, 1.2e-9)])["gates"]) == 1
+    assert len(measure.launch_entry(0.0, [1e-9], [], [], [(1.25e-9, 1.7e-9)])["gates"]) == 0
+
+
+def test_launch_entry_refused_launch_has_no_zero():
+    entry = measure.launch_entry(0.0, [1e-9], [0.9e-9], [], [])
+    assert not entry["accepted"] and "zero" not in entry
+
+
+def test_launch_entry_needs_launch_main_within_reach():
+    with pytest.raises(ValueError):
+        measure.launch_entry(0.0, [2.5e-9], [], [], [])
+    with pytest.raises(ValueError):
+        measure.launch_entry(0.0, [1e-9], [], [], [], reach=0)
+
+
+def test_runts_threshold_is_half_the_launched_width():
+    widths = [("tap1", 1e-9, 260e-12), ("tap2", 2e-9, 240e-12), ("tap3", 3e-9, 500e-12)]
+    assert measure.runts(widths, 62.5e-12) == [widths[1]]
+    assert measure.runts(widths, 31.25e-12) == []
+    assert measure.runts(list(reversed(widths)), 62.5e-12) == [widths[1]]
+    assert measure.runts([("tap1", 1e-9, float("nan"))], 62.5e-12) != []
+    with pytest.raises(ValueError):
+        measure.runts(widths, 0.0)

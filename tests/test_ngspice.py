@@ -24,3 +24,44 @@ def test_read_data_refuses_garbled_files(tmp_path):
     path.write_text("")
     with pytest.raises(ngspice.SimulationError):
         ngspice.read_data(path)
+
+
+LIBRARY = """
+.subckt pair a b vcc vss
+xq1 vcc a tail vss npn13G2 Nx=1
+xq2 vcc b tail vss npn13G2 Nx=1
++ le=0.9u
+xr1 tail vss vss rppd w=1u l=2u
+.ends pair
+.subckt stage in vcc vss
+* a comment with xq9 vcc in out vss npn13G2
+xpair in in vcc vss pair
+xbuffer out in vdd vss sg13g2_buf_1
+.ends stage
+"""
+
+
+def test_npn_devices_walk_the_hierarchy():
+    body = "xone in vcc 0 stage\nxtwo in vcc 0 pair\nxdirect vcc b e 0 npn13G2\n"
+    assert sorted(ngspice.npn_devices(body, LIBRARY)) == sorted([
+        "q.xone.xpair.xq1.qnpn13g2", "q.xone.xpair.xq2.qnpn13g2",
+        "q.xtwo.xq1.qnpn13g2", "q.xtwo.xq2.qnpn13g2", "q.xdirect.qnpn13g2"])
+
+
+def test_npn_devices_refuse_a_garbled_instance():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.npn_devices("xbroken w=1u\n", LIBRARY)
+
+
+def test_read_vce_takes_the_largest_in_both_orders():
+    devices = ["q.xa.qnpn13g2", "q.xb.qnpn13g2"]
+    assert ngspice.read_vce("vce_0 = 1.2\nvce_1 = 1.7\n", devices, "one") == (1.7, devices[1])
+    assert ngspice.read_vce("vce_0 = 1.7\nvce_1 = 1.2\n", devices, "two") == (1.7, devices[0])
+
+
+def test_read_vce_refuses_a_missing_or_garbled_device():
+    devices = ["q.xa.qnpn13g2", "q.xb.qnpn13g2"]
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_vce("vce_0 = 1.2\n", devices, "one")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_vce("vce_0 = 1.2\nvce_1 = oops\n", devices, "one")
