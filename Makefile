@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/modulophase.toml
 
-.PHONY: setup loop test unit signoff plots line-sweep
+.PHONY: setup loop test unit signoff plots line-sweep crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -23,3 +23,7 @@ line-sweep: setup
 
 plots: setup
 	$(PYTHON) doc/plots.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/results.txt
+crossings: setup
+	$(PYTHON) benches/crossings.py $(BENCHES)

@@ -39,7 +39,7 @@ def statements(text):
     """A netlist's statements in lower case, continuation lines joined and comments dropped."""
     joined = []
     for line in text.lower().split("\n"):
-        line = line.split(";")[0].rstrip()
+        line = re.split(r"\s\$|;", line)[0].rstrip()
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         elif line.strip() and not line.lstrip().startswith("*"):

@@ -28,7 +28,7 @@ def test_read_data_refuses_garbled_files(tmp_path):
 
 LIBRARY = """
 .subckt pair a b vcc vss
-xq1 vcc a tail vss npn13G2 Nx=1
+xq1 vcc a tail vss npn13G2 Nx=1 $ follower, vce below 1 v
 xq2 vcc b tail vss npn13G2 Nx=1
 + le=0.9u
 xr1 tail vss vss rppd w=1u l=2u
