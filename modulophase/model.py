@@ -1,0 +1,684 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+TAPS = 128
+BANDS = 4
+ARM_TAPS = 40
+CLEAR_TAPS = 120
+GUARD_TIME = 6e-9
+SUPPLY = 1.2
+SCALARS = (
+    "period", "icp_up", "icp_down", "capacitance", "reset_overlap", "static_offset", "window",
+    "preset_level", "search_level", "preset_time_constant", "missing_reference_step",
+)
+SIGNED = ("static_offset",)
+POSITIVE = ("period", "icp_up", "icp_down", "capacitance", "window", "preset_time_constant")
+
+
+def _number(mapping, name):
+    if name not in mapping:
+        raise ValueError(f"parameter {name} is missing")
+    value = mapping[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ValueError(f"parameter {name} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"parameter {name} is not finite")
+    if name in POSITIVE and value <= 0:
+        raise ValueError(f"parameter {name} must be positive")
+    if name not in SIGNED and value < 0:
+        raise ValueError(f"parameter {name} must not be negative")
+    return value
+
+
+@dataclass(frozen=True)
+class Curve:
+    """128 tD against vc for one band, interpolated linearly and held flat beyond its ends."""
+
+    vc: np.ndarray
+    delay: np.ndarray
+
+    @classmethod
+    def from_mapping(cls, mapping, band):
+        if not isinstance(mapping, dict) or set(mapping) != {"vc", "delay"}:
+            raise ValueError(f"band {band} must hold exactly vc and delay")
+        arrays = []
+        for name in ("vc", "delay"):
+            entries = mapping[name]
+            if not isinstance(entries, (list, tuple, np.ndarray)) or any(
+                isinstance(entry, (bool, str)) or not isinstance(entry, (int, float, np.integer, np.floating))
+                for entry in entries
+            ):
+                raise ValueError(f"band {band} {name} is not a list of numbers")
+            arrays.append(np.asarray(entries, dtype=float))
+        vc, delay = arrays
+        if vc.ndim != 1 or vc.size < 2 or vc.size != delay.size:
+            raise ValueError(f"band {band} needs at least two points, vc and delay alike")
+        if not (np.all(np.isfinite(vc)) and np.all(np.isfinite(delay))):
+            raise ValueError(f"band {band} holds NaN or infinity")
+        if np.any(vc < 0) or np.any(np.diff(vc) <= 0):
+            raise ValueError(f"band {band} vc must rise strictly from zero or above")
+        if np.any(delay <= 0):
+            raise ValueError(f"band {band} delay must be positive")
+        return cls(vc, delay)
+
+    def to_mapping(self):
+        return {"vc": self.vc.tolist(), "delay": self.delay.tolist()}
+
+    def at(self, vc):
+        """128 tD at vc (s)."""
+        return float(np.interp(vc, self.vc, self.delay))
+
+    def gain(self, vc):
+        """K = d(128 tD)/d(vc) at vc (s/V), zero beyond the measured ends."""
+        if vc < self.vc[0] or vc > self.vc[-1]:
+            return 0.0
+        segment = min(max(int(np.searchsorted(self.vc, vc, side="right")) - 1, 0), self.vc.size - 2)
+        return float((self.delay[segment + 1] - self.delay[segment]) / (self.vc[segment + 1] - self.vc[segment]))
+
+    def solve(self, delay):
+        """vc at which 128 tD equals delay, or None outside the curve."""
+        if np.any(np.diff(self.delay) <= 0):
+            raise ValueError("the curve must rise to be solved")
+        if delay < self.delay[0] or delay > self.delay[-1]:
+            return None
+        return float(np.interp(delay, self.delay, self.vc))
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """The loop's figures in SI units; bands holds one Curve of 128 tD against vc per band.
+
+    static_offset is the 128th edge's error at which a PFD pair leaves zero net charge (pump bench),
+    reset_overlap the time both pump currents run together, window the detector's early/late window.
+    """
+
+    period: float
+    bands: tuple
+    icp_up: float
+    icp_down: float
+    capacitance: float
+    reset_overlap: float
+    static_offset: float
+    window: float
+    preset_level: float
+    search_level: float
+    preset_time_constant: float
+    missing_reference_step: float
+    source: str = ""
+
+    @classmethod
+    def from_mapping(cls, mapping):
+        """Parameters from a plain mapping (as in tests/cases/model_*.json); ValueError on a bad entry."""
+        if not isinstance(mapping, dict):
+            raise ValueError("parameters must be a mapping")
+        unknown = set(mapping) - set(SCALARS) - {"bands", "source"}
+        if unknown:
+            raise ValueError(f"unknown parameters {sorted(unknown)}")
+        values = {name: _number(mapping, name) for name in SCALARS}
+        if "bands" not in mapping:
+            raise ValueError("parameter bands is missing")
+        bands = mapping["bands"]
+        if not isinstance(bands, (list, tuple)) or len(bands) != BANDS:
+            raise ValueError(f"bands must hold {BANDS} curves")
+        source = mapping.get("source", "")
+        if not isinstance(source, str):
+            raise ValueError("source must be text")
+        curves = tuple(Curve.from_mapping(band, index) for index, band in enumerate(bands))
+        return cls(bands=curves, source=source, **values)
+
+    def to_mapping(self):
+        mapping = {name: getattr(self, name) for name in SCALARS}
+        mapping["bands"] = [curve.to_mapping() for curve in self.bands]
+        if self.source:
+            mapping["source"] = self.source
+        return mapping
+
+    def delay(self, vc, band):
+        """128 tD (s)."""
+        return self.bands[band].at(vc)
+
+    def gain(self, vc, band):
+        """K = d(128 tD)/d(vc) (s/V)."""
+        return self.bands[band].gain(vc)
+
+    def pump_skew(self):
+        """Shift of the 128th edge at the PFD that puts the pump's zero net charge at static_offset."""
+        up, down, overlap = self.icp_up, self.icp_down, self.reset_overlap
+        balance = (up - down) * overlap / down if up >= down else (up - down) * overlap / up
+        return balance - self.static_offset
+
+    def pump_charge(self, error):
+        """Net charge into vc of one PFD pair whose 128th edge is error late (C)."""
+        seen = error + self.pump_skew()
+        return self.icp_up * (max(-seen, 0.0) + self.reset_overlap) - self.icp_down * (
+            max(seen, 0.0) + self.reset_overlap
+        )
+
+    def pump_slope(self):
+        """-d(charge)/d(error) at the zero of the pump charge (A)."""
+        if self.icp_up > self.icp_down:
+            return self.icp_down
+        if self.icp_up < self.icp_down:
+            return self.icp_up
+        return self.icp_up
+
+
+@dataclass
+class Flags:
+    early: bool = False
+    late: bool = False
+    ref_seen: bool = False
+    fb_seen: bool = False
+
+
+class Loop:
+    """The DLL period by period: line, PFD with arming and up guard, pump, loop_cap, lock detector.
+
+    Period k holds the events from half a period before its reference edge k to half a period after.
+    e_k = 128 tD(vc_k-1, band) - T - (phase step) is the 128th edge of launch k-1 against reference edge k,
+    positive when the 128th edge is late. UP (set by the 128th edge) raises vc and lengthens the delay,
+    DN (set by the reference) lowers it; both run reset_overlap past the later edge. The PFD sees the
+    128th edge shifted by pump_skew(), so a pair leaves zero charge at e = static_offset:
+        Q_k = icp_up (max(-e', 0) + overlap) - icp_down (max(e', 0) + overlap),  e' = e_k + skew
+        vc_k = vc_k-1 + Q_k / C, then level + (vc_k - level) exp(-T / tau) under preset or search.
+    Linearised, e_k+1 = (1 - beta) e_k with beta = K Icp / C.
+    A launch is refused while the line still holds the last one (120 tD > T, when the lap counter's
+    launched flag clears); the PFD is armed 40 tD after an accepted launch (c = 2), takes one 128th edge
+    and one reference edge, and is held reset while cp_en is low or line_reset is high. An UP pulse
+    longer than GUARD_TIME moves vc by missing_reference_step in all and holds the pump off until cp_en
+    rises again. The detector pairs the nearest edges within half a period.
+    After each period, error is 128 tD(vc, band) - T for the launch just made, paired_error the pair the
+    detector saw in the period (nan if none).
+    """
+
+    def __init__(self, parameters, vc=0.0, band=0, pump_sign=1):
+        self.parameters = parameters
+        self.pump_sign = pump_sign
+        self.vc = float(vc)
+        self.band = _band(band)
+        self.index = 0
+        self.phase = 0.0
+        self.window_end = -parameters.period / 2
+        self.edges = []
+        self.busy_until = -math.inf
+        self.arms = []
+        self.armed = False
+        self.up_since = None
+        self.down_since = None
+        self.up_charge = 0.0
+        self.accrued = -math.inf
+        self.guard = False
+        self.cp_en = False
+        self.first = None
+        self.paired_error = math.nan
+        self.error = parameters.delay(self.vc, self.band) - parameters.period
+
+    def period(self, band, preset, search, cp_en, line_reset, reference=True, feedback=True, phase_step=0.0):
+        """Run one reference period; returns the lock detector's flags for it."""
+        parameters = self.parameters
+        period = parameters.period
+        preset, search, cp_en, line_reset = bool(preset), bool(search), bool(cp_en), bool(line_reset)
+        if preset and search:
+            raise ValueError("preset and search are high together")
+        if not math.isfinite(phase_step) or abs(phase_step) >= period / 2:
+            raise ValueError("a phase step must be finite and under half a period")
+        self.band = _band(band)
+        self.phase += phase_step
+        reference_time = self.index * period + self.phase
+        end = reference_time + period / 2
+        charge = 0.0
+        if cp_en and not self.cp_en:
+            self.guard = False
+        self.cp_en = cp_en
+        if not cp_en or line_reset:
+            self._reset_pfd()
+            self.arms.clear()
+        if line_reset:
+            self.edges.clear()
+            self.busy_until = -math.inf
+        events = [(time, "arm") for time in self.arms if time < end]
+        self.arms = [time for time in self.arms if time >= end]
+        for time in [time for time in self.edges if time < end]:
+            self.edges.remove(time)
+            if feedback:
+                events.append((time, "fb"))
+        if reference:
+            events.append((reference_time, "ref"))
+        events.sort()
+        flags = Flags(ref_seen=reference, fb_seen=any(kind == "fb" for _, kind in events))
+        self.paired_error = math.nan
+        for time, kind in events:
+            charge += self._guard_until(time)
+            charge += self._pfd(time, kind)
+            self._detector(time, kind, flags)
+        charge += self._guard_until(end)
+        charge += self._accrue(end)
+        if self.first is not None and end - self.first[1] > period / 2:
+            self.first = None
+        self.vc += self.pump_sign * charge / parameters.capacitance
+        if preset or search:
+            level = parameters.preset_level if preset else parameters.search_level
+            self.vc = level + (self.vc - level) * math.exp(-period / parameters.preset_time_constant)
+        self.vc = min(max(self.vc, 0.0), SUPPLY)
+        if reference and not line_reset and reference_time >= self.busy_until:
+            delay = parameters.delay(self.vc, self.band)
+            self.edges.append(reference_time + delay)
+            self.busy_until = reference_time + delay * CLEAR_TAPS / TAPS
+            arm = reference_time + delay * ARM_TAPS / TAPS
+            if cp_en and not self.guard:
+                if arm < end:
+                    self.armed = True
+                else:
+                    self.arms.append(arm)
+        self.error = parameters.delay(self.vc, self.band) - period
+        self.window_end = end
+        self.index += 1
+        return flags
+
+    def _held(self):
+        return not self.cp_en or self.guard
+
+    def _reset_pfd(self):
+        self.armed = False
+        self.up_since = None
+        self.down_since = None
+        self.up_charge = 0.0
+
+    def _accrue(self, time):
+        parameters = self.parameters
+        charge = 0.0
+        if self.up_since is not None:
+            span = time - max(self.up_since, self.accrued)
+            charge += parameters.icp_up * max(span, 0.0)
+            self.up_charge += parameters.icp_up * max(span, 0.0)
+        if self.down_since is not None:
+            charge -= parameters.icp_down * max(time - max(self.down_since, self.accrued), 0.0)
+        self.accrued = max(self.accrued, time)
+        return charge
+
+    def _guard_until(self, time):
+        if self.up_since is None or self.down_since is not None:
+            return 0.0
+        trip = self.up_since + GUARD_TIME
+        if time < trip:
+            return 0.0
+        charge = self._accrue(trip)
+        charge += self.parameters.missing_reference_step * self.parameters.capacitance - self.up_charge
+        self._reset_pfd()
+        self.arms.clear()
+        self.guard = True
+        return charge
+
+    def _pfd(self, time, kind):
+        if self._held():
+            return 0.0
+        if kind == "arm":
+            self.armed = True
+            return 0.0
+        if not self.armed:
+            return 0.0
+        charge = 0.0
+        if kind == "fb" and self.up_since is None:
+            charge += self._accrue(time)
+            self.up_since = time + max(self.parameters.pump_skew(), 0.0)
+            self.up_charge = 0.0
+        if kind == "ref" and self.down_since is None:
+            charge += self._accrue(time)
+            self.down_since = time + max(-self.parameters.pump_skew(), 0.0)
+        if self.up_since is not None and self.down_since is not None:
+            charge += self._accrue(max(self.up_since, self.down_since) + self.parameters.reset_overlap)
+            self._reset_pfd()
+        return charge
+
+    def _detector(self, time, kind, flags):
+        if kind == "arm":
+            return
+        if self.first is not None and time - self.first[1] > self.parameters.period / 2:
+            self.first = None
+        if self.first is None:
+            self.first = (kind, time)
+            return
+        if self.first[0] == kind:
+            return
+        error = time - self.first[1] if kind == "fb" else self.first[1] - time
+        self.paired_error = error
+        flags.early |= error < -self.parameters.window
+        flags.late |= error > self.parameters.window
+        self.first = None
+
+
+def _band(band):
+    if isinstance(band, (bool, str)) or (isinstance(band, float) and not band.is_integer()):
+        raise ValueError(f"band must be 0 to {BANDS - 1}")
+    value = int(band)
+    if not 0 <= value < BANDS:
+        raise ValueError(f"band must be 0 to {BANDS - 1}")
+    return value
+
+
+CYCLE = 50e-9
+RESET_SYNC_CYCLES = 2
+PRESET_CYCLES = 2
+OBSERVE_CYCLES = 1
+SYNC_STAGES = 2
+LOCK_COUNT = 4
+ACQUIRE_TIMEOUT = 40
+RESTARTS = 3
+LOSS_WINDOW = 4
+LOSS_COUNT = 2
+REF_LOST_CYCLES = 1
+REARM_SAMPLES = 3
+TRIAL_SAMPLE = OBSERVE_CYCLES + SYNC_STAGES
+SLOTS = OBSERVE_CYCLES + 1
+SAMPLE_SLOT = (OBSERVE_CYCLES + SYNC_STAGES) % SLOTS
+RESET, CALIBRATE, ACQUIRE, LOCKED, HOLD, FAIL = range(6)
+STATE_NAMES = ("RESET", "CALIBRATE", "ACQUIRE", "LOCKED", "HOLD", "FAIL")
+RUN, SEARCH, PRESET = range(3)
+
+
+@dataclass
+class Outputs:
+    state: int = RESET
+    band: int = 0
+    preset: bool = True
+    search: bool = False
+    cp_en: bool = False
+    line_reset: bool = True
+    flag_clr: bool = True
+    locked: bool = False
+    cal_fail: bool = False
+
+
+class Controller:
+    """dll_ctrl's sequence (Revision 2 as built in rtl/dll_ctrl.sv), one call of clock() per 20 MHz edge.
+
+    clock() takes the lock detector's sticky flags as they stand at the edge; they pass SYNC_STAGES flops,
+    so a decision uses the flags of two edges before. rst_n is released before the first edge and passes a
+    RESET_SYNC_CYCLES flop chain, so RESET is left at the third edge. Steps within a state: SEARCH (the
+    search level for PRESET_CYCLES at CALIBRATE entry), RUN, PRESET (the preset level for PRESET_CYCLES,
+    line_reset in the first, after the band search and after a lost feedback edge).
+    A band trial: band, line_reset and flag_clr in cycle 0, flags gather in cycle 1, the decision at the
+    edge that ends cycle TRIAL_SAMPLE. In ACQUIRE, LOCKED and HOLD flag_clr comes every SLOTS cycles from
+    the ACQUIRE entry, and a sample is taken every SLOTS cycles from the edge that ends entry + TRIAL_SAMPLE.
+    REARM_SAMPLES early or late samples in a row in ACQUIRE drop cp_en for one cycle (the PFD's up guard).
+    """
+
+    def __init__(self):
+        self.reset_chain = 0
+        self.outputs = Outputs()
+        self.state = RESET
+        self.step = RUN
+        self.timer = 0
+        self.slot = 0
+        self.primed = False
+        self.clean = 0
+        self.streak = 0
+        self.history = []
+        self.ref_low = 0
+        self.restarts = 0
+        self.band = 0
+        self.enable = True
+        self.loss_of_lock = False
+        self.loss_of_ref = False
+        self.chains = {name: [False] * SYNC_STAGES for name in ("early", "late", "ref_seen", "fb_seen")}
+
+    def clock(self, early, late, ref_seen, fb_seen, enable=None, restart=False):
+        """One rising edge of clk; returns the outputs for the cycle that follows."""
+        if self.reset_chain < RESET_SYNC_CYCLES:
+            self.reset_chain += 1
+            return self.outputs
+        early_s, late_s, ref_s, fb_s = (self.chains[name][-1] for name in ("early", "late", "ref_seen", "fb_seen"))
+        for name, value in (("early", early), ("late", late), ("ref_seen", ref_seen), ("fb_seen", fb_seen)):
+            self.chains[name] = [bool(value)] + self.chains[name][:-1]
+        enable = self.enable if enable is None else bool(enable)
+        state, step, band = self.state, self.step, self.band
+        state_next, step_next, band_next = state, step, band
+        timer = self.timer + 1
+        slot = (self.slot + 1) % SLOTS
+        primed = self.primed or self.slot == SLOTS - 1
+        clean, streak, history, ref_low, restarts = self.clean, self.streak, self.history, self.ref_low, self.restarts
+        sample = self.primed and self.slot == SAMPLE_SLOT
+        enter_calibrate = enter_acquire = enter_locked = relaunch = lost = ref_lost = rearm = False
+        if state == RESET:
+            enter_calibrate = True
+        elif state == CALIBRATE:
+            if step == SEARCH:
+                if self.timer == PRESET_CYCLES - 1:
+                    step_next, timer = RUN, 0
+            elif step == PRESET:
+                enter_acquire = self.timer == PRESET_CYCLES - 1
+            elif self.timer == TRIAL_SAMPLE:
+                timer = 0
+                if band == 2:
+                    band_next = 3 if early_s and not late_s else 1
+                elif band == 3:
+                    band_next, step_next = (3 if early_s else 2), PRESET
+                elif band == 1:
+                    band_next, step_next = (1, PRESET) if early_s else (0, RUN)
+                elif early_s:
+                    step_next = PRESET
+                else:
+                    state_next = FAIL
+        elif state in (ACQUIRE, LOCKED):
+            if step == PRESET:
+                enter_acquire = self.timer == PRESET_CYCLES - 1
+            else:
+                if sample:
+                    ref_low = 0 if ref_s else self.ref_low + 1
+                    ref_lost = ref_low >= REF_LOST_CYCLES
+                    history = (self.history + [early_s or late_s])[-LOSS_WINDOW:]
+                    clean = 0 if early_s or late_s or not ref_s else self.clean + 1
+                    if ref_lost:
+                        state_next = HOLD
+                    elif ref_s and not fb_s:
+                        relaunch = True
+                    elif state == ACQUIRE:
+                        if clean == LOCK_COUNT:
+                            enter_locked = True
+                        elif early_s or late_s:
+                            rearm = self.streak == REARM_SAMPLES - 1
+                            streak = 0 if rearm else self.streak + 1
+                        elif ref_s:
+                            streak = 0
+                    else:
+                        lost = sum(history) >= LOSS_COUNT
+                if (state == ACQUIRE and not (ref_lost or relaunch or enter_locked)
+                        and self.timer == ACQUIRE_TIMEOUT - 1):
+                    if self.restarts == RESTARTS - 1:
+                        state_next = FAIL
+                    else:
+                        restarts = self.restarts + 1
+                        enter_calibrate = True
+                enter_acquire = lost
+                if relaunch:
+                    state_next, step_next, timer = ACQUIRE, PRESET, 0
+        elif state == HOLD:
+            if sample and ref_s:
+                ref_low = 0
+                enter_acquire = True
+        if restart:
+            restarts = 0
+            enter_calibrate = True
+        if enter_calibrate:
+            state_next, step_next, timer, band_next, ref_low = CALIBRATE, SEARCH, 0, 2, 0
+        elif enter_acquire:
+            state_next, step_next, timer, slot, primed, clean, streak = ACQUIRE, RUN, 0, 0, False, 0, 0
+        elif enter_locked:
+            state_next, history, restarts = LOCKED, [], 0
+        if not enable:
+            state_next, step_next, timer, band_next, restarts, ref_low = RESET, RUN, 0, 0, 0, 0
+        observing = (state_next == ACQUIRE and step_next == RUN) or state_next in (LOCKED, HOLD)
+        if not observing:
+            slot, primed = 0, False
+        self.loss_of_ref |= state != HOLD and state_next == HOLD
+        self.loss_of_lock |= lost
+        self.state, self.step, self.band, self.timer, self.slot, self.primed = (
+            state_next, step_next, band_next, timer, slot, primed)
+        self.clean, self.streak, self.history, self.ref_low, self.restarts = clean, streak, history, ref_low, restarts
+        self.enable = enable
+        self.outputs = Outputs(
+            state=state_next,
+            band=band_next,
+            preset=state_next in (RESET, FAIL) or step_next == PRESET,
+            search=state_next == CALIBRATE and step_next != PRESET,
+            cp_en=state_next == LOCKED or (state_next == ACQUIRE and step_next == RUN and timer != 0 and not rearm),
+            line_reset=state_next == RESET
+            or ((step_next == PRESET or (state_next == CALIBRATE and step_next == RUN)) and timer == 0),
+            flag_clr=state_next == RESET or (state_next == CALIBRATE and step_next == RUN and timer == 0)
+            or (observing and slot == 0),
+            locked=state_next == LOCKED,
+            cal_fail=state_next == FAIL,
+        )
+        return self.outputs
+
+
+LOCK_BAND = 31e-12
+
+
+@dataclass
+class Record:
+    time: np.ndarray
+    error: np.ndarray
+    vc: np.ndarray
+    state: np.ndarray
+    band: np.ndarray
+
+
+@dataclass
+class LockTime:
+    time: float
+    band: object
+    locked_at: float
+    cal_fail: bool
+
+
+def cold_start(parameters, duration=4e-6, pump_sign=1, until_state=None):
+    """Controller and loop from rst_n release with vc at 0 V; one row per reference period."""
+    loop = Loop(parameters, vc=0.0, band=0, pump_sign=pump_sign)
+    controller = Controller()
+    outputs = controller.outputs
+    sticky = Flags()
+    rows = []
+    periods = int(round(duration / parameters.period))
+    cycle = 0
+    for index in range(periods):
+        time = index * parameters.period
+        while time >= (cycle + 1) * CYCLE * (1 - 1e-12):
+            outputs = controller.clock(sticky.early, sticky.late, sticky.ref_seen, sticky.fb_seen)
+            cycle += 1
+            if outputs.flag_clr:
+                sticky = Flags()
+        flags = loop.period(outputs.band, outputs.preset, outputs.search, outputs.cp_en, outputs.line_reset)
+        if outputs.flag_clr:
+            sticky = Flags()
+        else:
+            sticky = Flags(sticky.early or flags.early, sticky.late or flags.late,
+                           sticky.ref_seen or flags.ref_seen, sticky.fb_seen or flags.fb_seen)
+        rows.append((time, loop.paired_error, loop.vc, outputs.state, outputs.band))
+        if until_state is not None and outputs.state in until_state:
+            break
+    columns = list(zip(*rows)) if rows else [[]] * 5
+    return Record(*(np.asarray(column) for column in columns))
+
+
+def settled_at(time, error, limit=LOCK_BAND):
+    """Time of the last entry into |error| <= limit after which the error stays inside, or inf."""
+    inside = np.abs(np.nan_to_num(np.asarray(error, dtype=float), nan=np.inf)) <= limit
+    if inside.size == 0 or not inside[-1]:
+        return math.inf
+    outside = np.nonzero(~inside)[0]
+    return float(time[outside[-1] + 1]) if outside.size else float(time[0])
+
+
+def lock_time(parameters, duration=4e-6, pump_sign=1):
+    """Cold start with the controller: time from rst_n release until the 128th edge stays within 31 ps
+    of the reference (inf if it does not by the end of the run), the band chosen (None on cal_fail), the
+    time LOCKED is first entered (inf if never) and whether the run ended in cal_fail."""
+    record = cold_start(parameters, duration, pump_sign)
+    locked = np.nonzero(record.state == LOCKED)[0]
+    chosen = record.band[np.isin(record.state, (ACQUIRE, LOCKED, HOLD))]
+    cal_fail = bool(record.state.size and record.state[-1] == FAIL)
+    return LockTime(
+        time=settled_at(record.time, record.error),
+        band=None if cal_fail or not chosen.size else int(chosen[-1]),
+        locked_at=float(record.time[locked[0]]) if locked.size else math.inf,
+        cal_fail=cal_fail,
+    )
+
+
+def chosen_band(parameters):
+    """The band that the controller's band search picks, or None on cal_fail."""
+    record = cold_start(parameters, duration=2e-6, until_state=(ACQUIRE, FAIL))
+    if record.state.size == 0 or record.state[-1] != ACQUIRE:
+        return None
+    return int(record.band[-1])
+
+
+def lock_point(parameters, band):
+    """vc at which 128 tD - T equals static_offset in band."""
+    vc = parameters.bands[band].solve(parameters.period + parameters.static_offset)
+    if vc is None:
+        raise ValueError(f"band {band} does not reach the lock point")
+    return vc
+
+
+def loop_gain(parameters, band=None):
+    """beta = K Icp / C per period at the lock point; Icp is the pump's slope there (pump_slope)."""
+    band = chosen_band(parameters) if band is None else band
+    if band is None:
+        raise ValueError("no band fits")
+    vc = lock_point(parameters, band)
+    return parameters.gain(vc, band) * parameters.pump_slope() / parameters.capacitance
+
+
+def response(beta, frequency, period):
+    """|H| of H(z) = beta z^-1 / (1 - (1 - beta) z^-1) at z = exp(j 2 pi f T)."""
+    z = np.exp(1j * 2 * np.pi * np.asarray(frequency, dtype=float) * period)
+    return np.abs(beta / z / (1 - (1 - beta) / z))
+
+
+def corner_frequency(beta, period):
+    """-3 dB frequency of H(z) on the unit circle, found numerically (Hz); inf if none below Nyquist."""
+    if not 0 < beta < 2:
+        raise ValueError("beta must lie between 0 and 2 for a stable loop")
+    nyquist = 0.5 / period
+    gap = lambda frequency: response(beta, frequency, period) - 1 / math.sqrt(2)
+    if gap(nyquist) >= 0:
+        return math.inf
+    return float(brentq(gap, 0.0, nyquist, xtol=1e-9, rtol=1e-12))
+
+
+def bandwidth(parameters, band=None):
+    """-3 dB frequency (Hz) of the closed loop's phase transfer, linearised at the lock point of the
+    chosen band: beta = K Icp / C per period and H(z) = beta z^-1 / (1 - (1 - beta) z^-1), which is the
+    transfer of the model's own difference equation e_k+1 = (1 - beta) e_k, evaluated on the unit circle."""
+    return corner_frequency(loop_gain(parameters, band), parameters.period)
+
+
+def step_response(parameters, step, periods, band=None, kind="delay"):
+    """Error of the 128th edge (s) over periods, from lock, pump on.
+
+    kind "delay": the line starts step off its lock point (vc moved as the loop bench's preset error),
+    so errors[0] = static_offset + step. kind "phase": the reference phase steps by step in period 0.
+    """
+    band = chosen_band(parameters) if band is None else band
+    if band is None:
+        raise ValueError("no band fits")
+    target = parameters.period + parameters.static_offset + (step if kind == "delay" else 0.0)
+    if kind not in ("delay", "phase"):
+        raise ValueError("kind is delay or phase")
+    vc = parameters.bands[band].solve(target)
+    if vc is None:
+        raise ValueError("the step leaves the band")
+    loop = Loop(parameters, vc=vc, band=band)
+    loop.cp_en = True
+    loop.period(band, False, False, True, False)
+    errors = []
+    for index in range(periods):
+        loop.period(band, False, False, True, False, phase_step=step if kind == "phase" and index == 0 else 0.0)
+        errors.append(loop.paired_error)
+    return np.asarray(errors)

@@ -1,0 +1,303 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from modulophase import model
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 8e-9
+GAIN = 10e-9
+
+
+def line(delay_at_search, gain=GAIN):
+    """128 tD as a straight line over 0.30 to 0.90 V through delay_at_search at 0.40 V."""
+    return {"vc": [0.30, 0.90], "delay": [delay_at_search - 0.10 * gain, delay_at_search + 0.50 * gain]}
+
+
+def mapping(**changes):
+    entries = {
+        "period": PERIOD,
+        "bands": [line(7.0e-9), line(7.6e-9), line(8.2e-9), line(8.8e-9)],
+        "icp_up": 50e-6,
+        "icp_down": 50e-6,
+        "capacitance": 5e-12,
+        "reset_overlap": 150e-12,
+        "static_offset": 0.0,
+        "window": 45e-12,
+        "preset_level": 0.30,
+        "search_level": 0.40,
+        "preset_time_constant": 25e-9,
+        "missing_reference_step": 0.055,
+    }
+    entries.update(changes)
+    return entries
+
+
+def parameters(**changes):
+    return model.Parameters.from_mapping(mapping(**changes))
+
+
+def case(corner):
+    return model.Parameters.from_mapping(json.loads((CASES / f"model_{corner}.json").read_text()))
+
+
+def test_correction_per_period_is_beta():
+    found = parameters()
+    beta = GAIN * 50e-6 / 5e-12
+    errors = model.step_response(found, 40e-12, 12, band=1)
+    corrections = 1 - errors[1:] / errors[:-1]
+    assert errors[0] == pytest.approx(40e-12, rel=1e-9)
+    assert corrections == pytest.approx(np.full(corrections.size, beta), rel=1e-9)
+
+
+def test_corner_frequency_for_beta_one_tenth():
+    beta, a = 0.1, 0.9
+    analytic = math.acos((1 + a * a - 2 * beta * beta) / (2 * a)) * 125e6 / (2 * math.pi)
+    assert analytic == pytest.approx(2.098e6, rel=1e-3)
+    assert model.corner_frequency(beta, PERIOD) == pytest.approx(analytic, rel=1e-6)
+    assert model.corner_frequency(beta, PERIOD) == pytest.approx(beta / (2 * math.pi * PERIOD), rel=0.1)
+    assert model.bandwidth(parameters(), band=1) == pytest.approx(analytic, rel=1e-6)
+
+
+def test_one_lsb_step_settles():
+    found = parameters(static_offset=5e-12)
+    errors = model.step_response(found, 62.5e-12, 60, band=1)
+    expected = 5e-12 + 62.5e-12 * 0.9 ** np.arange(60)
+    assert errors == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff(errors) < 0)
+    assert abs(errors[40] - 5e-12) < 1e-12
+
+
+def test_phase_step_is_corrected():
+    errors = model.step_response(parameters(), 62.5e-12, 60, band=1, kind="phase")
+    assert errors[0] == pytest.approx(-62.5e-12)
+    assert errors[1] == pytest.approx(0.1 * 62.5e-12)
+    assert abs(errors[-1]) < 0.1e-12
+
+
+def test_swapped_pump_sign_fails_to_lock():
+    assert math.isfinite(model.lock_time(parameters()).time)
+    assert model.lock_time(parameters(), pump_sign=-1).time == math.inf
+
+
+@pytest.mark.parametrize("name", list(mapping()))
+def test_missing_parameter_raises(name):
+    entries = mapping()
+    del entries[name]
+    with pytest.raises(ValueError):
+        model.Parameters.from_mapping(entries)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("period", "8n"), ("period", math.nan), ("icp_up", math.inf), ("icp_down", None), ("capacitance", -5e-12),
+    ("capacitance", 0.0), ("window", True), ("reset_overlap", -1e-12), ("missing_reference_step", -0.01),
+    ("preset_level", [0.3]), ("bands", [line(8e-9)] * 3), ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.3],
+     "delay": [7e-9, 8e-9]}]), ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9], "delay": [7e-9, "8n"]}]),
+    ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9]}]), ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9],
+     "delay": [7e-9, -8e-9]}]), ("source", 3), ("icp", 50e-6),
+])
+def test_garbled_parameter_raises(name, value):
+    with pytest.raises(ValueError):
+        model.Parameters.from_mapping(mapping(**{name: value}))
+
+
+def test_mapping_round_trip_and_signed_offset():
+    found = parameters(static_offset=-12e-12)
+    assert model.Parameters.from_mapping(found.to_mapping()).to_mapping() == found.to_mapping()
+
+
+@pytest.mark.parametrize("chosen", [0, 1, 2, 3])
+def test_band_search_picks_slowest_early_band(chosen):
+    bands = [line(PERIOD + (band - chosen - 0.5) * 0.4e-9) for band in range(4)]
+    assert model.chosen_band(parameters(bands=bands)) == chosen
+
+
+@pytest.mark.parametrize("offsets, chosen", [
+    ((-1.0e-9, -0.5e-9, -15e-12, 0.5e-9), 1),
+    ((-1.0e-9, -0.5e-9, -80e-12, 0.5e-9), 2),
+    ((-1.5e-9, -1.0e-9, -0.5e-9, -15e-12), 2),
+    ((-1.5e-9, -1.0e-9, -0.5e-9, -80e-12), 3),
+])
+def test_band_search_takes_early_beyond_the_window(offsets, chosen):
+    found = parameters(bands=[line(PERIOD + offset) for offset in offsets])
+    assert model.chosen_band(found) == chosen
+
+
+@pytest.mark.parametrize("corner, chosen", [("tt", 2), ("ss", None), ("ff", 3)])
+def test_band_search_on_the_cases(corner, chosen):
+    found = case(corner)
+    early = [band for band in range(4) if found.delay(found.search_level, band) - found.period < -found.window]
+    assert (early[-1] if early else None) == chosen == model.chosen_band(found)
+
+
+def changes(record):
+    """(time in ns, state, band) at the start and wherever the state or band changes."""
+    moved = np.nonzero(np.diff(record.state) | np.diff(record.band))[0] + 1
+    return [(round(record.time[index] * 1e9), model.STATE_NAMES[record.state[index]], int(record.band[index]))
+            for index in [0, *moved]]
+
+
+def test_band_search_fails_when_every_band_is_late():
+    found = parameters(bands=[line(8.3e-9 + band * 0.3e-9) for band in range(4)])
+    assert model.chosen_band(found) is None
+    assert changes(model.cold_start(found, duration=3e-6)) == [
+        (0, "RESET", 0), (152, "CALIBRATE", 2), (456, "CALIBRATE", 1), (656, "CALIBRATE", 0), (856, "FAIL", 0)]
+    result = model.lock_time(found, duration=3e-6)
+    assert result.cal_fail and result.band is None and result.locked_at == math.inf
+
+
+def test_acquisition_fails_when_every_band_is_fast():
+    found = parameters(bands=[line(5.0e-9 + band * 0.3e-9, gain=2e-9) for band in range(4)])
+    assert model.chosen_band(found) == 3
+    calibration = [("CALIBRATE", 2), ("CALIBRATE", 3), ("ACQUIRE", 3)]
+    starts = [152, 456, 752, 2752, 3056, 3352, 5352, 5656, 5952, 7952]
+    assert changes(model.cold_start(found, duration=10e-6)) == [(0, "RESET", 0)] + [
+        (start, *entry) for start, entry in zip(starts, calibration * 3 + [("FAIL", 3)])]
+    result = model.lock_time(found, duration=10e-6)
+    assert result.cal_fail and result.time == math.inf and result.locked_at == math.inf
+
+
+@pytest.mark.parametrize("up, down", [(52e-6, 48e-6), (48e-6, 52e-6)])
+def test_unequal_pump_currents_settle_at_the_static_offset(up, down):
+    found = parameters(icp_up=up, icp_down=down, static_offset=12e-12)
+    assert found.pump_charge(12e-12) == pytest.approx(0.0, abs=1e-22)
+    errors = model.step_response(found, 40e-12, 120, band=1)
+    assert errors[-1] == pytest.approx(12e-12, abs=0.01e-12)
+    slope = min(up, down)
+    assert errors[1] - 12e-12 == pytest.approx((1 - GAIN * slope / 5e-12) * 40e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(20e-12, 45e-12), (45e-12, 20e-12)])
+def test_lock_entry_is_the_last_one(first, second):
+    time = np.arange(8) * PERIOD
+    errors = np.array([90e-12, first, 10e-12, second, 10e-12, 10e-12, 5e-12, 5e-12])
+    assert model.settled_at(time, errors) == (time[4] if second > 31e-12 else time[2])
+    assert model.settled_at(time, -errors) == model.settled_at(time, errors)
+
+
+def test_missing_reference_steps_vc_and_holds_the_pump():
+    found = parameters()
+    loop = model.Loop(found, vc=found.bands[1].solve(PERIOD), band=1)
+    for _ in range(4):
+        loop.period(1, False, False, True, False)
+    before = loop.vc
+    for _ in range(3):
+        loop.period(1, False, False, True, False, reference=False)
+    assert loop.vc - before == pytest.approx(0.055, abs=1e-3)
+    held = loop.vc
+    loop.period(1, False, False, True, False)
+    loop.period(1, False, False, True, False)
+    assert loop.vc == held
+    loop.period(1, False, False, False, False)
+    for _ in range(90):
+        loop.period(1, False, False, True, False)
+    assert abs(loop.error) < 1e-12
+
+
+def test_lost_feedback_pumps_down_and_clears_fb_seen():
+    found = parameters()
+    loop = model.Loop(found, vc=found.bands[1].solve(PERIOD), band=1)
+    for _ in range(3):
+        loop.period(1, False, False, True, False)
+    flags = loop.period(1, False, False, True, False, feedback=False)
+    assert flags.ref_seen and not flags.fb_seen
+    assert loop.vc < found.bands[1].solve(PERIOD) - 0.01
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_cases_load(corner):
+    found = case(corner)
+    assert "straight-line" in found.source
+    assert found.capacitance == 5e-12
+
+
+def flags(early=range(16), late=(), missing_reference=(), missing_feedback=()):
+    """Flags at each edge: early until the ACQUIRE entry of a cold start (cycle 15), then clean."""
+    return lambda edge: (edge in early, edge in late, edge not in missing_reference, edge not in missing_feedback)
+
+
+def run_controller(cycles, flags_at):
+    """A Controller's outputs cycle by cycle; entry n is the cycle after rising edge n (rst_n rose before edge 1)."""
+    controller = model.Controller()
+    rows = [controller.outputs]
+    for edge in range(1, cycles):
+        rows.append(controller.clock(*flags_at(edge)))
+    return controller, rows
+
+
+def described(outputs):
+    high = [name for name in ("preset", "search", "cp_en", "line_reset", "flag_clr", "locked", "cal_fail")
+            if getattr(outputs, name)]
+    return model.STATE_NAMES[outputs.state], outputs.band, " ".join(high)
+
+
+def cycles_in(rows, state):
+    return [cycle for cycle, outputs in enumerate(rows) if outputs.state == state]
+
+
+COLD_START = (
+    [("RESET", 0, "preset line_reset flag_clr")] * 3
+    + [("CALIBRATE", 2, "search")] * 2
+    + [("CALIBRATE", 2, "search line_reset flag_clr")] + [("CALIBRATE", 2, "search")] * 3
+    + [("CALIBRATE", 3, "search line_reset flag_clr")] + [("CALIBRATE", 3, "search")] * 3
+    + [("CALIBRATE", 3, "preset line_reset"), ("CALIBRATE", 3, "preset")]
+    + [("ACQUIRE", 3, "flag_clr"), ("ACQUIRE", 3, "cp_en")]
+    + [("ACQUIRE", 3, "cp_en flag_clr"), ("ACQUIRE", 3, "cp_en")] * 4
+    + [("LOCKED", 3, "cp_en flag_clr locked"), ("LOCKED", 3, "cp_en locked")] * 3
+)
+
+
+def test_controller_cold_start_cycle_by_cycle():
+    _, rows = run_controller(len(COLD_START), flags())
+    assert [described(outputs) for outputs in rows] == COLD_START
+
+
+@pytest.mark.parametrize("missing, held, locked", [(None, [], 25), (20, [], 25), (19, [21, 22], 33)])
+def test_controller_locks_10_cycles_after_acquire_entry(missing, held, locked):
+    controller, rows = run_controller(40, flags(missing_reference={missing}))
+    entries = [cycle for cycle in range(1, 40) if rows[cycle].state == model.ACQUIRE != rows[cycle - 1].state]
+    assert cycles_in(rows, model.HOLD) == held
+    assert entries[-1] + 10 == locked == cycles_in(rows, model.LOCKED)[0]
+    assert all(not rows[cycle].cp_en and not rows[cycle].preset for cycle in held + entries)
+    assert controller.loss_of_ref == bool(held)
+    assert controller.state == model.LOCKED and not controller.loss_of_lock
+
+
+@pytest.mark.parametrize("early, low, locked", [
+    (range(100), [15, 23, 29, 35, 41, 47, 53], None),
+    (set(range(100)) - {21}, [15, 29, 35, 41, 47, 53], None),
+    (range(22), [15, 23], 31),
+])
+def test_controller_rearms_after_three_flagged_samples(early, low, locked):
+    _, rows = run_controller(60, flags(early=early))
+    acquire = cycles_in(rows, model.ACQUIRE)
+    assert acquire[0] == 15 and acquire == list(range(15, acquire[-1] + 1))
+    assert [cycle for cycle in acquire if not rows[cycle].cp_en] == low
+    assert not any(rows[cycle].preset or rows[cycle].line_reset for cycle in acquire)
+    if locked is None:
+        assert acquire[-1] == 54 and described(rows[55]) == ("CALIBRATE", 2, "search")
+    else:
+        assert acquire[-1] + 1 == locked == cycles_in(rows, model.LOCKED)[0]
+
+
+def test_controller_relaunches_with_preset_when_feedback_is_lost():
+    controller, rows = run_controller(50, flags(missing_feedback={27}))
+    assert [described(rows[cycle]) for cycle in range(28, 33)] == [
+        ("LOCKED", 3, "cp_en locked"), ("ACQUIRE", 3, "preset line_reset"), ("ACQUIRE", 3, "preset"),
+        ("ACQUIRE", 3, "flag_clr"), ("ACQUIRE", 3, "cp_en")]
+    assert cycles_in(rows, model.LOCKED) == list(range(25, 29)) + list(range(41, 50))
+    assert not controller.loss_of_lock and not controller.loss_of_ref
+
+
+@pytest.mark.parametrize("flagged, lost", [({25, 31}, 33), ({25, 33}, None), ({29, 31}, 33), ({27}, None)])
+def test_controller_loses_lock_on_two_of_four_samples(flagged, lost):
+    controller, rows = run_controller(50, flags(late=flagged))
+    locked = cycles_in(rows, model.LOCKED)
+    if lost is None:
+        assert locked == list(range(25, 50)) and not controller.loss_of_lock
+    else:
+        assert locked[:lost - 25] == list(range(25, lost)) and described(rows[lost]) == ("ACQUIRE", 3, "flag_clr")
+        assert rows[lost + 1].cp_en and locked[lost - 25] == lost + 10 and controller.loss_of_lock
