@@ -27,6 +27,10 @@ Ports of dll_core
      - in
      - CMOS, vdd
      - high takes vc to 0.30 V
+   * - search
+     - in
+     - CMOS, vdd
+     - high takes vc to the band-search level, about 0.40 V; never high with preset
    * - cp_en
      - in
      - CMOS, vdd
@@ -98,6 +102,74 @@ Blocks
      - 2.0 mA
 
 The measured current of each block is not tabulated yet; the loop bench gives the total power.
+
+Control logic
+-------------
+
+dll_ctrl (``rtl/dll_ctrl.sv``) runs on a 20 MHz clock. rst_n is asynchronous and released through two
+flops, so the logic leaves RESET on the third clock edge after rst_n rises. The lock detector's four flags
+pass through two-flop synchronisers. The logic clears them with a one-cycle flag_clr and samples what one
+cycle gathered (about six reference periods) two cycles later, so in ACQUIRE and LOCKED a sample arrives
+every second cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - code
+     - outputs
+     - leaves when
+   * - RESET
+     - 0
+     - preset, line_reset, flag_clr high; cp_en low
+     - reset released and CTRL.enable set
+   * - CALIBRATE
+     - 1
+     - search for 2 cycles, then one trial of 4 cycles a band (band set with line_reset and flag_clr,
+       one cycle gathering, two synchronising); preset for 2 cycles after the choice
+     - the slowest band whose 128th edge is early at the search level is chosen; none gives FAIL
+   * - ACQUIRE
+     - 2
+     - cp_en low for the first cycle of every entry, then high
+     - 4 clean samples in a row give LOCKED; 40 cycles give a restart of CALIBRATE, the third gives FAIL
+   * - LOCKED
+     - 3
+     - cp_en, locked
+     - early or late in 2 of the last 4 samples gives loss_of_lock and ACQUIRE
+   * - HOLD
+     - 4
+     - cp_en low, vc held on the loop capacitor
+     - entered from ACQUIRE or LOCKED on a sample with ref_seen low (loss_of_ref); ACQUIRE when ref_seen
+       returns
+   * - FAIL
+     - 5
+     - cal_fail, preset
+     - CTRL.restart
+
+A sample with ref_seen high and fb_seen low in ACQUIRE or LOCKED gives line_reset and preset for 2 cycles,
+then ACQUIRE, because the pump drains vc while no 128th edge comes. Three flagged samples in a row in
+ACQUIRE drop cp_en for one cycle, which rearms the PFD after its guard has tripped on a lost reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - bits
+   * - 0x00
+     - CTRL
+     - 0 enable (resets to 1; 0 forces RESET), 1 restart (reads 0; starts CALIBRATE and clears the restart
+       count)
+   * - 0x04
+     - STATUS
+     - 0 locked, 1 loss_of_lock, 2 loss_of_ref (both sticky, write 1 to clear; a new event wins over the
+       clear), 3 cal_fail, 5:4 band, 10:8 state
+   * - 0x10 to 0x2C
+     - CODE0 to CODE7
+     - 6:0 code of slice 0 to 7; CODE0 drives code0, and a write to it toggles code_load
+
+The APB port has no wait states (pready is held high). Any other address gives pslverr with prdata 0, and a
+write there changes nothing.
 
 Results
 -------
