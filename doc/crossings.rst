@@ -88,7 +88,7 @@ capacitor). Worst over vc 0.35, 0.60 and 0.85 V; the rows' limits are those of t
 
 Every crossing misses a row. The pump's up source loses its headroom at the top of the range when vdd is
 low or the devices are fast: at vc 0.85 V and vdd 1.14 V it has 0.29 V, and the up current falls 20 %
-below the down current, which moves the static error to 592 ps. Slow and cold misses static error, reset
+above the down current, which moves the static error to 592 ps. Slow and cold misses static error, reset
 overlap, mismatch and the missing-reference step together, as ss does for the last three. These cases are
 listed in ``signoff/pending`` under ``crossings`` and are not mended yet.
 

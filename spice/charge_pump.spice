@@ -7,7 +7,7 @@ xm3 vbn vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $
 
 * current sources; the up source gate is set by the replica loop
 xm4 ys vbn vss vss sg13_lv_nmos w=8.3u l=1u ad=2.407p as=2.407p pd=17.18u ps=17.18u $ 50 ua, 1:4 of the bias
-xm5 xs vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ad=6.96p as=6.96p pd=48.58u ps=48.58u $ 50 ua at 0.25 v headroom
+xm5 xs vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=3.48p as=5.22p pd=13.16u ps=26.32u $ 50 ua, four fingers; one 24 um finger models as about 10 um
 
 * steering switches: off-state current goes to the replica node;
 * up and dn use the same devices and the same drive, so their charges match
@@ -74,18 +74,18 @@ xm37b dn_rp dn_rn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u p
 * replica loop: a trim current into the up mirror moves until rep sits at vc;
 * an nmos and a pmos pair in parallel cover vc from 0.35 to 0.85 v
 xm26 vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ up mirror, 1:5
-xm27 vbp vbn vss vss sg13_lv_nmos w=1.1u l=1u ad=0.319p as=0.319p pd=2.78u ps=2.78u $ fixed part of the up mirror
-xm28 vbp ctl vss vss sg13_lv_nmos w=1.3u l=2u ad=0.377p as=0.377p pd=3.18u ps=3.18u $ trim part
+xm27 vbp vbn vss vss sg13_lv_nmos w=1.25u l=1u ad=0.3625p as=0.3625p pd=3.08u ps=3.08u $ fixed sink of the up mirror
+xm28 vbp ctl vss vss sg13_lv_nmos w=0.55u l=5u ad=0.1595p as=0.1595p pd=1.68u ps=1.68u $ trim part
 xm16 tn vbn vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tail, trim gain at low vc
-xm17 na vc tn vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
-xm18 ctl rep tn vss sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
+xm17 na vc tn vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ input pair
+xm18 ctl rep tn vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ input pair
 xm19 na na vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load
 xm20 ctl na vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load
 xm21 tp vbp0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tail, trim gain at low vc
 xm22 pa vc tp vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
 xm23 ctl rep tp vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
-xm24 pa pa vss vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load
-xm25 ctl pa vss vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load
+xm24 pa pa vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ mirror load
+xm25 ctl pa vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ mirror load
 xr2 ctl cz vss rppd w=0.5u l=100u $ sets the loop zero
 xc1 cz vss cap_cmim w=31.6u l=31.6u $ 1.5 pf, dominant pole
 xc2 rep vss cap_cmim w=36.5u l=36.5u $ 2 pf, holds rep during pulses
