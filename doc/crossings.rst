@@ -44,8 +44,9 @@ would. Results land in ``build/crossings/results.txt``.
 Pump bench
 ----------
 
-``make crossings BENCHES=pump`` on the schematic of 972eb0b (PFD, charge pump, converters and loop
-capacitor). Worst over vc 0.35, 0.60 and 0.85 V; the rows' limits are those of the sign-off corners.
+``make crossings BENCHES=pump``, worst over vc 0.35, 0.60 and 0.85 V; the rows' limits are those of the
+sign-off corners. The first run was on the schematic of 972eb0b; the second on the mended pump of this
+version.
 
 .. list-table::
    :header-rows: 1
@@ -57,40 +58,73 @@ capacitor). Worst over vc 0.35, 0.60 and 0.85 V; the rows' limits are those of t
      - Icp up, down (uA)
      - missing-reference step (mV)
      - largest npn13G2 vce (V)
-   * - slow_cold
+   * - slow_cold, 972eb0b
      - 29.6
      - 243.0
      - 5.9
      - 40.0, 39.3
      - 63.0
      - 1.13
-   * - fast_hot_low_supply
+   * - slow_cold
+     - 31.7
+     - 243.0
+     - 5.1
+     - 40.2, 39.4
+     - 57.3
+     - 1.13
+   * - fast_hot_low_supply, 972eb0b
      - 592.2 (vc 0.85 V)
      - 168.8
      - 20.4 (vc 0.85 V)
      - 48.6, 48.7
      - 44.6
      - 0.95
-   * - slow_passives_fast_devices
+   * - fast_hot_low_supply
+     - 22.5
+     - 168.8
+     - 0.6
+     - 48.6, 48.9
+     - 43.6
+     - 0.95
+   * - slow_passives_fast_devices, 972eb0b
      - 173.9 (vc 0.85 V)
      - 151.4
      - 4.9
      - 48.3, 48.2
      - 50.8
      - 1.05
-   * - fast_passives_slow_devices
+   * - slow_passives_fast_devices
+     - 32.0
+     - 151.4
+     - 0.3
+     - 48.3, 48.3
+     - 47.6
+     - 1.05
+   * - fast_passives_slow_devices, 972eb0b
      - -19.9
      - 215.7
      - 5.5
      - 48.1, 46.8
      - 57.3
      - 1.07
+   * - fast_passives_slow_devices
+     - 24.5
+     - 215.7
+     - 4.9
+     - 48.4, 46.8
+     - 54.7
+     - 1.07
 
-Every crossing misses a row. The pump's up source loses its headroom at the top of the range when vdd is
-low or the devices are fast: at vc 0.85 V and vdd 1.14 V it has 0.29 V, and the up current falls 20 %
-above the down current, which moves the static error to 592 ps. Slow and cold misses static error, reset
-overlap, mismatch and the missing-reference step together, as ss does for the last three. These cases are
-listed in ``signoff/pending`` under ``crossings`` and are not mended yet.
+In the first run the pump's replica loop jammed at the top of the range when vdd was low or the devices
+fast. At vc 0.85 V and vdd 1.14 V the replica amplifier's output sat on the tail of its nmos pair while the
+trim device still sank 18 uA, so the replica node rose 105 mV above vc and the up source went into triode.
+In a pulse its source fell to vc and the up current rose 20 % above the down current, which moved the static
+error to 592 ps. The up source was also drawn as one 24 um finger, which the kit's model treats as about
+10 um, so the 1:5 mirror ran near 1:2.1. The mended pump draws it as four fingers and rescales the trim and
+the amplifier's pairs (see Design failures). What still misses: static error at slow_cold (31.7 ps) and
+slow_passives_fast_devices (32.0 ps), reset overlap at slow_cold and fast_passives_slow_devices (as at ss),
+and mismatch at slow_cold and fast_passives_slow_devices (as at ss). These cases are listed in
+``signoff/pending`` under ``crossings``.
 
 Line bench
 ----------
