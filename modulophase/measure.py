@@ -246,3 +246,37 @@ def runts(widths, delay, laps=8):
     if not delay > 0:
         raise ValueError("a runt threshold needs a positive delay")
     return [pulse for pulse in widths if not pulse[2] >= 0.5 * laps * delay]
+
+
+def period_edges(zero, following, taps, laps=8):
+    """The 129 edges of one period: edge 0 at gated_main, edge n at tap n mod 16 in lap n div 16 + 1, and the
+    next gated_main as edge 128, so the wrap is the last of the 128 steps.
+
+    Each tap must rise exactly laps times from 8 tD before its first lap to 8 tD after its last.
+    """
+    taps = [np.asarray(rises, dtype=float) for rises in taps]
+    cells = len(taps)
+    if cells == 0 or not following > zero:
+        raise ValueError("a period needs taps and a following launch after its own")
+    steps = cells * laps
+    delay = (following - zero) / steps
+    found = {}
+    for tap, rises in enumerate(taps, start=1):
+        inside = rises[(rises > zero + (tap - cells / 2) * delay) & (rises < zero + (tap + steps - cells / 2) * delay)]
+        if inside.size != laps:
+            raise ValueError(f"tap {tap} rises {inside.size} times in the period, not {laps}")
+        found |= {cells * lap + tap: rise for lap, rise in enumerate(inside)}
+    return np.array([zero] + [found[index] for index in range(1, steps)] + [following])
+
+
+def gate_delay(outputs, launches):
+    """Mean delay from each launch rise to the first gate output rise after it."""
+    outputs, launches = np.asarray(outputs, dtype=float), np.asarray(launches, dtype=float)
+    delays = []
+    for output in outputs:
+        earlier = launches[launches < output]
+        if earlier.size:
+            delays.append(output - earlier[-1])
+    if not delays:
+        raise ValueError("no gate output follows a launch")
+    return float(np.mean(delays))

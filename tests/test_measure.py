@@ -369,3 +369,50 @@ def test_runts_threshold_is_half_the_launched_width():
     assert measure.runts([("tap1", 1e-9, float("nan"))], 62.5e-12) != []
     with pytest.raises(ValueError):
         measure.runts(widths, 0.0)
+
+
+def ring_taps(zero, delay, laps=8, cells=16, skip=None):
+    return [np.array([zero + (cells * lap + tap) * delay for lap in range(laps) if (tap, lap) != skip])
+            for tap in range(1, cells + 1)]
+
+
+def test_period_edges_order_laps_and_put_the_wrap_last():
+    delay = 62.5e-12
+    taps = ring_taps(1e-9, delay)
+    edges = measure.period_edges(1e-9, 1e-9 + 128 * delay + 20e-12, taps)
+    assert edges.size == 129
+    assert edges[0] == pytest.approx(1e-9)
+    assert edges[17] == pytest.approx(1e-9 + 17 * delay)
+    assert edges[127] == pytest.approx(1e-9 + 127 * delay)
+    steps = np.diff(edges)
+    assert steps[-1] == pytest.approx(delay + 20e-12)
+    assert np.all(steps[:-1] == pytest.approx(delay))
+
+
+def test_period_edges_leave_out_the_neighbouring_periods():
+    delay = 62.5e-12
+    taps = [np.concatenate([rises - 8e-9, rises, rises + 8e-9]) for rises in ring_taps(9e-9, delay)]
+    edges = measure.period_edges(9e-9, 17e-9, taps)
+    assert edges[1] == pytest.approx(9e-9 + delay)
+    assert edges[112] == pytest.approx(9e-9 + 112 * delay)
+
+
+def test_period_edges_refuse_a_missing_lap_or_a_backward_period():
+    delay = 62.5e-12
+    with pytest.raises(ValueError):
+        measure.period_edges(1e-9, 9e-9, ring_taps(1e-9, delay, skip=(5, 3)))
+    with pytest.raises(ValueError):
+        measure.period_edges(9e-9, 1e-9, ring_taps(1e-9, delay))
+    extra = ring_taps(1e-9, delay)
+    extra[4] = np.sort(np.append(extra[4], extra[4][2] + 200e-12))
+    with pytest.raises(ValueError):
+        measure.period_edges(1e-9, 9e-9, extra)
+
+
+def test_gate_delay_takes_the_launch_before_each_output():
+    launches = [1e-9, 9e-9, 17e-9]
+    assert measure.gate_delay([1.03e-9, 9.03e-9, 17.03e-9], launches) == pytest.approx(30e-12)
+    assert measure.gate_delay([1.02e-9, 9.04e-9], launches) == pytest.approx(30e-12)
+    assert measure.gate_delay([0.5e-9, 1.05e-9], launches) == pytest.approx(50e-12)
+    with pytest.raises(ValueError):
+        measure.gate_delay([0.5e-9], launches)
