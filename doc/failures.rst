@@ -166,9 +166,12 @@ Phase detector and charge pump
 ------------------------------
 
 PFD reset overlap over corners
-   Open: the reset path gives 163 ps at tt, 227 ps at ss and 120 ps at ff against 120 to 200 ps at every
-   corner. Gate delay moves 1.96 times between ss and ff, and resistor-biased currents move 1.6 times the
-   same way, so a current-starved stage does not cancel it.
+   Open: the reset path gives 182 ps at tt, 253 ps at ss and 133 ps at ff (pump bench) against 120 to
+   200 ps at every corner. Every stage from the converter edge to the pump switches slows 1.9 to 2.0 times
+   from ff to ss, and the window allows 1.67. A kit rppd and cap_cmim delay spreads at least 1.49 times, so
+   adding one cannot bring the path under 1.67, and MOS currents cannot help because the pmos thresholds at
+   ss and hot and at ff and cold are nearly equal. Only an element that speeds up when hot can close it,
+   such as a stage starved by (vdd - vbe) / R from an npn13G2 diode, which is not built.
 
 Replica loop railing
    At vc 0.85 V at ss the pump's replica amplifier could not drive the up source low enough, and the
@@ -204,9 +207,35 @@ Static phase error across mismatch
    25 ps. The replica amplifier's offset mismatch moves the pump's zero.
 
 Pump mismatch at ss
-   Open: at ss the up current exceeds the down current by 6 to 8 % in 2 ns pulses. The vc switch current
-   settles 0.6 to 0.7 ns after its edge, and once settled the current into vc differs from the source
-   current by 2 to 3 uA; where that current goes is not found yet.
+   Open: 4.0 % at ss against 2 % (7.0 % before the up source was redrawn). Once settled, up and down agree
+   within 1 to 1.5 %. The rest is a turn-on transient inside the bench's window (0.5 to 1.5 ns after the
+   source edge): at ss the vc path closes 350 to 390 ps and the replica path opens only 520 to 570 ps after
+   the edge, because of the slow two-inverter delay, and the pmos replica switch's charge gives a spike on
+   up and a shortfall on dn. Faster drive fixed the window (1.5 to 2.4 %) but let the replica switch dump its
+   charge on vc in short lock pulses, +56 to +72 ps of static error, the fault of the fast replica path
+   above. Dummy switches that cancel that charge, then a shorter delay, are not tried. The bench drives five
+   pumps from one kit buffer, where the product drives one from the PFD.
+
+Up source beyond the model's finger width
+   The up source was one sg13_lv_pmos finger 24 um wide. The kit's model treats so wide a finger as about
+   10 um (30.4 uA against 73.0 uA for four 6 um fingers at the same bias), so the 1:5 mirror ran near 1:2.1
+   at 2.4 times the planned current density and needed 0.21 to 0.23 V to stay in saturation. It is now four
+   fingers (ng=4), with the sink and trim rescaled.
+
+Replica amplifier range at the ends of vc
+   At vc 0.85 V with vdd 1.14 V and fast devices (crossing fast_hot_low_supply) the replica amplifier's
+   output sat on the tail of its nmos pair while the trim device still sank 18 uA. The replica node rose
+   105 mV above vc, the up source went into triode, and in a pulse its source fell to vc and the up current
+   rose 20 % above the down current: 592 ps of static error. The output reaches only from vc less an nmos
+   gate voltage to vc plus a pmos one, so one trim device fails one end of vc or the other. A weaker, longer
+   trim (0.55 um by 5 um) with a larger fixed sink, a 1 um by 1 um nmos pair and longer loads on the pmos
+   pair keep the replica node within 6.4 mV of vc at every corner and crossing; that crossing now gives
+   22.5 ps.
+
+Static error follows the replica offset
+   Each pulse moves the source nodes from the replica level to vc, and their capacitance times that offset
+   lands on vc: about 3.5 ps of static error a mV of offset at ss. The replica amplifier's offset mismatch
+   spreads the mismatch samples for the same reason. Less source-node capacitance or offset would help both.
 
 Missing reference edge beyond the run
    The pump bench found no up pulse after the missing reference edge at ss, because the guard takes 7.1 ns
