@@ -280,3 +280,115 @@ def gate_delay(outputs, launches):
     if not delays:
         raise ValueError("no gate output follows a launch")
     return float(np.mean(delays))
+
+
+def lap_fit_edge(zero, tap16_rises, laps=8):
+    """Lap laps of tap 16 against the time zero from a straight fit of the rises present against their lap,
+    for a launch that died before lap laps; three or more laps needed."""
+    rises = np.asarray(tap16_rises, dtype=float)
+    rises = rises[rises > zero]
+    if rises.size < 3 or np.any(np.diff(rises) <= 0):
+        raise ValueError(f"a lap fit needs three or more ordered tap 16 rises, not {rises.size}")
+    slope, offset = np.polyfit(np.arange(1, rises.size + 1), rises, 1)
+    return float(offset + slope * laps - zero)
+
+
+def lap_edge(zero, tap16_rises, laps=8):
+    """Time of the laps-th tap 16 rise after the time zero (128 tD for 8 laps); ValueError if the pulse
+    did not make every lap."""
+    rises = np.asarray(tap16_rises, dtype=float)
+    rises = rises[rises > zero]
+    if rises.size < laps:
+        raise ValueError(f"the launch made {rises.size} laps at tap 16, not {laps}")
+    if np.any(np.diff(rises) <= 0):
+        raise ValueError("tap 16 rises must be in order")
+    return float(rises[laps - 1] - zero)
+
+
+def settling_time_constant(time, signal, start, stop, level):
+    """Time from start until the signal first comes within 1/e of its step from the level it settles to."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("the step lies outside the run")
+    initial = float(np.interp(start, time, signal))
+    if initial == level:
+        raise ValueError("the signal makes no step")
+    inside = (time > start) & (time <= stop)
+    reached = np.nonzero(np.abs(signal[inside] - level) <= abs(initial - level) / np.e)[0]
+    if not reached.size:
+        raise ValueError("the signal does not settle inside the window")
+    return float(time[inside][reached[0]] - start)
+
+
+def step_capacitance(time, current, voltage, start, stop):
+    """Charge delivered over [start, stop] beyond the current still flowing at stop, over the voltage change."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    rest = float(np.interp(stop, time, current))
+    delivered = charge(time, current - rest, start, stop)
+    change = float(np.interp(stop, time, voltage) - np.interp(start, time, voltage))
+    if not abs(change) > 0:
+        raise ValueError("the voltage does not change")
+    value = delivered / change
+    if not value > 0:
+        raise ValueError("the charge and the voltage change disagree in sign")
+    return value
+
+
+def flag_threshold(offsets, flags):
+    """Offset magnitude between the largest that leaves a flag clear and the smallest that sets it.
+
+    The flag must be clear at every offset below the threshold and set at every one above."""
+    offsets = np.abs(np.asarray(offsets, dtype=float))
+    flags = np.asarray(flags, dtype=bool)
+    if offsets.size != flags.size or offsets.size < 2:
+        raise ValueError("a threshold needs two or more offsets, each with a flag")
+    order = np.argsort(offsets)
+    offsets, flags = offsets[order], flags[order]
+    if np.any(np.diff(offsets) == 0):
+        raise ValueError("offsets repeat")
+    if not flags[-1] or flags[0]:
+        raise ValueError("the offsets do not bracket the flag's threshold")
+    change = np.nonzero(flags[1:] != flags[:-1])[0]
+    if change.size != 1:
+        raise ValueError("the flag changes more than once over the offsets")
+    return float(0.5 * (offsets[change[0]] + offsets[change[0] + 1]))
+
+
+def search_band(delays, period, window, whole=None, bands=4):
+    """The band that the binary search keeps: the slowest band whose 128th edge at the search level comes
+    earlier than the reference by more than the window; a band whose launch died before lap 8 gives no
+    128th edge and so is never early. None when no band is early."""
+    delays = np.asarray(delays, dtype=float)
+    whole = np.ones(delays.size, dtype=bool) if whole is None else np.asarray(whole, dtype=bool)
+    if delays.size != bands or whole.size != bands or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise ValueError(f"the search needs {bands} positive delays, each with its lap flag")
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("the bands must slow down with their number")
+    early = np.nonzero((delays - period < -window) & whole)[0]
+    return int(early[-1]) if early.size else None
+
+
+def secant(points, target, low, high):
+    """vc at which the straight line through the two points nearest the target reaches it, held inside
+    low to high; points are (vc, 128 tD)."""
+    ordered = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    if len(ordered) < 2:
+        raise ValueError("a secant needs two points")
+    (vc_a, delay_a), (vc_b, delay_b) = ordered
+    if vc_a == vc_b or delay_a == delay_b:
+        raise ValueError("the two points do not define a slope")
+    vc = vc_a + (target - delay_a) * (vc_b - vc_a) / (delay_b - delay_a)
+    return float(min(max(vc, low), high))
+
+
+def bracket(points, target):
+    """The neighbouring pair of (vc, 128 tD) points, sorted by vc, whose delays straddle the target; None if
+    no pair does. The delays must rise with vc."""
+    ordered = sorted(points)
+    delays = np.array([delay for _, delay in ordered])
+    if len(ordered) < 2 or np.any(np.diff(delays) <= 0):
+        raise ValueError("a bracket needs two or more points whose delay rises with vc")
+    for low, high in zip(ordered, ordered[1:]):
+        if low[1] <= target <= high[1]:
+            return low, high
+    return None

@@ -416,3 +416,85 @@ def test_gate_delay_takes_the_launch_before_each_output():
     assert measure.gate_delay([0.5e-9, 1.05e-9], launches) == pytest.approx(50e-12)
     with pytest.raises(ValueError):
         measure.gate_delay([0.5e-9], launches)
+
+
+def test_lap_edge_takes_the_eighth_rise_after_the_zero():
+    rises = np.arange(1, 10) * 1e-9
+    assert measure.lap_edge(0.5e-9, rises) == pytest.approx(7.5e-9)
+    assert measure.lap_edge(2.5e-9, np.concatenate([rises, [11e-9, 12e-9]])) == pytest.approx(8.5e-9)
+    with pytest.raises(ValueError):
+        measure.lap_edge(3.5e-9, rises)
+    with pytest.raises(ValueError):
+        measure.lap_edge(0.0, rises[::-1])
+
+
+def test_lap_fit_edge_extends_a_dying_launch_to_lap_8():
+    zero, lap = 1e-9, 1.0e-9
+    rises = zero + np.arange(1, 7) * lap + 0.05e-9
+    assert measure.lap_fit_edge(zero, rises) == pytest.approx(8 * lap + 0.05e-9)
+    assert measure.lap_fit_edge(zero, rises, laps=4) == pytest.approx(4 * lap + 0.05e-9)
+    with pytest.raises(ValueError):
+        measure.lap_fit_edge(zero, rises[:2])
+    with pytest.raises(ValueError):
+        measure.lap_fit_edge(zero, rises[::-1])
+
+
+def test_settling_time_constant_both_directions():
+    time = np.linspace(0, 200e-9, 20001)
+    for start, end in ((0.0, 0.3), (0.4, 0.3)):
+        signal = end + (start - end) * np.exp(-np.clip(time - 10e-9, 0, None) / 20e-9)
+        assert measure.settling_time_constant(time, signal, 10e-9, 200e-9, end) == pytest.approx(20e-9, rel=1e-3)
+        signal = end + (start - end) * np.exp(-np.clip(time - 10e-9, 0, None) / 40e-9)
+        assert measure.settling_time_constant(time, signal, 10e-9, 200e-9, end) == pytest.approx(40e-9, rel=1e-3)
+    with pytest.raises(ValueError):
+        measure.settling_time_constant(time, 0.1 * time / time[-1], 10e-9, 200e-9, 1.0)
+    with pytest.raises(ValueError):
+        measure.settling_time_constant(time, time, 10e-9, 300e-9, 1.0)
+
+
+def test_step_capacitance_of_a_known_capacitor_with_leakage():
+    time = np.linspace(0, 100e-9, 10001)
+    voltage = 0.45 + 0.05 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 6e-9))
+    current = 5e-12 * np.gradient(voltage, time) + 1e-9
+    assert measure.step_capacitance(time, current, voltage, 1e-9, 100e-9) == pytest.approx(5e-12, rel=1e-3)
+    assert measure.step_capacitance(time, 2 * current - 1e-9, voltage, 1e-9, 100e-9) == pytest.approx(10e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        measure.step_capacitance(time, -current, voltage, 1e-9, 100e-9)
+    with pytest.raises(ValueError):
+        measure.step_capacitance(time, current, np.full_like(time, 0.45), 1e-9, 100e-9)
+
+
+def test_flag_threshold_in_any_order():
+    assert measure.flag_threshold([55e-12, 10e-12, 40e-12, 25e-12], [True, False, True, False]) == pytest.approx(32.5e-12)
+    assert measure.flag_threshold([10e-12, 25e-12, 40e-12, 55e-12], [False, False, True, True]) == pytest.approx(32.5e-12)
+    assert measure.flag_threshold([-10e-12, -60e-12], [False, True]) == pytest.approx(35e-12)
+    with pytest.raises(ValueError):
+        measure.flag_threshold([10e-12, 25e-12, 40e-12, 55e-12], [False, True, False, True])
+    with pytest.raises(ValueError):
+        measure.flag_threshold([10e-12, 25e-12], [False, False])
+    with pytest.raises(ValueError):
+        measure.flag_threshold([10e-12], [True])
+
+
+def test_search_band_keeps_the_slowest_band_early_beyond_the_window():
+    assert measure.search_band([7.0e-9, 7.6e-9, 7.9e-9, 8.4e-9], 8e-9, 50e-12) == 2
+    assert measure.search_band([7.0e-9, 7.6e-9, 7.97e-9, 8.4e-9], 8e-9, 50e-12) == 1
+    assert measure.search_band([7.0e-9, 7.6e-9, 7.9e-9, 8.4e-9], 8e-9, 50e-12, [True, True, False, True]) == 1
+    assert measure.search_band([8.1e-9, 8.2e-9, 8.3e-9, 8.4e-9], 8e-9, 50e-12) is None
+    with pytest.raises(ValueError):
+        measure.search_band([7.6e-9, 7.0e-9, 7.9e-9, 8.4e-9], 8e-9, 50e-12)
+    with pytest.raises(ValueError):
+        measure.search_band([7.0e-9, 7.6e-9, 7.9e-9], 8e-9, 50e-12)
+
+
+def test_secant_and_bracket():
+    assert measure.secant([(0.3, 7.0e-9), (0.4, 7.8e-9)], 8e-9, 0.3, 0.9) == pytest.approx(0.425)
+    assert measure.secant([(0.4, 7.8e-9), (0.3, 7.0e-9)], 8e-9, 0.3, 0.9) == pytest.approx(0.425)
+    assert measure.secant([(0.3, 7.0e-9), (0.4, 7.1e-9)], 8e-9, 0.3, 0.9) == pytest.approx(0.9)
+    with pytest.raises(ValueError):
+        measure.secant([(0.3, 7.0e-9)], 8e-9, 0.3, 0.9)
+    points = [(0.3, 7.0e-9), (0.45, 8.1e-9), (0.4, 7.8e-9)]
+    assert measure.bracket(points, 8e-9) == ((0.4, 7.8e-9), (0.45, 8.1e-9))
+    assert measure.bracket(points, 9e-9) is None
+    with pytest.raises(ValueError):
+        measure.bracket([(0.3, 7.0e-9), (0.4, 6.8e-9)], 8e-9)

@@ -1,0 +1,404 @@
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+import pump  # noqa: E402
+from modulophase import measure, model, ngspice  # noqa: E402
+
+PERIOD = 8e-9
+TAPS = 16
+LAPS = 8
+BANDS = 4
+CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
+LINE_SETTLE = line.SETTLE
+# line decks take the steps that a tight error tolerance allows; against the line bench's 5 ps ceiling a 50 ps
+# ceiling moved 128 tD by 5 ps in band 2 at 0.40 V, tt, with 40 % of the points, but the four-band deck with
+# it stopped with a time step too small in the reference gate's enable transistor at tt and ss
+TOLERANCE = 0.1
+CEILING = "25p"
+RAMP_PIECES = 20
+# launches in one deck are spaced so that lap 8 has left tap 16 before the band changes
+LAUNCH_LEAD = 0.2e-9
+SWITCH_MARGIN = 0.3e-9
+# the band switches of all 30 line cells hang on one kit buffer each: band0 settles in about 5 ns, band1
+# (twice the switch width) was still moving the lap time by 2 ps a lap 6 ns after its edge
+BAND0_SETTLE = 10e-9
+BAND_SETTLE = 20e-9
+CAPACITANCE_STEP = 0.05
+SINGLE_SPAN = 1e-3
+SOURCE = ("phase-domain model (modulophase/model.py) on parameters that this run measured from schematic "
+          "block simulations at corner {corner}: line (loaded as in the core), pump and PFD, loop_cap, lock "
+          "detector; bands other than the chosen one are measured at the search level only and held flat")
+# near-lock decks after the preset-level one; the first always runs, the others until two points bracket the lock
+LOCK_ATTEMPTS = 3
+# the fastest band last, since a launch that dies before lap 8 leaves the lap counter at c = 7
+SEARCH_ORDER = [3, 2, 1, 0]
+LOCK_VC_LIMIT = 0.9
+# a point that lands on the lock gets a partner this far to the other side, for the gain there
+PARTNER_STEP = 0.01
+LOG = []
+
+
+class Launches(line.Schedule):
+    """Reference edges of one line deck at one vc, one full launch per entry of bands.
+
+    A band change waits until the band switches have settled; line_reset stays low after the settle."""
+
+    def __init__(self, vc, bands, settle=LINE_SETTLE):
+        super().__init__(bands[0], vc)
+        self.settle = settle
+        self.time = settle + 0.5e-9
+        self.switches = []
+        for index, band in enumerate(bands):
+            if index:
+                previous = self.launches[-1]
+                delay = line.guess(previous["band"], vc)
+                passed = previous["reference"] + LAUNCH_LEAD + (7 + LAPS * TAPS + 8) * delay
+                wait = BAND_SETTLE if (band ^ previous["band"]) & 2 else BAND0_SETTLE
+                self.switches.append((passed + SWITCH_MARGIN, band))
+                self.time = passed + SWITCH_MARGIN + wait
+            self.band = band
+            self.launches.append({"reference": self.time, "kind": "full", "band": band, "vc": vc})
+        delay = line.guess(bands[-1], vc)
+        self.time += LAUNCH_LEAD + (7 + LAPS * TAPS + 2) * delay
+
+    def sources(self):
+        reference = [(0.0, 0)]
+        for launch in self.launches:
+            reference += [(launch["reference"], 1), (launch["reference"] + line.REFERENCE_HIGH, 0)]
+        bands = [(0.0, self.launches[0]["band"])] + self.switches
+        levels = {"line_reset": [(0.0, 1), (self.settle, 0)],
+                  "band0": [(time, band & 1) for time, band in bands],
+                  "band1": [(time, band >> 1 & 1) for time, band in bands]}
+        levels |= {f"code{bit}": [(0.0, line.CODE >> bit & 1)] for bit in range(7)}
+        lines = [f"vreference_source reference_source 0 pwl({line.wave(reference)})",
+                 "xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4",
+                 f"vvc_source vc_source 0 {self.vc:.4f}",
+                 "xvc_source vc_source vc 0 rppd w=1u l=4u"]
+        for name, points in levels.items():
+            lines.append(f"vsource_{name} source_{name} 0 pwl({line.wave(points)})")
+            lines.append(f"xdriver_{name} {name} source_{name} vdd_bench 0 sg13g2_buf_1")
+        return "\n".join(lines)
+
+
+def line_deck(name, vc, bands):
+    """One line deck; returns per launch its band, 128th edge against gated_main (s) and tap 16 rises."""
+    schedule = Launches(vc, bands)
+    text = stepping(line.deck(schedule, schedule.time, line.vtoi_preset(name, vc)))
+    data = line.simulated(name, text)
+    points, seconds = ngspice.statistics(name)
+    run = dict(zip(line.PROBES, [data[key] for key in data if key != "time"]))
+    run["time"] = data["time"]
+    LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} CPU minutes")
+    found = []
+    for entry in line.examine(run, schedule):
+        if not entry["accepted"]:
+            raise ValueError(f"{name}: the launch in band {entry['band']} was refused")
+        rises = np.array(entry["edges"][TAPS - 1])
+        record = {"band": entry["band"], "vc": vc, "zero": entry["zero"], "tap16": rises, "laps": entry["laps"],
+                  "counts": entry["counts"], "whole": entry["whole"]}
+        if entry["laps"] >= LAPS:
+            record["edge128"] = measure.lap_edge(entry["zero"], rises)
+        else:
+            record["edge128"] = measure.lap_fit_edge(entry["zero"], rises)
+            LOG.append(f"{name}: the launch in band {entry['band']} made {entry['laps']} laps at tap 16; its 128 tD "
+                       f"is the straight fit of its tap 16 rises taken to lap {LAPS}")
+        found.append(record)
+    return found, points, seconds
+
+
+def stepping(text):
+    """A line deck with its supply ramp in short pieces and its time step set by a tight error tolerance."""
+    ramp = " ".join(f"{line.RAMP * k / RAMP_PIECES:.4e} {{{{{{supply}}*{k / RAMP_PIECES:.3f}}}}}"
+                    for k in range(RAMP_PIECES + 1))
+    for supply in ("vcc", "vdd"):
+        plain = f"pwl(0 0 {line.RAMP} {{{supply}}})"
+        if plain not in text:
+            raise ValueError(f"the line deck's {supply} ramp is not {plain}")
+        text = text.replace(plain, f"pwl({ramp.format(supply=supply)})")
+    text, count = re.subn(r"(?m)^\.tran 0\.5p (\S+) 0 \S+ uic$", rf".tran 0.5p \1 0 {CEILING} uic", text)
+    if count != 1 or ".option klu" not in text:
+        raise ValueError("the line deck's analysis lines are not as expected")
+    return text.replace(".option klu", f".option klu trtol={TOLERANCE}")
+
+
+def vc_loads(vc_net="vc"):
+    """What the core hangs on vc besides the loop capacitor: the idle pump, vtoi's gate and the wire."""
+    return "\n".join([f"xpump idle idle cp_en {vc_net} vdd 0 charge_pump",
+                      f"xvtoi {vc_net} i_main i_skip vcc vdd 0 vtoi",
+                      f"xwire_vc {vc_net} 0 cparasitic c=5f",
+                      pump.control("idle", [(0.0, 0)]), pump.control("cp_en", [(0.0, 0)])])
+
+
+def loop_cap_run():
+    """Preset from 0 V, then search, then preset again, with the core's loads on vc."""
+    steps = ((2e-9, "preset"), (152e-9, "search"), (302e-9, "preset"))
+    end = 452e-9
+    points = {name: [] for name in ("preset", "search")}
+    for index, (start, name) in enumerate(steps):
+        stop = steps[index + 1][0] if index + 1 < len(steps) else end + 1e-9
+        points[name] += [(start, 1), (stop, 0)]
+    body = [pump.supplies(), vc_loads(),
+            pump.control("preset", points["preset"]), pump.control("search", points["search"]),
+            "xcap vc preset search vdd 0 loop_cap",
+            ".ic v(vc)=0",
+            f".tran 10p {end:.4e} 0 100p"]
+    run = ngspice.run("loop_cap", "\n".join(body), ["v(vc)"])
+    time, vc = run["time"], run["v(vc)"]
+    found = {}
+    for index, (start, name) in enumerate(steps):
+        stop = steps[index + 1][0] if index + 1 < len(steps) else end
+        level = float(np.interp(stop - 1e-9, time, vc))
+        found[f"{name}{index}"] = (level, measure.settling_time_constant(time, vc, start, stop, level))
+    return found
+
+
+def capacitance_run(low, high):
+    """Charge that moves vc from low to high through a kit resistor, with the core's loads on vc."""
+    step, end = 2e-9, 80e-9
+    body = [pump.supplies(), vc_loads(),
+            pump.control("preset", [(0.0, 0)]), pump.control("search", [(0.0, 0)]),
+            "xcap vc preset search vdd 0 loop_cap",
+            f"vstep feed 0 pwl(0 {low:.4f} {step:.4e} {low:.4f} {step + 50e-12:.4e} {high:.4f})",
+            "xfeed feed vc 0 rppd w=1u l=4u",
+            f".tran 10p {end:.4e} 0 100p"]
+    run = ngspice.run("capacitance", "\n".join(body), ["v(vc)", "i(vstep)"])
+    return measure.step_capacitance(run["time"], -run["i(vstep)"], run["v(vc)"], step - 1e-9, end)
+
+
+def detector_run(name, offsets):
+    """Lock detector flags for one ref and fb pair a period at each offset (fb minus ref), flag_clr between.
+
+    ref and fb come through the core's converters from CML edges and also load the PFD, as in the core."""
+    first, read, clear = 2e-9, 3.5e-9, 4e-9
+    references = [first + index * PERIOD for index in range(len(offsets))]
+    feedbacks = [reference + offset for reference, offset in zip(references, offsets)]
+    clears = [(0.0, 1), (1e-9, 0)] + [point for reference in references
+                                      for point in ((reference - first + clear, 1), (reference - first + clear + 1e-9, 0))]
+    end = references[-1] + read + 0.1e-9
+    body = [pump.supplies(), pump.control("flag_clr", clears), pump.control("cp_en", [(0.0, 0)]),
+            pump.control("line_reset", [(0.0, 1)]), pump.control("arm", [(0.0, 0)]),
+            pump.cml("ref", references), pump.cml("fb", feedbacks),
+            "xrefc ref_p ref_n ref vcc vdd 0 cml2cmos",
+            "xfbc fb_p fb_n fb vcc vdd 0 cml2cmos",
+            "xpfd ref fb arm cp_en line_reset up dn vdd 0 pfd",
+            "xdetector ref fb flag_clr early late ref_seen fb_seen vdd 0 lock_detector"]
+    body += [f"xwire_{net} {net} 0 cparasitic c=5f" for net in ("ref", "fb", "up", "dn")]
+    body.append(f".tran 5p {end:.4e} 0 50p")
+    run = ngspice.run(name, "\n".join(body), ["v(early)", "v(late)", "v(ref_seen)", "v(fb_seen)"])
+    time = run["time"]
+    level = pump.vdd() / 2
+    found = []
+    for reference, offset in zip(references, offsets):
+        instant = reference - first + read
+        seen = [np.interp(instant, time, run[f"v({flag})"]) > level for flag in ("ref_seen", "fb_seen")]
+        if not all(seen):
+            raise ValueError(f"offset {offset * 1e12:.1f} ps: the detector did not see both edges")
+        found.append(tuple(bool(np.interp(instant, time, run[f"v({flag})"]) > level) for flag in ("early", "late")))
+    return found
+
+
+def window():
+    """Early and late thresholds of the lock detector: a coarse sweep, then a finer one inside each bracket."""
+    coarse = [20e-12, 40e-12, 60e-12, 80e-12, 110e-12, 150e-12, 200e-12, 300e-12, 450e-12]
+    signed = [-offset for offset in coarse] + [0.0] + coarse
+    flags = detector_run("window_coarse", signed)
+    found = {}
+    for side, sign, column in (("early", -1, 0), ("late", 1, 1)):
+        found[side] = [(abs(offset), flag[column]) for offset, flag in zip(signed, flags) if sign * offset >= 0]
+        if any(flag[1 - column] for offset, flag in zip(signed, flags) if sign * offset > 0):
+            raise ValueError(f"the {'late' if side == 'early' else 'early'} flag set on the {side} side")
+    fine = []
+    for side, sign in (("early", -1), ("late", 1)):
+        try:
+            threshold = measure.flag_threshold(*zip(*found[side]))
+        except ValueError as failure:
+            raise ValueError(f"lock detector {side} flag over 0 to {coarse[-1] * 1e12:.0f} ps: {failure}") from None
+        fine += [sign * (threshold + step) for step in (-5e-12, 0.0, 5e-12)]
+    flags = detector_run("window_fine", fine)
+    for offset, flag in zip(fine, flags):
+        side, column = ("early", 0) if offset < 0 else ("late", 1)
+        found[side].append((abs(offset), flag[column]))
+    return {side: measure.flag_threshold(*zip(*sorted(set(points)))) for side, points in found.items()}
+
+
+def line_points(levels, window_found):
+    """128 tD of every band at the search level, then of the chosen band at the preset level and around
+    the lock crossing; returns the points by band, the chosen band and the deck log."""
+    search, preset = levels["search"], levels["preset"]
+    points = {band: [] for band in range(BANDS)}
+    decks = []
+    found, count, seconds = line_deck("line_search", search, SEARCH_ORDER)
+    decks.append(("line_search", search, SEARCH_ORDER, count, seconds))
+    for entry in found:
+        points[entry["band"]].append((search, entry["edge128"], entry))
+    at_search = [points[band][0][1] for band in range(BANDS)]
+    whole = [points[band][0][2]["laps"] >= LAPS for band in range(BANDS)]
+    band = measure.search_band(at_search, PERIOD, min(window_found.values()), whole)
+    if band is None:
+        raise ValueError(f"no band is early at the search level: 128 tD {np.round(np.array(at_search) * 1e9, 4)} ns")
+    for attempt in range(LOCK_ATTEMPTS + 1):
+        curve = [(vc, delay) for vc, delay, _ in points[band]]
+        if attempt == 0:
+            name, vc = "line_preset", preset
+        elif attempt > 1 and measure.bracket(curve, PERIOD):
+            break
+        else:
+            name = f"line_lock{attempt}"
+            vc = round(measure.secant(curve, PERIOD, preset, LOCK_VC_LIMIT), 4)
+            nearest = min(curve, key=lambda point: abs(point[0] - vc))
+            if abs(nearest[0] - vc) < PARTNER_STEP / 2:
+                vc = round(nearest[0] + (PARTNER_STEP if nearest[1] < PERIOD else -PARTNER_STEP), 4)
+        found, count, seconds = line_deck(name, vc, [band])
+        decks.append((name, vc, [band], count, seconds))
+        if found[0]["laps"] < LAPS:
+            raise ValueError(f"{name}: the launch in the chosen band {band} at {vc:.4f} V made {found[0]['laps']} "
+                             f"laps at tap 16, so the loop has no 128th edge there")
+        points[band].append((vc, found[0]["edge128"], found[0]))
+        points[band].sort(key=lambda point: point[0])
+    curve = [(vc, delay) for vc, delay, _ in points[band]]
+    if not measure.bracket(curve, PERIOD):
+        raise ValueError(f"band {band}: no two points bracket the lock after {LOCK_ATTEMPTS} tries")
+    return points, band, decks
+
+
+def main():
+    figures = {}
+    bench = sys.argv[1] if len(sys.argv) > 1 else "model"
+    if bench != "model":
+        raise ValueError(f"unknown bench {bench}")
+
+    # loop capacitor presets
+    presets = loop_cap_run()
+    levels = {"preset": presets["preset2"][0], "search": presets["search1"][0]}
+    time_constant = max(value[1] for value in presets.values())
+
+    # lock detector window
+    window_found = window()
+
+    # line: every band at the search level, the chosen band from the preset level to the lock
+    points, band, decks = line_points(levels, window_found)
+    lock_curve = [(vc, delay) for vc, delay, _ in points[band]]
+    low, high = measure.bracket(lock_curve, PERIOD)
+    lock_vc = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD)
+
+    # pump at the lock point
+    zeros, overlaps, _ = pump.static_points()
+    currents = pump.mismatch()
+    step, guard, _, _ = pump.missing_reference()
+    static_offset = float(np.interp(lock_vc, pump.VC_POINTS, zeros))
+    reset_overlap = float(np.interp(lock_vc, pump.VC_POINTS, overlaps))
+    icp_up = float(np.interp(lock_vc, [row[0] for row in currents], [row[1] for row in currents]))
+    icp_down = float(np.interp(lock_vc, [row[0] for row in currents], [row[2] for row in currents]))
+
+    # vc node capacitance at the lock point
+    capacitance = capacitance_run(lock_vc - CAPACITANCE_STEP / 2, lock_vc + CAPACITANCE_STEP / 2)
+
+    mapping = {
+        "period": PERIOD,
+        "bands": band_curves(points, levels["search"]),
+        "icp_up": icp_up,
+        "icp_down": icp_down,
+        "capacitance": capacitance,
+        "reset_overlap": reset_overlap,
+        "static_offset": static_offset,
+        "window": min(window_found.values()),
+        "preset_level": levels["preset"],
+        "search_level": levels["search"],
+        "preset_time_constant": time_constant,
+        "missing_reference_step": step,
+        "source": SOURCE.format(corner=CORNER),
+    }
+    parameters = model.Parameters.from_mapping(mapping)
+    locked = model.lock_time(parameters)
+    chosen = model.chosen_band(parameters)
+    if chosen != band:
+        raise ValueError(f"the model's band search picks band {chosen}, the bench measured band {band}")
+
+    figures["lock_time_ns"] = locked.time * 1e9
+    figures["locked_state_ns"] = locked.locked_at * 1e9
+    figures["bandwidth_mhz"] = model.bandwidth(parameters, band) / 1e6
+    figures["loop_gain_beta"] = model.loop_gain(parameters, band)
+    figures["band"] = band
+    figures["lock_vc_v"] = lock_vc
+    figures["line_gain_ns_per_v"] = parameters.gain(lock_vc, band) * 1e9
+    for index in range(BANDS):
+        for vc, delay, entry in points[index]:
+            if vc == levels["search"]:
+                figures[f"delay128_band{index}_search_ns"] = delay * 1e9
+                figures[f"laps_band{index}_search"] = entry["laps"]
+    for number, (vc, delay, _) in enumerate(points[band]):
+        figures[f"curve{number}_vc_v"] = vc
+        figures[f"curve{number}_delay128_ns"] = delay * 1e9
+    figures["icp_up_ua"] = icp_up * 1e6
+    figures["icp_down_ua"] = icp_down * 1e6
+    figures["capacitance_pf"] = capacitance * 1e12
+    figures["reset_overlap_ps"] = reset_overlap * 1e12
+    figures["static_offset_ps"] = static_offset * 1e12
+    figures["window_early_ps"] = window_found["early"] * 1e12
+    figures["window_late_ps"] = window_found["late"] * 1e12
+    figures["preset_level_v"] = levels["preset"]
+    figures["search_level_v"] = levels["search"]
+    for name, (level, constant) in presets.items():
+        figures[f"time_constant_{name}_ns"] = constant * 1e9
+    figures["missing_reference_step_mv"] = step * 1e3
+    figures["guard_ns"] = guard * 1e9
+    figures["line_points"] = sum(deck[3] for deck in decks)
+    figures["line_cpu_minutes"] = sum(deck[4] for deck in decks) / 60
+    vce, where = ngspice.vce_figures()
+    figures |= vce
+    figures |= ngspice.usage()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "parameters.json").write_text(json.dumps(parameters.to_mapping(), indent=2) + "\n")
+    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes" for name, count, seconds in run_table()]
+    (folder / "model_runs.log").write_text("\n".join(LOG + table + [where]) + "\n")
+    print(f"source: {mapping['source']}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def band_curves(points, search_level):
+    """Each band's measured (vc, 128 tD) points as the model takes them.
+
+    A band measured at the search level alone enters as that delay held over 1 mV, since the model takes a
+    curve of two or more points and holds a curve flat beyond its ends; the search reads it at that level."""
+    curves = []
+    for band in range(BANDS):
+        ordered = sorted((vc, delay) for vc, delay, _ in points[band])
+        if len(ordered) == 1:
+            if ordered[0][0] != search_level:
+                raise ValueError(f"band {band} has one point, not at the search level")
+            ordered.append((search_level + SINGLE_SPAN, ordered[0][1]))
+        curves.append({"vc": [vc for vc, _ in ordered], "delay": [delay for _, delay in ordered]})
+    return curves
+
+
+def run_table():
+    """Points and CPU seconds of every transient this bench ran, by run folder."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches"))
+    rows = []
+    for log in sorted(folder.glob("*/ngspice.log")):
+        try:
+            points, seconds = ngspice.statistics(log.parent.name)
+        except ngspice.SimulationError:
+            continue
+        rows.append((log.parent.name, points, seconds))
+    return rows
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print("\n".join(LOG), file=sys.stderr)
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
