@@ -60,14 +60,21 @@ Start from zero with supplies ramped
    reference edge; the line bench takes an operating point instead.
 
 Pulse dying at the fast end of the range
-   Open: on the loaded line a launch into the empty line at vc 0.30 V narrows every lap, faster each
-   lap, and dies: at tt in band 0 the tap 16 pulse goes 329, 313, 297, 277, 251, 214 and 136 ps and lap 8
-   never comes; at ss it makes 7 laps and at ff 5, and at tt it dies in every band. At vc 0.60 and
-   0.90 V all 8 laps pass whole (band 0 at 0.90 V: 585 to 502 ps). It is the runaway of the pulse
-   narrowing above: at the fast end 8 tD is short against the loaded output time constant, and with w
-   near 0.9 each cell follows tap k-2. A shorter output time constant at the fast end (buffered taps for
-   the selector, or more output stage current) or a wider launch there is the fix to try. Line bench,
-   make line-sweep at tt and single decks at ss and ff, schematic.
+   Open in this version: on the loaded line a launch into the empty line at vc 0.30 V narrows every lap,
+   faster each lap, and dies: at tt in band 0 the tap 16 pulse goes 329, 313, 297, 277, 251, 214 and 136 ps
+   and lap 8 never comes; at ss it makes 7 laps and at ff 5, and at tt it dies in every band. The model
+   bench sees the same in band 2 at the preset level (0.30 V), so acquisition there has no 128th edge. The
+   cause, found in trial decks run by hand (schematic, not kept): the launched pulse is only 7.2 tD wide
+   (348 ps at tD 48.1 ps), because the eight width-chain cells drive only each other and run about 10 %
+   faster than the loaded ring cells. Below half a lap each trailing edge starts from a less settled state
+   than the leading edge and crosses early, and each loss makes the next larger. Self-heating gives about
+   30 % of the loss. Nine full-current width cells (8.5 tD) held the pulse. A width chain of seven
+   half-current cells with smaller fixed loads and band capacitors and a lower skip floor in vtoi made 8
+   whole laps with no runt at both ends of the range at tt, ss and ff, and met the fast end and the ceiling
+   at ss, but moved the slow end at ff to 70.1 ps, below 71.0 ps (line bench, --samples 0, outside CI). It
+   is not in this version: the slow end spreads 1.71 times from ff to ss where the rows allow 1.69, since
+   cap_cmim band capacitors move the wrong way over the corners. Band capacitors of hv gate oxide are the
+   next fix to try.
 
 Loaded line over the corners
    Open: with the product's tap loads the fast end (band 0, vc 0.30 V) is 48.3 ps at tt, 63.6 ps at ss
