@@ -211,18 +211,7 @@ def examine(run, schedule, lock_delay=None):
     found = []
     for launch in schedule.launches:
         reference = launch["reference"]
-        mains = main_rises[(main_rises > reference) & (main_rises < reference + 2e-9)]
-        if not mains.size:
-            raise ValueError(f"no launch_main edge after the reference edge at {reference * 1e9:.3f} ns")
-        skips = skip_rises[(skip_rises > reference) & (skip_rises < mains[0])]
-        entry = dict(launch, launch_main=mains[0], launch_skip=skips[-1] if skips.size else np.nan)
-        entered = [(rise, fall) for rise, fall in gated if mains[0] - 0.2e-9 < rise < mains[0] + 0.3e-9]
-        entry["gates"] = entered + [(rise, fall) for rise, fall in gated_skip
-                                    if mains[0] - 0.3e-9 < rise < mains[0] + 0.2e-9]
-        entry["accepted"] = bool(entered)
-        if entered:
-            entry["zero"], entry["gated_fall"] = entered[-1]
-        found.append(entry)
+        found.append(dict(launch) | measure.launch_entry(reference, main_rises, skip_rises, gated, gated_skip))
     accepted = [entry for entry in found if entry["accepted"]]
     for index, entry in enumerate(accepted):
         zero = entry["zero"]
@@ -239,12 +228,12 @@ def examine(run, schedule, lock_delay=None):
             low, high = measure.launch_window(tap, zero, following, delay)
             widths += [(name, rise, fall - rise) for rise, fall in measure.pulses(t, run[name]) if low <= rise < high]
         entry["widths"] = widths
-        entry["runts"] = [w for w in widths if w[2] < 0.5 * LAPS * delay]
+        entry["runts"] = measure.runts(widths, delay, LAPS)
         falls = launched_falls[launched_falls > zero]
         entry["launched_fall"] = falls[0] if falls.size else np.nan
     for entry in found:
-        expected = 0.5 * LAPS * (entry.get("delay") or lock_delay or LOCK_DELAY)
-        entry["gate_runts"] = [gate for gate in entry["gates"] if gate[1] - gate[0] < expected]
+        delay = entry.get("delay") or lock_delay or LOCK_DELAY
+        entry["gate_runts"] = measure.runts([("gate", rise, fall - rise) for rise, fall in entry["gates"]], delay, LAPS)
     return found
 
 
@@ -451,6 +440,8 @@ def main():
     figures["runt_pulses"] = sum(len(entry["runts"]) for entry in whole) + \
         sum(len(entry["gate_runts"]) for entry in entries)
     figures["points"] = sum(points for _, _, points, _ in examined)
+    vce, where = ngspice.vce_figures()
+    figures |= vce
     figures |= ngspice.usage()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches"))
@@ -463,6 +454,7 @@ def main():
     (folder / "line_runs.log").write_text("\n".join(LOG + failures) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(where)
     # the launch rows judge these; the run itself has worked
     for failure in failures:
         print(f"launch test: {failure}", file=sys.stderr)

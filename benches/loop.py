@@ -17,13 +17,13 @@ DELAY = PERIOD / 128
 SETTLE = 30e-9
 FIRST_REFERENCE = SETTLE + 3e-9
 CP_ENABLE = SETTLE + 1.05e-9
-# paired periods after the first reference, as many as 45 CPU minutes allow; the loop takes 22 % of the error
-# a period, so the mean of the last 8 still holds about 12 ps of a 115 ps start
-PERIODS = int(os.environ.get("LOOP_PERIODS", "14"))
+# paired periods after the first reference; the loop takes about 21 % of the error a period towards a static
+# error near 18 ps, so of a 123 ps start the mean of the last 8 of 14 periods held 31.5 ps and of 17 about 25 ps
+PERIODS = int(os.environ.get("LOOP_PERIODS", "17"))
 BAND = int(os.environ.get("LOOP_BAND", "2"))
-# band 2 locks near vc 0.469 V at tt and the line is about 9.6 ps late a mV above it; held at 0.4765 V the
-# first error is about +113 ps
-VC_HELD = float(os.environ.get("LOOP_VC_HELD", "0.4765"))
+# the first error rises about 8.7 ps a mV of vc in band 2 at tt; with the dummy launch gate, vc held at
+# 0.4808 V gives a first error of about +124 ps
+VC_HELD = float(os.environ.get("LOOP_VC_HELD", "0.4808"))
 # time step ceiling; 8 and 10 ps move the 128th edges by up to 7 and 16 ps against 5 ps, 15 ps loses the pulse
 STEP = 5e-12
 CODE = 37
@@ -36,10 +36,12 @@ PROBES = {
     "reference": "v(xdut.reference_p)-v(xdut.reference_n)",
     "tap16": "v(xdut.tap16_p)-v(xdut.tap16_n)",
     "launch": "v(xdut.launch_main_p)-v(xdut.launch_main_n)",
+    "gated": "v(xdut.xline.gated_main_p)-v(xdut.xline.gated_main_n)",
+    "dummy": "v(xdut.dummy_p)-v(xdut.dummy_n)",
     "slice": "v(slice_p)-v(slice_n)",
     "supply_vcc": "i(vcc)",
     "supply_vdd": "i(vdd)",
-}
+} | {f"tap{k}": f"v(xdut.tap{k}_p)-v(xdut.tap{k}_n)" for k in range(1, 17)}
 
 
 @functools.lru_cache
@@ -71,7 +73,7 @@ vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
 vsource_idle source_idle 0 0
 xdriver_idle idle source_idle vdd_bench 0 sg13g2_buf_1
 xpump idle idle cp_en vc vdd 0 charge_pump
-xcap vc preset search vdd 0 loop_cap
+xcap vc {control_nets()['preset']} {control_nets()['search']} vdd 0 loop_cap
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
 xwire_vc vc 0 cparasitic c=5f
 {preset_lines(held, start, "")}
@@ -101,8 +103,8 @@ def start_vc(held):
     return start
 
 
-def controls():
-    """Control inputs through kit buffers: reset until the biases settle, then the pump."""
+def control_levels():
+    """Each control input's waveform: reset until the biases settle, then the pump."""
     levels = {
         "line_reset": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
         "preset": [(0, 0)],
@@ -112,9 +114,29 @@ def controls():
         "band0": [(0, BAND & 1)],
         "band1": [(0, BAND >> 1 & 1)],
     }
-    levels |= {f"code{bit}": [(0, CODE >> bit & 1)] for bit in range(7)}
+    return levels | {f"code{bit}": [(0, CODE >> bit & 1)] for bit in range(7)}
+
+
+def control_nets():
+    """The net of each control input: code bits of one level share one kit buffer.
+
+    The other inputs keep a buffer each: preset and search reach vc, and a band input's glitch at power-up
+    sets the charge of the off band capacitors.
+    """
+    first = {}
+    nets = {}
+    for name, points in control_levels().items():
+        key = tuple(points) if name.startswith("code") else name
+        nets[name] = first.setdefault(key, name)
+    return nets
+
+
+def controls():
+    """Control inputs through kit buffers."""
     lines = []
-    for name, points in levels.items():
+    for name, points in control_levels().items():
+        if control_nets()[name] != name:
+            continue
         wave = " ".join(f"{time:.4g} {{vdd*{level}}}" for time, level in points)
         lines.append(f"vsource_{name} source_{name} 0 pwl({wave})")
         lines.append(f"xdriver_{name} {name} source_{name} vdd_bench 0 sg13g2_buf_1")
@@ -127,7 +149,9 @@ def saves(probes):
 
 
 def deck(stop, start, probes):
-    codes = " ".join(f"code{k}" for k in range(7))
+    net = control_nets()
+    inputs = " ".join(net[name] for name in ["band0", "band1", "preset", "search", "cp_en", "line_reset", "flag_clr"])
+    codes = " ".join(net[f"code{k}"] for k in range(7))
     fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
     return f"""
 {fixture}
@@ -142,7 +166,7 @@ xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4
 
 {controls()}
 
-xdut ref_clk band0 band1 preset search cp_en line_reset flag_clr {codes} slice_p slice_n vc early late ref_seen fb_seen
+xdut ref_clk {inputs} {codes} slice_p slice_n vc early late ref_seen fb_seen
 + vcc vdd 0 dll_core
 
 * slice clock load, 100 fF a side
@@ -166,7 +190,8 @@ def main():
     preset_vc = start_vc(VC_HELD)
     # the last pair's window closes half a period after its reference edge
     end = FIRST_REFERENCE + PERIODS * PERIOD + PERIOD / 2 + 1e-9
-    data = ngspice.run("loop", deck(end, preset_vc, PROBES.values()), list(PROBES.values()), minutes=75)
+    # no collector-to-emitter saves: the loop runs at tt only, and they would keep two vectors of every npn13G2
+    data = ngspice.run("loop", deck(end, preset_vc, PROBES.values()), list(PROBES.values()), minutes=100, vce=False)
     time = data["time"]
     wave = dict(zip(PROBES, list(data.values())[1:]))
 
@@ -195,6 +220,18 @@ def main():
                 (wave["supply_vdd"], float(os.environ.get("SIGNOFF_VDD", "1.2")))]
     power = measure.supply_power(time, supplies, start, stop)
     window = (time >= start) & (time <= stop)
+
+    # edge 0 at gated_main: the last whole period, and each gate's delay from launch_main
+    gated = edges(time, wave["gated"], FIRST_REFERENCE)
+    gated = gated[(gated > start - PERIOD / 4) & (gated < stop + PERIOD / 4)]
+    spacing = np.diff(gated)
+    if gated.size < 2 or np.any(np.abs(spacing - PERIOD) > PERIOD / 8):
+        raise SystemExit(f"loop: gated_main rises {np.round(gated * 1e9, 3).tolist()} ns, not once a period")
+    taps = [edges(time, wave[f"tap{k}"], FIRST_REFERENCE) for k in range(1, 17)]
+    steps = measure.period_edges(gated[-2], gated[-1], taps)
+    dnl, inl = measure.dnl_inl(steps)
+    dummies = edges(time, wave["dummy"], FIRST_REFERENCE)
+    dummies = dummies[(dummies > start) & (dummies < stop + PERIOD / 4)]
     points, seconds = ngspice.statistics("loop")
 
     print(f"vc_preset_v = {preset_vc:.4f}")
@@ -207,6 +244,12 @@ def main():
     print(f"slice_edges = {measure.worst_count(slices, 1)}")
     print(f"vc_settled_v = {np.mean(wave['vc'][window]):.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"wrap_step_ps = {(steps[-1] - steps[-2]) * 1e12:.3f}")
+    print(f"step_ps = {(steps[-1] - steps[0]) / 128 * 1e12:.3f}")
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"launch_gate_ps = {measure.gate_delay(gated, launches) * 1e12:.3f}")
+    print(f"dummy_gate_ps = {measure.gate_delay(dummies, launches) * 1e12:.3f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     print(f"ms_per_point = {seconds / points * 1e3:.3f}")
     print(f"points_per_period = {points / ((time[-1] - time[0]) / PERIOD):.0f}")

@@ -22,30 +22,30 @@ xmna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.5
 xmnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 .ends selector_nor2
 
-.subckt selector_xor2 a b y vdd vss
-x1 a b n1 vdd vss selector_nand2
-x2 a n1 n2 vdd vss selector_nand2
-x3 b n1 n3 vdd vss selector_nand2
-x4 n2 n3 y vdd vss selector_nand2
-.ends selector_xor2
-
-* y = s ? a : b
-.subckt selector_mux2 s a b y vdd vss
-xi s sb vdd vss selector_inv
-x1 s a n1 vdd vss selector_nand2
-x2 sb b n2 vdd vss selector_nand2
-x3 n1 n2 y vdd vss selector_nand2
+* y = s ? a : b, s_b the complement of s
+.subckt selector_mux2 s s_b a b y vdd vss
+* passes a
+xmna y s a vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmpa y s_b a vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* passes b
+xmnb y s_b b vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmpb y s b vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .ends selector_mux2
 
-* switched tail: the mirror gate is the output of a nor supplied from the bias
-* rail, so a 1.2 V code bit turns a tail fully on or off
-.subckt selector_tail tail a_n b_n vbias vdd vss w=4
+* tail switch: a nor supplied from the bias rail drives the mirror gates, so a
+* 1.2 V code bit turns a tail fully on or off
+.subckt selector_switch gate a_n b_n vbias vdd vss w=1
 * passes the bias rail
-xmpa x a_n vbias vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmpb gate b_n x vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmpa x a_n vbias vdd sg13_lv_pmos w={w*1u} l=0.13u ad={w*0.29p} as={w*0.29p} pd={(2*w+0.58)*1u} ps={(2*w+0.58)*1u}
+xmpb gate b_n x vdd sg13_lv_pmos w={w*1u} l=0.13u ad={w*0.29p} as={w*0.29p} pd={(2*w+0.58)*1u} ps={(2*w+0.58)*1u}
 * grounds an idle tail
-xmna gate a_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmnb gate b_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmna gate a_n vss vss sg13_lv_nmos w={w*0.5u} l=0.13u ad={w*0.145p} as={w*0.145p} pd={(w+0.58)*1u} ps={(w+0.58)*1u}
+xmnb gate b_n vss vss sg13_lv_nmos w={w*0.5u} l=0.13u ad={w*0.145p} as={w*0.145p} pd={(w+0.58)*1u} ps={(w+0.58)*1u}
+.ends selector_switch
+
+* switched tail, one switch of its own
+.subckt selector_tail tail a_n b_n vbias vdd vss w=4
+xs gate a_n b_n vbias vdd vss selector_switch
 * mirror of the reference
 xmt tail gate vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
 .ends selector_tail
@@ -131,30 +131,31 @@ xihi0 hi0_b hi0 vdd vss selector_inv
 xihi3 hi3_b hi3 vdd vss selector_inv
 
 * taps 4 to 11 use the retimed lap code, the others the lap code itself
-xgrp code3 code2 set_late vdd vss selector_xor2
+xgrp code2 code2_b code3_b code3 set_late vdd vss selector_mux2
 xigrp set_late set_early vdd vss selector_inv
 
 * gray code of the lap, g, and of the lap before it, m
-xg1 code6 code5 g1 vdd vss selector_xor2
-xg0 code5 code4 g0 vdd vss selector_xor2
+xg1 code5 code5_b code6_b code6 g1 vdd vss selector_mux2
+xg0 code4 code4_b code5_b code5 g0 vdd vss selector_mux2
 xnor54 code5 code4 nor54 vdd vss selector_nor2
-xm2 code6 nor54 m2 vdd vss selector_xor2
+xor54 nor54 or54 vdd vss selector_inv
+xm2 nor54 or54 code6_b code6 m2 vdd vss selector_mux2
 xnand54 code5 code4 nand54 vdd vss selector_nand2
 xand54 nand54 and54 vdd vss selector_inv
-xm1 code6 and54 m1 vdd vss selector_xor2
+xm1 and54 nand54 code6_b code6 m1 vdd vss selector_mux2
 
 * set target: g for taps 12 to 15, else m; clear target: m for taps 16 to 3, else g
-xts2 hi3 code6 m2 set2 vdd vss selector_mux2
+xts2 hi3 hi3_b code6 m2 set2 vdd vss selector_mux2
 xits2 set2 set2_b vdd vss selector_inv
-xtc2 hi0 m2 code6 clear2 vdd vss selector_mux2
+xtc2 hi0 hi0_b m2 code6 clear2 vdd vss selector_mux2
 xitc2 clear2 clear2_b vdd vss selector_inv
-xts1 hi3 g1 m1 set1 vdd vss selector_mux2
+xts1 hi3 hi3_b g1 m1 set1 vdd vss selector_mux2
 xits1 set1 set1_b vdd vss selector_inv
-xtc1 hi0 m1 g1 clear1 vdd vss selector_mux2
+xtc1 hi0 hi0_b m1 g1 clear1 vdd vss selector_mux2
 xitc1 clear1 clear1_b vdd vss selector_inv
-xts0 hi3 g0 code5 set0 vdd vss selector_mux2
+xts0 hi3 hi3_b g0 code5 set0 vdd vss selector_mux2
 xits0 set0 set0_b vdd vss selector_inv
-xtc0 hi0 code5 g0 clear0 vdd vss selector_mux2
+xtc0 hi0 hi0_b code5 g0 clear0 vdd vss selector_mux2
 xitc0 clear0 clear0_b vdd vss selector_inv
 
 * set and clear tap multiplexers, one pair a tap each, one tail on
@@ -202,121 +203,122 @@ xcwt16n tap16_n vss cparasitic c=3f
 * tap 1
 xqs1p mset_n tap1_p es1 vss npn13G2 Nx=1 selft=0
 xqs1n mset_p tap1_n es1 vss npn13G2 Nx=1 selft=0
-xts1 es1 lo1_b hi0_b vbias vdd vss selector_tail w=21.8
+xtset1 es1 lo1_b hi0_b vbias vdd vss selector_tail w=21.8
 xqc1p mclr_n tap1_p ec1 vss npn13G2 Nx=1 selft=0
 xqc1n mclr_p tap1_n ec1 vss npn13G2 Nx=1 selft=0
-xtc1 ec1 lo1_b hi2_b vbias vdd vss selector_tail w=21.8
+xtclear1 ec1 lo1_b hi2_b vbias vdd vss selector_tail w=21.8
 * tap 2
 xqs2p mset_n tap2_p es2 vss npn13G2 Nx=1 selft=0
 xqs2n mset_p tap2_n es2 vss npn13G2 Nx=1 selft=0
-xts2 es2 lo2_b hi0_b vbias vdd vss selector_tail w=21.8
+xtset2 es2 lo2_b hi0_b vbias vdd vss selector_tail w=21.8
 xqc2p mclr_n tap2_p ec2 vss npn13G2 Nx=1 selft=0
 xqc2n mclr_p tap2_n ec2 vss npn13G2 Nx=1 selft=0
-xtc2 ec2 lo2_b hi2_b vbias vdd vss selector_tail w=21.8
+xtclear2 ec2 lo2_b hi2_b vbias vdd vss selector_tail w=21.8
 * tap 3
 xqs3p mset_n tap3_p es3 vss npn13G2 Nx=1 selft=0
 xqs3n mset_p tap3_n es3 vss npn13G2 Nx=1 selft=0
-xts3 es3 lo3_b hi0_b vbias vdd vss selector_tail w=21.8
+xtset3 es3 lo3_b hi0_b vbias vdd vss selector_tail w=21.8
 xqc3p mclr_n tap3_p ec3 vss npn13G2 Nx=1 selft=0
 xqc3n mclr_p tap3_n ec3 vss npn13G2 Nx=1 selft=0
-xtc3 ec3 lo3_b hi2_b vbias vdd vss selector_tail w=21.8
+xtclear3 ec3 lo3_b hi2_b vbias vdd vss selector_tail w=21.8
 * tap 4
 xqs4p mset_n tap4_p es4 vss npn13G2 Nx=1 selft=0
 xqs4n mset_p tap4_n es4 vss npn13G2 Nx=1 selft=0
-xts4 es4 lo0_b hi1_b vbias vdd vss selector_tail w=21.8
+xtset4 es4 lo0_b hi1_b vbias vdd vss selector_tail w=21.8
 xqc4p mclr_n tap4_p ec4 vss npn13G2 Nx=1 selft=0
 xqc4n mclr_p tap4_n ec4 vss npn13G2 Nx=1 selft=0
-xtc4 ec4 lo0_b hi3_b vbias vdd vss selector_tail w=21.8
+xtclear4 ec4 lo0_b hi3_b vbias vdd vss selector_tail w=21.8
 * tap 5
 xqs5p mset_n tap5_p es5 vss npn13G2 Nx=1 selft=0
 xqs5n mset_p tap5_n es5 vss npn13G2 Nx=1 selft=0
-xts5 es5 lo1_b hi1_b vbias vdd vss selector_tail w=21.8
+xtset5 es5 lo1_b hi1_b vbias vdd vss selector_tail w=21.8
 xqc5p mclr_n tap5_p ec5 vss npn13G2 Nx=1 selft=0
 xqc5n mclr_p tap5_n ec5 vss npn13G2 Nx=1 selft=0
-xtc5 ec5 lo1_b hi3_b vbias vdd vss selector_tail w=21.8
+xtclear5 ec5 lo1_b hi3_b vbias vdd vss selector_tail w=21.8
 * tap 6
 xqs6p mset_n tap6_p es6 vss npn13G2 Nx=1 selft=0
 xqs6n mset_p tap6_n es6 vss npn13G2 Nx=1 selft=0
-xts6 es6 lo2_b hi1_b vbias vdd vss selector_tail w=21.8
+xtset6 es6 lo2_b hi1_b vbias vdd vss selector_tail w=21.8
 xqc6p mclr_n tap6_p ec6 vss npn13G2 Nx=1 selft=0
 xqc6n mclr_p tap6_n ec6 vss npn13G2 Nx=1 selft=0
-xtc6 ec6 lo2_b hi3_b vbias vdd vss selector_tail w=21.8
+xtclear6 ec6 lo2_b hi3_b vbias vdd vss selector_tail w=21.8
 * tap 7
 xqs7p mset_n tap7_p es7 vss npn13G2 Nx=1 selft=0
 xqs7n mset_p tap7_n es7 vss npn13G2 Nx=1 selft=0
-xts7 es7 lo3_b hi1_b vbias vdd vss selector_tail w=21.8
+xtset7 es7 lo3_b hi1_b vbias vdd vss selector_tail w=21.8
 xqc7p mclr_n tap7_p ec7 vss npn13G2 Nx=1 selft=0
 xqc7n mclr_p tap7_n ec7 vss npn13G2 Nx=1 selft=0
-xtc7 ec7 lo3_b hi3_b vbias vdd vss selector_tail w=21.8
+xtclear7 ec7 lo3_b hi3_b vbias vdd vss selector_tail w=21.8
 * tap 8
 xqs8p mset_n tap8_p es8 vss npn13G2 Nx=1 selft=0
 xqs8n mset_p tap8_n es8 vss npn13G2 Nx=1 selft=0
-xts8 es8 lo0_b hi2_b vbias vdd vss selector_tail w=21.8
+xtset8 es8 lo0_b hi2_b vbias vdd vss selector_tail w=21.8
 xqc8p mclr_n tap8_p ec8 vss npn13G2 Nx=1 selft=0
 xqc8n mclr_p tap8_n ec8 vss npn13G2 Nx=1 selft=0
-xtc8 ec8 lo0_b hi0_b vbias vdd vss selector_tail w=21.8
+xtclear8 ec8 lo0_b hi0_b vbias vdd vss selector_tail w=21.8
 * tap 9
 xqs9p mset_n tap9_p es9 vss npn13G2 Nx=1 selft=0
 xqs9n mset_p tap9_n es9 vss npn13G2 Nx=1 selft=0
-xts9 es9 lo1_b hi2_b vbias vdd vss selector_tail w=21.8
+xtset9 es9 lo1_b hi2_b vbias vdd vss selector_tail w=21.8
 xqc9p mclr_n tap9_p ec9 vss npn13G2 Nx=1 selft=0
 xqc9n mclr_p tap9_n ec9 vss npn13G2 Nx=1 selft=0
-xtc9 ec9 lo1_b hi0_b vbias vdd vss selector_tail w=21.8
+xtclear9 ec9 lo1_b hi0_b vbias vdd vss selector_tail w=21.8
 * tap 10
 xqs10p mset_n tap10_p es10 vss npn13G2 Nx=1 selft=0
 xqs10n mset_p tap10_n es10 vss npn13G2 Nx=1 selft=0
-xts10 es10 lo2_b hi2_b vbias vdd vss selector_tail w=21.8
+xtset10 es10 lo2_b hi2_b vbias vdd vss selector_tail w=21.8
 xqc10p mclr_n tap10_p ec10 vss npn13G2 Nx=1 selft=0
 xqc10n mclr_p tap10_n ec10 vss npn13G2 Nx=1 selft=0
-xtc10 ec10 lo2_b hi0_b vbias vdd vss selector_tail w=21.8
+xtclear10 ec10 lo2_b hi0_b vbias vdd vss selector_tail w=21.8
 * tap 11
 xqs11p mset_n tap11_p es11 vss npn13G2 Nx=1 selft=0
 xqs11n mset_p tap11_n es11 vss npn13G2 Nx=1 selft=0
-xts11 es11 lo3_b hi2_b vbias vdd vss selector_tail w=21.8
+xtset11 es11 lo3_b hi2_b vbias vdd vss selector_tail w=21.8
 xqc11p mclr_n tap11_p ec11 vss npn13G2 Nx=1 selft=0
 xqc11n mclr_p tap11_n ec11 vss npn13G2 Nx=1 selft=0
-xtc11 ec11 lo3_b hi0_b vbias vdd vss selector_tail w=21.8
+xtclear11 ec11 lo3_b hi0_b vbias vdd vss selector_tail w=21.8
 * tap 12
 xqs12p mset_n tap12_p es12 vss npn13G2 Nx=1 selft=0
 xqs12n mset_p tap12_n es12 vss npn13G2 Nx=1 selft=0
-xts12 es12 lo0_b hi3_b vbias vdd vss selector_tail w=21.8
+xtset12 es12 lo0_b hi3_b vbias vdd vss selector_tail w=21.8
 xqc12p mclr_n tap12_p ec12 vss npn13G2 Nx=1 selft=0
 xqc12n mclr_p tap12_n ec12 vss npn13G2 Nx=1 selft=0
-xtc12 ec12 lo0_b hi1_b vbias vdd vss selector_tail w=21.8
+xtclear12 ec12 lo0_b hi1_b vbias vdd vss selector_tail w=21.8
 * tap 13
 xqs13p mset_n tap13_p es13 vss npn13G2 Nx=1 selft=0
 xqs13n mset_p tap13_n es13 vss npn13G2 Nx=1 selft=0
-xts13 es13 lo1_b hi3_b vbias vdd vss selector_tail w=21.8
+xtset13 es13 lo1_b hi3_b vbias vdd vss selector_tail w=21.8
 xqc13p mclr_n tap13_p ec13 vss npn13G2 Nx=1 selft=0
 xqc13n mclr_p tap13_n ec13 vss npn13G2 Nx=1 selft=0
-xtc13 ec13 lo1_b hi1_b vbias vdd vss selector_tail w=21.8
+xtclear13 ec13 lo1_b hi1_b vbias vdd vss selector_tail w=21.8
 * tap 14
 xqs14p mset_n tap14_p es14 vss npn13G2 Nx=1 selft=0
 xqs14n mset_p tap14_n es14 vss npn13G2 Nx=1 selft=0
-xts14 es14 lo2_b hi3_b vbias vdd vss selector_tail w=21.8
+xtset14 es14 lo2_b hi3_b vbias vdd vss selector_tail w=21.8
 xqc14p mclr_n tap14_p ec14 vss npn13G2 Nx=1 selft=0
 xqc14n mclr_p tap14_n ec14 vss npn13G2 Nx=1 selft=0
-xtc14 ec14 lo2_b hi1_b vbias vdd vss selector_tail w=21.8
+xtclear14 ec14 lo2_b hi1_b vbias vdd vss selector_tail w=21.8
 * tap 15
 xqs15p mset_n tap15_p es15 vss npn13G2 Nx=1 selft=0
 xqs15n mset_p tap15_n es15 vss npn13G2 Nx=1 selft=0
-xts15 es15 lo3_b hi3_b vbias vdd vss selector_tail w=21.8
+xtset15 es15 lo3_b hi3_b vbias vdd vss selector_tail w=21.8
 xqc15p mclr_n tap15_p ec15 vss npn13G2 Nx=1 selft=0
 xqc15n mclr_p tap15_n ec15 vss npn13G2 Nx=1 selft=0
-xtc15 ec15 lo3_b hi1_b vbias vdd vss selector_tail w=21.8
+xtclear15 ec15 lo3_b hi1_b vbias vdd vss selector_tail w=21.8
 * tap 16
 xqs16p mset_n tap16_p es16 vss npn13G2 Nx=1 selft=0
 xqs16n mset_p tap16_n es16 vss npn13G2 Nx=1 selft=0
-xts16 es16 lo0_b hi0_b vbias vdd vss selector_tail w=21.8
+xtset16 es16 lo0_b hi0_b vbias vdd vss selector_tail w=21.8
 xqc16p mclr_n tap16_p ec16 vss npn13G2 Nx=1 selft=0
 xqc16n mclr_p tap16_n ec16 vss npn13G2 Nx=1 selft=0
-xtc16 ec16 lo0_b hi2_b vbias vdd vss selector_tail w=21.8
+xtclear16 ec16 lo0_b hi2_b vbias vdd vss selector_tail w=21.8
 
 * launch_main is loaded like a tap; the static code does not use it
 * tap-like load
 xqlp vcc launch_main_p el vss npn13G2 Nx=1 selft=0
 xqln vcc launch_main_n el vss npn13G2 Nx=1 selft=0
-xtl el vdd vdd vbias vdd vss selector_tail w=21.8
+* mirror held off
+xml el vss vss vss sg13_hv_nmos w=21.8u l=0.5u ad=6.32p as=6.32p pd=44.2u ps=44.2u
 
 * retimed lap code: taken while tap 15 is high, so it moves at 15 tD into each lap
 xf15 tap15_p tap15_n t15_p t15_n vbias vcc vss selector_follower w=3.6
