@@ -333,11 +333,48 @@ Loop bench time step
    itself about 1.4 to 4.5 ps off on the first corrections. The ceiling stays at 5 ps.
 
 Loop settling against its CPU time
-   Open: the loop removes about 21 % of the 128th edge's error a period (a fit of the loop bench's 14
-   errors in CI, residuals under 0.6 ps), about twice the 0.10 that Icp, the 5 pF capacitor and the line
-   gain predict. From 115 ps it needs about 23 periods to settle within 2 ps, about 80 CPU minutes at a
-   5 ps step, where the loop bench may take 45. The bench runs 14 periods (50.8 CPU minutes in CI), and the
-   mean of its last 8 still holds about 12 ps of the start. The deck's cost a point is the lever left.
+   Open: from +123 ps the loop removes about 19 % of the 128th edge's error in the first period and about
+   9 % by the fourteenth, as if a slower mode or a static error near 18 ps sat under the first-order
+   correction (a fit of a*r^k + s to the 14 errors gives r = 0.79, s = 18.6 ps, residuals under 0.4 ps).
+   With the dummy launch gate and the mended pump the mean of the last 8 of 14 periods was 31.5 ps (loop
+   bench, signoff sim at tt, outside CI), over the 31 ps row, where CI had 22.8 ps before. The same fit
+   gives about 25 ps over the last 8 of 17 periods, so the bench runs 17, about 61 CPU minutes against the
+   45 it may take. Which of the dummy gate and the pump moved the static error is not separated. A start
+   nearer lock or a deck cheaper a point are the levers left; the slow mode is not found.
+
+Loop deck cost a point
+   Open: rebuilding the selector's code decode from transmission-gate multiplexers (466 to 344 sg13_lv
+   devices) and sharing one kit buffer among the code bits of one level cut the cost a point by 6.6 %,
+   and the dummy launch gate's mux-cell load took most of it back (1.6 % net, 103 ms a point under load).
+   Profiles of trial decks at tt: device evaluation 79 % of the time; without the lock detector 6.5 % less
+   a point; band switches as fixed resistors 9.3 % less; controls straight from sources 22 % more, because
+   Newton took 25 % more iterations. A 6 ps step ceiling saved 14 % but moved the 128th edge by 0.62 ps, over
+   the 0.5 ps allowed.
+
+Shared tail switch in the selector
+   One tail switch feeding two tails moved the 128th edge by 1.1 ps and the slice edge by -1.7 ps: an on
+   tail's mirror gate is held only through a weakly conducting pmos pair from the bias rail, so sharing it
+   coupled one tap's emitter ripple into the other tail. Each tail keeps its own switch.
+
+Shared preset and search buffer in the loop bench
+   Driving preset and search from one kit buffer drained vc by 2.4 mV at power-up, and the preset run (pump,
+   loop capacitor and vtoi alone) did not see the same loads, so the first error fell by 21 ps. preset and
+   search keep a buffer each; only the code bits of one level share one.
+
+Dummy launch gate load
+   Loaded with both alt pairs of a mux cell, the dummy launch gate took 40.2 ps against 30.6 ps for the ring's
+   launch gate, because the reference gate's own input pair already stands for one of them. With one alt
+   pair it takes 33.3 ps against 30.5 ps (loop bench). The 2.8 ps left is open. The dummy and its load draw
+   about 0.86 mA from vcc, which raised the loop bench's power from 61.4 to 63.6 mW.
+
+Selector bias rail on a code change
+   Open hazard for the code-change bench: the tail switches charge the mirror gates from the selector's
+   shared bias rail, and in a logic-only trial deck with a code change every 1.5 ns the rail fell from
+   0.953 V to about 0.85 V. A separate rail for the switches or more decoupling is the fix to try.
+
+Duplicate instance names in the selector
+   The selector netlist used xts1, xts2, xtc1 and xtc2 twice each, once for a decode multiplexer and once
+   for a tap tail. ngspice accepted it. The tap tails are now xtset1 to xtset16 and xtclear1 to xtclear16.
 
 Repeated time rows
    ngspice writes repeated time rows at a source's breakpoint once wrdata rounds to ten digits, and
