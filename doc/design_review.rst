@@ -122,19 +122,23 @@ simulation. The table gives the state of each finding.
      - The reference path is one launch gate short of the ring path, so the wrap step is tD + g, about
        0.45 LSB of DNL in every sample.
      - serious
-     - Not made yet: a dummy launch gate, enable held and loaded like gated_main, ahead of the reference
-       gate.
-     - Not covered yet. The line bench takes edge 0 at gated_main; the wrap step is not measured.
+     - A dummy launch gate (a lap_gate with its enable held on) sits ahead of the reference gate, loaded by
+       one alt pair of a mux cell and 4 fF a side, since the reference gate's own input pair stands for the
+       second pair that gated_main drives. It takes 33.3 ps against the launch gate's 30.5 ps.
+     - Loop bench at tt: ``wrap_step_ps``, ``dnl_lsb`` and ``inl_lsb`` over the 128 steps of the last settled
+       period from gated_main, wrap included (``measure.period_edges``), and ``launch_gate_ps`` against
+       ``dummy_gate_ps``.
    * - L2
      - The line bench tuned an unloaded line, so its lock vc sat 80 mV above the loop's and the fast end
        at ss moved above 62.5 ps.
      - serious
      - The line bench carries the selector with its output buffer and load on the taps, the counter clock
        and feedback gate on tap 16, the reference gate and converters and the PFD's arm input. The cell is
-       not resized yet.
-     - Line bench at every corner: the fast end at ss is 63.6 ps (pending). make line-sweep puts band 2's
-       lock near 0.41 V at tt against the loop bench's 0.470 V, outside the 10 mV asked (pending
-       ``lock_vc_agreement``).
+       not resized in this version: a resized cell met the fast end and the ceiling at ss but took the
+       slow end at ff below 71.0 ps (Design failures, Pulse dying at the fast end of the range).
+     - Line bench at every corner: the fast end at ss is 63.5 ps (pending). The model bench's loaded line
+       decks, run by hand at tt, put band 2's lock at 0.466 V against the loop bench's 0.4745 V; in CI the
+       model bench stops before that point (pending ``lock_vc_agreement``).
    * - L3
      - The loop bench divided the tap 16 rises of 8 periods by 7 and printed 9.14 laps.
      - serious
@@ -157,20 +161,25 @@ simulation. The table gives the state of each finding.
    * - L6
      - Power is 61.4 mW against 60 mW.
      - moderate
-     - Not made yet.
-     - Loop bench ``power_mw`` (61.3 mW at tt, pending); the cycles bench is not built yet.
+     - Not made in this version; the dummy launch gate and its load add about 0.86 mA.
+     - Loop bench ``power_mw`` at tt (pending ``power``); the cycles bench and the measured current of each
+       block are not built yet.
    * - L7
      - Level-shifted lower pairs reach 1.7 to 2.0 V collector to emitter at ff.
      - moderate
-     - Not made yet.
-     - Not covered yet: no bench prints the largest collector-to-emitter voltage.
+     - Not mended yet.
+     - The line, pump and model benches print ``npn_vce_max_v``, the largest collector-to-emitter voltage of
+       any npn13G2 over their runs (``ngspice.npn_devices`` with tests), at every corner. The loop bench
+       leaves it out (pending ``loop_vce``).
    * - L8
      - The loop bench passed its 110-minute limit on a clean clone, holding 6.5 GB.
      - serious
-     - The loop bench saves only what it reads, runs 14 periods from a preset 115 ps off lock, and keeps the
-       5 ps step, because 6 to 10 ps moved the 128th edge by 1.9 to 16 ps.
-     - Each bench prints ``bench_cpu_minutes`` and ``bench_memory_mb``; the README's table of CI's own run
-       (78.0 minutes in all). The loop bench took 50.8 CPU minutes against 45 (pending ``loop_cpu_time``).
+     - The loop bench saves only what it reads and keeps the 5 ps step, because 6 ps moved the 128th edge by
+       0.6 ps and 8 to 10 ps by 7 to 16 ps. A leaner selector decode and shared code buffers cut 6.6 % a
+       point, and the dummy gate took most of it back. It runs 17 periods, because with the dummy gate 14
+       left 31.5 ps.
+     - Each bench prints ``bench_cpu_minutes`` and ``bench_memory_mb``; the README's table of CI's own run.
+       The loop bench is over its 45 CPU minutes (pending ``loop_cpu_time``).
 
 Cases from a second review
 --------------------------
@@ -202,9 +211,12 @@ table says what the design does about each now.
      - The band search picks the slowest band still early at vc 0.30 V, so a chip can lock near 0.31 V
        and lose lock when warming slows the cells.
      - serious
-     - To be built with the control logic: search with vc preset inside the range by the temperature
-       drift of the delay, then preset 0.30 V to acquire.
-     - Not built yet (control logic); the chosen band held from -40 to 125 C is not run yet.
+     - The loop capacitor has a second preset level, about 0.40 V (search), and dll_ctrl runs the band
+       search there, keeping the slowest band early by more than the lock window, then presets 0.30 V to
+       acquire.
+     - Logic bench: the band search's cases, cal_fail with the reference outside every band at both ends,
+       and the model's controller agreeing with the RTL cycle by cycle. The chosen band held from -40 to
+       125 C is not run yet (pending ``band_hold``).
    * - 3
      - A change from code 127 to code 2 at the period boundary loses a rising edge, because the new set
        arrives while the old pulse is still high; 127 to 8 leaves a 62.5 ps low time.
@@ -218,7 +230,9 @@ table says what the design does about each now.
      - serious
      - The PFD is armed by the lap counter at c = 2 of each accepted launch, ignores edges before that,
        and disarms after one ref and fb pair. The mask is gone.
-     - The loop bench runs with the armed PFD. A case with a late line at restart is not run yet.
+     - The loop bench runs with the armed PFD. The logic bench's late-restart case locks again, but the
+       model cannot tell arming at lap 0 from lap 2, and no transistor run restarts with a late line
+       (pending ``pfd_late_restart``).
    * - 5
      - The 7-bit code crosses from the 20 MHz clock to the selector with no handshake, so the selector
        can take a mixture of old and new bits.
@@ -230,6 +244,7 @@ table says what the design does about each now.
      - After one missing reference edge the UP guard holds the PFD off until cp_en rises, and ACQUIRE
        keeps cp_en high, so the loop times out and recalibrates.
      - serious
-     - To be built with the control logic: cp_en is held low for one 20 MHz cycle at every entry to
-       ACQUIRE.
-     - Not built yet (control logic bench case with one missing reference edge).
+     - cp_en is low for the first cycle of every entry to ACQUIRE, and three flagged samples in a row in
+       ACQUIRE drop it for one cycle, since the guard also trips on an edge lost while ACQUIRE pumps.
+     - Logic bench: one missing reference edge in LOCKED and 3, 6 or 9 cycles into ACQUIRE each lock again
+       without recalibrating; cp_en low for exactly one cycle at each entry.
