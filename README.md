@@ -27,8 +27,8 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from one run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of commit dae5d1f, whose circuits and benches this version keeps. An earlier run on
-a43dd69, before the line bench's windows moved into `modulophase/measure.py`, gave the same figures.
+whole) on a clean clone of commit d986c30, whose circuits and benches this version keeps. Its verdict was
+`SIGNOFF OPEN`: every miss stands in `signoff/pending`.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -36,76 +36,97 @@ a43dd69, before the line bench's windows moved into `modulophase/measure.py`, ga
 | cell delay, band 3 at vc 0.90 V (slow end) | 106.0 ps | 136.7 ps | 83.3 ps | 71.0 to 120 ps | line bench |
 | laps at tap 16, launch into the empty line at the fast end | 7 | 7 | 5 | 8 | line bench |
 | laps at tap 16, launch at the slow end | 8 | 8 | 8 | 8 | line bench |
-| DNL, 10 mismatch samples at the lock point | 0.08 to 0.14 LSB in 8; 2 lose the pulse | | | at most 0.25 LSB | line bench |
-| INL, the same samples | 0.14 to 0.19 LSB in 8 | | | at most 0.5 LSB | line bench |
-| launch spacing error, the same samples | 4.5 to 11.2 ps | | | | line bench |
-| lap 8 width at tap 16, the same samples | 125 to 464 ps | | | 350 to 650 ps planned | line bench |
-| band overlap, lock point, line gain | 27.4 ps; band 0 at 0.584 V; K = 10.9 ns/V | | | overlap at least 0 | `make line-sweep` decks, see below |
-| static phase error, worst over vc 0.35 to 0.85 V | 19.7 ps | 15.1 ps | 16.1 ps | at most 25 ps | pump bench |
-| static phase error, 10 mismatch samples | 11.6 to 78.1 ps, 5 over 25 ps | | | at most 25 ps | pump bench |
+| largest npn13G2 collector-to-emitter voltage | 1.77 V | 1.56 V | 1.94 V | 1.6 V (plan) | line bench |
+| DNL, 10 mismatch samples at the lock point | 0.10 to 0.14 LSB in 7; 3 lose the pulse | | | at most 0.25 LSB | line bench |
+| INL, the same samples | 0.15 to 0.17 LSB in 7 | | | at most 0.5 LSB | line bench |
+| launch spacing error, the same samples | 4.9 to 11.1 ps | | | | line bench |
+| lap 8 width at tap 16, the same samples | 313 to 463 ps | | | 350 to 650 ps planned | line bench |
+| band overlap, lock point, line gain | 27.4 ps; band 0 at 0.584 V; K = 10.9 ns/V | | | overlap at least 0 | `make line-sweep` decks on an earlier version, see below |
+| static phase error, worst over vc 0.35 to 0.85 V | 15.9 ps | 19.4 ps | 22.3 ps | at most 25 ps | pump bench |
+| static phase error, 10 mismatch samples | 14.4 to 71.5 ps, 5 over 25 ps | | | at most 25 ps | pump bench |
 | PFD reset overlap | 182 ps | 253 ps | 133 ps | 120 to 200 ps | pump bench |
-| pump up/down mismatch | 0.86 % | 7.0 % | 0.87 % | at most 2 % | pump bench |
-| Icp (up) | 48.1 uA | 36.4 uA | 62.9 uA | 50 uA planned | pump bench |
-| vc step after a missing reference edge | 53.6 mV | 49.3 mV | 56.9 mV | at most 60 mV | pump bench |
-| UP guard time | 5.3 ns | 7.1 ns | 3.8 ns | about 6 ns | pump bench |
-| cml2cmos delay, rise / fall | 173 / 208 ps | 232 / 273 ps | 137 / 168 ps | | pump bench |
-| first paired 128th-edge error after cp_en rises | +114.5 ps | | | at least 100 ps | loop bench (whole transistor deck) |
-| 128th-edge error, mean of the last 8 of 14 periods | 22.8 ps | | | at most 31 ps | loop bench |
-| last period's error; fitted static error | 14.3 ps; 10.2 ps | | | | loop bench; fit of its 14 errors |
-| share of the error removed a period | 21 % | | | | loop bench, same fit |
+| pump up/down mismatch | 0.91 % | 4.5 % | 0.34 % | at most 2 % | pump bench |
+| Icp (up) | 48.1 uA | 36.7 uA | 62.8 uA | 50 uA planned | pump bench |
+| vc step after a missing reference edge | 50.7 mV | 47.6 mV | 52.8 mV | at most 60 mV | pump bench |
+| first paired 128th-edge error after cp_en rises | +123.4 ps | | | at least 100 ps | loop bench (whole transistor deck) |
+| 128th-edge error, mean of the last 8 of 17 periods | 23.1 ps | | | at most 31 ps | loop bench |
 | laps at tap 16 in every settled period | 8 | | | 8 | loop bench |
-| vc settled | 0.470 V | | | | loop bench |
-| power, both supplies, settled periods | 61.4 mW | | | at most 60 mW | loop bench |
+| wrap step; DNL and INL of the last settled period from gated_main | 53.0 ps; 0.15 and 0.23 LSB | | | | loop bench |
+| launch gate and dummy launch gate, from launch_main | 30.5 and 33.3 ps | | | | loop bench |
+| vc settled | 0.474 V | | | | loop bench |
+| power, both supplies, settled periods | 63.6 mW | | | at most 60 mW | loop bench |
+| lock time, bandwidth | stops before the model runs | stops | stops | 1.5 us; 6.25 MHz | model bench |
+| unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
+| failed cases of the logic bench | 2 of 14 | | | 0 | logic bench (cocotb on Icarus around the model) |
 
 The line bench in CI launches one pulse into the empty line at each end of the tuning range at every
 corner, and one at the lock point in each mismatch sample, each deck from its own ramped start with
 line_reset held for 30 ns. Every tap carries the product's loads (the selector with its output buffer and
-100 fF, the counter clock and feedback gate on tap 16, the reference gate and converters). The whole
+100 fF, the counter clock and feedback gate on tap 16, the reference gates and converters). The whole
 sweep (every band at vc 0.30, 0.60 and 0.90 V, the lock point, its gain and the R3 and R4 launch tests)
-takes about 250 CPU minutes a corner and is `make line-sweep`. Its figures above come from its decks at
-tt, run in this version's bench partly under `signoff sim` and partly by hand with the same deck text;
-`doc/tuning.png` is drawn from them. At the fast end the pulse narrows every lap and dies before lap 8 at
-every corner, and at the lock point it does so in 2 of the 10 samples, so the launch rows, DNL and INL are
-open.
+takes about 250 CPU minutes a corner and is `make line-sweep`; its figures above and `doc/tuning.png` come
+from its decks at tt on an earlier version with the same line cells. At the fast end the pulse narrows every lap
+and dies before lap 8 at every corner, and at the lock point it does so in 3 of the 10 samples, so the
+launch rows, DNL and INL are open. The cause and a trial fix are in `doc/failures.rst`.
 
-The loop bench starts the whole transistor deck with vc held 6 mV above its lock, so its first 128th edge
-comes 114.5 ps late, and runs 14 periods at a 5 ps step. Edges before the first reference are dropped,
-each 128th edge is paired one to one with the reference edge of the launch after its own, and tap 16 rises
-are counted in each period from launch k + 8 tD. The loop removes 21 % of the error a period, so the mean
-of the last 8 periods still holds about 12 ps of the start against a fitted static error of 10.2 ps. A
-longer run would exceed the CPU time that the loop bench may take (see below), and a step above 5 ps moved
-the 128th edge by 1.9 to 16 ps. `doc/lock.png` is drawn from this run.
+The loop bench starts the whole transistor deck with vc held 7 mV above its lock, so its first 128th edge
+comes 123 ps late, and runs 17 periods at a 5 ps step. Edges before the first reference are dropped, each
+128th edge is paired one to one with the reference edge of the launch after its own, and tap 16 rises are
+counted in each period from launch k + 8 tD. The reference path now carries a dummy launch gate, so both
+paths carry the same gates; the wrap step, 53.0 ps against 62.5 ps, carries the last period's error. The loop
+removes about 21 % of the error a period toward a static error near 18 ps, so 14 periods left 31.5 ps in a
+run outside CI and the bench runs 17.
+
+The model bench measures, at its corner, the loop capacitor's preset and search levels, the lock
+detector's window, each band's 128 tD at the search level and the chosen band's curve to the lock, and the
+pump's currents, reset overlap and static offset, then runs the phase-domain model (`modulophase/model.py`).
+In CI it stops at every corner before the model runs: at tt and ff the launch in the chosen band dies at
+the preset level, and at ss no band is early at the search level. Run by hand on its tt parameters, with
+the dying launch's 128 tD fitted from its 7 laps, the model gave a lock time of 1.32 us and 1.58 MHz; these
+are not CI figures.
+
+The logic bench runs the Icarus reset test and 14 cocotb cases that close dll_ctrl's loops around the
+model, with parameter sets typed from the schematic runs of dae5d1f (`tests/cases/`, with their
+generator). The two that fail are cold start at ss, which ends in cal_fail because the line is too slow
+there, and cold start at ff, which reaches LOCKED at 1546 ns against 1500 ns.
+
+`make crossings` runs the pump bench at the four crossings of the ranges that the corners leave out
+(`doc/crossings.rst`); it misses at slow and cold and at each passive crossing. The line bench has not been
+run there.
 
 The rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its
-best figure and reason. The control logic, the phase-domain model with its model, settle and cycles benches,
-the selector's code-change bench, the drawn line, the logic flow and the four planted faults are not built
-yet.
+best figure and reason. The settle and cycles benches, the selector's code-change bench, the drawn line,
+the logic flow and the four planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. CI's run of `.ci/run` on a clean clone of dae5d1f
-took 78.0 minutes of wall time on 8 cores, with the benches side by side (the run on a43dd69 took 85.5).
+Each bench prints its own CPU minutes and largest memory. CI's run of `.ci/run` on a clean clone of
+d986c30 took 81.9 minutes of wall time on 8 cores, with the benches side by side. signoff started the
+line runs first and the loop run about 26 minutes in.
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 24.6, 24.6, 28.3; samples 11.7 to 11.9 | 147 MB |
-| pump | tt, ss, ff and 10 samples | 2.2 to 2.8 | 103 MB |
-| loop | tt | 50.8 (99.7 ms a point, 1612 points a period); 56.6 on a43dd69 with more runs beside it | 176 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 20.6, 21.0, 24.1; samples 9.7 to 10.5 (3 stop) | 248 to 282 MB |
+| pump | tt, ss, ff and 10 samples | 1.5 to 2.1 | 103 MB |
+| model | tt, ss, ff | stopped after line decks of 18.6, 12.0 and 13.4 | not printed |
+| loop | tt | 58.4 (99.2 ms a point, 1612 points a period, 17 periods) | 192 MB |
+| logic | once | 0.3 | 104 MB |
 
 The loop bench is over the 45 CPU minutes that it may take (listed in `signoff/pending` as
-`loop_cpu_time`). The whole sweep of the line bench, `make line-sweep`, took about 250 CPU minutes at tt.
+`loop_cpu_time`).
 
 ## Running
 
 The project needs the `signoff` command on the PATH. It is the project's sign-off: it runs the benches at
 the corners of the specification and holds each figure to the locked limits. Only its last line
 `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`. It
-also needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in
-`requirements.txt`, which both commands install.
+also needs ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the
+packages in `requirements.txt` (cocotb among them), which both commands install.
 
 | command | what it runs |
 |---|---|
 | `make loop` | the main job: the whole transistor loop at the typical corner (`signoff sim signoff/modulophase.toml loop --corner tt`) |
 | `make test` | the measurement tests (pytest), then `signoff run signoff/modulophase.toml`, whole |
 | `make line-sweep` | the line bench's whole sweep at tt, outside CI, its decks side by side |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
@@ -114,8 +135,9 @@ also needs ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 wit
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, and the top `dll_core.spice` |
-| `benches/` | the command benches (`line.py`, `pump.py`, `loop.py`); `benches/fixtures/` holds behavioural stand-ins used only by benches |
-| `modulophase/` | the measurement code (`measure.py`) and the ngspice runner |
+| `benches/` | the command benches (`line.py`, `pump.py`, `loop.py`, `model.py`, `logic.py` with its cocotb cases and reset test, `crossings.py`); `benches/fixtures/` holds behavioural stand-ins used only by benches |
+| `modulophase/` | the measurement code (`measure.py`), the phase-domain model (`model.py`) and the ngspice runner |
+| `rtl/` | the control logic, `dll_ctrl.sv` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `doc/` | design review, design failures, plots and their generator |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement code, the ngspice runner and the model; `tests/cases/` holds the logic bench's parameter sets and their generator |
