@@ -104,6 +104,13 @@ Line bench cost
    CPU minutes a corner. The line bench in CI runs the two ends of the range at each corner and the lock
    point in each sample; the whole sweep is make line-sweep.
 
+Band bus settling
+   Open: each band bit drives the switch gates of all 30 line cells, about 2 to 3 pF, through one kit
+   buffer. In the model bench's decks band0 settled in about 5 ns and band1 still moved the lap time 6 ns
+   after its edge at tt, and at ss it took about 30 ns. The model bench waits 10 and 20 ns after a band
+   change; the band search in dll_ctrl changes the band with a cycle of line_reset and has 50 ns before its
+   first sample. A band driver inside the line is the fix to try.
+
 Step lost at the stop time
    Open: one deck (band 2, vc 0.90 V, tt) stopped with a time step too small exactly at its stop time, at
    vdd_bench's branch, with trap and with gear. The run is treated as failed.
@@ -282,12 +289,32 @@ Pairing time-out
    The resistor is 45 kohm, giving about 4 ns.
 
 Window too wide
-   Open: the window is 64 to 68 ps at ff and over 70 ps at tt against 30 to 60 ps. The delayed mutex input
-   comes from a weak inverter with a slow edge.
+   Open: the window is 64 to 68 ps at ff and over 70 ps at tt against 30 to 60 ps on the detector alone.
+   Through the core's converters, with the PFD on the same nets, the model bench's runs by hand found the
+   early and late flags setting at 92.5 ps at tt and about 160 ps at ss. The delayed mutex input comes from
+   a weak inverter with a slow edge.
 
 Time step too small
    Open: the detector's own bench stopped with a time step too small at tt and ss in the -48 ps case, and
    at ss the -2 ns case set no flag. The cause is not isolated.
+
+Control logic
+-------------
+
+Pump held off after a lost reference edge in ACQUIRE
+   The logic bench found that one reference edge lost while ACQUIRE pumps trips the pump's 6 ns guard,
+   which holds the pump off until cp_en rises again. ACQUIRE kept cp_en high, so the loop timed out and
+   recalibrated 1.5 to 1.8 us later. Three flagged samples in a row in ACQUIRE now drop cp_en for one
+   cycle.
+
+Lock time of the first sequence
+   The first sequence observed for three cycles at a time and took 450 ns a band trial and 24 cycles to
+   LOCKED, so the model settled at 1.50 us and LOCKED came at 2.8 us at tt. Observations now gather for one
+   cycle every second cycle, a trial takes four cycles, and four clean samples give LOCKED (1.45 us at tt
+   with the logic bench's parameter sets). Open: 1.55 us at ff.
+
+Code driven from the wrong register
+   An early dll_ctrl drove code0 from CODE4. The logic bench's register case caught it.
 
 Closed loop
 -----------
