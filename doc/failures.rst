@@ -77,7 +77,7 @@ Pulse dying at the fast end of the range
    next fix to try.
 
 Loaded line over the corners
-   Open: with the product's tap loads the fast end (band 0, vc 0.30 V) is 48.3 ps at tt, 63.6 ps at ss
+   Open: with the product's tap loads the fast end (band 0, vc 0.30 V) is 48.3 ps at tt, 63.5 ps at ss
    and 38.4 ps at ff, and the slow end (band 3, vc 0.90 V) 106.0, 136.7 and 83.3 ps. At ss the fast end
    misses 56.8 ps and is above 62.5 ps, so band 0 cannot lock there, and the slow end breaks the 120 ps
    ceiling. The cell needs both a faster fast end and less corner spread.
