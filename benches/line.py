@@ -95,13 +95,17 @@ class Schedule:
     def finish(self, end):
         self.time = max(self.time, end)
 
+    def levels(self):
+        """Each control input's waveform: reset until the biases settle, the band held, the code static."""
+        levels = {"line_reset": [(0.0, 1), (SETTLE, 0)], "band0": [(0.0, self.band & 1)],
+                  "band1": [(0.0, self.band >> 1 & 1)]}
+        return levels | {f"code{bit}": [(0.0, CODE >> bit & 1)] for bit in range(7)}
+
     def sources(self):
         reference = [(0.0, 0)]
         for launch in self.launches:
             reference += [(launch["reference"], 1), (launch["reference"] + REFERENCE_HIGH, 0)]
-        levels = {"line_reset": [(0.0, 1), (SETTLE, 0)], "band0": [(0.0, self.band & 1)],
-                  "band1": [(0.0, self.band >> 1 & 1)]}
-        levels |= {f"code{bit}": [(0.0, CODE >> bit & 1)] for bit in range(7)}
+        levels = self.levels()
         lines = [f"vreference_source reference_source 0 pwl({wave(reference)})",
                  "xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4",
                  f"vvc_source vc_source 0 {self.vc:.4f}",

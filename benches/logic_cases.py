@@ -175,6 +175,12 @@ class Bench:
                 return now() - start
         return None
 
+    async def drop_reference(self, duration_ns):
+        """No reference edge for this long, then the reference again."""
+        self.reference = False
+        await Timer(duration_ns, unit="ns")
+        self.reference = True
+
     async def cycles(self, count):
         for _ in range(count):
             await RisingEdge(self.dut.clk)
@@ -343,9 +349,7 @@ async def missing_reference_edge(dut):
     bench = Bench(dut, parameters("tt"))
     await bench.lock()
     band, mark = int(dut.band.value), now()
-    bench.reference = False
-    await Timer(bench.parameters.period * 1e9, unit="ns")
-    bench.reference = True
+    await bench.drop_reference(bench.parameters.period * 1e9)
     jump = max(abs(row["vc"] - bench.trace[-3]["vc"]) for row in bench.trace[-2:])
     await bench.cycles(5)
     took = await bench.until(lambda: bench.state() == LOCKED and abs(bench.loop.error) < bench.parameters.window,
@@ -376,9 +380,7 @@ async def missing_edge_in_acquire(dut):
         band, mark = int(dut.band.value), now()
         await bench.cycles(delay)
         checks.expect(bench.state() == ACQUIRE, f"still in ACQUIRE {delay} cycles after its entry")
-        bench.reference = False
-        await Timer(bench.parameters.period * 1e9, unit="ns")
-        bench.reference = True
+        await bench.drop_reference(bench.parameters.period * 1e9)
         took = await bench.until(lambda: bench.state() in (LOCKED, CALIBRATE, FAIL), SETTLE_NS)
         checks.expect(entered is not None, "ACQUIRE entered")
         checks.expect(took is not None and bench.state() == LOCKED,
@@ -600,14 +602,10 @@ async def controller_agreement(dut):
     """model.Controller against the RTL, cycle by cycle, through lock, a lost edge, a lost reference and CTRL."""
     bench = Bench(dut, parameters("tt"), shadow=True)
     await bench.lock()
-    bench.reference = False
-    await Timer(bench.parameters.period * 1e9, unit="ns")
-    bench.reference = True
+    await bench.drop_reference(bench.parameters.period * 1e9)
     await bench.cycles(60)
     await bench.until(lambda: bench.state() == LOCKED, SETTLE_NS)
-    bench.reference = False
-    await Timer(1000, unit="ns")
-    bench.reference = True
+    await bench.drop_reference(1000)
     await bench.until(lambda: bench.state() == LOCKED, SETTLE_NS)
     await bench.apb(CTRL, 0x3)
     await bench.until(lambda: bench.state() == LOCKED, SETTLE_NS)

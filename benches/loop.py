@@ -222,11 +222,7 @@ def main():
     window = (time >= start) & (time <= stop)
 
     # edge 0 at gated_main: the last whole period, and each gate's delay from launch_main
-    gated = edges(time, wave["gated"], FIRST_REFERENCE)
-    gated = gated[(gated > start - PERIOD / 4) & (gated < stop + PERIOD / 4)]
-    spacing = np.diff(gated)
-    if gated.size < 2 or np.any(np.abs(spacing - PERIOD) > PERIOD / 8):
-        raise SystemExit(f"loop: gated_main rises {np.round(gated * 1e9, 3).tolist()} ns, not once a period")
+    gated = measure.once_a_period(edges(time, wave["gated"], FIRST_REFERENCE), start, stop, PERIOD)
     taps = [edges(time, wave[f"tap{k}"], FIRST_REFERENCE) for k in range(1, 17)]
     steps = measure.period_edges(gated[-2], gated[-1], taps)
     dnl, inl = measure.dnl_inl(steps)

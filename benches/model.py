@@ -69,23 +69,12 @@ class Launches(line.Schedule):
         delay = line.guess(bands[-1], vc)
         self.time += LAUNCH_LEAD + (7 + LAPS * TAPS + 2) * delay
 
-    def sources(self):
-        reference = [(0.0, 0)]
-        for launch in self.launches:
-            reference += [(launch["reference"], 1), (launch["reference"] + line.REFERENCE_HIGH, 0)]
+    def levels(self):
+        """The line bench's control waveforms with the band stepped at each switch and reset for this settle."""
         bands = [(0.0, self.launches[0]["band"])] + self.switches
-        levels = {"line_reset": [(0.0, 1), (self.settle, 0)],
-                  "band0": [(time, band & 1) for time, band in bands],
-                  "band1": [(time, band >> 1 & 1) for time, band in bands]}
-        levels |= {f"code{bit}": [(0.0, line.CODE >> bit & 1)] for bit in range(7)}
-        lines = [f"vreference_source reference_source 0 pwl({line.wave(reference)})",
-                 "xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4",
-                 f"vvc_source vc_source 0 {self.vc:.4f}",
-                 "xvc_source vc_source vc 0 rppd w=1u l=4u"]
-        for name, points in levels.items():
-            lines.append(f"vsource_{name} source_{name} 0 pwl({line.wave(points)})")
-            lines.append(f"xdriver_{name} {name} source_{name} vdd_bench 0 sg13g2_buf_1")
-        return "\n".join(lines)
+        return super().levels() | {"line_reset": [(0.0, 1), (self.settle, 0)],
+                                   "band0": [(time, band & 1) for time, band in bands],
+                                   "band1": [(time, band >> 1 & 1) for time, band in bands]}
 
 
 def line_deck(name, vc, bands):
@@ -198,10 +187,10 @@ def detector_run(name, offsets):
     found = []
     for reference, offset in zip(references, offsets):
         instant = reference - first + read
-        seen = [np.interp(instant, time, run[f"v({flag})"]) > level for flag in ("ref_seen", "fb_seen")]
+        seen = [measure.high_at(time, run[f"v({flag})"], instant, level) for flag in ("ref_seen", "fb_seen")]
         if not all(seen):
             raise ValueError(f"offset {offset * 1e12:.1f} ps: the detector did not see both edges")
-        found.append(tuple(bool(np.interp(instant, time, run[f"v({flag})"]) > level) for flag in ("early", "late")))
+        found.append(tuple(measure.high_at(time, run[f"v({flag})"], instant, level) for flag in ("early", "late")))
     return found
 
 

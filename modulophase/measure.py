@@ -392,3 +392,21 @@ def bracket(points, target):
         if low[1] <= target <= high[1]:
             return low, high
     return None
+
+
+def once_a_period(rises, start, stop, period):
+    """The rises from a quarter period before start to a quarter after stop, which must come once a period
+    (each spacing within an eighth of the period of it); ValueError otherwise."""
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises > start - period / 4) & (rises < stop + period / 4)]
+    if inside.size < 2 or np.any(np.abs(np.diff(inside) - period) > period / 8):
+        raise ValueError(f"rises at {np.round(inside * 1e9, 3).tolist()} ns do not come once a period")
+    return inside
+
+
+def high_at(time, signal, instant, threshold):
+    """Whether the signal, interpolated at the instant, is above the threshold."""
+    time, signal = _vectors(time, signal)
+    if not time[0] <= instant <= time[-1]:
+        raise ValueError("the instant lies outside the run")
+    return bool(np.interp(instant, time, signal) > threshold)

@@ -498,3 +498,25 @@ def test_secant_and_bracket():
     assert measure.bracket(points, 9e-9) is None
     with pytest.raises(ValueError):
         measure.bracket([(0.3, 7.0e-9), (0.4, 6.8e-9)], 8e-9)
+
+
+def test_once_a_period_keeps_the_window_and_refuses_a_gap_or_a_double():
+    rises = [1e-9, 9e-9, 17e-9, 25e-9, 33e-9]
+    assert measure.once_a_period(rises, 9e-9, 25e-9, 8e-9) == pytest.approx([9e-9, 17e-9, 25e-9])
+    assert measure.once_a_period(rises, 8e-9, 26e-9, 8e-9) == pytest.approx([9e-9, 17e-9, 25e-9])
+    with pytest.raises(ValueError):
+        measure.once_a_period([9e-9, 25e-9], 9e-9, 25e-9, 8e-9)
+    with pytest.raises(ValueError):
+        measure.once_a_period([9e-9, 13e-9, 17e-9], 9e-9, 17e-9, 8e-9)
+    with pytest.raises(ValueError):
+        measure.once_a_period([9e-9], 9e-9, 17e-9, 8e-9)
+
+
+def test_high_at_interpolates_and_refuses_an_instant_outside():
+    time = np.array([0.0, 1e-9, 2e-9])
+    signal = np.array([0.0, 1.2, 1.2])
+    assert measure.high_at(time, signal, 0.6e-9, 0.6)
+    assert not measure.high_at(time, signal, 0.4e-9, 0.6)
+    assert not measure.high_at(time, -signal, 1.5e-9, 0.6)
+    with pytest.raises(ValueError):
+        measure.high_at(time, signal, 3e-9, 0.6)
