@@ -148,14 +148,23 @@ def saves(probes):
     return ".save " + " ".join(sorted({found for probe in probes for found in re.findall(r"[vi]\([\w.]+\)", probe)}))
 
 
-def deck(stop, start, probes):
+def metered_core(name):
+    """dll_core with a 0 V source in each block's supplies, written into the run's folder."""
+    text, meters = ngspice.metered((ROOT / "spice/dll_core.spice").read_text(), "dll_core")
+    path = ngspice.work_folder(name) / "dll_core_metered.spice"
+    path.write_text(text)
+    return path, {f"{instance.removeprefix('x')}_{supply}": probe.format(prefix="xdut.")
+                  for (instance, supply), probe in meters.items()}
+
+
+def deck(stop, start, probes, core=None):
     net = control_nets()
     inputs = " ".join(net[name] for name in ["band0", "band1", "preset", "search", "cp_en", "line_reset", "flag_clr"])
     codes = " ".join(net[f"code{k}"] for k in range(7))
     fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
     return f"""
 {fixture}
-.include "{ROOT}/spice/dll_core.spice"
+.include "{core or ROOT / 'spice/dll_core.spice'}"
 vcc vcc 0 pwl(0 0 0.5n {{vcc}})
 vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
@@ -190,10 +199,13 @@ def main():
     preset_vc = start_vc(VC_HELD)
     # the last pair's window closes half a period after its reference edge
     end = FIRST_REFERENCE + PERIODS * PERIOD + PERIOD / 2 + 1e-9
+    core, meters = metered_core("loop")
+    probes = PROBES | {f"block_{name}": probe for name, probe in meters.items()}
     # no collector-to-emitter saves: the loop runs at tt only, and they would keep two vectors of every npn13G2
-    data = ngspice.run("loop", deck(end, preset_vc, PROBES.values()), list(PROBES.values()), minutes=100, vce=False)
+    data = ngspice.run("loop", deck(end, preset_vc, probes.values(), core), list(probes.values()), minutes=100,
+                       vce=False)
     time = data["time"]
-    wave = dict(zip(PROBES, list(data.values())[1:]))
+    wave = dict(zip(probes, list(data.values())[1:]))
 
     # power-up crossings come before the first launch and are dropped
     references = edges(time, wave["reference"], FIRST_REFERENCE)
@@ -246,6 +258,8 @@ def main():
     print(f"inl_lsb = {inl:.4f}")
     print(f"launch_gate_ps = {measure.gate_delay(gated, launches) * 1e12:.3f}")
     print(f"dummy_gate_ps = {measure.gate_delay(dummies, launches) * 1e12:.3f}")
+    for name in meters:
+        print(f"block_{name}_ma = {measure.charge(time, wave[f'block_{name}'], start, stop) / (stop - start) * 1e3:.4f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     print(f"ms_per_point = {seconds / points * 1e3:.3f}")
     print(f"points_per_period = {points / ((time[-1] - time[0]) / PERIOD):.0f}")

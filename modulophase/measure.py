@@ -410,3 +410,57 @@ def high_at(time, signal, instant, threshold):
     if not time[0] <= instant <= time[-1]:
         raise ValueError("the instant lies outside the run")
     return bool(np.interp(instant, time, signal) > threshold)
+
+
+def hold_margin(cases, period):
+    """The worst margin of a band held over temperature: each case is (label, 128 tD at the low end of vc's
+    range, 128 tD at the high end); the band holds lock where the period lies between the two. Returns the
+    smallest of period - low and high - period over the cases, with its case's label."""
+    worst_case = None
+    for case in cases:
+        if len(case) != 3:
+            raise ValueError(f"a hold case is (label, low end delay, high end delay), not {case!r}")
+        label, low, high = case
+        if not (np.isfinite(low) and np.isfinite(high)) or low <= 0 or high <= low:
+            raise ValueError(f"{label}: the delays {low!r}, {high!r} must be positive and rise with vc")
+        margin = min(period - low, high - period)
+        if worst_case is None or margin < worst_case[0]:
+            worst_case = (float(margin), label)
+    if worst_case is None:
+        raise ValueError("no hold case")
+    return worst_case
+
+
+def restart_pairs(launches, references, feedbacks, ups, downs, period, reach=1e-9):
+    """The phase detector's pairs after a restart, against the pairing the loop needs.
+
+    Each feedback edge (a 128th edge) belongs to the last accepted launch before it, and must be paired with
+    the reference edge that follows the launch's own (the reference edge nearest the launch). The pair ends
+    when the later of the two has arrived: one up and one down pulse (rise, fall) must fall within reach
+    after it. Returns per feedback edge the expected net down time (feedback minus that reference) and the
+    measured one (down width minus up width); feedback edges before the first launch are left out."""
+    (launches,), (references,), (feedbacks,) = _vectors(launches), _vectors(references), _vectors(feedbacks)
+    for name, edges in (("launch", launches), ("reference", references), ("feedback", feedbacks)):
+        if np.any(np.diff(edges) <= 0):
+            raise ValueError(f"{name} edges must rise strictly")
+    expected, measured = [], []
+    for feedback in feedbacks[feedbacks > launches[0]]:
+        launch = launches[launches < feedback][-1]
+        own = int(np.argmin(np.abs(references - launch)))
+        if abs(references[own] - launch) > period / 4:
+            raise ValueError(f"no reference edge within a quarter period of the launch at {launch * 1e9:.3f} ns")
+        if own + 1 >= references.size:
+            raise ValueError(f"no reference edge follows the launch at {launch * 1e9:.3f} ns")
+        reference = references[own + 1]
+        later = max(feedback, reference)
+        found = []
+        for kind, pulses_ in (("up", ups), ("down", downs)):
+            ending = [(rise, fall) for rise, fall in pulses_ if later <= fall <= later + reach]
+            if len(ending) != 1:
+                raise ValueError(f"{len(ending)} {kind} pulses end after the pair at {later * 1e9:.3f} ns")
+            found.append(ending[0][1] - ending[0][0])
+        expected.append(feedback - reference)
+        measured.append(found[1] - found[0])
+    if not expected:
+        raise ValueError("no feedback edge after the first launch")
+    return np.array(expected), np.array(measured)

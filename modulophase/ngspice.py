@@ -225,3 +225,57 @@ def usage():
     own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
     return {"bench_cpu_minutes": seconds / 60, "bench_memory_mb": max(own.ru_maxrss, runs.ru_maxrss) / 1024}
+
+
+def header_at(text, temperature):
+    """A corner's model header at another temperature; the header must set its temperature once."""
+    found = re.findall(r"(?im)^\.temp\s+\S+\s*$", text)
+    if len(found) != 1:
+        raise SimulationError(f"the header sets its temperature {len(found)} times, not once")
+    return re.sub(r"(?im)^\.temp\s+\S+\s*$", f".temp {temperature:g}", text)
+
+
+def metered(text, subcircuit, supplies=("vcc", "vdd")):
+    """A subcircuit with a 0 V source between each supply and every instance that uses it, so the current of
+    each block can be read; returns the new text and the current vector of each (instance, supply)."""
+    lines, inside, meters, found = [], False, {}, False
+    statement = []
+
+    def flush():
+        if not statement:
+            return
+        words = " ".join(part.lstrip("+").strip() for part in statement).split()
+        if inside and words and words[0].lower().startswith("x"):
+            instance = words[0].lower()
+            nodes = words[1:-1]
+            used = [supply for supply in supplies if supply in [node.lower() for node in nodes]]
+            for supply in used:
+                nodes = [f"{supply}_{instance}" if node.lower() == supply else node for node in nodes]
+                lines.append(f"vmeter_{instance}_{supply} {supply} {supply}_{instance} 0")
+                meters[instance, supply] = f"i(v.{{prefix}}vmeter_{instance}_{supply})"
+            lines.append(" ".join([words[0], *nodes, words[-1]]))
+        else:
+            lines.extend(statement)
+        statement.clear()
+
+    for line in text.split("\n"):
+        stripped = line.strip().lower()
+        if line.startswith("+"):
+            statement.append(line)
+            continue
+        flush()
+        if stripped.startswith(".subckt"):
+            parts = stripped.split()
+            if len(parts) < 2:
+                raise SimulationError("a .subckt line without a name")
+            inside = parts[1] == subcircuit
+            found |= inside
+        elif stripped.startswith(".ends"):
+            inside = False
+        statement.append(line)
+    flush()
+    if not found:
+        raise SimulationError(f"no subcircuit {subcircuit} to meter")
+    if not meters:
+        raise SimulationError(f"{subcircuit}: no instance uses {', '.join(supplies)}")
+    return "\n".join(lines), meters

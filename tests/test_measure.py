@@ -520,3 +520,68 @@ def test_high_at_interpolates_and_refuses_an_instant_outside():
     assert not measure.high_at(time, -signal, 1.5e-9, 0.6)
     with pytest.raises(ValueError):
         measure.high_at(time, signal, 3e-9, 0.6)
+
+
+def test_hold_margin_known_answer():
+    cases = [("cold", 7.6e-9, 8.9e-9), ("hot", 7.9e-9, 9.4e-9)]
+    margin, label = measure.hold_margin(cases, 8e-9)
+    assert margin == pytest.approx(0.1e-9) and label == "hot"
+    margin, label = measure.hold_margin(cases[::-1], 8e-9)
+    assert margin == pytest.approx(0.1e-9) and label == "hot"
+
+
+def test_hold_margin_slow_side_and_out_of_range():
+    assert measure.hold_margin([("a", 7.0e-9, 8.05e-9)], 8e-9) == pytest.approx((0.05e-9, "a"))
+    margin, _ = measure.hold_margin([("a", 8.2e-9, 9.0e-9)], 8e-9)
+    assert margin == pytest.approx(-0.2e-9)
+
+
+@pytest.mark.parametrize("cases", [[], [("a", 7e-9)], [("a", float("nan"), 9e-9)], [("a", 9e-9, 7e-9)]])
+def test_hold_margin_garbled(cases):
+    with pytest.raises(ValueError):
+        measure.hold_margin(cases, 8e-9)
+
+
+def _restart(late, own_armed=False):
+    """A line late by late periods at 8 ns: launches accepted every other period, pulses of a right PFD."""
+    period, overlap = 8e-9, 0.2e-9
+    references = np.arange(10) * period + 0.1e-9
+    launches = np.array([0.0, 2 * period])
+    feedbacks = launches + late * period + 0.3e-9
+    ups, downs = [], []
+    for launch, feedback in zip(launches, feedbacks):
+        start = launch + 0.1e-9 if own_armed else launch + period + 0.1e-9
+        downs.append((start, feedback + overlap))
+        ups.append((feedback, feedback + overlap))
+    return launches, references, feedbacks, ups, downs, period
+
+
+def test_restart_pairs_known_answer():
+    expected, measured = measure.restart_pairs(*_restart(1.7))
+    assert expected == pytest.approx([0.7 * 8e-9 + 0.2e-9] * 2)
+    assert measured == pytest.approx(expected)
+
+
+def test_restart_pairs_show_a_detector_armed_at_its_own_launch():
+    expected, measured = measure.restart_pairs(*_restart(1.7, own_armed=True))
+    assert measured - expected == pytest.approx([8e-9] * 2)
+
+
+def test_restart_pairs_early_line_gives_negative_time():
+    launches, references, feedbacks, _, _, period = _restart(0.9)
+    launches, feedbacks = launches[:1], feedbacks[:1]
+    later = references[1]
+    ups = [(feedbacks[0], later + 0.2e-9)]
+    downs = [(later, later + 0.2e-9)]
+    expected, measured = measure.restart_pairs(launches, references, feedbacks, ups, downs, period)
+    assert expected[0] < 0 and measured == pytest.approx(expected)
+
+
+def test_restart_pairs_refuse_a_missing_pulse_or_garbled_edges():
+    launches, references, feedbacks, ups, downs, period = _restart(1.7)
+    with pytest.raises(ValueError):
+        measure.restart_pairs(launches, references, feedbacks, ups[:1], downs, period)
+    with pytest.raises(ValueError):
+        measure.restart_pairs(launches, references[::-1], feedbacks, ups, downs, period)
+    with pytest.raises(ValueError):
+        measure.restart_pairs(launches, references[:2], feedbacks, ups, downs, period)
