@@ -103,21 +103,22 @@ def start_vc(held):
     return start
 
 
-def control_levels():
+def control_levels(settle=SETTLE, band=BAND):
     """Each control input's waveform: reset until the biases settle, then the pump."""
+    cp_enable = settle + CP_ENABLE - SETTLE
     levels = {
-        "line_reset": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
+        "line_reset": [(0, 1), (settle, 1), (settle + 50e-12, 0)],
         "preset": [(0, 0)],
         "search": [(0, 0)],
-        "cp_en": [(0, 0), (CP_ENABLE - 50e-12, 0), (CP_ENABLE, 1)],
-        "flag_clr": [(0, 1), (SETTLE, 1), (SETTLE + 50e-12, 0)],
-        "band0": [(0, BAND & 1)],
-        "band1": [(0, BAND >> 1 & 1)],
+        "cp_en": [(0, 0), (cp_enable - 50e-12, 0), (cp_enable, 1)],
+        "flag_clr": [(0, 1), (settle, 1), (settle + 50e-12, 0)],
+        "band0": [(0, band & 1)],
+        "band1": [(0, band >> 1 & 1)],
     }
     return levels | {f"code{bit}": [(0, CODE >> bit & 1)] for bit in range(7)}
 
 
-def control_nets():
+def control_nets(levels=None):
     """The net of each control input: code bits of one level share one kit buffer.
 
     The other inputs keep a buffer each: preset and search reach vc, and a band input's glitch at power-up
@@ -125,17 +126,18 @@ def control_nets():
     """
     first = {}
     nets = {}
-    for name, points in control_levels().items():
+    for name, points in (levels or control_levels()).items():
         key = tuple(points) if name.startswith("code") else name
         nets[name] = first.setdefault(key, name)
     return nets
 
 
-def controls():
+def controls(levels=None):
     """Control inputs through kit buffers."""
+    levels = levels or control_levels()
     lines = []
-    for name, points in control_levels().items():
-        if control_nets()[name] != name:
+    for name, points in levels.items():
+        if control_nets(levels)[name] != name:
             continue
         wave = " ".join(f"{time:.4g} {{vdd*{level}}}" for time, level in points)
         lines.append(f"vsource_{name} source_{name} 0 pwl({wave})")
@@ -149,7 +151,14 @@ def saves(probes):
 
 
 def deck(stop, start, probes):
-    net = control_nets()
+    return core_deck(control_levels(), FIRST_REFERENCE, PERIOD, preset_lines(VC_HELD, start, "xdut."),
+                     saves(probes), f".tran 0.5p {stop} 0 {STEP:.3g} uic")
+
+
+def core_deck(levels, first_reference, period, initial, save, analysis):
+    """The whole core with its bench: reference and controls through kit buffers, slice loads, and the
+    initial conditions, saves and analysis line given."""
+    net = control_nets(levels)
     inputs = " ".join(net[name] for name in ["band0", "band1", "preset", "search", "cp_en", "line_reset", "flag_clr"])
     codes = " ".join(net[f"code{k}"] for k in range(7))
     fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
@@ -161,10 +170,10 @@ vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
 
 * reference through a kit buffer
-vreference reference_source 0 pulse(0 {{vdd}} {FIRST_REFERENCE} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})
+vreference reference_source 0 pulse(0 {{vdd}} {first_reference} 40p 40p {period / 2 - 40e-12} {period})
 xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4
 
-{controls()}
+{controls(levels)}
 
 xdut ref_clk {inputs} {codes} slice_p slice_n vc early late ref_seen fb_seen
 + vcc vdd 0 dll_core
@@ -174,10 +183,10 @@ xload_p slice_p 0 cap_cmim w=8.2u l=8.2u
 xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
 
 * preset voltages; the kit's cap_cmim holds its charge on an inner node behind 55 mohm
-{preset_lines(VC_HELD, start, "xdut.")}
-{saves(probes)}
+{initial}
+{save}
 .option klu
-.tran 0.5p {stop} 0 {STEP:.3g} uic
+{analysis}
 """
 
 

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line  # noqa: E402
+import loop  # noqa: E402
 import pump  # noqa: E402
 from modulophase import measure, model, ngspice  # noqa: E402
 
@@ -96,7 +97,11 @@ def line_deck(name, vc, bands):
         if entry["laps"] >= LAPS:
             record["edge128"] = measure.lap_edge(entry["zero"], rises)
         else:
-            record["edge128"] = measure.lap_fit_edge(entry["zero"], rises)
+            try:
+                record["edge128"] = measure.lap_fit_edge(entry["zero"], rises)
+            except ValueError:
+                raise ValueError(f"{name}: the launch in band {entry['band']} at {vc:.4f} V made {entry['laps']} "
+                                 f"laps at tap 16, too few to fit its 128 tD") from None
             LOG.append(f"{name}: the launch in band {entry['band']} made {entry['laps']} laps at tap 16; its 128 tD "
                        f"is the straight fit of its tap 16 rises taken to lap {LAPS}")
         found.append(record)
@@ -259,10 +264,12 @@ def line_points(levels, window_found):
 
 
 def main():
-    figures = {}
     bench = sys.argv[1] if len(sys.argv) > 1 else "model"
+    if bench == "cycles":
+        return cycles()
     if bench != "model":
         raise ValueError(f"unknown bench {bench}")
+    figures = {}
 
     # loop capacitor presets
     presets = loop_cap_run()
@@ -384,10 +391,205 @@ def run_table():
     return rows
 
 
+CYCLE_PERIODS = 10
+# the reference period lengthens by this much from its first edge, so the first error steps early by it
+PERIOD_STEP = 80e-12
+# the near-lock points sit this far outside the errors that the step response passes through
+LOCK_MARGIN = 25e-12
+# a first guess of the line's gain near lock; it only places the first near-lock deck
+GAIN_GUESS = 8e-9
+# widest vc span of the two points that bracket the response; the model interpolates straight between them
+LOCK_SPAN = 0.04
+NEAR_LOCK_DECKS = 4
+CORE_PROBES = {name: loop.PROBES[name] for name in
+               ("vc", "feedback", "reference", "tap16", "launch", "gated", "supply_vcc", "supply_vdd")}
+CYCLES_SOURCE = ("laps, power_mw and the transistor errors come from the whole core on schematic transistors "
+                 "(dll_core, corner {corner}); the model errors come from the phase-domain model "
+                 "(modulophase/model.py, period_step) on parameters that this run measured from schematic block "
+                 "simulations at corner {corner}; correction_pct is the transistors' own, step_error_pct compares "
+                 "the two responses each from its own first error (both start from the same vc), "
+                 "step_error_unaligned_pct compares them as they stand")
+
+
+def near_lock(band, points, low, high):
+    """Decks in the chosen band until two points, at most LOCK_SPAN apart, bracket 128 tD from low to high."""
+    for attempt in range(NEAR_LOCK_DECKS + 1):
+        curve = sorted((vc, delay) for vc, delay, _ in points[band])
+        below = [point for point in curve if point[1] <= low]
+        above = [point for point in curve if point[1] >= high]
+        if below and above and above[0][0] - below[-1][0] <= LOCK_SPAN:
+            return below[-1], above[0]
+        if attempt == NEAR_LOCK_DECKS:
+            break
+        if not above or (below and high - below[-1][1] < above[0][1] - low):
+            goal = high + LOCK_MARGIN
+        else:
+            goal = low - LOCK_MARGIN
+        if len(curve) < 2:
+            vc = curve[0][0] + (goal - curve[0][1]) / GAIN_GUESS
+        else:
+            vc = measure.secant(curve, goal, curve[0][0], LOCK_VC_LIMIT)
+        vc = round(vc, 4)
+        if any(abs(vc - point[0]) < 1e-4 for point in curve):
+            break
+        name = f"line_near{len(curve)}"
+        found, _, _ = line_deck(name, vc, [band])
+        if found[0]["laps"] < LAPS:
+            raise ValueError(f"{name}: the launch in the chosen band {band} at {vc:.4f} V made {found[0]['laps']} "
+                             f"laps at tap 16, so the loop has no 128th edge there")
+        points[band].append((vc, found[0]["edge128"], found[0]))
+    raise ValueError(f"band {band}: no two points within {LOCK_SPAN * 1e3:.0f} mV bracket 128 tD from "
+                     f"{low * 1e9:.4f} to {high * 1e9:.4f} ns after {NEAR_LOCK_DECKS} decks")
+
+
+def core_periods(band, vc, period):
+    """Ten reference periods of the whole deck as loop.py builds it, in band with vc preset at vc and the
+    reference period given from its first edge; returns the waveforms by probe, the vc preset and the first
+    reference time."""
+    start = loop.start_vc(vc)
+    first = loop.FIRST_REFERENCE
+    stop = first + CYCLE_PERIODS * period + period / 2 + 1e-9
+    text = loop.core_deck(loop.control_levels(band=band), first, period, loop.preset_lines(vc, start, "xdut."),
+                          loop.saves(CORE_PROBES.values()), f".tran 0.5p {stop:.5e} 0 {loop.STEP:.3g} uic")
+    data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=120, vce=False)
+    wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
+    wave["time"] = data["time"]
+    return wave, start, first
+
+
+def cycles():
+    figures = {}
+    period = PERIOD + PERIOD_STEP
+
+    # search level, detector window and the pump, as the model bench measures them
+    presets = loop_cap_run()
+    levels = {"preset": presets["preset2"][0], "search": presets["search1"][0]}
+    window_found = window()
+    zeros, overlaps, _ = pump.static_points()
+    currents = pump.mismatch()
+    missing_step, _, _, _ = pump.missing_reference()
+    static = lambda vc: float(np.interp(vc, pump.VC_POINTS, zeros))
+
+    # band search at the search level
+    search = levels["search"]
+    points = {band: [] for band in range(BANDS)}
+    found, _, _ = line_deck("line_search", search, SEARCH_ORDER)
+    for entry in found:
+        points[entry["band"]].append((search, entry["edge128"], entry))
+    at_search = [points[band][0][1] for band in range(BANDS)]
+    whole = [points[band][0][2]["laps"] >= LAPS for band in range(BANDS)]
+    band = measure.search_band(at_search, PERIOD, min(window_found.values()), whole)
+    if band is None:
+        raise ValueError(f"no band is early at the search level: 128 tD {np.round(np.array(at_search) * 1e9, 4)} ns")
+
+    # chosen band from the lock to the lock of the longer period
+    guess = search + (PERIOD - at_search[band]) / GAIN_GUESS
+    offset = static(guess)
+    near_lock(band, points, PERIOD + offset, period + offset)
+    curve = [(vc, delay) for vc, delay, _ in points[band]]
+    low, high = measure.bracket(curve, PERIOD)
+    crossing = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD)
+    offset = static(crossing)
+    near_lock(band, points, PERIOD + offset, period + offset)
+
+    # pump and vc node at the lock
+    rows = np.array(currents)
+    mapping = {
+        "period": PERIOD,
+        "bands": band_curves(points, search),
+        "icp_up": float(np.interp(crossing, rows[:, 0], rows[:, 1])),
+        "icp_down": float(np.interp(crossing, rows[:, 0], rows[:, 2])),
+        "capacitance": capacitance_run(crossing - CAPACITANCE_STEP / 2, crossing + CAPACITANCE_STEP / 2),
+        "reset_overlap": float(np.interp(crossing, pump.VC_POINTS, overlaps)),
+        "static_offset": offset,
+        "window": min(window_found.values()),
+        "preset_level": levels["preset"],
+        "search_level": search,
+        "preset_time_constant": max(value[1] for value in presets.values()),
+        "missing_reference_step": missing_step,
+        "source": SOURCE.format(corner=CORNER),
+    }
+    parameters = model.Parameters.from_mapping(mapping)
+    chosen = model.chosen_band(parameters)
+    if chosen != band:
+        raise ValueError(f"the model's band search picks band {chosen}, the bench measured band {band}")
+    lock = model.lock_point(parameters, band)
+    block_minutes = ngspice.usage()["bench_cpu_minutes"]
+
+    # the whole deck from lock, reference period stepped
+    wave, start, first = core_periods(band, lock, period)
+    time = wave["time"]
+    references = loop.edges(time, wave["reference"], first)
+    feedbacks = loop.edges(time, wave["feedback"], first)
+    reference_times, errors = measure.pair_edges(references, feedbacks, end=time[-1])
+    if errors.size != CYCLE_PERIODS:
+        raise ValueError(f"{errors.size} paired edges, not {CYCLE_PERIODS}")
+    launches = loop.edges(time, wave["launch"], first)
+    launches = launches[launches < references[0] + (CYCLE_PERIODS + 0.25) * period]
+    laps = measure.lap_counts(launches, loop.edges(time, wave["tap16"], first), 8 * PERIOD / 128)
+    if laps.size != CYCLE_PERIODS:
+        raise ValueError(f"tap 16 counted over {laps.size} periods, not {CYCLE_PERIODS}")
+    supplies = [(wave["supply_vcc"], float(os.environ.get("SIGNOFF_VCC", "2.5"))),
+                (wave["supply_vdd"], float(os.environ.get("SIGNOFF_VDD", "1.2")))]
+    power = measure.supply_power(time, supplies, references[0], references[CYCLE_PERIODS])
+    gated = loop.edges(time, wave["gated"], first)
+    core_delay = measure.lap_edge(gated[0], loop.edges(time, wave["tap16"], gated[0]))
+    points_count, seconds = ngspice.statistics("cycles")
+
+    # the model on the same step
+    modelled = model.period_step(parameters, band, PERIOD_STEP, CYCLE_PERIODS)
+    difference, worst_period = measure.step_difference(errors, modelled, PERIOD_STEP)
+    folder = ngspice.work_folder("cycles")
+    np.savetxt(folder / "errors.txt", np.column_stack([reference_times, errors, modelled]),
+               header="reference edge (s), transistor error (s), model error (s)")
+
+    figures["laps"] = measure.worst_count(laps, 8)
+    figures["correction_pct"] = 100 * measure.correction_share(errors, -PERIOD_STEP)
+    figures["step_error_pct"] = 100 * difference
+    figures["power_mw"] = power * 1e3
+    figures["step_error_period"] = worst_period
+    figures["step_error_unaligned_pct"] = 100 * measure.step_difference(errors, modelled, PERIOD_STEP, False)[0]
+    figures["model_correction_pct"] = 100 * measure.correction_share(modelled, -PERIOD_STEP)
+    figures["period_step_ps"] = PERIOD_STEP * 1e12
+    figures["band"] = band
+    figures["lock_vc_v"] = lock
+    figures["vc_preset_v"] = start
+    figures["vc_first_reference_v"] = float(np.interp(first, time, wave["vc"]))
+    figures["vc_end_v"] = float(wave["vc"][-1])
+    figures["core_delay128_first_ns"] = core_delay * 1e9
+    figures["curve_delay128_lock_ns"] = parameters.delay(lock, band) * 1e9
+    for index, (measured, predicted) in enumerate(zip(errors, modelled)):
+        figures[f"error{index}_ps"] = measured * 1e12
+        figures[f"model_error{index}_ps"] = predicted * 1e12
+    figures["line_gain_ns_per_v"] = parameters.gain(lock, band) * 1e9
+    figures["loop_gain_beta"] = model.loop_gain(parameters, band)
+    for number, (vc, delay) in enumerate(sorted(curve)):
+        figures[f"curve{number}_vc_v"] = vc
+        figures[f"curve{number}_delay128_ns"] = delay * 1e9
+    figures["icp_up_ua"] = parameters.icp_up * 1e6
+    figures["icp_down_ua"] = parameters.icp_down * 1e6
+    figures["capacitance_pf"] = parameters.capacitance * 1e12
+    figures["reset_overlap_ps"] = parameters.reset_overlap * 1e12
+    figures["static_offset_ps"] = parameters.static_offset * 1e12
+    figures["block_cpu_minutes"] = block_minutes
+    figures["deck_cpu_minutes"] = seconds / 60
+    figures["ms_per_point"] = seconds / points_count * 1e3
+    figures["points_per_period"] = points_count / ((time[-1] - time[0]) / period)
+    usage = ngspice.usage()
+    figures["cpu_minutes"] = usage["bench_cpu_minutes"]
+    figures["memory_mb"] = usage["bench_memory_mb"]
+
+    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes" for name, count, seconds in run_table()]
+    (Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / "cycles_runs.log").write_text("\n".join(LOG + table) + "\n")
+    print(f"source: {CYCLES_SOURCE.format(corner=CORNER)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 if __name__ == "__main__":
     try:
         main()
     except (ngspice.SimulationError, ValueError) as failure:
         print("\n".join(LOG), file=sys.stderr)
-        print(f"model bench failed: {failure}", file=sys.stderr)
+        print(f"{sys.argv[1] if len(sys.argv) > 1 else 'model'} bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

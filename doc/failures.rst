@@ -413,3 +413,22 @@ Pump replica loop not preset
    pulses lowered vc. The pump's replica node and compensation net had started from zero, so the replica
    node sat far from vc and each switching event shared charge between them. Both are now preset from the
    pump's operating point at the start vc.
+
+Model against the transistors
+   Open: in the cycles bench at tt (band 2, an 80 ps reference period step from the model's lock point at
+   0.4671 V) the 128th edge's error went -84.0, -100.7, -98.6, -90.3 and then down to -33.0 ps in the tenth
+   period, where the model gave -74.7 falling to -33.1 ps. Two causes show in the run. The line deck measures
+   one launch into the empty line, but in the core a launch follows the last one by a period: the first
+   launch ran 9 ps faster than the line deck's curve at its vc, the second 37 ps and the fourth to tenth 51 to
+   53 ps, so a start at the model's lock is about 50 ps early on transistors and the first period moves away
+   from lock although vc rises. The pump moved vc by 71 to 91 uA a ps of error, against the 47 uA that the
+   model takes from the middle of 2 ns pulses; the pump bench's own offset sweep gives 76 to 81 uA. The fixes
+   to try are a second launch a period after the first in the near-lock line decks, measured on the second,
+   and the pump's gain taken from the offset sweep.
+
+Settle from a stored state
+   A coarse settle of the whole deck stored and reloaded with .ic did not start: ngspice reaches no
+   device-internal node with .ic, and with every terminal preset and the npn13G2 inner nodes at zero, the
+   self-heating received NaN at the first time point. A .nodeset of the stored state with vc held by .ic
+   found no operating point in 10 minutes. The settle with a 50 ps step ceiling also stopped at 0.43 ns of
+   the 0.5 ns supply ramp (a 3 ns ramp passed at 100 ps). The cycles bench keeps loop.py's 30 ns settle.

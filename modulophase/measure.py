@@ -410,3 +410,30 @@ def high_at(time, signal, instant, threshold):
     if not time[0] <= instant <= time[-1]:
         raise ValueError("the instant lies outside the run")
     return bool(np.interp(instant, time, signal) > threshold)
+
+
+def correction_share(errors, step):
+    """The first period's correction as a share of the step: (errors[0] - errors[1]) / step, where step is the
+    signed change that the step made to the first error, so a correction toward lock is positive."""
+    (errors,) = _vectors(errors)
+    if errors.size < 2:
+        raise ValueError("a correction needs two or more errors")
+    if not np.isfinite(step) or step == 0:
+        raise ValueError("the step must be finite and not zero")
+    return float((errors[0] - errors[1]) / step)
+
+
+def step_difference(measured, modelled, step, aligned=True):
+    """Largest difference between two step responses as a share of the step's size; returns the share and the
+    period where it falls (the first of equal ones). aligned takes each response from its own first error,
+    so that a constant offset between them drops out."""
+    measured, modelled = _vectors(measured, modelled)
+    if measured.size < 2:
+        raise ValueError("a comparison needs two or more periods")
+    if not np.isfinite(step) or step == 0:
+        raise ValueError("the step must be finite and not zero")
+    difference = np.abs(measured - modelled)
+    if aligned:
+        difference = np.abs((measured - measured[0]) - (modelled - modelled[0]))
+    index = int(np.argmax(difference))
+    return float(difference[index] / abs(step)), index

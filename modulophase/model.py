@@ -682,3 +682,25 @@ def step_response(parameters, step, periods, band=None, kind="delay"):
         loop.period(band, False, False, True, False, phase_step=step if kind == "phase" and index == 0 else 0.0)
         errors.append(loop.paired_error)
     return np.asarray(errors)
+
+
+def period_step(parameters, band, step, periods, vc=None):
+    """Error of the 128th edge (s) over periods after the reference period steps from T to T + step, from vc
+    (the lock point when None) with the pump on:
+        e_k = 128 tD(vc_k, band) - (T + step)
+        vc_k+1 = vc_k + Q(e_k) / C
+    where Q is the PFD pair's net charge (pump_charge). From the lock point e_0 = static_offset - step."""
+    band = _band(band)
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError("periods must be a whole number of one or more")
+    if not math.isfinite(step) or abs(step) >= parameters.period / 2:
+        raise ValueError("a period step must be finite and under half a period")
+    vc = lock_point(parameters, band) if vc is None else float(vc)
+    if not math.isfinite(vc) or not 0 <= vc <= SUPPLY:
+        raise ValueError("the start vc must lie between the rails")
+    errors = []
+    for _ in range(periods):
+        error = parameters.delay(vc, band) - (parameters.period + step)
+        errors.append(error)
+        vc = min(max(vc + parameters.pump_charge(error) / parameters.capacitance, 0.0), SUPPLY)
+    return np.asarray(errors)
