@@ -464,3 +464,30 @@ def restart_pairs(launches, references, feedbacks, ups, downs, period, reach=1e-
     if not expected:
         raise ValueError("no feedback edge after the first launch")
     return np.array(expected), np.array(measured)
+
+
+def correction_share(errors, step):
+    """The first period's correction as a share of the step: (errors[0] - errors[1]) / step, where step is the
+    signed change that the step made to the first error, so a correction toward lock is positive."""
+    (errors,) = _vectors(errors)
+    if errors.size < 2:
+        raise ValueError("a correction needs two or more errors")
+    if not np.isfinite(step) or step == 0:
+        raise ValueError("the step must be finite and not zero")
+    return float((errors[0] - errors[1]) / step)
+
+
+def step_difference(measured, modelled, step, aligned=True):
+    """Largest difference between two step responses as a share of the step's size; returns the share and the
+    period where it falls (the first of equal ones). aligned takes each response from its own first error,
+    so that a constant offset between them drops out."""
+    measured, modelled = _vectors(measured, modelled)
+    if measured.size < 2:
+        raise ValueError("a comparison needs two or more periods")
+    if not np.isfinite(step) or step == 0:
+        raise ValueError("the step must be finite and not zero")
+    difference = np.abs(measured - modelled)
+    if aligned:
+        difference = np.abs((measured - measured[0]) - (modelled - modelled[0]))
+    index = int(np.argmax(difference))
+    return float(difference[index] / abs(step)), index
