@@ -119,7 +119,8 @@ class Bench:
 
     async def _periods(self):
         dut = self.dut
-        period = self.parameters.period * 1e9
+        # whole picoseconds, since a period in nanoseconds may not be one in floating point
+        period = round(self.parameters.period * 1e12)
         await Timer(OFFSET_NS, unit="ns")
         while True:
             controls = {name: int(getattr(dut, name).value) for name in ("band", "preset", "search", "cp_en",
@@ -138,7 +139,7 @@ class Bench:
                 getattr(dut, name).value = int(self.sticky[name])
             self.trace.append({"time": now(), "vc": self.loop.vc, "error": self.loop.error, "state": self.state(),
                                "flags": flags, **controls})
-            await Timer(period, unit="ns")
+            await Timer(period, unit="ps")
 
     async def _shadow(self):
         """model.Controller clocked beside the RTL with the same flags; its outputs must agree every cycle."""
