@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line  # noqa: E402
+import loop  # noqa: E402
 import pump  # noqa: E402
 from modulophase import measure, model, ngspice  # noqa: E402
 
@@ -261,6 +262,9 @@ def line_points(levels, window_found):
 def main():
     figures = {}
     bench = sys.argv[1] if len(sys.argv) > 1 else "model"
+    if bench == "settle":
+        settle()
+        return
     if bench != "model":
         raise ValueError(f"unknown bench {bench}")
 
@@ -382,6 +386,503 @@ def run_table():
             continue
         rows.append((log.parent.name, points, seconds))
     return rows
+
+
+
+# settle bench: the specification's settling run with the line and lap counter behavioural, fitted to this
+# run's own line decks at the corner, and every other block of dll_core on transistors
+SETTLE_PERIODS = 17
+SETTLED_PERIODS = 8
+SETTLE_CLEAR = loop.SETTLE
+SETTLE_FIRST_REFERENCE = loop.FIRST_REFERENCE
+SETTLE_CP_ENABLE = loop.CP_ENABLE
+# the start: vc held where the fitted 128 tD is this much over the period, so the first error passes 100 ps
+START_ERROR = 125e-12
+FIRST_ERROR_MIN = 100e-12
+# the near-lock decks aim at the start and just early of the lock; a first guess of the line gain aims the first
+GAIN_GUESS = 10e-9
+EARLY_TARGET = 40e-12
+LATE_ENOUGH = 60e-12
+NEAR_DECKS = 3
+# the fit is used this far past the highest measured vc and no further
+FIT_REACH = 0.02
+# time step ceiling of the settling run; the behavioural line's edges are smooth functions of its phase
+SETTLE_STEP = "10p"
+# phase integrators: volts a cell delay, and the launch slots taken in turn
+PHASE_SCALE = 0.01
+# a slot starts where the pulse passes a third of its swing, so a pulse former still settling starts none;
+# the line decks time the pulse at the same level
+START_LEVEL = 0.1
+# and only once vcc is up
+POWER_GOOD = 0.9
+SLOTS = 4
+# a slot latches once its phase passes this many cell delays, and stops this many after lap 8 has passed
+LATCH_PHASE = 2
+STOP_PHASE = 8
+SETTLE_EXTRA = {"pulse": "v(pulse_p)-v(pulse_n)", "step": "v(step_p)-v(step_n)", "width": "v(width_p)-v(width_n)",
+                "fb_en": "v(fb_en_p)-v(fb_en_n)", "tap16_p": "v(tap16_p)", "launch_main_p": "v(launch_main_p)",
+                "fb_en_p": "v(fb_en_p)", "arm": "v(arm)"}
+SETTLE_PROBES = {"vc": "v(vc)",
+                 "feedback": "v(xdut.feedback_p)-v(xdut.feedback_n)",
+                 "reference": "v(xdut.reference_p)-v(xdut.reference_n)",
+                 "tap16": "v(xdut.tap16_p)-v(xdut.tap16_n)",
+                 "launch": "v(xdut.launch_main_p)-v(xdut.launch_main_n)",
+                 "fb_en": "v(xdut.fb_en_p)-v(xdut.fb_en_n)",
+                 "arm": "v(xdut.arm)"}
+SETTLE_SOURCE = ("settling run at corner {corner}: line and lap counter behavioural, fitted to this run's line decks "
+                 "at the corner; pulse_former, lap_gates, cml2cmos, pfd, charge_pump, loop_cap, vtoi and "
+                 "lock_detector on transistors; selector and out_buffer left out, since the behavioural line "
+                 "drives tap 16 only")
+
+
+def settle_line_deck(name, vc, bands, timed=False):
+    """A model bench line deck that also keeps the launch chain's inputs, the counter's outputs and single-ended
+    levels; returns per launch the line deck record and, for a whole launch, its timing."""
+    schedule = Launches(vc, bands)
+    text = stepping(line.deck(schedule, schedule.time, line.vtoi_preset(name, vc)))
+    extra = " ".join(sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(SETTLE_EXTRA.values())))))
+    if text.count("\n.save ") != 1:
+        raise ValueError("the line deck's save line is not as expected")
+    text = text.replace("\n.save ", f"\n.save {extra} ")
+    probes = line.PROBES | SETTLE_EXTRA
+    data = ngspice.run(name, text, list(probes.values()), minutes=40)
+    points, seconds = ngspice.statistics(name)
+    run = dict(zip(probes, [data[key] for key in data if key != "time"]))
+    run["time"] = data["time"]
+    LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} CPU minutes")
+    found = []
+    for entry in line.examine(run, schedule):
+        if not entry["accepted"]:
+            raise ValueError(f"{name}: the launch in band {entry['band']} was refused")
+        rises = np.array(entry["edges"][TAPS - 1])
+        record = {"band": entry["band"], "vc": vc, "laps": entry["laps"], "deck": name}
+        if entry["laps"] >= LAPS:
+            record["edge128"] = measure.lap_edge(entry["zero"], rises)
+            if timed:
+                record["timing"] = launch_timing(run, entry, record["edge128"])
+        else:
+            record["edge128"] = measure.lap_fit_edge(entry["zero"], rises)
+            LOG.append(f"{name}: the launch in band {entry['band']} made {entry['laps']} laps at tap 16; its 128 tD "
+                       f"is the straight fit of its tap 16 rises taken to lap {LAPS}")
+        found.append(record)
+    return found
+
+
+def launch_timing(run, entry, delay128):
+    """A whole launch's chain and counter timing in cell delays and seconds, and its output levels and edges."""
+    time = run["time"]
+    cell = delay128 / 128
+    zero, main, skip = entry["zero"], entry["launch_main"], entry["launch_skip"]
+    pulses = measure.crossings(time, run["pulse"], START_LEVEL, +1)
+    pulses = pulses[(pulses < skip) & (pulses > main - 20 * cell)]
+    steps = measure.crossings(time, run["step"], START_LEVEL, +1)
+    steps = steps[(steps < skip) & (steps > main - 20 * cell)]
+    if not pulses.size or not steps.size:
+        raise ValueError(f"no pulse or step rise before the launch at {main * 1e9:.3f} ns")
+    widths = measure.crossings(time, run["width"], 0.0, +1)
+    widths = widths[widths > steps[-1]]
+    if not widths.size:
+        raise ValueError(f"no width rise after the step at {steps[-1] * 1e9:.3f} ns")
+    skip_count, main_count, zero_count = measure.in_cell_delays(pulses[-1], [skip, main, zero], delay128)
+    falls = measure.crossings(time, run["tap16"], 0.0, -1)
+    falls = falls[falls > zero][:LAPS]
+    fb_delay = measure.lap_event_delay(falls, measure.crossings(time, run["fb_en"], 0.0, +1), LAPS - 1)
+    arm_delay = measure.lap_event_delay(falls, measure.crossings(time, run["arm"], pump.vdd() / 2, +1), 2)
+    lap8 = zero + delay128
+    fb_rise = falls[LAPS - 2] + fb_delay
+    arm_rise = falls[1] + arm_delay
+    return {
+        "cell": cell,
+        "skip": float(skip_count), "main": float(main_count), "zero": float(zero_count),
+        "width": float(measure.in_cell_delays(steps[-1], [widths[0]], delay128)[0]),
+        "tap16": measure.edge_shape(time, run["tap16_p"], lap8 - 4 * cell, lap8 + 4 * cell),
+        "launch": measure.edge_shape(time, run["launch_main_p"], main - 4 * cell, main + 4 * cell),
+        "counter": measure.edge_shape(time, run["fb_en_p"], fb_rise - 4 * cell, fb_rise + 4 * cell),
+        "arm": measure.edge_shape(time, run["arm"], arm_rise - 4 * cell, arm_rise + 4 * cell),
+        "fb_delay": fb_delay, "arm_delay": arm_delay,
+    }
+
+
+def settle_points(search_level, window_found):
+    """The band search at the search level, then decks of the chosen band near the lock until one lies late by
+    at least LATE_ENOUGH and one early; returns the chosen band and its records."""
+    found = settle_line_deck("line_search", search_level, SEARCH_ORDER)
+    at_search = {entry["band"]: entry for entry in found}
+    delays = [at_search[band]["edge128"] for band in range(BANDS)]
+    whole = [at_search[band]["laps"] >= LAPS for band in range(BANDS)]
+    band = measure.search_band(delays, PERIOD, min(window_found.values()), whole)
+    if band is None:
+        raise ValueError(f"no band is early at the search level {search_level:.4f} V: 128 tD "
+                         f"{np.round(np.array(delays) * 1e9, 4).tolist()} ns, whole {whole}")
+    points = [at_search[band]]
+    targets = {"late": PERIOD + START_ERROR, "early": PERIOD - EARLY_TARGET}
+    for attempt in range(1, NEAR_DECKS + 1):
+        near = [point for point in points if point["vc"] != search_level]
+        late = any(point["edge128"] >= PERIOD + LATE_ENOUGH for point in near)
+        early = any(point["edge128"] <= PERIOD for point in near)
+        if late and early:
+            break
+        target = targets["late" if not late else "early"]
+        curve = [(point["vc"], point["edge128"]) for point in points]
+        if len(curve) < 2:
+            vc = search_level + (target - curve[0][1]) / GAIN_GUESS
+        else:
+            vc = measure.secant(curve, target, search_level, LOCK_VC_LIMIT)
+        vc = round(min(max(vc, search_level + 0.005), LOCK_VC_LIMIT), 4)
+        if any(abs(point["vc"] - vc) < 1e-4 for point in points):
+            raise ValueError(f"band {band}: the next near-lock point {vc:.4f} V repeats a measured one")
+        (entry,) = settle_line_deck(f"line_near{attempt}", vc, [band], timed=True)
+        if entry["laps"] < LAPS:
+            raise ValueError(f"line_near{attempt}: the launch in the chosen band {band} at {vc:.4f} V made "
+                             f"{entry['laps']} laps at tap 16, so the loop has no 128th edge there")
+        points.append(entry)
+    else:
+        near = [point for point in points if point["vc"] != search_level]
+        if not (any(point["edge128"] >= PERIOD + LATE_ENOUGH for point in near)
+                and any(point["edge128"] <= PERIOD for point in near)):
+            raise ValueError(f"band {band}: {NEAR_DECKS} near-lock decks found no early and late point")
+    return band, sorted(points, key=lambda point: point["vc"])
+
+
+def smooth_step(argument, width):
+    return f"0.5*(1+tanh(({argument})/{width:.6g}))"
+
+
+def lap_pulses(phase, first, width, laps, edge):
+    """Sum of pulses of width cell delays starting at first, first + 16, ... of phase, in cell delays."""
+    terms = [f"tanh(({phase}-{first + 16 * lap:.6g})/{edge:.6g})-tanh(({phase}-{first + 16 * lap + width:.6g})/{edge:.6g})"
+             for lap in range(laps)]
+    return "0.5*(" + "+".join(terms) + ")"
+
+
+def behavioural_cells(coefficients, vc_range, timing, vcc, vdd):
+    """The behavioural line and lap counter, fitted to the measured launch."""
+    cell = timing["cell"]
+    low_vc, high_vc = vc_range
+    # 128 tD in ns against the clamped vc
+    a2, a1, a0 = (np.concatenate([np.zeros(3 - len(coefficients)), coefficients]) * 1e9).tolist()
+    tap_low, tap_high, tap_rise = timing["tap16"]
+    launch_low, launch_high, launch_rise = timing["launch"]
+    counter_low, counter_high, counter_rise = timing["counter"]
+    _, arm_high, arm_rise = timing["arm"]
+    # a tanh edge spans 1.386 of its width from 20 to 80 %
+    tap_edge = tap_rise / 1.386 / cell
+    launch_edge = launch_rise / 1.386 / cell
+    width = timing["width"]
+    stop = timing["zero"] + LAPS * TAPS + 8 + STOP_PHASE
+    scale = 1 / PHASE_SCALE
+    phases = [f"({scale:g}*v(phase{slot}))" for slot in range(SLOTS)]
+    # a linear dac edge spans 0.6 of its ramp from 20 to 80 %
+    counter_ramp, arm_ramp = counter_rise / 0.6, arm_rise / 0.6
+    logic = 5e-12
+    clock_delay = max(1e-12, timing["fb_delay"] - logic - counter_ramp / 2)
+    arm_delay = max(1e-12, timing["arm_delay"] - clock_delay - 2 * logic - arm_ramp / 2)
+    rate = 1e-12 * PHASE_SCALE * 1e9
+    lines = [
+        "* behavioural stand-ins: allowed only in the specification's settling run, whose line and lap counter",
+        "* are behavioural and fitted to the line decks at the corner",
+        ".model settle_cml_in adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1p fall_delay=1p)",
+        f".model settle_cmos_in adc_bridge(in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=1p fall_delay=1p)",
+        ".model settle_slot_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=20p t_fall=20p)",
+        f".model settle_counter_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 "
+        f"t_rise={counter_ramp:.4g} t_fall={counter_ramp:.4g})",
+        f".model settle_arm_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 "
+        f"t_rise={arm_ramp:.4g} t_fall={arm_ramp:.4g})",
+        f".model settle_and d_and(rise_delay={logic:.3g} fall_delay={logic:.3g} input_load=1e-15)",
+        f".model settle_xor d_xor(rise_delay={logic:.3g} fall_delay={logic:.3g} input_load=1e-15)",
+        ".model settle_inverter d_inverter(rise_delay=1p fall_delay=1p input_load=1e-15)",
+        f".model settle_arm_delay d_buffer(rise_delay={arm_delay:.4g} fall_delay={arm_delay:.4g} input_load=1e-15)",
+        f".model settle_toggle d_tff(clk_delay={clock_delay:.4g} set_delay=15p reset_delay=15p ic=0 "
+        "rise_delay=1p fall_delay=1p)",
+        ".model settle_flop_zero d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=0 rise_delay=1p fall_delay=1p)",
+        ".model settle_flop_one d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=1 rise_delay=1p fall_delay=1p)",
+        ".model settle_latch d_dlatch(data_delay=10p enable_delay=10p set_delay=10p reset_delay=10p ic=0 "
+        "rise_delay=1p fall_delay=1p)",
+        ".model settle_high d_pullup(load=1e-15)",
+        "",
+        ".subckt settle_line pulse_p pulse_n step_p step_n sel_p sel_n accept_p accept_n i_main i_skip band0 band1",
+        "+ width_p width_n launch_skip_p launch_skip_n launch_main_p launch_main_n",
+        "+ " + " ".join(f"tap{k}_p tap{k}_n" for k in range(1, TAPS + 1)) + " vcc vss vc",
+        "* cell delays a ns from the fitted 128 tD of the chosen band, vc held inside the fit; vc is read",
+        "* through 1 ps of filter, since the bare node made the first time step fail at power-up",
+        "rvc vc vc_sense 1k",
+        "cvc vc_sense 0 1f",
+        f"bvc vc_held 0 v = 'min(max(v(vc_sense), {low_vc:.4f}), {high_vc:.4f})'",
+        f"bpower power_good 0 v = '{smooth_step(f'v(vcc)-{POWER_GOOD * vcc:.4f}', 0.02)}'",
+        f"bspeed speed 0 v = '128/({a2:.6g}*v(vc_held)*v(vc_held)+({a1:.6g})*v(vc_held)+({a0:.6g}))'",
+        "bpulse pulse 0 v = 'v(pulse_p)-v(pulse_n)'",
+        "bstep step 0 v = 'v(step_p)-v(step_n)'",
+        "baccept accept 0 v = 'v(accept_p)-v(accept_n)'",
+        "* launch slots in turn, stepped at the trailing edge of each pulse: next, running, finishing, clearing",
+        "apulse_in [pulse accept] [pulse_d accept_d] settle_cml_in",
+        "apulse_low pulse_d pulse_low settle_inverter",
+    ]
+    for slot in range(SLOTS):
+        model = "settle_flop_one" if slot == 0 else "settle_flop_zero"
+        lines.append(f"aring{slot} slot{(slot - 1) % SLOTS} pulse_low NULL NULL slot{slot} NULL {model}")
+    for slot in range(SLOTS):
+        lines += [f"aclock{slot} [pulse_d slot{slot}] clock{slot} settle_and",
+                  f"aentered{slot} accept_d clock{slot} NULL NULL entered{slot} NULL settle_flop_zero"]
+    lines.append("aslots [" + " ".join(f"slot{slot} entered{slot}" for slot in range(SLOTS)) + "] ["
+                 + " ".join(f"next{slot} accepted{slot}" for slot in range(SLOTS)) + "] settle_slot_out")
+    for slot in range(SLOTS):
+        phase, clearing = phases[slot], f"v(next{(slot - 1) % SLOTS})"
+        running = f"{smooth_step(f'{phase}-{LATCH_PHASE}', 0.2)}*{smooth_step(f'{stop:.6g}-{phase}', 0.2)}"
+        lines += [
+            f"* slot {slot}: its phase in cell delays runs from the pulse edge to past lap 8, then clears",
+            f"bslot{slot} 0 phase{slot} i = '{rate:g}*v(speed)*(1-{clearing})"
+            f"*max(v(next{slot})*v(power_good)*{smooth_step(f'v(pulse)-{START_LEVEL}', 0.02)}, {running})"
+            f"-{clearing}*v(phase{slot})*0.05'",
+            f"cslot{slot} phase{slot} 0 1p",
+        ]
+    lines += [
+        "* width: the step delayed by the width chain",
+        f"bwidth_phase 0 width_phase i = '{rate:g}*v(speed)*v(power_good)*{smooth_step(f'v(step)-{START_LEVEL}', 0.02)}"
+        f"-(1-{smooth_step(f'v(step)-{START_LEVEL}', 0.02)})*v(width_phase)*0.05'",
+        "cwidth_phase width_phase 0 1p",
+        f"bwidth width_level 0 v = '{smooth_step(f'{scale:g}*v(width_phase)-{width:.4f}', launch_edge)}'",
+    ]
+    chain = {"launch_skip": timing["skip"], "launch_main": timing["main"]}
+    for name, first in chain.items():
+        terms = "+".join(lap_pulses(phase, first, width, 1, launch_edge) for phase in phases)
+        lines.append(f"b{name} {name}_level 0 v = 'min(1, {terms})'")
+    lines.append("* tap 16: a square of 16 cell delays over laps 1 to 8, its edges tanh-shaped near the crossings")
+    for slot in range(SLOTS):
+        lap = f"({phases[slot]}-{timing['zero'] + TAPS:.6g})"
+        square = f"0.5*(1+tanh({TAPS / (2 * np.pi * tap_edge):.6g}*sin({2 * np.pi / TAPS:.6g}*{lap})))"
+        laps = f"{smooth_step(f'{lap}+4', 0.5)}*{smooth_step(f'{LAPS * TAPS - 4}-{lap}', 0.5)}"
+        lines.append(f"btap16_{slot} tap16_{slot} 0 v = 'v(accepted{slot})*{square}*{laps}'")
+    lines.append("btap16 tap16_level 0 v = 'min(1, " + "+".join(f"v(tap16_{slot})" for slot in range(SLOTS)) + ")'")
+    outputs = {"width": (launch_low, launch_high), "launch_skip": (launch_low, launch_high),
+               "launch_main": (launch_low, launch_high), "tap16": (tap_low, tap_high)}
+    lines.append("* outputs at the measured levels, in proportion to vcc while it ramps")
+    for name, (low, high) in outputs.items():
+        lines += [f"b{name}_p {name}_p 0 v = 'v(vcc)*({low / vcc:.5f}+{(high - low) / vcc:.5f}*v({name}_level))'",
+                  f"b{name}_n {name}_n 0 v = 'v(vcc)*({high / vcc:.5f}-{(high - low) / vcc:.5f}*v({name}_level))'"]
+    lines.append("* taps 1 to 15 held low: the selector is left out")
+    for tap in range(1, TAPS):
+        lines += [f"btap{tap}_p tap{tap}_p 0 v = 'v(vcc)*{tap_low / vcc:.5f}'",
+                  f"btap{tap}_n tap{tap}_n 0 v = 'v(vcc)*{tap_high / vcc:.5f}'"]
+    lines += [
+        "* input pairs of the chain and gates, about 7 fF a base",
+        "xload_pulse_p pulse_p vss cparasitic c=21f",
+        "xload_pulse_n pulse_n vss cparasitic c=21f",
+        "xload_step_p step_p vss cparasitic c=21f",
+        "xload_step_n step_n vss cparasitic c=21f",
+        "xload_sel_p sel_p vss cparasitic c=14f",
+        "xload_sel_n sel_n vss cparasitic c=14f",
+        "xload_accept_p accept_p vss cparasitic c=14f",
+        "xload_accept_n accept_n vss cparasitic c=14f",
+        "* the tail and follower gates of the 30 cells on each bias net, 64 um of 1 um gate a cell",
+        "xload_main vcc i_main vss vss sg13_hv_nmos w=64u l=1u m=30",
+        "xload_skip vcc i_skip vss vss sg13_hv_nmos w=64u l=1u m=30",
+        ".ends settle_line",
+        "",
+        ".subckt settle_lap_counter tap16_p tap16_n launch_skip_p launch_skip_n launch_main_p launch_main_n line_reset",
+        "+ sel_p sel_n accept_p accept_n fb_en_p fb_en_n lap0_p lap0_n lap1_p lap1_n lap2_p lap2_n arm vcc vdd vss",
+        "btap tap 0 v = 'v(tap16_p)-v(tap16_n)'",
+        "bskip skip 0 v = 'v(launch_skip_p)-v(launch_skip_n)'",
+        "bmain main 0 v = 'v(launch_main_p)-v(launch_main_n)'",
+        "ainputs [tap skip main] [tap_d skip_d main_d] settle_cml_in",
+        "areset_in [line_reset] [reset_d] settle_cmos_in",
+        "ahigh one settle_high",
+        "atap_low tap_d tap_fall settle_inverter",
+        "amain_low main_d main_fall settle_inverter",
+        "askip_low skip_d skip_low settle_inverter",
+        "* binary count of trailing tap 16 edges, read out in Gray code",
+        "ab0 one tap_fall NULL reset_d b0 b0_not settle_toggle",
+        "ab1 b0 tap_fall NULL reset_d b1 b1_not settle_toggle",
+        "ab01 [b0 b1] b01 settle_and",
+        "ab2 b01 tap_fall NULL reset_d b2 b2_not settle_toggle",
+        "ag1 [b2 b1] g1 settle_xor",
+        "ag0 [b1 b0] g0 settle_xor",
+        "* launched flag as the difference of two toggles",
+        "alaunch accept_held main_fall NULL reset_d launched_a launched_a_not settle_toggle",
+        "asix [b2 b1 b0_not] six settle_and",
+        "aclear six tap_fall NULL reset_d cleared_b cleared_b_not settle_toggle",
+        "al1 [launched_a cleared_b] l1 settle_xor",
+        "al1_not l1 l1_not settle_inverter",
+        "aaccept l1_not skip_low NULL reset_d accept_held accept_not settle_latch",
+        "aseven [b2 b1 b0] seven settle_and",
+        "aseven_not seven seven_not settle_inverter",
+        "asel [l1 seven_not] sel settle_and",
+        "atwo [b2_not b1 b0_not] two settle_and",
+        "atwo_late two two_late settle_arm_delay",
+        "aoutputs [sel accept_held seven b2 g1 g0] [sel_a accept_a seven_a g2_a g1_a g0_a] settle_counter_out",
+        "aarm [two_late] [two_a] settle_arm_out",
+    ]
+    low, swing = counter_low / vcc, (counter_high - counter_low) / vcc
+    for name, level in (("sel", "sel_a"), ("accept", "accept_a"), ("fb_en", "seven_a"), ("lap0", "g0_a"),
+                        ("lap1", "g1_a"), ("lap2", "g2_a")):
+        lines += [f"b{name}_p {name}_p 0 v = 'v(vcc)*({low:.5f}+{swing:.5f}*v({level}))'",
+                  f"b{name}_n {name}_n 0 v = 'v(vcc)*({low + swing:.5f}-{swing:.5f}*v({level}))'"]
+    lines += [f"barm arm 0 v = '{arm_high / vdd:.4f}*v(vdd)*v(two_a)'", ".ends settle_lap_counter"]
+    return "\n".join(lines)
+
+
+def settle_core():
+    """dll_core as the product loads it, with the line and lap counter instances on the behavioural cells and the
+    selector, its output buffer and its output wires left out."""
+    text = (Path(__file__).resolve().parents[1] / "spice/dll_core.spice").read_text()
+    statements = []
+    for row in text.split("\n"):
+        if row.startswith("+") and statements:
+            statements[-1] += " " + row[1:].strip()
+        else:
+            statements.append(row)
+    kept, changed = [], set()
+    for statement in statements:
+        words = statement.split()
+        name = words[0] if words else ""
+        if name in ("xselector", "xbuffer", "xwire_select_p", "xwire_select_n"):
+            changed.add(name)
+            continue
+        if name == ".subckt" and words[1] == "dll_core":
+            statement = statement.replace(".subckt dll_core", ".subckt settle_core", 1)
+            changed.add(name)
+        elif name == ".ends" and words[1:] == ["dll_core"]:
+            statement = ".ends settle_core"
+            changed.add(name)
+        elif name == "xline" and words[-1] == "line":
+            statement = " ".join(words[:-3] + ["vcc", "vss", "vc", "settle_line"])
+            if words[-3:-1] != ["vcc", "vss"]:
+                raise ValueError("dll_core's line instance does not end on vcc vss")
+            changed.add(name)
+        elif name == "xcounter" and words[-1] == "lap_counter":
+            statement = " ".join(words[:-1] + ["settle_lap_counter"])
+            changed.add(name)
+        kept.append(statement)
+    expected = {"xselector", "xbuffer", "xwire_select_p", "xwire_select_n", ".subckt", ".ends", "xline", "xcounter"}
+    if changed != expected:
+        raise ValueError(f"dll_core lacks {sorted(expected - changed)} as the settling run expects it")
+    return "\n".join(kept)
+
+
+def settle_controls(band):
+    """Control inputs through kit buffers: the loop bench's levels with the chosen band; the code inputs
+    reach only the selector, which is left out, so they share one buffer."""
+    levels = loop.control_levels() | {"band0": [(0, band & 1)], "band1": [(0, band >> 1 & 1)]}
+    lines = []
+    for name, points in levels.items():
+        if name.startswith("code"):
+            continue
+        wave = " ".join(f"{time:.4g} {{vdd*{level}}}" for time, level in points)
+        lines += [f"vsource_{name} source_{name} 0 pwl({wave})",
+                  f"xdriver_{name} {name} source_{name} vdd_bench 0 sg13g2_buf_1"]
+    lines += ["vsource_code source_code 0 0", "xdriver_code code source_code vdd_bench 0 sg13g2_buf_1"]
+    return "\n".join(lines)
+
+
+def settle_deck(cells, band, held, start, stop):
+    inputs = "band0 band1 preset search cp_en line_reset flag_clr " + " ".join(["code"] * 7)
+    saves = sorted({found for probe in SETTLE_PROBES.values() for found in re.findall(r"[vi]\([\w.]+\)", probe)})
+    return f"""
+{cells}
+{settle_core()}
+vcc vcc 0 pwl(0 0 0.5n {{vcc}})
+vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
+
+* reference through a kit buffer
+vreference reference_source 0 pulse(0 {{vdd}} {SETTLE_FIRST_REFERENCE} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})
+xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4
+
+{settle_controls(band)}
+
+xdut ref_clk {inputs} slice_p slice_n vc early late ref_seen fb_seen vcc vdd 0 settle_core
+* slice outputs, left open by the missing selector, held by kit resistors
+xslice_p vcc slice_p 0 rppd w=1u l=4u
+xslice_n vcc slice_n 0 rppd w=1u l=4u
+
+{loop.preset_lines(held, start, "xdut.")}
+.save {" ".join(saves)}
+* XSPICE devices cut trtol to 1 unless told otherwise, which slows the transistor blocks several times
+.option klu xtrtol=7
+.tran 0.5p {stop:.5e} 0 {SETTLE_STEP} uic
+"""
+
+
+def settle():
+    """Line decks at this corner, the fit, then the settling run from a preset error."""
+    figures = {}
+    vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
+    vdd = pump.vdd()
+    presets = loop_cap_run()
+    search_level = presets["search1"][0]
+    window_found = window()
+    band, points = settle_points(search_level, window_found)
+    coefficients = measure.delay_fit([point["vc"] for point in points], [point["edge128"] for point in points])
+    low_vc, high_vc = points[0]["vc"], points[-1]["vc"] + FIT_REACH
+    lock_vc = measure.vc_for_delay(coefficients, PERIOD, low_vc, high_vc)
+    held = measure.vc_for_delay(coefficients, PERIOD + START_ERROR, low_vc, high_vc)
+    timed = [point for point in points if "timing" in point and point["vc"] != search_level]
+    timing = min(timed, key=lambda point: abs(point["edge128"] - PERIOD))["timing"]
+    line_seconds = sum(ngspice.statistics(point["deck"])[1] for point in {p["deck"]: p for p in points}.values())
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "settle_fit.json").write_text(json.dumps({
+        "band": band, "search_level": search_level, "coefficients": coefficients.tolist(), "timing": timing,
+        "points": [{"vc": point["vc"], "edge128": point["edge128"], "laps": point["laps"]} for point in points],
+        "vc_range": [low_vc, high_vc], "lock_vc": lock_vc, "held": held}, indent=2) + "\n")
+    start = loop.start_vc(held)
+    end = SETTLE_FIRST_REFERENCE + SETTLE_PERIODS * PERIOD + PERIOD / 2 + 1e-9
+    cells = behavioural_cells(coefficients, (low_vc, high_vc), timing, vcc, vdd)
+    data = ngspice.run("settle", settle_deck(cells, band, held, start, end), list(SETTLE_PROBES.values()),
+                       minutes=60, vce=False)
+    time = data["time"]
+    wave = dict(zip(SETTLE_PROBES, list(data.values())[1:]))
+    references = loop.edges(time, wave["reference"], SETTLE_FIRST_REFERENCE)
+    feedbacks = loop.edges(time, wave["feedback"], SETTLE_FIRST_REFERENCE)
+    reference_times, errors = measure.pair_edges(references, feedbacks, end=time[-1])
+    if errors.size < SETTLED_PERIODS + 1:
+        raise ValueError(f"settle: {errors.size} paired edges, fewer than {SETTLED_PERIODS + 1}")
+    first = errors[np.nonzero(reference_times > SETTLE_CP_ENABLE)[0][0]]
+    error, wander = measure.settled_error(errors, SETTLED_PERIODS)
+    start_time, stop_time = reference_times[-SETTLED_PERIODS - 1], reference_times[-1]
+    launches = loop.edges(time, wave["launch"], SETTLE_FIRST_REFERENCE)
+    launches = launches[(launches > start_time - PERIOD / 4) & (launches < stop_time + PERIOD / 4)]
+    laps = measure.lap_counts(launches, loop.edges(time, wave["tap16"], SETTLE_FIRST_REFERENCE), 8 * timing["cell"])
+    points_run, seconds = ngspice.statistics("settle")
+    folder = ngspice.work_folder("settle")
+    np.savetxt(folder / "lock.txt", np.column_stack([reference_times, errors]),
+               header="reference edge (s), 128th edge minus reference (s)")
+    window_mask = (time >= start_time) & (time <= stop_time)
+
+    figures["settled_error_ps"] = abs(error) * 1e12
+    figures["settled_error_signed_ps"] = error * 1e12
+    figures["first_error_ps"] = first * 1e12
+    figures["wander_ps"] = wander * 1e12
+    figures["periods"] = errors.size
+    figures["laps"] = measure.worst_count(laps, LAPS)
+    figures["band"] = band
+    figures["search_level_v"] = search_level
+    for number, point in enumerate(points):
+        figures[f"curve{number}_vc_v"] = point["vc"]
+        figures[f"curve{number}_delay128_ns"] = point["edge128"] * 1e9
+    figures["lock_vc_v"] = lock_vc
+    figures["vc_held_v"] = held
+    figures["vc_settled_v"] = float(np.mean(wave["vc"][window_mask]))
+    figures["vc_lowest_v"] = float(np.min(wave["vc"][time > SETTLE_CP_ENABLE]))
+    figures["line_gain_ns_per_v"] = float(np.polyval(np.polyder(coefficients), lock_vc)) * 1e9
+    figures["launch_main_cells"] = timing["main"]
+    figures["time_zero_cells"] = timing["zero"]
+    figures["counter_fb_en_delay_ps"] = timing["fb_delay"] * 1e12
+    figures["counter_arm_delay_ps"] = timing["arm_delay"] * 1e12
+    figures["tap16_rise_ps"] = timing["tap16"][2] * 1e12
+    figures["tap16_swing_mv"] = (timing["tap16"][1] - timing["tap16"][0]) * 1e3
+    figures["cpu_minutes"] = seconds / 60
+    figures["points_per_period"] = points_run / ((time[-1] - time[0]) / PERIOD)
+    figures["line_cpu_minutes"] = line_seconds / 60
+    figures |= ngspice.usage()
+    (Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / "settle_runs.log").write_text("\n".join(LOG) + "\n")
+    print(f"source: {SETTLE_SOURCE.format(corner=CORNER)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if first < FIRST_ERROR_MIN:
+        raise ValueError(f"settle: the first error {first * 1e12:.1f} ps is under {FIRST_ERROR_MIN * 1e12:.0f} ps")
+    if laps.size != SETTLED_PERIODS or np.any(laps != LAPS):
+        raise ValueError(f"settle: tap 16 rises per settled period {laps.tolist()}, not {LAPS} in each")
 
 
 if __name__ == "__main__":

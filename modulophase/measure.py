@@ -410,3 +410,73 @@ def high_at(time, signal, instant, threshold):
     if not time[0] <= instant <= time[-1]:
         raise ValueError("the instant lies outside the run")
     return bool(np.interp(instant, time, signal) > threshold)
+
+
+def edge_shape(time, signal, start, stop):
+    """Low and high level of a signal over [start, stop] and the 20 to 80 % time of its first rise there."""
+    time, signal = _window(time, signal, start, stop)
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if not high > low:
+        raise ValueError("the signal does not move inside the window")
+    lower = crossings(time, signal, low + 0.2 * (high - low), +1)
+    if not lower.size:
+        raise ValueError("no rising edge inside the window")
+    upper = crossings(time, signal, low + 0.8 * (high - low), +1)
+    upper = upper[upper > lower[0]]
+    if not upper.size:
+        raise ValueError("the first rise does not reach 80 % inside the window")
+    return low, high, float(upper[0] - lower[0])
+
+
+def lap_event_delay(tap16_falls, events, lap):
+    """Time from the trailing edge of tap 16 in this lap (1 for the first) to the first event after it."""
+    falls, events = np.asarray(tap16_falls, dtype=float), np.asarray(events, dtype=float)
+    if not 1 <= lap <= falls.size:
+        raise ValueError(f"lap {lap} has no trailing edge among {falls.size}")
+    if np.any(np.diff(falls) <= 0):
+        raise ValueError("tap 16 falls must be in order")
+    later = events[events > falls[lap - 1]]
+    if not later.size:
+        raise ValueError(f"no event follows the trailing edge of lap {lap}")
+    return float(later[0] - falls[lap - 1])
+
+
+def in_cell_delays(start, instants, delay128):
+    """Instants after start counted in cell delays, tD = 128 tD / 128."""
+    (instants,) = _vectors(np.atleast_1d(instants))
+    if not delay128 > 0:
+        raise ValueError("128 tD must be positive")
+    return (instants - start) / (delay128 / 128)
+
+
+def delay_fit(vcs, delays):
+    """128 tD against vc: a least-squares polynomial (highest power first) through the measured points,
+    quadratic from three points on, straight through two. Delays must rise with vc."""
+    vcs, delays = _vectors(vcs, delays)
+    order = np.argsort(vcs)
+    vcs, delays = vcs[order], delays[order]
+    if vcs.size < 2 or np.any(np.diff(vcs) <= 0):
+        raise ValueError("a delay fit needs two or more points at distinct vc")
+    if np.any(np.diff(delays) <= 0) or np.any(delays <= 0):
+        raise ValueError("the delays must be positive and rise with vc")
+    coefficients = np.polyfit(vcs, delays, min(2, vcs.size - 1))
+    if np.any(np.polyval(np.polyder(coefficients), np.linspace(vcs[0], vcs[-1], 101)) <= 0):
+        raise ValueError("the fitted delay does not rise over the measured vc")
+    return coefficients
+
+
+def vc_for_delay(coefficients, target, low, high):
+    """vc inside [low, high] at which the fitted 128 tD reaches the target, by bisection."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    if not low < high:
+        raise ValueError("the vc range is empty")
+    below, above = np.polyval(coefficients, low) - target, np.polyval(coefficients, high) - target
+    if below > 0 or above < 0:
+        raise ValueError(f"the fitted delay does not reach {target * 1e9:.4f} ns over {low:.3f} to {high:.3f} V")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if np.polyval(coefficients, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)

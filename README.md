@@ -85,6 +85,18 @@ the preset level, and at ss no band is early at the search level. Run by hand on
 the dying launch's 128 tD fitted from its 7 laps, the model gave a lock time of 1.32 us and 1.58 MHz; these
 are not CI figures.
 
+The settle bench (`python3 benches/model.py settle`) is the specification's settling run with the line and
+lap counter behavioural. At its corner it runs the model bench's line decks: every band at the search level
+for the band search, then the chosen band near the lock, never at the preset level, until one deck lies at
+least 60 ps late and one early. It fits 128 tD against vc through the chosen band's points and takes the
+launch chain's and width chain's delays, the time zero, tap 16's, launch_main's and the counter's levels and
+edges, and the counter's fb_en and arm delays from the launch nearest the lock. The run rewrites dll_core's
+line and lap counter instances to behavioural cells fitted to these: the line integrates one phase per launch
+at 128 / 128 tD(vc) from the pulse edge and loads i_main and i_skip with the gates of its 30 cell tails; the
+counter is the XSPICE logic of `benches/fixtures/` with the measured delays and levels. Every other block
+stays on transistors; the selector and out_buffer are left out, since the behavioural line drives tap 16
+only. It starts with vc where the fit gives a 125 ps late 128th edge and runs 17 periods.
+
 The logic bench runs the Icarus reset test and 14 cocotb cases that close dll_ctrl's loops around the
 model, with parameter sets typed from the schematic runs of dae5d1f (`tests/cases/`, with their
 generator). The two that fail are cold start at ss, which ends in cal_fail because the line is too slow
