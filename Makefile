@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG = signoff/modulophase.toml
+CORNER ?= tt
 
-.PHONY: setup loop test unit signoff plots line-sweep crossings
+.PHONY: setup loop test unit signoff plots line-sweep crossings settle cycles
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -27,3 +28,11 @@ plots: setup
 # each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/results.txt
 crossings: setup
 	$(PYTHON) benches/crossings.py $(BENCHES)
+
+# the settling run with the line and lap counter behavioural, outside CI: it takes over 45 CPU minutes a corner
+settle: setup
+	MODEL_BENCH=settle signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# ten periods of the whole transistor deck from lock, outside CI: about 64 CPU minutes a corner
+cycles: setup
+	MODEL_BENCH=cycles signoff sim $(CONFIG) model --corner $(CORNER) --samples 0

@@ -60,27 +60,34 @@ Start from zero with supplies ramped
    reference edge; the line bench takes an operating point instead.
 
 Pulse dying at the fast end of the range
-   Open in this version: on the loaded line a launch into the empty line at vc 0.30 V narrows every lap,
-   faster each lap, and dies: at tt in band 0 the tap 16 pulse goes 329, 313, 297, 277, 251, 214 and 136 ps
-   and lap 8 never comes; at ss it makes 7 laps and at ff 5, and at tt it dies in every band. The model
-   bench sees the same in band 2 at the preset level (0.30 V), so acquisition there has no 128th edge. The
-   cause, found in trial decks run by hand (schematic, not kept): the launched pulse is only 7.2 tD wide
-   (348 ps at tD 48.1 ps), because the eight width-chain cells drive only each other and run about 10 %
-   faster than the loaded ring cells. Below half a lap each trailing edge starts from a less settled state
-   than the leading edge and crosses early, and each loss makes the next larger. Self-heating gives about
-   30 % of the loss. Nine full-current width cells (8.5 tD) held the pulse. A width chain of seven
-   half-current cells with smaller fixed loads and band capacitors and a lower skip floor in vtoi made 8
-   whole laps with no runt at both ends of the range at tt, ss and ff, and met the fast end and the ceiling
-   at ss, but moved the slow end at ff to 70.1 ps, below 71.0 ps (line bench, --samples 0, outside CI). It
-   is not in this version: the slow end spreads 1.71 times from ff to ss where the rows allow 1.69, since
-   cap_cmim band capacitors move the wrong way over the corners. Band capacitors of hv gate oxide are the
-   next fix to try.
+   On the loaded line a launch into the empty line at vc 0.30 V narrowed every lap, faster each lap, and
+   died: at tt in band 0 the tap 16 pulse went 329, 313, 297, 277, 251, 214 and 136 ps and lap 8 never
+   came; at ss it made 7 laps and at ff 5. The model bench saw the same in the chosen band at the preset
+   level, so acquisition there had no 128th edge. The launched pulse was only 7.2 tD wide (348 ps at tD
+   48.1 ps), because the eight width-chain cells drive only each other and ran about 10 % faster than the
+   loaded ring cells. Below half a lap each trailing edge starts from a less settled state than the leading
+   edge and crosses early, and each loss makes the next larger; self-heating gave about 30 % of the loss.
+   Seven half-current width cells (7.7 tD) still left lap 8 at the ff fast end a runt. The width chain is
+   now eight half-current width cells: the line bench gives 8 whole laps and no runt at both ends of the
+   range at tt, ss and ff, the lap 8 width at the ff fast end is 167 ps against the 128 ps runt limit, and
+   every mismatch sample at the lock point makes 8 whole laps (line bench, schematic, outside CI on this
+   version).
 
 Loaded line over the corners
-   Open: with the product's tap loads the fast end (band 0, vc 0.30 V) is 48.3 ps at tt, 63.5 ps at ss
-   and 38.4 ps at ff, and the slow end (band 3, vc 0.90 V) 106.0, 136.7 and 83.3 ps. At ss the fast end
-   misses 56.8 ps and is above 62.5 ps, so band 0 cannot lock there, and the slow end breaks the 120 ps
-   ceiling. The cell needs both a faster fast end and less corner spread.
+   With the product's tap loads and cap_cmim band capacitors the fast end (band 0, vc 0.30 V) was 48.3 ps
+   at tt, 63.5 ps at ss and 38.4 ps at ff, and the slow end (band 3, vc 0.90 V) 106.0, 136.7 and 83.3 ps.
+   At ss the fast end missed 56.8 ps and the slow end broke the 120 ps ceiling. Smaller fixed loads
+   (1.22 um gate oxide) recover the fast end, but the slow end then spread 1.71 times from ff to ss where
+   the rows allow 1.69, since the cap_cmim band capacitors grow at the wcs corner together with the rppd
+   loads. The band capacitors are now switched hv nmos gate oxide (1.02 and 1.55 um square), whose oxide
+   thickens at ss, and the spread fell to 1.56: fast end 41.2, 55.5 and 31.9 ps, slow end 92.0, 116.1 and
+   74.4 ps at tt, ss and ff (line bench, schematic, outside CI on this version).
+
+Arm follower over 1.6 V
+   At ff the lap counter's arm follower (lap_counter_tocmos) had 1.94 V from collector to emitter, with its
+   collectors on vcc two vbe above the output. The collectors now feed from vcc through an rppd that drops
+   about 0.5 V. The largest vce at ff is now 1.90 V in the selector's set latch, and at tt 1.75 V in the
+   output buffer (open, see npn_vce in signoff/pending).
 
 Launch spacing
    Open: launch_main minus launch_skip is 69.3 ps against a ring step of 61.6 ps at the lock point at tt,
