@@ -129,4 +129,45 @@ and mismatch at slow_cold and fast_passives_slow_devices (as at ss). These cases
 Line bench
 ----------
 
-Not run yet at the crossings; it takes about 25 CPU minutes a crossing.
+``make crossings BENCHES=line`` on the line of this version (switched gate-oxide band capacitors,
+half-current width chain): one launch into the empty line at each end of the range, band 0 at vc 0.30 V and
+band 3 at vc 0.90 V, with the product's tap loads. The fourth crossing was still running when this table
+was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - fast end (ps)
+     - slow end (ps)
+     - laps, pulses after lap 8, runts
+     - largest npn13G2 vce (V)
+     - CPU minutes
+   * - slow_cold
+     - 46.2
+     - 105.5
+     - 8, 0, 0
+     - 1.84 (output buffer)
+     - 27.5
+   * - fast_hot_low_supply
+     - 39.5
+     - 84.5
+     - 8, 0, 0
+     - 1.60 (selector set latch)
+     - 24.4
+   * - slow_passives_fast_devices
+     - 42.5
+     - 97.7
+     - 8, 0, 0
+     - 1.84 (selector set latch)
+     - 24.5
+   * - fast_passives_slow_devices
+     - not finished
+     -
+     -
+     -
+     -
+
+The delay rows (56.8 ps or less at the fast end, 71.0 to 120 ps at the slow end) and the launch rows hold at
+the three crossings run. The largest vce breaks the plan's 1.6 V there as at tt and ff (listed under
+``npn_vce``).

@@ -69,7 +69,7 @@ def cold_start(parameters_path, output):
     top.set_ylabel("vc (V)")
     bottom.plot(time, record.error * 1e12, marker=".", markersize=2, linewidth=0.8)
     bottom.axhspan(-31, 31, color="grey", alpha=0.2)
-    bottom.set_ylim(-1000, 1000)
+    bottom.set_ylim(-2000, 500)
     bottom.set_ylabel("128th edge error (ps)")
     bottom.set_xlabel("time from reset release (ns)")
     changes = np.concatenate([[0], np.nonzero(np.diff(record.state) | np.diff(record.band))[0] + 1])
