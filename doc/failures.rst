@@ -60,34 +60,45 @@ Start from zero with supplies ramped
    reference edge; the line bench takes an operating point instead.
 
 Pulse dying at the fast end of the range
-   On the loaded line a launch into the empty line at vc 0.30 V narrowed every lap, faster each lap, and
+   Open in this version: on the loaded line a launch into the empty line at vc 0.30 V narrowed every lap, faster each lap, and
    died: at tt in band 0 the tap 16 pulse went 329, 313, 297, 277, 251, 214 and 136 ps and lap 8 never
    came; at ss it made 7 laps and at ff 5. The model bench saw the same in the chosen band at the preset
    level, so acquisition there had no 128th edge. The launched pulse was only 7.2 tD wide (348 ps at tD
    48.1 ps), because the eight width-chain cells drive only each other and ran about 10 % faster than the
    loaded ring cells. Below half a lap each trailing edge starts from a less settled state than the leading
    edge and crosses early, and each loss makes the next larger; self-heating gave about 30 % of the loss.
-   Seven half-current width cells (7.7 tD) still left lap 8 at the ff fast end a runt. The width chain is
-   now eight half-current width cells: the line bench gives 8 whole laps and no runt at both ends of the
-   range at tt, ss and ff, the lap 8 width at the ff fast end is 167 ps against the 128 ps runt limit, and
-   every mismatch sample at the lock point makes 8 whole laps (line bench, schematic, outside CI on this
-   version).
+   Seven half-current width cells (7.7 tD) still left lap 8 at the ff fast end a runt. A width chain of
+   eight half-current width cells, with the band capacitors of the next entry, gave 8 whole laps and no runt
+   at both ends of the range at tt, ss and ff, a lap 8 width of 167 ps at the ff fast end against the 128 ps
+   runt limit, and 8 whole laps in every mismatch sample at the lock point (line bench, schematic, outside
+   CI). That line is not in this version (see Loop cost of the mended line).
 
 Loaded line over the corners
-   With the product's tap loads and cap_cmim band capacitors the fast end (band 0, vc 0.30 V) was 48.3 ps
+   Open in this version: with the product's tap loads and cap_cmim band capacitors the fast end (band 0, vc 0.30 V) was 48.3 ps
    at tt, 63.5 ps at ss and 38.4 ps at ff, and the slow end (band 3, vc 0.90 V) 106.0, 136.7 and 83.3 ps.
    At ss the fast end missed 56.8 ps and the slow end broke the 120 ps ceiling. Smaller fixed loads
    (1.22 um gate oxide) recover the fast end, but the slow end then spread 1.71 times from ff to ss where
    the rows allow 1.69, since the cap_cmim band capacitors grow at the wcs corner together with the rppd
-   loads. The band capacitors are now switched hv nmos gate oxide (1.02 and 1.55 um square), whose oxide
-   thickens at ss, and the spread fell to 1.56: fast end 41.2, 55.5 and 31.9 ps, slow end 92.0, 116.1 and
-   74.4 ps at tt, ss and ff (line bench, schematic, outside CI on this version).
+   loads. Switched hv nmos gate-oxide band capacitors (1.02 and 1.55 um square), whose oxide thickens at
+   ss, brought the spread to 1.56: fast end 41.2, 55.5 and 31.9 ps, slow end 92.0, 116.1 and 74.4 ps at tt,
+   ss and ff, DNL 0.073 to 0.132 and INL 0.151 to 0.301 LSB over the 10 samples (line bench, schematic,
+   outside CI). On that line the model bench completes at every corner (lock time 1232, 1896 and 1120 ns,
+   bandwidth 1.96, 0.73 and 2.34 MHz at tt, ss and ff) and the hold bench holds band 3 from -40 to 125 C
+   with 491 ps to spare. It is not in this version (see Loop cost of the mended line).
 
 Arm follower over 1.6 V
-   At ff the lap counter's arm follower (lap_counter_tocmos) had 1.94 V from collector to emitter, with its
-   collectors on vcc two vbe above the output. The collectors now feed from vcc through an rppd that drops
-   about 0.5 V. The largest vce at ff is now 1.90 V in the selector's set latch, and at tt 1.75 V in the
-   output buffer (open, see npn_vce in signoff/pending).
+   Open in this version: at ff the lap counter's arm follower (lap_counter_tocmos) had 1.94 V from collector to emitter, with its
+   collectors on vcc two vbe above the output. Collectors fed from vcc through an rppd that drops about
+   0.5 V took it out of the worst place; the largest vce at ff was then 1.90 V in the selector's set latch,
+   and at tt 1.75 V in the output buffer. This mend went with the line of the entries above and is not in
+   this version.
+
+Loop cost of the mended line
+   Open: the switched gate-oxide band capacitors add eight PSP devices to each of the 30 line cells. The
+   whole transistor loop at tt on that line (band 3, vc held at 0.527 V, 17 periods) ran past 95 CPU
+   minutes, against 58.4 with cap_cmim band capacitors, so the loop run would end about 120 minutes into CI.
+   The mended line waits for a band capacitor that costs less a time point, or a loop run that needs fewer
+   periods.
 
 Launch spacing
    Open: launch_main minus launch_skip is 69.3 ps against a ring step of 61.6 ps at the lock point at tt,
@@ -439,3 +450,14 @@ Settle from a stored state
    self-heating received NaN at the first time point. A .nodeset of the stored state with vc held by .ic
    found no operating point in 10 minutes. The settle with a 50 ps step ceiling also stopped at 0.43 ns of
    the 0.5 ns supply ramp (a 3 ns ramp passed at 100 ps). The cycles bench keeps loop.py's 30 ns settle.
+
+Settling run cost
+   Open: the settle bench's run (line and lap counter behavioural, every other block on transistors) passed
+   48 CPU minutes at tt without finishing, after 27 minutes of line decks. In 1 ns trial decks with every
+   behavioural part held constant, the transistor blocks alone took steps of about 1 ps at about 230 ms a
+   point during the power-up, so removing the line saves little a point. Two costs of the behavioural parts
+   were found and fixed: the XSPICE logic set ngspice's truncation tolerance to 1 (the deck now sets
+   xtrtol=7), and a spurious launch during the power-up (a slot now starts only with vcc up and the pulse
+   past a third of its swing). A start-up time step too small went away when the behavioural line reads vc
+   through a 1 ps filter. A shorter bias settle and a two-deck band search are the next things to try; the
+   bench runs outside CI meanwhile (make settle).

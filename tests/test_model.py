@@ -126,7 +126,7 @@ def test_band_search_takes_early_beyond_the_window(offsets, chosen):
     assert model.chosen_band(found) == chosen
 
 
-@pytest.mark.parametrize("corner, chosen", [("tt", 3), ("ss", 0), ("ff", 3)])
+@pytest.mark.parametrize("corner, chosen", [("tt", 2), ("ss", None), ("ff", 3)])
 def test_band_search_on_the_cases(corner, chosen):
     found = case(corner)
     early = [band for band in range(4) if found.delay(found.search_level, band) - found.period < -found.window]
@@ -210,8 +210,8 @@ def test_lost_feedback_pumps_down_and_clears_fb_seen():
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_cases_load(corner):
     found = case(corner)
-    assert "parameters.json that the model bench" in found.source
-    assert 4e-12 < found.capacitance < 7e-12
+    assert "straight-line" in found.source
+    assert found.capacitance == 5e-12
 
 
 def flags(early=range(16), late=(), missing_reference=(), missing_feedback=()):
