@@ -132,7 +132,7 @@ Line bench
 ``make crossings BENCHES=line`` on a mended line that is not in this version (switched gate-oxide band
 capacitors, half-current width chain; see Design failures, Loop cost of the mended line): one launch into
 the empty line at each end of the range, band 0 at vc 0.30 V and band 3 at vc 0.90 V, with the product's tap
-loads. The fourth crossing was still running when this table was written.
+loads.
 
 .. list-table::
    :header-rows: 1
@@ -162,12 +162,12 @@ loads. The fourth crossing was still running when this table was written.
      - 1.84 (selector set latch)
      - 24.5
    * - fast_passives_slow_devices
-     - not finished
-     -
-     -
-     -
-     -
+     - 39.7
+     - 86.3
+     - 8, 0, 0
+     - 1.77 (output buffer)
+     - 26.3
 
 The delay rows (56.8 ps or less at the fast end, 71.0 to 120 ps at the slow end) and the launch rows hold at
-the three crossings run. The largest vce breaks the plan's 1.6 V there as at tt and ff (listed under
+every crossing. The largest vce breaks the plan's 1.6 V there as at tt and ff (listed under
 ``npn_vce``).
