@@ -95,8 +95,9 @@ Arm follower over 1.6 V
 
 Loop cost of the mended line
    Open: the switched gate-oxide band capacitors add eight PSP devices to each of the 30 line cells. The
-   whole transistor loop at tt on that line (band 3, vc held at 0.527 V, 17 periods) ran past 95 CPU
-   minutes, against 58.4 with cap_cmim band capacitors, so the loop run would end about 120 minutes into CI.
+   whole transistor loop at tt on that line (band 3, vc held at 0.527 V, 17 periods) ran past the loop
+   bench's 100-minute limit without finishing, against 58.4 CPU minutes with cap_cmim band capacitors, so
+   the loop run would end after CI's 120 minutes.
    The mended line waits for a band capacitor that costs less a time point, or a loop run that needs fewer
    periods.
 

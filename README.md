@@ -114,8 +114,8 @@ DC current that the model takes (`doc/failures.rst`, Model against the transisto
 
 A mended line (switched gate-oxide band capacitors, a half-current width chain of eight cells) meets every
 line row at tt, ss and ff and lets the model bench complete at every corner in runs outside CI, but its loop
-run at tt passed 95 CPU minutes, so it is not in this version (`doc/failures.rst`, Loop cost of the mended
-line).
+run at tt ran past the loop bench's 100-minute limit, so it is not in this version (`doc/failures.rst`, Loop
+cost of the mended line).
 
 `doc/cold_start.png` is the model's cold start on the logic bench's tt parameter set (`tests/cases/`), vc and
 the 128th edge's error from reset release with the controller's states marked; its generator is
