@@ -122,8 +122,8 @@ the 128th edge's error from reset release with the controller's states marked; i
 `doc/plots.py`.
 
 `make crossings` runs the pump bench at the four crossings of the ranges that the corners leave out
-(`doc/crossings.rst`); it misses at slow and cold and at each passive crossing. The line bench has not been
-run there.
+(`doc/crossings.rst`); it misses at slow and cold and at each passive crossing. The line bench has run there
+only on the mended line, which meets its delay and launch rows at every crossing.
 
 The rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its
 best figure and reason. The selector's code-change bench, the drawn line, the logic flow and the four
