@@ -4,33 +4,7 @@ import numpy as np
 import pytest
 
 from modulophase import model
-
-PERIOD = 8e-9
-GAIN = 10e-9
-
-
-def line(delay_at_search, gain=GAIN):
-    """128 tD as a straight line over 0.30 to 0.90 V through delay_at_search at 0.40 V."""
-    return {"vc": [0.30, 0.90], "delay": [delay_at_search - 0.10 * gain, delay_at_search + 0.50 * gain]}
-
-
-def parameters(**changes):
-    entries = {
-        "period": PERIOD,
-        "bands": [line(7.0e-9), line(7.6e-9), line(8.2e-9), line(8.8e-9)],
-        "icp_up": 50e-6,
-        "icp_down": 50e-6,
-        "capacitance": 5e-12,
-        "reset_overlap": 150e-12,
-        "static_offset": 0.0,
-        "window": 45e-12,
-        "preset_level": 0.30,
-        "search_level": 0.40,
-        "preset_time_constant": 25e-9,
-        "missing_reference_step": 0.055,
-    }
-    entries.update(changes)
-    return model.Parameters.from_mapping(entries)
+from test_model import GAIN, PERIOD, line, parameters
 
 
 @pytest.mark.parametrize("step", [80e-12, -60e-12])
