@@ -103,8 +103,10 @@ def start_vc(held):
     return start
 
 
-def control_levels(settle=SETTLE, band=BAND):
+def control_levels(settle=None, band=None):
     """Each control input's waveform: reset until the biases settle, then the pump."""
+    settle = SETTLE if settle is None else settle
+    band = BAND if band is None else band
     cp_enable = settle + CP_ENABLE - SETTLE
     levels = {
         "line_reset": [(0, 1), (settle, 1), (settle + 50e-12, 0)],
