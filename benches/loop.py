@@ -152,21 +152,12 @@ def saves(probes):
     return ".save " + " ".join(sorted({found for probe in probes for found in re.findall(r"[vi]\([\w.]+\)", probe)}))
 
 
-def metered_core(name):
-    """dll_core with a 0 V source in each block's supplies, written into the run's folder."""
-    text, meters = ngspice.metered((ROOT / "spice/dll_core.spice").read_text(), "dll_core")
-    path = ngspice.work_folder(name) / "dll_core_metered.spice"
-    path.write_text(text)
-    return path, {f"{instance.removeprefix('x')}_{supply}": probe.format(prefix="xdut.")
-                  for (instance, supply), probe in meters.items()}
-
-
-def deck(stop, start, probes, core=None):
+def deck(stop, start, probes):
     return core_deck(control_levels(), FIRST_REFERENCE, PERIOD, preset_lines(VC_HELD, start, "xdut."),
-                     saves(probes), f".tran 0.5p {stop} 0 {STEP:.3g} uic", core)
+                     saves(probes), f".tran 0.5p {stop} 0 {STEP:.3g} uic")
 
 
-def core_deck(levels, first_reference, period, initial, save, analysis, core=None):
+def core_deck(levels, first_reference, period, initial, save, analysis):
     """The whole core with its bench: reference and controls through kit buffers, slice loads, and the
     initial conditions, saves and analysis line given."""
     net = control_nets(levels)
@@ -175,7 +166,7 @@ def core_deck(levels, first_reference, period, initial, save, analysis, core=Non
     fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
     return f"""
 {fixture}
-.include "{core or ROOT / 'spice/dll_core.spice'}"
+.include "{ROOT}/spice/dll_core.spice"
 vcc vcc 0 pwl(0 0 0.5n {{vcc}})
 vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
@@ -210,13 +201,10 @@ def main():
     preset_vc = start_vc(VC_HELD)
     # the last pair's window closes half a period after its reference edge
     end = FIRST_REFERENCE + PERIODS * PERIOD + PERIOD / 2 + 1e-9
-    core, meters = metered_core("loop")
-    probes = PROBES | {f"block_{name}": probe for name, probe in meters.items()}
     # no collector-to-emitter saves: the loop runs at tt only, and they would keep two vectors of every npn13G2
-    data = ngspice.run("loop", deck(end, preset_vc, probes.values(), core), list(probes.values()), minutes=100,
-                       vce=False)
+    data = ngspice.run("loop", deck(end, preset_vc, PROBES.values()), list(PROBES.values()), minutes=100, vce=False)
     time = data["time"]
-    wave = dict(zip(probes, list(data.values())[1:]))
+    wave = dict(zip(PROBES, list(data.values())[1:]))
 
     # power-up crossings come before the first launch and are dropped
     references = edges(time, wave["reference"], FIRST_REFERENCE)
@@ -269,8 +257,6 @@ def main():
     print(f"inl_lsb = {inl:.4f}")
     print(f"launch_gate_ps = {measure.gate_delay(gated, launches) * 1e12:.3f}")
     print(f"dummy_gate_ps = {measure.gate_delay(dummies, launches) * 1e12:.3f}")
-    for name in meters:
-        print(f"block_{name}_ma = {measure.charge(time, wave[f'block_{name}'], start, stop) / (stop - start) * 1e3:.4f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     print(f"ms_per_point = {seconds / points * 1e3:.3f}")
     print(f"points_per_period = {points / ((time[-1] - time[0]) / PERIOD):.0f}")

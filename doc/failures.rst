@@ -462,3 +462,10 @@ Settling run cost
    past a third of its swing). A start-up time step too small went away when the behavioural line reads vc
    through a 1 ps filter. A shorter bias settle and a two-deck band search are the next things to try; the
    bench runs outside CI meanwhile (make settle).
+
+Supply meters in the loop deck
+   Open: with a 0 V source between each supply and every block of dll_core, for each block's current, the
+   whole transistor loop at tt stopped 13.2 ns into its bias settle with a time step too small in the dummy
+   load's output follower (xdummy_load.xq21), after ngspice's warning of the npn13G2's power dissipation
+   (CI's run of 694c922). A 2 ns trial of the same deck had passed. The loop bench runs the core without
+   meters again; each block's current is still to be measured, by a run of its own.

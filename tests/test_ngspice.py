@@ -78,32 +78,3 @@ def test_header_at_refuses_a_header_without_one_temperature(text):
     with pytest.raises(ngspice.SimulationError):
         ngspice.header_at(text, 125)
 
-
-CORE = """.subckt core a b vcc vdd vss
-xone a b
-+ vcc vss cell
-* comment
-xtwo b vdd vcc vss other
-xwire a vss cparasitic c=3f
-.ends core
-.subckt cell a b vcc vss
-xinner a vcc vss deep
-.ends
-"""
-
-
-def test_metered_splits_each_supply_of_each_instance():
-    text, meters = ngspice.metered(CORE, "core")
-    assert set(meters) == {("xone", "vcc"), ("xtwo", "vdd"), ("xtwo", "vcc")}
-    assert "xone a b vcc_xone vss cell" in text
-    assert "xtwo b vdd_xtwo vcc_xtwo vss other" in text
-    assert "vmeter_xone_vcc vcc vcc_xone 0" in text
-    assert "xwire a vss cparasitic c=3f" in text and "xinner a vcc vss deep" in text
-    assert meters["xtwo", "vdd"].format(prefix="xdut.") == "i(v.xdut.vmeter_xtwo_vdd)"
-
-
-@pytest.mark.parametrize("name", ["missing", "cell_without_supplies"])
-def test_metered_refuses_a_missing_or_unsupplied_subcircuit(name):
-    text = CORE + ".subckt cell_without_supplies a b\nxr a b res\n.ends\n"
-    with pytest.raises(ngspice.SimulationError):
-        ngspice.metered(text, name)

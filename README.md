@@ -99,8 +99,7 @@ search level at that temperature, then the chosen band at both ends of vc's rang
 temperature range. On this line it stops at both temperatures where a launch dies before lap 8. The restart
 bench restarts the whole transistor deck from line_reset with vc preset at the slow end of band 3, so the
 first launches come back late, and checks that the phase detector, armed by the lap counter at c = 2, pairs
-each 128th edge with the reference edge after its own launch. The loop deck now meters each block's supply
-current with a 0 V source, and the loop bench prints it.
+each 128th edge with the reference edge after its own launch.
 
 The settle bench (`make settle`) is the specification's settling run with the line and lap counter
 behavioural, fitted to its own line decks at the corner, and every other block of the core on transistors.
