@@ -128,17 +128,23 @@ The rows of the specification that are not met or not built yet stand in `signof
 best figure and reason. The selector's code-change bench, the drawn line, the logic flow and the four
 planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. CI's run of `.ci/run` on a clean clone of
-d986c30 took 81.9 minutes of wall time on 8 cores, with the benches side by side. signoff started the
-line runs first and the loop run about 26 minutes in.
+Each bench prints its own CPU minutes and largest memory. The table comes from CI's run of `.ci/run` on a
+clean clone of 694c922 (CI=true, empty HOME), except the loop, which comes from CI's run of d986c30. In
+694c922 the loop deck carried a 0 V source in each block's supplies, and the loop stopped 13.2 ns in with a
+time step too small, so that run ended `SIGNOFF FAIL` after 43.3 minutes of wall time; every other row it
+judged was met or listed in `signoff/pending`. This version runs the loop deck of d986c30 again (the same
+deck text), and the line, pump and model figures of both runs agree. No run of `.ci/run` on this version
+itself has been seen.
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 20.6, 21.0, 24.1; samples 9.7 to 10.5 (3 stop) | 248 to 282 MB |
-| pump | tt, ss, ff and 10 samples | 1.5 to 2.1 | 103 MB |
-| model | tt, ss, ff | stopped after line decks of 18.6, 12.0 and 13.4 | not printed |
-| loop | tt | 58.4 (99.2 ms a point, 1612 points a period, 17 periods) | 192 MB |
-| logic | once | 0.3 | 104 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 21.4, 21.7, 24.5; samples 9.8 to 11.0 (3 stop) | 248 to 282 MB |
+| pump | tt, ss, ff and 10 samples | 1.6 to 2.2 | 104 MB |
+| model | tt, ss, ff | stopped after line decks of 17.2, 11.0 and 12.7 | not printed |
+| hold | tt at -40 and 125 C | stopped after line decks of 4.8 and 11.2 | not printed |
+| restart | tt | 17.5 | 162 MB |
+| loop | tt (CI of d986c30) | 58.4 (99.2 ms a point, 1612 points a period, 17 periods) | 192 MB |
+| logic | once | 0.3 | 105 MB |
 
 The loop bench is over the 45 CPU minutes that it may take (listed in `signoff/pending` as
 `loop_cpu_time`).
