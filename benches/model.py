@@ -223,14 +223,11 @@ def window():
     return {side: measure.flag_threshold(*zip(*sorted(set(points)))) for side, points in found.items()}
 
 
-def line_points(levels, window_found):
-    """128 tD of every band at the search level, then of the chosen band at the preset level and around
-    the lock crossing; returns the points by band, the chosen band and the deck log."""
-    search, preset = levels["search"], levels["preset"]
+def searched_band(search, window_found):
+    """Every band's 128 tD at the search level in one deck and the band that the search keeps; returns the
+    points by band, the band, and the deck's points and CPU seconds."""
     points = {band: [] for band in range(BANDS)}
-    decks = []
     found, count, seconds = line_deck("line_search", search, SEARCH_ORDER)
-    decks.append(("line_search", search, SEARCH_ORDER, count, seconds))
     for entry in found:
         points[entry["band"]].append((search, entry["edge128"], entry))
     at_search = [points[band][0][1] for band in range(BANDS)]
@@ -238,6 +235,15 @@ def line_points(levels, window_found):
     band = measure.search_band(at_search, PERIOD, min(window_found.values()), whole)
     if band is None:
         raise ValueError(f"no band is early at the search level: 128 tD {np.round(np.array(at_search) * 1e9, 4)} ns")
+    return points, band, count, seconds
+
+
+def line_points(levels, window_found):
+    """128 tD of every band at the search level, then of the chosen band at the preset level and around
+    the lock crossing; returns the points by band, the chosen band and the deck log."""
+    search, preset = levels["search"], levels["preset"]
+    points, band, count, seconds = searched_band(search, window_found)
+    decks = [("line_search", search, SEARCH_ORDER, count, seconds)]
     for attempt in range(LOCK_ATTEMPTS + 1):
         curve = [(vc, delay) for vc, delay, _ in points[band]]
         if attempt == 0:
@@ -477,18 +483,10 @@ def cycles():
 
     # band search at the search level
     search = levels["search"]
-    points = {band: [] for band in range(BANDS)}
-    found, _, _ = line_deck("line_search", search, SEARCH_ORDER)
-    for entry in found:
-        points[entry["band"]].append((search, entry["edge128"], entry))
-    at_search = [points[band][0][1] for band in range(BANDS)]
-    whole = [points[band][0][2]["laps"] >= LAPS for band in range(BANDS)]
-    band = measure.search_band(at_search, PERIOD, min(window_found.values()), whole)
-    if band is None:
-        raise ValueError(f"no band is early at the search level: 128 tD {np.round(np.array(at_search) * 1e9, 4)} ns")
+    points, band, _, _ = searched_band(search, window_found)
 
     # chosen band from the lock to the lock of the longer period
-    guess = search + (PERIOD - at_search[band]) / GAIN_GUESS
+    guess = search + (PERIOD - points[band][0][1]) / GAIN_GUESS
     offset = static(guess)
     near_lock(band, points, PERIOD + offset, period + offset)
     curve = [(vc, delay) for vc, delay, _ in points[band]]

@@ -215,8 +215,9 @@ table says what the design does about each now.
        search there, keeping the slowest band early by more than the lock window, then presets 0.30 V to
        acquire.
      - Logic bench: the band search's cases, cal_fail with the reference outside every band at both ends,
-       and the model's controller agreeing with the RTL cycle by cycle. The chosen band held from -40 to
-       125 C is not run yet (pending ``band_hold``).
+       and the model's controller agreeing with the RTL cycle by cycle. Hold bench (tt at -40 and 125 C,
+       row ``band_hold``): band search at one end, the chosen band at vc 0.35 and 0.85 V at the other; on
+       this line it stops where a launch dies before lap 8 (pending ``band_hold``).
    * - 3
      - A change from code 127 to code 2 at the period boundary loses a rising edge, because the new set
        arrives while the old pulse is still high; 127 to 8 leaves a 62.5 ps low time.
@@ -230,9 +231,10 @@ table says what the design does about each now.
      - serious
      - The PFD is armed by the lap counter at c = 2 of each accepted launch, ignores edges before that,
        and disarms after one ref and fb pair. The mask is gone.
-     - The loop bench runs with the armed PFD. The logic bench's late-restart case locks again, but the
-       model cannot tell arming at lap 0 from lap 2, and no transistor run restarts with a late line
-       (pending ``pfd_late_restart``).
+     - Restart bench (whole transistor deck at tt, row ``pfd_late_restart``): a restart from line_reset
+       with vc at the slow end of band 3, a line 1.7 periods long; every phase detector pair matches the
+       launch-after pairing (0 wrong pairs, outside CI on this version). The logic bench's late-restart
+       case locks again.
    * - 5
      - The 7-bit code crosses from the 20 MHz clock to the selector with no handshake, so the selector
        can take a mixture of old and new bits.
