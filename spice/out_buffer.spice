@@ -8,9 +8,9 @@ xmb vbias vbias vss vss sg13_hv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8
 
 * followers
 * follower
-xqfp vcc in_p shift_p vss npn13G2 Nx=1 selft=0
+xqfp vcc in_p shift_p vss npn13G2 Nx=1
 * follower
-xqfn vcc in_n shift_n vss npn13G2 Nx=1 selft=0
+xqfn vcc in_n shift_n vss npn13G2 Nx=1
 * 0.1 mA sink
 xmfp shift_p vbias vss vss sg13_hv_nmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.6u ps=16.6u
 * 0.1 mA sink
@@ -24,9 +24,9 @@ xrp out_p vcc vss rppd w=4u l=2.3u
 * 167 ohm, 0.3 V swing
 xrn out_n vcc vss rppd w=4u l=2.3u
 * 1.75 mA, near peak ft
-xqp out_n shift_p tail vss npn13G2 Nx=2 selft=0
+xqp out_n shift_p tail vss npn13G2 Nx=2
 * 1.75 mA, near peak ft
-xqn out_p shift_n tail vss npn13G2 Nx=2 selft=0
+xqn out_p shift_n tail vss npn13G2 Nx=2
 * 1.75 mA tail
 xmt tail vbias vss vss sg13_hv_nmos w=165u l=0.5u ad=47.9p as=47.9p pd=331u ps=331u
 xcwp out_p vss cparasitic c=5f

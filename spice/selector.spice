@@ -53,8 +53,8 @@ xmt tail gate vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd=
 * emitter followers, one vbe down for a lower level
 .subckt selector_follower in_p in_n out_p out_n vbias vcc vss w=4
 * follower
-xqp vcc in_p out_p vss npn13G2 Nx=1 selft=0
-xqn vcc in_n out_n vss npn13G2 Nx=1 selft=0
+xqp vcc in_p out_p vss npn13G2 Nx=1
+xqn vcc in_n out_n vss npn13G2 Nx=1
 * follower sink
 xmp out_p vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
 xmn out_n vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
@@ -68,14 +68,14 @@ xcwn out_n vss cparasitic c=2f
 xrp q_p vcc vss rppd w=1u l={l*1u}
 xrn q_n vcc vss rppd w=1u l={l*1u}
 * track pair
-xqtp q_n d_p track vss npn13G2 Nx=1 selft=0
-xqtn q_p d_n track vss npn13G2 Nx=1 selft=0
+xqtp q_n d_p track vss npn13G2 Nx=1
+xqtn q_p d_n track vss npn13G2 Nx=1
 * hold pair
-xqhp q_n q_p hold vss npn13G2 Nx=1 selft=0
-xqhn q_p q_n hold vss npn13G2 Nx=1 selft=0
+xqhp q_n q_p hold vss npn13G2 Nx=1
+xqhn q_p q_n hold vss npn13G2 Nx=1
 * clock pair
-xqcp track ck_p tail vss npn13G2 Nx=1 selft=0
-xqcn hold ck_n tail vss npn13G2 Nx=1 selft=0
+xqcp track ck_p tail vss npn13G2 Nx=1
+xqcn hold ck_n tail vss npn13G2 Nx=1
 * latch tail
 xmt tail vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
 xcwp q_p vss cparasitic c=2f
@@ -88,11 +88,11 @@ xcwn q_n vss cparasitic c=2f
 xrp y_p vcc vss rppd w=1u l={l*1u}
 xrn y_n vcc vss rppd w=1u l={l*1u}
 * upper pair
-xqbp y_n b_p upper vss npn13G2 Nx=1 selft=0
-xqbn y_p b_n upper vss npn13G2 Nx=1 selft=0
+xqbp y_n b_p upper vss npn13G2 Nx=1
+xqbn y_p b_n upper vss npn13G2 Nx=1
 * lower pair
-xqap upper a_p tail vss npn13G2 Nx=1 selft=0
-xqan y_p a_n tail vss npn13G2 Nx=1 selft=0
+xqap upper a_p tail vss npn13G2 Nx=1
+xqan y_p a_n tail vss npn13G2 Nx=1
 * gate tail
 xmt tail vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
 xcwp y_p vss cparasitic c=2f
@@ -201,122 +201,122 @@ xcwt15n tap15_n vss cparasitic c=3f
 xcwt16p tap16_p vss cparasitic c=3f
 xcwt16n tap16_n vss cparasitic c=3f
 * tap 1
-xqs1p mset_n tap1_p es1 vss npn13G2 Nx=1 selft=0
-xqs1n mset_p tap1_n es1 vss npn13G2 Nx=1 selft=0
+xqs1p mset_n tap1_p es1 vss npn13G2 Nx=1
+xqs1n mset_p tap1_n es1 vss npn13G2 Nx=1
 xtset1 es1 lo1_b hi0_b vbias vdd vss selector_tail w=21.8
-xqc1p mclr_n tap1_p ec1 vss npn13G2 Nx=1 selft=0
-xqc1n mclr_p tap1_n ec1 vss npn13G2 Nx=1 selft=0
+xqc1p mclr_n tap1_p ec1 vss npn13G2 Nx=1
+xqc1n mclr_p tap1_n ec1 vss npn13G2 Nx=1
 xtclear1 ec1 lo1_b hi2_b vbias vdd vss selector_tail w=21.8
 * tap 2
-xqs2p mset_n tap2_p es2 vss npn13G2 Nx=1 selft=0
-xqs2n mset_p tap2_n es2 vss npn13G2 Nx=1 selft=0
+xqs2p mset_n tap2_p es2 vss npn13G2 Nx=1
+xqs2n mset_p tap2_n es2 vss npn13G2 Nx=1
 xtset2 es2 lo2_b hi0_b vbias vdd vss selector_tail w=21.8
-xqc2p mclr_n tap2_p ec2 vss npn13G2 Nx=1 selft=0
-xqc2n mclr_p tap2_n ec2 vss npn13G2 Nx=1 selft=0
+xqc2p mclr_n tap2_p ec2 vss npn13G2 Nx=1
+xqc2n mclr_p tap2_n ec2 vss npn13G2 Nx=1
 xtclear2 ec2 lo2_b hi2_b vbias vdd vss selector_tail w=21.8
 * tap 3
-xqs3p mset_n tap3_p es3 vss npn13G2 Nx=1 selft=0
-xqs3n mset_p tap3_n es3 vss npn13G2 Nx=1 selft=0
+xqs3p mset_n tap3_p es3 vss npn13G2 Nx=1
+xqs3n mset_p tap3_n es3 vss npn13G2 Nx=1
 xtset3 es3 lo3_b hi0_b vbias vdd vss selector_tail w=21.8
-xqc3p mclr_n tap3_p ec3 vss npn13G2 Nx=1 selft=0
-xqc3n mclr_p tap3_n ec3 vss npn13G2 Nx=1 selft=0
+xqc3p mclr_n tap3_p ec3 vss npn13G2 Nx=1
+xqc3n mclr_p tap3_n ec3 vss npn13G2 Nx=1
 xtclear3 ec3 lo3_b hi2_b vbias vdd vss selector_tail w=21.8
 * tap 4
-xqs4p mset_n tap4_p es4 vss npn13G2 Nx=1 selft=0
-xqs4n mset_p tap4_n es4 vss npn13G2 Nx=1 selft=0
+xqs4p mset_n tap4_p es4 vss npn13G2 Nx=1
+xqs4n mset_p tap4_n es4 vss npn13G2 Nx=1
 xtset4 es4 lo0_b hi1_b vbias vdd vss selector_tail w=21.8
-xqc4p mclr_n tap4_p ec4 vss npn13G2 Nx=1 selft=0
-xqc4n mclr_p tap4_n ec4 vss npn13G2 Nx=1 selft=0
+xqc4p mclr_n tap4_p ec4 vss npn13G2 Nx=1
+xqc4n mclr_p tap4_n ec4 vss npn13G2 Nx=1
 xtclear4 ec4 lo0_b hi3_b vbias vdd vss selector_tail w=21.8
 * tap 5
-xqs5p mset_n tap5_p es5 vss npn13G2 Nx=1 selft=0
-xqs5n mset_p tap5_n es5 vss npn13G2 Nx=1 selft=0
+xqs5p mset_n tap5_p es5 vss npn13G2 Nx=1
+xqs5n mset_p tap5_n es5 vss npn13G2 Nx=1
 xtset5 es5 lo1_b hi1_b vbias vdd vss selector_tail w=21.8
-xqc5p mclr_n tap5_p ec5 vss npn13G2 Nx=1 selft=0
-xqc5n mclr_p tap5_n ec5 vss npn13G2 Nx=1 selft=0
+xqc5p mclr_n tap5_p ec5 vss npn13G2 Nx=1
+xqc5n mclr_p tap5_n ec5 vss npn13G2 Nx=1
 xtclear5 ec5 lo1_b hi3_b vbias vdd vss selector_tail w=21.8
 * tap 6
-xqs6p mset_n tap6_p es6 vss npn13G2 Nx=1 selft=0
-xqs6n mset_p tap6_n es6 vss npn13G2 Nx=1 selft=0
+xqs6p mset_n tap6_p es6 vss npn13G2 Nx=1
+xqs6n mset_p tap6_n es6 vss npn13G2 Nx=1
 xtset6 es6 lo2_b hi1_b vbias vdd vss selector_tail w=21.8
-xqc6p mclr_n tap6_p ec6 vss npn13G2 Nx=1 selft=0
-xqc6n mclr_p tap6_n ec6 vss npn13G2 Nx=1 selft=0
+xqc6p mclr_n tap6_p ec6 vss npn13G2 Nx=1
+xqc6n mclr_p tap6_n ec6 vss npn13G2 Nx=1
 xtclear6 ec6 lo2_b hi3_b vbias vdd vss selector_tail w=21.8
 * tap 7
-xqs7p mset_n tap7_p es7 vss npn13G2 Nx=1 selft=0
-xqs7n mset_p tap7_n es7 vss npn13G2 Nx=1 selft=0
+xqs7p mset_n tap7_p es7 vss npn13G2 Nx=1
+xqs7n mset_p tap7_n es7 vss npn13G2 Nx=1
 xtset7 es7 lo3_b hi1_b vbias vdd vss selector_tail w=21.8
-xqc7p mclr_n tap7_p ec7 vss npn13G2 Nx=1 selft=0
-xqc7n mclr_p tap7_n ec7 vss npn13G2 Nx=1 selft=0
+xqc7p mclr_n tap7_p ec7 vss npn13G2 Nx=1
+xqc7n mclr_p tap7_n ec7 vss npn13G2 Nx=1
 xtclear7 ec7 lo3_b hi3_b vbias vdd vss selector_tail w=21.8
 * tap 8
-xqs8p mset_n tap8_p es8 vss npn13G2 Nx=1 selft=0
-xqs8n mset_p tap8_n es8 vss npn13G2 Nx=1 selft=0
+xqs8p mset_n tap8_p es8 vss npn13G2 Nx=1
+xqs8n mset_p tap8_n es8 vss npn13G2 Nx=1
 xtset8 es8 lo0_b hi2_b vbias vdd vss selector_tail w=21.8
-xqc8p mclr_n tap8_p ec8 vss npn13G2 Nx=1 selft=0
-xqc8n mclr_p tap8_n ec8 vss npn13G2 Nx=1 selft=0
+xqc8p mclr_n tap8_p ec8 vss npn13G2 Nx=1
+xqc8n mclr_p tap8_n ec8 vss npn13G2 Nx=1
 xtclear8 ec8 lo0_b hi0_b vbias vdd vss selector_tail w=21.8
 * tap 9
-xqs9p mset_n tap9_p es9 vss npn13G2 Nx=1 selft=0
-xqs9n mset_p tap9_n es9 vss npn13G2 Nx=1 selft=0
+xqs9p mset_n tap9_p es9 vss npn13G2 Nx=1
+xqs9n mset_p tap9_n es9 vss npn13G2 Nx=1
 xtset9 es9 lo1_b hi2_b vbias vdd vss selector_tail w=21.8
-xqc9p mclr_n tap9_p ec9 vss npn13G2 Nx=1 selft=0
-xqc9n mclr_p tap9_n ec9 vss npn13G2 Nx=1 selft=0
+xqc9p mclr_n tap9_p ec9 vss npn13G2 Nx=1
+xqc9n mclr_p tap9_n ec9 vss npn13G2 Nx=1
 xtclear9 ec9 lo1_b hi0_b vbias vdd vss selector_tail w=21.8
 * tap 10
-xqs10p mset_n tap10_p es10 vss npn13G2 Nx=1 selft=0
-xqs10n mset_p tap10_n es10 vss npn13G2 Nx=1 selft=0
+xqs10p mset_n tap10_p es10 vss npn13G2 Nx=1
+xqs10n mset_p tap10_n es10 vss npn13G2 Nx=1
 xtset10 es10 lo2_b hi2_b vbias vdd vss selector_tail w=21.8
-xqc10p mclr_n tap10_p ec10 vss npn13G2 Nx=1 selft=0
-xqc10n mclr_p tap10_n ec10 vss npn13G2 Nx=1 selft=0
+xqc10p mclr_n tap10_p ec10 vss npn13G2 Nx=1
+xqc10n mclr_p tap10_n ec10 vss npn13G2 Nx=1
 xtclear10 ec10 lo2_b hi0_b vbias vdd vss selector_tail w=21.8
 * tap 11
-xqs11p mset_n tap11_p es11 vss npn13G2 Nx=1 selft=0
-xqs11n mset_p tap11_n es11 vss npn13G2 Nx=1 selft=0
+xqs11p mset_n tap11_p es11 vss npn13G2 Nx=1
+xqs11n mset_p tap11_n es11 vss npn13G2 Nx=1
 xtset11 es11 lo3_b hi2_b vbias vdd vss selector_tail w=21.8
-xqc11p mclr_n tap11_p ec11 vss npn13G2 Nx=1 selft=0
-xqc11n mclr_p tap11_n ec11 vss npn13G2 Nx=1 selft=0
+xqc11p mclr_n tap11_p ec11 vss npn13G2 Nx=1
+xqc11n mclr_p tap11_n ec11 vss npn13G2 Nx=1
 xtclear11 ec11 lo3_b hi0_b vbias vdd vss selector_tail w=21.8
 * tap 12
-xqs12p mset_n tap12_p es12 vss npn13G2 Nx=1 selft=0
-xqs12n mset_p tap12_n es12 vss npn13G2 Nx=1 selft=0
+xqs12p mset_n tap12_p es12 vss npn13G2 Nx=1
+xqs12n mset_p tap12_n es12 vss npn13G2 Nx=1
 xtset12 es12 lo0_b hi3_b vbias vdd vss selector_tail w=21.8
-xqc12p mclr_n tap12_p ec12 vss npn13G2 Nx=1 selft=0
-xqc12n mclr_p tap12_n ec12 vss npn13G2 Nx=1 selft=0
+xqc12p mclr_n tap12_p ec12 vss npn13G2 Nx=1
+xqc12n mclr_p tap12_n ec12 vss npn13G2 Nx=1
 xtclear12 ec12 lo0_b hi1_b vbias vdd vss selector_tail w=21.8
 * tap 13
-xqs13p mset_n tap13_p es13 vss npn13G2 Nx=1 selft=0
-xqs13n mset_p tap13_n es13 vss npn13G2 Nx=1 selft=0
+xqs13p mset_n tap13_p es13 vss npn13G2 Nx=1
+xqs13n mset_p tap13_n es13 vss npn13G2 Nx=1
 xtset13 es13 lo1_b hi3_b vbias vdd vss selector_tail w=21.8
-xqc13p mclr_n tap13_p ec13 vss npn13G2 Nx=1 selft=0
-xqc13n mclr_p tap13_n ec13 vss npn13G2 Nx=1 selft=0
+xqc13p mclr_n tap13_p ec13 vss npn13G2 Nx=1
+xqc13n mclr_p tap13_n ec13 vss npn13G2 Nx=1
 xtclear13 ec13 lo1_b hi1_b vbias vdd vss selector_tail w=21.8
 * tap 14
-xqs14p mset_n tap14_p es14 vss npn13G2 Nx=1 selft=0
-xqs14n mset_p tap14_n es14 vss npn13G2 Nx=1 selft=0
+xqs14p mset_n tap14_p es14 vss npn13G2 Nx=1
+xqs14n mset_p tap14_n es14 vss npn13G2 Nx=1
 xtset14 es14 lo2_b hi3_b vbias vdd vss selector_tail w=21.8
-xqc14p mclr_n tap14_p ec14 vss npn13G2 Nx=1 selft=0
-xqc14n mclr_p tap14_n ec14 vss npn13G2 Nx=1 selft=0
+xqc14p mclr_n tap14_p ec14 vss npn13G2 Nx=1
+xqc14n mclr_p tap14_n ec14 vss npn13G2 Nx=1
 xtclear14 ec14 lo2_b hi1_b vbias vdd vss selector_tail w=21.8
 * tap 15
-xqs15p mset_n tap15_p es15 vss npn13G2 Nx=1 selft=0
-xqs15n mset_p tap15_n es15 vss npn13G2 Nx=1 selft=0
+xqs15p mset_n tap15_p es15 vss npn13G2 Nx=1
+xqs15n mset_p tap15_n es15 vss npn13G2 Nx=1
 xtset15 es15 lo3_b hi3_b vbias vdd vss selector_tail w=21.8
-xqc15p mclr_n tap15_p ec15 vss npn13G2 Nx=1 selft=0
-xqc15n mclr_p tap15_n ec15 vss npn13G2 Nx=1 selft=0
+xqc15p mclr_n tap15_p ec15 vss npn13G2 Nx=1
+xqc15n mclr_p tap15_n ec15 vss npn13G2 Nx=1
 xtclear15 ec15 lo3_b hi1_b vbias vdd vss selector_tail w=21.8
 * tap 16
-xqs16p mset_n tap16_p es16 vss npn13G2 Nx=1 selft=0
-xqs16n mset_p tap16_n es16 vss npn13G2 Nx=1 selft=0
+xqs16p mset_n tap16_p es16 vss npn13G2 Nx=1
+xqs16n mset_p tap16_n es16 vss npn13G2 Nx=1
 xtset16 es16 lo0_b hi0_b vbias vdd vss selector_tail w=21.8
-xqc16p mclr_n tap16_p ec16 vss npn13G2 Nx=1 selft=0
-xqc16n mclr_p tap16_n ec16 vss npn13G2 Nx=1 selft=0
+xqc16p mclr_n tap16_p ec16 vss npn13G2 Nx=1
+xqc16n mclr_p tap16_n ec16 vss npn13G2 Nx=1
 xtclear16 ec16 lo0_b hi2_b vbias vdd vss selector_tail w=21.8
 
 * launch_main is loaded like a tap; the static code does not use it
 * tap-like load
-xqlp vcc launch_main_p el vss npn13G2 Nx=1 selft=0
-xqln vcc launch_main_n el vss npn13G2 Nx=1 selft=0
+xqlp vcc launch_main_p el vss npn13G2 Nx=1
+xqln vcc launch_main_n el vss npn13G2 Nx=1
 * mirror held off
 xml el vss vss vss sg13_hv_nmos w=21.8u l=0.5u ad=6.32p as=6.32p pd=44.2u ps=44.2u
 
@@ -337,100 +337,100 @@ xmref vref_match vbias vss vss sg13_hv_nmos w=3.6u l=0.5u ad=1.04p as=1.04p pd=7
 xcwms match_set vss cparasitic c=3f
 xcwmc match_clear vss cparasitic c=3f
 * bit 0 is one
-xqslap0a match_set lap0_p eslap0a vss npn13G2 Nx=1 selft=0
-xqslap0b vcc lap0_n eslap0a vss npn13G2 Nx=1 selft=0
+xqslap0a match_set lap0_p eslap0a vss npn13G2 Nx=1
+xqslap0b vcc lap0_n eslap0a vss npn13G2 Nx=1
 xtslap0a eslap0a set_late set0 vbias vdd vss selector_tail w=7.3
 * bit 0 is zero
-xqslap0c match_set lap0_n eslap0c vss npn13G2 Nx=1 selft=0
-xqslap0d vcc lap0_p eslap0c vss npn13G2 Nx=1 selft=0
+xqslap0c match_set lap0_n eslap0c vss npn13G2 Nx=1
+xqslap0d vcc lap0_p eslap0c vss npn13G2 Nx=1
 xtslap0c eslap0c set_late set0_b vbias vdd vss selector_tail w=7.3
 * bit 0 is one
-xqslate0a match_set late0_p eslate0a vss npn13G2 Nx=1 selft=0
-xqslate0b vcc late0_n eslate0a vss npn13G2 Nx=1 selft=0
+xqslate0a match_set late0_p eslate0a vss npn13G2 Nx=1
+xqslate0b vcc late0_n eslate0a vss npn13G2 Nx=1
 xtslate0a eslate0a set_early set0 vbias vdd vss selector_tail w=7.3
 * bit 0 is zero
-xqslate0c match_set late0_n eslate0c vss npn13G2 Nx=1 selft=0
-xqslate0d vcc late0_p eslate0c vss npn13G2 Nx=1 selft=0
+xqslate0c match_set late0_n eslate0c vss npn13G2 Nx=1
+xqslate0d vcc late0_p eslate0c vss npn13G2 Nx=1
 xtslate0c eslate0c set_early set0_b vbias vdd vss selector_tail w=7.3
 * bit 1 is one
-xqslap1a match_set lap1_p eslap1a vss npn13G2 Nx=1 selft=0
-xqslap1b vcc lap1_n eslap1a vss npn13G2 Nx=1 selft=0
+xqslap1a match_set lap1_p eslap1a vss npn13G2 Nx=1
+xqslap1b vcc lap1_n eslap1a vss npn13G2 Nx=1
 xtslap1a eslap1a set_late set1 vbias vdd vss selector_tail w=7.3
 * bit 1 is zero
-xqslap1c match_set lap1_n eslap1c vss npn13G2 Nx=1 selft=0
-xqslap1d vcc lap1_p eslap1c vss npn13G2 Nx=1 selft=0
+xqslap1c match_set lap1_n eslap1c vss npn13G2 Nx=1
+xqslap1d vcc lap1_p eslap1c vss npn13G2 Nx=1
 xtslap1c eslap1c set_late set1_b vbias vdd vss selector_tail w=7.3
 * bit 1 is one
-xqslate1a match_set late1_p eslate1a vss npn13G2 Nx=1 selft=0
-xqslate1b vcc late1_n eslate1a vss npn13G2 Nx=1 selft=0
+xqslate1a match_set late1_p eslate1a vss npn13G2 Nx=1
+xqslate1b vcc late1_n eslate1a vss npn13G2 Nx=1
 xtslate1a eslate1a set_early set1 vbias vdd vss selector_tail w=7.3
 * bit 1 is zero
-xqslate1c match_set late1_n eslate1c vss npn13G2 Nx=1 selft=0
-xqslate1d vcc late1_p eslate1c vss npn13G2 Nx=1 selft=0
+xqslate1c match_set late1_n eslate1c vss npn13G2 Nx=1
+xqslate1d vcc late1_p eslate1c vss npn13G2 Nx=1
 xtslate1c eslate1c set_early set1_b vbias vdd vss selector_tail w=7.3
 * bit 2 is one
-xqslap2a match_set lap2_p eslap2a vss npn13G2 Nx=1 selft=0
-xqslap2b vcc lap2_n eslap2a vss npn13G2 Nx=1 selft=0
+xqslap2a match_set lap2_p eslap2a vss npn13G2 Nx=1
+xqslap2b vcc lap2_n eslap2a vss npn13G2 Nx=1
 xtslap2a eslap2a set_late set2 vbias vdd vss selector_tail w=7.3
 * bit 2 is zero
-xqslap2c match_set lap2_n eslap2c vss npn13G2 Nx=1 selft=0
-xqslap2d vcc lap2_p eslap2c vss npn13G2 Nx=1 selft=0
+xqslap2c match_set lap2_n eslap2c vss npn13G2 Nx=1
+xqslap2d vcc lap2_p eslap2c vss npn13G2 Nx=1
 xtslap2c eslap2c set_late set2_b vbias vdd vss selector_tail w=7.3
 * bit 2 is one
-xqslate2a match_set late2_p eslate2a vss npn13G2 Nx=1 selft=0
-xqslate2b vcc late2_n eslate2a vss npn13G2 Nx=1 selft=0
+xqslate2a match_set late2_p eslate2a vss npn13G2 Nx=1
+xqslate2b vcc late2_n eslate2a vss npn13G2 Nx=1
 xtslate2a eslate2a set_early set2 vbias vdd vss selector_tail w=7.3
 * bit 2 is zero
-xqslate2c match_set late2_n eslate2c vss npn13G2 Nx=1 selft=0
-xqslate2d vcc late2_p eslate2c vss npn13G2 Nx=1 selft=0
+xqslate2c match_set late2_n eslate2c vss npn13G2 Nx=1
+xqslate2d vcc late2_p eslate2c vss npn13G2 Nx=1
 xtslate2c eslate2c set_early set2_b vbias vdd vss selector_tail w=7.3
 * bit 0 is one
-xqclap0a match_clear lap0_p eclap0a vss npn13G2 Nx=1 selft=0
-xqclap0b vcc lap0_n eclap0a vss npn13G2 Nx=1 selft=0
+xqclap0a match_clear lap0_p eclap0a vss npn13G2 Nx=1
+xqclap0b vcc lap0_n eclap0a vss npn13G2 Nx=1
 xtclap0a eclap0a set_early clear0 vbias vdd vss selector_tail w=7.3
 * bit 0 is zero
-xqclap0c match_clear lap0_n eclap0c vss npn13G2 Nx=1 selft=0
-xqclap0d vcc lap0_p eclap0c vss npn13G2 Nx=1 selft=0
+xqclap0c match_clear lap0_n eclap0c vss npn13G2 Nx=1
+xqclap0d vcc lap0_p eclap0c vss npn13G2 Nx=1
 xtclap0c eclap0c set_early clear0_b vbias vdd vss selector_tail w=7.3
 * bit 0 is one
-xqclate0a match_clear late0_p eclate0a vss npn13G2 Nx=1 selft=0
-xqclate0b vcc late0_n eclate0a vss npn13G2 Nx=1 selft=0
+xqclate0a match_clear late0_p eclate0a vss npn13G2 Nx=1
+xqclate0b vcc late0_n eclate0a vss npn13G2 Nx=1
 xtclate0a eclate0a set_late clear0 vbias vdd vss selector_tail w=7.3
 * bit 0 is zero
-xqclate0c match_clear late0_n eclate0c vss npn13G2 Nx=1 selft=0
-xqclate0d vcc late0_p eclate0c vss npn13G2 Nx=1 selft=0
+xqclate0c match_clear late0_n eclate0c vss npn13G2 Nx=1
+xqclate0d vcc late0_p eclate0c vss npn13G2 Nx=1
 xtclate0c eclate0c set_late clear0_b vbias vdd vss selector_tail w=7.3
 * bit 1 is one
-xqclap1a match_clear lap1_p eclap1a vss npn13G2 Nx=1 selft=0
-xqclap1b vcc lap1_n eclap1a vss npn13G2 Nx=1 selft=0
+xqclap1a match_clear lap1_p eclap1a vss npn13G2 Nx=1
+xqclap1b vcc lap1_n eclap1a vss npn13G2 Nx=1
 xtclap1a eclap1a set_early clear1 vbias vdd vss selector_tail w=7.3
 * bit 1 is zero
-xqclap1c match_clear lap1_n eclap1c vss npn13G2 Nx=1 selft=0
-xqclap1d vcc lap1_p eclap1c vss npn13G2 Nx=1 selft=0
+xqclap1c match_clear lap1_n eclap1c vss npn13G2 Nx=1
+xqclap1d vcc lap1_p eclap1c vss npn13G2 Nx=1
 xtclap1c eclap1c set_early clear1_b vbias vdd vss selector_tail w=7.3
 * bit 1 is one
-xqclate1a match_clear late1_p eclate1a vss npn13G2 Nx=1 selft=0
-xqclate1b vcc late1_n eclate1a vss npn13G2 Nx=1 selft=0
+xqclate1a match_clear late1_p eclate1a vss npn13G2 Nx=1
+xqclate1b vcc late1_n eclate1a vss npn13G2 Nx=1
 xtclate1a eclate1a set_late clear1 vbias vdd vss selector_tail w=7.3
 * bit 1 is zero
-xqclate1c match_clear late1_n eclate1c vss npn13G2 Nx=1 selft=0
-xqclate1d vcc late1_p eclate1c vss npn13G2 Nx=1 selft=0
+xqclate1c match_clear late1_n eclate1c vss npn13G2 Nx=1
+xqclate1d vcc late1_p eclate1c vss npn13G2 Nx=1
 xtclate1c eclate1c set_late clear1_b vbias vdd vss selector_tail w=7.3
 * bit 2 is one
-xqclap2a match_clear lap2_p eclap2a vss npn13G2 Nx=1 selft=0
-xqclap2b vcc lap2_n eclap2a vss npn13G2 Nx=1 selft=0
+xqclap2a match_clear lap2_p eclap2a vss npn13G2 Nx=1
+xqclap2b vcc lap2_n eclap2a vss npn13G2 Nx=1
 xtclap2a eclap2a set_early clear2 vbias vdd vss selector_tail w=7.3
 * bit 2 is zero
-xqclap2c match_clear lap2_n eclap2c vss npn13G2 Nx=1 selft=0
-xqclap2d vcc lap2_p eclap2c vss npn13G2 Nx=1 selft=0
+xqclap2c match_clear lap2_n eclap2c vss npn13G2 Nx=1
+xqclap2d vcc lap2_p eclap2c vss npn13G2 Nx=1
 xtclap2c eclap2c set_early clear2_b vbias vdd vss selector_tail w=7.3
 * bit 2 is one
-xqclate2a match_clear late2_p eclate2a vss npn13G2 Nx=1 selft=0
-xqclate2b vcc late2_n eclate2a vss npn13G2 Nx=1 selft=0
+xqclate2a match_clear late2_p eclate2a vss npn13G2 Nx=1
+xqclate2b vcc late2_n eclate2a vss npn13G2 Nx=1
 xtclate2a eclate2a set_late clear2 vbias vdd vss selector_tail w=7.3
 * bit 2 is zero
-xqclate2c match_clear late2_n eclate2c vss npn13G2 Nx=1 selft=0
-xqclate2d vcc late2_p eclate2c vss npn13G2 Nx=1 selft=0
+xqclate2c match_clear late2_n eclate2c vss npn13G2 Nx=1
+xqclate2d vcc late2_p eclate2c vss npn13G2 Nx=1
 xtclate2c eclate2c set_late clear2_b vbias vdd vss selector_tail w=7.3
 
 * lap-match gates: the match is latched while the tap is low, so a pulse passes whole or not at all
@@ -463,14 +463,14 @@ xrsr vref_sr vcc vss rppd w=1u l=7.4u
 * 50 uA reference
 xmsr vref_sr vbias vss vss sg13_hv_nmos w=3.6u l=0.5u ad=1.04p as=1.04p pd=7.78u ps=7.78u
 * clear pair
-xqrp out_p clear_sp srtail vss npn13G2 Nx=1 selft=0
-xqrn srup clear_sn srtail vss npn13G2 Nx=1 selft=0
+xqrp out_p clear_sp srtail vss npn13G2 Nx=1
+xqrn srup clear_sn srtail vss npn13G2 Nx=1
 * set input
-xqset out_n set_p srup vss npn13G2 Nx=1 selft=0
+xqset out_n set_p srup vss npn13G2 Nx=1
 * holds a one
-xqhold out_n out_p srup vss npn13G2 Nx=1 selft=0
+xqhold out_n out_p srup vss npn13G2 Nx=1
 * holds a zero
-xqref out_p vref_sr srup vss npn13G2 Nx=1 selft=0
+xqref out_p vref_sr srup vss npn13G2 Nx=1
 * flip-flop tail
 xmsrt srtail vbias vss vss sg13_hv_nmos w=21.8u l=0.5u ad=6.32p as=6.32p pd=44.2u ps=44.2u
 * keeps the upper stage awake while clear is high, so it takes the current back at once
