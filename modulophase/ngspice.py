@@ -12,6 +12,9 @@ FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s
 
 
 NPN = "npn13g2"
+# ngspice's default chgtol (1e-14 C) is far above the charge on a node of a few fF, so its truncation-error
+# control never acts and only the step ceiling sets the step
+CHARGE_TOLERANCE = 1e-17
 # the largest collector-to-emitter voltage of any npn13G2 over this process's runs: (volts, device, run)
 largest_vce = [float("-inf"), "", ""]
 
@@ -127,6 +130,14 @@ def read_vce(log, devices, run):
     if volts[device] > largest_vce[0]:
         largest_vce[:] = [volts[device], device, run]
     return volts[device], device
+
+
+def stepping(tolerance, ceiling, stop, first=0.5e-12, uic=True):
+    """The options and transient line of a deck whose step the truncation-error control sets, under a ceiling."""
+    if not (0 < tolerance <= 7 and 0 < first <= ceiling < stop):
+        raise ValueError(f"stepping: trtol {tolerance}, first step {first}, ceiling {ceiling}, stop {stop}")
+    return "\n".join([f".option klu chgtol={CHARGE_TOLERANCE:g} trtol={tolerance:g}",
+                      f".tran {first:.4g} {stop:.6e} 0 {ceiling:.4g}" + (" uic" if uic else "")])
 
 
 def deck(title, body, probes, data="data.txt", devices=()):

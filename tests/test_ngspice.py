@@ -78,3 +78,16 @@ def test_header_at_refuses_a_header_without_one_temperature(text):
     with pytest.raises(ngspice.SimulationError):
         ngspice.header_at(text, 125)
 
+
+
+def test_stepping_sets_charge_tolerance_and_ceiling():
+    text = ngspice.stepping(0.3, 50e-12, 60e-9)
+    assert text.split("\n") == [".option klu chgtol=1e-17 trtol=0.3", ".tran 5e-13 6.000000e-08 0 5e-11 uic"]
+    assert not ngspice.stepping(1, 10e-12, 1e-9, uic=False).endswith("uic")
+
+
+@pytest.mark.parametrize("tolerance, ceiling, stop", [(0, 5e-12, 1e-9), (8, 5e-12, 1e-9), (1, 2e-9, 1e-9),
+                                                      (1, 1e-13, 1e-9)])
+def test_stepping_refuses_settings_out_of_range(tolerance, ceiling, stop):
+    with pytest.raises(ValueError):
+        ngspice.stepping(tolerance, ceiling, stop)
