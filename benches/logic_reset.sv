@@ -12,7 +12,7 @@ module logic_reset;
     logic [5:0]  paddr;
     logic [31:0] pwdata;
     logic [1:0]  band;
-    logic        preset, search, cp_en, line_reset, flag_clr, locked, cal_fail;
+    logic        preset, search, cp_en, gear, line_reset, flag_clr, locked, cal_fail;
     logic [6:0]  code0;
     logic        code_load;
     logic [31:0] prdata;
@@ -22,8 +22,8 @@ module logic_reset;
 
     always #25 clk = ~clk;
 
-    logic [50:0] outputs, unknown;
-    assign outputs = {band, preset, search, cp_en, line_reset, flag_clr, locked, cal_fail, code0, code_load,
+    logic [51:0] outputs, unknown;
+    assign outputs = {band, preset, search, cp_en, gear, line_reset, flag_clr, locked, cal_fail, code0, code_load,
                       prdata, pready, pslverr};
 
     bit   released = 1'b0;
@@ -95,8 +95,8 @@ module logic_reset;
     initial unknown = '0;
 
     always #1 if (checking) begin
-        logic [50:0] now;
-        for (int i = 0; i < 51; i++) now[i] = $isunknown(outputs[i]);
+        logic [51:0] now;
+        for (int i = 0; i < 52; i++) now[i] = $isunknown(outputs[i]);
         unknown = unknown | now;
         samples++;
         if (now != '0) unknown_samples++;

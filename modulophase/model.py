@@ -10,9 +10,11 @@ ARM_TAPS = 40
 CLEAR_TAPS = 120
 GUARD_TIME = 6e-9
 SUPPLY = 1.2
+# the plan's acquisition gear, the largest that holds 6.25 MHz at every corner; no geared pump is simulated yet
+DESIGN_GEAR_RATIO = 1.4
 SCALARS = (
     "period", "icp_up", "icp_down", "capacitance", "reset_overlap", "static_offset", "window",
-    "preset_level", "search_level", "preset_time_constant", "missing_reference_step",
+    "preset_level", "search_level", "preset_time_constant", "missing_reference_step", "gear_ratio",
 )
 SIGNED = ("static_offset",)
 POSITIVE = ("period", "icp_up", "icp_down", "capacitance", "window", "preset_time_constant")
@@ -31,6 +33,8 @@ def _number(mapping, name):
         raise ValueError(f"parameter {name} must be positive")
     if name not in SIGNED and value < 0:
         raise ValueError(f"parameter {name} must not be negative")
+    if name == "gear_ratio" and value < 1:
+        raise ValueError("parameter gear_ratio must be 1 or more")
     return value
 
 
@@ -93,7 +97,8 @@ class Parameters:
     """The loop's figures in SI units; bands holds one Curve of 128 tD against vc per band.
 
     static_offset is the 128th edge's error at which a PFD pair leaves zero net charge (pump bench),
-    reset_overlap the time both pump currents run together, window the detector's early/late window.
+    reset_overlap the time both pump currents run together, window the detector's early/late window,
+    gear_ratio the factor on both pump currents while the controller's gear output is high.
     """
 
     period: float
@@ -108,6 +113,7 @@ class Parameters:
     search_level: float
     preset_time_constant: float
     missing_reference_step: float
+    gear_ratio: float
     source: str = ""
 
     @classmethod
@@ -151,20 +157,21 @@ class Parameters:
         balance = (up - down) * overlap / down if up >= down else (up - down) * overlap / up
         return balance - self.static_offset
 
-    def pump_charge(self, error):
+    def gear_factor(self, gear):
+        """g: gear_ratio with the gear on, 1 with it off."""
+        return self.gear_ratio if gear else 1.0
+
+    def pump_charge(self, error, gear=False):
         """Net charge into vc of one PFD pair whose 128th edge is error late (C)."""
         seen = error + self.pump_skew()
-        return self.icp_up * (max(-seen, 0.0) + self.reset_overlap) - self.icp_down * (
-            max(seen, 0.0) + self.reset_overlap
+        return self.gear_factor(gear) * (
+            self.icp_up * (max(-seen, 0.0) + self.reset_overlap)
+            - self.icp_down * (max(seen, 0.0) + self.reset_overlap)
         )
 
-    def pump_slope(self):
-        """-d(charge)/d(error) at the zero of the pump charge (A)."""
-        if self.icp_up > self.icp_down:
-            return self.icp_down
-        if self.icp_up < self.icp_down:
-            return self.icp_up
-        return self.icp_up
+    def pump_slope(self, gear=False):
+        """-d(charge)/d(error) at the zero of the pump charge (A), times g with the gear on."""
+        return self.gear_factor(gear) * min(self.icp_up, self.icp_down)
 
 
 @dataclass
@@ -183,21 +190,25 @@ class Loop:
     positive when the 128th edge is late. UP (set by the 128th edge) raises vc and lengthens the delay,
     DN (set by the reference) lowers it; both run reset_overlap past the later edge. The PFD sees the
     128th edge shifted by pump_skew(), so a pair leaves zero charge at e = static_offset:
-        Q_k = icp_up (max(-e', 0) + overlap) - icp_down (max(e', 0) + overlap),  e' = e_k + skew
+        Q_k = g (icp_up (max(-e', 0) + overlap) - icp_down (max(e', 0) + overlap)),  e' = e_k + skew
         vc_k = vc_k-1 + Q_k / C, then level + (vc_k - level) exp(-T / tau) under preset or search.
-    Linearised, e_k+1 = (1 - beta) e_k with beta = K Icp / C.
+    g is gear_ratio while the controller's gear is high and 1 otherwise.
+    Linearised, e_k+1 = (1 - beta) e_k with beta = g K Icp / C.
     A launch is refused while the line still holds the last one (120 tD > T, when the lap counter's
     launched flag clears); the PFD is armed 40 tD after an accepted launch (c = 2), takes one 128th edge
     and one reference edge, and is held reset while cp_en is low or line_reset is high. An UP pulse
-    longer than GUARD_TIME moves vc by missing_reference_step in all and holds the pump off until cp_en
+    longer than GUARD_TIME moves vc by g missing_reference_step in all and holds the pump off until cp_en
     rises again. The detector pairs the nearest edges within half a period.
+    A launch made with vc under dies_below (None: every launch lives) arms the PFD and dies in the line,
+    so its 128th edge never comes.
     After each period, error is 128 tD(vc, band) - T for the launch just made, paired_error the pair the
     detector saw in the period (nan if none).
     """
 
-    def __init__(self, parameters, vc=0.0, band=0, pump_sign=1):
+    def __init__(self, parameters, vc=0.0, band=0, pump_sign=1, dies_below=None):
         self.parameters = parameters
         self.pump_sign = pump_sign
+        self.dies_below = dies_below
         self.vc = float(vc)
         self.band = _band(band)
         self.index = 0
@@ -213,15 +224,18 @@ class Loop:
         self.accrued = -math.inf
         self.guard = False
         self.cp_en = False
+        self.gear = False
         self.first = None
         self.paired_error = math.nan
         self.error = parameters.delay(self.vc, self.band) - parameters.period
 
-    def period(self, band, preset, search, cp_en, line_reset, reference=True, feedback=True, phase_step=0.0):
+    def period(self, band, preset, search, cp_en, line_reset, reference=True, feedback=True, phase_step=0.0,
+               gear=False):
         """Run one reference period; returns the lock detector's flags for it."""
         parameters = self.parameters
         period = parameters.period
         preset, search, cp_en, line_reset = bool(preset), bool(search), bool(cp_en), bool(line_reset)
+        self.gear = bool(gear)
         if preset and search:
             raise ValueError("preset and search are high together")
         if not math.isfinite(phase_step) or abs(phase_step) >= period / 2:
@@ -266,7 +280,8 @@ class Loop:
         self.vc = min(max(self.vc, 0.0), SUPPLY)
         if reference and not line_reset and reference_time >= self.busy_until:
             delay = parameters.delay(self.vc, self.band)
-            self.edges.append(reference_time + delay)
+            if self.dies_below is None or self.vc >= self.dies_below:
+                self.edges.append(reference_time + delay)
             self.busy_until = reference_time + delay * CLEAR_TAPS / TAPS
             arm = reference_time + delay * ARM_TAPS / TAPS
             if cp_en and not self.guard:
@@ -290,13 +305,14 @@ class Loop:
 
     def _accrue(self, time):
         parameters = self.parameters
+        factor = parameters.gear_factor(self.gear)
         charge = 0.0
         if self.up_since is not None:
             span = time - max(self.up_since, self.accrued)
-            charge += parameters.icp_up * max(span, 0.0)
-            self.up_charge += parameters.icp_up * max(span, 0.0)
+            charge += factor * parameters.icp_up * max(span, 0.0)
+            self.up_charge += factor * parameters.icp_up * max(span, 0.0)
         if self.down_since is not None:
-            charge -= parameters.icp_down * max(time - max(self.down_since, self.accrued), 0.0)
+            charge -= factor * parameters.icp_down * max(time - max(self.down_since, self.accrued), 0.0)
         self.accrued = max(self.accrued, time)
         return charge
 
@@ -307,7 +323,9 @@ class Loop:
         if time < trip:
             return 0.0
         charge = self._accrue(trip)
-        charge += self.parameters.missing_reference_step * self.parameters.capacitance - self.up_charge
+        parameters = self.parameters
+        charge += (parameters.gear_factor(self.gear) * parameters.missing_reference_step * parameters.capacitance
+                   - self.up_charge)
         self._reset_pfd()
         self.arms.clear()
         self.guard = True
@@ -387,6 +405,7 @@ class Outputs:
     preset: bool = True
     search: bool = False
     cp_en: bool = False
+    gear: bool = False
     line_reset: bool = True
     flag_clr: bool = True
     locked: bool = False
@@ -405,6 +424,8 @@ class Controller:
     edge that ends cycle TRIAL_SAMPLE. In ACQUIRE, LOCKED and HOLD flag_clr comes every SLOTS cycles from
     the ACQUIRE entry, and a sample is taken every SLOTS cycles from the edge that ends entry + TRIAL_SAMPLE.
     REARM_SAMPLES early or late samples in a row in ACQUIRE drop cp_en for one cycle (the PFD's up guard).
+    The time-out counts ACQUIRE_TIMEOUT cycles from the entry to ACQUIRE; a relaunch inside ACQUIRE does not
+    restart it. gear is high from each entry to ACQUIRE until LOCKED.
     """
 
     def __init__(self):
@@ -413,6 +434,7 @@ class Controller:
         self.state = RESET
         self.step = RUN
         self.timer = 0
+        self.acquire_time = 0
         self.slot = 0
         self.primed = False
         self.clean = 0
@@ -438,6 +460,7 @@ class Controller:
         state, step, band = self.state, self.step, self.band
         state_next, step_next, band_next = state, step, band
         timer = self.timer + 1
+        acquire_time = self.acquire_time + 1
         slot = (self.slot + 1) % SLOTS
         primed = self.primed or self.slot == SLOTS - 1
         clean, streak, history, ref_low, restarts = self.clean, self.streak, self.history, self.ref_low, self.restarts
@@ -486,16 +509,15 @@ class Controller:
                             streak = 0
                     else:
                         lost = sum(history) >= LOSS_COUNT
-                if (state == ACQUIRE and not (ref_lost or relaunch or enter_locked)
-                        and self.timer == ACQUIRE_TIMEOUT - 1):
-                    if self.restarts == RESTARTS - 1:
-                        state_next = FAIL
-                    else:
-                        restarts = self.restarts + 1
-                        enter_calibrate = True
                 enter_acquire = lost
                 if relaunch:
                     state_next, step_next, timer = ACQUIRE, PRESET, 0
+            if state == ACQUIRE and not (ref_lost or enter_locked) and self.acquire_time == ACQUIRE_TIMEOUT - 1:
+                if self.restarts == RESTARTS - 1:
+                    state_next, step_next = FAIL, RUN
+                else:
+                    restarts = self.restarts + 1
+                    enter_calibrate = True
         elif state == HOLD:
             if sample and ref_s:
                 ref_low = 0
@@ -514,10 +536,13 @@ class Controller:
         observing = (state_next == ACQUIRE and step_next == RUN) or state_next in (LOCKED, HOLD)
         if not observing:
             slot, primed = 0, False
+        if state_next == ACQUIRE and state != ACQUIRE:
+            acquire_time = 0
         self.loss_of_ref |= state != HOLD and state_next == HOLD
         self.loss_of_lock |= lost
         self.state, self.step, self.band, self.timer, self.slot, self.primed = (
             state_next, step_next, band_next, timer, slot, primed)
+        self.acquire_time = acquire_time
         self.clean, self.streak, self.history, self.ref_low, self.restarts = clean, streak, history, ref_low, restarts
         self.enable = enable
         self.outputs = Outputs(
@@ -526,6 +551,7 @@ class Controller:
             preset=state_next in (RESET, FAIL) or step_next == PRESET,
             search=state_next == CALIBRATE and step_next != PRESET,
             cp_en=state_next == LOCKED or (state_next == ACQUIRE and step_next == RUN and timer != 0 and not rearm),
+            gear=state_next == ACQUIRE,
             line_reset=state_next == RESET
             or ((step_next == PRESET or (state_next == CALIBRATE and step_next == RUN)) and timer == 0),
             flag_clr=state_next == RESET or (state_next == CALIBRATE and step_next == RUN and timer == 0)
@@ -572,7 +598,8 @@ def cold_start(parameters, duration=4e-6, pump_sign=1, until_state=None):
             cycle += 1
             if outputs.flag_clr:
                 sticky = Flags()
-        flags = loop.period(outputs.band, outputs.preset, outputs.search, outputs.cp_en, outputs.line_reset)
+        flags = loop.period(outputs.band, outputs.preset, outputs.search, outputs.cp_en, outputs.line_reset,
+                            gear=outputs.gear)
         if outputs.flag_clr:
             sticky = Flags()
         else:
@@ -626,13 +653,14 @@ def lock_point(parameters, band):
     return vc
 
 
-def loop_gain(parameters, band=None):
-    """beta = K Icp / C per period at the lock point; Icp is the pump's slope there (pump_slope)."""
+def loop_gain(parameters, band=None, gear=False):
+    """beta = K Icp / C per period at the lock point; Icp is the pump's slope there (pump_slope), times the
+    gear ratio with the gear on."""
     band = chosen_band(parameters) if band is None else band
     if band is None:
         raise ValueError("no band fits")
     vc = lock_point(parameters, band)
-    return parameters.gain(vc, band) * parameters.pump_slope() / parameters.capacitance
+    return parameters.gain(vc, band) * parameters.pump_slope(gear) / parameters.capacitance
 
 
 def response(beta, frequency, period):
@@ -652,15 +680,15 @@ def corner_frequency(beta, period):
     return float(brentq(gap, 0.0, nyquist, xtol=1e-9, rtol=1e-12))
 
 
-def bandwidth(parameters, band=None):
+def bandwidth(parameters, band=None, gear=False):
     """-3 dB frequency (Hz) of the closed loop's phase transfer, linearised at the lock point of the
     chosen band: beta = K Icp / C per period and H(z) = beta z^-1 / (1 - (1 - beta) z^-1), which is the
     transfer of the model's own difference equation e_k+1 = (1 - beta) e_k, evaluated on the unit circle."""
-    return corner_frequency(loop_gain(parameters, band), parameters.period)
+    return corner_frequency(loop_gain(parameters, band, gear), parameters.period)
 
 
-def step_response(parameters, step, periods, band=None, kind="delay"):
-    """Error of the 128th edge (s) over periods, from lock, pump on.
+def step_response(parameters, step, periods, band=None, kind="delay", gear=False):
+    """Error of the 128th edge (s) over periods, from lock, pump on (in the acquisition gear with gear).
 
     kind "delay": the line starts step off its lock point (vc moved as the loop bench's preset error),
     so errors[0] = static_offset + step. kind "phase": the reference phase steps by step in period 0.
@@ -676,20 +704,22 @@ def step_response(parameters, step, periods, band=None, kind="delay"):
         raise ValueError("the step leaves the band")
     loop = Loop(parameters, vc=vc, band=band)
     loop.cp_en = True
-    loop.period(band, False, False, True, False)
+    loop.period(band, False, False, True, False, gear=gear)
     errors = []
     for index in range(periods):
-        loop.period(band, False, False, True, False, phase_step=step if kind == "phase" and index == 0 else 0.0)
+        loop.period(band, False, False, True, False, phase_step=step if kind == "phase" and index == 0 else 0.0,
+                    gear=gear)
         errors.append(loop.paired_error)
     return np.asarray(errors)
 
 
-def period_step(parameters, band, step, periods, vc=None):
+def period_step(parameters, band, step, periods, vc=None, gear=False):
     """Error of the 128th edge (s) over periods after the reference period steps from T to T + step, from vc
     (the lock point when None) with the pump on:
         e_k = 128 tD(vc_k, band) - (T + step)
         vc_k+1 = vc_k + Q(e_k) / C
-    where Q is the PFD pair's net charge (pump_charge). From the lock point e_0 = static_offset - step."""
+    where Q is the PFD pair's net charge (pump_charge, in the acquisition gear with gear). From the lock
+    point e_0 = static_offset - step."""
     band = _band(band)
     if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
         raise ValueError("periods must be a whole number of one or more")
@@ -702,5 +732,5 @@ def period_step(parameters, band, step, periods, vc=None):
     for _ in range(periods):
         error = parameters.delay(vc, band) - (parameters.period + step)
         errors.append(error)
-        vc = min(max(vc + parameters.pump_charge(error) / parameters.capacitance, 0.0), SUPPLY)
+        vc = min(max(vc + parameters.pump_charge(error, gear) / parameters.capacitance, 0.0), SUPPLY)
     return np.asarray(errors)

@@ -9,6 +9,7 @@ module dll_ctrl (
     output logic        preset,
     output logic        search,
     output logic        cp_en,
+    output logic        gear,
     output logic        line_reset,
     output logic        flag_clr,
     output logic        locked,
@@ -117,6 +118,7 @@ module dll_ctrl (
     state_t state, state_next;
     step_t  step, step_next;
     logic [TIMER_BITS-1:0] timer, timer_next;
+    logic [TIMER_BITS-1:0] acquire_time, acquire_time_next;
     logic [1:0] slot, slot_next;
     logic       primed, primed_next;
     logic [$clog2(LOCK_COUNT+1)-1:0] clean, clean_next;
@@ -134,6 +136,7 @@ module dll_ctrl (
         state_next = state;
         step_next = step;
         timer_next = (timer == '1) ? timer : timer + 1'b1;
+        acquire_time_next = (acquire_time == '1) ? acquire_time : acquire_time + 1'b1;
         slot_next = (slot == 2'(SLOTS - 1)) ? 2'd0 : slot + 2'd1;
         primed_next = primed | (slot == 2'(SLOTS - 1));
         clean_next = clean;
@@ -181,7 +184,7 @@ module dll_ctrl (
                             endcase
                         end
                 endcase
-            ACQUIRE, LOCKED:
+            ACQUIRE, LOCKED: begin
                 if (step == PRESET) begin
                     if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) enter_acquire = 1'b1;
                 end else begin
@@ -206,14 +209,6 @@ module dll_ctrl (
                             end else if (ref_s) streak_next = '0;
                         end else if (flagged >= $bits(flagged)'(LOSS_COUNT)) lock_lost = 1'b1;
                     end
-                    if (state == ACQUIRE & ~ref_lost & ~relaunch & ~enter_locked
-                        & (timer == TIMER_BITS'(ACQUIRE_TIMEOUT - 1))) begin
-                        if (restarts == $bits(restarts)'(RESTARTS - 1)) state_next = FAIL;
-                        else begin
-                            restarts_next = restarts + 1'b1;
-                            enter_calibrate = 1'b1;
-                        end
-                    end
                     if (lock_lost) enter_acquire = 1'b1;
                     if (relaunch) begin
                         state_next = ACQUIRE;
@@ -221,6 +216,18 @@ module dll_ctrl (
                         timer_next = '0;
                     end
                 end
+                // time-out from the entry to ACQUIRE, relaunches included
+                if (state == ACQUIRE & ~ref_lost & ~enter_locked
+                    & (acquire_time == TIMER_BITS'(ACQUIRE_TIMEOUT - 1))) begin
+                    if (restarts == $bits(restarts)'(RESTARTS - 1)) begin
+                        state_next = FAIL;
+                        step_next = RUN;
+                    end else begin
+                        restarts_next = restarts + 1'b1;
+                        enter_calibrate = 1'b1;
+                    end
+                end
+            end
             HOLD:
                 if (sample & ref_s) begin
                     ref_low_next = '0;
@@ -266,6 +273,7 @@ module dll_ctrl (
             slot_next = 2'd0;
             primed_next = 1'b0;
         end
+        if (state_next == ACQUIRE & state != ACQUIRE) acquire_time_next = '0;
     end
 
     always_ff @(posedge clk or negedge reset_n)
@@ -273,6 +281,7 @@ module dll_ctrl (
             state <= RESET;
             step <= RUN;
             timer <= '0;
+            acquire_time <= '0;
             slot <= '0;
             primed <= 1'b0;
             clean <= '0;
@@ -284,6 +293,7 @@ module dll_ctrl (
             preset <= 1'b1;
             search <= 1'b0;
             cp_en <= 1'b0;
+            gear <= 1'b0;
             line_reset <= 1'b1;
             flag_clr <= 1'b1;
             locked <= 1'b0;
@@ -292,6 +302,7 @@ module dll_ctrl (
             state <= state_next;
             step <= step_next;
             timer <= timer_next;
+            acquire_time <= acquire_time_next;
             slot <= slot_next;
             primed <= primed_next;
             clean <= clean_next;
@@ -304,6 +315,7 @@ module dll_ctrl (
             search <= (state_next == CALIBRATE) & (step_next != PRESET);
             cp_en <= (state_next == LOCKED)
                      | ((state_next == ACQUIRE) & (step_next == RUN) & (timer_next != '0) & ~rearm);
+            gear <= state_next == ACQUIRE;
             line_reset <= (state_next == RESET)
                           | (((step_next == PRESET) | ((state_next == CALIBRATE) & (step_next == RUN)))
                              & (timer_next == '0));

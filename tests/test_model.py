@@ -31,6 +31,7 @@ def mapping(**changes):
         "search_level": 0.40,
         "preset_time_constant": 25e-9,
         "missing_reference_step": 0.055,
+        "gear_ratio": 1.4,
     }
     entries.update(changes)
     return entries
@@ -97,7 +98,7 @@ def test_missing_parameter_raises(name):
     ("preset_level", [0.3]), ("bands", [line(8e-9)] * 3), ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.3],
      "delay": [7e-9, 8e-9]}]), ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9], "delay": [7e-9, "8n"]}]),
     ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9]}]), ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9],
-     "delay": [7e-9, -8e-9]}]), ("source", 3), ("icp", 50e-6),
+     "delay": [7e-9, -8e-9]}]), ("source", 3), ("icp", 50e-6), ("gear_ratio", 0.9), ("gear_ratio", "1.4"),
 ])
 def test_garbled_parameter_raises(name, value):
     with pytest.raises(ValueError):
@@ -212,6 +213,7 @@ def test_cases_load(corner):
     found = case(corner)
     assert "straight-line" in found.source
     assert found.capacitance == 5e-12
+    assert found.gear_ratio == 1.4 and "gear_ratio 1.4 is the plan's design value" in found.source
 
 
 def flags(early=range(16), late=(), missing_reference=(), missing_feedback=()):
@@ -229,7 +231,7 @@ def run_controller(cycles, flags_at):
 
 
 def described(outputs):
-    high = [name for name in ("preset", "search", "cp_en", "line_reset", "flag_clr", "locked", "cal_fail")
+    high = [name for name in ("preset", "search", "cp_en", "gear", "line_reset", "flag_clr", "locked", "cal_fail")
             if getattr(outputs, name)]
     return model.STATE_NAMES[outputs.state], outputs.band, " ".join(high)
 
@@ -244,8 +246,8 @@ COLD_START = (
     + [("CALIBRATE", 2, "search line_reset flag_clr")] + [("CALIBRATE", 2, "search")] * 3
     + [("CALIBRATE", 3, "search line_reset flag_clr")] + [("CALIBRATE", 3, "search")] * 3
     + [("CALIBRATE", 3, "preset line_reset"), ("CALIBRATE", 3, "preset")]
-    + [("ACQUIRE", 3, "flag_clr"), ("ACQUIRE", 3, "cp_en")]
-    + [("ACQUIRE", 3, "cp_en flag_clr"), ("ACQUIRE", 3, "cp_en")] * 4
+    + [("ACQUIRE", 3, "gear flag_clr"), ("ACQUIRE", 3, "cp_en gear")]
+    + [("ACQUIRE", 3, "cp_en gear flag_clr"), ("ACQUIRE", 3, "cp_en gear")] * 4
     + [("LOCKED", 3, "cp_en flag_clr locked"), ("LOCKED", 3, "cp_en locked")] * 3
 )
 
@@ -286,8 +288,8 @@ def test_controller_rearms_after_three_flagged_samples(early, low, locked):
 def test_controller_relaunches_with_preset_when_feedback_is_lost():
     controller, rows = run_controller(50, flags(missing_feedback={27}))
     assert [described(rows[cycle]) for cycle in range(28, 33)] == [
-        ("LOCKED", 3, "cp_en locked"), ("ACQUIRE", 3, "preset line_reset"), ("ACQUIRE", 3, "preset"),
-        ("ACQUIRE", 3, "flag_clr"), ("ACQUIRE", 3, "cp_en")]
+        ("LOCKED", 3, "cp_en locked"), ("ACQUIRE", 3, "preset gear line_reset"), ("ACQUIRE", 3, "preset gear"),
+        ("ACQUIRE", 3, "gear flag_clr"), ("ACQUIRE", 3, "cp_en gear")]
     assert cycles_in(rows, model.LOCKED) == list(range(25, 29)) + list(range(41, 50))
     assert not controller.loss_of_lock and not controller.loss_of_ref
 
@@ -299,5 +301,126 @@ def test_controller_loses_lock_on_two_of_four_samples(flagged, lost):
     if lost is None:
         assert locked == list(range(25, 50)) and not controller.loss_of_lock
     else:
-        assert locked[:lost - 25] == list(range(25, lost)) and described(rows[lost]) == ("ACQUIRE", 3, "flag_clr")
+        assert locked[:lost - 25] == list(range(25, lost)) and described(rows[lost]) == ("ACQUIRE", 3, "gear flag_clr")
         assert rows[lost + 1].cp_en and locked[lost - 25] == lost + 10 and controller.loss_of_lock
+
+
+@pytest.mark.parametrize("error", [-1.5e-9, -300e-12, 40e-12, 900e-12])
+def test_gear_multiplies_the_pump_charge(error):
+    found = parameters(icp_up=52e-6, icp_down=48e-6, static_offset=12e-12)
+    assert found.pump_charge(error, gear=True) == pytest.approx(1.4 * found.pump_charge(error), rel=1e-12)
+    assert found.pump_charge(error, gear=False) == found.pump_charge(error)
+    assert found.pump_slope(gear=True) == pytest.approx(1.4 * 48e-6)
+
+
+def acquisition_steps(gear, error, periods=6):
+    """vc steps of a loop that starts error off the band 1 lock point, pump on, gear as given."""
+    found = parameters(gear_ratio=1.4)
+    loop = model.Loop(found, vc=found.bands[1].solve(PERIOD + error), band=1)
+    loop.cp_en = True
+    levels = [loop.vc]
+    for _ in range(periods):
+        loop.period(1, False, False, True, False, gear=gear)
+        levels.append(loop.vc)
+    return np.diff(levels)
+
+
+@pytest.mark.parametrize("error", [-1.2e-9, -0.4e-9, 0.6e-9])
+def test_acquisition_step_with_gear_is_the_ratio_times_the_step_without(error):
+    # the first period only arms the phase detector; the next one pumps on the start error
+    off, on = acquisition_steps(False, error), acquisition_steps(True, error)
+    assert off[0] == on[0] == 0.0
+    assert abs(off[1]) > 1e-3
+    assert on[1] == pytest.approx(1.4 * off[1], rel=1e-9)
+    assert np.sign(on[1]) == -np.sign(error)
+
+
+def test_gear_speeds_up_acquisition_and_raises_the_loop_gain():
+    found = parameters(gear_ratio=1.4)
+    beta = GAIN * 50e-6 / 5e-12
+    assert model.loop_gain(found, band=1) == pytest.approx(beta)
+    assert model.loop_gain(found, band=1, gear=True) == pytest.approx(1.4 * beta)
+    errors = model.step_response(found, 40e-12, 12, band=1, gear=True)
+    corrections = 1 - errors[1:] / errors[:-1]
+    assert corrections == pytest.approx(np.full(corrections.size, 1.4 * beta), rel=1e-9)
+    period = model.period_step(found, 1, 80e-12, 4, gear=True)
+    assert period[1] == pytest.approx(-80e-12 * (1 - 1.4 * beta), rel=1e-9)
+    assert model.bandwidth(found, band=1, gear=True) > 1.3 * model.bandwidth(found, band=1)
+
+
+def test_cold_start_runs_the_gear_in_acquire_only():
+    record_off = model.cold_start(parameters(gear_ratio=1.0), duration=3e-6)
+    record_on = model.cold_start(parameters(gear_ratio=1.4), duration=3e-6)
+    settled_off = model.settled_at(record_off.time, record_off.error)
+    settled_on = model.settled_at(record_on.time, record_on.error)
+    assert math.isfinite(settled_off) and settled_on < settled_off - 50e-9
+    entry = int(np.argmax(record_on.state == model.ACQUIRE))
+    assert entry > 0 and np.array_equal(record_on.vc[:entry + 1], record_off.vc[:entry + 1])
+    assert not np.array_equal(record_on.vc[:entry + 20], record_off.vc[:entry + 20])
+
+
+def test_missing_reference_step_scales_with_the_gear():
+    found = parameters(gear_ratio=1.4)
+    loop = model.Loop(found, vc=found.bands[1].solve(PERIOD), band=1)
+    for _ in range(4):
+        loop.period(1, False, False, True, False, gear=True)
+    before = loop.vc
+    for _ in range(3):
+        loop.period(1, False, False, True, False, reference=False, gear=True)
+    assert loop.vc - before == pytest.approx(1.4 * 0.055, abs=1e-3)
+
+
+def test_a_launch_that_dies_arms_the_detector_and_pumps_down():
+    found = parameters()
+    level = found.bands[1].solve(PERIOD)
+    loop = model.Loop(found, vc=level, band=1, dies_below=level + 0.01)
+    seen = [loop.period(1, False, False, True, False).fb_seen for _ in range(6)]
+    assert not any(seen)
+    assert loop.vc < level - 0.1
+    living = model.Loop(found, vc=level, band=1, dies_below=level - 0.01)
+    assert [living.period(1, False, False, True, False).fb_seen for _ in range(4)] == [False] + [True] * 3
+
+
+def acquire_spells(rows):
+    """(first, last) cycle of each run of ACQUIRE rows."""
+    spells = []
+    for cycle, outputs in enumerate(rows):
+        if outputs.state == model.ACQUIRE:
+            if spells and spells[-1][1] == cycle - 1:
+                spells[-1][1] = cycle
+            else:
+                spells.append([cycle, cycle])
+    return [tuple(spell) for spell in spells]
+
+
+def run_with_line(cycles, feedback):
+    """A Controller whose flags follow its own state: early in CALIBRATE, clean after, fb_seen as feedback
+    gives it for (cycle, state)."""
+    controller = model.Controller()
+    rows = [controller.outputs]
+    for edge in range(1, cycles):
+        state = controller.state
+        rows.append(controller.clock(state == model.CALIBRATE, False, True, feedback(edge, state)))
+    return controller, rows
+
+
+@pytest.mark.parametrize("lost_from, entry", [(17, 15), (27, 29)])
+def test_timeout_counts_across_relaunches(lost_from, entry):
+    # the feedback goes for good in ACQUIRE (edge 17) or in LOCKED (edge 27, relaunch into ACQUIRE at 29)
+    _, rows = run_with_line(120, lambda edge, state: edge < lost_from)
+    spells = acquire_spells(rows)
+    assert spells[0 if lost_from < 25 else 1] == (entry, entry + model.ACQUIRE_TIMEOUT - 1)
+    relaunches = [cycle for cycle in range(entry + 1, entry + model.ACQUIRE_TIMEOUT) if rows[cycle].line_reset]
+    assert len(relaunches) >= 5 and all(rows[cycle].preset for cycle in relaunches)
+    assert described(rows[entry + model.ACQUIRE_TIMEOUT]) == ("CALIBRATE", 2, "search")
+    assert all(rows[cycle].gear == (rows[cycle].state == model.ACQUIRE) for cycle in range(len(rows)))
+
+
+def test_third_timeout_with_a_dying_launch_gives_cal_fail():
+    # calibration sees early flags; every launch in ACQUIRE dies, so it relaunches until its time-out
+    controller, rows = run_with_line(200, lambda edge, state: state != model.ACQUIRE)
+    spells = acquire_spells(rows)
+    assert [last - first + 1 for first, last in spells] == [model.ACQUIRE_TIMEOUT] * model.RESTARTS
+    assert [rows[last + 1].state for _, last in spells] == [model.CALIBRATE, model.CALIBRATE, model.FAIL]
+    assert controller.state == model.FAIL and rows[-1].cal_fail and not rows[-1].gear
+    assert not any(rows[cycle].line_reset for cycle in range(spells[-1][1] + 2, 200))

@@ -1,5 +1,9 @@
 import json
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from modulophase.model import DESIGN_GEAR_RATIO  # noqa: E402
 
 TAPS = 128
 GAIN_TT = 10.9e-9
@@ -43,7 +47,9 @@ SOURCE = (
     "window: detector window measured over 70 ps at tt and 64 to 68 ps at ff (Design failures, Window too "
     "wide); ss is not documented and takes tt's figure. preset_level 0.30 V and search_level 0.40 V as "
     "designed (loop_cap); preset_time_constant 25 ns is read from 'settles within 150 ns from either rail' "
-    "(Design review, R11) as six time constants."
+    f"(Design review, R11) as six time constants. gear_ratio {DESIGN_GEAR_RATIO} is the plan's design value "
+    "(architecture, acquisition gear: the largest that holds 6.25 MHz at every corner), not a measured figure: "
+    "no charge pump with a gear has been simulated."
 )
 
 
@@ -66,6 +72,7 @@ def case(corner):
         "search_level": 0.40,
         "preset_time_constant": 25e-9,
         "missing_reference_step": step,
+        "gear_ratio": DESIGN_GEAR_RATIO,
     }
 
 
