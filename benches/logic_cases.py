@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, Timer
@@ -19,11 +20,13 @@ CLOCK_NS = 50
 OFFSET_NS = 4.5  # reference periods never meet a clock edge
 LOCK_LIMIT_NS = 1500
 SETTLE_NS = 20000
+ACQUIRE_TIMEOUT = 40
 RESET, CALIBRATE, ACQUIRE, LOCKED, HOLD, FAIL = range(6)
 NAMES = ("RESET", "CALIBRATE", "ACQUIRE", "LOCKED", "HOLD", "FAIL")
 CTRL, STATUS, CODE0 = 0x00, 0x04, 0x10
-OUTPUTS = ("band", "preset", "search", "cp_en", "line_reset", "flag_clr", "locked", "cal_fail", "code0", "code_load",
-           "prdata", "pready", "pslverr")
+OUTPUTS = ("band", "preset", "search", "cp_en", "gear", "line_reset", "flag_clr", "locked", "cal_fail", "code0",
+           "code_load", "prdata", "pready", "pslverr")
+CONTROLS = ("band", "preset", "search", "cp_en", "gear", "line_reset", "flag_clr")
 
 
 def parameters(corner, **changes):
@@ -66,11 +69,11 @@ class Checks:
 class Bench:
     """The RTL, the model stepped every reference period, and the lock detector's sticky flags."""
 
-    def __init__(self, dut, parameters=None, vc=0.0, shadow=False):
+    def __init__(self, dut, parameters=None, vc=0.0, shadow=False, dies_below=None):
         self.dut = dut
         self.checks = Checks(dut._log)
         self.parameters = parameters
-        self.loop = model.Loop(parameters, vc=vc) if parameters else None
+        self.loop = model.Loop(parameters, vc=vc, dies_below=dies_below) if parameters else None
         self.reference = True
         self.feedback = True
         self.step = 0.0
@@ -113,7 +116,8 @@ class Bench:
                 if not getattr(self.dut, name).value.is_resolvable:
                     self.unknown += 1
             state = self.state()
-            self.clocked.append((state, int(self.dut.cp_en.value), int(self.dut.preset.value)))
+            self.clocked.append((state, *(int(getattr(self.dut, name).value) for name in ("cp_en", "preset", "gear",
+                                                                                          "line_reset"))))
             if not self.states or self.states[-1][1] != state:
                 self.states.append((now(), state))
 
@@ -123,12 +127,12 @@ class Bench:
         period = round(self.parameters.period * 1e12)
         await Timer(OFFSET_NS, unit="ns")
         while True:
-            controls = {name: int(getattr(dut, name).value) for name in ("band", "preset", "search", "cp_en",
-                                                                          "line_reset", "flag_clr")}
+            controls = {name: int(getattr(dut, name).value) for name in CONTROLS}
             try:
                 flags = self.loop.period(band=controls["band"], preset=controls["preset"], search=controls["search"],
                                          cp_en=controls["cp_en"], line_reset=controls["line_reset"],
-                                         reference=self.reference, feedback=self.feedback, phase_step=self.step)
+                                         reference=self.reference, feedback=self.feedback, phase_step=self.step,
+                                         gear=controls["gear"])
             except ValueError as error:
                 self.model_error = str(error)
                 dut._log.error("model: %s", error)
@@ -145,7 +149,7 @@ class Bench:
         """model.Controller clocked beside the RTL with the same flags; its outputs must agree every cycle."""
         dut = self.dut
         controller = model.Controller()
-        names = ("band", "preset", "search", "cp_en", "line_reset", "flag_clr", "locked", "cal_fail")
+        names = ("band", "preset", "search", "cp_en", "gear", "line_reset", "flag_clr", "locked", "cal_fail")
         while True:
             await RisingEdge(dut.clk)
             if self.release is None:
@@ -221,10 +225,31 @@ class Bench:
         return [(rows[index][1], rows[index + 1][1]) for index in range(1, len(rows) - 1)
                 if rows[index][0] == ACQUIRE and rows[index - 1][0] in (LOCKED, HOLD) and not rows[index][2]]
 
+    def acquire_spells(self):
+        """Lengths in cycles of the runs of clock edges in ACQUIRE, and the relaunches (line_reset) in each."""
+        spells = []
+        previous = None
+        for state, _, _, _, line_reset in self.clocked:
+            if state == ACQUIRE:
+                if previous != ACQUIRE:
+                    spells.append([0, 0])
+                spells[-1][0] += 1
+                spells[-1][1] += line_reset
+            previous = state
+        return [tuple(spell) for spell in spells]
+
     def finish(self):
         entries = self.entries()
         self.checks.expect(all(entry == (0, 1) for entry in entries),
                            f"cp_en low for exactly one cycle at each ACQUIRE entry from LOCKED or HOLD {entries}")
+        wrong = sum(1 for state, _, _, gear, _ in self.clocked if gear != (state == ACQUIRE))
+        self.checks.expect(wrong == 0, f"gear high in ACQUIRE and low in every other state ({wrong} cycles differ)")
+        unset = sum(1 for state, _, preset, _, line_reset in self.clocked
+                    if state == ACQUIRE and line_reset and not preset)
+        self.checks.expect(unset == 0, f"every relaunch presets vc ({unset} line_reset cycles in ACQUIRE without)")
+        longest = max((length for length, _ in self.acquire_spells()), default=0)
+        self.checks.expect(longest <= ACQUIRE_TIMEOUT,
+                           f"at most {ACQUIRE_TIMEOUT} cycles in ACQUIRE from each entry (longest {longest})")
         self.checks.expect(self.model_error is None, f"the model ran every period ({self.model_error})")
         self.checks.expect(self.unknown == 0, f"outputs known at every clock ({self.unknown} unknown)")
         self.checks.expect(all(not (row["preset"] and row["search"]) for row in self.trace),
@@ -443,13 +468,18 @@ async def feedback_lost(dut):
     band, mark = int(dut.band.value), now()
     bench.feedback = False
     took = await bench.until(lambda: int(dut.line_reset.value) == 1, 2000)
-    relaunch = [int(getattr(dut, name).value) for name in ("preset", "cp_en", "search")]
+    relaunch = [int(getattr(dut, name).value) for name in ("preset", "cp_en", "search", "gear")]
     await Timer(bench.parameters.period * 1e9, unit="ns")
     bench.feedback = True
     relock = await bench.until(lambda: bench.state() == LOCKED, SETTLE_NS)
     checks = bench.checks
     checks.expect(took is not None, f"line_reset after the feedback is lost ({took} ns)")
-    checks.expect(relaunch == [1, 0, 0], f"preset high, cp_en and search low with the line_reset ({relaunch})")
+    checks.expect(relaunch == [1, 0, 0, 1],
+                  f"preset and gear high, cp_en and search low with the line_reset ({relaunch})")
+    preset = [row["vc"] for row in bench.trace if row["time"] >= mark and row["preset"]]
+    level = bench.parameters.preset_level
+    checks.expect(preset and abs(preset[-1] - level) < 0.005,
+                  f"the relaunch presets vc to {level:.2f} V ({preset[-1] if preset else math.nan:.3f} V at its end)")
     checks.expect(bench.visits(ACQUIRE, mark) >= 1, "ACQUIRE entered")
     checks.expect(relock is not None, f"LOCKED again ({relock} ns)")
     checks.expect(bench.visits(CALIBRATE, mark) == 0 and int(dut.band.value) == band, "no recalibration, same band")
@@ -618,4 +648,165 @@ async def controller_agreement(dut):
     first = bench.mismatches[:3]
     bench.checks.expect(not bench.mismatches, f"model.Controller agrees with the RTL in all {bench.compared} cycles "
                         f"({len(bench.mismatches)} differ, first {first})")
+    bench.finish()
+
+
+@cocotb.test()
+async def feedback_lost_for_good(dut):
+    """The line stops returning its 128th edge while LOCKED: the relaunches must stop at the time-out, and the
+    band search, which then sees no edge at all, must end in cal_fail."""
+    bench = Bench(dut, parameters("tt"))
+    await bench.lock()
+    mark = now()
+    bench.feedback = False
+    took = await bench.until(lambda: bench.state() == FAIL, 5000)
+    spells = bench.acquire_spells()[1:]
+    checks = bench.checks
+    checks.expect(took is not None, f"cal_fail within 5 us of the loss ({NAMES[bench.state()]} after "
+                  f"{now() - mark:.0f} ns)")
+    checks.expect(len(spells) == 1 and spells[0][1] >= 2,
+                  f"one ACQUIRE stay after the loss, with relaunches in it (cycles, relaunches: {spells})")
+    checks.expect(bench.visits(CALIBRATE, mark) == 1 and bench.visits(LOCKED, mark) == 0,
+                  f"one new search, no LOCKED ({bench.visits(CALIBRATE, mark)} searches)")
+    read, _, _ = await bench.apb(STATUS)
+    checks.expect(read & 0x8 and (read >> 8) & 7 == FAIL, f"STATUS shows cal_fail and FAIL ({read:#x})")
+    await bench.cycles(40)
+    checks.expect(bench.state() == FAIL and not any(row["line_reset"] for row in bench.trace[-200:]),
+                  "FAIL holds: no more relaunches")
+    if took is not None:
+        record("feedback_lost_to_cal_fail_ns", took)
+    bench.finish()
+
+
+@cocotb.test()
+async def launch_dies_in_acquire(dut):
+    """A line whose pulse dies when launched under 0.35 V: the band search at the search level sees every edge,
+    but ACQUIRE starts from the preset level, each launch arms the PFD and dies, DN runs vc to the fast end, and
+    every relaunch presets vc back under 0.35 V. Three time-outs must give cal_fail."""
+    parameters_ = parameters("tt")
+    level = (parameters_.preset_level + parameters_.search_level) / 2
+    bench = Bench(dut, parameters_, dies_below=level)
+    await bench.start()
+    took = await bench.until(lambda: bench.state() == FAIL, 15000)
+    spells = bench.acquire_spells()
+    checks = bench.checks
+    checks.expect(took is not None, f"cal_fail within 15 us of release ({NAMES[bench.state()]} after "
+                  f"{now() - bench.release:.0f} ns)")
+    checks.expect(bench.visits(CALIBRATE) == 3 and len(spells) == 3 and bench.visits(LOCKED) == 0,
+                  f"three searches and three ACQUIRE stays, never LOCKED ({bench.visits(CALIBRATE)} searches, "
+                  f"ACQUIRE cycles and relaunches {spells})")
+    checks.expect(all(length == ACQUIRE_TIMEOUT and relaunches >= 3 for length, relaunches in spells),
+                  f"each ACQUIRE stay relaunches and ends at its time-out, {ACQUIRE_TIMEOUT} cycles ({spells})")
+    dead = [row["vc"] for row in bench.trace if row["state"] == ACQUIRE and row["cp_en"]]
+    checks.expect(dead and max(dead) < level, f"vc under {level:.2f} V while pumping in ACQUIRE "
+                  f"({max(dead) if dead else math.nan:.3f} V at most)")
+    if took is not None:
+        record("dying_launch_to_cal_fail_ns", took)
+    bench.finish()
+
+
+@cocotb.test()
+async def timeout_across_relaunches(dut):
+    """The feedback is lost 5 cycles after the ACQUIRE entry of a cold start and returns 25 cycles later: the
+    time-out still counts from the entry, so ACQUIRE ends 40 cycles after it and the second search locks."""
+    bench = Bench(dut, parameters("tt"))
+    await bench.start()
+    entered = await bench.until(lambda: bench.state() == ACQUIRE, SETTLE_NS)
+    entry, band = now(), int(dut.band.value)
+    await bench.cycles(4)
+    bench.feedback = False
+    await bench.cycles(25)
+    bench.feedback = True
+    left = await bench.until(lambda: bench.state() != ACQUIRE, 5000)
+    checks = bench.checks
+    checks.expect(entered is not None and bench.state() == CALIBRATE,
+                  f"ACQUIRE ends in a new search ({NAMES[bench.state()]})")
+    checks.expect(left is not None and abs(now() - entry - ACQUIRE_TIMEOUT * CLOCK_NS) < 1,
+                  f"ACQUIRE left {ACQUIRE_TIMEOUT} cycles after its entry ({now() - entry:.0f} ns)")
+    took = await bench.until(lambda: bench.state() == LOCKED, SETTLE_NS)
+    spells = bench.acquire_spells()
+    checks.expect(spells and spells[0][1] >= 2, f"relaunches in the first ACQUIRE stay ({spells})")
+    checks.expect(took is not None and int(dut.band.value) == band and bench.visits(CALIBRATE) == 2,
+                  f"LOCKED after the second search on band {band} ({took} ns, band {int(dut.band.value)})")
+    await bench.cycles(20)
+    bench.finish()
+
+
+async def acquisition(dut, ratio, name):
+    parameters_ = parameters("tt", gear_ratio=ratio)
+    bench = Bench(dut, parameters_)
+    await bench.start()
+    took = await bench.until(lambda: bench.state() == LOCKED, SETTLE_NS)
+    await bench.cycles(40)
+    checks = bench.checks
+    pumping = [row for row in bench.trace if row["cp_en"]]
+    acquiring = [row["gear"] for row in pumping if row["state"] == ACQUIRE]
+    holding = [row["gear"] for row in pumping if row["state"] == LOCKED]
+    checks.expect(acquiring and all(acquiring), f"gear on in every ACQUIRE period with the pump on "
+                  f"({sum(acquiring)} of {len(acquiring)})")
+    checks.expect(holding and not any(holding), f"gear off in every LOCKED period ({sum(holding)} of "
+                  f"{len(holding)} on)")
+    checks.expect(took is not None and took <= LOCK_LIMIT_NS and bench.state() == LOCKED,
+                  f"gear ratio {ratio}: LOCKED within {LOCK_LIMIT_NS} ns and held ({took} ns)")
+    locked = [abs(row["error"]) for row in bench.trace if row["state"] == LOCKED]
+    checks.expect(locked and max(locked[-40:]) < parameters_.window,
+                  f"gear ratio {ratio}: model error inside the window in the LOCKED gear "
+                  f"({max(locked[-40:]) * 1e12 if locked else math.nan:.1f} ps at most over the last 40 periods)")
+    time = np.array([row["time"] for row in bench.trace])
+    error = np.array([row["error"] for row in bench.trace])
+    settled = model.settled_at(time, error, parameters_.window) - bench.release
+    # each pumping period's vc step against the ungeared charge of the pair before it
+    steps = [(row["vc"] - previous["vc"]) * parameters_.capacitance / parameters_.pump_charge(previous["error"])
+             for previous, row in zip(bench.trace, bench.trace[1:])
+             if row["state"] == ACQUIRE and row["cp_en"] and previous["cp_en"] and not row["preset"]
+             and abs(previous["error"]) > 2 * parameters_.window]
+    factor = float(np.median(steps)) if steps else math.nan
+    checks.expect(len(steps) >= 4 and abs(factor - ratio) < 0.01 * ratio,
+                  f"gear ratio {ratio}: ACQUIRE's vc steps are {factor:.3f} times the ungeared pump charge "
+                  f"(median of {len(steps)} periods, {min(steps, default=math.nan):.3f} to "
+                  f"{max(steps, default=math.nan):.3f})")
+    checks.expect(bench.visits(CALIBRATE) == 1 and bench.visits(ACQUIRE) == 1, "one search, one acquisition")
+    dut._log.info("gear ratio %.1f: LOCKED after %s ns, error inside %.0f ps from %.0f ns", ratio, took,
+                  parameters_.window * 1e12, settled)
+    if took is not None:
+        record(f"lock_time_gear_{name}_ns", took)
+        record(f"settled_gear_{name}_ns", settled)
+    bench.finish()
+
+
+@cocotb.test()
+async def acquisition_gear_on(dut):
+    """Cold start at tt with the plan's gear ratio (the parameter set's), gear on in ACQUIRE, off in LOCKED."""
+    await acquisition(dut, parameters("tt").gear_ratio, "on")
+
+
+@cocotb.test()
+async def acquisition_gear_off(dut):
+    """Cold start at tt with a gear ratio of 1, as the pump is built today."""
+    await acquisition(dut, 1.0, "off")
+
+
+@cocotb.test()
+async def controller_agreement_relaunch(dut):
+    """model.Controller against the RTL through relaunches, a time-out, cal_fail and a CTRL restart."""
+    bench = Bench(dut, parameters("tt"), shadow=True)
+    await bench.lock()
+    bench.feedback = False
+    await bench.until(lambda: bench.state() == FAIL, 10000)
+    await bench.cycles(10)
+    bench.feedback = True
+    await bench.apb(CTRL, 0x3)
+    await bench.until(lambda: bench.state() == ACQUIRE, SETTLE_NS)
+    await bench.cycles(6)
+    bench.feedback = False
+    await bench.cycles(20)
+    bench.feedback = True
+    await bench.until(lambda: bench.state() == LOCKED, SETTLE_NS)
+    await bench.cycles(10)
+    first = bench.mismatches[:3]
+    checks = bench.checks
+    checks.expect(bench.state() == LOCKED and bench.visits(FAIL) == 1, f"cal_fail, then LOCKED after the restart "
+                  f"({NAMES[bench.state()]})")
+    checks.expect(not bench.mismatches, f"model.Controller agrees with the RTL in all {bench.compared} cycles "
+                  f"({len(bench.mismatches)} differ, first {first})")
     bench.finish()
