@@ -34,10 +34,12 @@ BAND0_SETTLE = 10e-9
 BAND_SETTLE = 20e-9
 CAPACITANCE_STEP = 0.05
 SINGLE_SPAN = 1e-3
+# the pump as built has no gear slices
+BUILT_GEAR_RATIO = 1.0
 SOURCE = ("phase-domain model (modulophase/model.py) on parameters that this run measured from schematic "
           "block simulations at corner {corner}: line (loaded as in the core), pump and PFD, loop_cap, lock "
           "detector; bands other than the chosen one are measured at the search level only and held flat; the "
-          "acquisition gear's ratio is the plan's design value, since no geared pump is simulated yet")
+          "pump has no gear slices yet, so both gears run on the same current")
 # near-lock decks after the preset-level one; the first always runs, the others until two points bracket the lock
 LOCK_ATTEMPTS = 3
 # the fastest band last, since a launch that dies before lap 8 leaves the lap counter at c = 7
@@ -322,7 +324,7 @@ def main():
         "search_level": levels["search"],
         "preset_time_constant": time_constant,
         "missing_reference_step": step,
-        "gear_ratio": model.DESIGN_GEAR_RATIO,
+        "gear_ratio": BUILT_GEAR_RATIO,
         "source": SOURCE.format(corner=CORNER),
     }
     parameters = model.Parameters.from_mapping(mapping)
@@ -512,7 +514,7 @@ def cycles():
         "search_level": search,
         "preset_time_constant": max(value[1] for value in presets.values()),
         "missing_reference_step": missing_step,
-        "gear_ratio": model.DESIGN_GEAR_RATIO,
+        "gear_ratio": BUILT_GEAR_RATIO,
         "source": SOURCE.format(corner=CORNER),
     }
     parameters = model.Parameters.from_mapping(mapping)
