@@ -40,8 +40,10 @@ EDGE = 40e-12
 SWEEP = bool(os.environ.get("LINE_SWEEP"))
 WORKERS = int(os.environ.get("LINE_WORKERS", "8")) if SWEEP else 1
 CODE = 37
-# a 20 ps largest step lost the ring's pulse after one lap
-STEP_LIMIT = "5p"
+# the truncation-error control sets the step, under a ceiling for the idle start; on the fast-end deck at tt half
+# the tolerance moved no tap 16 rise by more than 0.26 ps, for 21 % more points
+TOLERANCE = 0.3
+CEILING = 50e-12
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 TAP_NAMES = [f"tap{k}" for k in range(1, TAPS + 1)]
 VTOI_NETS = ["i_main", "i_skip", "xvtoi.bias", "xvtoi.center", "xvtoi.source_main", "xvtoi.source_skip"]
@@ -122,7 +124,7 @@ def guess(band, vc):
     return scale * (52e-12 + 9e-12 * band) * (1 + 0.45 * (vc - FAST_VC) / (SLOW_VC - FAST_VC))
 
 
-def deck(schedule, stop, preset):
+def deck(schedule, stop, preset, tolerance=TOLERANCE, ceiling=CEILING):
     codes = " ".join(f"code{k}" for k in range(7))
     return f"""
 vcc vcc 0 pwl(0 0 {RAMP} {{vcc}})
@@ -161,8 +163,7 @@ xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
 
 .ic {" ".join(f"v({node})={value:.5f}" for node, value in preset.items())}
 .save {saved()}
-.option klu
-.tran 0.5p {stop:.5e} 0 {STEP_LIMIT} uic
+{ngspice.stepping(tolerance, ceiling, stop)}
 """
 
 

@@ -19,12 +19,14 @@ LAPS = 8
 BANDS = 4
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 LINE_SETTLE = line.SETTLE
-# line decks take the steps that a tight error tolerance allows; against the line bench's 5 ps ceiling a 50 ps
-# ceiling moved 128 tD by 5 ps in band 2 at 0.40 V, tt, with 40 % of the points, but the four-band deck with
-# it stopped with a time step too small in the reference gate's enable transistor at tt and ss
-TOLERANCE = 0.1
-CEILING = "25p"
-RAMP_PIECES = 20
+# line decks take the line bench's step settings, since 128 tD is tap 16's rise in lap 8 that the line bench
+# checks against half the tolerance
+LINE_TOLERANCE = line.TOLERANCE
+LINE_CEILING = line.CEILING
+# the loop capacitor, capacitance, detector and settling decks: the error control sets the step under a ceiling
+TOLERANCE = 0.3
+SLOW_CEILING = 100e-12
+DETECTOR_CEILING = 50e-12
 # launches in one deck are spaced so that lap 8 has left tap 16 before the band changes
 LAUNCH_LEAD = 0.2e-9
 SWITCH_MARGIN = 0.3e-9
@@ -81,7 +83,7 @@ class Launches(line.Schedule):
 def line_deck(name, vc, bands):
     """One line deck; returns per launch its band, 128th edge against gated_main (s) and tap 16 rises."""
     schedule = Launches(vc, bands)
-    text = stepping(line.deck(schedule, schedule.time, line.vtoi_preset(name, vc)))
+    text = line.deck(schedule, schedule.time, line.vtoi_preset(name, vc), LINE_TOLERANCE, LINE_CEILING)
     data = line.simulated(name, text)
     points, seconds = ngspice.statistics(name)
     run = dict(zip(line.PROBES, [data[key] for key in data if key != "time"]))
@@ -108,21 +110,6 @@ def line_deck(name, vc, bands):
     return found, points, seconds
 
 
-def stepping(text):
-    """A line deck with its supply ramp in short pieces and its time step set by a tight error tolerance."""
-    ramp = " ".join(f"{line.RAMP * k / RAMP_PIECES:.4e} {{{{{{supply}}*{k / RAMP_PIECES:.3f}}}}}"
-                    for k in range(RAMP_PIECES + 1))
-    for supply in ("vcc", "vdd"):
-        plain = f"pwl(0 0 {line.RAMP} {{{supply}}})"
-        if plain not in text:
-            raise ValueError(f"the line deck's {supply} ramp is not {plain}")
-        text = text.replace(plain, f"pwl({ramp.format(supply=supply)})")
-    text, count = re.subn(r"(?m)^\.tran 0\.5p (\S+) 0 \S+ uic$", rf".tran 0.5p \1 0 {CEILING} uic", text)
-    if count != 1 or ".option klu" not in text:
-        raise ValueError("the line deck's analysis lines are not as expected")
-    return text.replace(".option klu", f".option klu trtol={TOLERANCE}")
-
-
 def vc_loads(vc_net="vc"):
     """What the core hangs on vc besides the loop capacitor: the idle pump, vtoi's gate and the wire."""
     return "\n".join([f"xpump idle idle cp_en {vc_net} vdd 0 charge_pump",
@@ -143,7 +130,7 @@ def loop_cap_run():
             pump.control("preset", points["preset"]), pump.control("search", points["search"]),
             "xcap vc preset search vdd 0 loop_cap",
             ".ic v(vc)=0",
-            f".tran 10p {end:.4e} 0 100p"]
+            ngspice.stepping(TOLERANCE, SLOW_CEILING, end, first=10e-12, uic=False)]
     run = ngspice.run("loop_cap", "\n".join(body), ["v(vc)"])
     time, vc = run["time"], run["v(vc)"]
     found = {}
@@ -162,7 +149,7 @@ def capacitance_run(low, high):
             "xcap vc preset search vdd 0 loop_cap",
             f"vstep feed 0 pwl(0 {low:.4f} {step:.4e} {low:.4f} {step + 50e-12:.4e} {high:.4f})",
             "xfeed feed vc 0 rppd w=1u l=4u",
-            f".tran 10p {end:.4e} 0 100p"]
+            ngspice.stepping(TOLERANCE, SLOW_CEILING, end, first=10e-12, uic=False)]
     run = ngspice.run("capacitance", "\n".join(body), ["v(vc)", "i(vstep)"])
     return measure.step_capacitance(run["time"], -run["i(vstep)"], run["v(vc)"], step - 1e-9, end)
 
@@ -185,7 +172,7 @@ def detector_run(name, offsets):
             "xpfd ref fb arm cp_en line_reset up dn vdd 0 pfd",
             "xdetector ref fb flag_clr early late ref_seen fb_seen vdd 0 lock_detector"]
     body += [f"xwire_{net} {net} 0 cparasitic c=5f" for net in ("ref", "fb", "up", "dn")]
-    body.append(f".tran 5p {end:.4e} 0 50p")
+    body.append(ngspice.stepping(TOLERANCE, DETECTOR_CEILING, end, first=5e-12, uic=False))
     run = ngspice.run(name, "\n".join(body), ["v(early)", "v(late)", "v(ref_seen)", "v(fb_seen)"])
     time = run["time"]
     level = pump.vdd() / 2
@@ -605,8 +592,9 @@ LATE_ENOUGH = 60e-12
 NEAR_DECKS = 3
 # the fit is used this far past the highest measured vc and no further
 FIT_REACH = 0.02
-# time step ceiling of the settling run; the behavioural line's edges are smooth functions of its phase
-SETTLE_STEP = "10p"
+# time step ceiling of the settling run; the behavioural line's edges are smooth functions of its phase. XSPICE
+# devices cut a trtol over 1 to 1, and this run's tolerance is under it
+SETTLE_STEP = 10e-12
 # phase integrators: volts a cell delay, and the launch slots taken in turn
 PHASE_SCALE = 0.01
 # a slot starts where the pulse passes a third of its swing, so a pulse former still settling starts none;
@@ -638,7 +626,7 @@ def settle_line_deck(name, vc, bands, timed=False):
     """A model bench line deck that also keeps the launch chain's inputs, the counter's outputs and single-ended
     levels; returns per launch the line deck record and, for a whole launch, its timing."""
     schedule = Launches(vc, bands)
-    text = stepping(line.deck(schedule, schedule.time, line.vtoi_preset(name, vc)))
+    text = line.deck(schedule, schedule.time, line.vtoi_preset(name, vc), LINE_TOLERANCE, LINE_CEILING)
     extra = " ".join(sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(SETTLE_EXTRA.values())))))
     if text.count("\n.save ") != 1:
         raise ValueError("the line deck's save line is not as expected")
@@ -995,9 +983,7 @@ xslice_n vcc slice_n 0 rppd w=1u l=4u
 
 {loop.preset_lines(held, start, "xdut.")}
 .save {" ".join(saves)}
-* XSPICE devices cut trtol to 1 unless told otherwise, which slows the transistor blocks several times
-.option klu xtrtol=7
-.tran 0.5p {stop:.5e} 0 {SETTLE_STEP} uic
+{ngspice.stepping(TOLERANCE, SETTLE_STEP, stop)}
 """
 
 

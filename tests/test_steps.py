@@ -1,0 +1,57 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import line  # noqa: E402
+import model as blocks  # noqa: E402
+from modulophase import ngspice  # noqa: E402
+
+
+def analysis(text):
+    """The options and transient lines of a deck's text."""
+    return [row for row in text.split("\n") if re.match(r"\s*\.(option|tran)\b", row)]
+
+
+def test_line_deck_steps_under_the_charge_tolerance():
+    schedule = line.single_deck(0, line.FAST_VC)
+    text = line.deck(schedule, 40e-9, {"vc": line.FAST_VC})
+    assert analysis(text) == [".option klu chgtol=1e-17 trtol=0.3", ".tran 5e-13 4.000000e-08 0 5e-11 uic"]
+    tighter = line.deck(schedule, 40e-9, {"vc": line.FAST_VC}, 0.15, 25e-12)
+    assert analysis(tighter) == [".option klu chgtol=1e-17 trtol=0.15", ".tran 5e-13 4.000000e-08 0 2.5e-11 uic"]
+
+
+def test_model_line_decks_take_the_line_bench_settings():
+    schedule = blocks.Launches(0.5, blocks.SEARCH_ORDER)
+    text = line.deck(schedule, schedule.time, {"vc": 0.5}, blocks.LINE_TOLERANCE, blocks.LINE_CEILING)
+    assert analysis(text) == ngspice.stepping(line.TOLERANCE, line.CEILING, schedule.time).split("\n")
+
+
+class Deck(Exception):
+    pass
+
+
+@pytest.fixture
+def captured(monkeypatch):
+    """Stop each bench run at ngspice and hand back the deck body it was given."""
+    def run(name, body, probes, *arguments, **options):
+        raise Deck(body)
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+@pytest.mark.parametrize("call, ceiling, first", [
+    (lambda: blocks.loop_cap_run(), "1e-10", "1e-11"),
+    (lambda: blocks.capacitance_run(0.45, 0.5), "1e-10", "1e-11"),
+    (lambda: blocks.detector_run("window", [-20e-12, 20e-12]), "5e-11", "5e-12"),
+])
+def test_model_decks_step_under_the_charge_tolerance(captured, call, ceiling, first):
+    with pytest.raises(Deck) as deck:
+        call()
+    lines = analysis(str(deck.value))
+    assert len(lines) == 2
+    assert lines[0] == ".option klu chgtol=1e-17 trtol=0.3"
+    words = lines[1].split()
+    assert words[1] == first and words[3:] == ["0", ceiling]
