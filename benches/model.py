@@ -106,6 +106,8 @@ def line_deck(name, vc, bands):
                                  f"laps at tap 16, too few to fit its 128 tD") from None
             LOG.append(f"{name}: the launch in band {entry['band']} made {entry['laps']} laps at tap 16; its 128 tD "
                        f"is the straight fit of its tap 16 rises taken to lap {LAPS}")
+        LOG.append(f"{name}: band {record['band']}: {record['laps']} laps at tap 16, 128 tD "
+                   f"{record['edge128'] * 1e9:.4f} ns")
         found.append(record)
     return found, points, seconds
 
@@ -138,6 +140,8 @@ def loop_cap_run():
         stop = steps[index + 1][0] if index + 1 < len(steps) else end
         level = float(np.interp(stop - 1e-9, time, vc))
         found[f"{name}{index}"] = (level, measure.settling_time_constant(time, vc, start, stop, level))
+    LOG.append("loop_cap: " + ", ".join(f"{name} {level:.4f} V (time constant {constant * 1e9:.2f} ns)"
+                                        for name, (level, constant) in found.items()))
     return found
 
 
@@ -207,7 +211,9 @@ def window():
     for offset, flag in zip(fine, flags):
         side, column = ("early", 0) if offset < 0 else ("late", 1)
         found[side].append((abs(offset), flag[column]))
-    return {side: measure.flag_threshold(*zip(*sorted(set(points)))) for side, points in found.items()}
+    thresholds = {side: measure.flag_threshold(*zip(*sorted(set(points)))) for side, points in found.items()}
+    LOG.append(f"lock detector window: early {thresholds['early'] * 1e12:.1f} ps, late {thresholds['late'] * 1e12:.1f} ps")
+    return thresholds
 
 
 def searched_band(search, window_found):
@@ -1075,5 +1081,6 @@ if __name__ == "__main__":
         main()
     except (ngspice.SimulationError, ValueError) as failure:
         print("\n".join(LOG), file=sys.stderr)
+        print(f"bench_cpu_minutes = {ngspice.usage()['bench_cpu_minutes']:.4g}", file=sys.stderr)
         print(f"{sys.argv[1] if len(sys.argv) > 1 else 'model'} bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
