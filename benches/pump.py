@@ -23,6 +23,9 @@ ATTEMPTS = 3
 PAIR_START = 3e-9
 ARM_FIRST = 1e-9
 VC_START = 0.6
+# step control: ngspice's truncation-error tolerance sets the step on the edges, the ceiling in the quiet stretches
+TOLERANCE = float(os.environ.get("PUMP_TOLERANCE", "1"))
+CEILING = float(os.environ.get("PUMP_CEILING", "50e-12"))
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -59,6 +62,20 @@ def control(name, points):
                       f"x{name}_buf {name} {name}_src vdd 0 sg13g2_buf_1"])
 
 
+# every deck this bench ran, in order
+DECKS = []
+
+
+def simulate(name, body, probes):
+    DECKS.append(name)
+    return ngspice.run(name, body, probes)
+
+
+def analysis(stop):
+    """Options and transient line of every pump deck, from its operating point."""
+    return ngspice.stepping(TOLERANCE, CEILING, stop, uic=False)
+
+
 def supplies():
     return "\n".join([f'.include "{STDCELL}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"])
 
@@ -92,10 +109,10 @@ def static_run(name, points):
     for index, (vc, offset) in enumerate(points):
         body.append(chain(index, refs, [rise + offset for rise in refs], arms, f"vc{index}"))
         body.append(f"vhold{index} vc{index} 0 {vc}")
-    body.append(f".tran 10p {end + 0.2e-9:.6e}")
+    body.append(analysis(end + 0.2e-9))
     probes = [f"i(vhold{index})" for index in range(len(points))] + \
         [f"v({net}{index})" for index in range(len(points)) for net in ("up", "dn")]
-    run = ngspice.run(name, "\n".join(body), probes)
+    run = simulate(name, "\n".join(body), probes)
     time = run["time"]
     level = vdd() / 2
     results = []
@@ -160,9 +177,8 @@ def mismatch():
             control("dn", [(dn_start, 1), (dn_start + length, 0)])]
     for index, vc in enumerate(MISMATCH_POINTS):
         body += [f"xpump{index} up dn cp_en vc{index} vdd 0 charge_pump", f"vhold{index} vc{index} 0 {vc}"]
-    # 5 ps steps on the edges; the long quiet stretches may take up to 50 ps
-    body.append(f".tran 5p {dn_start + 10e-9:.6e} 0 50p")
-    run = ngspice.run("mismatch", "\n".join(body), [f"i(vhold{index})" for index in range(len(MISMATCH_POINTS))])
+    body.append(analysis(dn_start + 10e-9))
+    run = simulate("mismatch", "\n".join(body), [f"i(vhold{index})" for index in range(len(MISMATCH_POINTS))])
     time = run["time"]
     results = []
     for index, vc in enumerate(MISMATCH_POINTS):
@@ -184,9 +200,9 @@ def missing_reference():
             chain("", refs[:2], fbs, arms, "vc"),
             "xloop vc preset 0 vdd 0 loop_cap",
             f".ic v(vc)={VC_START}",
-            f".tran 10p {end + 0.2e-9:.6e}"]
+            analysis(end + 0.2e-9)]
     probes = ["v(vc)", "v(up)", "v(dn)", "v(ref_p)-v(ref_n)", "v(ref)"]
-    run = ngspice.run("missing_reference", "\n".join(body), probes)
+    run = simulate("missing_reference", "\n".join(body), probes)
     time = run["time"]
     level = vdd() / 2
     before = float(np.interp(refs[2] - 1e-9, time, run["v(vc)"]))
@@ -232,6 +248,9 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(where)
+    for name in DECKS:
+        points, seconds = ngspice.statistics(name)
+        print(f"deck {name}: {points} time points, {seconds:.2f} CPU seconds")
 
 
 if __name__ == "__main__":
