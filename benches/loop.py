@@ -24,8 +24,11 @@ BAND = int(os.environ.get("LOOP_BAND", "2"))
 # the first error rises about 8.7 ps a mV of vc in band 2 at tt; with the dummy launch gate, vc held at
 # 0.4808 V gives a first error of about +124 ps
 VC_HELD = float(os.environ.get("LOOP_VC_HELD", "0.4808"))
-# time step ceiling; 8 and 10 ps move the 128th edges by up to 7 and 16 ps against 5 ps, 15 ps loses the pulse
-STEP = 5e-12
+# step control: the truncation-error tolerance sets the step while the line runs, the ceiling in the quiet
+# start; over four periods trtol 3 came within 1.0 ps of trtol 1.5, trtol 4 1.3 ps off trtol 2, and trtol 5
+# stopped with a time step too small at line_reset's release
+TOLERANCE = float(os.environ.get("LOOP_TOLERANCE", "3"))
+CEILING = float(os.environ.get("LOOP_CEILING", "50e-12"))
 CODE = 37
 SETTLED_PERIODS = 8
 # a fixture file of behavioural blocks, for closing the loop before the transistor blocks exist
@@ -78,8 +81,7 @@ xvtoi vc i_main i_skip vcc vdd 0 vtoi
 xwire_vc vc 0 cparasitic c=5f
 {preset_lines(held, start, "")}
 .save v(vc)
-.option klu
-.tran 0.5p {stop:.3g} 0 10p uic
+{analysis(stop)}
 """
 
 
@@ -152,14 +154,19 @@ def saves(probes):
     return ".save " + " ".join(sorted({found for probe in probes for found in re.findall(r"[vi]\([\w.]+\)", probe)}))
 
 
+def analysis(stop):
+    """Options and transient line of every loop deck."""
+    return ngspice.stepping(TOLERANCE, CEILING, stop)
+
+
 def deck(stop, start, probes):
     return core_deck(control_levels(), FIRST_REFERENCE, PERIOD, preset_lines(VC_HELD, start, "xdut."),
-                     saves(probes), f".tran 0.5p {stop} 0 {STEP:.3g} uic")
+                     saves(probes), analysis(stop))
 
 
 def core_deck(levels, first_reference, period, initial, save, analysis):
     """The whole core with its bench: reference and controls through kit buffers, slice loads, and the
-    initial conditions, saves and analysis line given."""
+    initial conditions, saves and analysis lines given."""
     net = control_nets(levels)
     inputs = " ".join(net[name] for name in ["band0", "band1", "preset", "search", "cp_en", "line_reset", "flag_clr"])
     codes = " ".join(net[f"code{k}"] for k in range(7))
@@ -187,7 +194,6 @@ xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
 * preset voltages; the kit's cap_cmim holds its charge on an inner node behind 55 mohm
 {initial}
 {save}
-.option klu
 {analysis}
 """
 
@@ -210,13 +216,30 @@ def main():
     references = edges(time, wave["reference"], FIRST_REFERENCE)
     feedbacks = edges(time, wave["feedback"], FIRST_REFERENCE)
     reference_times, errors = measure.pair_edges(references, feedbacks, end=time[-1])
-    if errors.size < SETTLED_PERIODS + 1:
-        raise SystemExit(f"loop: {errors.size} paired edges, fewer than {SETTLED_PERIODS + 1}")
-    first = errors[np.nonzero(reference_times > CP_ENABLE)[0][0]]
-    error, wander = measure.settled_error(errors, SETTLED_PERIODS)
     folder = ngspice.work_folder("loop")
     np.savetxt(folder / "lock.txt", np.column_stack([reference_times, errors]),
                header="launch edge (s), 128th edge minus launch (s)")
+
+    # step figures first, so that a short run for a step check still gives them
+    points, seconds = ngspice.statistics("loop")
+    start_points, _ = measure.time_points(time, time[0], SETTLE)
+    _, running_density = measure.time_points(time, FIRST_REFERENCE, time[-1])
+    print(f"trtol = {TOLERANCE:g}")
+    print(f"step_ceiling_ps = {CEILING * 1e12:g}")
+    print(f"points = {points}")
+    print(f"start_points = {start_points}")
+    print(f"running_points_per_ns = {running_density * 1e-9:.1f}")
+    print(f"cpu_minutes = {seconds / 60:.2f}")
+    print(f"ms_per_point = {seconds / points * 1e3:.3f}")
+    print(f"points_per_period = {points / ((time[-1] - time[0]) / PERIOD):.0f}")
+    print("paired errors (ps): " + ", ".join(f"{value * 1e12:.2f}" for value in errors))
+    for name, value in ngspice.usage().items():
+        print(f"{name} = {value:.2f}")
+    if errors.size < SETTLED_PERIODS + 1:
+        raise SystemExit(f"loop: {errors.size} paired edges, fewer than {SETTLED_PERIODS + 1}")
+    first = errors[np.nonzero(reference_times > CP_ENABLE)[0][0]]
+    error, _ = measure.settled_error(errors, SETTLED_PERIODS)
+    wander, change = measure.settling(errors, SETTLED_PERIODS)
     grid = np.arange(time[0], time[-1], 100e-12)
     np.savetxt(folder / "vc.txt", np.column_stack([grid, np.interp(grid, time, wave["vc"])]),
                header="time (s), vc (V)")
@@ -239,7 +262,6 @@ def main():
     dnl, inl = measure.dnl_inl(steps)
     dummies = edges(time, wave["dummy"], FIRST_REFERENCE)
     dummies = dummies[(dummies > start) & (dummies < stop + PERIOD / 4)]
-    points, seconds = ngspice.statistics("loop")
 
     print(f"vc_preset_v = {preset_vc:.4f}")
     print(f"vc_release_v = {np.interp(SETTLE, time, wave['vc']):.4f}")
@@ -247,6 +269,7 @@ def main():
     print(f"settled_error_ps = {abs(error) * 1e12:.3f}")
     print(f"settled_error_signed_ps = {error * 1e12:.3f}")
     print(f"wander_ps = {wander * 1e12:.3f}")
+    print(f"last_change_ps = {change * 1e12:.3f}")
     print(f"laps = {measure.worst_count(laps, 8)}")
     print(f"slice_edges = {measure.worst_count(slices, 1)}")
     print(f"vc_settled_v = {np.mean(wave['vc'][window]):.4f}")
@@ -257,11 +280,6 @@ def main():
     print(f"inl_lsb = {inl:.4f}")
     print(f"launch_gate_ps = {measure.gate_delay(gated, launches) * 1e12:.3f}")
     print(f"dummy_gate_ps = {measure.gate_delay(dummies, launches) * 1e12:.3f}")
-    print(f"cpu_minutes = {seconds / 60:.2f}")
-    print(f"ms_per_point = {seconds / points * 1e3:.3f}")
-    print(f"points_per_period = {points / ((time[-1] - time[0]) / PERIOD):.0f}")
-    for name, value in ngspice.usage().items():
-        print(f"{name} = {value:.2f}")
     if laps.size != SETTLED_PERIODS or np.any(laps != 8):
         raise SystemExit(f"loop: tap 16 rises per settled period {laps.tolist()}, not 8 in each of {SETTLED_PERIODS}")
 

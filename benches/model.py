@@ -461,7 +461,7 @@ def core_periods(band, vc, period):
     first = loop.FIRST_REFERENCE
     stop = first + CYCLE_PERIODS * period + period / 2 + 1e-9
     text = loop.core_deck(loop.control_levels(band=band), first, period, loop.preset_lines(vc, start, "xdut."),
-                          loop.saves(CORE_PROBES.values()), f".tran 0.5p {stop:.5e} 0 {loop.STEP:.3g} uic")
+                          loop.saves(CORE_PROBES.values()), loop.analysis(stop))
     data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=120, vce=False)
     wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
     wave["time"] = data["time"]

@@ -47,6 +47,9 @@ def main():
         print(f"pair{index}_expected_ns = {want * 1e9:.4f}")
         print(f"pair{index}_down_minus_up_ns = {got * 1e9:.4f}")
     print(f"wrong_pairs = {int(np.count_nonzero(wrong))}")
+    print(f"trtol = {loop.TOLERANCE:g}")
+    print(f"step_ceiling_ps = {loop.CEILING * 1e12:g}")
+    print(f"points = {points}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     print(f"ms_per_point = {seconds / points * 1e3:.3f}")
     for name, value in ngspice.usage().items():

@@ -561,3 +561,23 @@ def vc_for_delay(coefficients, target, low, high):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def settling(errors, periods=8):
+    """Wander (largest minus smallest) of the last periods paired errors, and the last period's change."""
+    (errors,) = _vectors(errors)
+    if periods < 2 or errors.size < periods:
+        raise ValueError(f"{errors.size} paired edges, fewer than {max(periods, 2)}")
+    last = errors[-periods:]
+    return float(np.max(last) - np.min(last)), float(errors[-1] - errors[-2])
+
+
+def time_points(time, start, stop):
+    """Time points of a run from start up to stop, and how many that is a second of simulated time."""
+    (time,) = _vectors(time)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the time points must rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    count = int(np.count_nonzero((time >= start) & (time < stop)))
+    return count, count / (stop - start)

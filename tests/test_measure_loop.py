@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+from modulophase import measure
+
+
+def test_settling_known_answer():
+    errors = np.array([123.4, 99.6, 81.6, 40.0, 30.0, 25.0, 21.0, 19.4, 17.6, 16.1]) * 1e-12
+    wander, change = measure.settling(errors, periods=4)
+    assert wander == pytest.approx(4.9e-12)
+    assert change == pytest.approx(-1.5e-12)
+
+
+def test_settling_window_is_the_last_periods():
+    errors = np.array([100.0, 10.0, 12.0, 11.0]) * 1e-12
+    assert measure.settling(errors, periods=3)[0] == pytest.approx(2e-12)
+    assert measure.settling(errors, periods=4)[0] == pytest.approx(90e-12)
+
+
+def test_settling_change_keeps_its_sign_in_both_orders():
+    rising = np.array([10.0, 12.0, 15.0]) * 1e-12
+    wander, change = measure.settling(rising, periods=3)
+    assert (wander, change) == pytest.approx((5e-12, 3e-12))
+    wander, change = measure.settling(rising[::-1], periods=3)
+    assert (wander, change) == pytest.approx((5e-12, -2e-12))
+
+
+@pytest.mark.parametrize("errors, periods", [
+    ([1e-12] * 3, 4), ([1e-12] * 3, 1), ([], 2), ([1e-12, float("nan")], 2), ([[1e-12, 2e-12]], 2),
+])
+def test_settling_refuses_garbled_input(errors, periods):
+    with pytest.raises(ValueError):
+        measure.settling(errors, periods)
+
+
+def test_time_points_counts_a_window():
+    # 1 ps steps for 30 ns, then 10 ps steps to 60 ns
+    time = np.concatenate([np.arange(30000) * 1e-12, 30e-9 + np.arange(3001) * 10e-12])
+    count, density = measure.time_points(time, 0.0, 30e-9)
+    assert count == 30000
+    assert density == pytest.approx(1e12, rel=1e-9)
+    count, density = measure.time_points(time, 30e-9, 60e-9)
+    assert count == 3000
+    assert density == pytest.approx(1e11, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, start, stop", [
+    ([0.0, 1.0, 2.0], 1.5, 1.0), ([0.0, 1.0, 2.0], -1.0, 1.0), ([0.0, 1.0, 2.0], 0.0, 3.0),
+    ([0.0, 2.0, 1.0], 0.0, 1.0), ([0.0, 1.0, 1.0], 0.0, 1.0), ([], 0.0, 1.0), ([0.0, float("nan")], 0.0, 1.0),
+])
+def test_time_points_refuses_garbled_input(time, start, stop):
+    with pytest.raises(ValueError):
+        measure.time_points(time, start, stop)
