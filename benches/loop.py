@@ -17,8 +17,8 @@ DELAY = PERIOD / 128
 SETTLE = 30e-9
 FIRST_REFERENCE = SETTLE + 3e-9
 CP_ENABLE = SETTLE + 1.05e-9
-# paired periods after the first reference; the loop takes about 21 % of the error a period towards a static
-# error near 18 ps, so of a 123 ps start the mean of the last 8 of 14 periods held 31.5 ps and of 17 about 25 ps
+# paired periods after the first reference; at tt the error falls from 123 ps by about 19 % a period at first
+# and 9 % in the 17th (1.6 ps), and each period more costs about 5 % of the run
 PERIODS = int(os.environ.get("LOOP_PERIODS", "17"))
 BAND = int(os.environ.get("LOOP_BAND", "2"))
 # the first error rises about 8.7 ps a mV of vc in band 2 at tt; with the dummy launch gate, vc held at
