@@ -1,0 +1,99 @@
+Step settings
+=============
+
+ngspice's default chgtol (1e-14 C) is far above the charge on a node of a few fF, so with it the
+truncation-error control never acts and the step ceiling alone sets every step, idle stretches included.
+Every transient deck of the benches now takes its options and analysis line from ``ngspice.stepping``:
+chgtol 1e-17 C, a relative tolerance (trtol) and a ceiling for the idle stretches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 58
+
+   * - decks
+     - trtol
+     - ceiling
+     - note
+   * - line bench; the model and hold benches' line decks
+     - 0.3
+     - 50 ps
+     - the model's line decks used trtol 0.1 under 25 ps with the default chgtol, up to 3.2 ps off
+   * - model bench: loop capacitor and capacitance decks
+     - 0.3
+     - 100 ps
+     -
+   * - model bench: detector decks
+     - 0.3
+     - 50 ps
+     -
+   * - settle bench (outside CI)
+     - 0.3
+     - 10 ps
+     - xtrtol=7 dropped; not run on these settings
+   * - loop bench, restart bench, cycles bench (outside CI), the loop bench's vc start decks
+     - 3
+     - 50 ps
+     - trtol 5 stopped the loop deck with a time step too small at 30.55 ns (an output buffer npn13G2)
+   * - pump bench
+     - 1
+     - 50 ps
+     - from the operating point, no uic
+
+Checks against half the tolerance
+---------------------------------
+
+Each setting was run once beside the same deck at half the tolerance, at tt, through ``signoff sim`` on the
+schematic. Points are ngspice's transient time points; CPU seconds were taken on a shared machine and are
+only roughly comparable between rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 10 10 38
+
+   * - deck
+     - settings
+     - points
+     - CPU s
+     - compared figure and largest difference
+   * - line, fast end (band 0, vc 0.30 V)
+     - trtol 0.3, 50 ps
+     - 5,240
+     - 157
+     - every tap 16 rise, within 0.26 ps (lap 7) of trtol 0.15 (6,326 points); delay 48.246 ps, within
+       0.001 ps; laps, runts and widths (0.2 ps) equal
+   * - model, four-band search deck (ff, vc 0.4319 V)
+     - trtol 0.3, 50 ps
+     - 16,918
+     - 650
+     - every tap 16 rise, within 0.062 ps of trtol 0.15; laps equal. The earlier settings (trtol 0.1,
+       25 ps, default chgtol) were up to 3.16 ps off
+   * - model, loop capacitor
+     - trtol 0.3, 100 ps
+     - 5,033
+     - 4.5
+     - preset and search levels within 1.5 uV, time constants within 0.038 ns
+   * - model, coarse detector deck (19 offsets)
+     - trtol 0.3, 50 ps
+     - 26,263
+     - 116
+     - flags identical, flag edges within 0.096 ps
+   * - loop, 4 periods from a +123 ps start (band 2)
+     - trtol 3, 50 ps
+     - 11,530
+     - 583
+     - paired 128th-edge errors within 1.02 ps of trtol 1.5 (15,196 points); the 5 ps ceiling with the
+       default chgtol was within 0.58 ps of trtol 1.5. trtol 4 was 1.32 ps off its half and was not taken
+   * - pump, whole bench
+     - trtol 1, 50 ps
+     - 1,792 to 2,445 a deck
+     - 47
+     - static error within 0.085 ps, reset overlap 0.01 ps, mismatch 0.003 % (tt and ss), Icp and the
+       missing-reference step unchanged, against trtol 0.5. The earlier mismatch deck (10 ps first
+       step, no ceiling) read 0.91 % at tt where the resolved value is 0.56 %
+
+The error control saves the idle starts: 910 points for the loop deck's 30 ns start against 6,028 at the
+5 ps ceiling, and 1,038 for a line deck's. While the line runs it takes about as many points as the 5 ps
+ceiling (193 a ns against 202 in the loop deck), and each accepted point costs more, so the whole loop run
+of 17 periods took 33.9 CPU minutes against 29.8 for the 5 ps ceiling side by side on the same machine.
+The line bench took 7 to 10 CPU minutes a corner and 4.0 to 4.7 a mismatch sample beside two other runs,
+where CI's run of the earlier settings took 21 to 25 and 10 to 11 beside seven.
