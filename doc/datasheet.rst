@@ -130,8 +130,9 @@ every second cycle.
      - the slowest band whose 128th edge is early at the search level is chosen; none gives FAIL
    * - ACQUIRE
      - 2
-     - cp_en low for the first cycle of every entry, then high
-     - 4 clean samples in a row give LOCKED; 40 cycles give a restart of CALIBRATE, the third gives FAIL
+     - cp_en low for the first cycle of every entry, then high; gear
+     - 4 clean samples in a row give LOCKED; 40 cycles from the entry, relaunches included, give a restart
+       of CALIBRATE, the third gives FAIL
    * - LOCKED
      - 3
      - cp_en, locked
@@ -147,7 +148,9 @@ every second cycle.
      - CTRL.restart
 
 A sample with ref_seen high and fb_seen low in ACQUIRE or LOCKED gives line_reset and preset for 2 cycles,
-then ACQUIRE, because the pump drains vc while no 128th edge comes. Three flagged samples in a row in
+then ACQUIRE, because the pump drains vc while no 128th edge comes; such a relaunch does not restart the
+ACQUIRE time-out. gear is high in ACQUIRE and low in every other state; it is to switch on the charge
+pump's extra slices, which are not built yet, so in this version it drives nothing. Three flagged samples in a row in
 ACQUIRE drop cp_en for one cycle, which rearms the PFD after its guard has tripped on a lost reference edge.
 
 .. list-table::

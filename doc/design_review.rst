@@ -250,3 +250,113 @@ table says what the design does about each now.
        ACQUIRE drop it for one cycle, since the guard also trips on an edge lost while ACQUIRE pumps.
      - Logic bench: one missing reference edge in LOCKED and 3, 6 or 9 cycles into ACQUIRE each lock again
        without recalibrating; cp_en low for exactly one cycle at each entry.
+
+Findings on the logic, model and corners
+----------------------------------------
+
+The version with the control logic, the model, the settle and cycles benches and the mended pump was read
+again with its netlists, benches and records, and run once as CI runs it on a clean clone; two findings
+(C7, C8) come from runs, and G1 to G5 from a reading of the plan as amended after it. The table gives the
+state of each finding in this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Code 0 is the 128th edge, so the static error s lands whole in the step from code 0 to code 1, and
+       the line bench's DNL, fitted from gated_main, never sees it (wrap step 53.0 ps at 23.1 ps settled).
+     - serious
+     - DNL and INL at the selector's 128 codes from locked periods of the whole deck, wrap included; s
+       split into the pump's zero and the difference of the feedback and reference paths; the per-slice
+       trim takes it out later.
+     - Not built yet (pending ``code_dnl``). The loop bench prints ``wrap_step_ps`` from gated_main at tt.
+   * - C2
+     - A launch that dies in ACQUIRE after arming the phase detector relaunches every 300 ns for ever:
+       each relaunch cleared the ACQUIRE timer.
+     - serious
+     - dll_ctrl's ACQUIRE time-out (40 cycles) counts from the entry to ACQUIRE across every relaunch; a
+       relaunch presets vc again; the third time-out gives cal_fail. The new ``gear`` output is high in
+       ACQUIRE.
+     - Logic bench cases ``feedback_lost_for_good`` (cal_fail 2900 ns after the loss),
+       ``launch_dies_in_acquire`` (three stays of exactly 40 cycles, then cal_fail),
+       ``timeout_across_relaunches`` and ``controller_agreement_relaunch``; every case checks that no stay in
+       ACQUIRE passes 40 cycles and that every relaunch presets vc. The circuit half, no launch dying
+       anywhere in the range, is pending (``launch_laps``).
+   * - C3
+     - The model's loop gain is about a third of the transistors' (beta 0.076 against 0.21 at tt).
+     - serious
+     - The model takes the pump's charge a period against the pulse width and K from back-to-back
+       launches; beta 0.10 at tt by a larger loop capacitor.
+     - Not built yet (pending ``acquisition_gear`` and ``model_agreement``).
+   * - C4
+     - The line's figures come from one launch after 30 ns of idle at band 0, 0.575 V, where the loop never
+       runs.
+     - serious
+     - Every line figure that the loop and the model stand on from the third of launches one period apart,
+       at the band and vc that the controller picks.
+     - Not built yet (pending ``line_running_figures``).
+   * - C5
+     - At ss the counter's direct lap code reaches tap 12's gate at or after the latch closes.
+     - serious
+     - See G5.
+     - Not built yet (pending ``selector_retimed_codes``).
+   * - C6
+     - The selector and output buffer ran every npn13G2 with selft=0, unrecorded.
+     - moderate
+     - Removed: every device runs the kit's model with its self-heating.
+     - No selft in ``spice/`` (the before-stop check greps for it); the loop and line benches run with it.
+   * - C7
+     - ngspice's default chgtol (1e-14 C) switches its truncation-error control off, so the ceiling alone
+       sets every step.
+     - serious
+     - Every transient deck takes chgtol 1e-17 C with a trtol and a ceiling from ``ngspice.stepping``
+       (Step settings): trtol 0.3 under 50 ps for the line decks, 3 under 50 ps for the whole core, 1
+       under 50 ps for the pump.
+     - ``tests/test_steps.py`` and ``tests/test_ngspice.py`` hold the decks' analysis lines; each setting
+       was run once beside half its tolerance (Step settings, with the figures).
+   * - C8
+     - The loop run started 28 minutes into CI.
+     - moderate
+     - The locked limits list the closed-loop rows first (copied again; no limit changed).
+     - CI's run of this version: the loop run's start and CPU minutes against the wall time (README).
+   * - C9
+     - The typical loop was still settling when its bench stopped.
+     - moderate
+     - Not mended: the loop still runs 17 periods from +123 ps, and its paired error still falls about
+       1.6 ps a period at the end. Four more periods would cost about 7 CPU minutes in CI.
+     - Loop bench at tt prints ``wander_ps`` and ``last_change_ps`` beside ``settled_error_ps``
+       (``measure.settling`` with tests); pending ``loop_settling``.
+   * - G1
+     - A 2x acquisition gear breaks 6.25 MHz at ff.
+     - serious
+     - The largest gear that holds 6.25 MHz at every corner (about 1.4); the model bench prints both gears.
+     - Not built yet (pending ``acquisition_gear``).
+   * - G2
+     - Halving Icp doubles the static error.
+     - serious
+     - beta comes down by a larger loop capacitor, not a smaller Icp.
+     - Not built yet (pending ``acquisition_gear``); the pump bench's static error at every corner and in
+       the samples.
+   * - G3
+     - Acquisition runs on the pump's DC current, not its slope.
+     - serious
+     - The charge a period as a measured function of pulse width, 100 ps to 4 ns, at each corner and gear.
+     - Not built yet (pending ``acquisition_gear``).
+   * - G4
+     - The gear alone does not make the typical loop cheaper.
+     - moderate
+     - The loop run starts first in CI and may take 80 CPU minutes.
+     - CI's run of this version (README). The gear is not built, so the loop still runs in the one gear
+       there is.
+   * - G5
+     - The lap code's margin moves with the pulse width.
+     - serious
+     - Every lap code used at a gate retimed on leading edges, with 100 ps to spare over a lap 8 width from
+       313 to 650 ps.
+     - Not built yet (pending ``selector_retimed_codes``).

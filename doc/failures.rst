@@ -94,12 +94,13 @@ Arm follower over 1.6 V
    this version.
 
 Loop cost of the mended line
-   Open: the switched gate-oxide band capacitors add eight PSP devices to each of the 30 line cells. The
-   whole transistor loop at tt on that line (band 3, vc held at 0.527 V, 17 periods) ran past the loop
-   bench's 100-minute limit without finishing, against 58.4 CPU minutes with cap_cmim band capacitors, so
-   the loop run would end after CI's 120 minutes.
-   The mended line waits for a band capacitor that costs less a time point, or a loop run that needs fewer
-   periods.
+   The mended line's loop run that passed 100 CPU minutes ran on the loop deck that carried a 0 V meter in
+   each block's supplies (see Supply meters in the loop deck), not on the line's own cost. On the deck
+   without meters the mended line ran 17 periods at tt in 31.8 CPU minutes at 54.4 ms a point and 1,612
+   points a period, against 29.8 minutes and 51.0 ms for the line of d986c30 beside it on the same machine
+   (loop bench at the 5 ps ceiling, schematic, outside CI). vc held at 0.527 V starts that line 118 ps
+   early in band 3; 0.549 V gives +125 ps, and a start of +144 ps or later loses the next launch, because
+   tap 16's lap 7 pulse (496 ps wide) then ends too near it.
 
 Launch spacing
    Open: launch_main minus launch_skip is 69.3 ps against a ring step of 61.6 ps at the lock point at tt,
@@ -287,6 +288,12 @@ Pump current read from the samples inside its window
    interpolated (``measure.charge``). The pump mismatch at ss reads 7.0 % instead of 7.8 %, so most of it
    is real.
 
+Mismatch deck without a ceiling
+   The pump bench's mismatch deck ran with a 10 ps first step, no ceiling and ngspice's default chgtol, so
+   the truncation-error control never acted and the steps inside the current window were too coarse: it
+   read 0.91 % at tt and 4.5 % at ss where the deck under chgtol 1e-17, trtol 1 and a 50 ps ceiling reads
+   0.56 % and 5.75 %, within 0.003 % of half that tolerance (pump bench, schematic; Step settings).
+
 Converter delay
    Open: cml2cmos takes 173 ps rising and 208 ps falling at tt. The mirror-load comparator's output
    stage sets it.
@@ -334,6 +341,22 @@ Lock time of the first sequence
 
 Code driven from the wrong register
    An early dll_ctrl drove code0 from CODE4. The logic bench's register case caught it.
+
+Relaunch without end in ACQUIRE
+   dll_ctrl cleared its ACQUIRE timer at every relaunch, and the time-out needs 40 cycles. A launch that
+   dies after arming the phase detector leaves DN on, vc runs to the fast end where the pulse dies sooner,
+   and the first sample without fb relaunches: the controller relaunched every 300 ns for ever with STATUS
+   reading ACQUIRE. The logic bench's model line never lost a pulse, so no case saw it. The timer now
+   counts from the entry to ACQUIRE across relaunches, and the logic bench has a line that loses its pulse
+   for good and one whose launches die below 0.35 V; both end in cal_fail, and the first runs one new band
+   search before it.
+
+Guard step in the acquisition gear
+   Open: with the gear's extra pump slices on, a lost reference edge moves vc by the gear ratio times the
+   step of the LOCKED gear, since the 6 ns guard does not change: the plan's 1.4 times the pump bench's
+   50.7 mV at tt is 71 mV against 60 mV, and the model's guard step scales the same way (model tests). The
+   loop capacitor that brings beta to 0.10
+   roughly halves both steps; it is not built yet.
 
 Closed loop
 -----------
@@ -457,8 +480,9 @@ Settling run cost
    48 CPU minutes at tt without finishing, after 27 minutes of line decks. In 1 ns trial decks with every
    behavioural part held constant, the transistor blocks alone took steps of about 1 ps at about 230 ms a
    point during the power-up, so removing the line saves little a point. Two costs of the behavioural parts
-   were found and fixed: the XSPICE logic set ngspice's truncation tolerance to 1 (the deck now sets
-   xtrtol=7), and a spurious launch during the power-up (a slot now starts only with vcc up and the pulse
+   were found and fixed: the XSPICE logic set ngspice's truncation tolerance to 1 (the deck then set
+   xtrtol=7; with chgtol 1e-17 and trtol 0.3 it now needs none, since ngspice cuts trtol to 1 only from
+   above), and a spurious launch during the power-up (a slot now starts only with vcc up and the pulse
    past a third of its swing). A start-up time step too small went away when the behavioural line reads vc
    through a 1 ps filter. A shorter bias settle and a two-deck band search are the next things to try; the
    bench runs outside CI meanwhile (make settle).
@@ -467,5 +491,10 @@ Supply meters in the loop deck
    Open: with a 0 V source between each supply and every block of dll_core, for each block's current, the
    whole transistor loop at tt stopped 13.2 ns into its bias settle with a time step too small in the dummy
    load's output follower (xdummy_load.xq21), after ngspice's warning of the npn13G2's power dissipation
-   (CI's run of 694c922). A 2 ns trial of the same deck had passed. The loop bench runs the core without
-   meters again; each block's current is still to be measured, by a run of its own.
+   (CI's run of 694c922). A 2 ns trial of the same deck had passed. With the mended line and the same
+   meters the step fell to 0.3 to 1.25 ps at about 0.5 s a point from 5 ns on; with the seven meters of
+   blocks that draw under 10 uA left out, the deck ran its 62 ns in 12,492 points with the same 36,908
+   Newton iterations as without meters (tt, band 3, runs by hand). ngspice also holds each source's
+   branch current to its convergence tolerance, which a meter of nA to uA may never meet; that is a guess,
+   not tested. The loop bench runs the core without meters; each block's current is still to be measured,
+   by meters on the blocks of more than about 30 uA or a run of its own.
