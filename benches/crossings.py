@@ -28,7 +28,7 @@ BENCHES = {
     "line": (["line", "pulse_former", "lap_counter", "lap_gate", "vtoi", "cml2cmos", "pfd", "selector",
               "out_buffer"], "benches/line.py"),
 }
-LINE_CELLS = {"line": ["mux_cell", "delay_cell", "lap_gate", "line"]}
+LINE_CELLS = {"line": ["mux_cell", "delay_cell", "width_cell", "lap_gate", "line"]}
 
 
 def header(crossing):

@@ -19,8 +19,9 @@ LOCK_DELAY = 62.5e-12
 PERIOD = 8e-9
 FAST_VC, MIDDLE_VC, SLOW_VC = 0.30, 0.60, 0.90
 GAIN_STEP = 0.03
-# a mismatch sample runs only the lock deck, at the lock deck's point that this bench finds at tt
-SAMPLE_BAND, SAMPLE_VC = 0, 0.575
+# a mismatch sample runs only the lock deck, at the lock point at tt: two short decks in band 2 gave 59.68 ps
+# at 0.550 V and 63.25 ps at 0.593 V
+SAMPLE_BAND, SAMPLE_VC = 2, 0.584
 # accept instant: the launched flag falls about 121.4 tD after a launch's time zero at tt, and the next time
 # zero comes about 108 ps after its launch_skip edge
 ACCEPT_SPACING = 7.70e-9

@@ -4,8 +4,8 @@ xr1 vcc mid_p vss rppd w=1u l=5.33u
 * 300 mV at 0.21 mA
 xr2 vcc mid_n vss rppd w=1u l=5.33u
 * gate oxide, steadier over corners than the mim
-xm11 vss mid_p vss vss sg13_hv_nmos w=1.8u l=1.8u ad=0.52p as=0.52p pd=4.18u ps=4.18u
-xm12 vss mid_n vss vss sg13_hv_nmos w=1.8u l=1.8u ad=0.52p as=0.52p pd=4.18u ps=4.18u
+xm11 vss mid_p vss vss sg13_hv_nmos w=1.22u l=1.22u ad=0.35p as=0.35p pd=3.02u ps=3.02u
+xm12 vss mid_n vss vss sg13_hv_nmos w=1.22u l=1.22u ad=0.35p as=0.35p pd=3.02u ps=3.02u
 
 * interpolating pairs
 xq1 mid_n in_main_p main vss npn13G2 Nx=1
@@ -41,16 +41,17 @@ xm3 tail_main i_main vss vss sg13_hv_nmos w=30u l=1u ad=8.7p as=8.7p pd=60.6u ps
 xm4 tail_skip i_skip vss vss sg13_hv_nmos w=30u l=1u ad=8.7p as=8.7p pd=60.6u ps=60.6u
 
 * band capacitance
-xc3 mid_p band0_p cap_cmim w=1.8u l=1.8u
-xc4 mid_n band0_n cap_cmim w=1.8u l=1.8u
-xm5 band0_p band0 vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-* ron well below the load
-xm6 band0_n band0 vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xc5 mid_p band1_p cap_cmim w=2.6u l=2.6u
-* about twice band0
-xc6 mid_n band1_n cap_cmim w=2.6u l=2.6u
-xm7 band1_p band1 vss vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xm8 band1_n band1 vss vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* switched gate oxide, which shrinks over the corners while the loads grow; a mim grew with them
+xm21 band0_p mid_p band0_p vss sg13_hv_nmos w=1.02u l=1.02u ad=0.30p as=0.30p pd=2.62u ps=2.62u
+xm22 band0_n mid_n band0_n vss sg13_hv_nmos w=1.02u l=1.02u ad=0.30p as=0.30p pd=2.62u ps=2.62u
+xm5 band0_p band0 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* ron times the cap well below tD
+xm6 band0_n band0 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xm23 band1_p mid_p band1_p vss sg13_hv_nmos w=1.55u l=1.55u ad=0.45p as=0.45p pd=3.68u ps=3.68u
+* about twice band0's step
+xm24 band1_n mid_n band1_n vss sg13_hv_nmos w=1.55u l=1.55u ad=0.45p as=0.45p pd=3.68u ps=3.68u
+xm7 band1_p band1 vss vss sg13_hv_nmos w=3u l=0.45u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xm8 band1_n band1 vss vss sg13_hv_nmos w=3u l=0.45u ad=0.87p as=0.87p pd=6.58u ps=6.58u
 xcw1 mid_p vss cparasitic c=2f
 xcw2 mid_n vss cparasitic c=2f
 
@@ -58,21 +59,21 @@ xcw2 mid_n vss cparasitic c=2f
 xr5 vcc out_p vss rppd w=1u l=5.33u
 * 300 mV at 0.21 mA
 xr6 vcc out_n vss rppd w=1u l=5.33u
-xm13 vss out_p vss vss sg13_hv_nmos w=1.8u l=1.8u ad=0.52p as=0.52p pd=4.18u ps=4.18u
+xm13 vss out_p vss vss sg13_hv_nmos w=1.22u l=1.22u ad=0.35p as=0.35p pd=3.02u ps=3.02u
 * gate oxide, steadier over corners than the mim
-xm14 vss out_n vss vss sg13_hv_nmos w=1.8u l=1.8u ad=0.52p as=0.52p pd=4.18u ps=4.18u
+xm14 vss out_n vss vss sg13_hv_nmos w=1.22u l=1.22u ad=0.35p as=0.35p pd=3.02u ps=3.02u
 xq20 out_n mid_p buffer vss npn13G2 Nx=1
 xq21 out_p mid_n buffer vss npn13G2 Nx=1
 xm15 buffer i_main vss vss sg13_hv_nmos w=30u l=1u ad=8.7p as=8.7p pd=60.6u ps=60.6u
 * both bias nets, constant current
 xm16 buffer i_skip vss vss sg13_hv_nmos w=30u l=1u ad=8.7p as=8.7p pd=60.6u ps=60.6u
-xc7 out_p out_band0_p cap_cmim w=1.8u l=1.8u
 * as in the first stage
-xc8 out_n out_band0_n cap_cmim w=1.8u l=1.8u
-xm17 out_band0_p band0 vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xm18 out_band0_n band0 vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xc9 out_p out_band1_p cap_cmim w=2.6u l=2.6u
-xc10 out_n out_band1_n cap_cmim w=2.6u l=2.6u
-xm19 out_band1_p band1 vss vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xm20 out_band1_n band1 vss vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xm25 out_band0_p out_p out_band0_p vss sg13_hv_nmos w=1.02u l=1.02u ad=0.30p as=0.30p pd=2.62u ps=2.62u
+xm26 out_band0_n out_n out_band0_n vss sg13_hv_nmos w=1.02u l=1.02u ad=0.30p as=0.30p pd=2.62u ps=2.62u
+xm17 out_band0_p band0 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xm18 out_band0_n band0 vss vss sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xm27 out_band1_p out_p out_band1_p vss sg13_hv_nmos w=1.55u l=1.55u ad=0.45p as=0.45p pd=3.68u ps=3.68u
+xm28 out_band1_n out_n out_band1_n vss sg13_hv_nmos w=1.55u l=1.55u ad=0.45p as=0.45p pd=3.68u ps=3.68u
+xm19 out_band1_p band1 vss vss sg13_hv_nmos w=3u l=0.45u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xm20 out_band1_n band1 vss vss sg13_hv_nmos w=3u l=0.45u ad=0.87p as=0.87p pd=6.58u ps=6.58u
 .ends

@@ -108,8 +108,10 @@ xm1 tail nb vss vss sg13_hv_nmos w=15u l=1u ad=4.35p as=4.35p pd=30.58u ps=30.58
 
 .subckt lap_counter_tocmos in_p in_n out nb vcc vdd vss
 * one more vbe down, below vdd
-xq1 vcc in_p low_p vss npn13G2 Nx=1
-xq2 vcc in_n low_n vss npn13G2 Nx=1
+xq1 drop in_p low_p vss npn13G2 Nx=1
+xq2 drop in_n low_n vss npn13G2 Nx=1
+* 0.5 V at 40 uA, so vce stays under 1.6 V two vbe down
+xr1 vcc drop vss rppd w=0.5u l=24u
 * 20 uA followers
 xm1 low_p nb vss vss sg13_hv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xm2 low_n nb vss vss sg13_hv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u

@@ -26,15 +26,16 @@ xcell16 tap15_p tap15_n tap14_p tap14_n i_main i_skip band0 band1 tap16_p tap16_
 xgate1 launch_skip_p launch_skip_n accept_p accept_n gated_skip_p gated_skip_n vcc vss lap_gate
 xgate2 launch_main_p launch_main_n accept_p accept_n gated_main_p gated_main_n vcc vss lap_gate
 
-* width chain, 8 tD from step
-xwidth1 step_p step_n step_p step_n i_main i_skip band0 band1 width1_p width1_n vcc vss delay_cell
-xwidth2 width1_p width1_n step_p step_n i_main i_skip band0 band1 width2_p width2_n vcc vss delay_cell
-xwidth3 width2_p width2_n width1_p width1_n i_main i_skip band0 band1 width3_p width3_n vcc vss delay_cell
-xwidth4 width3_p width3_n width2_p width2_n i_main i_skip band0 band1 width4_p width4_n vcc vss delay_cell
-xwidth5 width4_p width4_n width3_p width3_n i_main i_skip band0 band1 width5_p width5_n vcc vss delay_cell
-xwidth6 width5_p width5_n width4_p width4_n i_main i_skip band0 band1 width6_p width6_n vcc vss delay_cell
-xwidth7 width6_p width6_n width5_p width5_n i_main i_skip band0 band1 width7_p width7_n vcc vss delay_cell
-xwidth8 width7_p width7_n width6_p width6_n i_main i_skip band0 band1 width_p width_n vcc vss delay_cell
+* width chain from step, 8 half-current cells
+* 7.7 tD from 7 cells left the ff fast end's lap 8 a runt
+xwidth1 step_p step_n step_p step_n i_main i_skip band0 band1 width1_p width1_n vcc vss width_cell
+xwidth2 width1_p width1_n step_p step_n i_main i_skip band0 band1 width2_p width2_n vcc vss width_cell
+xwidth3 width2_p width2_n width1_p width1_n i_main i_skip band0 band1 width3_p width3_n vcc vss width_cell
+xwidth4 width3_p width3_n width2_p width2_n i_main i_skip band0 band1 width4_p width4_n vcc vss width_cell
+xwidth5 width4_p width4_n width3_p width3_n i_main i_skip band0 band1 width5_p width5_n vcc vss width_cell
+xwidth6 width5_p width5_n width4_p width4_n i_main i_skip band0 band1 width6_p width6_n vcc vss width_cell
+xwidth7 width6_p width6_n width5_p width5_n i_main i_skip band0 band1 width7_p width7_n vcc vss width_cell
+xwidth8 width7_p width7_n width6_p width6_n i_main i_skip band0 band1 width_p width_n vcc vss width_cell
 
 * launch chain, the last two taps one tD apart
 xlaunch1 pulse_p pulse_n pulse_p pulse_n i_main i_skip band0 band1 launch1_p launch1_n vcc vss delay_cell

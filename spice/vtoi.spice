@@ -17,8 +17,8 @@ xm4 i_skip vc source_skip vcc sg13_hv_pmos w=200.0u l=0.5u ad=58p as=58p pd=401u
 xm5 i_main center source_main vcc sg13_hv_pmos w=200.0u l=0.5u ad=58p as=58p pd=401u ps=401u
 
 * weight limits
-* about 5 % each, so w stays inside 0.07 to 0.93
-xm6 i_skip bias vcc vcc sg13_hv_pmos w=10.0u l=1u ad=5.8p as=5.8p pd=40.6u ps=40.6u
+* i_skip's about 2 %, so the slow end reaches further; i_main's about 5 %
+xm6 i_skip bias vcc vcc sg13_hv_pmos w=4.0u l=1u ad=2.32p as=2.32p pd=8.58u ps=8.58u
 xm7 i_main bias vcc vcc sg13_hv_pmos w=10.0u l=1u ad=5.8p as=5.8p pd=40.6u ps=40.6u
 
 * mid-range reference
