@@ -20,10 +20,11 @@ CP_ENABLE = SETTLE + 1.05e-9
 # paired periods after the first reference; at tt the error falls from 123 ps by about 19 % a period at first
 # and 9 % in the 17th (1.6 ps), and each period more costs about 5 % of the run
 PERIODS = int(os.environ.get("LOOP_PERIODS", "17"))
-BAND = int(os.environ.get("LOOP_BAND", "2"))
-# the first error rises about 8.7 ps a mV of vc in band 2 at tt; with the dummy launch gate, vc held at
-# 0.4808 V gives a first error of about +124 ps
-VC_HELD = float(os.environ.get("LOOP_VC_HELD", "0.4808"))
+# the band that the search picks at tt
+BAND = int(os.environ.get("LOOP_BAND", "3"))
+# vc held at 0.549 V gives a first error of +125 ps in band 3 at tt, 0.545 V +81 ps; +144 ps or later
+# loses the next launch, since tap 16's lap 7 pulse then ends too near it
+VC_HELD = float(os.environ.get("LOOP_VC_HELD", "0.548"))
 # step control: the truncation-error tolerance sets the step while the line runs, the ceiling in the quiet
 # start; over four periods trtol 3 came within 1.0 ps of trtol 1.5, trtol 4 1.3 ps off trtol 2, and trtol 5
 # stopped with a time step too small at line_reset's release
