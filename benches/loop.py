@@ -17,8 +17,8 @@ DELAY = PERIOD / 128
 SETTLE = 30e-9
 FIRST_REFERENCE = SETTLE + 3e-9
 CP_ENABLE = SETTLE + 1.05e-9
-# paired periods after the first reference; at tt the error falls from 123 ps by about 19 % a period at first
-# and 9 % in the 17th (1.6 ps), and each period more costs about 5 % of the run
+# paired periods after the first reference; in band 3 at tt the error falls from 114 ps to 4 ps in four
+# periods, overshoots to -13 ps and comes back about 0.5 ps a period, 0.8 ps in the 17th
 PERIODS = int(os.environ.get("LOOP_PERIODS", "17"))
 # the band that the search picks at tt
 BAND = int(os.environ.get("LOOP_BAND", "3"))

@@ -129,10 +129,10 @@ and mismatch at slow_cold and fast_passives_slow_devices (as at ss). These cases
 Line bench
 ----------
 
-``make crossings BENCHES=line`` on a mended line that is not in this version (switched gate-oxide band
-capacitors, half-current width chain; see Design failures, Loop cost of the mended line): one launch into
-the empty line at each end of the range, band 0 at vc 0.30 V and band 3 at vc 0.90 V, with the product's tap
-loads.
+``make crossings BENCHES=line`` on this version's line (switched gate-oxide band capacitors, half-current
+width chain), run under the earlier step settings (a 5 ps ceiling with ngspice's default chgtol) and not
+again since: one launch into the empty line at each end of the range, band 0 at vc 0.30 V and band 3 at vc
+0.90 V, with the product's tap loads.
 
 .. list-table::
    :header-rows: 1

@@ -26,8 +26,9 @@ Findings on the plan
        dummies.
      - Line bench: one launch into the empty line at the fast end (band 0, vc 0.30 V) and the slow end
        (band 3, vc 0.90 V) at every corner, with the product's tap loads (rows ``launch_laps``,
-       ``launch_after_lap8``, ``launch_runts``); make line-sweep adds both ends of every band at tt. Missed:
-       at vc 0.30 V the pulse narrows every lap and dies in lap 6 to 8 at every corner (pending).
+       ``launch_after_lap8``, ``launch_runts``); make line-sweep adds both ends of every band at tt. Met at
+       every corner on this version's line (8 whole laps, no runt), where the earlier line's pulse died in
+       lap 6 to 8 at vc 0.30 V.
    * - R2
      - The first replica cell sees the fresh pulse on both inputs, so two replica cells space the launch
        edges by (1-w) d0, a DNL of 0.31 LSB at the slow corner.
@@ -82,8 +83,9 @@ Findings on the plan
      - Coherent edge offsets over eight laps shrink the line's pulse to 350 to 390 ps.
      - serious
      - The selector sets on edge n and clears on edge n+8.
-     - Line bench ``lap8_width_ps`` at the lock point: 125 to 464 ps in the mismatch samples, 344 ps at tt
-       in make line-sweep, against the plan's 350 ps (open). The selector rows are not built yet.
+     - Line bench ``lap8_width_ps`` at the samples' point: 343 to 626 ps in the mismatch samples on this
+       version's line, against the plan's 350 ps (open in one sample; the samples' point is not the loop's,
+       pending ``line_running_figures``). The selector rows are not built yet.
    * - R10
      - The lap code changes while taps 1 to 8 are high, so a plain gate passes two short pulses for 56
        codes.
@@ -136,9 +138,10 @@ simulation. The table gives the state of each finding.
        and feedback gate on tap 16, the reference gate and converters and the PFD's arm input. The cell is
        not resized in this version: a resized cell met the fast end and the ceiling at ss but took the
        slow end at ff below 71.0 ps (Design failures, Pulse dying at the fast end of the range).
-     - Line bench at every corner: the fast end at ss is 63.5 ps (pending). The model bench's loaded line
-       decks, run by hand at tt, put band 2's lock at 0.466 V against the loop bench's 0.4745 V; in CI the
-       model bench stops before that point (pending ``lock_vc_agreement``).
+     - Line bench at every corner: the fast end at ss is 55.5 ps on this version's line (switched
+       gate-oxide band capacitors, smaller fixed loads). The model bench's loaded line decks put band 3's
+       lock at tt at 0.514 V against the loop bench's 0.545 V, since they launch into the idle line (pending
+       ``lock_vc_agreement``).
    * - L3
      - The loop bench divided the tap 16 rises of 8 periods by 7 and printed 9.14 laps.
      - serious
@@ -174,12 +177,10 @@ simulation. The table gives the state of each finding.
    * - L8
      - The loop bench passed its 110-minute limit on a clean clone, holding 6.5 GB.
      - serious
-     - The loop bench saves only what it reads and keeps the 5 ps step, because 6 ps moved the 128th edge by
-       0.6 ps and 8 to 10 ps by 7 to 16 ps. A leaner selector decode and shared code buffers cut 6.6 % a
-       point, and the dummy gate took most of it back. It runs 17 periods, because with the dummy gate 14
-       left 31.5 ps.
+     - The loop bench saves only what it reads. Its step is now set by the error control (trtol 3 under a
+       50 ps ceiling with chgtol 1e-17; Step settings), which takes the 30 ns start in 910 points. It runs
+       17 periods, and the loop run starts first in CI and may take 80 CPU minutes.
      - Each bench prints ``bench_cpu_minutes`` and ``bench_memory_mb``; the README's table of CI's own run.
-       The loop bench is over its 45 CPU minutes (pending ``loop_cpu_time``).
 
 Cases from a second review
 --------------------------
@@ -287,7 +288,9 @@ state of each finding in this version.
        ``launch_dies_in_acquire`` (three stays of exactly 40 cycles, then cal_fail),
        ``timeout_across_relaunches`` and ``controller_agreement_relaunch``; every case checks that no stay in
        ACQUIRE passes 40 cycles and that every relaunch presets vc. The circuit half, no launch dying
-       anywhere in the range, is pending (``launch_laps``).
+       anywhere in the range: the line bench's launches at both ends of the range at every corner and in
+       the ten samples make 8 whole laps on this version's line; the samples are not yet at the loop's
+       point (pending ``line_running_figures``).
    * - C3
      - The model's loop gain is about a third of the transistors' (beta 0.076 against 0.21 at tt).
      - serious
@@ -328,8 +331,9 @@ state of each finding in this version.
    * - C9
      - The typical loop was still settling when its bench stopped.
      - moderate
-     - Not mended: the loop still runs 17 periods from +123 ps, and its paired error still falls about
-       1.6 ps a period at the end. Four more periods would cost about 7 CPU minutes in CI.
+     - On this version's line the loop at tt settles within its 17 periods: the last period moves 0.84 ps
+       and the 8 averaged periods wander 5.3 ps. The bench does not yet run on until the change is under a
+       picosecond, nor fit the settled value.
      - Loop bench at tt prints ``wander_ps`` and ``last_change_ps`` beside ``settled_error_ps``
        (``measure.settling`` with tests); pending ``loop_settling``.
    * - G1

@@ -60,8 +60,8 @@ Start from zero with supplies ramped
    reference edge; the line bench takes an operating point instead.
 
 Pulse dying at the fast end of the range
-   Open in this version: on the loaded line a launch into the empty line at vc 0.30 V narrowed every lap, faster each lap, and
-   died: at tt in band 0 the tap 16 pulse went 329, 313, 297, 277, 251, 214 and 136 ps and lap 8 never
+   On the loaded line of d986c30 a launch into the empty line at vc 0.30 V narrowed every lap, faster each
+   lap, and died: at tt in band 0 the tap 16 pulse went 329, 313, 297, 277, 251, 214 and 136 ps and lap 8 never
    came; at ss it made 7 laps and at ff 5. The model bench saw the same in the chosen band at the preset
    level, so acquisition there had no 128th edge. The launched pulse was only 7.2 tD wide (348 ps at tD
    48.1 ps), because the eight width-chain cells drive only each other and ran about 10 % faster than the
@@ -71,10 +71,11 @@ Pulse dying at the fast end of the range
    eight half-current width cells, with the band capacitors of the next entry, gave 8 whole laps and no runt
    at both ends of the range at tt, ss and ff, a lap 8 width of 167 ps at the ff fast end against the 128 ps
    runt limit, and 8 whole laps in every mismatch sample at the lock point (line bench, schematic, outside
-   CI). That line is not in this version (see Loop cost of the mended line).
+   CI). That line is in this version: 8 whole laps and no runt at both ends at tt, ss and ff, and lap 8
+   widths of 343 to 626 ps in the ten samples (line bench, signoff sim of this version's tree).
 
 Loaded line over the corners
-   Open in this version: with the product's tap loads and cap_cmim band capacitors the fast end (band 0, vc 0.30 V) was 48.3 ps
+   With the product's tap loads and cap_cmim band capacitors the fast end (band 0, vc 0.30 V) was 48.3 ps
    at tt, 63.5 ps at ss and 38.4 ps at ff, and the slow end (band 3, vc 0.90 V) 106.0, 136.7 and 83.3 ps.
    At ss the fast end missed 56.8 ps and the slow end broke the 120 ps ceiling. Smaller fixed loads
    (1.22 um gate oxide) recover the fast end, but the slow end then spread 1.71 times from ff to ss where
@@ -84,14 +85,15 @@ Loaded line over the corners
    ss and ff, DNL 0.073 to 0.132 and INL 0.151 to 0.301 LSB over the 10 samples (line bench, schematic,
    outside CI). On that line the model bench completes at every corner (lock time 1232, 1896 and 1120 ns,
    bandwidth 1.96, 0.73 and 2.34 MHz at tt, ss and ff) and the hold bench holds band 3 from -40 to 125 C
-   with 491 ps to spare. It is not in this version (see Loop cost of the mended line).
+   with 491 ps to spare. This version carries that line, and its line bench gives the same ends to 0.1 ps
+   under the present step settings.
 
 Arm follower over 1.6 V
-   Open in this version: at ff the lap counter's arm follower (lap_counter_tocmos) had 1.94 V from collector to emitter, with its
+   At ff the lap counter's arm follower (lap_counter_tocmos) had 1.94 V from collector to emitter, with its
    collectors on vcc two vbe above the output. Collectors fed from vcc through an rppd that drops about
    0.5 V took it out of the worst place; the largest vce at ff was then 1.90 V in the selector's set latch,
-   and at tt 1.75 V in the output buffer. This mend went with the line of the entries above and is not in
-   this version.
+   and at tt 1.75 V in the output buffer. The mend is in this version with the line of the entries above;
+   the rule is still open (pending ``npn_vce``).
 
 Loop cost of the mended line
    The mended line's loop run that passed 100 CPU minutes ran on the loop deck that carried a 0 V meter in
@@ -467,6 +469,17 @@ Model against the transistors
    model takes from the middle of 2 ns pulses; the pump bench's own offset sweep gives 76 to 81 uA. The fixes
    to try are a second launch a period after the first in the near-lock line decks, measured on the second,
    and the pump's gain taken from the offset sweep.
+
+Loop gain on transistors
+   Open: on this version's line the whole transistor loop at tt (band 3, from +113.7 ps) removed 29, 42, 59
+   and 80 % of its error in its first four periods (113.7, 80.8, 47.2, 19.3, 3.8 ps), overshot to -12.7 ps
+   and came back about 0.5 ps a period (loop bench, signoff sim of this version's
+   tree), where the model's beta at tt is 0.093 (model bench). The model takes the pump's DC current and
+   the line's gain from single launches into the idle line; the pump's charge slope near lock is 1.6 to 1.7
+   times its DC current and back-to-back launches run faster, and a correction that grows as the error
+   falls says the charge a period is not linear in the error. The fix is the plan's: the charge a period
+   measured against the pulse width and K from back-to-back launches in the model, then the loop capacitor
+   for beta 0.10 (pending ``acquisition_gear``, ``model_agreement``).
 
 Settle from a stored state
    A coarse settle of the whole deck stored and reloaded with .ic did not start: ngspice reaches no
