@@ -94,6 +94,7 @@ only roughly comparable between rows.
 The error control saves the idle starts: 910 points for the loop deck's 30 ns start against 6,028 at the
 5 ps ceiling, and 1,038 for a line deck's. While the line runs it takes about as many points as the 5 ps
 ceiling (193 a ns against 202 in the loop deck), and each accepted point costs more, so the whole loop run
-of 17 periods took 33.9 CPU minutes against 29.8 for the 5 ps ceiling side by side on the same machine.
+of 17 periods on the line of d986c30 took 33.9 CPU minutes against 29.8 for the 5 ps ceiling, side by
+side on the same machine.
 The line bench took 7 to 10 CPU minutes a corner and 4.0 to 4.7 a mismatch sample beside two other runs,
 where CI's run of the earlier settings took 21 to 25 and 10 to 11 beside seven.

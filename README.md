@@ -27,7 +27,9 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of this version, CI_RUN_NOTE Every miss stands in `signoff/pending`.
+whole) on a clean clone of commit 3b7ef9c (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
+after 44.1 minutes of wall time; the commits after it change only documents and the wording of the
+project's own items in `signoff/pending`. Every miss stands in `signoff/pending`.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -81,8 +83,8 @@ edge is paired one to one with the reference edge of the launch after its own, a
 counted in each period from launch k + 8 tD. Its paired errors run 113.7, 80.8, 47.2, 19.3, 3.8, -5.6 ...
 -7.6, -6.7 ps: it removes 29 to 80 % of its error a period over the first four periods, far more than the
 model's beta of 0.093 (`doc/failures.rst`, Loop gain on transistors), overshoots to -12.7 ps and comes
-back about 0.5 ps a period. The
-wrap step, 71.8 ps against 62.5 ps, carries that error (review of the corners, C1).
+back about 0.5 ps a period. The wrap step, 71.8 ps against 62.5 ps, carries that error (review of the
+corners, C1).
 
 The model bench measures, at its corner, the loop capacitor's preset and search levels, the lock
 detector's window, each band's 128 tD at the search level and the chosen band's curve to the lock, and the
@@ -123,11 +125,19 @@ best figure and reason. The acquisition gear's pump slices and larger loop capac
 on back-to-back launches, DNL at the selector's codes, the selector's retimed lap codes and code-change
 bench, the drawn line, the logic flow and the four planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. The table comes from CI_TABLE_NOTE
+Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 3b7ef9c,
+which starts the loop run first; the model run at ff is over the 30 CPU minutes that a run may take
+(pending `model`).
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-CI_TABLE
+| loop | tt | 33.7 (52.2 ms a point, 1,778 points a period, 17 periods) | 203 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 8.6, 7.5, 11.8; samples 4.3 to 5.0 | 220 to 257 MB |
+| pump | tt, ss, ff and 10 samples | 0.86 to 1.13 | 110 to 117 MB |
+| model | tt, ss, ff | 24.5, 20.3, 31.8 | 332 to 396 MB |
+| hold | tt at -40 and 125 C | 25.5, 24.1 | 251 and 265 MB |
+| restart | tt | 7.1 | 179 MB |
+| logic | once | 0.1 | 104 MB |
 
 ## Running
 
@@ -156,5 +166,5 @@ packages in `requirements.txt` (cocotb among them), which both commands install.
 | `modulophase/` | the measurement code (`measure.py`), the phase-domain model (`model.py`) and the ngspice runner |
 | `rtl/` | the control logic, `dll_ctrl.sv` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
-| `doc/` | design review, design failures, plots and their generator |
+| `doc/` | datasheet, design review, design failures, step settings, crossings, plots and their generator |
 | `tests/` | tests of the measurement code, the ngspice runner and the model; `tests/cases/` holds the logic bench's parameter sets and their generator |
