@@ -13,7 +13,7 @@ from cocotb.triggers import RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from modulophase import model  # noqa: E402
+from modulophase import measure, model  # noqa: E402
 
 CASES = ROOT / os.environ.get("LOGIC_CASES", "tests/cases")
 CLOCK_NS = 50
@@ -227,16 +227,7 @@ class Bench:
 
     def acquire_spells(self):
         """Lengths in cycles of the runs of clock edges in ACQUIRE, and the relaunches (line_reset) in each."""
-        spells = []
-        previous = None
-        for state, _, _, _, line_reset in self.clocked:
-            if state == ACQUIRE:
-                if previous != ACQUIRE:
-                    spells.append([0, 0])
-                spells[-1][0] += 1
-                spells[-1][1] += line_reset
-            previous = state
-        return [tuple(spell) for spell in spells]
+        return measure.state_runs([row[0] for row in self.clocked], [row[4] for row in self.clocked], ACQUIRE)
 
     def finish(self):
         entries = self.entries()

@@ -581,3 +581,20 @@ def time_points(time, start, stop):
         raise ValueError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
     count = int(np.count_nonzero((time >= start) & (time < stop)))
     return count, count / (stop - start)
+
+
+def state_runs(states, marks, state):
+    """Each unbroken run of clock edges in one state: its length and how many of its edges are marked."""
+    if len(states) != len(marks):
+        raise ValueError(f"{len(states)} states against {len(marks)} marks")
+    runs, previous = [], None
+    for current, mark in zip(states, marks):
+        if mark not in (0, 1, False, True):
+            raise ValueError(f"mark {mark!r} is not 0 or 1")
+        if current == state:
+            if previous != state:
+                runs.append([0, 0])
+            runs[-1][0] += 1
+            runs[-1][1] += int(mark)
+        previous = current
+    return [tuple(run) for run in runs]
