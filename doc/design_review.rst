@@ -273,7 +273,7 @@ state of each finding in this version.
      - Code 0 is the 128th edge, so the static error s lands whole in the step from code 0 to code 1, and
        the line bench's DNL, fitted from gated_main, never sees it (wrap step 53.0 ps at 23.1 ps settled).
      - serious
-     - DNL and INL at the selector's 128 codes from locked periods of the whole deck, wrap included; s
+     - Planned: DNL and INL at the selector's 128 codes from locked periods of the whole deck, wrap included; s
        split into the pump's zero and the difference of the feedback and reference paths; the per-slice
        trim takes it out later.
      - Not built yet (pending ``code_dnl``). The loop bench prints ``wrap_step_ps`` from gated_main at tt.
@@ -294,14 +294,14 @@ state of each finding in this version.
    * - C3
      - The model's loop gain is about a third of the transistors' (beta 0.076 against 0.21 at tt).
      - serious
-     - The model takes the pump's charge a period against the pulse width and K from back-to-back
-       launches; beta 0.10 at tt by a larger loop capacitor.
+     - Planned: the model takes the pump's charge a period against the pulse width and K from
+       back-to-back launches; beta 0.10 at tt by a larger loop capacitor.
      - Not built yet (pending ``acquisition_gear`` and ``model_agreement``).
    * - C4
      - The line's figures come from one launch after 30 ns of idle at band 0, 0.575 V, where the loop never
        runs.
      - serious
-     - Every line figure that the loop and the model stand on from the third of launches one period apart,
+     - Planned: every line figure that the loop and the model stand on from the third of launches one period apart,
        at the band and vc that the controller picks.
      - Not built yet (pending ``line_running_figures``).
    * - C5
@@ -339,18 +339,18 @@ state of each finding in this version.
    * - G1
      - A 2x acquisition gear breaks 6.25 MHz at ff.
      - serious
-     - The largest gear that holds 6.25 MHz at every corner (about 1.4); the model bench prints both gears.
+     - Planned: the largest gear that holds 6.25 MHz at every corner (about 1.4); the model bench prints both gears.
      - Not built yet (pending ``acquisition_gear``).
    * - G2
      - Halving Icp doubles the static error.
      - serious
-     - beta comes down by a larger loop capacitor, not a smaller Icp.
+     - Planned: beta comes down by a larger loop capacitor, not a smaller Icp.
      - Not built yet (pending ``acquisition_gear``); the pump bench's static error at every corner and in
        the samples.
    * - G3
      - Acquisition runs on the pump's DC current, not its slope.
      - serious
-     - The charge a period as a measured function of pulse width, 100 ps to 4 ns, at each corner and gear.
+     - Planned: the charge a period as a measured function of pulse width, 100 ps to 4 ns, at each corner and gear.
      - Not built yet (pending ``acquisition_gear``).
    * - G4
      - The gear alone does not make the typical loop cheaper.
@@ -361,6 +361,6 @@ state of each finding in this version.
    * - G5
      - The lap code's margin moves with the pulse width.
      - serious
-     - Every lap code used at a gate retimed on leading edges, with 100 ps to spare over a lap 8 width from
+     - Planned: every lap code used at a gate retimed on leading edges, with 100 ps to spare over a lap 8 width from
        313 to 650 ps.
      - Not built yet (pending ``selector_retimed_codes``).

@@ -27,9 +27,10 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of commit 3b7ef9c (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
-after 44.1 minutes of wall time; the commits after it change only documents and the wording of the
-project's own items in `signoff/pending`. Every miss stands in `signoff/pending`.
+whole) on a clean clone of commit d69ec85 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
+after 50.8 minutes of wall time; the commits after it change only documents and the wording of the
+project's own items in `signoff/pending`. Every miss stands in `signoff/pending`. An earlier run of the
+same circuits and benches (3b7ef9c) printed the same figures in 44.1 minutes.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -125,18 +126,18 @@ best figure and reason. The acquisition gear's pump slices and larger loop capac
 on back-to-back launches, DNL at the selector's codes, the selector's retimed lap codes and code-change
 bench, the drawn line, the logic flow and the four planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 3b7ef9c,
+Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of d69ec85,
 which starts the loop run first; the model run at ff is over the 30 CPU minutes that a run may take
 (pending `model`).
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-| loop | tt | 33.7 (52.2 ms a point, 1,778 points a period, 17 periods) | 203 MB |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 8.6, 7.5, 11.8; samples 4.3 to 5.0 | 220 to 257 MB |
-| pump | tt, ss, ff and 10 samples | 0.86 to 1.13 | 110 to 117 MB |
-| model | tt, ss, ff | 24.5, 20.3, 31.8 | 332 to 396 MB |
-| hold | tt at -40 and 125 C | 25.5, 24.1 | 251 and 265 MB |
-| restart | tt | 7.1 | 179 MB |
+| loop | tt | 37.4 (57.8 ms a point, 1,778 points a period, 17 periods) | 202 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 10.0, 8.3, 13.5; samples 4.7 to 5.7 | 219 to 257 MB |
+| pump | tt, ss, ff and 10 samples | 1.0 to 1.3 | 110 to 117 MB |
+| model | tt, ss, ff | 27.2, 21.8, 36.6 | 332 to 396 MB |
+| hold | tt at -40 and 125 C | 28.9, 26.6 | 266 and 251 MB |
+| restart | tt | 7.8 | 178 MB |
 | logic | once | 0.1 | 104 MB |
 
 ## Running
