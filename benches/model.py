@@ -19,10 +19,8 @@ LAPS = 8
 BANDS = 4
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 LINE_SETTLE = line.SETTLE
-# line decks take the line bench's step settings: on the four-band search deck at ff half the tolerance moved no
-# tap 16 rise by more than 0.06 ps
-LINE_TOLERANCE = line.TOLERANCE
-LINE_CEILING = line.CEILING
+# line decks take the line bench's own step settings: on the four-band search deck at ff half the tolerance moved
+# no tap 16 rise by more than 0.06 ps
 # the loop capacitor, capacitance, detector and settling decks: the error control sets the step under a ceiling;
 # on the coarse detector deck at tt half the tolerance moved no flag edge by more than 0.1 ps
 TOLERANCE = 0.3
@@ -87,7 +85,7 @@ class Launches(line.Schedule):
 def line_deck(name, vc, bands):
     """One line deck; returns per launch its band, 128th edge against gated_main (s) and tap 16 rises."""
     schedule = Launches(vc, bands)
-    text = line.deck(schedule, schedule.time, line.vtoi_preset(name, vc), LINE_TOLERANCE, LINE_CEILING)
+    text = line.deck(schedule, schedule.time, line.vtoi_preset(name, vc))
     data = line.simulated(name, text)
     points, seconds = ngspice.statistics(name)
     run = dict(zip(line.PROBES, [data[key] for key in data if key != "time"]))
@@ -638,7 +636,7 @@ def settle_line_deck(name, vc, bands, timed=False):
     """A model bench line deck that also keeps the launch chain's inputs, the counter's outputs and single-ended
     levels; returns per launch the line deck record and, for a whole launch, its timing."""
     schedule = Launches(vc, bands)
-    text = line.deck(schedule, schedule.time, line.vtoi_preset(name, vc), LINE_TOLERANCE, LINE_CEILING)
+    text = line.deck(schedule, schedule.time, line.vtoi_preset(name, vc))
     extra = " ".join(sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(SETTLE_EXTRA.values())))))
     if text.count("\n.save ") != 1:
         raise ValueError("the line deck's save line is not as expected")

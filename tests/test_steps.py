@@ -23,12 +23,6 @@ def test_line_deck_steps_under_the_charge_tolerance():
     assert analysis(tighter) == [".option klu chgtol=1e-17 trtol=0.15", ".tran 5e-13 4.000000e-08 0 2.5e-11 uic"]
 
 
-def test_model_line_decks_take_the_line_bench_settings():
-    schedule = blocks.Launches(0.5, blocks.SEARCH_ORDER)
-    text = line.deck(schedule, schedule.time, {"vc": 0.5}, blocks.LINE_TOLERANCE, blocks.LINE_CEILING)
-    assert analysis(text) == ngspice.stepping(line.TOLERANCE, line.CEILING, schedule.time).split("\n")
-
-
 class Deck(Exception):
     pass
 

@@ -28,8 +28,9 @@ Every figure below comes from a schematic simulation with estimated wire loads; 
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
 whole) on a clean clone of commit d69ec85 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
-after 50.8 minutes of wall time; the commits after it change only documents and the wording of the
-project's own items in `signoff/pending`. Every miss stands in `signoff/pending`. An earlier run of the
+after 50.8 minutes of wall time; the commits after it change only documents, the wording of the
+project's own items in `signoff/pending`, and the model bench's line decks, which now take the line
+bench's step settings by default instead of through copies of them (the same deck text). Every miss stands in `signoff/pending`. An earlier run of the
 same circuits and benches (3b7ef9c) printed the same figures in 44.1 minutes.
 
 | figure | tt | ss | ff | limit | run |
