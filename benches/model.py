@@ -329,6 +329,8 @@ def main():
     figures["locked_state_ns"] = locked.locked_at * 1e9
     figures["bandwidth_mhz"] = model.bandwidth(parameters, band) / 1e6
     figures["loop_gain_beta"] = model.loop_gain(parameters, band)
+    figures["bandwidth_acquisition_mhz"] = model.bandwidth(parameters, band, gear=True) / 1e6
+    figures["loop_gain_acquisition_beta"] = model.loop_gain(parameters, band, gear=True)
     figures["band"] = band
     figures["lock_vc_v"] = lock_vc
     figures["line_gain_ns_per_v"] = parameters.gain(lock_vc, band) * 1e9

@@ -10,12 +10,14 @@ ARM_TAPS = 40
 CLEAR_TAPS = 120
 GUARD_TIME = 6e-9
 SUPPLY = 1.2
-# the plan's acquisition gear, the largest that holds 6.25 MHz at every corner; no geared pump is simulated yet
+# the plan's acquisition gear, the largest that holds 6.25 MHz at every corner; the typed parameter sets take it,
+# where a measured charge table carries its own
 DESIGN_GEAR_RATIO = 1.4
 SCALARS = (
     "period", "icp_up", "icp_down", "capacitance", "reset_overlap", "static_offset", "window",
-    "preset_level", "search_level", "preset_time_constant", "missing_reference_step", "gear_ratio",
+    "preset_level", "search_level", "preset_time_constant", "missing_reference_step",
 )
+GEARS = ("locked", "acquire")
 SIGNED = ("static_offset",)
 POSITIVE = ("period", "icp_up", "icp_down", "capacitance", "window", "preset_time_constant")
 
@@ -36,6 +38,99 @@ def _number(mapping, name):
     if name == "gear_ratio" and value < 1:
         raise ValueError("parameter gear_ratio must be 1 or more")
     return value
+
+
+def _numbers(entries, name, dimensions=1):
+    if isinstance(entries, (str, bytes)) or not isinstance(entries, (list, tuple, np.ndarray)):
+        raise ValueError(f"{name} is not a list of numbers")
+    array = np.asarray(entries, dtype=object)
+    if array.ndim != dimensions or any(
+        isinstance(entry, (bool, str)) or not isinstance(entry, (int, float, np.integer, np.floating))
+        for entry in array.flat
+    ):
+        raise ValueError(f"{name} is not a {'list' if dimensions == 1 else 'table'} of numbers")
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+@dataclass(frozen=True)
+class ChargeTable:
+    """The pump's net charge into vc of one PFD pair (C) against the 128th edge's error (s, positive late) at
+    each held vc, with the gear off (locked) and on (acquire), as the pump bench measures it.
+
+    Between errors it is interpolated straight and beyond the end errors extended on the end segments, whose
+    slopes are the DC currents; between vc points straight and held beyond the end ones."""
+
+    vc: np.ndarray
+    error: np.ndarray
+    locked: np.ndarray
+    acquire: np.ndarray
+
+    @classmethod
+    def from_mapping(cls, mapping):
+        if not isinstance(mapping, dict) or set(mapping) != {"vc", "error", *GEARS}:
+            raise ValueError("the charge table must hold exactly vc, error, locked and acquire")
+        vc = _numbers(mapping["vc"], "charge table vc")
+        error = _numbers(mapping["error"], "charge table error")
+        if vc.size < 1 or np.any(np.diff(vc) <= 0) or np.any(vc < 0):
+            raise ValueError("charge table vc must rise strictly from zero or above")
+        if error.size < 3 or np.any(np.diff(error) <= 0):
+            raise ValueError("charge table error must hold three or more strictly rising points")
+        rows = {}
+        for gear in GEARS:
+            charge = _numbers(mapping[gear], f"charge table {gear}", 2)
+            if charge.shape != (vc.size, error.size):
+                raise ValueError(f"charge table {gear} must hold one row of {error.size} charges per vc")
+            if np.any(charge[:, 0] <= 0) or np.any(charge[:, -1] >= 0):
+                raise ValueError(f"charge table {gear}: each row must run from positive (early) to negative (late)")
+            rows[gear] = charge
+        return cls(vc, error, rows["locked"], rows["acquire"])
+
+    def to_mapping(self):
+        return {"vc": self.vc.tolist(), "error": self.error.tolist(),
+                **{gear: getattr(self, gear).tolist() for gear in GEARS}}
+
+    def _row(self, vc, gear):
+        charge = self.acquire if gear else self.locked
+        if self.vc.size == 1:
+            return charge[0]
+        return np.array([np.interp(vc, self.vc, charge[:, index]) for index in range(self.error.size)])
+
+    def at(self, error, vc, gear=False):
+        """Net charge of one pair whose 128th edge is error late (C)."""
+        row, points = self._row(vc, gear), self.error
+        if error < points[0]:
+            return float(row[0] + (error - points[0]) * (row[1] - row[0]) / (points[1] - points[0]))
+        if error > points[-1]:
+            return float(row[-1] + (error - points[-1]) * (row[-1] - row[-2]) / (points[-1] - points[-2]))
+        return float(np.interp(error, points, row))
+
+    def currents(self, vc, gear=False):
+        """DC up and down currents (A): the slopes of the end segments."""
+        row, points = self._row(vc, gear), self.error
+        return (float((row[0] - row[1]) / (points[1] - points[0])),
+                float((row[-2] - row[-1]) / (points[-1] - points[-2])))
+
+    def _segment(self, vc, gear):
+        row = self._row(vc, gear)
+        falling = np.nonzero((row[:-1] > 0) & (row[1:] <= 0))[0]
+        if falling.size != 1:
+            raise ValueError(f"the pump's charge at {vc:.3f} V crosses zero {falling.size} times, not once")
+        return row, int(falling[0])
+
+    def zero(self, vc, gear=False):
+        """Error at which a pair leaves no net charge (s)."""
+        row, index = self._segment(vc, gear)
+        points = self.error
+        return float(points[index] + row[index] * (points[index + 1] - points[index]) / (row[index] - row[index + 1]))
+
+    def slope(self, vc, gear=False):
+        """-d(charge)/d(error) across the zero (A)."""
+        row, index = self._segment(vc, gear)
+        points = self.error
+        return float((row[index] - row[index + 1]) / (points[index + 1] - points[index]))
 
 
 @dataclass(frozen=True)
@@ -97,8 +192,10 @@ class Parameters:
     """The loop's figures in SI units; bands holds one Curve of 128 tD against vc per band.
 
     static_offset is the 128th edge's error at which a PFD pair leaves zero net charge (pump bench),
-    reset_overlap the time both pump currents run together, window the detector's early/late window,
-    gear_ratio the factor on both pump currents while the controller's gear output is high.
+    reset_overlap the time both pump currents run together, window the detector's early/late window.
+    charge is the pump's measured ChargeTable in both gears; without one the pump is the straight form
+    below on icp_up, icp_down and reset_overlap, and gear_ratio is the factor on both currents while the
+    controller's gear output is high (a typed parameter set gives it; a measured table carries its own).
     """
 
     period: float
@@ -113,7 +210,8 @@ class Parameters:
     search_level: float
     preset_time_constant: float
     missing_reference_step: float
-    gear_ratio: float
+    gear_ratio: float = None
+    charge: ChargeTable = None
     source: str = ""
 
     @classmethod
@@ -121,7 +219,7 @@ class Parameters:
         """Parameters from a plain mapping (as in tests/cases/model_*.json); ValueError on a bad entry."""
         if not isinstance(mapping, dict):
             raise ValueError("parameters must be a mapping")
-        unknown = set(mapping) - set(SCALARS) - {"bands", "source"}
+        unknown = set(mapping) - set(SCALARS) - {"bands", "source", "gear_ratio", "charge"}
         if unknown:
             raise ValueError(f"unknown parameters {sorted(unknown)}")
         values = {name: _number(mapping, name) for name in SCALARS}
@@ -133,12 +231,22 @@ class Parameters:
         source = mapping.get("source", "")
         if not isinstance(source, str):
             raise ValueError("source must be text")
+        if ("charge" in mapping) == ("gear_ratio" in mapping):
+            raise ValueError("give either a measured charge table or a gear_ratio, not both or neither")
+        if "charge" in mapping:
+            values["charge"] = ChargeTable.from_mapping(mapping["charge"])
+        else:
+            values["gear_ratio"] = _number(mapping, "gear_ratio")
         curves = tuple(Curve.from_mapping(band, index) for index, band in enumerate(bands))
         return cls(bands=curves, source=source, **values)
 
     def to_mapping(self):
         mapping = {name: getattr(self, name) for name in SCALARS}
         mapping["bands"] = [curve.to_mapping() for curve in self.bands]
+        if self.charge is None:
+            mapping["gear_ratio"] = self.gear_ratio
+        else:
+            mapping["charge"] = self.charge.to_mapping()
         if self.source:
             mapping["source"] = self.source
         return mapping
@@ -152,26 +260,49 @@ class Parameters:
         return self.bands[band].gain(vc)
 
     def pump_skew(self):
-        """Shift of the 128th edge at the PFD that puts the pump's zero net charge at static_offset."""
+        """Shift of the 128th edge at the PFD that puts the straight-form pump's zero net charge at
+        static_offset."""
         up, down, overlap = self.icp_up, self.icp_down, self.reset_overlap
         balance = (up - down) * overlap / down if up >= down else (up - down) * overlap / up
         return balance - self.static_offset
 
-    def gear_factor(self, gear):
-        """g: gear_ratio with the gear on, 1 with it off."""
-        return self.gear_ratio if gear else 1.0
+    def gear_factor(self, gear, vc=None):
+        """g: the factor on the pump's DC current with the gear on, 1 with it off; a measured table's is the
+        ratio of its up currents at vc."""
+        if not gear:
+            return 1.0
+        if self.charge is None:
+            return self.gear_ratio
+        return self.charge.currents(vc, True)[0] / self.charge.currents(vc, False)[0]
 
-    def pump_charge(self, error, gear=False):
-        """Net charge into vc of one PFD pair whose 128th edge is error late (C)."""
+    def currents(self, gear=False, vc=None):
+        """DC up and down currents (A) in the gear."""
+        if self.charge is None:
+            factor = self.gear_factor(gear)
+            return factor * self.icp_up, factor * self.icp_down
+        return self.charge.currents(vc, gear)
+
+    def pump_charge(self, error, gear=False, vc=None):
+        """Net charge into vc of one PFD pair whose 128th edge is error late (C): the measured table at vc, or
+        the straight form g (icp_up (max(-e', 0) + overlap) - icp_down (max(e', 0) + overlap)), e' = error +
+        pump_skew()."""
+        if self.charge is not None:
+            return self.charge.at(error, vc, gear)
         seen = error + self.pump_skew()
         return self.gear_factor(gear) * (
             self.icp_up * (max(-seen, 0.0) + self.reset_overlap)
             - self.icp_down * (max(seen, 0.0) + self.reset_overlap)
         )
 
-    def pump_slope(self, gear=False):
-        """-d(charge)/d(error) at the zero of the pump charge (A), times g with the gear on."""
-        return self.gear_factor(gear) * min(self.icp_up, self.icp_down)
+    def pump_zero(self, vc=None, gear=False):
+        """Error at which a pair leaves no net charge (s)."""
+        return self.static_offset if self.charge is None else self.charge.zero(vc, gear)
+
+    def pump_slope(self, gear=False, vc=None):
+        """-d(charge)/d(error) at the zero of the pump charge (A) in the gear."""
+        if self.charge is None:
+            return self.gear_factor(gear) * min(self.icp_up, self.icp_down)
+        return self.charge.slope(vc, gear)
 
 
 @dataclass
@@ -192,8 +323,10 @@ class Loop:
     128th edge shifted by pump_skew(), so a pair leaves zero charge at e = static_offset:
         Q_k = g (icp_up (max(-e', 0) + overlap) - icp_down (max(e', 0) + overlap)),  e' = e_k + skew
         vc_k = vc_k-1 + Q_k / C, then level + (vc_k - level) exp(-T / tau) under preset or search.
-    g is gear_ratio while the controller's gear is high and 1 otherwise.
-    Linearised, e_k+1 = (1 - beta) e_k with beta = g K Icp / C.
+    g is gear_ratio while the controller's gear is high and 1 otherwise. With a measured charge table a
+    completed pair's charge is the table's Q(e_k, vc) in the gear instead, and an open pulse runs on the
+    table's DC currents until its pair completes.
+    Linearised, e_k+1 = (1 - beta) e_k with beta = K q / C, q the pump's slope at its zero.
     A launch is refused while the line still holds the last one (120 tD > T, when the lap counter's
     launched flag clears); the PFD is armed 40 tD after an accepted launch (c = 2), takes one 128th edge
     and one reference edge, and is held reset while cp_en is low or line_reset is high. An UP pulse
@@ -221,6 +354,8 @@ class Loop:
         self.up_since = None
         self.down_since = None
         self.up_charge = 0.0
+        self.pair_charge = 0.0
+        self.edge_times = {}
         self.accrued = -math.inf
         self.guard = False
         self.cp_en = False
@@ -302,18 +437,20 @@ class Loop:
         self.up_since = None
         self.down_since = None
         self.up_charge = 0.0
+        self.pair_charge = 0.0
+        self.edge_times = {}
 
     def _accrue(self, time):
-        parameters = self.parameters
-        factor = parameters.gear_factor(self.gear)
+        up, down = self.parameters.currents(self.gear, self.vc)
         charge = 0.0
         if self.up_since is not None:
             span = time - max(self.up_since, self.accrued)
-            charge += factor * parameters.icp_up * max(span, 0.0)
-            self.up_charge += factor * parameters.icp_up * max(span, 0.0)
+            charge += up * max(span, 0.0)
+            self.up_charge += up * max(span, 0.0)
         if self.down_since is not None:
-            charge -= factor * parameters.icp_down * max(time - max(self.down_since, self.accrued), 0.0)
+            charge -= down * max(time - max(self.down_since, self.accrued), 0.0)
         self.accrued = max(self.accrued, time)
+        self.pair_charge += charge
         return charge
 
     def _guard_until(self, time):
@@ -324,8 +461,8 @@ class Loop:
             return 0.0
         charge = self._accrue(trip)
         parameters = self.parameters
-        charge += (parameters.gear_factor(self.gear) * parameters.missing_reference_step * parameters.capacitance
-                   - self.up_charge)
+        charge += (parameters.gear_factor(self.gear, self.vc) * parameters.missing_reference_step
+                   * parameters.capacitance - self.up_charge)
         self._reset_pfd()
         self.arms.clear()
         self.guard = True
@@ -340,15 +477,23 @@ class Loop:
         if not self.armed:
             return 0.0
         charge = 0.0
+        parameters = self.parameters
+        skew = parameters.pump_skew() if parameters.charge is None else 0.0
         if kind == "fb" and self.up_since is None:
             charge += self._accrue(time)
-            self.up_since = time + max(self.parameters.pump_skew(), 0.0)
+            self.up_since = time + max(skew, 0.0)
             self.up_charge = 0.0
+            self.edge_times[kind] = time
         if kind == "ref" and self.down_since is None:
             charge += self._accrue(time)
-            self.down_since = time + max(-self.parameters.pump_skew(), 0.0)
+            self.down_since = time + max(-skew, 0.0)
+            self.edge_times[kind] = time
         if self.up_since is not None and self.down_since is not None:
-            charge += self._accrue(max(self.up_since, self.down_since) + self.parameters.reset_overlap)
+            charge += self._accrue(max(self.up_since, self.down_since) + parameters.reset_overlap)
+            if parameters.charge is not None:
+                # a measured pair's charge replaces what its DC currents accrued
+                error = self.edge_times["fb"] - self.edge_times["ref"]
+                charge += parameters.pump_charge(error, self.gear, self.vc) - self.pair_charge
             self._reset_pfd()
         return charge
 
@@ -645,22 +790,28 @@ def chosen_band(parameters):
     return int(record.band[-1])
 
 
-def lock_point(parameters, band):
-    """vc at which 128 tD - T equals static_offset in band."""
-    vc = parameters.bands[band].solve(parameters.period + parameters.static_offset)
+LOCK_POINT_PASSES = 3
+
+
+def lock_point(parameters, band, gear=False):
+    """vc at which 128 tD - T equals the pump's zero in band (the zero at that vc, for a measured table)."""
+    curve = parameters.bands[band]
+    vc = curve.solve(parameters.period + parameters.pump_zero(parameters.search_level, gear))
+    for _ in range(LOCK_POINT_PASSES if parameters.charge is not None else 0):
+        vc = None if vc is None else curve.solve(parameters.period + parameters.pump_zero(vc, gear))
     if vc is None:
         raise ValueError(f"band {band} does not reach the lock point")
     return vc
 
 
 def loop_gain(parameters, band=None, gear=False):
-    """beta = K Icp / C per period at the lock point; Icp is the pump's slope there (pump_slope), times the
-    gear ratio with the gear on."""
+    """beta = K q / C per period at the lock point; q is the pump's slope at its zero there (pump_slope) in
+    the gear."""
     band = chosen_band(parameters) if band is None else band
     if band is None:
         raise ValueError("no band fits")
-    vc = lock_point(parameters, band)
-    return parameters.gain(vc, band) * parameters.pump_slope(gear) / parameters.capacitance
+    vc = lock_point(parameters, band, gear)
+    return parameters.gain(vc, band) * parameters.pump_slope(gear, vc) / parameters.capacitance
 
 
 def response(beta, frequency, period):
@@ -696,7 +847,8 @@ def step_response(parameters, step, periods, band=None, kind="delay", gear=False
     band = chosen_band(parameters) if band is None else band
     if band is None:
         raise ValueError("no band fits")
-    target = parameters.period + parameters.static_offset + (step if kind == "delay" else 0.0)
+    target = parameters.period + parameters.pump_zero(lock_point(parameters, band, gear), gear) + (
+        step if kind == "delay" else 0.0)
     if kind not in ("delay", "phase"):
         raise ValueError("kind is delay or phase")
     vc = parameters.bands[band].solve(target)
@@ -718,19 +870,19 @@ def period_step(parameters, band, step, periods, vc=None, gear=False):
     (the lock point when None) with the pump on:
         e_k = 128 tD(vc_k, band) - (T + step)
         vc_k+1 = vc_k + Q(e_k) / C
-    where Q is the PFD pair's net charge (pump_charge, in the acquisition gear with gear). From the lock
-    point e_0 = static_offset - step."""
+    where Q is the PFD pair's net charge (pump_charge at vc_k, in the acquisition gear with gear). From the
+    lock point e_0 = the pump's zero - step."""
     band = _band(band)
     if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
         raise ValueError("periods must be a whole number of one or more")
     if not math.isfinite(step) or abs(step) >= parameters.period / 2:
         raise ValueError("a period step must be finite and under half a period")
-    vc = lock_point(parameters, band) if vc is None else float(vc)
+    vc = lock_point(parameters, band, gear) if vc is None else float(vc)
     if not math.isfinite(vc) or not 0 <= vc <= SUPPLY:
         raise ValueError("the start vc must lie between the rails")
     errors = []
     for _ in range(periods):
         error = parameters.delay(vc, band) - (parameters.period + step)
         errors.append(error)
-        vc = min(max(vc + parameters.pump_charge(error, gear) / parameters.capacitance, 0.0), SUPPLY)
+        vc = min(max(vc + parameters.pump_charge(error, gear, vc) / parameters.capacitance, 0.0), SUPPLY)
     return np.asarray(errors)

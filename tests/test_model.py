@@ -424,3 +424,103 @@ def test_third_timeout_with_a_dying_launch_gives_cal_fail():
     assert [rows[last + 1].state for _, last in spells] == [model.CALIBRATE, model.CALIBRATE, model.FAIL]
     assert controller.state == model.FAIL and rows[-1].cal_fail and not rows[-1].gear
     assert not any(rows[cycle].line_reset for cycle in range(spells[-1][1] + 2, 200))
+
+
+def straight_table(up=50e-6, down=50e-6, overlap=150e-12, offset=0.0, ratio=1.4, vc=(0.3, 0.9)):
+    """A charge table that samples the straight form at its kink and far out, so it holds it exactly."""
+    straight = parameters(icp_up=up, icp_down=down, reset_overlap=overlap, static_offset=offset)
+    kink = -straight.pump_skew()
+    errors = sorted({-4e-9, -1e-9, -0.1e-9, kink, 0.1e-9, 1e-9, 4e-9})
+    row = [straight.pump_charge(error) for error in errors]
+    return {"vc": list(vc), "error": errors, "locked": [row] * len(vc),
+            "acquire": [[ratio * charge for charge in row]] * len(vc)}
+
+
+def table_parameters(table, **changes):
+    entries = mapping(**changes)
+    del entries["gear_ratio"]
+    entries["charge"] = table
+    return model.Parameters.from_mapping(entries)
+
+
+def test_a_table_of_the_straight_form_runs_as_the_straight_form():
+    straight = parameters(icp_up=52e-6, icp_down=48e-6, static_offset=12e-12)
+    tabled = table_parameters(straight_table(52e-6, 48e-6, offset=12e-12), static_offset=12e-12)
+    for gear in (False, True):
+        expected = model.step_response(straight, 60e-12, 10, band=1, gear=gear)
+        found = model.step_response(tabled, 60e-12, 10, band=1, gear=gear)
+        assert found == pytest.approx(expected, abs=1e-15)
+    assert tabled.gear_factor(True, 0.5) == pytest.approx(1.4)
+    assert tabled.pump_zero(0.5) == pytest.approx(12e-12, abs=1e-16)
+
+
+def test_table_slope_zero_and_gain():
+    # 80 uA across a zero at 12 ps, 50 uA DC currents far out
+    errors = [-4e-9, -0.2e-9, -10e-12, 30e-12, 0.2e-9, 4e-9]
+    slope, zero = 80e-6, 12e-12
+    near = lambda error: -slope * (error - zero)
+    row = [near(-0.2e-9) + 50e-6 * 3.8e-9, near(-0.2e-9), near(-10e-12), near(30e-12), near(0.2e-9),
+           near(0.2e-9) - 50e-6 * 3.8e-9]
+    found = table_parameters({"vc": [0.5], "error": errors, "locked": [row], "acquire": [[2 * q for q in row]]})
+    assert found.pump_slope(False, 0.5) == pytest.approx(80e-6)
+    assert found.pump_slope(True, 0.5) == pytest.approx(160e-6)
+    assert found.pump_zero(0.5) == pytest.approx(12e-12)
+    assert found.pump_zero(0.5, True) == pytest.approx(12e-12)
+    assert found.currents(False, 0.5) == pytest.approx((50e-6, 50e-6))
+    assert found.pump_charge(-5e-9, vc=0.5) == pytest.approx(row[0] + 50e-6 * 1e-9)
+    assert found.pump_charge(5e-9, vc=0.5) == pytest.approx(row[-1] - 50e-6 * 1e-9)
+    vc = model.lock_point(found, 1)
+    assert found.delay(vc, 1) == pytest.approx(PERIOD + zero, rel=1e-12)
+    assert model.loop_gain(found, 1) == pytest.approx(GAIN * 80e-6 / 5e-12)
+    assert model.loop_gain(found, 1, gear=True) == pytest.approx(2 * GAIN * 80e-6 / 5e-12)
+
+
+def test_table_rows_are_taken_between_vc_points():
+    table = straight_table(vc=(0.3, 0.9))
+    table["locked"] = [[2 * q for q in table["locked"][0]], table["locked"][1]]
+    found = table_parameters(table)
+    low, high = found.currents(False, 0.3)[0], found.currents(False, 0.9)[0]
+    assert low == pytest.approx(100e-6) and high == pytest.approx(50e-6)
+    assert found.currents(False, 0.6)[0] == pytest.approx(75e-6)
+    assert found.currents(False, 1.0)[0] == pytest.approx(50e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table.update(error=table["error"][::-1]),
+    lambda table: table.update(locked=table["locked"][:1]),
+    lambda table: table.update(acquire=[row[:-1] for row in table["acquire"]]),
+    lambda table: table.update(locked=[[-q for q in row] for row in table["locked"]]),
+    lambda table: table.update(vc="0.5"),
+    lambda table: table.update(error=[math.nan] + table["error"][1:]),
+    lambda table: table.pop("acquire"),
+    lambda table: table.update(extra=1),
+])
+def test_garbled_tables_fail(change):
+    table = straight_table()
+    change(table)
+    with pytest.raises(ValueError):
+        table_parameters(table)
+
+
+def test_a_row_that_crosses_zero_twice_fails():
+    table = straight_table()
+    table["locked"] = [[1e-13, -1e-13, 1e-13, -1e-13, 1e-13, -1e-13, -2e-13][:len(table["error"])]] * 2
+    found = table_parameters(table)
+    with pytest.raises(ValueError):
+        found.pump_slope(False, 0.5)
+
+
+def test_table_and_gear_ratio_together_fail():
+    entries = mapping()
+    entries["charge"] = straight_table()
+    with pytest.raises(ValueError):
+        model.Parameters.from_mapping(entries)
+    del entries["charge"], entries["gear_ratio"]
+    with pytest.raises(ValueError):
+        model.Parameters.from_mapping(entries)
+
+
+def test_tables_round_trip():
+    found = table_parameters(straight_table())
+    again = model.Parameters.from_mapping(found.to_mapping())
+    assert again.charge.to_mapping() == found.charge.to_mapping()
