@@ -361,6 +361,87 @@ async def reference_too_slow(dut):
     bench.finish()
 
 
+def search_period(base, chosen):
+    """A reference period that puts band chosen early beyond the window at the search level and the next band
+    not; None for a period at which band 0 is late there by more than the window."""
+    delays = [base.delay(base.search_level, band) for band in range(4)]
+    if chosen is None:
+        return delays[0] - 2 * base.window - 60e-12
+    slower = delays[chosen + 1] if chosen < 3 else 2 * delays[3] - delays[2]
+    return (delays[chosen] + slower) / 2 + base.window
+
+
+async def band_search(dut, chosen):
+    """The binary search on the tt set with the reference period moved so that band chosen is the one to pick:
+    three trials back to back (band 2, band 1, then band 3 or 0), the choice, and ACQUIRE or cal_fail ten
+    cycles after the CALIBRATE entry; model.Controller must agree with the RTL in every cycle."""
+    base = parameters("tt")
+    bench = Bench(dut, parameters("tt", period=search_period(base, chosen)), shadow=True)
+    period = bench.parameters.period
+    checks = bench.checks
+    await bench.start()
+    entered = await bench.until(lambda: bench.state() == CALIBRATE, 1000)
+    start = now()
+    ended = await bench.until(lambda: bench.state() in (ACQUIRE, FAIL), 2000)
+    took = now() - start
+    searched = [row["band"] for row in bench.trace if row["search"]]
+    order = [band for index, band in enumerate(searched) if index == 0 or searched[index - 1] != band]
+    early = [band for band in range(4) if base.delay(base.search_level, band) - period < -base.window]
+    expected = early[-1] if early else None
+    checks.expect(entered is not None and ended is not None, f"T = {period * 1e9:.3f} ns: CALIBRATE, then "
+                  f"{NAMES[bench.state()]}")
+    checks.expect(expected == chosen, f"T = {period * 1e9:.3f} ns puts band {chosen} last among the early bands "
+                  f"({early})")
+    checks.expect(order == [2, 1, 3 if chosen in (2, 3) else 0], f"trials 2, 1, then {3 if chosen in (2, 3) else 0} "
+                  f"({order})")
+    checks.expect(abs(took - 10 * CLOCK_NS) < 1, f"search and preset take 10 cycles from the CALIBRATE entry "
+                  f"({took:.0f} ns)")
+    if chosen is None:
+        checks.expect(bench.state() == FAIL and int(dut.cal_fail.value) == 1, "every band late: cal_fail")
+        await bench.cycles(20)
+        read, _, _ = await bench.apb(STATUS)
+        checks.expect(read & 0x8 and (read >> 8) & 7 == FAIL, f"STATUS shows cal_fail and FAIL ({read:#x})")
+        checks.expect(bench.visits(ACQUIRE) == 0 and not any(row["cp_en"] for row in bench.trace),
+                      "no ACQUIRE, the pump never on")
+    else:
+        checks.expect(int(dut.band.value) == chosen, f"band {int(dut.band.value)} chosen, {chosen} expected")
+        locked = await bench.until(lambda: bench.state() == LOCKED, SETTLE_NS)
+        await bench.cycles(20)
+        checks.expect(locked is not None and bench.state() == LOCKED and bench.visits(CALIBRATE) == 1,
+                      f"band {chosen}: LOCKED after one search ({NAMES[bench.state()]})")
+    moved = [row for previous, row in zip(bench.trace, bench.trace[1:])
+             if row["band"] != previous["band"] and not (row["line_reset"] or previous["line_reset"])]
+    checks.expect(not moved, f"the band moves only next to line_reset ({len(moved)} periods differ)")
+    checks.expect(not bench.mismatches, f"model.Controller agrees with the RTL in all {bench.compared} cycles "
+                  f"({len(bench.mismatches)} differ, first {bench.mismatches[:3]})")
+    bench.finish()
+
+
+@cocotb.test()
+async def band_search_picks_band_0(dut):
+    await band_search(dut, 0)
+
+
+@cocotb.test()
+async def band_search_picks_band_1(dut):
+    await band_search(dut, 1)
+
+
+@cocotb.test()
+async def band_search_picks_band_2(dut):
+    await band_search(dut, 2)
+
+
+@cocotb.test()
+async def band_search_picks_band_3(dut):
+    await band_search(dut, 3)
+
+
+@cocotb.test()
+async def band_search_refuses_late_everywhere(dut):
+    await band_search(dut, None)
+
+
 @cocotb.test()
 async def missing_reference_edge(dut):
     bench = Bench(dut, parameters("tt"))
@@ -551,11 +632,11 @@ async def registers(dut):
     checks = bench.checks
     await bench.start()
     await bench.cycles(3)
-    read, error, ready = await bench.apb(CTRL)
-    checks.expect(read == 1 and not error and ready, f"CTRL reads 1 after reset ({read:#x})")
     read, error, _ = await bench.apb(STATUS)
     checks.expect(not error and (read >> 8) & 7 == CALIBRATE and (read >> 4) & 3 == 2,
                   f"STATUS: CALIBRATE on band 2 ({read:#x})")
+    read, error, ready = await bench.apb(CTRL)
+    checks.expect(read == 1 and not error and ready, f"CTRL reads 1 after reset ({read:#x})")
     generator = random.Random(5)
     values = [generator.randrange(1 << 32) for _ in range(8)]
     load = int(dut.code_load.value)

@@ -110,7 +110,8 @@ dll_ctrl (``rtl/dll_ctrl.sv``) runs on a 20 MHz clock. rst_n is asynchronous and
 flops, so the logic leaves RESET on the third clock edge after rst_n rises. The lock detector's four flags
 pass through two-flop synchronisers. The logic clears them with a one-cycle flag_clr and samples what one
 cycle gathered (about six reference periods) two cycles later, so in ACQUIRE and LOCKED a sample arrives
-every second cycle.
+every second cycle. The band search does not wait for the synchronisers between its trials, so a search
+with its preset takes 10 cycles (500 ns) whichever band it picks.
 
 .. list-table::
    :header-rows: 1
@@ -125,12 +126,14 @@ every second cycle.
      - reset released and CTRL.enable set
    * - CALIBRATE
      - 1
-     - search for 2 cycles, then one trial of 4 cycles a band (band set with line_reset and flag_clr,
-       one cycle gathering, two synchronising); preset for 2 cycles after the choice
+     - search for 2 cycles, then three trials of 2 cycles back to back (band set with line_reset and
+       flag_clr, then one cycle gathering): band 2, band 1, then band 3 if band 2 was early and band 0 if
+       not; then preset and line_reset for 2 cycles, during which the last trial's flags arrive
      - the slowest band whose 128th edge is early at the search level is chosen; none gives FAIL
    * - ACQUIRE
      - 2
-     - cp_en low for the first cycle of every entry, then high; gear
+     - cp_en high from the entry after a preset, and after one cycle low on an entry from LOCKED or HOLD;
+       gear
      - 4 clean samples in a row give LOCKED; 40 cycles from the entry, relaunches included, give a restart
        of CALIBRATE, the third gives FAIL
    * - LOCKED
@@ -146,6 +149,12 @@ every second cycle.
      - 5
      - cal_fail, preset
      - CTRL.restart
+
+The search is binary. Band 1 is tried before band 2's flags have passed the synchronisers, and counts
+only if band 2 was not early (early set and late clear), so every search runs three trials. Band 1's flags
+pick band 1 over band 0. The third trial's flags pick band 3 or 2, or band 0 or FAIL, and arrive while the
+preset holds the line empty, so the band changes only with line_reset high or at its release into an empty
+line.
 
 A sample with ref_seen high and fb_seen low in ACQUIRE or LOCKED gives line_reset and preset for 2 cycles,
 then ACQUIRE, because the pump drains vc while no 128th edge comes; such a relaunch does not restart the

@@ -381,6 +381,7 @@ def _band(band):
 CYCLE = 50e-9
 RESET_SYNC_CYCLES = 2
 PRESET_CYCLES = 2
+SEARCH_CYCLES = 2
 OBSERVE_CYCLES = 1
 SYNC_STAGES = 2
 LOCK_COUNT = 4
@@ -390,7 +391,10 @@ LOSS_WINDOW = 4
 LOSS_COUNT = 2
 REF_LOST_CYCLES = 1
 REARM_SAMPLES = 3
-TRIAL_SAMPLE = OBSERVE_CYCLES + SYNC_STAGES
+TRIAL_CYCLES = OBSERVE_CYCLES + 1
+FIRST_RESULT = TRIAL_CYCLES - 1 + SYNC_STAGES
+SECOND_RESULT = FIRST_RESULT + TRIAL_CYCLES
+THIRD_RESULT = SYNC_STAGES - 1
 SLOTS = OBSERVE_CYCLES + 1
 SAMPLE_SLOT = (OBSERVE_CYCLES + SYNC_STAGES) % SLOTS
 RESET, CALIBRATE, ACQUIRE, LOCKED, HOLD, FAIL = range(6)
@@ -418,11 +422,18 @@ class Controller:
     clock() takes the lock detector's sticky flags as they stand at the edge; they pass SYNC_STAGES flops,
     so a decision uses the flags of two edges before. rst_n is released before the first edge and passes a
     RESET_SYNC_CYCLES flop chain, so RESET is left at the third edge. Steps within a state: SEARCH (the
-    search level for PRESET_CYCLES at CALIBRATE entry), RUN, PRESET (the preset level for PRESET_CYCLES,
-    line_reset in the first, after the band search and after a lost feedback edge).
-    A band trial: band, line_reset and flag_clr in cycle 0, flags gather in cycle 1, the decision at the
-    edge that ends cycle TRIAL_SAMPLE. In ACQUIRE, LOCKED and HOLD flag_clr comes every SLOTS cycles from
-    the ACQUIRE entry, and a sample is taken every SLOTS cycles from the edge that ends entry + TRIAL_SAMPLE.
+    search level for SEARCH_CYCLES at CALIBRATE entry), RUN, PRESET (the preset level and line_reset for
+    PRESET_CYCLES, after the band search and after a lost feedback edge).
+    A band trial is TRIAL_CYCLES long: band, line_reset and flag_clr in its first cycle, flags gathering in
+    the next. The binary search runs its trials back to back without waiting for their flags to pass the
+    synchronisers: band 2 in RUN cycles 0 and 1, band 1 in cycles 2 and 3, then band 3 if band 2's flags
+    (at the edge that ends cycle FIRST_RESULT) were early and not late, else band 0. Band 1's flags (the
+    edge that ends cycle SECOND_RESULT) pick band 1 over band 0, and the preset starts at that edge. The
+    third trial's flags (the edge that ends preset cycle THIRD_RESULT) then pick band 3 or 2, or band 0 or
+    FAIL, while line_reset holds the line empty. So every search takes 3 TRIAL_CYCLES and a preset.
+    cp_en is high from the ACQUIRE entry after a preset and one cycle after any other ACQUIRE entry. In
+    ACQUIRE, LOCKED and HOLD flag_clr comes every SLOTS cycles from the ACQUIRE entry, and a sample is taken
+    every SLOTS cycles from the edge that ends entry + OBSERVE_CYCLES + SYNC_STAGES.
     REARM_SAMPLES early or late samples in a row in ACQUIRE drop cp_en for one cycle (the PFD's up guard).
     The time-out counts ACQUIRE_TIMEOUT cycles from the entry to ACQUIRE; a relaunch inside ACQUIRE does not
     restart it. gear is high from each entry to ACQUIRE until LOCKED.
@@ -470,22 +481,23 @@ class Controller:
             enter_calibrate = True
         elif state == CALIBRATE:
             if step == SEARCH:
-                if self.timer == PRESET_CYCLES - 1:
+                if self.timer == SEARCH_CYCLES - 1:
                     step_next, timer = RUN, 0
             elif step == PRESET:
-                enter_acquire = self.timer == PRESET_CYCLES - 1
-            elif self.timer == TRIAL_SAMPLE:
-                timer = 0
-                if band == 2:
-                    band_next = 3 if early_s and not late_s else 1
-                elif band == 3:
-                    band_next, step_next = (3 if early_s else 2), PRESET
-                elif band == 1:
-                    band_next, step_next = (1, PRESET) if early_s else (0, RUN)
-                elif early_s:
-                    step_next = PRESET
-                else:
-                    state_next = FAIL
+                # the third trial's flags arrive while the line is held empty for the preset
+                if self.timer == THIRD_RESULT and band == 3:
+                    band_next = 3 if early_s else 2
+                elif self.timer == THIRD_RESULT and band == 0 and not early_s:
+                    state_next, step_next = FAIL, RUN
+                enter_acquire = state_next != FAIL and self.timer == PRESET_CYCLES - 1
+            elif self.timer == TRIAL_CYCLES - 1:
+                band_next = 1
+            elif self.timer == FIRST_RESULT:
+                band_next = 3 if early_s and not late_s else 0
+            elif self.timer == SECOND_RESULT:
+                step_next, timer = PRESET, 0
+                if band == 0 and early_s:
+                    band_next = 1
         elif state in (ACQUIRE, LOCKED):
             if step == PRESET:
                 enter_acquire = self.timer == PRESET_CYCLES - 1
@@ -550,11 +562,12 @@ class Controller:
             band=band_next,
             preset=state_next in (RESET, FAIL) or step_next == PRESET,
             search=state_next == CALIBRATE and step_next != PRESET,
-            cp_en=state_next == LOCKED or (state_next == ACQUIRE and step_next == RUN and timer != 0 and not rearm),
+            cp_en=state_next == LOCKED
+            or (state_next == ACQUIRE and step_next == RUN and (timer != 0 or step == PRESET) and not rearm),
             gear=state_next == ACQUIRE,
-            line_reset=state_next == RESET
-            or ((step_next == PRESET or (state_next == CALIBRATE and step_next == RUN)) and timer == 0),
-            flag_clr=state_next == RESET or (state_next == CALIBRATE and step_next == RUN and timer == 0)
+            line_reset=state_next == RESET or step_next == PRESET
+            or (state_next == CALIBRATE and step_next == RUN and timer % TRIAL_CYCLES == 0),
+            flag_clr=state_next == RESET or (state_next == CALIBRATE and step_next == RUN and timer % TRIAL_CYCLES == 0)
             or (observing and slot == 0),
             locked=state_next == LOCKED,
             cal_fail=state_next == FAIL,

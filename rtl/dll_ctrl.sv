@@ -27,6 +27,7 @@ module dll_ctrl (
 );
 
     localparam int PRESET_CYCLES = 2;
+    localparam int SEARCH_CYCLES = 2;
     localparam int OBSERVE_CYCLES = 1;
     localparam int SYNC_STAGES = 2;
     localparam int LOCK_COUNT = 4;
@@ -37,8 +38,11 @@ module dll_ctrl (
     localparam int REF_LOST_CYCLES = 1;
     localparam int REARM_SAMPLES = 3;
 
-    // trial: band, line_reset and flag_clr; gather; synchronise
-    localparam int TRIAL_SAMPLE = OBSERVE_CYCLES + SYNC_STAGES;
+    // trial: band, line_reset and flag_clr; gather
+    localparam int TRIAL_CYCLES = OBSERVE_CYCLES + 1;
+    localparam int FIRST_RESULT = TRIAL_CYCLES - 1 + SYNC_STAGES;
+    localparam int SECOND_RESULT = FIRST_RESULT + TRIAL_CYCLES;
+    localparam int THIRD_RESULT = SYNC_STAGES - 1;
     localparam int SLOTS = OBSERVE_CYCLES + 1;
     localparam int SAMPLE_SLOT = (OBSERVE_CYCLES + SYNC_STAGES) % SLOTS;
     localparam int TIMER_BITS = $clog2(ACQUIRE_TIMEOUT + 1);
@@ -128,7 +132,7 @@ module dll_ctrl (
     logic [$clog2(RESTARTS+1)-1:0] restarts, restarts_next;
     logic [1:0] band_next;
     logic       enable_next, lock_lost, ref_lost, relaunch, rearm;
-    logic       enter_calibrate, enter_acquire, enter_locked, sample, observing;
+    logic       enter_calibrate, enter_acquire, enter_locked, sample, observing, trial_start;
     logic [$clog2(LOSS_WINDOW+1)-1:0] flagged;
 
     always_comb begin
@@ -160,28 +164,28 @@ module dll_ctrl (
             CALIBRATE:
                 case (step)
                     SEARCH:
-                        if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) begin
+                        if (timer == TIMER_BITS'(SEARCH_CYCLES - 1)) begin
                             step_next = RUN;
                             timer_next = '0;
                         end
-                    PRESET:
-                        if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) enter_acquire = 1'b1;
+                    PRESET: begin
+                        // the third trial's flags arrive while line_reset holds the line empty
+                        if ((timer == TIMER_BITS'(THIRD_RESULT)) & (band == 2'd3))
+                            band_next = early_s ? 2'd3 : 2'd2;
+                        if ((timer == TIMER_BITS'(THIRD_RESULT)) & (band == 2'd0) & ~early_s) begin
+                            state_next = FAIL;
+                            step_next = RUN;
+                        end else if (timer == TIMER_BITS'(PRESET_CYCLES - 1)) enter_acquire = 1'b1;
+                    end
                     default:
-                        if (timer == TIMER_BITS'(TRIAL_SAMPLE)) begin
+                        // band 1 goes on before band 2's flags are through the synchronisers
+                        if (timer == TIMER_BITS'(TRIAL_CYCLES - 1)) band_next = 2'd1;
+                        else if (timer == TIMER_BITS'(FIRST_RESULT))
+                            band_next = (early_s & ~late_s) ? 2'd3 : 2'd0;
+                        else if (timer == TIMER_BITS'(SECOND_RESULT)) begin
+                            step_next = PRESET;
                             timer_next = '0;
-                            case (band)
-                                2'd2: band_next = (early_s & ~late_s) ? 2'd3 : 2'd1;
-                                2'd3: begin
-                                    band_next = early_s ? 2'd3 : 2'd2;
-                                    step_next = PRESET;
-                                end
-                                2'd1:
-                                    if (early_s) step_next = PRESET;
-                                    else band_next = 2'd0;
-                                default:
-                                    if (early_s) step_next = PRESET;
-                                    else state_next = FAIL;
-                            endcase
+                            if ((band == 2'd0) & early_s) band_next = 2'd1;
                         end
                 endcase
             ACQUIRE, LOCKED: begin
@@ -274,6 +278,8 @@ module dll_ctrl (
             primed_next = 1'b0;
         end
         if (state_next == ACQUIRE & state != ACQUIRE) acquire_time_next = '0;
+        trial_start = (state_next == CALIBRATE) & (step_next == RUN)
+                      & (timer_next % TIMER_BITS'(TRIAL_CYCLES) == '0);
     end
 
     always_ff @(posedge clk or negedge reset_n)
@@ -314,14 +320,11 @@ module dll_ctrl (
             preset <= (state_next == RESET) | (state_next == FAIL) | (step_next == PRESET);
             search <= (state_next == CALIBRATE) & (step_next != PRESET);
             cp_en <= (state_next == LOCKED)
-                     | ((state_next == ACQUIRE) & (step_next == RUN) & (timer_next != '0) & ~rearm);
+                     | ((state_next == ACQUIRE) & (step_next == RUN) & ((timer_next != '0) | (step == PRESET))
+                        & ~rearm);
             gear <= state_next == ACQUIRE;
-            line_reset <= (state_next == RESET)
-                          | (((step_next == PRESET) | ((state_next == CALIBRATE) & (step_next == RUN)))
-                             & (timer_next == '0));
-            flag_clr <= (state_next == RESET)
-                        | ((state_next == CALIBRATE) & (step_next == RUN) & (timer_next == '0))
-                        | (observing & (slot_next == 2'd0));
+            line_reset <= (state_next == RESET) | (step_next == PRESET) | trial_start;
+            flag_clr <= (state_next == RESET) | trial_start | (observing & (slot_next == 2'd0));
             locked <= state_next == LOCKED;
             cal_fail <= state_next == FAIL;
         end

@@ -141,11 +141,21 @@ def changes(record):
             for index in [0, *moved]]
 
 
+@pytest.mark.parametrize("chosen, third", [(0, 0), (1, 0), (2, 3), (3, 3)])
+def test_band_search_runs_three_trials_back_to_back(chosen, third):
+    bands = [line(PERIOD + (band - chosen - 0.5) * 0.4e-9) for band in range(4)]
+    record = model.cold_start(parameters(bands=bands), duration=1e-6, until_state=(model.ACQUIRE,))
+    steps = changes(record)
+    assert steps[:4] == [(0, "RESET", 0), (152, "CALIBRATE", 2), (352, "CALIBRATE", 1), (456, "CALIBRATE", third)]
+    assert steps[-1] == (656, "ACQUIRE", chosen)
+    assert len(steps) == (6 if chosen == 1 else 5)
+
+
 def test_band_search_fails_when_every_band_is_late():
     found = parameters(bands=[line(8.3e-9 + band * 0.3e-9) for band in range(4)])
     assert model.chosen_band(found) is None
     assert changes(model.cold_start(found, duration=3e-6)) == [
-        (0, "RESET", 0), (152, "CALIBRATE", 2), (456, "CALIBRATE", 1), (656, "CALIBRATE", 0), (856, "FAIL", 0)]
+        (0, "RESET", 0), (152, "CALIBRATE", 2), (352, "CALIBRATE", 1), (456, "CALIBRATE", 0), (656, "FAIL", 0)]
     result = model.lock_time(found, duration=3e-6)
     assert result.cal_fail and result.band is None and result.locked_at == math.inf
 
@@ -153,8 +163,8 @@ def test_band_search_fails_when_every_band_is_late():
 def test_acquisition_fails_when_every_band_is_fast():
     found = parameters(bands=[line(5.0e-9 + band * 0.3e-9, gain=2e-9) for band in range(4)])
     assert model.chosen_band(found) == 3
-    calibration = [("CALIBRATE", 2), ("CALIBRATE", 3), ("ACQUIRE", 3)]
-    starts = [152, 456, 752, 2752, 3056, 3352, 5352, 5656, 5952, 7952]
+    calibration = [("CALIBRATE", 2), ("CALIBRATE", 1), ("CALIBRATE", 3), ("ACQUIRE", 3)]
+    starts = [152, 352, 456, 656, 2656, 2856, 2952, 3152, 5152, 5352, 5456, 5656, 7656]
     assert changes(model.cold_start(found, duration=10e-6)) == [(0, "RESET", 0)] + [
         (start, *entry) for start, entry in zip(starts, calibration * 3 + [("FAIL", 3)])]
     result = model.lock_time(found, duration=10e-6)
@@ -216,8 +226,8 @@ def test_cases_load(corner):
     assert found.gear_ratio == 1.4 and "gear_ratio 1.4 is the plan's design value" in found.source
 
 
-def flags(early=range(16), late=(), missing_reference=(), missing_feedback=()):
-    """Flags at each edge: early until the ACQUIRE entry of a cold start (cycle 15), then clean."""
+def flags(early=range(14), late=(), missing_reference=(), missing_feedback=()):
+    """Flags at each edge: early until the ACQUIRE entry of a cold start (cycle 13), then clean."""
     return lambda edge: (edge in early, edge in late, edge not in missing_reference, edge not in missing_feedback)
 
 
@@ -243,11 +253,11 @@ def cycles_in(rows, state):
 COLD_START = (
     [("RESET", 0, "preset line_reset flag_clr")] * 3
     + [("CALIBRATE", 2, "search")] * 2
-    + [("CALIBRATE", 2, "search line_reset flag_clr")] + [("CALIBRATE", 2, "search")] * 3
-    + [("CALIBRATE", 3, "search line_reset flag_clr")] + [("CALIBRATE", 3, "search")] * 3
-    + [("CALIBRATE", 3, "preset line_reset"), ("CALIBRATE", 3, "preset")]
-    + [("ACQUIRE", 3, "gear flag_clr"), ("ACQUIRE", 3, "cp_en gear")]
-    + [("ACQUIRE", 3, "cp_en gear flag_clr"), ("ACQUIRE", 3, "cp_en gear")] * 4
+    + [("CALIBRATE", 2, "search line_reset flag_clr"), ("CALIBRATE", 2, "search")]
+    + [("CALIBRATE", 1, "search line_reset flag_clr"), ("CALIBRATE", 1, "search")]
+    + [("CALIBRATE", 3, "search line_reset flag_clr"), ("CALIBRATE", 3, "search")]
+    + [("CALIBRATE", 3, "preset line_reset")] * 2
+    + [("ACQUIRE", 3, "cp_en gear flag_clr"), ("ACQUIRE", 3, "cp_en gear")] * 5
     + [("LOCKED", 3, "cp_en flag_clr locked"), ("LOCKED", 3, "cp_en locked")] * 3
 )
 
@@ -257,52 +267,54 @@ def test_controller_cold_start_cycle_by_cycle():
     assert [described(outputs) for outputs in rows] == COLD_START
 
 
-@pytest.mark.parametrize("missing, held, locked", [(None, [], 25), (20, [], 25), (19, [21, 22], 33)])
+@pytest.mark.parametrize("missing, held, locked", [(None, [], 23), (18, [], 23), (17, [19, 20], 31)])
 def test_controller_locks_10_cycles_after_acquire_entry(missing, held, locked):
     controller, rows = run_controller(40, flags(missing_reference={missing}))
     entries = [cycle for cycle in range(1, 40) if rows[cycle].state == model.ACQUIRE != rows[cycle - 1].state]
     assert cycles_in(rows, model.HOLD) == held
     assert entries[-1] + 10 == locked == cycles_in(rows, model.LOCKED)[0]
-    assert all(not rows[cycle].cp_en and not rows[cycle].preset for cycle in held + entries)
+    # the preset held cp_en low before the first entry; every later entry drops it for one cycle
+    assert rows[entries[0]].cp_en and rows[entries[0] - 1].preset and not rows[entries[0] - 1].cp_en
+    assert all(not rows[cycle].cp_en and not rows[cycle].preset for cycle in held + entries[1:])
     assert controller.loss_of_ref == bool(held)
     assert controller.state == model.LOCKED and not controller.loss_of_lock
 
 
 @pytest.mark.parametrize("early, low, locked", [
-    (range(100), [15, 23, 29, 35, 41, 47, 53], None),
-    (set(range(100)) - {21}, [15, 29, 35, 41, 47, 53], None),
-    (range(22), [15, 23], 31),
+    (range(100), [21, 27, 33, 39, 45, 51], None),
+    (set(range(100)) - {19}, [27, 33, 39, 45, 51], None),
+    (range(20), [21], 29),
 ])
 def test_controller_rearms_after_three_flagged_samples(early, low, locked):
     _, rows = run_controller(60, flags(early=early))
     acquire = cycles_in(rows, model.ACQUIRE)
-    assert acquire[0] == 15 and acquire == list(range(15, acquire[-1] + 1))
+    assert acquire[0] == 13 and acquire == list(range(13, acquire[-1] + 1))
     assert [cycle for cycle in acquire if not rows[cycle].cp_en] == low
     assert not any(rows[cycle].preset or rows[cycle].line_reset for cycle in acquire)
     if locked is None:
-        assert acquire[-1] == 54 and described(rows[55]) == ("CALIBRATE", 2, "search")
+        assert acquire[-1] == 52 and described(rows[53]) == ("CALIBRATE", 2, "search")
     else:
         assert acquire[-1] + 1 == locked == cycles_in(rows, model.LOCKED)[0]
 
 
 def test_controller_relaunches_with_preset_when_feedback_is_lost():
-    controller, rows = run_controller(50, flags(missing_feedback={27}))
-    assert [described(rows[cycle]) for cycle in range(28, 33)] == [
-        ("LOCKED", 3, "cp_en locked"), ("ACQUIRE", 3, "preset gear line_reset"), ("ACQUIRE", 3, "preset gear"),
-        ("ACQUIRE", 3, "gear flag_clr"), ("ACQUIRE", 3, "cp_en gear")]
-    assert cycles_in(rows, model.LOCKED) == list(range(25, 29)) + list(range(41, 50))
+    controller, rows = run_controller(50, flags(missing_feedback={25}))
+    assert [described(rows[cycle]) for cycle in range(26, 31)] == [
+        ("LOCKED", 3, "cp_en locked"), ("ACQUIRE", 3, "preset gear line_reset"),
+        ("ACQUIRE", 3, "preset gear line_reset"), ("ACQUIRE", 3, "cp_en gear flag_clr"), ("ACQUIRE", 3, "cp_en gear")]
+    assert cycles_in(rows, model.LOCKED) == list(range(23, 27)) + list(range(39, 50))
     assert not controller.loss_of_lock and not controller.loss_of_ref
 
 
-@pytest.mark.parametrize("flagged, lost", [({25, 31}, 33), ({25, 33}, None), ({29, 31}, 33), ({27}, None)])
+@pytest.mark.parametrize("flagged, lost", [({23, 29}, 31), ({23, 31}, None), ({27, 29}, 31), ({25}, None)])
 def test_controller_loses_lock_on_two_of_four_samples(flagged, lost):
     controller, rows = run_controller(50, flags(late=flagged))
     locked = cycles_in(rows, model.LOCKED)
     if lost is None:
-        assert locked == list(range(25, 50)) and not controller.loss_of_lock
+        assert locked == list(range(23, 50)) and not controller.loss_of_lock
     else:
-        assert locked[:lost - 25] == list(range(25, lost)) and described(rows[lost]) == ("ACQUIRE", 3, "gear flag_clr")
-        assert rows[lost + 1].cp_en and locked[lost - 25] == lost + 10 and controller.loss_of_lock
+        assert locked[:lost - 23] == list(range(23, lost)) and described(rows[lost]) == ("ACQUIRE", 3, "gear flag_clr")
+        assert rows[lost + 1].cp_en and locked[lost - 23] == lost + 10 and controller.loss_of_lock
 
 
 @pytest.mark.parametrize("error", [-1.5e-9, -300e-12, 40e-12, 900e-12])
@@ -404,12 +416,12 @@ def run_with_line(cycles, feedback):
     return controller, rows
 
 
-@pytest.mark.parametrize("lost_from, entry", [(17, 15), (27, 29)])
+@pytest.mark.parametrize("lost_from, entry", [(15, 13), (25, 27)])
 def test_timeout_counts_across_relaunches(lost_from, entry):
-    # the feedback goes for good in ACQUIRE (edge 17) or in LOCKED (edge 27, relaunch into ACQUIRE at 29)
+    # the feedback goes for good in ACQUIRE (edge 15) or in LOCKED (edge 25, relaunch into ACQUIRE at 27)
     _, rows = run_with_line(120, lambda edge, state: edge < lost_from)
     spells = acquire_spells(rows)
-    assert spells[0 if lost_from < 25 else 1] == (entry, entry + model.ACQUIRE_TIMEOUT - 1)
+    assert spells[0 if lost_from < 23 else 1] == (entry, entry + model.ACQUIRE_TIMEOUT - 1)
     relaunches = [cycle for cycle in range(entry + 1, entry + model.ACQUIRE_TIMEOUT) if rows[cycle].line_reset]
     assert len(relaunches) >= 5 and all(rows[cycle].preset for cycle in relaunches)
     assert described(rows[entry + model.ACQUIRE_TIMEOUT]) == ("CALIBRATE", 2, "search")
