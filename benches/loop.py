@@ -22,6 +22,8 @@ CP_ENABLE = SETTLE + 1.05e-9
 PERIODS = int(os.environ.get("LOOP_PERIODS", "17"))
 # the band that the search picks at tt
 BAND = int(os.environ.get("LOOP_BAND", "3"))
+# the pump's acquisition gear, held for the whole run: 0 as when LOCKED, 1 as in ACQUIRE
+GEAR = int(os.environ.get("LOOP_GEAR", "0"))
 # vc held at 0.549 V gives a first error of +125 ps in band 3 at tt, 0.545 V +81 ps; +144 ps or later
 # loses the next launch, since tap 16's lap 7 pulse then ends too near it
 VC_HELD = float(os.environ.get("LOOP_VC_HELD", "0.548"))
@@ -60,7 +62,7 @@ vdd vdd 0 {{vdd}}
 vvc vc 0 {vc}
 vidle idle 0 0
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
-xpump idle idle idle vc vdd 0 charge_pump
+xpump idle idle idle idle vc vdd 0 charge_pump
 """, r"(?:xvtoi|xpump)\.[\w.]+|i_main|i_skip").items()}
     if not {"xdut.i_main", "xdut.i_skip", "xdut.xpump.rep", "xdut.xpump.cz"} <= set(found):
         raise SystemExit("loop: the preset operating point lacks vtoi's or the pump's nets")
@@ -76,7 +78,7 @@ vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
 {controls()}
 vsource_idle source_idle 0 0
 xdriver_idle idle source_idle vdd_bench 0 sg13g2_buf_1
-xpump idle idle cp_en vc vdd 0 charge_pump
+xpump idle idle cp_en {control_nets()['gear']} vc vdd 0 charge_pump
 xcap vc {control_nets()['preset']} {control_nets()['search']} vdd 0 loop_cap
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
 xwire_vc vc 0 cparasitic c=5f
@@ -106,16 +108,18 @@ def start_vc(held):
     return start
 
 
-def control_levels(settle=None, band=None):
+def control_levels(settle=None, band=None, gear=None):
     """Each control input's waveform: reset until the biases settle, then the pump."""
     settle = SETTLE if settle is None else settle
     band = BAND if band is None else band
+    gear = GEAR if gear is None else gear
     cp_enable = settle + CP_ENABLE - SETTLE
     levels = {
         "line_reset": [(0, 1), (settle, 1), (settle + 50e-12, 0)],
         "preset": [(0, 0)],
         "search": [(0, 0)],
         "cp_en": [(0, 0), (cp_enable - 50e-12, 0), (cp_enable, 1)],
+        "gear": [(0, gear)],
         "flag_clr": [(0, 1), (settle, 1), (settle + 50e-12, 0)],
         "band0": [(0, band & 1)],
         "band1": [(0, band >> 1 & 1)],
@@ -169,7 +173,7 @@ def core_deck(levels, first_reference, period, initial, save, analysis):
     """The whole core with its bench: reference and controls through kit buffers, slice loads, and the
     initial conditions, saves and analysis lines given."""
     net = control_nets(levels)
-    inputs = " ".join(net[name] for name in ["band0", "band1", "preset", "search", "cp_en", "line_reset", "flag_clr"])
+    inputs = " ".join(net[name] for name in ["band0", "band1", "preset", "search", "cp_en", "gear", "line_reset", "flag_clr"])
     codes = " ".join(net[f"code{k}"] for k in range(7))
     fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
     return f"""

@@ -116,7 +116,7 @@ def line_deck(name, vc, bands):
 
 def vc_loads(vc_net="vc"):
     """What the core hangs on vc besides the loop capacitor: the idle pump, vtoi's gate and the wire."""
-    return "\n".join([f"xpump idle idle cp_en {vc_net} vdd 0 charge_pump",
+    return "\n".join([f"xpump idle idle cp_en idle {vc_net} vdd 0 charge_pump",
                       f"xvtoi {vc_net} i_main i_skip vcc vdd 0 vtoi",
                       f"xwire_vc {vc_net} 0 cparasitic c=5f",
                       pump.control("idle", [(0.0, 0)]), pump.control("cp_en", [(0.0, 0)])])
@@ -456,7 +456,7 @@ def core_periods(band, vc, period):
     start = loop.start_vc(vc)
     first = loop.FIRST_REFERENCE
     stop = first + CYCLE_PERIODS * period + period / 2 + 1e-9
-    text = loop.core_deck(loop.control_levels(band=band), first, period, loop.preset_lines(vc, start, "xdut."),
+    text = loop.core_deck(loop.control_levels(band=band, gear=0), first, period, loop.preset_lines(vc, start, "xdut."),
                           loop.saves(CORE_PROBES.values()), loop.analysis(stop))
     data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=120, vce=False)
     wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
@@ -956,9 +956,9 @@ def settle_core():
 
 
 def settle_controls(band):
-    """Control inputs through kit buffers: the loop bench's levels with the chosen band; the code inputs
-    reach only the selector, which is left out, so they share one buffer."""
-    levels = loop.control_levels() | {"band0": [(0, band & 1)], "band1": [(0, band >> 1 & 1)]}
+    """Control inputs through kit buffers: the loop bench's levels with the chosen band and the gear low; the
+    code inputs reach only the selector, which is left out, so they share one buffer."""
+    levels = loop.control_levels(band=band, gear=0)
     lines = []
     for name, points in levels.items():
         if name.startswith("code"):
@@ -971,7 +971,7 @@ def settle_controls(band):
 
 
 def settle_deck(cells, band, held, start, stop):
-    inputs = "band0 band1 preset search cp_en line_reset flag_clr " + " ".join(["code"] * 7)
+    inputs = "band0 band1 preset search cp_en gear line_reset flag_clr " + " ".join(["code"] * 7)
     saves = sorted({found for probe in SETTLE_PROBES.values() for found in re.findall(r"[vi]\([\w.]+\)", probe)})
     return f"""
 {cells}

@@ -87,13 +87,14 @@ def chain(tag, ref_rises, fb_rises, arm_rises, vc_net):
              f"xrefc{tag} ref{tag}_p ref{tag}_n ref{tag} vcc vdd 0 cml2cmos",
              f"xfbc{tag} fb{tag}_p fb{tag}_n fb{tag} vcc vdd 0 cml2cmos",
              f"xpfd{tag} ref{tag} fb{tag} arm{tag} cp_en line_reset up{tag} dn{tag} vdd 0 pfd",
-             f"xpump{tag} up{tag} dn{tag} cp_en {vc_net} vdd 0 charge_pump"]
+             f"xpump{tag} up{tag} dn{tag} cp_en gear {vc_net} vdd 0 charge_pump"]
     lines += [f"xcw{net}{tag} {net}{tag} 0 cparasitic c=3f" for net in ("ref", "fb", "up", "dn")]
     return "\n".join(lines)
 
 
 def common_controls(end):
-    return "\n".join([control("cp_en", [(0.2e-9, 1)]), control("line_reset", [(end + 1e-9, 0)])])
+    return "\n".join([control("cp_en", [(0.2e-9, 1)]), control("gear", [(0.2e-9, 0)]),
+                      control("line_reset", [(end + 1e-9, 0)])])
 
 
 def static_run(name, points):
@@ -172,11 +173,11 @@ def bracketed(points):
 def mismatch():
     """Up and down currents in the middle of 2 ns single pulses, vc held at each point."""
     up_start, dn_start, length = 20e-9, 60e-9, 2e-9
-    body = [supplies(), control("cp_en", [(0.2e-9, 1)]),
+    body = [supplies(), control("cp_en", [(0.2e-9, 1)]), control("gear", [(0.2e-9, 0)]),
             control("up", [(up_start, 1), (up_start + length, 0)]),
             control("dn", [(dn_start, 1), (dn_start + length, 0)])]
     for index, vc in enumerate(MISMATCH_POINTS):
-        body += [f"xpump{index} up dn cp_en vc{index} vdd 0 charge_pump", f"vhold{index} vc{index} 0 {vc}"]
+        body += [f"xpump{index} up dn cp_en gear vc{index} vdd 0 charge_pump", f"vhold{index} vc{index} 0 {vc}"]
     body.append(analysis(dn_start + 10e-9))
     run = simulate("mismatch", "\n".join(body), [f"i(vhold{index})" for index in range(len(MISMATCH_POINTS))])
     time = run["time"]

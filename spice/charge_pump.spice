@@ -1,4 +1,4 @@
-.subckt charge_pump up dn cp_en vc vdd vss
+.subckt charge_pump up dn cp_en gear vc vdd vss
 * bias
 xr1 vbp0 vss vss rppd w=0.5u l=125u $ about 12 ua bias
 xm1 vbp0 vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bias diode

@@ -1,4 +1,4 @@
-.subckt dll_core ref_clk band0 band1 preset search cp_en line_reset flag_clr code0 code1 code2 code3 code4 code5 code6 slice_p slice_n vc
+.subckt dll_core ref_clk band0 band1 preset search cp_en gear line_reset flag_clr code0 code1 code2 code3 code4 code5 code6 slice_p slice_n vc
 + early late ref_seen fb_seen vcc vdd vss
 
 * launch path
@@ -17,7 +17,7 @@ xreference_gate dummy_p dummy_n vcc enable_low reference_p reference_n vcc vss l
 xfeedback_converter feedback_p feedback_n fb vcc vdd vss cml2cmos
 xreference_converter reference_p reference_n ref vcc vdd vss cml2cmos
 xpfd ref fb arm cp_en line_reset up dn vdd vss pfd
-xpump up dn cp_en vc vdd vss charge_pump
+xpump up dn cp_en gear vc vdd vss charge_pump
 xcap vc preset search vdd vss loop_cap
 xvtoi vc i_main i_skip vcc vdd vss vtoi
 xdetector ref fb flag_clr early late ref_seen fb_seen vdd vss lock_detector
