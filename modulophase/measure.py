@@ -598,3 +598,39 @@ def state_runs(states, marks, state):
             runs[-1][1] += int(mark)
         previous = current
     return [tuple(run) for run in runs]
+
+
+def pair_charge(time, held_current, reference, error, period):
+    """Net charge into vc of one PFD pair over one period centred on the pair.
+
+    held_current is ngspice's i(source) of the source that holds vc, which flows into its positive terminal on
+    vc, so it is the current that the pump delivers into vc: a positive charge raises vc. The pair spans the
+    reference edge and the 128th edge, error later; the window runs half a period either side of its middle.
+    """
+    if not np.isfinite(error) or not 0 <= abs(error) < period:
+        raise ValueError(f"error {error} is not inside one period {period}")
+    middle = reference + error / 2
+    return charge(time, held_current, middle - period / 2, middle + period / 2)
+
+
+def charge_slope(errors, charges, span=60e-12, least=4):
+    """The error of zero net charge and the slope of charge against error there (C/s, negative for a pump that
+    answers a late 128th edge with DN), from a straight least-squares fit of the points within span of it."""
+    errors, charges = _vectors(errors, charges)
+    zero = zero_offset(errors, charges)
+    near = np.abs(errors - zero) <= span
+    if np.count_nonzero(near) < least:
+        raise ValueError(f"{np.count_nonzero(near)} points within {span:.3g} s of the zero at {zero:.4g} s, "
+                         f"fewer than {least}")
+    slope, _ = np.polyfit(errors[near], charges[near], 1)
+    return zero, float(slope)
+
+
+def gear_ratio(with_gear, without_gear):
+    """The gear's gain: the charge slope with gear over the slope without; both must have one sign."""
+    with_gear, without_gear = float(with_gear), float(without_gear)
+    if not (np.isfinite(with_gear) and np.isfinite(without_gear)):
+        raise ValueError("a slope is NaN or infinite")
+    if with_gear == 0 or without_gear == 0 or np.sign(with_gear) != np.sign(without_gear):
+        raise ValueError(f"slopes {with_gear:.4g} and {without_gear:.4g} are zero or of opposite signs")
+    return with_gear / without_gear

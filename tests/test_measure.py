@@ -585,3 +585,65 @@ def test_restart_pairs_refuse_a_missing_pulse_or_garbled_edges():
         measure.restart_pairs(launches, references[::-1], feedbacks, ups, downs, period)
     with pytest.raises(ValueError):
         measure.restart_pairs(launches, references[:2], feedbacks, ups, downs, period)
+
+
+def test_pair_charge_of_a_late_edge_is_the_dn_pulse():
+    # a DN pulse of 1 ns at 50 uA from the reference at 10 ns, held source current negative
+    time = np.linspace(0, 30e-9, 30001)
+    current = np.where((time >= 10e-9) & (time < 11e-9), -50e-6, 0.0)
+    assert measure.pair_charge(time, current, 10e-9, 1e-9, 8e-9) == pytest.approx(-50e-15, rel=1e-3)
+    # an early edge: the UP pulse before the reference, positive
+    assert measure.pair_charge(time, -current, 11e-9, -1e-9, 8e-9) == pytest.approx(50e-15, rel=1e-3)
+    # the window is one period wide, so a pulse a period later is left out
+    later = current + np.where((time >= 19e-9) & (time < 20e-9), -50e-6, 0.0)
+    assert measure.pair_charge(time, later, 10e-9, 1e-9, 8e-9) == pytest.approx(-50e-15, rel=1e-3)
+
+
+def test_pair_charge_refuses_garbled_input():
+    time = np.linspace(0, 30e-9, 301)
+    with pytest.raises(ValueError):
+        measure.pair_charge(time, np.zeros(301), 10e-9, 9e-9, 8e-9)
+    with pytest.raises(ValueError):
+        measure.pair_charge(time, np.zeros(301), 10e-9, np.nan, 8e-9)
+    with pytest.raises(ValueError):
+        measure.pair_charge(time, np.zeros(301), 28e-9, 1e-9, 8e-9)
+    with pytest.raises(ValueError):
+        measure.pair_charge(time, np.zeros(300), 10e-9, 1e-9, 8e-9)
+
+
+ERRORS = np.array([-4000, -2000, -1000, -500, -200, -100, -50, -25, -10, 0, 10, 25, 50, 100, 200, 500, 1000,
+                   2000, 4000]) * 1e-12
+
+
+def test_charge_slope_finds_the_zero_and_the_local_slope():
+    # 80 uA near the zero at +12 ps, flattening far out, where a global fit would read far less
+    charges = -80e-6 * 200e-12 * np.tanh((ERRORS - 12e-12) / 200e-12)
+    zero, slope = measure.charge_slope(ERRORS, charges)
+    assert zero == pytest.approx(12e-12, abs=0.5e-12)
+    assert slope == pytest.approx(-80e-6, rel=0.02)
+    zero, slope = measure.charge_slope(ERRORS[::-1], -charges[::-1])
+    assert zero == pytest.approx(12e-12, abs=0.5e-12)
+    assert slope == pytest.approx(80e-6, rel=0.02)
+
+
+def test_charge_slope_refuses_garbled_or_sparse_input():
+    charges = -80e-6 * (ERRORS - 12e-12)
+    with pytest.raises(ValueError):
+        measure.charge_slope(ERRORS, charges[:-1])
+    with pytest.raises(ValueError):
+        measure.charge_slope(ERRORS, np.where(ERRORS == 0, np.nan, charges))
+    with pytest.raises(ValueError):
+        measure.charge_slope(ERRORS, np.abs(charges) + 1e-15)
+    with pytest.raises(ValueError):
+        measure.charge_slope(ERRORS, charges, span=5e-12)
+
+
+def test_gear_ratio_is_with_over_without():
+    assert measure.gear_ratio(-112e-6, -80e-6) == pytest.approx(1.4)
+    assert measure.gear_ratio(-80e-6, -112e-6) == pytest.approx(1 / 1.4)
+    with pytest.raises(ValueError):
+        measure.gear_ratio(112e-6, -80e-6)
+    with pytest.raises(ValueError):
+        measure.gear_ratio(-112e-6, 0.0)
+    with pytest.raises(ValueError):
+        measure.gear_ratio(np.nan, -80e-6)
