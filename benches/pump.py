@@ -1,4 +1,6 @@
-"""Pump bench: static phase error, reset overlap, pump mismatch and the missing-reference step."""
+"""Pump bench: static phase error, reset overlap, pump mismatch, the missing-reference step and the charge
+a period against the error in both gears."""
+import json
 import os
 import sys
 from pathlib import Path
@@ -23,6 +25,21 @@ ATTEMPTS = 3
 PAIR_START = 3e-9
 ARM_FIRST = 1e-9
 VC_START = 0.6
+GEARS = (0, 1)
+# charge table: 128th edge errors from 100 ps to 4 ns either way, and small ones for the slope at the zero
+TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (4000, 2000, 1000, 200, 100, 50, 25, 10)
+                     for sign in (-1, 1)) + (0.0,)
+# the ends of vc's range and the lock region
+TABLE_VC = (0.35, 0.5, 0.55, 0.6, 0.85)
+# the first pair starts this long after the start, the first arm a nanosecond before it
+TABLE_LEAD = 2e-9
+# trtol 3 came within 0.015 fC of trtol 1 at seven errors from -4 ns to +1 ns, 0.55 V, tt, both gears, on
+# 30 % fewer points
+TABLE_TOLERANCE = float(os.environ.get("PUMP_TABLE_TOLERANCE", "3"))
+# 0 leaves the tables out, for a run that only needs the rows, such as one across mismatch samples
+TABLES = os.environ.get("PUMP_TABLES", "1") != "0"
+# the errors printed beside the slope
+TABLE_PRINTED = (-4e-9, -1e-9, -100e-12, 100e-12, 1e-9, 4e-9)
 # step control: ngspice's truncation-error tolerance sets the step on the edges, the ceiling in the quiet stretches
 TOLERANCE = float(os.environ.get("PUMP_TOLERANCE", "1"))
 CEILING = float(os.environ.get("PUMP_CEILING", "50e-12"))
@@ -80,21 +97,22 @@ def supplies():
     return "\n".join([f'.include "{STDCELL}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"])
 
 
-def chain(tag, ref_rises, fb_rises, arm_rises, vc_net):
+def chain(tag, ref_rises, fb_rises, arm_rises, vc_net, gear_net="gear"):
     """Both converters, the PFD and the pump; the caller closes vc."""
     lines = [cml(f"ref{tag}", ref_rises), cml(f"fb{tag}", fb_rises),
              control(f"arm{tag}", pulse_train(arm_rises, ARM_WIDTH)),
              f"xrefc{tag} ref{tag}_p ref{tag}_n ref{tag} vcc vdd 0 cml2cmos",
              f"xfbc{tag} fb{tag}_p fb{tag}_n fb{tag} vcc vdd 0 cml2cmos",
              f"xpfd{tag} ref{tag} fb{tag} arm{tag} cp_en line_reset up{tag} dn{tag} vdd 0 pfd",
-             f"xpump{tag} up{tag} dn{tag} cp_en gear {vc_net} vdd 0 charge_pump"]
+             f"xpump{tag} up{tag} dn{tag} cp_en {gear_net} {vc_net} vdd 0 charge_pump"]
     lines += [f"xcw{net}{tag} {net}{tag} 0 cparasitic c=3f" for net in ("ref", "fb", "up", "dn")]
     return "\n".join(lines)
 
 
-def common_controls(end):
-    return "\n".join([control("cp_en", [(0.2e-9, 1)]), control("gear", [(0.2e-9, 0)]),
-                      control("line_reset", [(end + 1e-9, 0)])])
+def common_controls(end, gear=0):
+    """cp_en, line_reset and, unless gear is None, the gear through kit buffers."""
+    gears = [] if gear is None else [control("gear", [(0.2e-9, gear)])]
+    return "\n".join([control("cp_en", [(0.2e-9, 1)]), *gears, control("line_reset", [(end + 1e-9, 0)])])
 
 
 def static_run(name, points):
@@ -170,6 +188,69 @@ def bracketed(points):
     return min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0])) if pairs else None
 
 
+def charge_tables(gears, vc_points=TABLE_VC, errors=TABLE_ERRORS):
+    """Net charge into vc a period against the 128th edge's error, vc held at each point, in each gear.
+
+    One deck for each error holds a chain for each gear and vc. Each chain runs two pairs a period apart and
+    the second is measured; its 128th edges come error after the references, and the PFD is armed before the
+    first pair and in the middle of the gap between the two. Returns, for each gear,
+    {"vc": [V], "error": [s], "charge": [[C] for each vc]}; a positive charge raises vc."""
+    errors = sorted(errors)
+    points = [(gear, vc) for gear in gears for vc in vc_points]
+    found = {point: [] for point in points}
+    for error in errors:
+        refs = [TABLE_LEAD + max(0.0, -error) + k * PERIOD for k in range(2)]
+        arms = [ARM_FIRST, refs[0] + (PERIOD + error) / 2]
+        end = refs[1] + error / 2 + PERIOD / 2
+        body = [supplies(), common_controls(end, gear=None)]
+        body += [control(f"gear{level}", [(0.2e-9, level)]) for level in gears]
+        for index, (gear, vc) in enumerate(points):
+            body.append(chain(index, refs, [rise + error for rise in refs], arms, f"vc{index}", f"gear{gear}"))
+            body.append(f"vhold{index} vc{index} 0 {vc}")
+        body.append(ngspice.stepping(TABLE_TOLERANCE, CEILING, end + 0.2e-9, uic=False))
+        probes = [f"i(vhold{index})" for index in range(len(points))] + \
+            [f"v({net}{index})" for index in range(len(points)) for net in ("up", "dn")]
+        run = simulate(f"charge_table_{'m' if error < 0 else 'p'}{abs(error) * 1e12:.0f}ps", "\n".join(body), probes)
+        time = run["time"]
+        level = vdd() / 2
+        start = refs[1] + error / 2 - PERIOD / 2
+        for index, point in enumerate(points):
+            counts = [len([pulse for pulse in signals.pulses(time, run[f"v({net}{index})"], level)
+                           if pulse[0] > start]) for net in ("up", "dn")]
+            if counts != [1, 1]:
+                raise ValueError(f"gear {point[0]}, vc {point[1]}, error {error * 1e12:.0f} ps: {counts[0]} up and "
+                                 f"{counts[1]} dn pulses, not one each")
+            found[point].append(signals.pair_charge(time, run[f"i(vhold{index})"], refs[1], error, PERIOD))
+    return {gear: {"vc": list(vc_points), "error": errors, "charge": [found[gear, vc] for vc in vc_points]}
+            for gear in gears}
+
+
+def charge_table(gear, vc_points=TABLE_VC, errors=TABLE_ERRORS):
+    """The charge table of one gear; see charge_tables."""
+    return charge_tables((gear,), vc_points, errors)[gear]
+
+
+def table_figures(tables):
+    """Slope at the zero, the charge at the printed errors and the gear ratio at each vc."""
+    figures = {}
+    slopes = {}
+    for gear, table in tables.items():
+        for vc, row in zip(table["vc"], table["charge"]):
+            tag = f"{int(round(vc * 1000)):04d}"
+            zero, slopes[gear, vc] = signals.charge_slope(table["error"], row)
+            figures[f"charge_zero_gear{gear}_vc{tag}_ps"] = zero * 1e12
+            figures[f"charge_slope_gear{gear}_vc{tag}_ua"] = slopes[gear, vc] * 1e6
+            for error in TABLE_PRINTED:
+                where = [index for index, value in enumerate(table["error"]) if abs(value - error) < 1e-15]
+                if len(where) != 1:
+                    raise ValueError(f"the table has no error of {error * 1e12:.0f} ps")
+                sign = "m" if error < 0 else "p"
+                figures[f"charge_gear{gear}_vc{tag}_{sign}{abs(error) * 1e12:.0f}ps_fc"] = row[where[0]] * 1e15
+    for vc in tables[0]["vc"]:
+        figures[f"gear_ratio_vc{int(round(vc * 1000)):04d}"] = signals.gear_ratio(slopes[1, vc], slopes[0, vc])
+    return figures
+
+
 def mismatch():
     """Up and down currents in the middle of 2 ns single pulses, vc held at each point."""
     up_start, dn_start, length = 20e-9, 60e-9, 2e-9
@@ -191,19 +272,19 @@ def mismatch():
     return results
 
 
-def missing_reference():
+def missing_reference(gear=0):
     """One reference edge missing: the up guard ends the pulse; vc floats on the loop capacitor."""
     refs = [START + k * PERIOD for k in range(3)]
     fbs = [START + k * PERIOD for k in range(1, 3)]
     arms = [rise + ARM_DELAY for rise in refs[:2]]
     end = refs[2] + PERIOD + 1e-9
-    body = [supplies(), common_controls(end), control("preset", [(end + 1e-9, 0)]),
+    body = [supplies(), common_controls(end, gear), control("preset", [(end + 1e-9, 0)]),
             chain("", refs[:2], fbs, arms, "vc"),
             "xloop vc preset 0 vdd 0 loop_cap",
             f".ic v(vc)={VC_START}",
             analysis(end + 0.2e-9)]
     probes = ["v(vc)", "v(up)", "v(dn)", "v(ref_p)-v(ref_n)", "v(ref)"]
-    run = simulate("missing_reference", "\n".join(body), probes)
+    run = simulate(f"missing_reference_gear{gear}", "\n".join(body), probes)
     time = run["time"]
     level = vdd() / 2
     before = float(np.interp(refs[2] - 1e-9, time, run["v(vc)"]))
@@ -217,6 +298,12 @@ def missing_reference():
     delay = outputs[0] - inputs[0]
     falls = signals.crossings(time, run["v(ref)"], level, -1) - signals.crossings(time, differential, 0.0, -1)[:1]
     return after - before, up[0][1] - up[0][0], delay, falls[0]
+
+
+def mismatch_sample():
+    """Whether the corner's model header draws mismatch, as on a sample run."""
+    header, _ = ngspice.environment_files()
+    return "_mismatch" in header.read_text().lower()
 
 
 def main():
@@ -239,10 +326,26 @@ def main():
     figures["icp_up_ua"] = middle[1] * 1e6
     figures["icp_dn_ua"] = middle[2] * 1e6
     step, guard, rise, fall = missing_reference()
-    figures["vc_step_missing_ref_mv"] = step * 1e3
+    geared = missing_reference(gear=1)[0]
+    figures["vc_step_missing_ref_gear0_mv"] = step * 1e3
+    figures["vc_step_missing_ref_gear1_mv"] = geared * 1e3
+    # the specification's row holds in both gears
+    figures["vc_step_missing_ref_mv"] = signals.worst(np.array([step, geared])) * 1e3
     figures["guard_ns"] = guard * 1e9
     figures["converter_delay_ps"] = rise * 1e12
     figures["converter_fall_delay_ps"] = fall * 1e12
+    if mismatch_sample():
+        # each sample would take the tables' 20 to 30 CPU minutes again; the rows on samples read the static error
+        print("charge tables: not run on a mismatch sample")
+    elif not TABLES:
+        print("charge tables: not run, PUMP_TABLES=0")
+    else:
+        tables = charge_tables(GEARS)
+        Path(os.environ.get("SIGNOFF_DIR", "build/benches")).joinpath("charge_table.json").write_text(json.dumps(
+            {f"gear{gear}": table for gear, table in tables.items()}
+            | {"units": {"vc": "V", "error": "s", "charge": "C"},
+               "sign": "error > 0: the 128th edge late, DN; charge > 0 raises vc"}, indent=1) + "\n")
+        figures |= table_figures(tables)
     vce, where = ngspice.vce_figures()
     figures |= vce
     figures |= ngspice.usage()

@@ -5,22 +5,16 @@ xm1 vbp0 vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xm2 vbn vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 1:1 copy
 xm3 vbn vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ sink diode
 
-* current sources; the up source gate is set by the replica loop
-xm4 ys vbn vss vss sg13_lv_nmos w=8.3u l=1u ad=2.407p as=2.407p pd=17.18u ps=17.18u $ 50 ua, 1:4 of the bias
-xm5 xs vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 ad=3.48p as=5.22p pd=13.16u ps=26.32u $ 50 ua, four fingers; one 24 um finger models as about 10 um
-
-* steering switches: off-state current goes to the replica node;
-* up and dn use the same devices and the same drive, so their charges match
-xm6 vc up_vp xs vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ up to vc
-xm6b vc up_vn xs vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ up to vc, low vc
-xm7 rep up_rp xs vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ up to replica
-xm7b rep up_rn xs vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ up to replica, low vc
-xm8 vc dn_vp ys vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ dn to vc
-xm8b vc dn_vn ys vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ dn to vc, low vc
-xm9 rep dn_rp ys vdd sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ dn to replica
-xm9b rep dn_rn ys vss sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ dn to replica, low vc
+* identical slices: five on cp_en, two more with gear; while gear is low the gear slices steer their
+* current to the replica node as an off pump does, so the bias and the replica carry the same load in
+* both gears
+xbase vc rep xs ys up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss charge_pump_slice m=5 $ 50 ua locked
+xgear vc rep xs_gear ys_gear gear_up_vp gear_up_vn gear_up_rp gear_up_rn gear_dn_vp gear_dn_vn gear_dn_rp gear_dn_rn
++ vbp vbn vdd vss charge_pump_slice m=2 $ gear ratio 1.4
 xcw1 xs vss cparasitic c=1f
 xcw2 ys vss cparasitic c=1f
+xcw4 xs_gear vss cparasitic c=0.4f $ two fifths of the base wires
+xcw5 ys_gear vss cparasitic c=0.4f $ two fifths of the base wires
 xcw3 vc vss cparasitic c=3f
 
 * switch drive, two identical chains: the replica path opens only after
@@ -34,18 +28,18 @@ xm31n dn_g dn dn_x1 vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=
 xm31m dn_x1 cp_en vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
 xm31p dn_g dn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
 xm31q dn_g cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nand with cp_en
-xm32n up_u up_g vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ inverter
-xm32p up_u up_g vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ inverter
+xm32n up_u up_g vss vss sg13_lv_nmos w=0.75u l=0.13u ad=0.2175p as=0.2175p pd=2.08u ps=2.08u $ inverter, drives both groups
+xm32p up_u up_g vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ inverter, drives both groups
 xm32a up_d1 up_u vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
 xm32b up_d1 up_u vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
-xm32c up_d up_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
-xm32d up_d up_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
-xm33n dn_u dn_g vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ inverter
-xm33p dn_u dn_g vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ inverter
+xm32c up_d up_d1 vss vss sg13_lv_nmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ overlap delay, drives both groups
+xm32d up_d up_d1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ad=0.2175p as=0.2175p pd=2.08u ps=2.08u $ overlap delay, drives both groups
+xm33n dn_u dn_g vss vss sg13_lv_nmos w=0.75u l=0.13u ad=0.2175p as=0.2175p pd=2.08u ps=2.08u $ inverter, drives both groups
+xm33p dn_u dn_g vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ inverter, drives both groups
 xm33a dn_d1 dn_u vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
 xm33b dn_d1 dn_u vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
-xm33c dn_d dn_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ overlap delay
-xm33d dn_d dn_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ overlap delay
+xm33c dn_d dn_d1 vss vss sg13_lv_nmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ overlap delay, drives both groups
+xm33d dn_d dn_d1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ad=0.2175p as=0.2175p pd=2.08u ps=2.08u $ overlap delay, drives both groups
 xm34n up_vp up_u vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
 xm34m up_vp up_d vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ nor: vc path on
 xm34p up_vp up_u up_x2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ nor: vc path on
@@ -71,9 +65,45 @@ xm37q dn_rn dn_d vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps
 xm37a dn_rp dn_rn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pmos half of replica path
 xm37b dn_rp dn_rn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pmos half of replica path
 
+* gear slices' drive: the base chain's last stage at two fifths, on the same up_u, up_d, dn_u and
+* dn_d, with gear in series, so both groups switch alike; with gear low the gear slices hold their
+* replica path on and their vc path off
+xm44n gear_up_vp up_u gear_up_x1 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths with gear in series
+xm44m gear_up_vp up_d gear_up_x1 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths with gear in series
+xm44g gear_up_x1 gear vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths with gear in series
+xm44p gear_up_vp up_u gear_up_x2 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths
+xm44q gear_up_x2 up_d vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths
+xm44h gear_up_vp gear vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ holds the vc path off
+xm44a gear_up_vn gear_up_vp vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ nmos half of vc path, two fifths
+xm44b gear_up_vn gear_up_vp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ nmos half of vc path, two fifths
+xm46n gear_up_rn up_u gear_up_x3 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ replica path off, three in series
+xm46m gear_up_x3 up_d gear_up_x4 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ replica path off, three in series
+xm46g gear_up_x4 gear vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ replica path off, three in series
+xm46p gear_up_rn up_u vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ replica path off, two fifths
+xm46q gear_up_rn up_d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ replica path off, two fifths
+xm46h gear_up_rn gear vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ holds the replica path on
+xm46a gear_up_rp gear_up_rn vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ pmos half of replica path, two fifths
+xm46b gear_up_rp gear_up_rn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ pmos half of replica path, two fifths
+xm45n gear_dn_vp dn_u gear_dn_x1 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths with gear in series
+xm45m gear_dn_vp dn_d gear_dn_x1 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths with gear in series
+xm45g gear_dn_x1 gear vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths with gear in series
+xm45p gear_dn_vp dn_u gear_dn_x2 vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths
+xm45q gear_dn_x2 dn_d vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ vc path on, two fifths
+xm45h gear_dn_vp gear vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ holds the vc path off
+xm45a gear_dn_vn gear_dn_vp vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ nmos half of vc path, two fifths
+xm45b gear_dn_vn gear_dn_vp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ nmos half of vc path, two fifths
+xm47n gear_dn_rn dn_u gear_dn_x3 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ replica path off, three in series
+xm47m gear_dn_x3 dn_d gear_dn_x4 vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ replica path off, three in series
+xm47g gear_dn_x4 gear vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ replica path off, three in series
+xm47p gear_dn_rn dn_u vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ replica path off, two fifths
+xm47q gear_dn_rn dn_d vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ replica path off, two fifths
+xm47h gear_dn_rn gear vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ holds the replica path on
+xm47a gear_dn_rp gear_dn_rn vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ pmos half of replica path, two fifths
+xm47b gear_dn_rp gear_dn_rn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ pmos half of replica path, two fifths
+
 * replica loop: a trim current into the up mirror moves until rep sits at vc;
 * an nmos and a pmos pair in parallel cover vc from 0.35 to 0.85 v
-xm26 vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ up mirror, 1:5
+xm26 vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ up mirror, 1:1 of each slice
 xm27 vbp vbn vss vss sg13_lv_nmos w=1.25u l=1u ad=0.3625p as=0.3625p pd=3.08u ps=3.08u $ fixed sink of the up mirror
 xm28 vbp ctl vss vss sg13_lv_nmos w=0.55u l=5u ad=0.1595p as=0.1595p pd=1.68u ps=1.68u $ trim part
 xm16 tn vbn vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tail, trim gain at low vc
@@ -90,3 +120,18 @@ xr2 ctl cz vss rppd w=0.5u l=100u $ sets the loop zero
 xc1 cz vss cap_cmim w=31.6u l=31.6u $ 1.5 pf, dominant pole
 xc2 rep vss cap_cmim w=36.5u l=36.5u $ 2 pf, holds rep during pulses
 .ends charge_pump
+
+* one slice: a 10 ua source pair and its four steering switches; off-state current goes to the
+* replica node, and up and dn use the same devices and the same drive, so their charges match
+.subckt charge_pump_slice vc rep xs ys up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss
+xm4 ys vbn vss vss sg13_lv_nmos w=2.15u l=1u ad=0.6235p as=0.6235p pd=4.88u ps=4.88u $ 10 ua; five give the 8.3 um sink's current
+xm5 xs vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ 10 ua, 1:1 of the up mirror
+xm6 vc up_vp xs vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ up to vc; pmos and nmos widths set the static charge
+xm6b vc up_vn xs vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ up to vc, low vc
+xm7 rep up_rp xs vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ up to replica
+xm7b rep up_rn xs vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ up to replica, low vc
+xm8 vc dn_vp ys vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ dn to vc; as the up switch
+xm8b vc dn_vn ys vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ dn to vc, low vc
+xm9 rep dn_rp ys vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ dn to replica
+xm9b rep dn_rn ys vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ dn to replica, low vc
+.ends charge_pump_slice
