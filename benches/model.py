@@ -35,12 +35,16 @@ BAND0_SETTLE = 10e-9
 BAND_SETTLE = 20e-9
 CAPACITANCE_STEP = 0.05
 SINGLE_SPAN = 1e-3
-# the pump as built has no gear slices
-BUILT_GEAR_RATIO = 1.0
+# the model's charge tables: vc at the search level and the lock, 128th edge errors from 3.5 ns early to 4 ns
+# late and small ones for the slope at the zero
+TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (1000, 200, 50, 25, 10) for sign in (-1, 1)) + (-3.5e-9, 4e-9)
+# two table points closer than this are one
+TABLE_VC_SPAN = 0.02
 SOURCE = ("phase-domain model (modulophase/model.py) on parameters that this run measured from schematic "
           "block simulations at corner {corner}: line (loaded as in the core), pump and PFD, loop_cap, lock "
           "detector; bands other than the chosen one are measured at the search level only and held flat; the "
-          "pump has no gear slices yet, so both gears run on the same current")
+          "pump's charge a pair is its measured table in both gears at the search level and the lock vc, held "
+          "beyond them")
 # near-lock decks after the preset-level one; the first always runs, the others until two points bracket the lock
 LOCK_ATTEMPTS = 3
 # the fastest band last, since a launch that dies before lap 8 leaves the lap counter at c = 7
@@ -291,7 +295,8 @@ def main():
     low, high = measure.bracket(lock_curve, PERIOD)
     lock_vc = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD)
 
-    # pump at the lock point
+    # pump at the lock point, and its charge a pair in both gears
+    tables = pump.charge_tables(pump.GEARS, table_points(levels["search"], lock_vc), TABLE_ERRORS)
     zeros, overlaps, _ = pump.static_points()
     currents = pump.mismatch()
     step, guard, _, _ = pump.missing_reference()
@@ -316,7 +321,8 @@ def main():
         "search_level": levels["search"],
         "preset_time_constant": time_constant,
         "missing_reference_step": step,
-        "gear_ratio": BUILT_GEAR_RATIO,
+        "charge": {"vc": tables[0]["vc"], "error": tables[0]["error"], "locked": tables[0]["charge"],
+                   "acquire": tables[1]["charge"]},
         "source": SOURCE.format(corner=CORNER),
     }
     parameters = model.Parameters.from_mapping(mapping)
@@ -331,6 +337,15 @@ def main():
     figures["loop_gain_beta"] = model.loop_gain(parameters, band)
     figures["bandwidth_acquisition_mhz"] = model.bandwidth(parameters, band, gear=True) / 1e6
     figures["loop_gain_acquisition_beta"] = model.loop_gain(parameters, band, gear=True)
+    lock = model.lock_point(parameters, band)
+    figures["model_lock_vc_v"] = lock
+    for gear, name in ((False, "locked"), (True, "acquisition")):
+        up, down = parameters.currents(gear, lock)
+        figures[f"charge_slope_{name}_ua"] = parameters.pump_slope(gear, lock) * 1e6
+        figures[f"charge_zero_{name}_ps"] = parameters.pump_zero(lock, gear) * 1e12
+        figures[f"current_up_{name}_ua"] = up * 1e6
+        figures[f"current_down_{name}_ua"] = down * 1e6
+    figures["gear_ratio"] = parameters.gear_factor(True, lock)
     figures["band"] = band
     figures["lock_vc_v"] = lock_vc
     figures["line_gain_ns_per_v"] = parameters.gain(lock_vc, band) * 1e9
@@ -369,6 +384,13 @@ def main():
     print(f"source: {mapping['source']}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def table_points(search_level, lock_vc):
+    """vc points of the charge tables: the search level and the lock, one point where they are close."""
+    if abs(lock_vc - search_level) < TABLE_VC_SPAN:
+        return (round(lock_vc, 4),)
+    return tuple(sorted((round(search_level, 4), round(lock_vc, 4))))
 
 
 def band_curves(points, search_level):
