@@ -598,3 +598,44 @@ def state_runs(states, marks, state):
             runs[-1][1] += int(mark)
         previous = current
     return [tuple(run) for run in runs]
+
+
+def search_step(band, early, late=False):
+    """One band trial of the controller's search (modulophase.model.Controller): the band tried next and
+    whether the search has ended there; band 2 first, then 3 when it is early and not late, else 1, and 0
+    after a band 1 that is not early. The band is None where the search ends in cal_fail."""
+    if isinstance(band, bool) or band not in (0, 1, 2, 3):
+        raise ValueError(f"band {band} is not 0 to 3")
+    if band == 2:
+        return (3 if early and not late else 1), False
+    if band == 3:
+        return (3 if early else 2), True
+    if band == 1:
+        return (1, True) if early else (0, False)
+    return (0 if early else None), True
+
+
+def code_dnl_inl(tap_edges, following, laps=8):
+    """DNL and INL in LSB over the 128 steps of one launch's tap edges in code order (tap 1 to tap 16 in lap
+    1, then lap 2, and so on) on to the next launch's first tap 1 edge, the wrap step included, endpoint
+    fit; returns them and the wrap step."""
+    if len(tap_edges) < 2 or any(len(edges) != laps for edges in tap_edges):
+        raise ValueError(f"each tap needs exactly {laps} edges")
+    ordered = [edges[lap] for lap in range(laps) for edges in tap_edges] + [following]
+    ordered = np.asarray(ordered, dtype=float)
+    if not np.all(np.isfinite(ordered)):
+        raise ValueError("edges must be finite")
+    dnl, inl = dnl_inl(ordered)
+    return dnl, inl, float(ordered[-1] - ordered[-2])
+
+
+def straddle(points, target):
+    """vc where 128 tD reaches the target between two (vc, 128 tD) points either side of it, and the gain
+    d(128 tD)/d(vc) between them; the first point must lie below the target and the second above."""
+    (low_vc, low), (high_vc, high) = points
+    if not high_vc > low_vc:
+        raise ValueError("the second point must lie at the higher vc")
+    if not low <= target <= high or high == low:
+        raise ValueError(f"128 tD {low * 1e9:.4f} and {high * 1e9:.4f} ns do not straddle {target * 1e9:.4f} ns")
+    gain = (high - low) / (high_vc - low_vc)
+    return low_vc + (target - low) / gain, gain

@@ -585,3 +585,64 @@ def test_restart_pairs_refuse_a_missing_pulse_or_garbled_edges():
         measure.restart_pairs(launches, references[::-1], feedbacks, ups, downs, period)
     with pytest.raises(ValueError):
         measure.restart_pairs(launches, references[:2], feedbacks, ups, downs, period)
+
+
+def test_search_step_follows_the_controller():
+    assert measure.search_step(2, True) == (3, False)
+    assert measure.search_step(2, False) == (1, False)
+    assert measure.search_step(2, True, True) == (1, False)
+    assert measure.search_step(3, True) == (3, True)
+    assert measure.search_step(3, False) == (2, True)
+    assert measure.search_step(1, True) == (1, True)
+    assert measure.search_step(1, False) == (0, False)
+    assert measure.search_step(0, True) == (0, True)
+    assert measure.search_step(0, False) == (None, True)
+    for band in (4, -1, True, 2.5, None):
+        with pytest.raises(ValueError):
+            measure.search_step(band, True)
+
+
+def code_edges(step=62.5e-12, start=1e-9):
+    return [[start + (16 * lap + tap) * step for lap in range(8)] for tap in range(16)]
+
+
+def test_code_dnl_inl_takes_the_wrap_step():
+    edges = code_edges()
+    dnl, inl, wrap = measure.code_dnl_inl(edges, 1e-9 + 128 * 62.5e-12)
+    assert dnl == pytest.approx(0.0, abs=1e-9) and inl == pytest.approx(0.0, abs=1e-9)
+    assert wrap == pytest.approx(62.5e-12)
+    # the next launch 31.25 ps late: the wrap step is 1.5 LSB of 62.5 ps and the LSB grows by 31.25/128 ps
+    dnl, inl, wrap = measure.code_dnl_inl(edges, 1e-9 + 128 * 62.5e-12 + 31.25e-12)
+    lsb = (128 * 62.5e-12 + 31.25e-12) / 128
+    assert wrap == pytest.approx(93.75e-12)
+    assert dnl == pytest.approx(93.75e-12 / lsb - 1, rel=1e-9)
+    assert inl == pytest.approx(127 * (1 - 62.5e-12 / lsb), rel=1e-6)
+    # a late lap 1 edge of tap 16 moves code order steps 15 and 16, not the wrap
+    edges[15][0] += 20e-12
+    dnl, _, wrap = measure.code_dnl_inl(edges, 1e-9 + 128 * 62.5e-12)
+    assert dnl == pytest.approx(0.32, abs=1e-9) and wrap == pytest.approx(62.5e-12)
+
+
+def test_code_dnl_inl_refuses_garbled_edges():
+    edges = code_edges()
+    with pytest.raises(ValueError):
+        measure.code_dnl_inl(edges[:15] + [edges[15][:7]], 10e-9)
+    with pytest.raises(ValueError):
+        measure.code_dnl_inl(edges, float("nan"))
+    with pytest.raises(ValueError):
+        measure.code_dnl_inl(edges, 1e-9)
+    with pytest.raises(ValueError):
+        measure.code_dnl_inl([], 1e-9)
+
+
+def test_straddle_gives_the_crossing_and_gain():
+    vc, gain = measure.straddle([(0.540, 7.95e-9), (0.550, 8.05e-9)], 8e-9)
+    assert vc == pytest.approx(0.545) and gain == pytest.approx(10e-9)
+    vc, gain = measure.straddle([(0.540, 7.99e-9), (0.550, 8.09e-9)], 8e-9)
+    assert vc == pytest.approx(0.541)
+    with pytest.raises(ValueError):
+        measure.straddle([(0.550, 8.05e-9), (0.540, 7.95e-9)], 8e-9)
+    with pytest.raises(ValueError):
+        measure.straddle([(0.540, 8.01e-9), (0.550, 8.05e-9)], 8e-9)
+    with pytest.raises(ValueError):
+        measure.straddle([(0.540, 7.95e-9)], 8e-9)
