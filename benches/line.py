@@ -34,8 +34,9 @@ LOCK_ATTEMPTS = 3
 # a deck's vc steps this long after a launch's reference edge, past the last lap of the launch before
 VC_STEP_LEAD = 0.4e-9
 VC_STEP_EDGE = 100e-12
-# a mismatch sample runs in the band that the search picks at tt, from the nominal lock vc and gain at tt
-SAMPLE_BAND, SAMPLE_VC, SAMPLE_GAIN = 3, 0.545, 10e-9
+# a mismatch sample runs in the band that the search picks at tt, from the nominal lock vc and gain at tt: the
+# third launch gave 128 tD 7.8591 ns at 0.530 V, 7.9895 ns at 0.5424 V and 8.0222 ns at 0.545 V in band 3
+SAMPLE_BAND, SAMPLE_VC, SAMPLE_GAIN = 3, 0.5432, 10.5e-9
 # accept instant: the launched flag falls about 121.4 tD after a launch's time zero at tt, and the next time
 # zero comes about 108 ps after its launch_skip edge
 ACCEPT_SPACING = 7.70e-9
