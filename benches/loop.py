@@ -17,13 +17,15 @@ DELAY = PERIOD / 128
 SETTLE = 30e-9
 FIRST_REFERENCE = SETTLE + 3e-9
 CP_ENABLE = SETTLE + 1.05e-9
-# paired periods after the first reference; in band 3 at tt the error falls from 114 ps to 4 ps in four
-# periods, overshoots to -13 ps and comes back about 0.5 ps a period, 0.8 ps in the 17th
-PERIODS = int(os.environ.get("LOOP_PERIODS", "17"))
+# paired periods after the first reference: in the acquisition gear the model's beta at tt is about 0.13, so
+# the error falls from over 100 ps to under 8 ps, where it moves by under a picosecond a period, in about 20,
+# and 8 more give the settled figure
+PERIODS = int(os.environ.get("LOOP_PERIODS", "28"))
 # the band that the search picks at tt
 BAND = int(os.environ.get("LOOP_BAND", "3"))
-# the pump's acquisition gear, held for the whole run: 0 as when LOCKED, 1 as in ACQUIRE
-GEAR = int(os.environ.get("LOOP_GEAR", "0"))
+# the pump's acquisition gear, held for the whole run: 1 as in ACQUIRE, where the product acquires from a
+# large error, 0 as when LOCKED
+GEAR = int(os.environ.get("LOOP_GEAR", "1"))
 # vc held at 0.549 V gives a first error of +125 ps in band 3 at tt, 0.545 V +81 ps; +144 ps or later
 # loses the next launch, since tap 16's lap 7 pulse then ends too near it
 VC_HELD = float(os.environ.get("LOOP_VC_HELD", "0.548"))
