@@ -35,9 +35,9 @@ BAND0_SETTLE = 10e-9
 BAND_SETTLE = 20e-9
 CAPACITANCE_STEP = 0.05
 SINGLE_SPAN = 1e-3
-# the model's charge tables: vc at the search level and the lock, 128th edge errors from 3.5 ns early to 4 ns
+# the model's charge tables: vc at the search level and the lock, 128th edge errors from 3 ns early to 4 ns
 # late and small ones for the slope at the zero
-TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (1000, 200, 50, 25, 10) for sign in (-1, 1)) + (-3.5e-9, 4e-9)
+TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (1000, 200, 50, 25, 10) for sign in (-1, 1)) + (-3e-9, 4e-9)
 # two table points closer than this are one
 TABLE_VC_SPAN = 0.02
 SOURCE = ("phase-domain model (modulophase/model.py) on parameters that this run measured from schematic "
