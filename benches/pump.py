@@ -26,11 +26,11 @@ PAIR_START = 3e-9
 ARM_FIRST = 1e-9
 VC_START = 0.6
 GEARS = (0, 1)
-# charge table: 128th edge errors from 100 ps to 4 ns late and 3.5 ns early, and small ones for the slope at the
-# zero; at ff the up guard ends a 4 ns UP pulse (3.80 ns) and holds the pump off, and cold start begins with
-# pulses of up to 3.5 ns
+# charge table: 128th edge errors from 100 ps to 4 ns late and 3 ns early, and small ones for the slope at the
+# zero; at ff the up guard ends a 4 ns UP pulse at 3.80 ns, and after a 3.63 ns one (3.5 ns early) the next
+# pair gets no pulse, so the pump is held off
 TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (2000, 1000, 200, 100, 50, 25, 10)
-                     for sign in (-1, 1)) + (-3.5e-9, 0.0, 4e-9)
+                     for sign in (-1, 1)) + (-3e-9, 0.0, 4e-9)
 # the ends of vc's range and the lock region
 TABLE_VC = (0.35, 0.5, 0.55, 0.6, 0.85)
 # the first pair starts this long after the start, the first arm a nanosecond before it
@@ -41,7 +41,7 @@ TABLE_TOLERANCE = float(os.environ.get("PUMP_TABLE_TOLERANCE", "3"))
 # 0 leaves the tables out, for a run that only needs the rows, such as one across mismatch samples
 TABLES = os.environ.get("PUMP_TABLES", "1") != "0"
 # the errors printed beside the slope
-TABLE_PRINTED = (-3.5e-9, -1e-9, -100e-12, 100e-12, 1e-9, 4e-9)
+TABLE_PRINTED = (-3e-9, -1e-9, -100e-12, 100e-12, 1e-9, 4e-9)
 # step control: ngspice's truncation-error tolerance sets the step on the edges, the ceiling in the quiet stretches
 TOLERANCE = float(os.environ.get("PUMP_TOLERANCE", "1"))
 CEILING = float(os.environ.get("PUMP_CEILING", "50e-12"))
