@@ -29,10 +29,10 @@ plots: setup
 crossings: setup
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
-# the settling run with the line and lap counter behavioural, outside CI: it takes over 45 CPU minutes a corner
+# the settling run with the line and lap counter behavioural, at one corner
 settle: setup
-	MODEL_BENCH=settle signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) settle --corner $(CORNER) --samples 0
 
-# ten periods of the whole transistor deck from lock, outside CI: about 64 CPU minutes a corner
+# ten periods of the whole transistor deck from lock with two steps, at one corner
 cycles: setup
-	MODEL_BENCH=cycles signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) cycles --corner $(CORNER) --samples 0

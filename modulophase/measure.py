@@ -598,3 +598,84 @@ def state_runs(states, marks, state):
             runs[-1][1] += int(mark)
         previous = current
     return [tuple(run) for run in runs]
+
+
+def band_trial(trials, period, window):
+    """The controller's binary band search on the trials made so far, {band: (128 tD at the search level,
+    whether the launch made every lap)}: band 2 first, then band 3 if band 2 was early and band 1 if not,
+    then band 0 if band 1 was not early. A band is early when its 128th edge comes earlier than the period
+    by more than the window, and a launch that died before lap 8 is never early. Returns (band, True) for
+    the band kept, (band, False) for the band to try next, and (None, True) when no band is early."""
+    if not (np.isfinite(period) and period > 0 and np.isfinite(window) and window > 0):
+        raise ValueError("the search needs a positive period and window")
+    if not set(trials) <= {0, 1, 2, 3}:
+        raise ValueError(f"bands {sorted(trials)} are not 0 to 3")
+    early = {}
+    for band, (delay, whole) in trials.items():
+        if not (np.isfinite(delay) and delay > 0):
+            raise ValueError(f"band {band}: 128 tD {delay} is not a positive number")
+        early[band] = bool(whole) and delay - period < -window
+    order = [2, 3] if early.get(2) else [2, 1, 0]
+    if set(trials) - set(order) or [band for band in order if band in trials] != order[:len(trials)]:
+        raise ValueError(f"bands {sorted(trials)} are not the trials of a binary search")
+    if 2 not in early:
+        return 2, False
+    if early[2]:
+        return (3, False) if 3 not in early else (3 if early[3] else 2, True)
+    for band in (1, 0):
+        if band not in early:
+            return band, False
+        if early[band]:
+            return band, True
+    return None, True
+
+
+def code_edges(zero, following, taps, laps=8):
+    """The selector's codes over one period, wrap included: code n is the edge n LSB after the launch at zero,
+    so codes 1 to 127 are tap k in lap L (n = 16 (L - 1) + k) of that launch, its tap 16 in lap 8 is the
+    next code 0 (its 128th edge) and the following launch's tap 1 in lap 1 closes the period as code 1.
+    Returns those 129 edges; the step from the next-to-last to the last is the step from code 0 to code 1.
+
+    taps holds each tap's rises; each must rise laps times from 8 tD before its first lap to 8 tD before its
+    lap after lap 8, and tap 1 once within 8 tD of the following launch's first lap."""
+    taps = [np.asarray(rises, dtype=float) for rises in taps]
+    cells = len(taps)
+    if cells < 2 or not np.isfinite(zero) or not np.isfinite(following) or not following > zero:
+        raise ValueError("codes need two or more taps and a following launch after its own")
+    if any(rises.ndim != 1 or not np.all(np.isfinite(rises)) for rises in taps):
+        raise ValueError("each tap's rises must be a list of numbers")
+    steps = cells * laps
+    delay = (following - zero) / steps
+    found = {}
+    for tap, rises in enumerate(taps, start=1):
+        inside = np.sort(rises[(rises > zero + (tap - cells / 2) * delay)
+                               & (rises < zero + (tap + steps - cells / 2) * delay)])
+        if inside.size != laps:
+            raise ValueError(f"tap {tap} rises {inside.size} times in the launch, not {laps}")
+        found |= {cells * lap + tap: rise for lap, rise in enumerate(inside)}
+    first = taps[0]
+    following_first = first[(first > following + (1 - cells / 2) * delay) & (first < following + (1 + cells / 2) * delay)]
+    if following_first.size != 1:
+        raise ValueError(f"tap 1 rises {following_first.size} times at the following launch's first lap, not once")
+    edges = np.array([found[index] for index in range(1, steps + 1)] + [following_first[0]])
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("the codes' edges do not rise in order")
+    return edges
+
+
+def offset_split(edge128, launch, feedbacks, references, reach=1e-9):
+    """The 128th edge's offset s against the next launch (both at the line) and the two paths to the PFD:
+    the feedback path from the 128th edge to the first feedback rise after it, the reference path from the
+    launch to the first reference rise after it. The PFD sees s plus the difference of the two paths."""
+    (feedbacks,), (references,) = _vectors(feedbacks), _vectors(references)
+    if not (np.isfinite(edge128) and np.isfinite(launch) and reach > 0):
+        raise ValueError("the edges must be numbers and the reach positive")
+    paths = []
+    for start, ends, name in ((edge128, feedbacks, "feedback"), (launch, references, "reference")):
+        after = ends[(ends > start) & (ends <= start + reach)]
+        if not after.size:
+            raise ValueError(f"no {name} rise within {reach * 1e12:.0f} ps after {start * 1e9:.4f} ns")
+        paths.append(float(np.min(after) - start))
+    offset = float(edge128 - launch)
+    return {"offset": offset, "feedback_path": paths[0], "reference_path": paths[1],
+            "path_difference": paths[0] - paths[1], "pfd_error": offset + paths[0] - paths[1]}

@@ -734,3 +734,23 @@ def period_step(parameters, band, step, periods, vc=None, gear=False):
         errors.append(error)
         vc = min(max(vc + parameters.pump_charge(error, gear) / parameters.capacitance, 0.0), SUPPLY)
     return np.asarray(errors)
+
+
+def period_steps(parameters, band, steps, vc=None, gear=False):
+    """period_step with the reference period of period k at T + steps[k], from vc (the lock point when
+    None); a constant list gives period_step's errors."""
+    band = _band(band)
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or steps.size < 1:
+        raise ValueError("steps must be a list of one or more")
+    if not np.all(np.isfinite(steps)) or np.any(np.abs(steps) >= parameters.period / 2):
+        raise ValueError("each period step must be finite and under half a period")
+    vc = lock_point(parameters, band) if vc is None else float(vc)
+    if not math.isfinite(vc) or not 0 <= vc <= SUPPLY:
+        raise ValueError("the start vc must lie between the rails")
+    errors = []
+    for step in steps:
+        error = parameters.delay(vc, band) - (parameters.period + step)
+        errors.append(error)
+        vc = min(max(vc + parameters.pump_charge(error, gear) / parameters.capacitance, 0.0), SUPPLY)
+    return np.asarray(errors)

@@ -52,3 +52,34 @@ def test_swapped_gain_sign_runs_away():
 def test_period_step_refuses_garbled_input(band, step, periods, vc):
     with pytest.raises(ValueError):
         model.period_step(parameters(), band, step, periods, vc=vc)
+
+
+def test_period_steps_with_one_step_is_period_step():
+    found = parameters(static_offset=15e-12)
+    assert model.period_steps(found, 1, [80e-12] * 6) == pytest.approx(model.period_step(found, 1, 80e-12, 6),
+                                                                        abs=1e-18)
+
+
+def test_period_steps_follow_each_period_in_turn():
+    found = parameters(icp_up=52e-6, icp_down=47e-6, static_offset=12e-12)
+    steps = [0.0, 0.0, 80e-12, 80e-12, 1080e-12, 1080e-12]
+    vc = model.lock_point(found, 1)
+    expected = []
+    for step in steps:
+        error = found.delay(vc, 1) - (PERIOD + step)
+        expected.append(error)
+        vc += found.pump_charge(error) / found.capacitance
+    errors = model.period_steps(found, 1, steps)
+    assert errors == pytest.approx(expected, abs=1e-18)
+    assert errors[:2] == pytest.approx([12e-12, 12e-12], abs=1e-16)
+    assert errors[2] == pytest.approx(12e-12 - 80e-12, abs=1e-16)
+    assert errors[4] - errors[3] < -0.9e-9
+
+
+@pytest.mark.parametrize("band, steps, vc", [
+    (4, [0.0], None), (1, [], None), (1, [float("nan")], None), (1, [5e-9], None), (1, [[0.0, 1e-12]], None),
+    (1, [0.0], -0.1),
+])
+def test_period_steps_refuse_garbled_input(band, steps, vc):
+    with pytest.raises(ValueError):
+        model.period_steps(parameters(), band, steps, vc=vc)

@@ -1,0 +1,334 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import model as blocks  # noqa: E402
+import pump  # noqa: E402
+from modulophase import measure, model, ngspice  # noqa: E402
+
+PERIOD = blocks.PERIOD
+LAPS = blocks.LAPS
+TAPS = blocks.TAPS
+CORNER = blocks.CORNER
+LOG = blocks.LOG
+# ten periods from the model's lock: two at the period, four after a small step of the period, four after a
+# large one; each step's response starts one period after the step
+LOCKED_PERIODS = 2
+SMALL_STEP = 80e-12
+SMALL_PERIODS = 4
+LARGE_STEP = 1e-9
+LARGE_PERIODS = 4
+STEPS = [0.0] * LOCKED_PERIODS + [SMALL_STEP] * SMALL_PERIODS + [SMALL_STEP + LARGE_STEP] * LARGE_PERIODS
+PERIODS = len(STEPS)
+# the line decks run at the core deck's own step settings (loop.TOLERANCE under loop.CEILING); a deck at half
+# the tolerance checks them (doc/step_settings.rst)
+LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", loop.TOLERANCE)), loop.CEILING)
+# the large step's lock lies past the near-lock points; decks aim this far beyond it
+LARGE_MARGIN = 50e-12
+LARGE_DECKS = 2
+# early offsets of the detector's coarse sweep, as the model bench's
+EARLY_OFFSETS = [20e-12, 40e-12, 60e-12, 80e-12, 110e-12, 150e-12, 200e-12, 300e-12, 450e-12]
+# a reference edge rises and falls in this time, as the core deck's pulse source
+REFERENCE_EDGE = 40e-12
+# the feedback and reference paths from the line to the PFD take well under this
+PATH_REACH = 1e-9
+CORE_PROBES = {name: loop.PROBES[name] for name in
+               ("vc", "feedback", "reference", "launch", "gated", "supply_vcc", "supply_vdd")} | {
+    f"tap{k}": loop.PROBES[f"tap{k}"] for k in range(1, TAPS + 1)} | {"fb": "v(xdut.fb)", "ref": "v(xdut.ref)"}
+SOURCE = ("laps, power_mw, the codes and the transistor errors come from the whole core on schematic transistors "
+          "(dll_core, corner {corner}); the model errors come from the phase-domain model "
+          "(modulophase/model.py, period_steps) on parameters that this run measured from schematic block "
+          "simulations at corner {corner}: the detector's early threshold, the chosen band's curve from the "
+          "controller's band trials and the "
+          "near-lock line decks (other bands not measured), the pump at the lock, the vc node's capacitance; "
+          "correction_pct is the transistors' own on the small step, step_error_pct the worse of the two steps, "
+          "each response taken from its own first error")
+
+
+def early_window():
+    """The lock detector's early threshold, the only flag that the band trials read: a coarse sweep of early
+    offsets, then a finer one around its bracket; the late flag must stay clear."""
+    coarse = [0.0] + [-offset for offset in EARLY_OFFSETS]
+    flags = blocks.detector_run("window_coarse", coarse)
+    if any(late for _, late in flags):
+        raise ValueError("the late flag set on the early side")
+    found = [(offset, early) for offset, (early, _) in zip(coarse, flags)]
+    try:
+        threshold = measure.flag_threshold(*zip(*found))
+    except ValueError as failure:
+        raise ValueError(f"lock detector early flag over 0 to {EARLY_OFFSETS[-1] * 1e12:.0f} ps: {failure}") from None
+    fine = [-(threshold + step) for step in (-5e-12, 0.0, 5e-12)]
+    found += [(offset, early) for offset, (early, _) in zip(fine, blocks.detector_run("window_fine", fine))]
+    threshold = measure.flag_threshold(*zip(*sorted(set(found))))
+    LOG.append(f"lock detector early threshold {threshold * 1e12:.1f} ps")
+    return threshold
+
+
+def band_search(search, window):
+    """The controller's binary band search, one line deck a trial at the search level, on the detector's
+    early threshold; returns the chosen band and each trial's point by band."""
+    points = {band: [] for band in range(blocks.BANDS)}
+    trials = {}
+    while True:
+        band, done = measure.band_trial(trials, PERIOD, window)
+        if done:
+            break
+        found, _, _ = blocks.line_deck(f"line_trial{band}", search, [band], LINE_STEPPING)
+        trials[band] = (found[0]["edge128"], found[0]["laps"] >= LAPS)
+        points[band].append((search, found[0]["edge128"], found[0]))
+    if band is None:
+        raise ValueError("no band is early at the search level: 128 tD " + ", ".join(
+            f"band {key} {value[0] * 1e9:.4f} ns" for key, value in sorted(trials.items())))
+    return band, points
+
+
+def large_step_points(band, points, target):
+    """Decks in the chosen band until a point lies past target, so the model's curve spans the large step."""
+    for attempt in range(LARGE_DECKS + 1):
+        curve = sorted((vc, delay) for vc, delay, _ in points[band])
+        if curve[-1][1] >= target:
+            return
+        if attempt == LARGE_DECKS:
+            break
+        vc = round(measure.secant(curve, target + LARGE_MARGIN, curve[0][0], blocks.LOCK_VC_LIMIT), 4)
+        if any(abs(vc - point[0]) < 1e-4 for point in curve):
+            break
+        name = f"line_large{attempt}"
+        found, _, _ = blocks.line_deck(name, vc, [band], LINE_STEPPING)
+        if found[0]["laps"] < LAPS:
+            raise ValueError(f"{name}: the launch in band {band} at {vc:.4f} V made {found[0]['laps']} laps at tap 16")
+        points[band].append((vc, found[0]["edge128"], found[0]))
+    raise ValueError(f"band {band}: no point reaches 128 tD {target * 1e9:.4f} ns after {LARGE_DECKS} decks")
+
+
+def reference_times(first):
+    """Rising edges of the reference: the first at first, then one period of T + step for each step."""
+    return first + np.concatenate([[0.0], np.cumsum(PERIOD + np.array(STEPS))])
+
+
+def reference_source(rises):
+    """The core deck's reference source with its periods stepped, the pulse source's edges and levels."""
+    points = ["0 0"]
+    for rise, following in zip(rises, list(rises[1:]) + [rises[-1] + PERIOD + STEPS[-1]]):
+        fall = rise + (following - rise) / 2
+        points += [f"{rise:.6e} 0", f"{rise + REFERENCE_EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}",
+                   f"{fall + REFERENCE_EDGE:.6e} 0"]
+    return f"vreference reference_source 0 pwl({' '.join(points)})"
+
+
+def core_periods(band, vc):
+    """The whole deck as loop.py builds it, in band with vc preset at vc, and the reference stepped as
+    STEPS; returns the waveforms by probe, the vc preset and the reference's rising edges."""
+    start = loop.start_vc(vc)
+    first = loop.FIRST_REFERENCE
+    rises = reference_times(first)
+    # the last pair's window closes half the median period after its reference edge
+    stop = rises[-1] + np.median(np.diff(rises)) / 2 + 0.2e-9
+    text = loop.core_deck(loop.control_levels(band=band), first, PERIOD, loop.preset_lines(vc, start, "xdut."),
+                          loop.saves(CORE_PROBES.values()), loop.analysis(stop))
+    text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", reference_source(rises), text)
+    if count != 1:
+        raise ValueError("the core deck's reference source is not as expected")
+    data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=60, vce=False)
+    wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
+    wave["time"] = data["time"]
+    return wave, start, rises
+
+
+def minutes_by_part():
+    """CPU minutes of this bench's transients by part, from each run's log."""
+    parts = {"lines": ("line_",), "detector": ("window",), "pump": ("static", "mismatch", "missing"),
+             "vc_node": ("loop_cap", "capacitance"), "core_start": ("loop_start",), "core": ("cycles",)}
+    found = {part: 0.0 for part in parts}
+    for name, _, seconds in blocks.run_table():
+        part = next((part for part, prefixes in parts.items() if name.startswith(prefixes)), None)
+        if part is None:
+            raise ValueError(f"run {name} belongs to no part of the bench")
+        found[part] += seconds / 60
+    return found
+
+
+def main():
+    figures = {}
+    vdd = pump.vdd()
+
+    # search and preset levels, detector window
+    presets = blocks.loop_cap_run()
+    levels = {"preset": presets["preset2"][0], "search": presets["search1"][0]}
+    window = early_window()
+
+    # the controller's band trials at the search level
+    search = levels["search"]
+    band, points = band_search(search, window)
+
+    # the pump over the range, read at the lock
+    zeros, overlaps, _ = pump.static_points()
+    currents = np.array(pump.mismatch())
+    missing_step, _, _, _ = pump.missing_reference()
+    static = lambda vc: float(np.interp(vc, pump.VC_POINTS, zeros))
+
+    # the chosen band from the lock to the lock of the small step, then past the large step's lock
+    guess = search + (PERIOD - points[band][0][1]) / blocks.GAIN_GUESS
+    offset = static(guess)
+    blocks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
+    curve = [(vc, delay) for vc, delay, _ in points[band]]
+    low, high = measure.bracket(curve, PERIOD + offset)
+    crossing = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD + offset)
+    offset = static(crossing)
+    blocks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
+    large_step_points(band, points, PERIOD + offset + SMALL_STEP + LARGE_STEP)
+    curve = sorted((vc, delay) for vc, delay, _ in points[band])
+    if os.environ.get("CYCLES_STOP") == "lines":
+        # a step check of the line decks: their points alone
+        for name, value in ngspice.usage().items():
+            print(f"{name} = {value:.4g}")
+        for vc, delay, entry in sorted(points[band], key=lambda point: point[0]):
+            print(f"line point vc {vc:.4f} V: 128 tD {delay * 1e9:.5f} ns, tap 16 rises from the launch (ns) "
+                  + ", ".join(f"{(rise - entry['zero']) * 1e9:.5f}" for rise in entry["tap16"]))
+        print("\n".join(LOG))
+        return
+
+    # vc node at the lock
+    mapping = {
+        "period": PERIOD,
+        "icp_up": float(np.interp(crossing, currents[:, 0], currents[:, 1])),
+        "icp_down": float(np.interp(crossing, currents[:, 0], currents[:, 2])),
+        "capacitance": blocks.capacitance_run(crossing - blocks.CAPACITANCE_STEP / 2,
+                                              crossing + blocks.CAPACITANCE_STEP / 2),
+        "reset_overlap": float(np.interp(crossing, pump.VC_POINTS, overlaps)),
+        "static_offset": offset,
+        "window": window,
+        "preset_level": levels["preset"],
+        "search_level": search,
+        "preset_time_constant": max(value[1] for value in presets.values()),
+        "missing_reference_step": missing_step,
+        "gear_ratio": blocks.BUILT_GEAR_RATIO,
+    }
+    chosen = model.Curve.from_mapping({"vc": [vc for vc, _ in curve], "delay": [delay for _, delay in curve]}, band)
+    # only the chosen band is measured beyond its trial; the step runs in it alone
+    bands = tuple(chosen if index == band else None for index in range(blocks.BANDS))
+    parameters = model.Parameters(bands=bands, source=SOURCE.format(corner=CORNER), **mapping)
+    lock = model.lock_point(parameters, band)
+    block_minutes = ngspice.usage()["bench_cpu_minutes"]
+
+    # the whole deck from the model's lock, the reference period stepped twice
+    wave, start, rises = core_periods(band, lock)
+    time = wave["time"]
+    first = rises[0]
+    references = loop.edges(time, wave["reference"], first)
+    feedbacks = loop.edges(time, wave["feedback"], first)
+    paired, errors = measure.pair_edges(references, feedbacks, end=time[-1])
+    if errors.size != PERIODS:
+        raise ValueError(f"{errors.size} paired edges, not {PERIODS}")
+    launches = loop.edges(time, wave["launch"], first - PERIOD / 4)
+    if launches.size < PERIODS + 1:
+        raise ValueError(f"{launches.size} launches, not {PERIODS + 1}")
+    launches = launches[:PERIODS + 1]
+    if np.any(np.abs(np.diff(launches) - np.diff(rises)) > PERIOD / 8):
+        raise ValueError("the launches do not follow the stepped reference")
+    taps = [loop.edges(time, wave[f"tap{k}"], first) for k in range(1, TAPS + 1)]
+    laps = measure.lap_counts(launches, taps[TAPS - 1], 8 * PERIOD / 128)
+    supplies = [(wave["supply_vcc"], float(os.environ.get("SIGNOFF_VCC", "2.5"))),
+                (wave["supply_vdd"], float(os.environ.get("SIGNOFF_VDD", "1.2")))]
+    power = measure.supply_power(time, supplies, paired[0] - PERIOD, paired[LOCKED_PERIODS + SMALL_PERIODS - 1])
+
+    # the selector's codes over the last locked period, and the 128th edge's offset at its end
+    locked = LOCKED_PERIODS - 1
+    codes = measure.code_edges(launches[locked], launches[locked + 1], taps)
+    dnl, inl = measure.dnl_inl(codes)
+    split = measure.offset_split(codes[-2], launches[locked + 1],
+                                 measure.crossings(time, wave["fb"], vdd / 2, +1),
+                                 measure.crossings(time, wave["ref"], vdd / 2, +1), PATH_REACH)
+    vc_locked = float(np.interp(launches[locked], time, wave["vc"]))
+    pump_zero = static(vc_locked)
+
+    # the model on the same periods
+    modelled = model.period_steps(parameters, band, STEPS)
+    small = slice(LOCKED_PERIODS, LOCKED_PERIODS + SMALL_PERIODS)
+    large = slice(LOCKED_PERIODS + SMALL_PERIODS, PERIODS)
+    small_difference, small_period = measure.step_difference(errors[small], modelled[small], SMALL_STEP)
+    large_difference, large_period = measure.step_difference(errors[large], modelled[large], LARGE_STEP)
+    points_count, seconds = ngspice.statistics("cycles")
+    folder = ngspice.work_folder("cycles")
+    np.savetxt(folder / "errors.txt", np.column_stack([paired, errors, modelled]),
+               header="reference edge (s), transistor error (s), model error (s)")
+    np.savetxt(folder / "codes.txt", codes, header="edges of codes 1 to 127, 0 and 1 of the next launch (s)")
+
+    figures["laps"] = measure.worst_count(laps, LAPS)
+    figures["correction_pct"] = 100 * measure.correction_share(errors[small], -SMALL_STEP)
+    figures["step_error_pct"] = 100 * measure.worst([small_difference, large_difference])
+    figures["power_mw"] = power * 1e3
+    figures["small_step_error_pct"] = 100 * small_difference
+    figures["small_step_error_period"] = small_period
+    figures["large_step_error_pct"] = 100 * large_difference
+    figures["large_step_error_period"] = large_period
+    figures["large_correction_pct"] = 100 * measure.correction_share(errors[large], -LARGE_STEP)
+    figures["model_correction_pct"] = 100 * measure.correction_share(modelled[small], -SMALL_STEP)
+    figures["model_large_correction_pct"] = 100 * measure.correction_share(modelled[large], -LARGE_STEP)
+    figures["small_step_ps"] = SMALL_STEP * 1e12
+    figures["large_step_ps"] = LARGE_STEP * 1e12
+    figures["code_dnl_lsb"] = dnl
+    figures["code_inl_lsb"] = inl
+    figures["code_step_0_to_1_ps"] = (codes[-1] - codes[-2]) * 1e12
+    figures["code_step_127_to_0_ps"] = (codes[-2] - codes[-3]) * 1e12
+    figures["code_lsb_ps"] = (codes[-1] - codes[0]) / 128 * 1e12
+    figures["offset_s_ps"] = split["offset"] * 1e12
+    figures["pump_zero_ps"] = pump_zero * 1e12
+    figures["path_difference_ps"] = split["path_difference"] * 1e12
+    figures["feedback_path_ps"] = split["feedback_path"] * 1e12
+    figures["reference_path_ps"] = split["reference_path"] * 1e12
+    figures["pfd_error_ps"] = split["pfd_error"] * 1e12
+    figures["offset_residual_ps"] = (split["offset"] - (pump_zero - split["path_difference"])) * 1e12
+    figures["band"] = band
+    figures["lock_vc_v"] = lock
+    figures["vc_preset_v"] = start
+    figures["vc_locked_v"] = vc_locked
+    figures["vc_end_v"] = float(wave["vc"][-1])
+    for index, (measured, predicted) in enumerate(zip(errors, modelled)):
+        figures[f"error{index}_ps"] = measured * 1e12
+        figures[f"model_error{index}_ps"] = predicted * 1e12
+    for index, count in enumerate(laps):
+        figures[f"laps{index}"] = count
+    figures["line_gain_ns_per_v"] = parameters.gain(lock, band) * 1e9
+    figures["loop_gain_beta"] = model.loop_gain(parameters, band)
+    for number, (vc, delay) in enumerate(curve):
+        figures[f"curve{number}_vc_v"] = vc
+        figures[f"curve{number}_delay128_ns"] = delay * 1e9
+    figures["search_level_v"] = search
+    figures["window_early_ps"] = window * 1e12
+    figures["icp_up_ua"] = parameters.icp_up * 1e6
+    figures["icp_down_ua"] = parameters.icp_down * 1e6
+    figures["capacitance_pf"] = parameters.capacitance * 1e12
+    figures["reset_overlap_ps"] = parameters.reset_overlap * 1e12
+    figures["static_offset_ps"] = parameters.static_offset * 1e12
+    figures["block_cpu_minutes"] = block_minutes
+    for part, minutes in minutes_by_part().items():
+        figures[f"cpu_minutes_{part}"] = minutes
+    figures["core_points"] = points_count
+    figures["ms_per_point"] = seconds / points_count * 1e3
+    figures["points_per_period"] = points_count / ((time[-1] - time[0]) / PERIOD)
+    usage = ngspice.usage()
+    figures["cpu_minutes"] = usage["bench_cpu_minutes"]
+    figures["memory_mb"] = usage["bench_memory_mb"]
+
+    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes" for name, count, seconds in blocks.run_table()]
+    (Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / "cycles_runs.log").write_text("\n".join(LOG + table) + "\n")
+    print(f"source: {SOURCE.format(corner=CORNER)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as failure:
+        print("\n".join(LOG), file=sys.stderr)
+        print(f"bench_cpu_minutes = {ngspice.usage()['bench_cpu_minutes']:.4g}", file=sys.stderr)
+        print(f"cycles bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
