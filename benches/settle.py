@@ -249,11 +249,14 @@ def settle_controls(band):
 
 
 def settle_deck(parameters, band, held, start, stop):
-    inputs = "band0 band1 preset search cp_en line_reset flag_clr " + " ".join(["code"] * 7)
+    core = settle_core(*parameters)
+    # the instance takes dll_core's ports in their order: each on the net of its name, the code bits on one
+    ports = next(row for row in core.split("\n") if row.startswith(".subckt settle_core")).split()[2:]
+    nets = " ".join("code" if re.fullmatch(r"code\d", port) else "0" if port == "vss" else port for port in ports)
     saves = sorted({found for probe in SETTLE_PROBES.values() for found in re.findall(r"[vi]\([\w.]+\)", probe)})
     return f"""
 .include "{CELLS}"
-{settle_core(*parameters)}
+{core}
 vcc vcc 0 pwl(0 0 0.5n {{vcc}})
 vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
@@ -264,7 +267,7 @@ xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4
 
 {settle_controls(band)}
 
-xdut ref_clk {inputs} slice_p slice_n vc early late ref_seen fb_seen vcc vdd 0 settle_core
+xdut {nets} settle_core
 * slice outputs, left open by the missing selector, held by kit resistors
 xslice_p vcc slice_p 0 rppd w=1u l=4u
 xslice_n vcc slice_n 0 rppd w=1u l=4u
