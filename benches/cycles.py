@@ -128,8 +128,9 @@ def core_periods(band, vc):
     start = loop.start_vc(vc)
     first = loop.FIRST_REFERENCE
     rises = reference_times(first)
-    # the last pair's window closes half the median period after its reference edge
-    stop = rises[-1] + np.median(np.diff(rises)) / 2 + 0.2e-9
+    # the last pair's window closes half the median period after its reference edge, which reaches the PFD's
+    # input path a few hundred ps after the source's
+    stop = rises[-1] + np.median(np.diff(rises)) / 2 + 1e-9
     text = loop.core_deck(loop.control_levels(band=band), first, PERIOD, loop.preset_lines(vc, start, "xdut."),
                           loop.saves(CORE_PROBES.values()), loop.analysis(stop))
     text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", reference_source(rises), text)
