@@ -17,13 +17,14 @@ LAPS = blocks.LAPS
 TAPS = blocks.TAPS
 CORNER = blocks.CORNER
 LOG = blocks.LOG
-# ten periods from the model's lock: two at the period, four after a small step of the period, four after a
-# large one; each step's response starts one period after the step
-LOCKED_PERIODS = 2
+# ten periods from the model's lock: four at the period, three after a small step of the period, three after a
+# large one. The line launched after the idle start runs faster for three or four launches (at tt 35 ps from the
+# first to the second and about 22 and 11 ps more), so the steps come after it has warmed
+LOCKED_PERIODS = 4
 SMALL_STEP = 80e-12
-SMALL_PERIODS = 4
+SMALL_PERIODS = 3
 LARGE_STEP = 1e-9
-LARGE_PERIODS = 4
+LARGE_PERIODS = 3
 STEPS = [0.0] * LOCKED_PERIODS + [SMALL_STEP] * SMALL_PERIODS + [SMALL_STEP + LARGE_STEP] * LARGE_PERIODS
 PERIODS = len(STEPS)
 # the line decks run at the core deck's own step settings (loop.TOLERANCE under loop.CEILING); a deck at half

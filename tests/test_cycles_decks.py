@@ -14,9 +14,9 @@ def test_reference_steps_its_period_twice():
     rises = cycles.reference_times(33e-9)
     assert rises.size == cycles.PERIODS + 1
     periods = np.diff(rises)
-    assert periods[:2] == pytest.approx([8e-9, 8e-9])
-    assert periods[2:6] == pytest.approx([8.08e-9] * 4)
-    assert periods[6:] == pytest.approx([9.08e-9] * 4)
+    assert periods[:4] == pytest.approx([8e-9] * 4)
+    assert periods[4:7] == pytest.approx([8.08e-9] * 3)
+    assert periods[7:] == pytest.approx([9.08e-9] * 3)
 
 
 def test_reference_source_rises_at_each_edge_and_falls_half_a_period_later():
@@ -28,7 +28,7 @@ def test_reference_source_rises_at_each_edge_and_falls_half_a_period_later():
     up = time[1:][(level[1:] == 1) & (level[:-1] == 0)]
     down = time[1:][(level[1:] == 0) & (level[:-1] == 1)]
     assert up - cycles.REFERENCE_EDGE == pytest.approx(rises)
-    assert down[6] - up[6] == pytest.approx(9.08e-9 / 2)
+    assert down[8] - up[8] == pytest.approx(9.08e-9 / 2)
 
 
 def test_settle_cell_parameters_are_the_fixture_parameters():
