@@ -26,11 +26,15 @@ chgtol 1e-17 C, a relative tolerance (trtol) and a ceiling for the idle stretche
      - 0.3
      - 50 ps
      -
-   * - settle bench (outside CI)
+   * - cycles and settle benches' line decks (band trials, near-lock and large-step decks)
+     - 3
+     - 50 ps
+     - the whole core deck's setting
+   * - settle bench, settling run
      - 0.3
      - 10 ps
-     - xtrtol=7 dropped; not run on these settings
-   * - loop bench, restart bench, cycles bench (outside CI), the loop bench's vc start decks
+     - xtrtol=7 dropped; on these settings the run at tt stopped with a time step too small (below)
+   * - loop bench, restart bench, cycles bench's core deck, the vc start decks
      - 3
      - 50 ps
      - trtol 5 stopped the loop deck with a time step too small at 30.55 ns (an output buffer npn13G2)
@@ -83,6 +87,12 @@ only roughly comparable between rows.
      - 583
      - paired 128th-edge errors within 1.02 ps of trtol 1.5 (15,196 points); the 5 ps ceiling with the
        default chgtol was within 0.58 ps of trtol 1.5. trtol 4 was 1.32 ps off its half and was not taken
+   * - cycles, line decks at the search level 0.4050 V (bands 2 and 3) and band 3 at 0.5293 and 0.5600 V
+     - trtol 3, 50 ps
+     - 2,896; 2,946; 3,220; 3,268
+     - 155; 183; 177; 178
+     - every tap 16 rise within 0.52 ps of trtol 1.5 (3,648; 3,749; 4,089; 4,177 points), 128 tD within
+       0.37 ps; laps equal. trtol 1.5 cost 8 to 21 % more CPU seconds
    * - pump, whole bench
      - trtol 1, 50 ps
      - 1,792 to 2,445 a deck
@@ -98,3 +108,9 @@ of 17 periods on the line of d986c30 took 33.9 CPU minutes against 29.8 for the 
 side on the same machine.
 The line bench took 7 to 10 CPU minutes a corner and 4.0 to 4.7 a mismatch sample beside two other runs,
 where CI's run of the earlier settings took 21 to 25 and 10 to 11 beside seven.
+
+The settling run of the settle bench, on the line and lap counter of the fixture with the fit of its tt run,
+stopped at its first step (5 fs, the temperature limiting function received NaN, then a time step too small in
+the feedback gate) while the lap counter's arm came straight from a source on a digital bridge's output; with
+arm through 1 kohm the same deck, run alone, reached 37.2 ns and stopped there the same way in the dummy launch gate's load
+(11,292 points, 1,221 CPU s, 108 ms a point), so it has no settings that are checked yet.
