@@ -110,7 +110,7 @@ The line bench took 7 to 10 CPU minutes a corner and 4.0 to 4.7 a mismatch sampl
 where CI's run of the earlier settings took 21 to 25 and 10 to 11 beside seven.
 
 The settling run of the settle bench, on the line and lap counter of the fixture with the fit of its tt run,
-stopped at its first step (5 fs, the temperature limiting function received NaN, then a time step too small in
-the feedback gate) while the lap counter's arm came straight from a source on a digital bridge's output; with
-arm through 1 kohm the same deck, run alone, reached 37.2 ns and stopped there the same way in the dummy launch gate's load
-(11,292 points, 1,221 CPU s, 108 ms a point), so it has no settings that are checked yet.
+stopped at its first step (5 fs: the temperature limiting function received NaN, then a time step too small in
+the feedback gate) while the lap counter's arm came straight from a source on a digital bridge's output. With
+arm through 1 kohm the bench's run at tt reached 45.0 ns, past the first launch, and stopped the same way in
+the dummy launch gate's load (9,307 points, 280 CPU s), so its settings have no check yet.
