@@ -31,8 +31,9 @@ GEARS = (0, 1)
 # pair gets no pulse, so the pump is held off
 TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (2000, 1000, 200, 100, 50, 25, 10)
                      for sign in (-1, 1)) + (-3e-9, 0.0, 4e-9)
-# the ends of vc's range and the lock region
-TABLE_VC = (0.35, 0.5, 0.55, 0.6, 0.85)
+# the ends of vc's range and the typical lock; the model bench takes its own tables at its search level and lock,
+# so three points keep this bench's run near 17 CPU minutes
+TABLE_VC = (0.35, 0.55, 0.85)
 # the first pair starts this long after the start, the first arm a nanosecond before it
 TABLE_LEAD = 2e-9
 # trtol 3 came within 0.015 fC of trtol 1 at seven errors from -4 ns to +1 ns, 0.55 V, tt, both gears, on
