@@ -31,8 +31,8 @@ GEARS = (0, 1)
 # pair gets no pulse, so the pump is held off
 TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (2000, 1000, 200, 100, 50, 25, 10)
                      for sign in (-1, 1)) + (-3e-9, 0.0, 4e-9)
-# the ends of vc's range and the typical lock; the model bench takes its own tables at its search level and lock,
-# so three points keep this bench's run near 17 CPU minutes
+# the ends of vc's range and the typical lock; the model bench takes its own tables at its search level and lock;
+# at five points the tables took 23 to 29 CPU minutes a corner
 TABLE_VC = (0.35, 0.55, 0.85)
 # the first pair starts this long after the start, the first arm a nanosecond before it
 TABLE_LEAD = 2e-9
