@@ -90,9 +90,18 @@ xwire_vc vc 0 cparasitic c=5f
 """
 
 
+def capacitor_units():
+    """The cap_cmim units of loop_cap on vc, by instance name, read from its netlist."""
+    units = re.findall(r"(?m)^(xc\d+) vc vss cap_cmim\b", (ROOT / "spice/loop_cap.spice").read_text())
+    if not units:
+        raise ValueError("loop_cap holds no cap_cmim on vc")
+    return units
+
+
 def preset_lines(held, start, prefix):
     nodes = {node.removeprefix("xdut."): value for node, value in preset_nodes(held).items()}
-    inner = " ".join(f"v({prefix}xcap.xc{unit}.1)={start:.5f}" for unit in range(1, 5))
+    # every unit's inner plate, or a unit left at zero takes its share of vc's charge
+    inner = " ".join(f"v({prefix}xcap.{unit}.1)={start:.5f}" for unit in capacitor_units())
     return "\n".join([f".ic v(vc)={start:.5f} {inner}",
                       ".ic " + " ".join(f"v({prefix}{node})={value:.5f}" for node, value in nodes.items())])
 
