@@ -17,10 +17,10 @@ DELAY = PERIOD / 128
 SETTLE = 30e-9
 FIRST_REFERENCE = SETTLE + 3e-9
 CP_ENABLE = SETTLE + 1.05e-9
-# paired periods after the first reference: in the acquisition gear the model's beta at tt is about 0.13, so
-# the error falls from over 100 ps to under 8 ps, where it moves by under a picosecond a period, in about 20,
-# and 8 more give the settled figure
-PERIODS = int(os.environ.get("LOOP_PERIODS", "28"))
+# paired periods after the first reference: in the acquisition gear the pump's charge grows slower than the
+# error, so from over 100 ps the error falls by about 6 to 12 ps a period to a few ps in about 20 periods, and
+# the last 8 give the settled figure
+PERIODS = int(os.environ.get("LOOP_PERIODS", "32"))
 # the band that the search picks at tt
 BAND = int(os.environ.get("LOOP_BAND", "3"))
 # the pump's acquisition gear, held for the whole run: 1 as in ACQUIRE, where the product acquires from a

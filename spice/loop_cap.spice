@@ -1,6 +1,6 @@
 .subckt loop_cap vc preset search vdd vss
-* loop capacitor, about 9.0 pf on vc with its loads
-* beta 0.10 at tt on the pump's 87 uA slope and K of 10 ns/V
+* loop capacitor, about 11.5 pf on vc with its loads
+* beta 0.10 at tt on the pump's 89 uA slope and K of 12.3 ns/V
 xc1 vc vss cap_cmim w=28.8u l=28.8u
 xc2 vc vss cap_cmim w=28.8u l=28.8u
 xc3 vc vss cap_cmim w=28.8u l=28.8u
@@ -8,6 +8,8 @@ xc4 vc vss cap_cmim w=28.8u l=28.8u
 xc5 vc vss cap_cmim w=28.8u l=28.8u
 xc6 vc vss cap_cmim w=28.8u l=28.8u
 xc7 vc vss cap_cmim w=28.8u l=28.8u
+xc8 vc vss cap_cmim w=28.8u l=28.8u
+xc9 vc vss cap_cmim w=28.8u l=28.8u
 
 * divider on during either preset
 xm1 preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
