@@ -36,6 +36,8 @@ TOLERANCE = float(os.environ.get("LOOP_TOLERANCE", "3"))
 CEILING = float(os.environ.get("LOOP_CEILING", "50e-12"))
 CODE = 37
 SETTLED_PERIODS = 8
+# the loop must acquire from at least this far late
+FIRST_ERROR_MIN = 100e-12
 # a fixture file of behavioural blocks, for closing the loop before the transistor blocks exist
 FIXTURE = os.environ.get("LOOP_FIXTURE", "")
 PROBES = {
@@ -296,6 +298,8 @@ def main():
     print(f"inl_lsb = {inl:.4f}")
     print(f"launch_gate_ps = {measure.gate_delay(gated, launches) * 1e12:.3f}")
     print(f"dummy_gate_ps = {measure.gate_delay(dummies, launches) * 1e12:.3f}")
+    if first < FIRST_ERROR_MIN:
+        raise SystemExit(f"loop: the first error {first * 1e12:.1f} ps is under {FIRST_ERROR_MIN * 1e12:.0f} ps")
     if laps.size != SETTLED_PERIODS or np.any(laps != 8):
         raise SystemExit(f"loop: tap 16 rises per settled period {laps.tolist()}, not 8 in each of {SETTLED_PERIODS}")
 
