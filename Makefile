@@ -29,10 +29,10 @@ plots: setup
 crossings: setup
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
-# the settling run with the line and lap counter behavioural, at one corner
+# the settling run with the line and lap counter behavioural, at one corner, outside CI (over 30 CPU minutes)
 settle: setup
-	signoff sim $(CONFIG) settle --corner $(CORNER) --samples 0
+	MODEL_BENCH=settle signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
-# ten periods of the whole transistor deck from lock with two steps, at one corner
+# ten periods of the whole transistor deck from lock with two steps, at one corner, outside CI (over 30 CPU minutes)
 cycles: setup
-	signoff sim $(CONFIG) cycles --corner $(CORNER) --samples 0
+	MODEL_BENCH=cycles signoff sim $(CONFIG) model --corner $(CORNER) --samples 0

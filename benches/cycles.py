@@ -132,7 +132,7 @@ def core_periods(band, vc):
     # the last pair's window closes half the median period after its reference edge, which reaches the PFD's
     # input path a few hundred ps after the source's
     stop = rises[-1] + np.median(np.diff(rises)) / 2 + 1e-9
-    text = loop.core_deck(loop.control_levels(band=band), first, PERIOD, loop.preset_lines(vc, start, "xdut."),
+    text = loop.core_deck(loop.control_levels(band=band, gear=0), first, PERIOD, loop.preset_lines(vc, start, "xdut."),
                           loop.saves(CORE_PROBES.values()), loop.analysis(stop))
     text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", reference_source(rises), text)
     if count != 1:

@@ -19,24 +19,9 @@ LOCK_DELAY = 62.5e-12
 PERIOD = 8e-9
 FAST_VC, MIDDLE_VC, SLOW_VC = 0.30, 0.60, 0.90
 GAIN_STEP = 0.03
-# the line's figures come from launches one period apart, the third or later, since a line that has idled
-# runs slower (each npn13G2 keeps its idle temperature for about 5 ns); the first launch is the start-up case
-RUNNING_LAUNCH = 2
-# the loop capacitor's search level and the lock detector's window at each corner, from the model bench's
-# decks (loop_cap and window_coarse, window_fine)
-SEARCH_LEVEL = {"tt": 0.4050, "ss": 0.3788, "ff": 0.4319}
-SEARCH_WINDOW = {"tt": 97.5e-12, "ss": 142.5e-12, "ff": 67.5e-12}
-# places the first deck after the search level; the secant does the rest
-GAIN_GUESS = 8.5e-9
-# the gain points either side of the lock estimate
-GAIN_SPREAD = 0.005
-LOCK_ATTEMPTS = 3
-# a deck's vc steps this long after a launch's reference edge, past the last lap of the launch before
-VC_STEP_LEAD = 0.4e-9
-VC_STEP_EDGE = 100e-12
-# a mismatch sample runs in the band that the search picks at tt, from the nominal lock vc and gain at tt: the
-# third launch gave 128 tD 7.8591 ns at 0.530 V, 7.9895 ns at 0.5424 V and 8.0222 ns at 0.545 V in band 3
-SAMPLE_BAND, SAMPLE_VC, SAMPLE_GAIN = 3, 0.5432, 10.5e-9
+# a mismatch sample runs only the lock deck, at the lock point at tt: two short decks in band 2 gave 59.68 ps
+# at 0.550 V and 63.25 ps at 0.593 V
+SAMPLE_BAND, SAMPLE_VC = 2, 0.584
 # accept instant: the launched flag falls about 121.4 tD after a launch's time zero at tt, and the next time
 # zero comes about 108 ps after its launch_skip edge
 ACCEPT_SPACING = 7.70e-9
@@ -65,7 +50,6 @@ TAP_NAMES = [f"tap{k}" for k in range(1, TAPS + 1)]
 VTOI_NETS = ["i_main", "i_skip", "xvtoi.bias", "xvtoi.center", "xvtoi.source_main", "xvtoi.source_skip"]
 TAP_LIST = " ".join(f"tap{k}_p tap{k}_n" for k in range(1, TAPS + 1))
 LOG = []
-RUNNING = []
 
 
 def vtoi_preset(name, vc):
@@ -133,30 +117,6 @@ class Schedule:
             lines.append(f"vsource_{name} source_{name} 0 pwl({wave(points)})")
             lines.append(f"xdriver_{name} {name} source_{name} vdd_bench 0 sg13g2_buf_1")
         return "\n".join(lines)
-
-
-class Running(Schedule):
-    """Launches one period apart at one band, each at its own vc; vc steps just after a launch's reference
-    edge, once the launch before has made its last lap."""
-
-    def __init__(self, band, vcs, kind="running"):
-        super().__init__(band, vcs[0])
-        self.steps = []
-        for index, vc in enumerate(vcs):
-            if index and vc != self.vc:
-                self.steps.append((self.time + PERIOD + VC_STEP_LEAD + 7 * guess(band, self.vc), vc))
-            self.vc = vc
-            end = self.launch(kind, PERIOD if index else None)
-        self.finish(end)
-        self.vc = vcs[0]
-
-    def sources(self):
-        text = super().sources()
-        level, points = self.vc, [f"0 {self.vc:.4f}"]
-        for instant, vc in self.steps:
-            points += [f"{instant:.5e} {level:.4f}", f"{instant + VC_STEP_EDGE:.5e} {vc:.4f}"]
-            level = vc
-        return text.replace(f"vvc_source vc_source 0 {self.vc:.4f}", f"vvc_source vc_source 0 pwl({' '.join(points)})")
 
 
 def guess(band, vc):
@@ -261,11 +221,8 @@ def examine(run, schedule, lock_delay=None):
     accepted = [entry for entry in found if entry["accepted"]]
     for index, entry in enumerate(accepted):
         zero = entry["zero"]
-        if entry["kind"] in ("full", "short", "lock", "running", "search"):
-            # in a running line the launch before may still be passing the last taps at this time zero
-            lead = guess(entry["band"], entry["vc"]) / 2 if entry["kind"] in ("running", "search") else 0.0
-            first = [edges[edges > zero + tap * lead][0] if np.any(edges > zero + tap * lead) else np.nan
-                     for tap, edges in enumerate(rises.values(), start=1)]
+        if entry["kind"] in ("full", "short", "lock"):
+            first = [edges[edges > zero][0] if np.any(edges > zero) else np.nan for edges in rises.values()]
             entry["delay"] = measure.cell_delay(first)
         else:
             entry["delay"] = lock_delay or accepted[0]["delay"]
@@ -295,8 +252,7 @@ def checked(entries):
         if entry["gate_runts"]:
             failures.append(f"{label}: a runt entered the line")
         if not entry["accepted"]:
-            # a band too slow at the search level refuses the launch after its first
-            if entry["kind"] not in ("r4", "anchor", "search"):
+            if entry["kind"] not in ("r4", "anchor"):
                 failures.append(f"{label}: refused")
             continue
         if entry["kind"] == "short":
@@ -460,126 +416,16 @@ def whole_sweep(figures, rows):
     return examined + later
 
 
-def running_deck(name, band, vcs, kind="running"):
-    """A deck of launches one period apart; returns its launches as examine gives them, each whole one with
-    its 128 tD."""
-    schedule = Running(band, vcs, kind)
-    run, points, seconds = simulate(name, schedule, schedule.time, vcs[0])
-    entries = examine(run, schedule)
-    for entry in entries:
-        if entry["accepted"] and entry["whole"]:
-            entry["delay128"] = measure.lap_edge(entry["zero"], entry["edges"][TAPS - 1], LAPS)
-    RUNNING.append((name, entries, points, seconds))
-    LOG.append(f"{name}: band {band}, vc " + ", ".join(f"{vc:.4f}" for vc in vcs) + " V; 128 tD "
-               + ", ".join(f"{entry['delay128'] * 1e9:.4f}" if "delay128" in entry else
-                           ("refused" if not entry["accepted"] else f"died ({entry['counts']})")
-                           for entry in entries) + " ns")
-    return entries
-
-
-def measured(name, entry):
-    """128 tD of a launch whose figures a deck stands on; it must have made every lap whole."""
-    if "delay128" not in entry:
-        state = "was refused" if not entry["accepted"] else f"made pulses per tap {entry['counts']}"
-        raise ValueError(f"{name}: the launch at {entry['reference'] * 1e9:.3f} ns (band {entry['band']}, vc "
-                         f"{entry['vc']:.4f} V) {state}")
-    return entry["delay128"]
-
-
-def search(figures):
-    """The controller's band search at the search level, band by band in the order it visits them, on the
-    third launch of each band's deck."""
-    level, window = SEARCH_LEVEL[CORNER], SEARCH_WINDOW[CORNER]
-    band, visited = 2, []
-    while True:
-        entries = running_deck(f"line_search_band{band}", band, [level] * (RUNNING_LAUNCH + 1), "search")
-        third = entries[RUNNING_LAUNCH]
-        delay = third.get("delay128")
-        early = delay is not None and delay - PERIOD < -window
-        late = delay is None or delay - PERIOD > window
-        figures[f"search_band{band}_delay128_ns"] = delay * 1e9 if delay is not None else float("nan")
-        visited.append(band)
-        chosen, done = measure.search_step(band, early, late)
-        if done:
-            break
-        band = chosen
-    if chosen is None:
-        raise ValueError(f"no band is early at the search level {level:.4f} V (bands {visited} tried)")
-    figures["search_level_v"] = level
-    figures["lock_band"] = chosen
-    point = (level, measured(f"line_search_band{chosen}", running_for(f"line_search_band{chosen}")[RUNNING_LAUNCH]))
-    return chosen, point
-
-
-def running_for(name):
-    return next(entries for found, entries, _, _ in RUNNING if found == name)
-
-
-def lock_search(band, points):
-    """Lock vc in the band by a secant on running decks: a deck placed from the points so far, then decks of
-    two points GAIN_SPREAD either side of the estimate until they straddle 128 tD = T; returns the lock vc
-    and the gain between those two points."""
-    vc = round(points[-1][0] + (PERIOD - points[-1][1]) / GAIN_GUESS, 4)
-    vc = min(max(vc, FAST_VC), SLOW_VC)
-    entries = running_deck("line_lock_guess", band, [vc] * (RUNNING_LAUNCH + 1))
-    points.append((vc, measured("line_lock_guess", entries[RUNNING_LAUNCH])))
-    for attempt in range(1, LOCK_ATTEMPTS + 1):
-        estimate = round(measure.secant(points, PERIOD, FAST_VC + GAIN_SPREAD, SLOW_VC - GAIN_SPREAD), 4)
-        low, high = estimate - GAIN_SPREAD, estimate + GAIN_SPREAD
-        name = f"line_gain{attempt}"
-        # two launches at the higher vc: the second runs a whole period after the step
-        entries = running_deck(name, band, [low] * (RUNNING_LAUNCH + 1) + [high] * 2)
-        pair = [(low, measured(name, entries[RUNNING_LAUNCH])), (high, measured(name, entries[-1]))]
-        points += pair
-        if pair[0][1] <= PERIOD <= pair[1][1]:
-            return measure.straddle(pair, PERIOD)
-    raise ValueError(f"band {band}: no gain pair straddles 128 tD = {PERIOD * 1e9:.1f} ns after {LOCK_ATTEMPTS} tries")
-
-
-def running_figures(name, band, vc, figures):
-    """tD, DNL and INL over the 128 codes with the wrap, lap 8 width and the launches' agreement at vc, from
-    the third of four launches one period apart."""
-    entries = running_deck(name, band, [vc] * (RUNNING_LAUNCH + 2))
-    third, fourth, first = entries[RUNNING_LAUNCH], entries[RUNNING_LAUNCH + 1], entries[0]
-    delay = measured(name, third)
-    measured(name, fourth)
-    dnl, inl, wrap = measure.code_dnl_inl(third["edges"], fourth["edges"][0][0])
-    tap16 = [width for tap, _, width in third["widths"] if tap == TAP_NAMES[-1]]
-    if len(tap16) < LAPS:
-        raise ValueError(f"{name}: tap 16 of the third launch has {len(tap16)} pulses")
-    figures.update({"lock_vc": vc, "delay128_ns": delay * 1e9, "lock_delay_ps": delay / (LAPS * TAPS) * 1e12,
-                    "lock_error_ps": (delay - PERIOD) * 1e12, "dnl_lsb": dnl, "inl_lsb": inl,
-                    "wrap_step_ps": wrap * 1e12, "lap8_width_ps": tap16[LAPS - 1] * 1e12,
-                    "fourth_minus_third_ps": (measured(name, fourth) - delay) * 1e12,
-                    "first_minus_third_ps": (measured(name, first) - delay) * 1e12,
-                    "launch_spacing_error_ps": (third["launch_main"] - third["launch_skip"] - delay / (LAPS * TAPS))
-                    * 1e12})
-
-
-def running_checks(figures):
-    """Every launch of the running decks must make its laps whole; a slow band at the search level may
-    refuse one."""
-    entries = [entry for _, found, _, _ in RUNNING for entry in found]
-    whole = [entry for entry in entries if entry["accepted"]]
-    figures["running_launches"] = len(whole)
-    figures["running_dead_launches"] = sum(1 for entry in whole if not entry["whole"])
-    figures["running_runts"] = sum(len(entry["runts"]) for entry in whole) + \
-        sum(len(entry["gate_runts"]) for entry in entries)
-    figures["running_points"] = sum(points for _, _, points, _ in RUNNING)
-    figures["running_cpu_minutes"] = sum(seconds for _, _, _, seconds in RUNNING) / 60
-    return checked(entries)
-
-
 def main():
     figures, rows = {}, []
     if os.environ.get("SIGNOFF_SEED"):
-        # each sample locks at its own vc: a secant from the nominal lock vc at the nominal gain
-        entries = running_deck("line_sample_start", SAMPLE_BAND, [SAMPLE_VC] * (RUNNING_LAUNCH + 1))
-        delay = measured("line_sample_start", entries[RUNNING_LAUNCH])
-        vc = round(SAMPLE_VC + (PERIOD - delay) / SAMPLE_GAIN, 4)
-        figures |= {"lock_band": SAMPLE_BAND, "start_vc": SAMPLE_VC, "start_delay128_ns": delay * 1e9}
-        running_figures("line_lock", SAMPLE_BAND, vc, figures)
-        examined = []
+        examined = simulate_all([("line_lock", single_deck(SAMPLE_BAND, SAMPLE_VC, "lock"), SAMPLE_VC)])
+        lock_figures(examined[0][1], figures)
+        if "dnl_lsb" not in figures:
+            lock = examined[0][1][0]
+            widths = " ".join(f"{width * 1e12:.0f}" for name, _, width in lock.get("widths", []) if name == "tap16")
+            raise ValueError(f"the launch at the lock point did not make 8 whole laps: pulses per tap "
+                             f"{lock.get('counts')}, tap 16 widths {widths} ps")
     elif SWEEP:
         examined = whole_sweep(figures, rows)
     else:
@@ -590,24 +436,16 @@ def main():
         table = sweep_table(examined)
         rows += [(band, vc, delay) for band, points in table.items() for vc, delay in points]
         end_delays(table, figures)
-        band, point = search(figures)
-        vc, gain = lock_search(band, [point])
-        figures["line_gain_ns_per_v"] = gain * 1e9
-        running_figures("line_lock", band, round(vc, 4), figures)
-        figures["lock_vc_straddle"] = vc
-    running_failures = running_checks(figures)
     entries = [entry for _, found, _, _ in examined for entry in found]
     failures = checked(entries)
     whole = [entry for entry in entries if entry["accepted"] and entry["kind"] != "short"]
     full = [entry for entry in whole if entry["kind"] in ("full", "lock")]
     if full:
         figures["launch_laps_min"] = min(entry["laps"] for entry in full)
-    if whole:
-        figures["pulses_after_lap8"] = sum(entry["extra"] for entry in whole)
-        figures["runt_pulses"] = sum(len(entry["runts"]) for entry in whole) + \
-            sum(len(entry["gate_runts"]) for entry in entries)
-    figures["points"] = sum(points for _, _, points, _ in examined) + figures["running_points"]
-    failures += running_failures
+    figures["pulses_after_lap8"] = sum(entry["extra"] for entry in whole)
+    figures["runt_pulses"] = sum(len(entry["runts"]) for entry in whole) + \
+        sum(len(entry["gate_runts"]) for entry in entries)
+    figures["points"] = sum(points for _, _, points, _ in examined)
     vce, where = ngspice.vce_figures()
     figures |= vce
     figures |= ngspice.usage()

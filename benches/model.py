@@ -1,3 +1,4 @@
+import importlib
 import json
 import os
 import sys
@@ -39,15 +40,12 @@ TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (1000, 200, 50, 25, 10) f
 # two table points closer than this are one
 TABLE_VC_SPAN = 0.02
 SOURCE = ("phase-domain model (modulophase/model.py) on parameters that this run measured from schematic "
-          "block simulations at corner {corner}: line (loaded as in the core, 128 tD from the third of launches "
-          "one period apart), pump and PFD, loop_cap, lock detector; the bands that the search visits are "
-          "measured at the search level and held flat, the others, which it never reads, hold the nearest "
-          "visited band's figure; the pump's charge a pair is its measured table in both gears at the search "
-          "level and the lock vc, held beyond them")
-# near-lock decks; each holds two points either side of its estimate, until a pair brackets the lock
+          "block simulations at corner {corner}: line (loaded as in the core), pump and PFD, loop_cap, lock "
+          "detector; bands other than the chosen one are measured at the search level only and held flat; the "
+          "pump's charge a pair is its measured table in both gears at the search level and the lock vc, held "
+          "beyond them")
+# near-lock decks after the preset-level one; the first always runs, the others until two points bracket the lock
 LOCK_ATTEMPTS = 3
-# the first pair's spread, placed from the search level at the line bench's gain guess
-LOCK_SPREAD = 0.015
 # the fastest band last, since a launch that dies before lap 8 leaves the lap counter at c = 7
 SEARCH_ORDER = [3, 2, 1, 0]
 LOCK_VC_LIMIT = 0.9
@@ -118,38 +116,6 @@ def line_deck(name, vc, bands, stepping=(line.TOLERANCE, line.CEILING)):
                    f"{record['edge128'] * 1e9:.4f} ns")
         found.append(record)
     return found, points, seconds
-
-
-def running_line_deck(name, band, groups, kind="running"):
-    """A line deck of launches one period apart in one band, groups of (vc, launches) in turn; returns the
-    record of the last launch of each group as line_deck gives them (the first group's must be the third or
-    later), and the deck's points and CPU seconds."""
-    if groups[0][1] <= line.RUNNING_LAUNCH or any(count < 2 for _, count in groups[1:]):
-        raise ValueError(f"{name}: too few launches in a group of {groups}")
-    vcs = [vc for vc, count in groups for _ in range(count)]
-    entries = line.running_deck(name, band, vcs, kind)
-    _, _, points, seconds = line.RUNNING[-1]
-    LOG.append(line.LOG[-1] + f", {points} points, {seconds / 60:.2f} CPU minutes")
-    records, index = [], -1
-    for vc, count in groups:
-        index += count
-        entry = entries[index]
-        record = {"band": band, "vc": vc, "laps": entry.get("laps", 0), "counts": entry.get("counts"),
-                  "whole": entry.get("whole", False), "accepted": entry["accepted"]}
-        if "delay128" in entry:
-            record |= {"zero": entry["zero"], "tap16": np.array(entry["edges"][TAPS - 1]),
-                       "edge128": entry["delay128"]}
-        records.append(record)
-    return records, points, seconds
-
-
-def running_point(name, record):
-    """128 tD of a record that a figure stands on; the launch must have made its laps whole."""
-    if "edge128" not in record:
-        raise ValueError(f"{name}: the launch in band {record['band']} at {record['vc']:.4f} V "
-                         + ("was refused" if not record["accepted"] else f"made pulses per tap {record['counts']}")
-                         + ", so the loop has no 128th edge there")
-    return record["edge128"]
 
 
 def vc_loads(vc_net="vc"):
@@ -257,73 +223,59 @@ def window():
 
 
 def searched_band(search, window_found):
-    """The controller's band search at the search level, each band it visits in the order it visits them on
-    a deck of launches one period apart, the third read; returns the points by band, the band kept, and the
-    decks' points and CPU seconds."""
+    """Every band's 128 tD at the search level in one deck and the band that the search keeps; returns the
+    points by band, the band, and the deck's points and CPU seconds."""
     points = {band: [] for band in range(BANDS)}
-    window_used = min(window_found.values())
-    band, count, seconds, visited = 2, 0, 0.0, []
-    while True:
-        name = f"line_search_band{band}"
-        (record,), found, used = running_line_deck(name, band, [(search, line.RUNNING_LAUNCH + 1)], "search")
-        count, seconds = count + found, seconds + used
-        delay = record.get("edge128")
-        early = delay is not None and delay - PERIOD < -window_used
-        late = delay is None or delay - PERIOD > window_used
-        if delay is None:
-            raise ValueError(f"{name}: the third launch gives no 128th edge at the search level")
-        points[band].append((search, delay, record))
-        visited.append(band)
-        chosen, done = measure.search_step(band, early, late)
-        if done:
-            break
-        band = chosen
-    if chosen is None:
-        raise ValueError(f"no band is early at the search level: bands {visited} tried")
-    LOG.append(f"band search at {search:.4f} V: bands {visited} visited, band {chosen} kept")
-    return points, chosen, count, seconds
-
-
-def lock_pairs(band, points, goal, decks):
-    """Decks in the band of two points either side of an estimate of the vc where 128 tD reaches goal, the
-    first LOCK_SPREAD apart from the search point at the line bench's gain guess, the next line.GAIN_SPREAD
-    either side of the secant, until a pair brackets the goal."""
-    for attempt in range(1, LOCK_ATTEMPTS + 1):
-        curve = [(vc, delay) for vc, delay, _ in points[band]]
-        if attempt == 1:
-            start = min(curve, key=lambda point: abs(point[1] - goal))
-            estimate, spread = start[0] + (goal - start[1]) / line.GAIN_GUESS, LOCK_SPREAD
-        else:
-            estimate, spread = measure.secant(curve, goal, line.FAST_VC, LOCK_VC_LIMIT), line.GAIN_SPREAD
-        estimate = round(min(max(estimate, line.FAST_VC + spread), LOCK_VC_LIMIT - spread), 4)
-        name = f"line_lock{attempt}"
-        groups = [(round(estimate - spread, 4), line.RUNNING_LAUNCH + 1), (round(estimate + spread, 4), 2)]
-        records, count, seconds = running_line_deck(name, band, groups)
-        decks.append((name, estimate, [band], count, seconds))
-        pair = [(record["vc"], running_point(name, record), record) for record in records]
-        points[band] += pair
-        points[band].sort(key=lambda point: point[0])
-        if pair[0][1] <= goal <= pair[1][1]:
-            return
-    raise ValueError(f"band {band}: no pair brackets 128 tD = {goal * 1e9:.4f} ns after {LOCK_ATTEMPTS} decks")
+    found, count, seconds = line_deck("line_search", search, SEARCH_ORDER)
+    for entry in found:
+        points[entry["band"]].append((search, entry["edge128"], entry))
+    at_search = [points[band][0][1] for band in range(BANDS)]
+    whole = [points[band][0][2]["laps"] >= LAPS for band in range(BANDS)]
+    band = measure.search_band(at_search, PERIOD, min(window_found.values()), whole)
+    if band is None:
+        raise ValueError(f"no band is early at the search level: 128 tD {np.round(np.array(at_search) * 1e9, 4)} ns")
+    return points, band, count, seconds
 
 
 def line_points(levels, window_found):
-    """128 tD of the bands that the search visits at the search level, then of the chosen band at the preset
-    level and either side of the lock, all from launches one period apart; returns the points by band, the
-    chosen band and the deck log."""
+    """128 tD of every band at the search level, then of the chosen band at the preset level and around
+    the lock crossing; returns the points by band, the chosen band and the deck log."""
     search, preset = levels["search"], levels["preset"]
     points, band, count, seconds = searched_band(search, window_found)
-    decks = [("line_search", search, [b for b in range(BANDS) if points[b]], count, seconds)]
-    (record,), count, seconds = running_line_deck("line_preset", band, [(preset, line.RUNNING_LAUNCH + 1)])
-    decks.append(("line_preset", preset, [band], count, seconds))
-    points[band].append((preset, running_point("line_preset", record), record))
-    points[band].sort(key=lambda point: point[0])
-    lock_pairs(band, points, PERIOD, decks)
+    decks = [("line_search", search, SEARCH_ORDER, count, seconds)]
+    for attempt in range(LOCK_ATTEMPTS + 1):
+        curve = [(vc, delay) for vc, delay, _ in points[band]]
+        if attempt == 0:
+            name, vc = "line_preset", preset
+        elif attempt > 1 and measure.bracket(curve, PERIOD):
+            break
+        else:
+            name = f"line_lock{attempt}"
+            vc = round(measure.secant(curve, PERIOD, preset, LOCK_VC_LIMIT), 4)
+            nearest = min(curve, key=lambda point: abs(point[0] - vc))
+            if abs(nearest[0] - vc) < PARTNER_STEP / 2:
+                vc = round(nearest[0] + (PARTNER_STEP if nearest[1] < PERIOD else -PARTNER_STEP), 4)
+        found, count, seconds = line_deck(name, vc, [band])
+        decks.append((name, vc, [band], count, seconds))
+        if found[0]["laps"] < LAPS:
+            raise ValueError(f"{name}: the launch in the chosen band {band} at {vc:.4f} V made {found[0]['laps']} "
+                             f"laps at tap 16, so the loop has no 128th edge there")
+        points[band].append((vc, found[0]["edge128"], found[0]))
+        points[band].sort(key=lambda point: point[0])
+    curve = [(vc, delay) for vc, delay, _ in points[band]]
+    if not measure.bracket(curve, PERIOD):
+        raise ValueError(f"band {band}: no two points bracket the lock after {LOCK_ATTEMPTS} tries")
     return points, band, decks
 
 
 def main():
+    # the ten periods and the settling run are left out of CI, since each takes over 30 CPU minutes a corner;
+    # make cycles and make settle reach them through this bench's configuration
+    bench = os.environ.get("MODEL_BENCH", "model")
+    if bench in ("cycles", "settle"):
+        return importlib.import_module(bench).main()
+    if bench != "model":
+        raise ValueError(f"unknown bench {bench}")
     figures = {}
 
     # loop capacitor presets
@@ -442,23 +394,16 @@ def band_curves(points, search_level):
     """Each band's measured (vc, 128 tD) points as the model takes them.
 
     A band measured at the search level alone enters as that delay held over 1 mV, since the model takes a
-    curve of two or more points and holds a curve flat beyond its ends; the search reads it at that level. A
-    band that the search never visits holds the nearest visited band's curve, which the model's search,
-    visiting the same bands, never reads."""
-    curves = {}
+    curve of two or more points and holds a curve flat beyond its ends; the search reads it at that level."""
+    curves = []
     for band in range(BANDS):
         ordered = sorted((vc, delay) for vc, delay, _ in points[band])
-        if not ordered:
-            continue
         if len(ordered) == 1:
             if ordered[0][0] != search_level:
                 raise ValueError(f"band {band} has one point, not at the search level")
             ordered.append((search_level + SINGLE_SPAN, ordered[0][1]))
-        curves[band] = {"vc": [vc for vc, _ in ordered], "delay": [delay for _, delay in ordered]}
-    if not curves:
-        raise ValueError("no band was measured")
-    return [curves[band] if band in curves else curves[min(curves, key=lambda found: abs(found - band))]
-            for band in range(BANDS)]
+        curves.append({"vc": [vc for vc, _ in ordered], "delay": [delay for _, delay in ordered]})
+    return curves
 
 
 def run_table():
@@ -484,10 +429,8 @@ LOCK_SPAN = 0.04
 NEAR_LOCK_DECKS = 4
 
 
-def near_lock(band, points, low, high, stepping=None):
-    """Decks in the chosen band until two points, at most LOCK_SPAN apart, bracket 128 tD from low to high:
-    launches one period apart, or with stepping (tolerance, ceiling) one launch into the idle line a deck
-    at those step settings."""
+def near_lock(band, points, low, high, stepping=(line.TOLERANCE, line.CEILING)):
+    """Decks in the chosen band until two points, at most LOCK_SPAN apart, bracket 128 tD from low to high."""
     for attempt in range(NEAR_LOCK_DECKS + 1):
         curve = sorted((vc, delay) for vc, delay, _ in points[band])
         below = [point for point in curve if point[1] <= low]
@@ -508,10 +451,6 @@ def near_lock(band, points, low, high, stepping=None):
         if any(abs(vc - point[0]) < 1e-4 for point in curve):
             break
         name = f"line_near{len(curve)}"
-        if stepping is None:
-            (record,), _, _ = running_line_deck(name, band, [(vc, line.RUNNING_LAUNCH + 1)])
-            points[band].append((vc, running_point(name, record), record))
-            continue
         found, _, _ = line_deck(name, vc, [band], stepping)
         if found[0]["laps"] < LAPS:
             raise ValueError(f"{name}: the launch in the chosen band {band} at {vc:.4f} V made {found[0]['laps']} "

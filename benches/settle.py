@@ -234,9 +234,9 @@ def settle_core(line_parameters, counter_parameters):
 
 
 def settle_controls(band):
-    """Control inputs through kit buffers: the loop bench's levels with the chosen band; the code inputs
-    reach only the selector, which is left out, so they share one buffer."""
-    levels = loop.control_levels() | {"band0": [(0, band & 1)], "band1": [(0, band >> 1 & 1)]}
+    """Control inputs through kit buffers: the loop bench's levels with the chosen band and the gear low, as
+    when LOCKED; the code inputs reach only the selector, which is left out, so they share one buffer."""
+    levels = loop.control_levels(band=band, gear=0)
     lines = []
     for name, points in levels.items():
         if name.startswith("code"):

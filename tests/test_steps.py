@@ -49,15 +49,3 @@ def test_model_decks_step_under_the_charge_tolerance(captured, call, ceiling, fi
     assert lines[0] == ".option klu chgtol=1e-17 trtol=0.3"
     words = lines[1].split()
     assert words[1] == first and words[3:] == ["0", ceiling]
-
-
-def test_running_deck_launches_one_period_apart_and_steps_vc_after_a_launch_edge():
-    schedule = line.Running(3, [0.54] * 3 + [0.55] * 2)
-    references = [launch["reference"] for launch in schedule.launches]
-    assert references == pytest.approx([line.FIRST_LAUNCH + index * line.PERIOD for index in range(5)])
-    assert [launch["vc"] for launch in schedule.launches] == [0.54] * 3 + [0.55] * 2
-    ((instant, vc),) = schedule.steps
-    assert vc == 0.55 and references[3] + line.VC_STEP_LEAD < instant < references[3] + 2e-9
-    assert "vvc_source vc_source 0 pwl(0 0.5400" in schedule.sources()
-    text = line.deck(schedule, schedule.time, {"vc": 0.54})
-    assert analysis(text)[0] == ".option klu chgtol=1e-17 trtol=0.3"
