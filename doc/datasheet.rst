@@ -35,6 +35,10 @@ Ports of dll_core
      - in
      - CMOS, vdd
      - enables the pump; a rise clears the PFD guard and arms nothing by itself
+   * - gear
+     - in
+     - CMOS, vdd
+     - high adds the pump's two gear slices to its five, the acquisition gear
    * - line_reset
      - in
      - CMOS, vdd
@@ -90,7 +94,7 @@ Blocks
      - 0.2 mA
    * - pfd, charge_pump, loop_cap, lock_detector
      - vdd
-     - Icp 50 uA, 5 pF
+     - Icp 50 uA planned in five slices, seven with gear; about 11.4 pF on vc
    * - vtoi
      - vdd, vcc
      - 0.6 mA
@@ -158,8 +162,8 @@ line.
 
 A sample with ref_seen high and fb_seen low in ACQUIRE or LOCKED gives line_reset and preset for 2 cycles,
 then ACQUIRE, because the pump drains vc while no 128th edge comes; such a relaunch does not restart the
-ACQUIRE time-out. gear is high in ACQUIRE and low in every other state; it is to switch on the charge
-pump's extra slices, which are not built yet, so in this version it drives nothing. Three flagged samples in a row in
+ACQUIRE time-out. gear is high in ACQUIRE and low in every other state; it switches on the charge pump's
+two gear slices beside its five base slices. Three flagged samples in a row in
 ACQUIRE drop cp_en for one cycle, which rearms the PFD after its guard has tripped on a lost reference edge.
 
 .. list-table::

@@ -471,15 +471,62 @@ Model against the transistors
    and the pump's gain taken from the offset sweep.
 
 Loop gain on transistors
-   Open: on this version's line the whole transistor loop at tt (band 3, from +113.7 ps) removed 29, 42, 59
-   and 80 % of its error in its first four periods (113.7, 80.8, 47.2, 19.3, 3.8 ps), overshot to -12.7 ps
-   and came back about 0.5 ps a period (loop bench, signoff sim of this version's
-   tree), where the model's beta at tt is 0.093 (model bench). The model takes the pump's DC current and
-   the line's gain from single launches into the idle line; the pump's charge slope near lock is 1.6 to 1.7
-   times its DC current and back-to-back launches run faster, and a correction that grows as the error
-   falls says the charge a period is not linear in the error. The fix is the plan's: the charge a period
-   measured against the pulse width and K from back-to-back launches in the model, then the loop capacitor
-   for beta 0.10 (pending ``acquisition_gear``, ``model_agreement``).
+   On the line of 3b7ef9c the whole transistor loop at tt (band 3, from +113.7 ps) removed 29, 42, 59 and
+   80 % of its error in its first four periods, where the model's beta was 0.093. Two causes were found.
+   The line speeds up as it warms after its idle start: in a deck of launches one period apart at tt (band
+   3, 0.545 V) 128 tD shortened by 36 to 42, 20 to 21 and 15.5 to 16.3 ps from launch to launch, and the
+   first launch ran 40 to 63 ps slower than the third (line decks of launches one period apart, signoff sim
+   of the line bench's work at tt); that drift alone moves the error without the pump. And the pump's
+   charge a pair is not linear in the error: at tt, 0.55 V its local gain is 80 to 115 uA within 25 ps of
+   its zero and falls to the DC current, about 48 uA, beyond 1 ns, as if each pulse carried about 3 fC
+   more than its current times its width (pump bench charge table, signoff sim at tt). Fix: the model takes
+   the pump's charge a pair from its measured table in both gears (modulophase/model.py, ChargeTable),
+   and the loop capacitor grew from four to nine units (11.4 pF on vc) for beta 0.10 at tt on the table's
+   slope and the gain of launches one period apart (12.3 ns/V). The model's line gain still comes from
+   single launches in CI (pending ``line_running_figures``).
+
+Loop capacitor units left at zero in the start
+   The first loop run in the acquisition gear started with vc 0.50 V where 0.548 V was asked, and its first
+   error was -386.7 ps (loop bench at tt, signoff sim of a23a8ab with seven capacitor units).
+   loop.preset_lines set the inner plates of units 1 to 4 only, so the three new units started at 0 V and
+   took their share of vc's charge when the run began. The units are now read from loop_cap's netlist.
+   With every unit preset the start deck holds vc at 0.548 V at 30 ns (vtoi, pump and loop_cap alone, tt).
+
+Gear ratio at the pump's zero
+   Open: the gear slices raise the pump's DC current by 1.28 to 1.40 (the charge at 1 ns and 4 ns,
+   tt, ss and ff), but its slope at the zero by only 1.02 to 1.41, least at high vc at ss (pump bench
+   charge tables, signoff sim at each corner). Near its zero each gear's charge holds the 3 fC a pulse of
+   the pump's switch transients, which the gear slices add to only in part. The model takes each gear's
+   own table, so its acquisition-gear bandwidth is the table's, not 1.4 times the locked one.
+
+Up guard at ff
+   Open: the PFD's up guard ends an UP pulse after 5.28 ns at tt, 7.11 ns at ss and 3.80 ns at ff (pump
+   bench), against the plan's 6 ns. At ff an UP pulse of 3.63 ns (a 128th edge 3.5 ns early) tripped it, and
+   the next pair then gave no pulse, since the guard holds the pump off until cp_en rises again. A cold
+   start at ff begins with pulses of up to 3.5 ns; the charge tables stop at 3 ns early for this reason.
+
+Line figures on launches one period apart over budget
+   Open: line decks of launches one period apart cost 3 to 4 CPU minutes a launch at the line decks' step
+   settings (trtol 0.3 under 50 ps). The line bench with its figures from the third such launch, at the band
+   that the search keeps and the lock vc by a secant, took about 83 CPU minutes at tt and was stopped at its
+   60-minute wall limit; the model bench took 59.7. At trtol 3 (checked against 1.5) and with fewer decks
+   they took 40.9 and 38.1 CPU minutes at tt, still over 30, and the third launch's DNL at its lock vc
+   carried the secant's 20.9 ps residual in its wrap step (0.269 LSB). Launches 3 and 4 still differ by
+   15 to 16 ps. The line and model benches in CI keep single launches (pending ``line_running_figures``).
+
+Line width on wide launches one period apart
+   Open: with the pulse former's width input driven, launches one period apart of 625 to 730 ps at ss grew
+   lap by lap and stalled the line, a 588 ps launch at tt grew to 762 ps by lap 8, and a 250 ps launch died
+   at ff (a selector deck of the line, lap counter, selector and out_buffer, trtol 3 under 50 ps, signoff
+   sim at ss and tt). The width chain keeps launches of 400 to 560 ps.
+
+Lap codes retimed on taps 2 and 10
+   Open, kept out of the product: each lap code bit through two master-slave flip-flops, on tap 2 and
+   then tap 10, with each gate taking the copy 6 tD after its clock, moved code 28's set at ss from a lap
+   late to its tap, but at tt 12 of 24 checked edges were wrong (codes 4, 8, 12 and 15 each lost a whole
+   period's pulse, cause not found), and at ss the counter's code changed 168 to 264 ps after tap 16's
+   trailing edge, leaving the tap 2 capture 42 ps at a width near 700 ps (selector deck as above). The
+   capture taps must move later (about taps 4 and 12) with the gate groups and targets derived again.
 
 Settle from a stored state
    A coarse settle of the whole deck stored and reloaded with .ic did not start: ngspice reaches no
@@ -499,6 +546,14 @@ Settling run cost
    past a third of its swing). A start-up time step too small went away when the behavioural line reads vc
    through a 1 ps filter. A shorter bias settle and a two-deck band search are the next things to try; the
    bench runs outside CI meanwhile (make settle).
+
+Settling run on behavioural cells
+   Open: with the arm output driven straight from a source on a digital bridge, the settling run at tt
+   stopped at its first step with a NaN in the self-heating; through 1 kOhm it started, then stopped at
+   45.04 ns (9,307 points, 4.66 CPU minutes) with a NaN in the self-heating and a time step too small in
+   the dummy load's follower (xdummy_load.xq21), after the behavioural lap counter had refused the second
+   launch at 41 ns (settle bench, signoff sim at tt of the work that moved it into benches/settle.py). The
+   settle bench runs outside CI (make settle) until it is mended.
 
 Supply meters in the loop deck
    Open: with a 0 V source between each supply and every block of dll_core, for each block's current, the
