@@ -90,9 +90,18 @@ xwire_vc vc 0 cparasitic c=5f
 """
 
 
+def capacitor_units():
+    """The loop capacitor's cap_cmim instances on vc, each of whose inner nodes takes the preset."""
+    units = re.findall(r"(?m)^(xc\d+) vc vss cap_cmim ", (ROOT / "spice/loop_cap.spice").read_text())
+    if not units:
+        raise SystemExit("loop: the loop capacitor has no cap_cmim unit on vc")
+    return units
+
+
 def preset_lines(held, start, prefix):
     nodes = {node.removeprefix("xdut."): value for node, value in preset_nodes(held).items()}
-    inner = " ".join(f"v({prefix}xcap.xc{unit}.1)={start:.5f}" for unit in range(1, 5))
+    # an inner node left at zero under uic pulls vc through 55 mohm with amperes at the first step
+    inner = " ".join(f"v({prefix}xcap.{unit}.1)={start:.5f}" for unit in capacitor_units())
     return "\n".join([f".ic v(vc)={start:.5f} {inner}",
                       ".ic " + " ".join(f"v({prefix}{node})={value:.5f}" for node, value in nodes.items())])
 

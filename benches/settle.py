@@ -17,15 +17,21 @@ from modulophase import measure, ngspice  # noqa: E402
 
 # the specification's settling run with the line and lap counter behavioural, fitted to this
 # run's own line decks at the corner, and every other block of dll_core on transistors
-SETTLE_PERIODS = 17
+# paired periods after the first reference, in the LOCKED gear: the first periods at tt remove 8 % of the error a
+# period, so it falls from about 115 ps to under 12 ps, where it moves by under a picosecond a period, in about 27;
+# the last 8 give the settled figure
+SETTLE_PERIODS = int(os.environ.get("SETTLE_PERIODS", "34"))
 SETTLED_PERIODS = 8
+SETTLE_GEAR = 0
 SETTLE_CLEAR = loop.SETTLE
 SETTLE_FIRST_REFERENCE = loop.FIRST_REFERENCE
 SETTLE_CP_ENABLE = loop.CP_ENABLE
 # the line decks run at the whole core deck's step settings, as the cycles bench's
 LINE_STEPPING = (loop.TOLERANCE, loop.CEILING)
-# the start: vc held where the fitted 128 tD is this much over the period, so the first error passes 100 ps
-START_ERROR = 125e-12
+# the start: vc held where the fitted 128 tD is this much over the period, so the first error passes 100 ps;
+# the second launch needs accept from lap 7 of the first before the skip gate latches, which the loop bench
+# lost from +144 ps at tt
+START_ERROR = 115e-12
 FIRST_ERROR_MIN = 100e-12
 # the near-lock decks aim at the start and just early of the lock; a first guess of the line gain aims the first
 GAIN_GUESS = 10e-9
@@ -36,14 +42,19 @@ NEAR_DECKS = 3
 FIT_REACH = 0.02
 # time step ceiling of the settling run; the behavioural line's edges are smooth functions of its phase. XSPICE
 # devices cut a trtol over 1 to 1, and this run's tolerance is under it
-SETTLE_STEP = 10e-12
+SETTLE_STEP = float(os.environ.get("SETTLE_CEILING", "10e-12"))
+SETTLE_TOLERANCE = float(os.environ.get("SETTLE_TOLERANCE", str(TOLERANCE)))
+# KLU's factorisation gave NaN at this deck's first step (from 5 fs, with the pump of seven slices) where Sparse 1.3
+# passes with the same deck
+SETTLE_SOLVER = "sparse"
 # the behavioural line and lap counter, with the fit as parameters
 CELLS = Path(__file__).resolve().parent / "fixtures" / "settle_cells.spice"
 # the behavioural line starts a launch where the pulse passes this level, as the line decks time the pulse
 START_LEVEL = 0.1
 SETTLE_EXTRA = {"pulse": "v(pulse_p)-v(pulse_n)", "step": "v(step_p)-v(step_n)", "width": "v(width_p)-v(width_n)",
                 "fb_en": "v(fb_en_p)-v(fb_en_n)", "tap16_p": "v(tap16_p)", "launch_main_p": "v(launch_main_p)",
-                "fb_en_p": "v(fb_en_p)", "arm": "v(arm)"}
+                "fb_en_p": "v(fb_en_p)", "arm": "v(arm)",
+                "latch": "v(xline.xgate1.ckd_p)-v(xline.xgate1.ckd_n)"}
 SETTLE_PROBES = {"vc": "v(vc)",
                  "feedback": "v(xdut.feedback_p)-v(xdut.feedback_n)",
                  "reference": "v(xdut.reference_p)-v(xdut.reference_n)",
@@ -105,23 +116,31 @@ def launch_timing(run, entry, delay128):
     widths = widths[widths > steps[-1]]
     if not widths.size:
         raise ValueError(f"no width rise after the step at {steps[-1] * 1e9:.3f} ns")
-    skip_count, main_count, zero_count = measure.in_cell_delays(pulses[-1], [skip, main, zero], delay128)
+    # the skip gate latches accept where its delayed clock turns
+    latches = measure.crossings(time, run["latch"], 0.0, +1)
+    latches = latches[(latches > skip - 2 * cell) & (latches < skip + 4 * cell)]
+    if not latches.size:
+        raise ValueError(f"the skip gate's latch clock does not turn near the launch at {skip * 1e9:.3f} ns")
+    skip_count, main_count, zero_count, latch_count = measure.in_cell_delays(
+        pulses[-1], [skip, main, zero, latches[0]], delay128)
     falls = measure.crossings(time, run["tap16"], 0.0, -1)
     falls = falls[falls > zero][:LAPS]
     fb_delay = measure.lap_event_delay(falls, measure.crossings(time, run["fb_en"], 0.0, +1), LAPS - 1)
     arm_delay = measure.lap_event_delay(falls, measure.crossings(time, run["arm"], pump.vdd() / 2, +1), 2)
+    accept_delay = measure.lap_event_delay(falls, measure.crossings(time, run["accept"], 0.0, +1), LAPS - 1)
     lap8 = zero + delay128
     fb_rise = falls[LAPS - 2] + fb_delay
     arm_rise = falls[1] + arm_delay
     return {
         "cell": cell,
         "skip": float(skip_count), "main": float(main_count), "zero": float(zero_count),
+        "latch": float(latch_count),
         "width": float(measure.in_cell_delays(steps[-1], [widths[0]], delay128)[0]),
         "tap16": measure.edge_shape(time, run["tap16_p"], lap8 - 4 * cell, lap8 + 4 * cell),
         "launch": measure.edge_shape(time, run["launch_main_p"], main - 4 * cell, main + 4 * cell),
         "counter": measure.edge_shape(time, run["fb_en_p"], fb_rise - 4 * cell, fb_rise + 4 * cell),
         "arm": measure.edge_shape(time, run["arm"], arm_rise - 4 * cell, arm_rise + 4 * cell),
-        "fb_delay": fb_delay, "arm_delay": arm_delay,
+        "fb_delay": fb_delay, "arm_delay": arm_delay, "accept_delay": accept_delay,
     }
 
 
@@ -184,13 +203,16 @@ def cell_parameters(coefficients, vc_range, timing, vcc, vdd):
     logic = 5e-12
     clock_delay = max(1e-12, timing["fb_delay"] - logic - counter_ramp / 2)
     arm_delay = max(1e-12, timing["arm_delay"] - clock_delay - 2 * logic - arm_ramp / 2)
+    # accept after lap 7: the toggle, its gate, an inverter of 1 ps and the latch's 10 ps
+    accept_delay = max(1e-12, timing["accept_delay"] - clock_delay - logic - 11e-12 - counter_ramp / 2)
     line_values = {"a2": a2, "a1": a1, "a0": a0, "vc_low": vc_range[0], "vc_high": vc_range[1], "supply": vcc,
                    "skip": timing["skip"], "main": timing["main"], "zero": timing["zero"], "width": timing["width"],
+                   "gate_latch": timing["latch"],
                    "launch_edge": launch_rise / 1.386 / cell, "tap_edge": tap_rise / 1.386 / cell,
                    "launch_low": launch_low, "launch_high": launch_high, "tap_low": tap_low, "tap_high": tap_high}
     counter_values = {"supply": vcc, "logic_supply": vdd, "counter_low": counter_low, "counter_high": counter_high,
                       "arm_high": arm_high, "counter_ramp": counter_ramp, "arm_ramp": arm_ramp,
-                      "clock_delay": clock_delay, "arm_delay": arm_delay}
+                      "clock_delay": clock_delay, "arm_delay": arm_delay, "accept_delay": accept_delay}
     text = lambda values: " ".join(f"{name}={value:.6g}" for name, value in values.items())
     return text(line_values), text(counter_values)
 
@@ -236,7 +258,7 @@ def settle_core(line_parameters, counter_parameters):
 def settle_controls(band):
     """Control inputs through kit buffers: the loop bench's levels with the chosen band; the code inputs
     reach only the selector, which is left out, so they share one buffer."""
-    levels = loop.control_levels() | {"band0": [(0, band & 1)], "band1": [(0, band >> 1 & 1)]}
+    levels = loop.control_levels(gear=SETTLE_GEAR) | {"band0": [(0, band & 1)], "band1": [(0, band >> 1 & 1)]}
     lines = []
     for name, points in levels.items():
         if name.startswith("code"):
@@ -274,7 +296,7 @@ xslice_n vcc slice_n 0 rppd w=1u l=4u
 
 {loop.preset_lines(held, start, "xdut.")}
 .save {" ".join(saves)}
-{ngspice.stepping(TOLERANCE, SETTLE_STEP, stop)}
+{ngspice.stepping(SETTLE_TOLERANCE, SETTLE_STEP, stop, solver=SETTLE_SOLVER)}
 """
 
 
@@ -313,7 +335,8 @@ def main():
     if errors.size < SETTLED_PERIODS + 1:
         raise ValueError(f"settle: {errors.size} paired edges, fewer than {SETTLED_PERIODS + 1}")
     first = errors[np.nonzero(reference_times > SETTLE_CP_ENABLE)[0][0]]
-    error, wander = measure.settled_error(errors, SETTLED_PERIODS)
+    error, _ = measure.settled_error(errors, SETTLED_PERIODS)
+    wander, change = measure.settling(errors, SETTLED_PERIODS)
     start_time, stop_time = reference_times[-SETTLED_PERIODS - 1], reference_times[-1]
     launches = loop.edges(time, wave["launch"], SETTLE_FIRST_REFERENCE)
     launches = launches[(launches > start_time - PERIOD / 4) & (launches < stop_time + PERIOD / 4)]
@@ -328,7 +351,9 @@ def main():
     figures["settled_error_signed_ps"] = error * 1e12
     figures["first_error_ps"] = first * 1e12
     figures["wander_ps"] = wander * 1e12
+    figures["last_change_ps"] = change * 1e12
     figures["periods"] = errors.size
+    figures["gear"] = SETTLE_GEAR
     figures["laps"] = measure.worst_count(laps, LAPS)
     figures["band"] = band
     figures["search_level_v"] = search_level
@@ -337,6 +362,7 @@ def main():
         figures[f"curve{number}_delay128_ns"] = point["edge128"] * 1e9
     figures["lock_vc_v"] = lock_vc
     figures["vc_held_v"] = held
+    figures["vc_release_v"] = float(np.interp(SETTLE_CLEAR, time, wave["vc"]))
     figures["vc_settled_v"] = float(np.mean(wave["vc"][window_mask]))
     figures["vc_lowest_v"] = float(np.min(wave["vc"][time > SETTLE_CP_ENABLE]))
     figures["line_gain_ns_per_v"] = float(np.polyval(np.polyder(coefficients), lock_vc)) * 1e9
@@ -344,14 +370,20 @@ def main():
     figures["time_zero_cells"] = timing["zero"]
     figures["counter_fb_en_delay_ps"] = timing["fb_delay"] * 1e12
     figures["counter_arm_delay_ps"] = timing["arm_delay"] * 1e12
+    figures["counter_accept_delay_ps"] = timing["accept_delay"] * 1e12
+    figures["gate_latch_cells"] = timing["latch"]
     figures["tap16_rise_ps"] = timing["tap16"][2] * 1e12
     figures["tap16_swing_mv"] = (timing["tap16"][1] - timing["tap16"][0]) * 1e3
+    figures["trtol"] = SETTLE_TOLERANCE
+    figures["step_ceiling_ps"] = SETTLE_STEP * 1e12
+    figures["points"] = points_run
     figures["cpu_minutes"] = seconds / 60
     figures["points_per_period"] = points_run / ((time[-1] - time[0]) / PERIOD)
     figures["line_cpu_minutes"] = line_seconds / 60
     figures |= ngspice.usage()
     (Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / "settle_runs.log").write_text("\n".join(LOG) + "\n")
     print(f"source: {SETTLE_SOURCE.format(corner=CORNER)}")
+    print("paired errors (ps): " + ", ".join(f"{value * 1e12:.2f}" for value in errors))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if first < FIRST_ERROR_MIN:

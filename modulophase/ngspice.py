@@ -132,11 +132,13 @@ def read_vce(log, devices, run):
     return volts[device], device
 
 
-def stepping(tolerance, ceiling, stop, first=0.5e-12, uic=True):
-    """The options and transient line of a deck whose step the truncation-error control sets, under a ceiling."""
-    if not (0 < tolerance <= 7 and 0 < first <= ceiling < stop):
-        raise ValueError(f"stepping: trtol {tolerance}, first step {first}, ceiling {ceiling}, stop {stop}")
-    return "\n".join([f".option klu chgtol={CHARGE_TOLERANCE:g} trtol={tolerance:g}",
+def stepping(tolerance, ceiling, stop, first=0.5e-12, uic=True, solver="klu"):
+    """The options and transient line of a deck whose step the truncation-error control sets, under a ceiling,
+    on the linear solver named (klu or sparse, ngspice's Sparse 1.3)."""
+    if not (0 < tolerance <= 7 and 0 < first <= ceiling < stop) or solver not in ("klu", "sparse"):
+        raise ValueError(f"stepping: trtol {tolerance}, first step {first}, ceiling {ceiling}, stop {stop}, "
+                         f"solver {solver}")
+    return "\n".join([f".option {solver} chgtol={CHARGE_TOLERANCE:g} trtol={tolerance:g}",
                       f".tran {first:.4g} {stop:.6e} 0 {ceiling:.4g}" + (" uic" if uic else "")])
 
 

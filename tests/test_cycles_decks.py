@@ -34,7 +34,7 @@ def test_reference_source_rises_at_each_edge_and_falls_half_a_period_later():
 def test_settle_cell_parameters_are_the_fixture_parameters():
     timing = {"cell": 62.5e-12, "tap16": (2.2, 2.5, 30e-12), "launch": (2.21, 2.49, 35e-12),
               "counter": (2.15, 2.45, 40e-12), "arm": (0.0, 1.19, 50e-12), "skip": 6.2, "main": 7.2, "zero": 7.5,
-              "width": 8.1, "fb_delay": 150e-12, "arm_delay": 200e-12}
+              "width": 8.1, "latch": 7.0, "fb_delay": 150e-12, "arm_delay": 200e-12, "accept_delay": 300e-12}
     line, counter = settle.cell_parameters(np.array([2e-9, 8e-9, 3e-9]), (0.4, 0.6), timing, 2.5, 1.2)
     text = settle.CELLS.read_text()
     for name, given in (("settle_line", line), ("settle_lap_counter", counter)):
@@ -43,4 +43,6 @@ def test_settle_cell_parameters_are_the_fixture_parameters():
         passed = dict(re.findall(r"(\w+)=(\S+)", given))
         assert set(passed) == declared
         assert all(np.isfinite(float(value)) for value in passed.values())
-    assert "a1=8 " in line and "zero=7.5 " in line and "launch_edge=0.404" in line
+    assert "a1=8 " in line and "zero=7.5 " in line and "launch_edge=0.404" in line and "gate_latch=7 " in line
+    # accept after lap 7 less the toggle's clock delay (150 - 5 - 33.3 ps), 16 ps of gates and half a ramp
+    assert float(dict(re.findall(r"(\w+)=(\S+)", counter))["accept_delay"]) == pytest.approx(300e-12 - 111.667e-12 - 16e-12 - 33.333e-12, abs=1e-15)

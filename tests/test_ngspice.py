@@ -86,6 +86,13 @@ def test_stepping_sets_charge_tolerance_and_ceiling():
     assert not ngspice.stepping(1, 10e-12, 1e-9, uic=False).endswith("uic")
 
 
+def test_stepping_names_the_solver():
+    assert ngspice.stepping(0.3, 10e-12, 1e-9).startswith(".option klu ")
+    assert ngspice.stepping(0.3, 10e-12, 1e-9, solver="sparse").startswith(".option sparse ")
+    with pytest.raises(ValueError):
+        ngspice.stepping(0.3, 10e-12, 1e-9, solver="spares")
+
+
 @pytest.mark.parametrize("tolerance, ceiling, stop", [(0, 5e-12, 1e-9), (8, 5e-12, 1e-9), (1, 2e-9, 1e-9),
                                                       (1, 1e-13, 1e-9)])
 def test_stepping_refuses_settings_out_of_range(tolerance, ceiling, stop):
