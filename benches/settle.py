@@ -117,12 +117,9 @@ def launch_timing(run, entry, delay128):
     if not widths.size:
         raise ValueError(f"no width rise after the step at {steps[-1] * 1e9:.3f} ns")
     # the skip gate latches accept where its delayed clock turns
-    latches = measure.crossings(time, run["latch"], 0.0, +1)
-    latches = latches[(latches > skip - 2 * cell) & (latches < skip + 4 * cell)]
-    if not latches.size:
-        raise ValueError(f"the skip gate's latch clock does not turn near the launch at {skip * 1e9:.3f} ns")
+    latch = measure.first_near(measure.crossings(time, run["latch"], 0.0, +1), skip, 2 * cell, 4 * cell)
     skip_count, main_count, zero_count, latch_count = measure.in_cell_delays(
-        pulses[-1], [skip, main, zero, latches[0]], delay128)
+        pulses[-1], [skip, main, zero, latch], delay128)
     falls = measure.crossings(time, run["tap16"], 0.0, -1)
     falls = falls[falls > zero][:LAPS]
     fb_delay = measure.lap_event_delay(falls, measure.crossings(time, run["fb_en"], 0.0, +1), LAPS - 1)

@@ -756,3 +756,14 @@ def offset_split(edge128, launch, feedbacks, references, reach=1e-9):
     offset = float(edge128 - launch)
     return {"offset": offset, "feedback_path": paths[0], "reference_path": paths[1],
             "path_difference": paths[0] - paths[1], "pfd_error": offset + paths[0] - paths[1]}
+
+
+def first_near(instants, anchor, before, after):
+    """The first instant inside (anchor - before, anchor + after)."""
+    (instants,) = _vectors(instants)
+    if before < 0 or after <= 0:
+        raise ValueError("the window must reach past its anchor")
+    inside = instants[(instants > anchor - before) & (instants < anchor + after)]
+    if not inside.size:
+        raise ValueError(f"no instant within {before:g} before to {after:g} after {anchor:g}")
+    return float(inside[0])

@@ -99,3 +99,16 @@ def test_vc_for_delay_finds_the_lock_and_the_start():
         measure.vc_for_delay(fit, 9e-9, 0.40, 0.50)
     with pytest.raises(ValueError):
         measure.vc_for_delay(fit, 8e-9, 0.50, 0.40)
+
+
+def test_first_near_takes_the_first_instant_inside_the_window():
+    instants = np.array([1.0, 2.9, 3.1, 3.4, 6.0]) * 1e-9
+    assert measure.first_near(instants, 3.0e-9, 0.2e-9, 0.5e-9) == pytest.approx(2.9e-9)
+    assert measure.first_near(instants, 3.0e-9, 0.0, 0.5e-9) == pytest.approx(3.1e-9)
+    assert measure.first_near(instants, 5.0e-9, 0.5e-9, 2e-9) == pytest.approx(6.0e-9)
+    with pytest.raises(ValueError):
+        measure.first_near(instants, 4.5e-9, 0.5e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.first_near(instants, 3.0e-9, 0.2e-9, -0.5e-9)
+    with pytest.raises(ValueError):
+        measure.first_near([], 3.0e-9, 0.2e-9, 0.5e-9)
