@@ -28,17 +28,19 @@ SETTLE_FIRST_REFERENCE = loop.FIRST_REFERENCE
 SETTLE_CP_ENABLE = loop.CP_ENABLE
 # the line decks run at the whole core deck's step settings, as the cycles bench's
 LINE_STEPPING = (loop.TOLERANCE, loop.CEILING)
-# the start: vc held where the fitted 128 tD is this much over the period, so the first error passes 100 ps;
-# the second launch needs accept from lap 7 of the first before the skip gate latches, which the loop bench
-# lost from +144 ps at tt
-START_ERROR = 115e-12
+# the start: vc held where the fitted 128 tD is this far from the period, so the first error passes 100 ps. It
+# starts early: the second launch needs accept from lap 7 of the first before the skip gate latches, and the
+# transistor counter gives accept 297 ps after lap 7's trailing edge at tt but 456 ps at ss, where a start more
+# than about 25 ps late loses the second launch (the loop bench lost it from +144 ps at tt)
+START_ERROR = -115e-12
 FIRST_ERROR_MIN = 100e-12
-# the near-lock decks aim at the start and just early of the lock; a first guess of the line gain aims the first
+# the near-lock decks aim late and just early of the lock; a first guess of the line gain aims the first
 GAIN_GUESS = 10e-9
+LATE_TARGET = 80e-12
 EARLY_TARGET = 40e-12
 LATE_ENOUGH = 60e-12
 NEAR_DECKS = 3
-# the fit is used this far past the highest measured vc and no further
+# the fit is used this far past the lowest and highest measured vc and no further
 FIT_REACH = 0.02
 # time step ceiling of the settling run; the behavioural line's edges are smooth functions of its phase. XSPICE
 # devices cut a trtol over 1 to 1, and this run's tolerance is under it
@@ -156,7 +158,7 @@ def settle_points(search_level, window):
         raise ValueError(f"no band is early at the search level {search_level:.4f} V: 128 tD " + ", ".join(
             f"band {key} {value[0] * 1e9:.4f} ns" for key, value in sorted(trials.items())))
     points = [at_search[band]]
-    targets = {"late": PERIOD + START_ERROR, "early": PERIOD - EARLY_TARGET}
+    targets = {"late": PERIOD + LATE_TARGET, "early": PERIOD - EARLY_TARGET}
     for attempt in range(1, NEAR_DECKS + 1):
         near = [point for point in points if point["vc"] != search_level]
         late = any(point["edge128"] >= PERIOD + LATE_ENOUGH for point in near)
@@ -306,7 +308,7 @@ def main():
     search_level = presets["search1"][0]
     band, points = settle_points(search_level, early_window())
     coefficients = measure.delay_fit([point["vc"] for point in points], [point["edge128"] for point in points])
-    low_vc, high_vc = points[0]["vc"], points[-1]["vc"] + FIT_REACH
+    low_vc, high_vc = points[0]["vc"] - FIT_REACH, points[-1]["vc"] + FIT_REACH
     lock_vc = measure.vc_for_delay(coefficients, PERIOD, low_vc, high_vc)
     held = measure.vc_for_delay(coefficients, PERIOD + START_ERROR, low_vc, high_vc)
     timed = [point for point in points if "timing" in point and point["vc"] != search_level]
@@ -383,8 +385,9 @@ def main():
     print("paired errors (ps): " + ", ".join(f"{value * 1e12:.2f}" for value in errors))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if first < FIRST_ERROR_MIN:
-        raise ValueError(f"settle: the first error {first * 1e12:.1f} ps is under {FIRST_ERROR_MIN * 1e12:.0f} ps")
+    if abs(first) < FIRST_ERROR_MIN:
+        raise ValueError(f"settle: the first error {first * 1e12:.1f} ps is under {FIRST_ERROR_MIN * 1e12:.0f} ps "
+                         "in size")
     if laps.size != SETTLED_PERIODS or np.any(laps != LAPS):
         raise ValueError(f"settle: tap 16 rises per settled period {laps.tolist()}, not {LAPS} in each")
 
