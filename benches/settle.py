@@ -42,10 +42,11 @@ LATE_ENOUGH = 60e-12
 NEAR_DECKS = 3
 # the fit is used this far past the lowest and highest measured vc and no further
 FIT_REACH = 0.02
-# time step ceiling of the settling run; the behavioural line's edges are smooth functions of its phase. XSPICE
-# devices cut a trtol over 1 to 1, and this run's tolerance is under it
+# time step ceiling and tolerance of the settling run; the behavioural line's edges are smooth functions of its
+# phase. XSPICE devices cut a trtol over 1 to 1. At tt trtol 0.3 took 98,760 points and 20.9 CPU minutes for
+# 34 periods, and its first four errors came within 0.03 ps of trtol 0.15
 SETTLE_STEP = float(os.environ.get("SETTLE_CEILING", "10e-12"))
-SETTLE_TOLERANCE = float(os.environ.get("SETTLE_TOLERANCE", str(TOLERANCE)))
+SETTLE_TOLERANCE = float(os.environ.get("SETTLE_TOLERANCE", "0.6"))
 # KLU's factorisation gave NaN at this deck's first step (from 5 fs, with the pump of seven slices) where Sparse 1.3
 # passes with the same deck
 SETTLE_SOLVER = "sparse"
