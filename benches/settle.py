@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import pump  # noqa: E402
 from cycles import early_window  # noqa: E402
-from model import CORNER, LAPS, LOCK_VC_LIMIT, LOG, PERIOD, TAPS, TOLERANCE, Launches, loop_cap_run  # noqa: E402
+from model import CORNER, LAPS, LOCK_VC_LIMIT, LOG, PERIOD, TAPS, Launches, loop_cap_run  # noqa: E402
 import line  # noqa: E402
 from modulophase import measure, ngspice  # noqa: E402
 

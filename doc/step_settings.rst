@@ -31,9 +31,9 @@ chgtol 1e-17 C, a relative tolerance (trtol) and a ceiling for the idle stretche
      - 50 ps
      - the whole core deck's setting
    * - settle bench, settling run
-     - 0.3
+     - 0.6
      - 10 ps
-     - xtrtol=7 dropped; on these settings the run at tt stopped with a time step too small (below)
+     - on Sparse 1.3, since KLU gave NaN at the deck's first step (below)
    * - loop bench, restart bench, cycles bench's core deck, the vc start decks
      - 3
      - 50 ps
@@ -93,6 +93,22 @@ only roughly comparable between rows.
      - 155; 183; 177; 178
      - every tap 16 rise within 0.52 ps of trtol 1.5 (3,648; 3,749; 4,089; 4,177 points), 128 tD within
        0.37 ps; laps equal. trtol 1.5 cost 8 to 21 % more CPU seconds
+   * - settle, settling run from +115 ps (tt, band 3, vc 0.5483 V, the fit of the bench's own line decks),
+       four periods
+     - trtol 0.3, 10 ps, Sparse 1.3
+     - 14,254 rows
+     -
+     - paired errors 117.94, 109.04, 99.53, 90.59 ps, within 0.03 ps of trtol 0.15 (117.91, 109.04, 99.52,
+       90.61 ps; 16,820 rows, 21,001 points and 255 CPU s for the four periods). Rows are the data rows to
+       70 ns; the trtol 0.3 figures are the first four periods of the bench's whole run
+   * - settle, the same deck and four periods
+     - trtol 0.6, 10 ps, Sparse 1.3
+     - 12,270 rows; 15,240 points
+     - 213
+     - paired errors 117.93, 109.07, 99.54, 90.60 ps, within 0.03 ps of trtol 0.3; the tolerance sets few
+       of the steps (0.15, 0.3 and 0.6 took 16,820, 14,254 and 12,270 rows), so the run's cost is mostly
+       its 10 ps ceiling and the transistor blocks' edges. Both settle rows ran outside ``signoff sim``, on
+       the bench's deck functions with the header and netlist of its tt run
    * - pump, whole bench
      - trtol 1, 50 ps
      - 1,792 to 2,445 a deck
@@ -113,4 +129,10 @@ The settling run of the settle bench, on the line and lap counter of the fixture
 stopped at its first step (5 fs: the temperature limiting function received NaN, then a time step too small in
 the feedback gate) while the lap counter's arm came straight from a source on a digital bridge's output. With
 arm through 1 kohm the bench's run at tt reached 45.0 ns, past the first launch, and stopped the same way in
-the dummy launch gate's load (9,307 points, 280 CPU s), so its settings have no check yet.
+the dummy launch gate's load (9,307 points, 280 CPU s). On the core with the pump of seven slices and the
+loop capacitor of seven units the same deck stopped at its first step again, for two reasons: the preset
+reached the inner nodes of four capacitor units only, so the other three pulled vc through 55 mohm with
+amperes (the vc start decks then asked for a 0.90 V preset to hold 0.548 V), and with every unit preset it
+still stopped there on KLU, with the old fixture or the new, with a smaller or larger first step, while the
+same deck with the transistor line and counter, and the whole transistor core deck, passed. On Sparse 1.3 the
+same deck runs, at 12.7 ms a point at tt against 30 ms for the KLU run that reached 45 ns.
