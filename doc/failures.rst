@@ -548,12 +548,18 @@ Settling run cost
    bench runs outside CI meanwhile (make settle).
 
 Settling run on behavioural cells
-   Open: with the arm output driven straight from a source on a digital bridge, the settling run at tt
-   stopped at its first step with a NaN in the self-heating; through 1 kOhm it started, then stopped at
-   45.04 ns (9,307 points, 4.66 CPU minutes) with a NaN in the self-heating and a time step too small in
-   the dummy load's follower (xdummy_load.xq21), after the behavioural lap counter had refused the second
-   launch at 41 ns (settle bench, signoff sim at tt of the work that moved it into benches/settle.py). The
-   settle bench runs outside CI (make settle) until it is mended.
+   With the arm output driven straight from a source on a digital bridge, the settling run at tt stopped at
+   its first step with a NaN in the self-heating; through 1 kOhm it started, then stopped at 45.04 ns with a
+   NaN and a time step too small in the dummy load's follower (xdummy_load.xq21), after the behavioural
+   lap counter had refused the second launch at 41 ns. The behavioural line took accept at the pulse edge,
+   where the transistor line takes it at its skip gate's latch instant (5.29 cell delays later at tt), and
+   the counter's accept delay was not fitted (186 ps against the transistors' 297 ps at tt); once refused,
+   the launched flag kept every later launch out. Fix: each slot takes accept at the fitted latch instant,
+   the counter raises accept after the fitted delay, and slots and the width phase clear over 50 ps and
+   more, not 20 fs. With every loop capacitor unit preset the deck still gave a NaN at its first step on
+   KLU, and ran on Sparse 1.3, which the settling run now takes. The settle bench then reached its end at
+   tt (settled 5.3 ps, 33.4 CPU minutes) and at ss (39.8 ps, not settled in 34 periods, 30.3 CPU minutes)
+   (signoff sim of the settle work); ff was not run to its end. It runs outside CI (make settle).
 
 Supply meters in the loop deck
    Open: with a 0 V source between each supply and every block of dll_core, for each block's current, the
