@@ -558,8 +558,9 @@ Settling run on behavioural cells
    the counter raises accept after the fitted delay, and slots and the width phase clear over 50 ps and
    more, not 20 fs. With every loop capacitor unit preset the deck still gave a NaN at its first step on
    KLU, and ran on Sparse 1.3, which the settling run now takes. The settle bench then reached its end at
-   tt (settled 5.3 ps, 33.4 CPU minutes) and at ss (39.8 ps, not settled in 34 periods, 30.3 CPU minutes)
-   (signoff sim of the settle work); ff was not run to its end. It runs outside CI (make settle).
+   tt (settled 5.3 ps from a late start, 33.4 CPU minutes) and at ss (39.8 ps from an early start, not
+   settled in 34 periods, 30.3 CPU minutes) (signoff sim of the settle work); ff was not run to its end, and
+   the bench as committed has not run in full. It runs outside CI (make settle).
 
 Supply meters in the loop deck
    Open: with a 0 V source between each supply and every block of dll_core, for each block's current, the
