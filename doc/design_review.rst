@@ -273,10 +273,14 @@ state of each finding in this version.
      - Code 0 is the 128th edge, so the static error s lands whole in the step from code 0 to code 1, and
        the line bench's DNL, fitted from gated_main, never sees it (wrap step 53.0 ps at 23.1 ps settled).
      - serious
-     - Planned: DNL and INL at the selector's 128 codes from locked periods of the whole deck, wrap included; s
+     - DNL and INL at the selector's 128 codes from the whole deck's last locked period, wrap included; s
        split into the pump's zero and the difference of the feedback and reference paths; the per-slice
        trim takes it out later.
-     - Not built yet (pending ``code_dnl``). The loop bench prints ``wrap_step_ps`` from gated_main at tt.
+     - The cycles bench prints them (``measure.code_edges``, ``measure.offset_split``, with tests) and runs
+       outside CI (make cycles). Its run at tt before this version's loop capacitor gave code DNL 0.865 and
+       INL 0.942 LSB with s = -27.2 ps (pump zero -1.0 ps, paths -31.0 ps) while the line was still speeding
+       up after its idle start, so not a settled lock (pending ``code_dnl``). The loop bench prints
+       ``wrap_step_ps`` from gated_main at tt.
    * - C2
      - A launch that dies in ACQUIRE after arming the phase detector relaunches every 300 ns for ever:
        each relaunch cleared the ACQUIRE timer.
@@ -294,21 +298,29 @@ state of each finding in this version.
    * - C3
      - The model's loop gain is about a third of the transistors' (beta 0.076 against 0.21 at tt).
      - serious
-     - Planned: the model takes the pump's charge a period against the pulse width and K from
-       back-to-back launches; beta 0.10 at tt by a larger loop capacitor.
-     - Not built yet (pending ``acquisition_gear`` and ``model_agreement``).
+     - The model takes the pump's charge a pair from its measured table in both gears
+       (``model.ChargeTable``, with tests); the loop capacitor has nine units, 11.4 pF on vc, for beta 0.10
+       at tt. The gap was the line's warm-up after its idle start and the pump's charge, which is not linear
+       in the error (Design failures, Loop gain on transistors). K still comes from single launches in CI.
+     - Model bench in CI (beta and bandwidth in both gears at every corner, README); the cycles bench's
+       agreement on an 80 ps and a 1 ns step runs outside CI (pending ``model_agreement``,
+       ``line_running_figures``).
    * - C4
      - The line's figures come from one launch after 30 ns of idle at band 0, 0.575 V, where the loop never
        runs.
      - serious
-     - Planned: every line figure that the loop and the model stand on from the third of launches one period apart,
-       at the band and vc that the controller picks.
-     - Not built yet (pending ``line_running_figures``).
+     - Tried: line and model benches with every such figure from the third of launches one period apart, at
+       the band that the search keeps and the lock vc by a secant. They cost 40.9 and 38.1 CPU minutes at tt
+       at the cheapest step setting that holds the figures, and launches 3 and 4 still differ by 15 ps
+       (Design failures, Line figures on launches one period apart over budget).
+     - Not in CI; the benches keep single launches (pending ``line_running_figures``).
    * - C5
      - At ss the counter's direct lap code reaches tap 12's gate at or after the latch closes.
      - serious
      - See G5.
-     - Not built yet (pending ``selector_retimed_codes``).
+     - A selector deck with codes 4, 8, 12, 15, 28 and 124 held still showed it on the present selector at
+       ss: code 28's set came a lap late and code 124 lost its sets and clears (Design failures, Lap codes
+       retimed on taps 2 and 10). Not in the product (pending ``selector_retimed_codes``).
    * - C6
      - The selector and output buffer ran every npn13G2 with selft=0, unrecorded.
      - moderate
@@ -339,28 +351,31 @@ state of each finding in this version.
    * - G1
      - A 2x acquisition gear breaks 6.25 MHz at ff.
      - serious
-     - Planned: the largest gear that holds 6.25 MHz at every corner (about 1.4); the model bench prints both gears.
-     - Not built yet (pending ``acquisition_gear``).
+     - Five identical pump slices on cp_en and two more on gear (7:5); the model bench prints both gears.
+     - Row ``bandwidth_acquisition`` (6.25 MHz, every corner, model bench in CI); the gear's ratio at the
+       pump's zero is under its DC ratio (Design failures, Gear ratio at the pump's zero).
    * - G2
      - Halving Icp doubles the static error.
      - serious
-     - Planned: beta comes down by a larger loop capacitor, not a smaller Icp.
-     - Not built yet (pending ``acquisition_gear``); the pump bench's static error at every corner and in
-       the samples.
+     - beta comes down by a larger loop capacitor (four units to nine), Icp stays about 47 uA at tt.
+     - The pump bench's static error at every corner and in the samples (CI, README).
    * - G3
      - Acquisition runs on the pump's DC current, not its slope.
      - serious
-     - Planned: the charge a period as a measured function of pulse width, 100 ps to 4 ns, at each corner and gear.
-     - Not built yet (pending ``acquisition_gear``).
+     - The pump bench's charge tables: errors of 10 ps to 4 ns late and to 3 ns early (the up guard at ff
+       stops earlier, Design failures, Up guard at ff), at 0.35, 0.55 and 0.85 V, in both gears; the model
+       bench takes its own at the search level and the lock vc.
+     - Pump and model benches in CI at every corner; the cycles bench's 1 ns step (outside CI).
    * - G4
      - The gear alone does not make the typical loop cheaper.
      - moderate
      - The loop run starts first in CI and may take 80 CPU minutes.
-     - CI's run of this version (README). The gear is not built, so the loop still runs in the one gear
-       there is.
+     - The loop bench runs the whole deck in the acquisition gear, 32 periods; CI's run of this version
+       (README).
    * - G5
      - The lap code's margin moves with the pulse width.
      - serious
-     - Planned: every lap code used at a gate retimed on leading edges, with 100 ps to spare over a lap 8 width from
-       313 to 650 ps.
-     - Not built yet (pending ``selector_retimed_codes``).
+     - Tried: codes retimed by flip-flops on taps 2 and 10; at tt 12 of 24 edges were wrong, and at ss the
+       counter's code comes too late for tap 2 (Design failures, Lap codes retimed on taps 2 and 10). Kept
+       out of the product.
+     - Not built (pending ``selector_retimed_codes``).
