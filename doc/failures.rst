@@ -492,12 +492,22 @@ Loop capacitor units left at zero in the start
    took their share of vc's charge when the run began. The units are now read from loop_cap's netlist.
    With every unit preset the start deck holds vc at 0.548 V at 30 ns (vtoi, pump and loop_cap alone, tt).
 
+Loop capacitor sized on a raised gain
+   Open: the loop capacitor went to nine units for beta 0.10 at tt on a line gain of 12.3 ns/V from a
+   model bench run on launches one period apart, whose upper point's second launch had been refused, so
+   its third launch followed an idle period and read slow. Launches one period apart at the same position
+   give 10.2 to 10.5 ns/V at tt, and the model bench in CI (single launches, 10.4 ns/V) gives beta 0.081,
+   1.69 MHz (CI's run of 587f288). About seven units would give 0.10.
+
 Gear ratio at the pump's zero
    Open: the gear slices raise the pump's DC current by 1.28 to 1.40 (the charge at 1 ns and 4 ns,
    tt, ss and ff), but its slope at the zero by only 1.02 to 1.41, least at high vc at ss (pump bench
    charge tables, signoff sim at each corner). Near its zero each gear's charge holds the 3 fC a pulse of
    the pump's switch transients, which the gear slices add to only in part. The model takes each gear's
-   own table, so its acquisition-gear bandwidth is the table's, not 1.4 times the locked one.
+   own table, so its acquisition-gear bandwidth is the table's, not 1.4 times the locked one; at ff, at
+   the lock vc of 0.718 V, the model bench's tables gave a slope of 162 uA at the zero in the LOCKED gear
+   and 93 uA with the gear, so the acquisition gear's bandwidth there, 1.52 MHz, is under the LOCKED
+   gear's 2.73 MHz (CI's run of 587f288).
 
 Up guard at ff
    Open: the PFD's up guard ends an UP pulse after 5.28 ns at tt, 7.11 ns at ss and 3.80 ns at ff (pump

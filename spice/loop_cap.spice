@@ -1,6 +1,7 @@
 .subckt loop_cap vc preset search vdd vss
-* loop capacitor, about 11.5 pf on vc with its loads
-* beta 0.10 at tt on the pump's 89 uA slope and K of 12.3 ns/V
+* loop capacitor, about 11.4 pf on vc with its loads
+* sized for beta 0.10 at tt on a gain of 12.3 ns/V that a refused launch had raised;
+* on the model bench's gain of 10.4 ns/V beta is 0.081
 xc1 vc vss cap_cmim w=28.8u l=28.8u
 xc2 vc vss cap_cmim w=28.8u l=28.8u
 xc3 vc vss cap_cmim w=28.8u l=28.8u
