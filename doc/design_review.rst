@@ -343,9 +343,9 @@ state of each finding in this version.
    * - C9
      - The typical loop was still settling when its bench stopped.
      - moderate
-     - On this version's line the loop at tt settles within its 17 periods: the last period moves 0.84 ps
-       and the 8 averaged periods wander 5.3 ps. The bench does not yet run on until the change is under a
-       picosecond, nor fit the settled value.
+     - The loop bench runs 32 periods in the acquisition gear; in CI's run of 587f288 the last period moved
+       0.08 ps and the 8 averaged periods wandered 3.4 ps. The bench does not itself check the change or fit
+       the settled value.
      - Loop bench at tt prints ``wander_ps`` and ``last_change_ps`` beside ``settled_error_ps``
        (``measure.settling`` with tests); pending ``loop_settling``.
    * - G1
