@@ -42,6 +42,10 @@ chgtol 1e-17 C, a relative tolerance (trtol) and a ceiling for the idle stretche
      - 1
      - 50 ps
      - from the operating point, no uic
+   * - pump bench's and model bench's charge tables
+     - 3
+     - 50 ps
+     - from the operating point, no uic
 
 Checks against half the tolerance
 ---------------------------------
@@ -87,6 +91,12 @@ only roughly comparable between rows.
      - 583
      - paired 128th-edge errors within 1.02 ps of trtol 1.5 (15,196 points); the 5 ps ceiling with the
        default chgtol was within 0.58 ps of trtol 1.5. trtol 4 was 1.32 ps off its half and was not taken
+   * - pump charge tables, seven errors from 4 ns early to 1 ns late, 0.55 V, both gears (an earlier switch
+       drive of the same slices)
+     - trtol 3, 50 ps
+     - about 30 % fewer than trtol 1
+     -
+     - each pair's charge within 0.014 fC of trtol 1
    * - cycles, line decks at the search level 0.4050 V (bands 2 and 3) and band 3 at 0.5293 and 0.5600 V
      - trtol 3, 50 ps
      - 2,896; 2,946; 3,220; 3,268
