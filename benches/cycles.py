@@ -329,10 +329,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError) as failure:
-        print("\n".join(LOG), file=sys.stderr)
-        print(f"bench_cpu_minutes = {ngspice.usage()['bench_cpu_minutes']:.4g}", file=sys.stderr)
-        print(f"cycles bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench_main("cycles", main, LOG)

@@ -269,13 +269,6 @@ def line_points(levels, window_found):
 
 
 def main():
-    # the ten periods and the settling run are left out of CI, since each takes over 30 CPU minutes a corner;
-    # make cycles and make settle reach them through this bench's configuration
-    bench = os.environ.get("MODEL_BENCH", "model")
-    if bench in ("cycles", "settle"):
-        return importlib.import_module(bench).main()
-    if bench != "model":
-        raise ValueError(f"unknown bench {bench}")
     figures = {}
 
     # loop capacitor presets
@@ -461,10 +454,10 @@ def near_lock(band, points, low, high, stepping=(line.TOLERANCE, line.CEILING)):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError) as failure:
-        print("\n".join(LOG), file=sys.stderr)
-        print(f"bench_cpu_minutes = {ngspice.usage()['bench_cpu_minutes']:.4g}", file=sys.stderr)
-        print(f"{sys.argv[1] if len(sys.argv) > 1 else 'model'} bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    # the ten periods and the settling run are left out of CI, since each takes over 30 CPU minutes a corner;
+    # make cycles and make settle reach them through this bench's configuration
+    BENCH = os.environ.get("MODEL_BENCH", "model")
+    if BENCH not in ("model", "cycles", "settle"):
+        sys.exit(f"unknown bench {BENCH}")
+    SCRIPT = sys.modules[__name__] if BENCH == "model" else importlib.import_module(BENCH)
+    ngspice.bench_main(BENCH, SCRIPT.main, SCRIPT.LOG)

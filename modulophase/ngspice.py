@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -247,3 +248,13 @@ def header_at(text, temperature):
         raise SimulationError(f"the header sets its temperature {len(found)} times, not once")
     return re.sub(r"(?im)^\.temp\s+\S+\s*$", f".temp {temperature:g}", text)
 
+
+def bench_main(name, main, log):
+    """Run a bench's main; a failed run or measurement prints the bench's log and CPU minutes and exits 1."""
+    try:
+        return main()
+    except (SimulationError, ValueError) as failure:
+        print("\n".join(log), file=sys.stderr)
+        print(f"bench_cpu_minutes = {usage()['bench_cpu_minutes']:.4g}", file=sys.stderr)
+        print(f"{name} bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

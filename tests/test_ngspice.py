@@ -98,3 +98,27 @@ def test_stepping_names_the_solver():
 def test_stepping_refuses_settings_out_of_range(tolerance, ceiling, stop):
     with pytest.raises(ValueError):
         ngspice.stepping(tolerance, ceiling, stop)
+
+
+def test_bench_main_returns_what_main_returns():
+    assert ngspice.bench_main("line", lambda: 7, []) == 7
+
+
+@pytest.mark.parametrize("failure", [ValueError("no band fits"), ngspice.SimulationError("ngspice failed")])
+def test_bench_main_prints_the_log_and_exits_one(failure, capsys):
+    def main():
+        raise failure
+    with pytest.raises(SystemExit) as stop:
+        ngspice.bench_main("cycles", main, ["deck a: 10 points", "deck b: 20 points"])
+    assert stop.value.code == 1
+    text = capsys.readouterr().err
+    assert "deck a: 10 points\ndeck b: 20 points" in text
+    assert f"cycles bench failed: {failure}" in text
+    assert "bench_cpu_minutes = " in text
+
+
+def test_bench_main_lets_other_errors_through():
+    def main():
+        raise KeyError("SIGNOFF_HEADER")
+    with pytest.raises(KeyError):
+        ngspice.bench_main("line", main, [])

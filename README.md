@@ -29,9 +29,10 @@ extracted yet. The run is named as bench and corner (tt, ss, ff as in the specif
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
 whole) on a clean clone of commit 587f288 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
 (16 of 34 items passed, every miss in `signoff/pending`) after 82.9 minutes of wall time. The commits after
-it change documents, the wording of `signoff/pending`, a comment in `spice/loop_cap.spice`, and the settle
+it change documents, the wording of `signoff/pending`, a comment in `spice/loop_cap.spice`, the settle
 bench, which runs outside CI (with `ngspice.stepping`'s new solver argument, whose default writes the same
-deck text); `python3 -m pytest -q tests` passes on the last of them.
+deck text), and the benches' failure handling, now one function (`ngspice.bench_main`, with tests) that
+prints the same lines; `python3 -m pytest -q tests` passes on the last of them.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
