@@ -1,7 +1,7 @@
 .subckt loop_cap vc preset search vdd vss
-* loop capacitor, about 11.4 pf on vc with its loads
-* sized for beta 0.10 at tt on a gain of 12.3 ns/V that a refused launch had raised;
-* on the model bench's gain of 10.4 ns/V beta is 0.081
+* loop capacitor, about 9 pf on vc with its loads
+* seven units for beta 0.10 at tt on the running line's gain of 10.2 to 10.5 ns/V;
+* nine units gave 11.36 pf and beta 0.081 (model bench at tt)
 xc1 vc vss cap_cmim w=28.8u l=28.8u
 xc2 vc vss cap_cmim w=28.8u l=28.8u
 xc3 vc vss cap_cmim w=28.8u l=28.8u
@@ -9,8 +9,6 @@ xc4 vc vss cap_cmim w=28.8u l=28.8u
 xc5 vc vss cap_cmim w=28.8u l=28.8u
 xc6 vc vss cap_cmim w=28.8u l=28.8u
 xc7 vc vss cap_cmim w=28.8u l=28.8u
-xc8 vc vss cap_cmim w=28.8u l=28.8u
-xc9 vc vss cap_cmim w=28.8u l=28.8u
 
 * divider on during either preset
 xm1 preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
