@@ -493,11 +493,15 @@ Loop capacitor units left at zero in the start
    With every unit preset the start deck holds vc at 0.548 V at 30 ns (vtoi, pump and loop_cap alone, tt).
 
 Loop capacitor sized on a raised gain
-   Open: the loop capacitor went to nine units for beta 0.10 at tt on a line gain of 12.3 ns/V from a
-   model bench run on launches one period apart, whose upper point's second launch had been refused, so
-   its third launch followed an idle period and read slow. Launches one period apart at the same position
-   give 10.2 to 10.5 ns/V at tt, and the model bench in CI (single launches, 10.4 ns/V) gives beta 0.081,
-   1.69 MHz (CI's run of 587f288). About seven units would give 0.10.
+   The loop capacitor went to nine units for beta 0.10 at tt on a line gain of 12.3 ns/V from a model
+   bench run on launches one period apart, whose upper point's second launch had been refused, so its
+   third launch followed an idle period and read slow. Launches one period apart at the same position
+   give 10.2 to 10.5 ns/V at tt, and the model bench in CI (single launches, 10.4 ns/V) gave beta 0.081,
+   1.69 MHz (CI's run of 587f288). Fix: seven units. The loop bench at tt on seven units (signoff sim of
+   3051d9f, acquisition gear, 32 periods) paired 114.0, 82.8, 51.4, 24.0, 8.5, -1.5 ... -13.5 ps in the
+   tenth period, then back to 0.3 ps in the 32nd: settled -1.1 ps, wander 3.2 ps, last change 0.07 ps,
+   56.8 CPU minutes on a machine with two runs. The same deck cut at 24 periods gave -7.0 ps with a last
+   change of 0.54 ps, still on the slow tail.
 
 Gear ratio at the pump's zero
    Open: the gear slices raise the pump's DC current by 1.28 to 1.40 (the charge at 1 ns and 4 ns,

@@ -24,6 +24,13 @@ not a listed cell.
 
 ## Results
 
+The loop capacitor now has seven units (about 9 pF on vc at tt). CI's run of `.ci/run` on a clean clone of
+94cc0b2 (CI=true, empty HOME, 8 cores) gave `SIGNOFF OPEN` (18 of 35 items passed, every miss in
+`signoff/pending`) in 64 minutes of wall time; its model bench gave lock times from 1008 to 1360 ns over the
+three corners (row lock_time met), 2.17 MHz at tt in the LOCKED gear, and the project's loop_settling row
+(the loop bench's last period's change, at most 1 ps) was met. The table below and the bench table still
+hold CI's run of 587f288 on nine units and are not yet redrawn from the run of 94cc0b2.
+
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
