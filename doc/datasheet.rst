@@ -94,7 +94,7 @@ Blocks
      - 0.2 mA
    * - pfd, charge_pump, loop_cap, lock_detector
      - vdd
-     - Icp 50 uA planned in five slices, seven with gear; 11.36 pF on vc at tt (model bench, schematic, CI's run of 587f288)
+     - Icp 50 uA planned in five slices, seven with gear; 8.98 pF on vc at tt, seven units (model bench, schematic, CI's run of 94cc0b2)
    * - vtoi
      - vdd, vcc
      - 0.6 mA

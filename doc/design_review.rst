@@ -299,8 +299,8 @@ state of each finding in this version.
      - The model's loop gain is about a third of the transistors' (beta 0.076 against 0.21 at tt).
      - serious
      - The model takes the pump's charge a pair from its measured table in both gears
-       (``model.ChargeTable``, with tests); the loop capacitor has nine units, 11.4 pF on vc, for beta 0.10
-       at tt. The gap was the line's warm-up after its idle start and the pump's charge, which is not linear
+       (``model.ChargeTable``, with tests); the loop capacitor has seven units, 8.98 pF on vc, for beta 0.10
+       at tt (0.103 in CI's run of 94cc0b2). The gap was the line's warm-up after its idle start and the pump's charge, which is not linear
        in the error (Design failures, Loop gain on transistors). K still comes from single launches in CI.
      - Model bench in CI (beta and bandwidth in both gears at every corner, README); the cycles bench's
        agreement on an 80 ps and a 1 ns step runs outside CI (pending ``model_agreement``,
@@ -343,11 +343,10 @@ state of each finding in this version.
    * - C9
      - The typical loop was still settling when its bench stopped.
      - moderate
-     - The loop bench runs 32 periods in the acquisition gear; in CI's run of 587f288 the last period moved
-       0.08 ps and the 8 averaged periods wandered 3.4 ps. The bench does not itself check the change or fit
-       the settled value.
+     - The loop bench runs 32 periods in the acquisition gear; in CI's run of 94cc0b2 the last period moved
+       0.07 ps and the 8 averaged periods wandered 3.2 ps. It does not fit the settled value.
      - Loop bench at tt prints ``wander_ps`` and ``last_change_ps`` beside ``settled_error_ps``
-       (``measure.settling`` with tests); pending ``loop_settling``.
+       (``measure.settling`` with tests); the project's row ``loop_settling`` holds the last change to 1 ps.
    * - G1
      - A 2x acquisition gear breaks 6.25 MHz at ff.
      - serious
@@ -357,7 +356,7 @@ state of each finding in this version.
    * - G2
      - Halving Icp doubles the static error.
      - serious
-     - beta comes down by a larger loop capacitor (four units to nine), Icp stays about 47 uA at tt.
+     - beta comes down by a larger loop capacitor (four units to seven), Icp stays about 47 uA at tt.
      - The pump bench's static error at every corner and in the samples (CI, README).
    * - G3
      - Acquisition runs on the pump's DC current, not its slope.

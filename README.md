@@ -24,22 +24,12 @@ not a listed cell.
 
 ## Results
 
-The loop capacitor now has seven units (about 9 pF on vc at tt). CI's run of `.ci/run` on a clean clone of
-94cc0b2 (CI=true, empty HOME, 8 cores) gave `SIGNOFF OPEN` (18 of 35 items passed, every miss in
-`signoff/pending`) in 64 minutes of wall time; its model bench gave lock times from 1008 to 1360 ns over the
-three corners (row lock_time met), 2.17 MHz at tt in the LOCKED gear, and the project's loop_settling row
-(the loop bench's last period's change, at most 1 ps) was met. The table below and the bench table still
-hold CI's run of 587f288 on nine units and are not yet redrawn from the run of 94cc0b2.
-
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of commit 587f288 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
-(16 of 34 items passed, every miss in `signoff/pending`) after 82.9 minutes of wall time. The commits after
-it change documents, the wording of `signoff/pending`, a comment in `spice/loop_cap.spice`, the settle
-bench, which runs outside CI (with `ngspice.stepping`'s new solver argument, whose default writes the same
-deck text), and the benches' failure handling, now one function (`ngspice.bench_main`, with tests) that
-prints the same lines; `python3 -m pytest -q tests` passes on the last of them.
+whole) on a clean clone of commit 94cc0b2 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
+(18 of 35 items passed, every miss in `signoff/pending`) after 64 minutes of wall time. The commits after
+it change documents only.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -56,30 +46,28 @@ prints the same lines; `python3 -m pytest -q tests` passes on the last of them.
 | pump up/down mismatch | 0.41 % | 3.95 % | 0.50 % | at most 2 % | pump bench |
 | Icp (up), LOCKED gear | 47.2 uA | 35.3 uA | 62.1 uA | 50 uA planned | pump bench |
 | pump charge slope at its zero, 0.55 V, LOCKED and acquisition gear | 86.4 and 114.3 uA | 78.5 and 88.3 uA | 107.6 and 147.1 uA | | pump bench (charge tables) |
-| vc step after a missing reference edge, LOCKED and acquisition gear | 22.4 and 31.1 mV | 21.4 and 29.8 mV | 23.5 and 32.4 mV | at most 60 mV | pump bench |
+| vc step after a missing reference edge, LOCKED and acquisition gear | 28.8 and 39.9 mV | 27.5 and 38.3 mV | 30.2 and 41.5 mV | at most 60 mV | pump bench |
 | PFD up guard | 5.28 ns | 7.11 ns | 3.80 ns | 6 ns planned | pump bench |
 | band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 0; 0.458 V; 6.0 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
-| capacitance on vc | 11.36 pF | 12.21 pF | 10.38 pF | | model bench |
-| lock time from reset, 128th edge within 31 ps (model) | 1184 ns | 1576 ns | 1160 ns | at most 1500 ns | model bench |
-| loop bandwidth, LOCKED gear (model); beta | 1.69 MHz; 0.081 | 0.57 MHz; 0.028 | 2.73 MHz; 0.128 | at most 6.25 MHz | model bench |
-| loop bandwidth, acquisition gear (model); beta | 2.09 MHz; 0.100 | 0.86 MHz; 0.042 | 1.52 MHz; 0.074 | at most 6.25 MHz | model bench |
-| first paired 128th-edge error after cp_en rises (band 3, vc held 0.548 V, acquisition gear) | +114.1 ps | | | at least 100 ps | loop bench (whole transistor deck) |
-| 128th-edge error, mean of the last 8 of 32 periods; their wander; last period's change | -2.3 ps; 3.4 ps; 0.08 ps | | | at most 31 ps | loop bench |
+| capacitance on vc | 8.98 pF | 9.77 pF | 8.17 pF | | model bench |
+| lock time from reset, 128th edge within 31 ps (model) | 1032 ns | 1360 ns | 1008 ns | at most 1500 ns | model bench |
+| loop bandwidth, LOCKED gear (model); beta | 2.17 MHz; 0.103 | 0.72 MHz; 0.035 | 3.55 MHz; 0.163 | at most 6.25 MHz | model bench |
+| loop bandwidth, acquisition gear (model); beta | 2.68 MHz; 0.126 | 1.08 MHz; 0.053 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench |
+| first paired 128th-edge error after cp_en rises (band 3, vc held 0.548 V, acquisition gear) | +114.0 ps | | | at least 100 ps | loop bench (whole transistor deck) |
+| 128th-edge error, mean of the last 8 of 32 periods; their wander; last period's change | -1.1 ps; 3.2 ps; 0.07 ps | | | at most 31 ps; change at most 1 ps | loop bench |
 | laps at tap 16 in every settled period | 8 | | | 8 | loop bench |
-| wrap step; DNL and INL of the last settled period from gated_main | 65.6 ps; 0.088 and 0.114 LSB | | | | loop bench |
-| launch gate and dummy launch gate, from launch_main | 28.5 and 33.4 ps | | | | loop bench |
+| wrap step; DNL and INL of the last settled period from gated_main | 64.4 ps; 0.095 and 0.127 LSB | | | | loop bench |
+| launch gate and dummy launch gate, from launch_main | 28.3 and 33.4 ps | | | | loop bench |
 | vc settled | 0.546 V | | | | loop bench |
 | power, both supplies, settled periods | 58.9 mW | | | at most 60 mW | loop bench |
-| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin | band 3 from either end; 783.2 ps searched at -40 C, 505.5 ps searched at 125 C | | | margin at least 0 | hold bench |
+| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin | band 3 from either end; 783.2 ps searched at -40 C, 501.8 ps searched at 125 C | | | margin at least 0 | hold bench |
 | phase detector pairs after a restart with a line 1.7 periods long; wrong pairs | 0 | | | 0 | restart bench (whole transistor deck) |
 | unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 | failed cases of the logic bench | 1 of 25 | | | 0 | logic bench (cocotb on Icarus around the model) |
 
 The charge pump is five identical slices on cp_en and two more on the gear input, which dll_ctrl raises in
-ACQUIRE. The loop capacitor has nine cap_cmim units, about 11.4 pF on vc, sized for beta 0.10 at tt on
-the pump's charge slope and a gain of 12.3 ns/V from launches one period apart, which a refused launch had
-raised; launches one period apart at the same position give 10.2 to 10.5 ns/V (runs outside CI), and on
-the model bench's 10.4 ns/V beta at tt is 0.081 (Design failures, Loop capacitor sized on a raised gain). The pump
+ACQUIRE. The loop capacitor has seven cap_cmim units, 8.98 pF on vc at tt, for beta 0.10 at tt on the
+pump's charge slope and the model bench's 10.4 ns/V (Design failures, Loop capacitor sized on a raised gain). The pump
 bench measures the charge a PFD pair leaves against the 128th edge's error (10 ps to 4 ns late, to 3 ns
 early, at 0.35, 0.55 and 0.85 V, in both gears); the charge is not linear in the error, about 3 fC a pulse
 more than the DC current times its width near the zero (`doc/failures.rst`, Loop gain on transistors). The
@@ -103,14 +91,14 @@ The loop bench starts the whole transistor deck in band 3 with vc held at 0.548 
 as the product acquires, so its first 128th edge comes 114 ps late, and runs 32 periods. Edges before the
 first reference are dropped, each 128th edge is paired one to one with the reference edge of the launch
 after its own, and tap 16 rises are counted in each period from launch k + 8 tD. Its paired errors run
-114.1, 83.8, 55.6, 30.4, 15.9, 6.3, 0.6, -3.9 ... -9.8 ps, then back to -0.8 ps in the 32nd period. Much of
+114.0, 82.8, 51.4, 24.0, 8.5, -1.5 ... -13.5 ps in the tenth period, then back to 0.3 ps in the 32nd. Much of
 the first periods' fall is the line's own warm-up after its idle start (Loop gain on transistors). The
 bench fails when its first error is under 100 ps.
 
 The model bench measures, at its corner, the loop capacitor's preset and search levels, the lock
 detector's window, each band's 128 tD at the search level and the chosen band's curve to the lock, the
 pump's currents, reset overlap, static offset and charge tables, and the vc node's capacitance, then runs
-the model. It misses the lock time at ss, where the search picks band 0 and beta is 0.028.
+the model. At ss the search picks band 0 and beta is 0.035, and the lock time is 1360 ns.
 
 The logic bench runs the Icarus reset test and 25 cocotb cases that close dll_ctrl's loops around the
 model, with parameter sets typed from the schematic runs of dae5d1f and the plan's gear ratio of 1.4
@@ -144,20 +132,20 @@ best figure and reason. The line's figures on launches one period apart in CI, t
 benches in CI, DNL at the selector's codes, the selector's retimed lap codes and code-change bench, the
 drawn line, the logic flow and the four planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 587f288,
+Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 94cc0b2,
 which starts the loop run first. The loop run is within its 80 CPU minutes by the bench's own count
-(ngspice's transient time, printed beside it, read 82.4 minutes on a machine whose eight cores were all
-busy); the model runs are over the 30 CPU minutes that a run may take (pending `model`).
+(ngspice's transient time, printed beside it, read 64.7 minutes on a machine whose eight cores were all
+busy); the model runs at tt and ff are over the 30 CPU minutes that a run may take (pending `model`).
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-| loop | tt | 71.8 (70.2 ms a point, 1,915 points a period, 32 periods) | 226 MB |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 11.2, 9.5, 14.4; samples 5.2 to 6.3 | 219 to 256 MB |
-| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 16.9, 16.6, 17.7; samples 1.7 to 1.9 | 134 to 217 MB |
-| model | tt, ss, ff | 36.3, 31.0, 45.0 | 331 to 395 MB |
-| hold | tt at -40 and 125 C | 30.4, 28.7 | 265 and 251 MB |
-| restart | tt | 9.0 | 182 MB |
-| logic | once | 0.1 | 104 MB |
+| loop | tt | 62.1 (55.1 ms a point, 1,916 points a period, 32 periods) | 226 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 9.1, 7.6, 12.1; samples 4.5 to 5.0 | 219 to 256 MB |
+| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 14.0, 13.5, 14.2; samples 1.3 to 1.5 | 133 to 219 MB |
+| model | tt, ss, ff | 30.7, 25.7, 38.2 | 332 to 396 MB |
+| hold | tt at -40 and 125 C | 25.1, 24.0 | 265 and 251 MB |
+| restart | tt | 7.3 | 182 MB |
+| logic | once | 0.1 | 105 MB |
 
 ## Running
 
