@@ -20,7 +20,9 @@ from modulophase import measure, ngspice  # noqa: E402
 # paired periods after the first reference, in the LOCKED gear: the first periods at tt remove 8 % of the error a
 # period, so it falls from about 115 ps to under 12 ps, where it moves by under a picosecond a period, in about 27;
 # the last 8 give the settled figure
-SETTLE_PERIODS = int(os.environ.get("SETTLE_PERIODS", "34"))
+# at ss the first periods remove about 2 % of the error a period (-112 to -33 ps in 34 periods, signoff sim of
+# 64443a6), so the run there is longer
+SETTLE_PERIODS = int(os.environ.get("SETTLE_PERIODS", 50 if CORNER == "ss" else 34))
 SETTLED_PERIODS = 8
 SETTLE_GEAR = 0
 SETTLE_CLEAR = loop.SETTLE
