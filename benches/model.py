@@ -18,8 +18,10 @@ LAPS = 8
 BANDS = 4
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 LINE_SETTLE = line.SETTLE
-# line decks take the line bench's own step settings: on the four-band search deck at ff half the tolerance moved
-# no tap 16 rise by more than 0.06 ps
+# line decks at the whole core deck's step settings, trtol 3 under 50 ps, as the cycles and settle benches' (at
+# trtol 0.3, the line bench's own, they took two thirds of this bench's CPU minutes); on the cycles bench's line
+# decks at tt half the tolerance moved no tap 16 rise by more than 0.52 ps
+LINE_STEPPING = (float(os.environ.get("MODEL_LINE_TOLERANCE", "3")), 50e-12)
 # the loop capacitor, capacitance, detector and settling decks: the error control sets the step under a ceiling;
 # on the coarse detector deck at tt half the tolerance moved no flag edge by more than 0.1 ps
 TOLERANCE = 0.3
@@ -85,7 +87,7 @@ class Launches(line.Schedule):
                                    "band1": [(time, band >> 1 & 1) for time, band in bands]}
 
 
-def line_deck(name, vc, bands, stepping=(line.TOLERANCE, line.CEILING)):
+def line_deck(name, vc, bands, stepping=LINE_STEPPING):
     """One line deck under stepping (tolerance, ceiling); returns per launch its band, 128th edge against
     gated_main (s) and tap 16 rises."""
     schedule = Launches(vc, bands)
@@ -422,7 +424,7 @@ LOCK_SPAN = 0.04
 NEAR_LOCK_DECKS = 4
 
 
-def near_lock(band, points, low, high, stepping=(line.TOLERANCE, line.CEILING)):
+def near_lock(band, points, low, high, stepping=LINE_STEPPING):
     """Decks in the chosen band until two points, at most LOCK_SPAN apart, bracket 128 tD from low to high."""
     for attempt in range(NEAR_LOCK_DECKS + 1):
         curve = sorted((vc, delay) for vc, delay, _ in points[band])
