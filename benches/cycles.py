@@ -33,8 +33,9 @@ PERIODS = len(STEPS)
 # the line decks run at the core deck's own step settings (loop.TOLERANCE under loop.CEILING); a deck at half
 # the tolerance checks them (doc/step_settings.rst)
 LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", loop.TOLERANCE)), loop.CEILING)
-# the large step's lock lies past the near-lock points; decks aim this far beyond it
-LARGE_MARGIN = 50e-12
+# the large step's lock lies past the near-lock points; decks aim this far beyond it, since the line's gain falls
+# with vc and at ff a first deck aimed 50 ps beyond fell short
+LARGE_MARGIN = 150e-12
 LARGE_DECKS = 2
 # early offsets of the detector's coarse sweep, as the model bench's
 EARLY_OFFSETS = [20e-12, 40e-12, 60e-12, 80e-12, 110e-12, 150e-12, 200e-12, 300e-12, 450e-12]
