@@ -9,8 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import model as blocks  # noqa: E402
-import pump  # noqa: E402
-from modulophase import measure, model, ngspice  # noqa: E402
+from modulophase import measure, model, ngspice, pump_decks  # noqa: E402
 
 PERIOD = blocks.PERIOD
 LAPS = blocks.LAPS
@@ -158,7 +157,7 @@ def minutes_by_part():
 
 def main():
     figures = {}
-    vdd = pump.vdd()
+    vdd = pump_decks.vdd()
 
     # search and preset levels, detector window
     presets = blocks.loop_cap_run()
@@ -170,10 +169,10 @@ def main():
     band, points = band_search(search, window)
 
     # the pump over the range, read at the lock
-    zeros, overlaps, _ = pump.static_points()
-    currents = np.array(pump.mismatch())
-    missing_step, _, _, _ = pump.missing_reference()
-    static = lambda vc: float(np.interp(vc, pump.VC_POINTS, zeros))
+    zeros, overlaps, _ = pump_decks.static_points()
+    currents = np.array(pump_decks.mismatch())
+    missing_step, _, _, _ = pump_decks.missing_reference()
+    static = lambda vc: float(np.interp(vc, pump_decks.VC_POINTS, zeros))
 
     # the chosen band from the lock to the lock of the small step, then past the large step's lock
     guess = search + (PERIOD - points[band][0][1]) / blocks.GAIN_GUESS
@@ -197,14 +196,14 @@ def main():
         return
 
     # the pump's charge a pair at the lock, and the vc node there
-    tables = pump.charge_tables(pump.GEARS, (round(crossing, 4),), blocks.TABLE_ERRORS)
+    tables = pump_decks.charge_tables(pump_decks.GEARS, (round(crossing, 4),), blocks.TABLE_ERRORS)
     mapping = {
         "period": PERIOD,
         "icp_up": float(np.interp(crossing, currents[:, 0], currents[:, 1])),
         "icp_down": float(np.interp(crossing, currents[:, 0], currents[:, 2])),
         "capacitance": blocks.capacitance_run(crossing - blocks.CAPACITANCE_STEP / 2,
                                               crossing + blocks.CAPACITANCE_STEP / 2),
-        "reset_overlap": float(np.interp(crossing, pump.VC_POINTS, overlaps)),
+        "reset_overlap": float(np.interp(crossing, pump_decks.VC_POINTS, overlaps)),
         "static_offset": offset,
         "window": window,
         "preset_level": levels["preset"],

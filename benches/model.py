@@ -9,8 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line  # noqa: E402
-import pump  # noqa: E402
-from modulophase import measure, model, ngspice  # noqa: E402
+from modulophase import measure, model, ngspice, pump_decks  # noqa: E402
 
 PERIOD = 8e-9
 TAPS = 16
@@ -123,7 +122,7 @@ def vc_loads(vc_net="vc"):
     return "\n".join([f"xpump idle idle cp_en idle {vc_net} vdd 0 charge_pump",
                       f"xvtoi {vc_net} i_main i_skip vcc vdd 0 vtoi",
                       f"xwire_vc {vc_net} 0 cparasitic c=5f",
-                      pump.control("idle", [(0.0, 0)]), pump.control("cp_en", [(0.0, 0)])])
+                      pump_decks.control("idle", [(0.0, 0)]), pump_decks.control("cp_en", [(0.0, 0)])])
 
 
 def loop_cap_run():
@@ -134,8 +133,8 @@ def loop_cap_run():
     for index, (start, name) in enumerate(steps):
         stop = steps[index + 1][0] if index + 1 < len(steps) else end + 1e-9
         points[name] += [(start, 1), (stop, 0)]
-    body = [pump.supplies(), vc_loads(),
-            pump.control("preset", points["preset"]), pump.control("search", points["search"]),
+    body = [pump_decks.supplies(), vc_loads(),
+            pump_decks.control("preset", points["preset"]), pump_decks.control("search", points["search"]),
             "xcap vc preset search vdd 0 loop_cap",
             ".ic v(vc)=0",
             ngspice.stepping(TOLERANCE, SLOW_CEILING, end, first=10e-12, uic=False)]
@@ -154,8 +153,8 @@ def loop_cap_run():
 def capacitance_run(low, high):
     """Charge that moves vc from low to high through a kit resistor, with the core's loads on vc."""
     step, end = 2e-9, 80e-9
-    body = [pump.supplies(), vc_loads(),
-            pump.control("preset", [(0.0, 0)]), pump.control("search", [(0.0, 0)]),
+    body = [pump_decks.supplies(), vc_loads(),
+            pump_decks.control("preset", [(0.0, 0)]), pump_decks.control("search", [(0.0, 0)]),
             "xcap vc preset search vdd 0 loop_cap",
             f"vstep feed 0 pwl(0 {low:.4f} {step:.4e} {low:.4f} {step + 50e-12:.4e} {high:.4f})",
             "xfeed feed vc 0 rppd w=1u l=4u",
@@ -174,9 +173,9 @@ def detector_run(name, offsets):
     clears = [(0.0, 1), (1e-9, 0)] + [point for reference in references
                                       for point in ((reference - first + clear, 1), (reference - first + clear + 1e-9, 0))]
     end = references[-1] + read + 0.1e-9
-    body = [pump.supplies(), pump.control("flag_clr", clears), pump.control("cp_en", [(0.0, 0)]),
-            pump.control("line_reset", [(0.0, 1)]), pump.control("arm", [(0.0, 0)]),
-            pump.cml("ref", references), pump.cml("fb", feedbacks),
+    body = [pump_decks.supplies(), pump_decks.control("flag_clr", clears), pump_decks.control("cp_en", [(0.0, 0)]),
+            pump_decks.control("line_reset", [(0.0, 1)]), pump_decks.control("arm", [(0.0, 0)]),
+            pump_decks.cml("ref", references), pump_decks.cml("fb", feedbacks),
             "xrefc ref_p ref_n ref vcc vdd 0 cml2cmos",
             "xfbc fb_p fb_n fb vcc vdd 0 cml2cmos",
             "xpfd ref fb arm cp_en line_reset up dn vdd 0 pfd",
@@ -185,7 +184,7 @@ def detector_run(name, offsets):
     body.append(ngspice.stepping(TOLERANCE, DETECTOR_CEILING, end, first=5e-12, uic=False))
     run = ngspice.run(name, "\n".join(body), ["v(early)", "v(late)", "v(ref_seen)", "v(fb_seen)"])
     time = run["time"]
-    level = pump.vdd() / 2
+    level = pump_decks.vdd() / 2
     found = []
     for reference, offset in zip(references, offsets):
         instant = reference - first + read
@@ -286,12 +285,12 @@ def main():
     lock_vc = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD)
 
     # pump at the lock point, and its charge a pair in both gears
-    tables = pump.charge_tables(pump.GEARS, table_points(levels["search"], lock_vc), TABLE_ERRORS)
-    zeros, overlaps, _ = pump.static_points()
-    currents = pump.mismatch()
-    step, guard, _, _ = pump.missing_reference()
-    static_offset = float(np.interp(lock_vc, pump.VC_POINTS, zeros))
-    reset_overlap = float(np.interp(lock_vc, pump.VC_POINTS, overlaps))
+    tables = pump_decks.charge_tables(pump_decks.GEARS, table_points(levels["search"], lock_vc), TABLE_ERRORS)
+    zeros, overlaps, _ = pump_decks.static_points()
+    currents = pump_decks.mismatch()
+    step, guard, _, _ = pump_decks.missing_reference()
+    static_offset = float(np.interp(lock_vc, pump_decks.VC_POINTS, zeros))
+    reset_overlap = float(np.interp(lock_vc, pump_decks.VC_POINTS, overlaps))
     icp_up = float(np.interp(lock_vc, [row[0] for row in currents], [row[1] for row in currents]))
     icp_down = float(np.interp(lock_vc, [row[0] for row in currents], [row[2] for row in currents]))
 

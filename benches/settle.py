@@ -9,11 +9,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
-import pump  # noqa: E402
 from cycles import early_window  # noqa: E402
 from model import CORNER, LAPS, LOCK_VC_LIMIT, LOG, PERIOD, TAPS, Launches, loop_cap_run  # noqa: E402
 import line  # noqa: E402
-from modulophase import measure, ngspice  # noqa: E402
+from modulophase import measure, ngspice, pump_decks  # noqa: E402
 
 # the specification's settling run with the line and lap counter behavioural, fitted to this
 # run's own line decks at the corner, and every other block of dll_core on transistors
@@ -126,7 +125,7 @@ def launch_timing(run, entry, delay128):
     falls = measure.crossings(time, run["tap16"], 0.0, -1)
     falls = falls[falls > zero][:LAPS]
     fb_delay = measure.lap_event_delay(falls, measure.crossings(time, run["fb_en"], 0.0, +1), LAPS - 1)
-    arm_delay = measure.lap_event_delay(falls, measure.crossings(time, run["arm"], pump.vdd() / 2, +1), 2)
+    arm_delay = measure.lap_event_delay(falls, measure.crossings(time, run["arm"], pump_decks.vdd() / 2, +1), 2)
     accept_delay = measure.lap_event_delay(falls, measure.crossings(time, run["accept"], 0.0, +1), LAPS - 1)
     lap8 = zero + delay128
     fb_rise = falls[LAPS - 2] + fb_delay
@@ -304,7 +303,7 @@ def main():
     """Line decks at this corner, the fit, then the settling run from a preset error."""
     figures = {}
     vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
-    vdd = pump.vdd()
+    vdd = pump_decks.vdd()
     presets = loop_cap_run()
     search_level = presets["search1"][0]
     band, points = settle_points(search_level, early_window())

@@ -1,0 +1,273 @@
+import os
+from pathlib import Path
+
+import numpy as np
+
+from modulophase import measure as signals
+from modulophase import ngspice
+
+PERIOD = 8e-9
+WIDTH = 0.5e-9
+START = 1e-9
+ARM_DELAY = 2.5e-9
+ARM_WIDTH = 1e-9
+EDGE = 30e-12
+VC_POINTS = (0.35, 0.6, 0.85)
+MISMATCH_POINTS = (0.35, 0.475, 0.6, 0.725, 0.85)
+SLOPE = -0.08e-15 / 1e-12   # net charge per offset near zero, a first guess (C/s)
+BRACKET_MARGIN = 4e-12
+ATTEMPTS = 3
+PAIR_START = 3e-9
+ARM_FIRST = 1e-9
+VC_START = 0.6
+GEARS = (0, 1)
+# charge table: 128th edge errors from 100 ps to 4 ns late and 3 ns early, and small ones for the slope at the
+# zero; at ff the up guard ends a 4 ns UP pulse at 3.80 ns, and after a 3.63 ns one (3.5 ns early) the next
+# pair gets no pulse, so the pump is held off
+TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (2000, 1000, 200, 100, 50, 25, 10)
+                     for sign in (-1, 1)) + (-3e-9, 0.0, 4e-9)
+# the ends of vc's range and the typical lock; the model bench takes its own tables at its search level and lock;
+# at five points the tables took 23 to 29 CPU minutes a corner
+TABLE_VC = (0.35, 0.55, 0.85)
+# the first pair starts this long after the start, the first arm a nanosecond before it
+TABLE_LEAD = 2e-9
+# trtol 3 came within 0.015 fC of trtol 1 at seven errors from -4 ns to +1 ns, 0.55 V, tt, both gears, on
+# 30 % fewer points
+TABLE_TOLERANCE = float(os.environ.get("PUMP_TABLE_TOLERANCE", "3"))
+# step control: ngspice's truncation-error tolerance sets the step on the edges, the ceiling in the quiet stretches
+TOLERANCE = float(os.environ.get("PUMP_TOLERANCE", "1"))
+CEILING = float(os.environ.get("PUMP_CEILING", "50e-12"))
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+
+def pwl(points, low, high):
+    """Waveform text of a 0/1 signal from (time, level) points with straight edges of EDGE."""
+    text, level = [f"0 {low}"], 0
+    for instant, new in points:
+        text += [f"{instant - EDGE / 2:.6e} {high if level else low}", f"{instant + EDGE / 2:.6e} {high if new else low}"]
+        level = new
+    return " ".join(text)
+
+
+def pulse_train(rises, width):
+    return [point for rise in rises for point in ((rise, 1), (rise + width, 0))]
+
+
+def cml(name, rises):
+    """Top-level CML edges: an ideal waveform through a 1 kohm kit resistor on each side."""
+    points = pulse_train(rises, WIDTH)
+    return "\n".join([
+        f"v{name}_ps {name}_ps 0 pwl({pwl(points, '{vcc-0.3}', '{vcc}')})",
+        f"v{name}_ns {name}_ns 0 pwl({pwl(points, '{vcc}', '{vcc-0.3}')})",
+        f"x{name}_pr {name}_ps {name}_p 0 rppd w=1u l=4u",
+        f"x{name}_nr {name}_ns {name}_n 0 rppd w=1u l=4u"])
+
+
+def control(name, points):
+    """A CMOS control input: an ideal waveform through a kit buffer on vdd."""
+    return "\n".join([f"v{name}_src {name}_src 0 pwl({pwl(points, 0, '{vdd}')})",
+                      f"x{name}_buf {name} {name}_src vdd 0 sg13g2_buf_1"])
+
+
+# every deck this bench ran, in order
+DECKS = []
+
+
+def simulate(name, body, probes):
+    DECKS.append(name)
+    return ngspice.run(name, body, probes)
+
+
+def analysis(stop):
+    """Options and transient line of every pump deck, from its operating point."""
+    return ngspice.stepping(TOLERANCE, CEILING, stop, uic=False)
+
+
+def supplies():
+    return "\n".join([f'.include "{STDCELL}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"])
+
+
+def chain(tag, ref_rises, fb_rises, arm_rises, vc_net, gear_net="gear"):
+    """Both converters, the PFD and the pump; the caller closes vc."""
+    lines = [cml(f"ref{tag}", ref_rises), cml(f"fb{tag}", fb_rises),
+             control(f"arm{tag}", pulse_train(arm_rises, ARM_WIDTH)),
+             f"xrefc{tag} ref{tag}_p ref{tag}_n ref{tag} vcc vdd 0 cml2cmos",
+             f"xfbc{tag} fb{tag}_p fb{tag}_n fb{tag} vcc vdd 0 cml2cmos",
+             f"xpfd{tag} ref{tag} fb{tag} arm{tag} cp_en line_reset up{tag} dn{tag} vdd 0 pfd",
+             f"xpump{tag} up{tag} dn{tag} cp_en {gear_net} {vc_net} vdd 0 charge_pump"]
+    lines += [f"xcw{net}{tag} {net}{tag} 0 cparasitic c=3f" for net in ("ref", "fb", "up", "dn")]
+    return "\n".join(lines)
+
+
+def common_controls(end, gear=0):
+    """cp_en, line_reset and, unless gear is None, the gear through kit buffers."""
+    gears = [] if gear is None else [control("gear", [(0.2e-9, gear)])]
+    return "\n".join([control("cp_en", [(0.2e-9, 1)]), *gears, control("line_reset", [(end + 1e-9, 0)])])
+
+
+def static_run(name, points):
+    """Net pump charge of the second pair and its up/dn pulses for each (vc, offset) point, vc held.
+
+    The first pair (fb of one launch meeting the next reference) leaves the pump in its
+    running state; the second pair, one period later, is measured over a window of one period."""
+    refs = [PAIR_START, PAIR_START + PERIOD]
+    arms = [ARM_FIRST, refs[0] + ARM_DELAY]
+    end = refs[1] + PERIOD / 2
+    body = [supplies(), common_controls(end)]
+    # vc is the boundary between the pump and the loop capacitor; a bench source holds it at each point
+    for index, (vc, offset) in enumerate(points):
+        body.append(chain(index, refs, [rise + offset for rise in refs], arms, f"vc{index}"))
+        body.append(f"vhold{index} vc{index} 0 {vc}")
+    body.append(analysis(end + 0.2e-9))
+    probes = [f"i(vhold{index})" for index in range(len(points))] + \
+        [f"v({net}{index})" for index in range(len(points)) for net in ("up", "dn")]
+    run = simulate(name, "\n".join(body), probes)
+    time = run["time"]
+    level = vdd() / 2
+    results = []
+    for index, (vc, offset) in enumerate(points):
+        charge = signals.charge(time, run[f"i(vhold{index})"], refs[1] - PERIOD / 2, end)
+        up = [pulse for pulse in signals.pulses(time, run[f"v(up{index})"], level) if pulse[0] > refs[1] - PERIOD / 2]
+        dn = [pulse for pulse in signals.pulses(time, run[f"v(dn{index})"], level) if pulse[0] > refs[1] - PERIOD / 2]
+        if len(up) != 1 or len(dn) != 1:
+            raise ValueError(f"vc {vc}, offset {offset * 1e12:.1f} ps: {len(up)} up and {len(dn)} dn pulses, not one each")
+        overlap = min(up[0][1], dn[0][1]) - max(up[0][0], dn[0][0])
+        results.append((charge, overlap))
+    return results
+
+
+def static_points():
+    """Offset of zero net charge at each vc, between two offsets that bracket it.
+
+    The first run takes offset 0 at every vc (the reset overlap is read there); the second
+    offset is the zero predicted from the charge slope, pushed a little beyond it. A third run
+    moves out along the measured slope where the second did not bracket."""
+    zero_run = static_run("static_zero", [(vc, 0.0) for vc in VC_POINTS])
+    found = {vc: [(0.0, charge)] for vc, (charge, _) in zip(VC_POINTS, zero_run)}
+    overlaps = [overlap for _, overlap in zero_run]
+    slopes = {vc: SLOPE for vc in VC_POINTS}
+    for attempt in range(1, ATTEMPTS + 1):
+        open_points = [vc for vc in VC_POINTS if not bracketed(found[vc])]
+        if not open_points:
+            break
+        offsets = []
+        for vc in open_points:
+            offset, charge = found[vc][-1]
+            target = offset - charge / slopes[vc]
+            step = target - offset
+            offsets.append(target + np.sign(step) * max(BRACKET_MARGIN, 0.5 * abs(step)))
+        results = static_run(f"static_bracket{attempt}", list(zip(open_points, offsets)))
+        for vc, offset, (charge, _) in zip(open_points, offsets, results):
+            last_offset, last_charge = found[vc][-1]
+            if offset != last_offset and (charge - last_charge) / (offset - last_offset) < 0:
+                slopes[vc] = (charge - last_charge) / (offset - last_offset)
+            found[vc].append((offset, charge))
+    zeros = []
+    for vc in VC_POINTS:
+        pair = bracketed(found[vc])
+        if not pair:
+            raise ValueError(f"vc {vc}: no offset bracket of zero charge in {found[vc]}")
+        zeros.append(signals.zero_offset(np.array([point[0] for point in pair]), np.array([point[1] for point in pair])))
+    return zeros, overlaps, found
+
+
+def bracketed(points):
+    """The two nearest offsets whose charges change sign, sorted by offset, or None."""
+    ordered = sorted(points)
+    pairs = [(a, b) for a, b in zip(ordered, ordered[1:]) if np.sign(a[1]) != np.sign(b[1])]
+    return min(pairs, key=lambda pair: abs(pair[1][0] - pair[0][0])) if pairs else None
+
+
+def charge_tables(gears, vc_points=TABLE_VC, errors=TABLE_ERRORS):
+    """Net charge into vc a period against the 128th edge's error, vc held at each point, in each gear.
+
+    One deck for each error holds a chain for each gear and vc. Each chain runs two pairs a period apart and
+    the second is measured; its 128th edges come error after the references, and the PFD is armed before the
+    first pair and in the middle of the gap between the two. Returns, for each gear,
+    {"vc": [V], "error": [s], "charge": [[C] for each vc]}; a positive charge raises vc."""
+    errors = sorted(errors)
+    points = [(gear, vc) for gear in gears for vc in vc_points]
+    found = {point: [] for point in points}
+    for error in errors:
+        refs = [TABLE_LEAD + max(0.0, -error) + k * PERIOD for k in range(2)]
+        arms = [ARM_FIRST, refs[0] + (PERIOD + error) / 2]
+        end = refs[1] + error / 2 + PERIOD / 2
+        body = [supplies(), common_controls(end, gear=None)]
+        body += [control(f"gear{level}", [(0.2e-9, level)]) for level in gears]
+        for index, (gear, vc) in enumerate(points):
+            body.append(chain(index, refs, [rise + error for rise in refs], arms, f"vc{index}", f"gear{gear}"))
+            body.append(f"vhold{index} vc{index} 0 {vc}")
+        body.append(ngspice.stepping(TABLE_TOLERANCE, CEILING, end + 0.2e-9, uic=False))
+        probes = [f"i(vhold{index})" for index in range(len(points))] + \
+            [f"v({net}{index})" for index in range(len(points)) for net in ("up", "dn")]
+        run = simulate(f"charge_table_{'m' if error < 0 else 'p'}{abs(error) * 1e12:.0f}ps", "\n".join(body), probes)
+        time = run["time"]
+        level = vdd() / 2
+        start = refs[1] + error / 2 - PERIOD / 2
+        for index, point in enumerate(points):
+            counts = [len([pulse for pulse in signals.pulses(time, run[f"v({net}{index})"], level)
+                           if pulse[0] > start]) for net in ("up", "dn")]
+            if counts != [1, 1]:
+                raise ValueError(f"gear {point[0]}, vc {point[1]}, error {error * 1e12:.0f} ps: {counts[0]} up and "
+                                 f"{counts[1]} dn pulses, not one each")
+            found[point].append(signals.pair_charge(time, run[f"i(vhold{index})"], refs[1], error, PERIOD))
+    return {gear: {"vc": list(vc_points), "error": errors, "charge": [found[gear, vc] for vc in vc_points]}
+            for gear in gears}
+
+
+def charge_table(gear, vc_points=TABLE_VC, errors=TABLE_ERRORS):
+    """The charge table of one gear; see charge_tables."""
+    return charge_tables((gear,), vc_points, errors)[gear]
+
+
+def mismatch():
+    """Up and down currents in the middle of 2 ns single pulses, vc held at each point."""
+    up_start, dn_start, length = 20e-9, 60e-9, 2e-9
+    body = [supplies(), control("cp_en", [(0.2e-9, 1)]), control("gear", [(0.2e-9, 0)]),
+            control("up", [(up_start, 1), (up_start + length, 0)]),
+            control("dn", [(dn_start, 1), (dn_start + length, 0)])]
+    for index, vc in enumerate(MISMATCH_POINTS):
+        body += [f"xpump{index} up dn cp_en gear vc{index} vdd 0 charge_pump", f"vhold{index} vc{index} 0 {vc}"]
+    body.append(analysis(dn_start + 10e-9))
+    run = simulate("mismatch", "\n".join(body), [f"i(vhold{index})" for index in range(len(MISMATCH_POINTS))])
+    time = run["time"]
+    results = []
+    for index, vc in enumerate(MISMATCH_POINTS):
+        current = run[f"i(vhold{index})"]
+        currents = [sign * signals.charge(time, current, start + 0.5e-9, start + 1.5e-9) / 1e-9
+                    for start, sign in ((up_start, 1), (dn_start, -1))]
+        up, down = currents
+        results.append((vc, up, down, 100 * (up - down) / (0.5 * (up + down))))
+    return results
+
+
+def missing_reference(gear=0):
+    """One reference edge missing: the up guard ends the pulse; vc floats on the loop capacitor."""
+    refs = [START + k * PERIOD for k in range(3)]
+    fbs = [START + k * PERIOD for k in range(1, 3)]
+    arms = [rise + ARM_DELAY for rise in refs[:2]]
+    end = refs[2] + PERIOD + 1e-9
+    body = [supplies(), common_controls(end, gear), control("preset", [(end + 1e-9, 0)]),
+            chain("", refs[:2], fbs, arms, "vc"),
+            "xloop vc preset 0 vdd 0 loop_cap",
+            f".ic v(vc)={VC_START}",
+            analysis(end + 0.2e-9)]
+    probes = ["v(vc)", "v(up)", "v(dn)", "v(ref_p)-v(ref_n)", "v(ref)"]
+    run = simulate(f"missing_reference_gear{gear}", "\n".join(body), probes)
+    time = run["time"]
+    level = vdd() / 2
+    before = float(np.interp(refs[2] - 1e-9, time, run["v(vc)"]))
+    after = float(np.interp(end, time, run["v(vc)"]))
+    up = [pulse for pulse in signals.pulses(time, run["v(up)"], level) if pulse[0] > refs[2] - 1e-9]
+    if len(up) != 1:
+        raise ValueError(f"{len(up)} up pulses after the missing reference edge, not one")
+    differential = run["v(ref_p)-v(ref_n)"]
+    inputs = signals.crossings(time, differential, 0.0, +1)
+    outputs = signals.crossings(time, run["v(ref)"], level, +1)
+    delay = outputs[0] - inputs[0]
+    falls = signals.crossings(time, run["v(ref)"], level, -1) - signals.crossings(time, differential, 0.0, -1)[:1]
+    return after - before, up[0][1] - up[0][0], delay, falls[0]
