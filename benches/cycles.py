@@ -7,9 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
 import model as blocks  # noqa: E402
-from modulophase import measure, model, ngspice, pump_decks  # noqa: E402
+from modulophase import core_decks, measure, model, ngspice, pump_decks  # noqa: E402
 
 PERIOD = blocks.PERIOD
 LAPS = blocks.LAPS
@@ -26,9 +25,9 @@ LARGE_STEP = 1e-9
 LARGE_PERIODS = 3
 STEPS = [0.0] * LOCKED_PERIODS + [SMALL_STEP] * SMALL_PERIODS + [SMALL_STEP + LARGE_STEP] * LARGE_PERIODS
 PERIODS = len(STEPS)
-# the line decks run at the core deck's own step settings (loop.TOLERANCE under loop.CEILING); a deck at half
-# the tolerance checks them (doc/step_settings.rst)
-LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", loop.TOLERANCE)), loop.CEILING)
+# the line decks run at the core deck's own step settings (core_decks.TOLERANCE under core_decks.CEILING); a deck
+# at half the tolerance checks them (doc/step_settings.rst)
+LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", core_decks.TOLERANCE)), core_decks.CEILING)
 # the large step's lock lies past the near-lock points; decks aim this far beyond it
 LARGE_MARGIN = 50e-12
 LARGE_DECKS = 2
@@ -38,9 +37,9 @@ EARLY_OFFSETS = [20e-12, 40e-12, 60e-12, 80e-12, 110e-12, 150e-12, 200e-12, 300e
 REFERENCE_EDGE = 40e-12
 # the feedback and reference paths from the line to the PFD take well under this
 PATH_REACH = 1e-9
-CORE_PROBES = {name: loop.PROBES[name] for name in
+CORE_PROBES = {name: core_decks.PROBES[name] for name in
                ("vc", "feedback", "reference", "launch", "gated", "supply_vcc", "supply_vdd")} | {
-    f"tap{k}": loop.PROBES[f"tap{k}"] for k in range(1, TAPS + 1)} | {"fb": "v(xdut.fb)", "ref": "v(xdut.ref)"}
+    f"tap{k}": core_decks.PROBES[f"tap{k}"] for k in range(1, TAPS + 1)} | {"fb": "v(xdut.fb)", "ref": "v(xdut.ref)"}
 SOURCE = ("laps, power_mw, the codes and the transistor errors come from the whole core on schematic transistors "
           "(dll_core, corner {corner}); the model errors come from the phase-domain model "
           "(modulophase/model.py, period_steps) on parameters that this run measured from schematic block "
@@ -123,16 +122,17 @@ def reference_source(rises):
 
 
 def core_periods(band, vc):
-    """The whole deck as loop.py builds it, in band with vc preset at vc, and the reference stepped as
+    """The whole deck as core_decks.py builds it, in band with vc preset at vc, and the reference stepped as
     STEPS; returns the waveforms by probe, the vc preset and the reference's rising edges."""
-    start = loop.start_vc(vc)
-    first = loop.FIRST_REFERENCE
+    start = core_decks.start_vc(vc)
+    first = core_decks.FIRST_REFERENCE
     rises = reference_times(first)
     # the last pair's window closes half the median period after its reference edge, which reaches the PFD's
     # input path a few hundred ps after the source's
     stop = rises[-1] + np.median(np.diff(rises)) / 2 + 1e-9
-    text = loop.core_deck(loop.control_levels(band=band, gear=0), first, PERIOD, loop.preset_lines(vc, start, "xdut."),
-                          loop.saves(CORE_PROBES.values()), loop.analysis(stop))
+    text = core_decks.core_deck(core_decks.control_levels(band=band, gear=0), first, PERIOD,
+                                core_decks.preset_lines(vc, start, "xdut."), core_decks.saves(CORE_PROBES.values()),
+                                core_decks.analysis(stop))
     text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", reference_source(rises), text)
     if count != 1:
         raise ValueError("the core deck's reference source is not as expected")
@@ -224,18 +224,18 @@ def main():
     wave, start, rises = core_periods(band, lock)
     time = wave["time"]
     first = rises[0]
-    references = loop.edges(time, wave["reference"], first)
-    feedbacks = loop.edges(time, wave["feedback"], first)
+    references = core_decks.edges(time, wave["reference"], first)
+    feedbacks = core_decks.edges(time, wave["feedback"], first)
     paired, errors = measure.pair_edges(references, feedbacks, end=time[-1])
     if errors.size != PERIODS:
         raise ValueError(f"{errors.size} paired edges, not {PERIODS}")
-    launches = loop.edges(time, wave["launch"], first - PERIOD / 4)
+    launches = core_decks.edges(time, wave["launch"], first - PERIOD / 4)
     if launches.size < PERIODS + 1:
         raise ValueError(f"{launches.size} launches, not {PERIODS + 1}")
     launches = launches[:PERIODS + 1]
     if np.any(np.abs(np.diff(launches) - np.diff(rises)) > PERIOD / 8):
         raise ValueError("the launches do not follow the stepped reference")
-    taps = [loop.edges(time, wave[f"tap{k}"], first) for k in range(1, TAPS + 1)]
+    taps = [core_decks.edges(time, wave[f"tap{k}"], first) for k in range(1, TAPS + 1)]
     laps = measure.lap_counts(launches, taps[TAPS - 1], 8 * PERIOD / 128)
     supplies = [(wave["supply_vcc"], float(os.environ.get("SIGNOFF_VCC", "2.5"))),
                 (wave["supply_vdd"], float(os.environ.get("SIGNOFF_VDD", "1.2")))]

@@ -4,11 +4,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
-from modulophase import measure, ngspice  # noqa: E402
+from modulophase import core_decks, measure, ngspice  # noqa: E402
 
-PERIOD = loop.PERIOD
+PERIOD = core_decks.PERIOD
 # the slowest band at the top of vc's range: at tt the line is about 1.7 periods long, as after a long hold
 BAND, VC_LATE = 3, 0.90
 # accepted launches; at 1.7 periods every other reference is refused
@@ -18,12 +16,12 @@ SOURCE = ("whole transistor deck (schematic) as the loop bench builds it, restar
 
 
 def main():
-    loop.BAND, loop.VC_HELD = BAND, VC_LATE
+    core_decks.BAND, core_decks.VC_HELD = BAND, VC_LATE
     probes = {"ref": "v(xdut.ref)", "fb": "v(xdut.fb)", "up": "v(xdut.up)", "dn": "v(xdut.dn)",
-              "gated": loop.PROBES["gated"], "tap16": loop.PROBES["tap16"], "vc": "v(vc)"}
-    preset = loop.start_vc(VC_LATE)
-    end = loop.FIRST_REFERENCE + 2 * PAIRS * PERIOD + 0.3e-9
-    data = ngspice.run("restart", loop.deck(end, preset, probes.values()), list(probes.values()), minutes=40,
+              "gated": core_decks.PROBES["gated"], "tap16": core_decks.PROBES["tap16"], "vc": "v(vc)"}
+    preset = core_decks.start_vc(VC_LATE)
+    end = core_decks.FIRST_REFERENCE + 2 * PAIRS * PERIOD + 0.3e-9
+    data = ngspice.run("restart", core_decks.deck(end, preset, probes.values()), list(probes.values()), minutes=40,
                        vce=False)
     time = data["time"]
     wave = dict(zip(probes, list(data.values())[1:]))
@@ -32,8 +30,8 @@ def main():
     # edges at the phase detector's inputs, the accepted launches at gated_main
     references = measure.crossings(time, wave["ref"], level, +1)
     feedbacks = measure.crossings(time, wave["fb"], level, +1)
-    launches = loop.edges(time, wave["gated"], loop.FIRST_REFERENCE)
-    references = references[references > loop.FIRST_REFERENCE - PERIOD / 4]
+    launches = core_decks.edges(time, wave["gated"], core_decks.FIRST_REFERENCE)
+    references = references[references > core_decks.FIRST_REFERENCE - PERIOD / 4]
     ups = measure.pulses(time, wave["up"], level)
     downs = measure.pulses(time, wave["dn"], level)
     expected, measured = measure.restart_pairs(launches, references, feedbacks, ups, downs, PERIOD)
@@ -41,14 +39,14 @@ def main():
     points, seconds = ngspice.statistics("restart")
 
     print(f"source: {SOURCE}")
-    print(f"vc_release_v = {np.interp(loop.SETTLE, time, wave['vc']):.4f}")
+    print(f"vc_release_v = {np.interp(core_decks.SETTLE, time, wave['vc']):.4f}")
     print(f"pairs = {expected.size}")
     for index, (want, got) in enumerate(zip(expected, measured)):
         print(f"pair{index}_expected_ns = {want * 1e9:.4f}")
         print(f"pair{index}_down_minus_up_ns = {got * 1e9:.4f}")
     print(f"wrong_pairs = {int(np.count_nonzero(wrong))}")
-    print(f"trtol = {loop.TOLERANCE:g}")
-    print(f"step_ceiling_ps = {loop.CEILING * 1e12:g}")
+    print(f"trtol = {core_decks.TOLERANCE:g}")
+    print(f"step_ceiling_ps = {core_decks.CEILING * 1e12:g}")
     print(f"points = {points}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
     print(f"ms_per_point = {seconds / points * 1e3:.3f}")

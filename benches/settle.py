@@ -8,11 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
 from cycles import early_window  # noqa: E402
 from model import CORNER, LAPS, LOCK_VC_LIMIT, LOG, PERIOD, TAPS, Launches, loop_cap_run  # noqa: E402
 import line  # noqa: E402
-from modulophase import measure, ngspice, pump_decks  # noqa: E402
+from modulophase import core_decks, measure, ngspice, pump_decks  # noqa: E402
 
 # the specification's settling run with the line and lap counter behavioural, fitted to this
 # run's own line decks at the corner, and every other block of dll_core on transistors
@@ -22,11 +21,11 @@ from modulophase import measure, ngspice, pump_decks  # noqa: E402
 SETTLE_PERIODS = int(os.environ.get("SETTLE_PERIODS", "34"))
 SETTLED_PERIODS = 8
 SETTLE_GEAR = 0
-SETTLE_CLEAR = loop.SETTLE
-SETTLE_FIRST_REFERENCE = loop.FIRST_REFERENCE
-SETTLE_CP_ENABLE = loop.CP_ENABLE
+SETTLE_CLEAR = core_decks.SETTLE
+SETTLE_FIRST_REFERENCE = core_decks.FIRST_REFERENCE
+SETTLE_CP_ENABLE = core_decks.CP_ENABLE
 # the line decks run at the whole core deck's step settings, as the cycles bench's
-LINE_STEPPING = (loop.TOLERANCE, loop.CEILING)
+LINE_STEPPING = (core_decks.TOLERANCE, core_decks.CEILING)
 # the start: vc held where the fitted 128 tD is this far from the period, so the first error passes 100 ps. It
 # starts early: the second launch needs accept from lap 7 of the first before the skip gate latches, and the
 # transistor counter gives accept 297 ps after lap 7's trailing edge at tt but 456 ps at ss, where a start more
@@ -257,7 +256,7 @@ def settle_core(line_parameters, counter_parameters):
 def settle_controls(band):
     """Control inputs through kit buffers: the loop bench's levels with the chosen band and the gear low, as
     when LOCKED; the code inputs reach only the selector, which is left out, so they share one buffer."""
-    levels = loop.control_levels(band=band, gear=SETTLE_GEAR)
+    levels = core_decks.control_levels(band=band, gear=SETTLE_GEAR)
     lines = []
     for name, points in levels.items():
         if name.startswith("code"):
@@ -293,7 +292,7 @@ xdut {nets} settle_core
 xslice_p vcc slice_p 0 rppd w=1u l=4u
 xslice_n vcc slice_n 0 rppd w=1u l=4u
 
-{loop.preset_lines(held, start, "xdut.")}
+{core_decks.preset_lines(held, start, "xdut.")}
 .save {" ".join(saves)}
 {ngspice.stepping(SETTLE_TOLERANCE, SETTLE_STEP, stop, solver=SETTLE_SOLVER)}
 """
@@ -321,15 +320,15 @@ def main():
         "band": band, "search_level": search_level, "coefficients": coefficients.tolist(), "timing": timing,
         "points": [{"vc": point["vc"], "edge128": point["edge128"], "laps": point["laps"]} for point in points],
         "vc_range": [low_vc, high_vc], "lock_vc": lock_vc, "held": held}, indent=2) + "\n")
-    start = loop.start_vc(held)
+    start = core_decks.start_vc(held)
     end = SETTLE_FIRST_REFERENCE + SETTLE_PERIODS * PERIOD + PERIOD / 2 + 1e-9
     parameters = cell_parameters(coefficients, (low_vc, high_vc), timing, vcc, vdd)
     data = ngspice.run("settle", settle_deck(parameters, band, held, start, end), list(SETTLE_PROBES.values()),
                        minutes=60, vce=False)
     time = data["time"]
     wave = dict(zip(SETTLE_PROBES, list(data.values())[1:]))
-    references = loop.edges(time, wave["reference"], SETTLE_FIRST_REFERENCE)
-    feedbacks = loop.edges(time, wave["feedback"], SETTLE_FIRST_REFERENCE)
+    references = core_decks.edges(time, wave["reference"], SETTLE_FIRST_REFERENCE)
+    feedbacks = core_decks.edges(time, wave["feedback"], SETTLE_FIRST_REFERENCE)
     reference_times, errors = measure.pair_edges(references, feedbacks, end=time[-1])
     if errors.size < SETTLED_PERIODS + 1:
         raise ValueError(f"settle: {errors.size} paired edges, fewer than {SETTLED_PERIODS + 1}")
@@ -337,9 +336,10 @@ def main():
     error, _ = measure.settled_error(errors, SETTLED_PERIODS)
     wander, change = measure.settling(errors, SETTLED_PERIODS)
     start_time, stop_time = reference_times[-SETTLED_PERIODS - 1], reference_times[-1]
-    launches = loop.edges(time, wave["launch"], SETTLE_FIRST_REFERENCE)
+    launches = core_decks.edges(time, wave["launch"], SETTLE_FIRST_REFERENCE)
     launches = launches[(launches > start_time - PERIOD / 4) & (launches < stop_time + PERIOD / 4)]
-    laps = measure.lap_counts(launches, loop.edges(time, wave["tap16"], SETTLE_FIRST_REFERENCE), 8 * timing["cell"])
+    laps = measure.lap_counts(launches, core_decks.edges(time, wave["tap16"], SETTLE_FIRST_REFERENCE),
+                              8 * timing["cell"])
     points_run, seconds = ngspice.statistics("settle")
     folder = ngspice.work_folder("settle")
     np.savetxt(folder / "lock.txt", np.column_stack([reference_times, errors]),
