@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model as blocks  # noqa: E402
-from modulophase import core_decks, measure, model, ngspice, pump_decks  # noqa: E402
+from modulophase import core_decks, line_decks, measure, model, ngspice, pump_decks  # noqa: E402
 
 PERIOD = blocks.PERIOD
 LAPS = blocks.LAPS
@@ -72,13 +72,13 @@ def early_window():
 def band_search(search, window):
     """The controller's binary band search, one line deck a trial at the search level, on the detector's
     early threshold; returns the chosen band and each trial's point by band."""
-    points = {band: [] for band in range(blocks.BANDS)}
+    points = {band: [] for band in range(line_decks.BANDS)}
     trials = {}
     while True:
         band, done = measure.band_trial(trials, PERIOD, window)
         if done:
             break
-        found, _, _ = blocks.line_deck(f"line_trial{band}", search, [band], LINE_STEPPING)
+        found, _, _ = line_decks.line_deck(f"line_trial{band}", search, [band], LINE_STEPPING)
         trials[band] = (found[0]["edge128"], found[0]["laps"] >= LAPS)
         points[band].append((search, found[0]["edge128"], found[0]))
     if band is None:
@@ -95,11 +95,11 @@ def large_step_points(band, points, target):
             return
         if attempt == LARGE_DECKS:
             break
-        vc = round(measure.secant(curve, target + LARGE_MARGIN, curve[0][0], blocks.LOCK_VC_LIMIT), 4)
+        vc = round(measure.secant(curve, target + LARGE_MARGIN, curve[0][0], line_decks.LOCK_VC_LIMIT), 4)
         if any(abs(vc - point[0]) < 1e-4 for point in curve):
             break
         name = f"line_large{attempt}"
-        found, _, _ = blocks.line_deck(name, vc, [band], LINE_STEPPING)
+        found, _, _ = line_decks.line_deck(name, vc, [band], LINE_STEPPING)
         if found[0]["laps"] < LAPS:
             raise ValueError(f"{name}: the launch in band {band} at {vc:.4f} V made {found[0]['laps']} laps at tap 16")
         points[band].append((vc, found[0]["edge128"], found[0]))
@@ -175,14 +175,14 @@ def main():
     static = lambda vc: float(np.interp(vc, pump_decks.VC_POINTS, zeros))
 
     # the chosen band from the lock to the lock of the small step, then past the large step's lock
-    guess = search + (PERIOD - points[band][0][1]) / blocks.GAIN_GUESS
+    guess = search + (PERIOD - points[band][0][1]) / line_decks.GAIN_GUESS
     offset = static(guess)
-    blocks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
+    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
     curve = [(vc, delay) for vc, delay, _ in points[band]]
     low, high = measure.bracket(curve, PERIOD + offset)
     crossing = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD + offset)
     offset = static(crossing)
-    blocks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
+    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
     large_step_points(band, points, PERIOD + offset + SMALL_STEP + LARGE_STEP)
     curve = sorted((vc, delay) for vc, delay, _ in points[band])
     if os.environ.get("CYCLES_STOP") == "lines":
@@ -215,7 +215,7 @@ def main():
     }
     chosen = model.Curve.from_mapping({"vc": [vc for vc, _ in curve], "delay": [delay for _, delay in curve]}, band)
     # only the chosen band is measured beyond its trial; the step runs in it alone
-    bands = tuple(chosen if index == band else None for index in range(blocks.BANDS))
+    bands = tuple(chosen if index == band else None for index in range(line_decks.BANDS))
     parameters = model.Parameters(bands=bands, source=SOURCE.format(corner=CORNER), **mapping)
     lock = model.lock_point(parameters, band)
     block_minutes = ngspice.usage()["bench_cpu_minutes"]

@@ -8,29 +8,19 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import line  # noqa: E402
 from modulophase import measure, model, ngspice, pump_decks  # noqa: E402
+from modulophase.line_decks import LOCK_VC_LIMIT, LOG, line_deck  # noqa: E402
 
 PERIOD = 8e-9
 TAPS = 16
 LAPS = 8
 BANDS = 4
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-LINE_SETTLE = line.SETTLE
-# line decks take the line bench's own step settings: on the four-band search deck at ff half the tolerance moved
-# no tap 16 rise by more than 0.06 ps
 # the loop capacitor, capacitance, detector and settling decks: the error control sets the step under a ceiling;
 # on the coarse detector deck at tt half the tolerance moved no flag edge by more than 0.1 ps
 TOLERANCE = 0.3
 SLOW_CEILING = 100e-12
 DETECTOR_CEILING = 50e-12
-# launches in one deck are spaced so that lap 8 has left tap 16 before the band changes
-LAUNCH_LEAD = 0.2e-9
-SWITCH_MARGIN = 0.3e-9
-# the band switches of all 30 line cells hang on one kit buffer each: band0 settles in about 5 ns, band1
-# (twice the switch width) was still moving the lap time by 2 ps a lap 6 ns after its edge
-BAND0_SETTLE = 10e-9
-BAND_SETTLE = 20e-9
 CAPACITANCE_STEP = 0.05
 SINGLE_SPAN = 1e-3
 # the model's charge tables: vc at the search level and the lock, 128th edge errors from 3 ns early to 4 ns
@@ -47,74 +37,8 @@ SOURCE = ("phase-domain model (modulophase/model.py) on parameters that this run
 LOCK_ATTEMPTS = 3
 # the fastest band last, since a launch that dies before lap 8 leaves the lap counter at c = 7
 SEARCH_ORDER = [3, 2, 1, 0]
-LOCK_VC_LIMIT = 0.9
 # a point that lands on the lock gets a partner this far to the other side, for the gain there
 PARTNER_STEP = 0.01
-LOG = []
-
-
-class Launches(line.Schedule):
-    """Reference edges of one line deck at one vc, one full launch per entry of bands.
-
-    A band change waits until the band switches have settled; line_reset stays low after the settle."""
-
-    def __init__(self, vc, bands, settle=LINE_SETTLE):
-        super().__init__(bands[0], vc)
-        self.settle = settle
-        self.time = settle + 0.5e-9
-        self.switches = []
-        for index, band in enumerate(bands):
-            if index:
-                previous = self.launches[-1]
-                delay = line.guess(previous["band"], vc)
-                passed = previous["reference"] + LAUNCH_LEAD + (7 + LAPS * TAPS + 8) * delay
-                wait = BAND_SETTLE if (band ^ previous["band"]) & 2 else BAND0_SETTLE
-                self.switches.append((passed + SWITCH_MARGIN, band))
-                self.time = passed + SWITCH_MARGIN + wait
-            self.band = band
-            self.launches.append({"reference": self.time, "kind": "full", "band": band, "vc": vc})
-        delay = line.guess(bands[-1], vc)
-        self.time += LAUNCH_LEAD + (7 + LAPS * TAPS + 2) * delay
-
-    def levels(self):
-        """The line bench's control waveforms with the band stepped at each switch and reset for this settle."""
-        bands = [(0.0, self.launches[0]["band"])] + self.switches
-        return super().levels() | {"line_reset": [(0.0, 1), (self.settle, 0)],
-                                   "band0": [(time, band & 1) for time, band in bands],
-                                   "band1": [(time, band >> 1 & 1) for time, band in bands]}
-
-
-def line_deck(name, vc, bands, stepping=(line.TOLERANCE, line.CEILING)):
-    """One line deck under stepping (tolerance, ceiling); returns per launch its band, 128th edge against
-    gated_main (s) and tap 16 rises."""
-    schedule = Launches(vc, bands)
-    text = line.deck(schedule, schedule.time, line.vtoi_preset(name, vc), *stepping)
-    data = line.simulated(name, text)
-    points, seconds = ngspice.statistics(name)
-    run = dict(zip(line.PROBES, [data[key] for key in data if key != "time"]))
-    run["time"] = data["time"]
-    LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} CPU minutes")
-    found = []
-    for entry in line.examine(run, schedule):
-        if not entry["accepted"]:
-            raise ValueError(f"{name}: the launch in band {entry['band']} was refused")
-        rises = np.array(entry["edges"][TAPS - 1])
-        record = {"band": entry["band"], "vc": vc, "zero": entry["zero"], "tap16": rises, "laps": entry["laps"],
-                  "counts": entry["counts"], "whole": entry["whole"]}
-        if entry["laps"] >= LAPS:
-            record["edge128"] = measure.lap_edge(entry["zero"], rises)
-        else:
-            try:
-                record["edge128"] = measure.lap_fit_edge(entry["zero"], rises)
-            except ValueError:
-                raise ValueError(f"{name}: the launch in band {entry['band']} at {vc:.4f} V made {entry['laps']} "
-                                 f"laps at tap 16, too few to fit its 128 tD") from None
-            LOG.append(f"{name}: the launch in band {entry['band']} made {entry['laps']} laps at tap 16; its 128 tD "
-                       f"is the straight fit of its tap 16 rises taken to lap {LAPS}")
-        LOG.append(f"{name}: band {record['band']}: {record['laps']} laps at tap 16, 128 tD "
-                   f"{record['edge128'] * 1e9:.4f} ns")
-        found.append(record)
-    return found, points, seconds
 
 
 def vc_loads(vc_net="vc"):
@@ -409,47 +333,6 @@ def run_table():
             continue
         rows.append((log.parent.name, points, seconds))
     return rows
-
-
-
-# near-lock decks: the points sit this far outside the errors that a step response passes through
-LOCK_MARGIN = 25e-12
-# a first guess of the line's gain near lock; it only places the first near-lock deck
-GAIN_GUESS = 8e-9
-# widest vc span of the two points that bracket the response; the model interpolates straight between them
-LOCK_SPAN = 0.04
-NEAR_LOCK_DECKS = 4
-
-
-def near_lock(band, points, low, high, stepping=(line.TOLERANCE, line.CEILING)):
-    """Decks in the chosen band until two points, at most LOCK_SPAN apart, bracket 128 tD from low to high."""
-    for attempt in range(NEAR_LOCK_DECKS + 1):
-        curve = sorted((vc, delay) for vc, delay, _ in points[band])
-        below = [point for point in curve if point[1] <= low]
-        above = [point for point in curve if point[1] >= high]
-        if below and above and above[0][0] - below[-1][0] <= LOCK_SPAN:
-            return below[-1], above[0]
-        if attempt == NEAR_LOCK_DECKS:
-            break
-        if not above or (below and high - below[-1][1] < above[0][1] - low):
-            goal = high + LOCK_MARGIN
-        else:
-            goal = low - LOCK_MARGIN
-        if len(curve) < 2:
-            vc = curve[0][0] + (goal - curve[0][1]) / GAIN_GUESS
-        else:
-            vc = measure.secant(curve, goal, curve[0][0], LOCK_VC_LIMIT)
-        vc = round(vc, 4)
-        if any(abs(vc - point[0]) < 1e-4 for point in curve):
-            break
-        name = f"line_near{len(curve)}"
-        found, _, _ = line_deck(name, vc, [band], stepping)
-        if found[0]["laps"] < LAPS:
-            raise ValueError(f"{name}: the launch in the chosen band {band} at {vc:.4f} V made {found[0]['laps']} "
-                             f"laps at tap 16, so the loop has no 128th edge there")
-        points[band].append((vc, found[0]["edge128"], found[0]))
-    raise ValueError(f"band {band}: no two points within {LOCK_SPAN * 1e3:.0f} mV bracket 128 tD from "
-                     f"{low * 1e9:.4f} to {high * 1e9:.4f} ns after {NEAR_LOCK_DECKS} decks")
 
 
 if __name__ == "__main__":

@@ -9,9 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cycles import early_window  # noqa: E402
-from model import CORNER, LAPS, LOCK_VC_LIMIT, LOG, PERIOD, TAPS, Launches, loop_cap_run  # noqa: E402
-import line  # noqa: E402
-from modulophase import core_decks, measure, ngspice, pump_decks  # noqa: E402
+from model import CORNER, LAPS, LOCK_VC_LIMIT, LOG, PERIOD, TAPS, loop_cap_run  # noqa: E402
+from modulophase import core_decks, line_decks, measure, ngspice, pump_decks  # noqa: E402
+from modulophase.line_decks import Launches  # noqa: E402
 
 # the specification's settling run with the line and lap counter behavioural, fitted to this
 # run's own line decks at the corner, and every other block of dll_core on transistors
@@ -73,19 +73,19 @@ def settle_line_deck(name, vc, bands, timed=False):
     """A model bench line deck that also keeps the launch chain's inputs, the counter's outputs and single-ended
     levels; returns per launch the line deck record and, for a whole launch, its timing."""
     schedule = Launches(vc, bands)
-    text = line.deck(schedule, schedule.time, line.vtoi_preset(name, vc), *LINE_STEPPING)
+    text = line_decks.deck(schedule, schedule.time, line_decks.vtoi_preset(name, vc), *LINE_STEPPING)
     extra = " ".join(sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(SETTLE_EXTRA.values())))))
     if text.count("\n.save ") != 1:
         raise ValueError("the line deck's save line is not as expected")
     text = text.replace("\n.save ", f"\n.save {extra} ")
-    probes = line.PROBES | SETTLE_EXTRA
+    probes = line_decks.PROBES | SETTLE_EXTRA
     data = ngspice.run(name, text, list(probes.values()), minutes=40)
     points, seconds = ngspice.statistics(name)
     run = dict(zip(probes, [data[key] for key in data if key != "time"]))
     run["time"] = data["time"]
     LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} CPU minutes")
     found = []
-    for entry in line.examine(run, schedule):
+    for entry in line_decks.examine(run, schedule):
         if not entry["accepted"]:
             raise ValueError(f"{name}: the launch in band {entry['band']} was refused")
         rises = np.array(entry["edges"][TAPS - 1])

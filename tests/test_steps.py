@@ -5,9 +5,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import line  # noqa: E402
 import model as blocks  # noqa: E402
-from modulophase import ngspice  # noqa: E402
+from modulophase import line_decks, ngspice  # noqa: E402
 
 
 def analysis(text):
@@ -16,10 +15,10 @@ def analysis(text):
 
 
 def test_line_deck_steps_under_the_charge_tolerance():
-    schedule = line.single_deck(0, line.FAST_VC)
-    text = line.deck(schedule, 40e-9, {"vc": line.FAST_VC})
+    schedule = line_decks.single_deck(0, line_decks.FAST_VC)
+    text = line_decks.deck(schedule, 40e-9, {"vc": line_decks.FAST_VC})
     assert analysis(text) == [".option klu chgtol=1e-17 trtol=0.3", ".tran 5e-13 4.000000e-08 0 5e-11 uic"]
-    tighter = line.deck(schedule, 40e-9, {"vc": line.FAST_VC}, 0.15, 25e-12)
+    tighter = line_decks.deck(schedule, 40e-9, {"vc": line_decks.FAST_VC}, 0.15, 25e-12)
     assert analysis(tighter) == [".option klu chgtol=1e-17 trtol=0.15", ".tran 5e-13 4.000000e-08 0 2.5e-11 uic"]
 
 
