@@ -6,15 +6,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model as blocks  # noqa: E402
-from modulophase import core_decks, line_decks, measure, model, ngspice, pump_decks  # noqa: E402
+from modulophase import block_runs, core_decks, line_decks, measure, model, ngspice, pump_decks  # noqa: E402
+from modulophase.block_runs import early_window  # noqa: E402
+from modulophase.line_decks import CORNER, LAPS, LOG, PERIOD, TAPS  # noqa: E402
 
-PERIOD = blocks.PERIOD
-LAPS = blocks.LAPS
-TAPS = blocks.TAPS
-CORNER = blocks.CORNER
-LOG = blocks.LOG
 # ten periods from the model's lock: four at the period, three after a small step of the period, three after a
 # large one. The line launched after the idle start runs faster for three or four launches (at tt 35 ps from the
 # first to the second and about 22 and 11 ps more), so the steps come after it has warmed
@@ -31,8 +26,6 @@ LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", core_decks.TOLERA
 # the large step's lock lies past the near-lock points; decks aim this far beyond it
 LARGE_MARGIN = 50e-12
 LARGE_DECKS = 2
-# early offsets of the detector's coarse sweep, as the model bench's
-EARLY_OFFSETS = [20e-12, 40e-12, 60e-12, 80e-12, 110e-12, 150e-12, 200e-12, 300e-12, 450e-12]
 # a reference edge rises and falls in this time, as the core deck's pulse source
 REFERENCE_EDGE = 40e-12
 # the feedback and reference paths from the line to the PFD take well under this
@@ -48,25 +41,6 @@ SOURCE = ("laps, power_mw, the codes and the transistor errors come from the who
           "(its charge a pair from its measured table in the LOCKED gear), the vc node's capacitance; "
           "correction_pct is the transistors' own on the small step, step_error_pct the worse of the two steps, "
           "each response taken from its own first error")
-
-
-def early_window():
-    """The lock detector's early threshold, the only flag that the band trials read: a coarse sweep of early
-    offsets, then a finer one around its bracket; the late flag must stay clear."""
-    coarse = [0.0] + [-offset for offset in EARLY_OFFSETS]
-    flags = blocks.detector_run("window_coarse", coarse)
-    if any(late for _, late in flags):
-        raise ValueError("the late flag set on the early side")
-    found = [(offset, early) for offset, (early, _) in zip(coarse, flags)]
-    try:
-        threshold = measure.flag_threshold(*zip(*found))
-    except ValueError as failure:
-        raise ValueError(f"lock detector early flag over 0 to {EARLY_OFFSETS[-1] * 1e12:.0f} ps: {failure}") from None
-    fine = [-(threshold + step) for step in (-5e-12, 0.0, 5e-12)]
-    found += [(offset, early) for offset, (early, _) in zip(fine, blocks.detector_run("window_fine", fine))]
-    threshold = measure.flag_threshold(*zip(*sorted(set(found))))
-    LOG.append(f"lock detector early threshold {threshold * 1e12:.1f} ps")
-    return threshold
 
 
 def band_search(search, window):
@@ -147,7 +121,7 @@ def minutes_by_part():
     parts = {"lines": ("line_",), "detector": ("window",), "pump": ("static", "mismatch", "missing", "charge_table"),
              "vc_node": ("loop_cap", "capacitance"), "core_start": ("loop_start",), "core": ("cycles",)}
     found = {part: 0.0 for part in parts}
-    for name, _, seconds in blocks.run_table():
+    for name, _, seconds in block_runs.run_table():
         part = next((part for part, prefixes in parts.items() if name.startswith(prefixes)), None)
         if part is None:
             raise ValueError(f"run {name} belongs to no part of the bench")
@@ -160,7 +134,7 @@ def main():
     vdd = pump_decks.vdd()
 
     # search and preset levels, detector window
-    presets = blocks.loop_cap_run()
+    presets = block_runs.loop_cap_run()
     levels = {"preset": presets["preset2"][0], "search": presets["search1"][0]}
     window = early_window()
 
@@ -196,13 +170,13 @@ def main():
         return
 
     # the pump's charge a pair at the lock, and the vc node there
-    tables = pump_decks.charge_tables(pump_decks.GEARS, (round(crossing, 4),), blocks.TABLE_ERRORS)
+    tables = pump_decks.charge_tables(pump_decks.GEARS, (round(crossing, 4),), block_runs.TABLE_ERRORS)
     mapping = {
         "period": PERIOD,
         "icp_up": float(np.interp(crossing, currents[:, 0], currents[:, 1])),
         "icp_down": float(np.interp(crossing, currents[:, 0], currents[:, 2])),
-        "capacitance": blocks.capacitance_run(crossing - blocks.CAPACITANCE_STEP / 2,
-                                              crossing + blocks.CAPACITANCE_STEP / 2),
+        "capacitance": block_runs.capacitance_run(crossing - block_runs.CAPACITANCE_STEP / 2,
+                                              crossing + block_runs.CAPACITANCE_STEP / 2),
         "reset_overlap": float(np.interp(crossing, pump_decks.VC_POINTS, overlaps)),
         "static_offset": offset,
         "window": window,
@@ -320,7 +294,8 @@ def main():
     figures["cpu_minutes"] = usage["bench_cpu_minutes"]
     figures["memory_mb"] = usage["bench_memory_mb"]
 
-    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes" for name, count, seconds in blocks.run_table()]
+    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes"
+             for name, count, seconds in block_runs.run_table()]
     (Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / "cycles_runs.log").write_text("\n".join(LOG + table) + "\n")
     print(f"source: {SOURCE.format(corner=CORNER)}")
     for name, value in figures.items():

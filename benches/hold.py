@@ -3,9 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model as blocks  # noqa: E402
-from modulophase import measure, ngspice  # noqa: E402
+from modulophase import block_runs, line_decks, measure, ngspice  # noqa: E402
 
 PERIOD = 8e-9
 LAPS = 8
@@ -40,7 +38,7 @@ def at(label, value, header):
 
 def delay(name, vc, band):
     """128 tD of one launch; a launch that dies before lap 8 gives the loop no 128th edge, so it fails."""
-    found, _, _ = blocks.line_deck(name, vc, [band])
+    found, _, _ = line_decks.line_deck(name, vc, [band])
     if found[0]["laps"] < LAPS:
         raise ValueError(f"{name}: the launch in band {band} at {vc:.3f} V made {found[0]['laps']} laps at tap 16")
     return found[0]["edge128"]
@@ -71,8 +69,8 @@ def main():
 
     # band search here
     at("here", own, header)
-    level = blocks.loop_cap_run()["search1"][0]
-    window = min(blocks.window().values())
+    level = block_runs.loop_cap_run()["search1"][0]
+    window = min(block_runs.window().values())
     band, trials = search(level, window)
     for index, value in trials.items():
         figures[f"trial_band{index}_delay128_ns"] = value * 1e9
@@ -101,4 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    ngspice.bench_main("hold", main, blocks.LOG)
+    ngspice.bench_main("hold", main, line_decks.LOG)

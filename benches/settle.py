@@ -7,11 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cycles import early_window  # noqa: E402
-from model import CORNER, LAPS, LOCK_VC_LIMIT, LOG, PERIOD, TAPS, loop_cap_run  # noqa: E402
 from modulophase import core_decks, line_decks, measure, ngspice, pump_decks  # noqa: E402
-from modulophase.line_decks import Launches  # noqa: E402
+from modulophase.block_runs import early_window, loop_cap_run  # noqa: E402
+from modulophase.line_decks import CORNER, LAPS, LOCK_VC_LIMIT, LOG, PERIOD, TAPS, Launches  # noqa: E402
 
 # the specification's settling run with the line and lap counter behavioural, fitted to this
 # run's own line decks at the corner, and every other block of dll_core on transistors

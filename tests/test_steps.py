@@ -1,12 +1,8 @@
 import re
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import model as blocks  # noqa: E402
-from modulophase import line_decks, ngspice  # noqa: E402
+from modulophase import block_runs, line_decks, ngspice
 
 
 def analysis(text):
@@ -36,9 +32,9 @@ def captured(monkeypatch):
 
 
 @pytest.mark.parametrize("call, ceiling, first", [
-    (lambda: blocks.loop_cap_run(), "1e-10", "1e-11"),
-    (lambda: blocks.capacitance_run(0.45, 0.5), "1e-10", "1e-11"),
-    (lambda: blocks.detector_run("window", [-20e-12, 20e-12]), "5e-11", "5e-12"),
+    (lambda: block_runs.loop_cap_run(), "1e-10", "1e-11"),
+    (lambda: block_runs.capacitance_run(0.45, 0.5), "1e-10", "1e-11"),
+    (lambda: block_runs.detector_run("window", [-20e-12, 20e-12]), "5e-11", "5e-12"),
 ])
 def test_model_decks_step_under_the_charge_tolerance(captured, call, ceiling, first):
     with pytest.raises(Deck) as deck:
