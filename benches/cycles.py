@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -8,31 +7,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from modulophase import block_runs, core_decks, line_decks, measure, model, ngspice, pump_decks  # noqa: E402
 from modulophase.block_runs import early_window  # noqa: E402
+from modulophase.cycles_decks import (LARGE_STEP, LINE_STEPPING, LOCKED_PERIODS, PERIODS,  # noqa: E402
+                                      SMALL_PERIODS, SMALL_STEP, STEPS, band_search, core_periods,
+                                      large_step_points)
 from modulophase.line_decks import CORNER, LAPS, LOG, PERIOD, TAPS  # noqa: E402
 
-# ten periods from the model's lock: four at the period, three after a small step of the period, three after a
-# large one. The line launched after the idle start runs faster for three or four launches (at tt 35 ps from the
-# first to the second and about 22 and 11 ps more), so the steps come after it has warmed
-LOCKED_PERIODS = 4
-SMALL_STEP = 80e-12
-SMALL_PERIODS = 3
-LARGE_STEP = 1e-9
-LARGE_PERIODS = 3
-STEPS = [0.0] * LOCKED_PERIODS + [SMALL_STEP] * SMALL_PERIODS + [SMALL_STEP + LARGE_STEP] * LARGE_PERIODS
-PERIODS = len(STEPS)
-# the line decks run at the core deck's own step settings (core_decks.TOLERANCE under core_decks.CEILING); a deck
-# at half the tolerance checks them (doc/step_settings.rst)
-LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", core_decks.TOLERANCE)), core_decks.CEILING)
-# the large step's lock lies past the near-lock points; decks aim this far beyond it
-LARGE_MARGIN = 50e-12
-LARGE_DECKS = 2
-# a reference edge rises and falls in this time, as the core deck's pulse source
-REFERENCE_EDGE = 40e-12
 # the feedback and reference paths from the line to the PFD take well under this
 PATH_REACH = 1e-9
-CORE_PROBES = {name: core_decks.PROBES[name] for name in
-               ("vc", "feedback", "reference", "launch", "gated", "supply_vcc", "supply_vdd")} | {
-    f"tap{k}": core_decks.PROBES[f"tap{k}"] for k in range(1, TAPS + 1)} | {"fb": "v(xdut.fb)", "ref": "v(xdut.ref)"}
 SOURCE = ("laps, power_mw, the codes and the transistor errors come from the whole core on schematic transistors "
           "(dll_core, corner {corner}); the model errors come from the phase-domain model "
           "(modulophase/model.py, period_steps) on parameters that this run measured from schematic block "
@@ -41,79 +22,6 @@ SOURCE = ("laps, power_mw, the codes and the transistor errors come from the who
           "(its charge a pair from its measured table in the LOCKED gear), the vc node's capacitance; "
           "correction_pct is the transistors' own on the small step, step_error_pct the worse of the two steps, "
           "each response taken from its own first error")
-
-
-def band_search(search, window):
-    """The controller's binary band search, one line deck a trial at the search level, on the detector's
-    early threshold; returns the chosen band and each trial's point by band."""
-    points = {band: [] for band in range(line_decks.BANDS)}
-    trials = {}
-    while True:
-        band, done = measure.band_trial(trials, PERIOD, window)
-        if done:
-            break
-        found, _, _ = line_decks.line_deck(f"line_trial{band}", search, [band], LINE_STEPPING)
-        trials[band] = (found[0]["edge128"], found[0]["laps"] >= LAPS)
-        points[band].append((search, found[0]["edge128"], found[0]))
-    if band is None:
-        raise ValueError("no band is early at the search level: 128 tD " + ", ".join(
-            f"band {key} {value[0] * 1e9:.4f} ns" for key, value in sorted(trials.items())))
-    return band, points
-
-
-def large_step_points(band, points, target):
-    """Decks in the chosen band until a point lies past target, so the model's curve spans the large step."""
-    for attempt in range(LARGE_DECKS + 1):
-        curve = sorted((vc, delay) for vc, delay, _ in points[band])
-        if curve[-1][1] >= target:
-            return
-        if attempt == LARGE_DECKS:
-            break
-        vc = round(measure.secant(curve, target + LARGE_MARGIN, curve[0][0], line_decks.LOCK_VC_LIMIT), 4)
-        if any(abs(vc - point[0]) < 1e-4 for point in curve):
-            break
-        name = f"line_large{attempt}"
-        found, _, _ = line_decks.line_deck(name, vc, [band], LINE_STEPPING)
-        if found[0]["laps"] < LAPS:
-            raise ValueError(f"{name}: the launch in band {band} at {vc:.4f} V made {found[0]['laps']} laps at tap 16")
-        points[band].append((vc, found[0]["edge128"], found[0]))
-    raise ValueError(f"band {band}: no point reaches 128 tD {target * 1e9:.4f} ns after {LARGE_DECKS} decks")
-
-
-def reference_times(first):
-    """Rising edges of the reference: the first at first, then one period of T + step for each step."""
-    return first + np.concatenate([[0.0], np.cumsum(PERIOD + np.array(STEPS))])
-
-
-def reference_source(rises):
-    """The core deck's reference source with its periods stepped, the pulse source's edges and levels."""
-    points = ["0 0"]
-    for rise, following in zip(rises, list(rises[1:]) + [rises[-1] + PERIOD + STEPS[-1]]):
-        fall = rise + (following - rise) / 2
-        points += [f"{rise:.6e} 0", f"{rise + REFERENCE_EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}",
-                   f"{fall + REFERENCE_EDGE:.6e} 0"]
-    return f"vreference reference_source 0 pwl({' '.join(points)})"
-
-
-def core_periods(band, vc):
-    """The whole deck as core_decks.py builds it, in band with vc preset at vc, and the reference stepped as
-    STEPS; returns the waveforms by probe, the vc preset and the reference's rising edges."""
-    start = core_decks.start_vc(vc)
-    first = core_decks.FIRST_REFERENCE
-    rises = reference_times(first)
-    # the last pair's window closes half the median period after its reference edge, which reaches the PFD's
-    # input path a few hundred ps after the source's
-    stop = rises[-1] + np.median(np.diff(rises)) / 2 + 1e-9
-    text = core_decks.core_deck(core_decks.control_levels(band=band, gear=0), first, PERIOD,
-                                core_decks.preset_lines(vc, start, "xdut."), core_decks.saves(CORE_PROBES.values()),
-                                core_decks.analysis(stop))
-    text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", reference_source(rises), text)
-    if count != 1:
-        raise ValueError("the core deck's reference source is not as expected")
-    data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=60, vce=False)
-    wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
-    wave["time"] = data["time"]
-    return wave, start, rises
 
 
 def minutes_by_part():

@@ -1,18 +1,14 @@
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import cycles  # noqa: E402
-import settle  # noqa: E402
+from modulophase import cycles_decks, settle_decks
 
 
 def test_reference_steps_its_period_twice():
-    rises = cycles.reference_times(33e-9)
-    assert rises.size == cycles.PERIODS + 1
+    rises = cycles_decks.reference_times(33e-9)
+    assert rises.size == cycles_decks.PERIODS + 1
     periods = np.diff(rises)
     assert periods[:4] == pytest.approx([8e-9] * 4)
     assert periods[4:7] == pytest.approx([8.08e-9] * 3)
@@ -20,14 +16,14 @@ def test_reference_steps_its_period_twice():
 
 
 def test_reference_source_rises_at_each_edge_and_falls_half_a_period_later():
-    rises = cycles.reference_times(33e-9)
-    text = cycles.reference_source(rises)
+    rises = cycles_decks.reference_times(33e-9)
+    text = cycles_decks.reference_source(rises)
     values = re.search(r"pwl\((.*)\)", text)[1].replace("{vdd}", "1").split()
     time, level = np.array(values[0::2], dtype=float), np.array(values[1::2], dtype=float)
     assert np.all(np.diff(time) > 0)
     up = time[1:][(level[1:] == 1) & (level[:-1] == 0)]
     down = time[1:][(level[1:] == 0) & (level[:-1] == 1)]
-    assert up - cycles.REFERENCE_EDGE == pytest.approx(rises)
+    assert up - cycles_decks.REFERENCE_EDGE == pytest.approx(rises)
     assert down[8] - up[8] == pytest.approx(9.08e-9 / 2)
 
 
@@ -35,8 +31,8 @@ def test_settle_cell_parameters_are_the_fixture_parameters():
     timing = {"cell": 62.5e-12, "tap16": (2.2, 2.5, 30e-12), "launch": (2.21, 2.49, 35e-12),
               "counter": (2.15, 2.45, 40e-12), "arm": (0.0, 1.19, 50e-12), "skip": 6.2, "main": 7.2, "zero": 7.5,
               "width": 8.1, "latch": 7.0, "fb_delay": 150e-12, "arm_delay": 200e-12, "accept_delay": 300e-12}
-    line, counter = settle.cell_parameters(np.array([2e-9, 8e-9, 3e-9]), (0.4, 0.6), timing, 2.5, 1.2)
-    text = settle.CELLS.read_text()
+    line, counter = settle_decks.cell_parameters(np.array([2e-9, 8e-9, 3e-9]), (0.4, 0.6), timing, 2.5, 1.2)
+    text = settle_decks.CELLS.read_text()
     for name, given in (("settle_line", line), ("settle_lap_counter", counter)):
         header = re.search(rf"(?ms)^\.subckt {name} (.*?)\n(?!\+)", text)[1]
         declared = set(re.findall(r"(\w+)=", header))
