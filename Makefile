@@ -31,8 +31,8 @@ crossings: setup
 
 # the settling run with the line and lap counter behavioural, at one corner, outside CI (over 30 CPU minutes)
 settle: setup
-	MODEL_BENCH=settle signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) settle --corner $(CORNER)
 
 # ten periods of the whole transistor deck from lock with two steps, at one corner, outside CI (over 30 CPU minutes)
 cycles: setup
-	MODEL_BENCH=cycles signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) cycles --corner $(CORNER)

@@ -1,4 +1,3 @@
-import importlib
 import json
 import os
 import sys
@@ -155,10 +154,4 @@ def band_curves(points, search_level):
 
 
 if __name__ == "__main__":
-    # the ten periods and the settling run are left out of CI, since each takes over 30 CPU minutes a corner;
-    # make cycles and make settle reach them through this bench's configuration
-    BENCH = os.environ.get("MODEL_BENCH", "model")
-    if BENCH not in ("model", "cycles", "settle"):
-        sys.exit(f"unknown bench {BENCH}")
-    SCRIPT = sys.modules[__name__] if BENCH == "model" else importlib.import_module(BENCH)
-    ngspice.bench_main(BENCH, SCRIPT.main, SCRIPT.LOG)
+    ngspice.bench_main("model", main, LOG)
