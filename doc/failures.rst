@@ -488,8 +488,8 @@ Loop gain on transistors
 Loop capacitor units left at zero in the start
    The first loop run in the acquisition gear started with vc 0.50 V where 0.548 V was asked, and its first
    error was -386.7 ps (loop bench at tt, signoff sim of a23a8ab with seven capacitor units).
-   loop.preset_lines set the inner plates of units 1 to 4 only, so the three new units started at 0 V and
-   took their share of vc's charge when the run began. The units are now read from loop_cap's netlist.
+   The loop deck's preset_lines set the inner plates of units 1 to 4 only, so the three new units started at
+   0 V and took their share of vc's charge when the run began. The units are now read from loop_cap's netlist.
    With every unit preset the start deck holds vc at 0.548 V at 30 ns (vtoi, pump and loop_cap alone, tt).
 
 Loop capacitor sized on a raised gain
@@ -547,7 +547,8 @@ Settle from a stored state
    device-internal node with .ic, and with every terminal preset and the npn13G2 inner nodes at zero, the
    self-heating received NaN at the first time point. A .nodeset of the stored state with vc held by .ic
    found no operating point in 10 minutes. The settle with a 50 ps step ceiling also stopped at 0.43 ns of
-   the 0.5 ns supply ramp (a 3 ns ramp passed at 100 ps). The cycles bench keeps loop.py's 30 ns settle.
+   the 0.5 ns supply ramp (a 3 ns ramp passed at 100 ps). The cycles bench keeps the loop bench's 30 ns
+   settle.
 
 Settling run cost
    Open: the settle bench's run (line and lap counter behavioural, every other block on transistors) passed

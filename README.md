@@ -170,8 +170,8 @@ packages in `requirements.txt` (cocotb among them), which both commands install.
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, and the top `dll_core.spice` |
-| `benches/` | the command benches (`line.py`, `pump.py`, `loop.py`, `model.py`, `hold.py`, `restart.py`, `cycles.py`, `settle.py`, `logic.py` with its cocotb cases and reset test, `crossings.py`); `benches/fixtures/` holds behavioural stand-ins used only by benches, among them the settling run's line and lap counter |
-| `modulophase/` | the measurement code (`measure.py`), the phase-domain model (`model.py`) and the ngspice runner |
+| `benches/` | the command benches (`line.py`, `pump.py`, `loop.py`, `model.py`, `hold.py`, `restart.py`, `cycles.py`, `settle.py`, `logic.py` with its cocotb cases and reset test, `crossings.py`), each a main on the deck modules in `modulophase/`, none importing another; `benches/fixtures/` holds behavioural stand-ins used only by benches, among them the settling run's line and lap counter |
+| `modulophase/` | the measurement code (`measure.py`), the phase-domain model (`model.py`), the ngspice runner (`ngspice.py`) and the benches' decks: the line's schedule, deck text and launch examination with the line decks of the model, hold, cycles and settle benches (`line_decks.py`), the whole-core deck of the loop and restart benches (`core_decks.py`), the pump's chains, static points, charge tables, mismatch and missing reference (`pump_decks.py`), the loop capacitor, capacitance and lock detector runs and the band searches (`block_runs.py`), the cycles bench's band trials and stepped core deck (`cycles_decks.py`), and the settle bench's line decks, fit parameters and behavioural core (`settle_decks.py`) |
 | `rtl/` | the control logic, `dll_ctrl.sv` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `doc/` | datasheet, design review, design failures, step settings, crossings, plots and their generator |
