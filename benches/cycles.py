@@ -1,51 +1,19 @@
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
-import model as blocks  # noqa: E402
-import pump  # noqa: E402
-from modulophase import measure, model, ngspice  # noqa: E402
+from modulophase import block_runs, core_decks, line_decks, measure, model, ngspice, pump_decks  # noqa: E402
+from modulophase.block_runs import early_window  # noqa: E402
+from modulophase.cycles_decks import (LARGE_STEP, LINE_STEPPING, LOCKED_PERIODS, PERIODS,  # noqa: E402
+                                      SMALL_PERIODS, SMALL_STEP, STEPS, band_search, core_periods,
+                                      large_step_points)
+from modulophase.line_decks import CORNER, LAPS, LOG, PERIOD, TAPS  # noqa: E402
 
-PERIOD = blocks.PERIOD
-LAPS = blocks.LAPS
-TAPS = blocks.TAPS
-CORNER = blocks.CORNER
-LOG = blocks.LOG
-# ten periods from the model's lock: four at the period, three after a small step of the period, three after a
-# large one. The line launched after the idle start runs faster for three or four launches (at tt 35 ps from the
-# first to the second and about 22 and 11 ps more), so the steps come after it has warmed
-LOCKED_PERIODS = 4
-# the first period is this much longer: at ss the lap counter's accept after the first launch's lap 7 came too late
-# for the second launch, from a start 10 ps early, and the line stayed empty for a period
-FIRST_STEP = 250e-12
-SMALL_STEP = 80e-12
-SMALL_PERIODS = 3
-LARGE_STEP = 1e-9
-LARGE_PERIODS = 3
-STEPS = [FIRST_STEP] + [0.0] * (LOCKED_PERIODS - 1) + [SMALL_STEP] * SMALL_PERIODS + [SMALL_STEP + LARGE_STEP] * LARGE_PERIODS
-PERIODS = len(STEPS)
-# the line decks run at the core deck's own step settings (loop.TOLERANCE under loop.CEILING); a deck at half
-# the tolerance checks them (doc/step_settings.rst)
-LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", loop.TOLERANCE)), loop.CEILING)
-# the large step's lock lies past the near-lock points; decks aim this far beyond it, since the line's gain falls
-# with vc and at ff a first deck aimed 50 ps beyond fell short
-LARGE_MARGIN = 150e-12
-LARGE_DECKS = 2
-# early offsets of the detector's coarse sweep, as the model bench's
-EARLY_OFFSETS = [20e-12, 40e-12, 60e-12, 80e-12, 110e-12, 150e-12, 200e-12, 300e-12, 450e-12]
-# a reference edge rises and falls in this time, as the core deck's pulse source
-REFERENCE_EDGE = 40e-12
 # the feedback and reference paths from the line to the PFD take well under this
 PATH_REACH = 1e-9
-CORE_PROBES = {name: loop.PROBES[name] for name in
-               ("vc", "feedback", "reference", "launch", "gated", "supply_vcc", "supply_vdd")} | {
-    f"tap{k}": loop.PROBES[f"tap{k}"] for k in range(1, TAPS + 1)} | {"fb": "v(xdut.fb)", "ref": "v(xdut.ref)"}
 SOURCE = ("laps, power_mw, the codes and the transistor errors come from the whole core on schematic transistors "
           "(dll_core, corner {corner}); the model errors come from the phase-domain model "
           "(modulophase/model.py, period_steps) on parameters that this run measured from schematic block "
@@ -56,103 +24,12 @@ SOURCE = ("laps, power_mw, the codes and the transistor errors come from the who
           "each response taken from its own first error")
 
 
-def early_window():
-    """The lock detector's early threshold, the only flag that the band trials read: a coarse sweep of early
-    offsets, then a finer one around its bracket; the late flag must stay clear."""
-    coarse = [0.0] + [-offset for offset in EARLY_OFFSETS]
-    flags = blocks.detector_run("window_coarse", coarse)
-    if any(late for _, late in flags):
-        raise ValueError("the late flag set on the early side")
-    found = [(offset, early) for offset, (early, _) in zip(coarse, flags)]
-    try:
-        threshold = measure.flag_threshold(*zip(*found))
-    except ValueError as failure:
-        raise ValueError(f"lock detector early flag over 0 to {EARLY_OFFSETS[-1] * 1e12:.0f} ps: {failure}") from None
-    fine = [-(threshold + step) for step in (-5e-12, 0.0, 5e-12)]
-    found += [(offset, early) for offset, (early, _) in zip(fine, blocks.detector_run("window_fine", fine))]
-    threshold = measure.flag_threshold(*zip(*sorted(set(found))))
-    LOG.append(f"lock detector early threshold {threshold * 1e12:.1f} ps")
-    return threshold
-
-
-def band_search(search, window):
-    """The controller's binary band search, one line deck a trial at the search level, on the detector's
-    early threshold; returns the chosen band and each trial's point by band."""
-    points = {band: [] for band in range(blocks.BANDS)}
-    trials = {}
-    while True:
-        band, done = measure.band_trial(trials, PERIOD, window)
-        if done:
-            break
-        found, _, _ = blocks.line_deck(f"line_trial{band}", search, [band], LINE_STEPPING)
-        trials[band] = (found[0]["edge128"], found[0]["laps"] >= LAPS)
-        points[band].append((search, found[0]["edge128"], found[0]))
-    if band is None:
-        raise ValueError("no band is early at the search level: 128 tD " + ", ".join(
-            f"band {key} {value[0] * 1e9:.4f} ns" for key, value in sorted(trials.items())))
-    return band, points
-
-
-def large_step_points(band, points, target):
-    """Decks in the chosen band until a point lies past target, so the model's curve spans the large step."""
-    for attempt in range(LARGE_DECKS + 1):
-        curve = sorted((vc, delay) for vc, delay, _ in points[band])
-        if curve[-1][1] >= target:
-            return
-        if attempt == LARGE_DECKS:
-            break
-        vc = round(measure.secant(curve, target + LARGE_MARGIN, curve[0][0], blocks.LOCK_VC_LIMIT), 4)
-        if any(abs(vc - point[0]) < 1e-4 for point in curve):
-            break
-        name = f"line_large{attempt}"
-        found, _, _ = blocks.line_deck(name, vc, [band], LINE_STEPPING)
-        if found[0]["laps"] < LAPS:
-            raise ValueError(f"{name}: the launch in band {band} at {vc:.4f} V made {found[0]['laps']} laps at tap 16")
-        points[band].append((vc, found[0]["edge128"], found[0]))
-    raise ValueError(f"band {band}: no point reaches 128 tD {target * 1e9:.4f} ns after {LARGE_DECKS} decks")
-
-
-def reference_times(first):
-    """Rising edges of the reference: the first at first, then one period of T + step for each step."""
-    return first + np.concatenate([[0.0], np.cumsum(PERIOD + np.array(STEPS))])
-
-
-def reference_source(rises):
-    """The core deck's reference source with its periods stepped, the pulse source's edges and levels."""
-    points = ["0 0"]
-    for rise, following in zip(rises, list(rises[1:]) + [rises[-1] + PERIOD + STEPS[-1]]):
-        fall = rise + (following - rise) / 2
-        points += [f"{rise:.6e} 0", f"{rise + REFERENCE_EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}",
-                   f"{fall + REFERENCE_EDGE:.6e} 0"]
-    return f"vreference reference_source 0 pwl({' '.join(points)})"
-
-
-def core_periods(band, vc):
-    """The whole deck as loop.py builds it, in band with vc preset at vc, and the reference stepped as
-    STEPS; returns the waveforms by probe, the vc preset and the reference's rising edges."""
-    start = loop.start_vc(vc)
-    first = loop.FIRST_REFERENCE
-    rises = reference_times(first)
-    # the last pair's window closes half the median period after its reference edge, which reaches the PFD's
-    # input path a few hundred ps after the source's
-    stop = rises[-1] + np.median(np.diff(rises)) / 2 + 1e-9
-    text = loop.core_deck(loop.control_levels(band=band, gear=0), first, PERIOD, loop.preset_lines(vc, start, "xdut."),
-                          loop.saves(CORE_PROBES.values()), loop.analysis(stop))
-    text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", reference_source(rises), text)
-    if count != 1:
-        raise ValueError("the core deck's reference source is not as expected")
-    data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=60, vce=False)
-    wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
-    wave["time"] = data["time"]
-    return wave, start, rises
-
-
 def minutes_by_part():
     """CPU minutes of this bench's transients by part, from each run's log."""
     parts = {"lines": ("line_",), "detector": ("window",), "pump": ("static", "mismatch", "missing", "charge_table"),
              "vc_node": ("loop_cap", "capacitance"), "core_start": ("loop_start",), "core": ("cycles",)}
     found = {part: 0.0 for part in parts}
-    for name, _, seconds in blocks.run_table():
+    for name, _, seconds in block_runs.run_table():
         part = next((part for part, prefixes in parts.items() if name.startswith(prefixes)), None)
         if part is None:
             raise ValueError(f"run {name} belongs to no part of the bench")
@@ -162,10 +39,10 @@ def minutes_by_part():
 
 def main():
     figures = {}
-    vdd = pump.vdd()
+    vdd = pump_decks.vdd()
 
     # search and preset levels, detector window
-    presets = blocks.loop_cap_run()
+    presets = block_runs.loop_cap_run()
     levels = {"preset": presets["preset2"][0], "search": presets["search1"][0]}
     window = early_window()
 
@@ -174,20 +51,20 @@ def main():
     band, points = band_search(search, window)
 
     # the pump over the range, read at the lock
-    zeros, overlaps, _ = pump.static_points()
-    currents = np.array(pump.mismatch())
-    missing_step, _, _, _ = pump.missing_reference()
-    static = lambda vc: float(np.interp(vc, pump.VC_POINTS, zeros))
+    zeros, overlaps, _ = pump_decks.static_points()
+    currents = np.array(pump_decks.mismatch())
+    missing_step, _, _, _ = pump_decks.missing_reference()
+    static = lambda vc: float(np.interp(vc, pump_decks.VC_POINTS, zeros))
 
     # the chosen band from the lock to the lock of the small step, then past the large step's lock
-    guess = search + (PERIOD - points[band][0][1]) / blocks.GAIN_GUESS
+    guess = search + (PERIOD - points[band][0][1]) / line_decks.GAIN_GUESS
     offset = static(guess)
-    blocks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
+    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
     curve = [(vc, delay) for vc, delay, _ in points[band]]
     low, high = measure.bracket(curve, PERIOD + offset)
     crossing = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD + offset)
     offset = static(crossing)
-    blocks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
+    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
     large_step_points(band, points, PERIOD + offset + SMALL_STEP + LARGE_STEP)
     curve = sorted((vc, delay) for vc, delay, _ in points[band])
     if os.environ.get("CYCLES_STOP") == "lines":
@@ -201,14 +78,14 @@ def main():
         return
 
     # the pump's charge a pair at the lock, and the vc node there
-    tables = pump.charge_tables(pump.GEARS, (round(crossing, 4),), blocks.TABLE_ERRORS)
+    tables = pump_decks.charge_tables(pump_decks.GEARS, (round(crossing, 4),), block_runs.TABLE_ERRORS)
     mapping = {
         "period": PERIOD,
         "icp_up": float(np.interp(crossing, currents[:, 0], currents[:, 1])),
         "icp_down": float(np.interp(crossing, currents[:, 0], currents[:, 2])),
-        "capacitance": blocks.capacitance_run(crossing - blocks.CAPACITANCE_STEP / 2,
-                                              crossing + blocks.CAPACITANCE_STEP / 2),
-        "reset_overlap": float(np.interp(crossing, pump.VC_POINTS, overlaps)),
+        "capacitance": block_runs.capacitance_run(crossing - block_runs.CAPACITANCE_STEP / 2,
+                                              crossing + block_runs.CAPACITANCE_STEP / 2),
+        "reset_overlap": float(np.interp(crossing, pump_decks.VC_POINTS, overlaps)),
         "static_offset": offset,
         "window": window,
         "preset_level": levels["preset"],
@@ -220,7 +97,7 @@ def main():
     }
     chosen = model.Curve.from_mapping({"vc": [vc for vc, _ in curve], "delay": [delay for _, delay in curve]}, band)
     # only the chosen band is measured beyond its trial; the step runs in it alone
-    bands = tuple(chosen if index == band else None for index in range(blocks.BANDS))
+    bands = tuple(chosen if index == band else None for index in range(line_decks.BANDS))
     parameters = model.Parameters(bands=bands, source=SOURCE.format(corner=CORNER), **mapping)
     lock = model.lock_point(parameters, band)
     block_minutes = ngspice.usage()["bench_cpu_minutes"]
@@ -229,18 +106,18 @@ def main():
     wave, start, rises = core_periods(band, lock)
     time = wave["time"]
     first = rises[0]
-    references = loop.edges(time, wave["reference"], first)
-    feedbacks = loop.edges(time, wave["feedback"], first)
+    references = core_decks.edges(time, wave["reference"], first)
+    feedbacks = core_decks.edges(time, wave["feedback"], first)
     paired, errors = measure.pair_edges(references, feedbacks, end=time[-1])
     if errors.size != PERIODS:
         raise ValueError(f"{errors.size} paired edges, not {PERIODS}")
-    launches = loop.edges(time, wave["launch"], first - PERIOD / 4)
+    launches = core_decks.edges(time, wave["launch"], first - PERIOD / 4)
     if launches.size < PERIODS + 1:
         raise ValueError(f"{launches.size} launches, not {PERIODS + 1}")
     launches = launches[:PERIODS + 1]
     if np.any(np.abs(np.diff(launches) - np.diff(rises)) > PERIOD / 8):
         raise ValueError("the launches do not follow the stepped reference")
-    taps = [loop.edges(time, wave[f"tap{k}"], first) for k in range(1, TAPS + 1)]
+    taps = [core_decks.edges(time, wave[f"tap{k}"], first) for k in range(1, TAPS + 1)]
     laps = measure.lap_counts(launches, taps[TAPS - 1], 8 * PERIOD / 128)
     supplies = [(wave["supply_vcc"], float(os.environ.get("SIGNOFF_VCC", "2.5"))),
                 (wave["supply_vdd"], float(os.environ.get("SIGNOFF_VDD", "1.2")))]
@@ -325,7 +202,8 @@ def main():
     figures["cpu_minutes"] = usage["bench_cpu_minutes"]
     figures["memory_mb"] = usage["bench_memory_mb"]
 
-    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes" for name, count, seconds in blocks.run_table()]
+    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes"
+             for name, count, seconds in block_runs.run_table()]
     (Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / "cycles_runs.log").write_text("\n".join(LOG + table) + "\n")
     print(f"source: {SOURCE.format(corner=CORNER)}")
     for name, value in figures.items():
