@@ -588,3 +588,29 @@ Supply meters in the loop deck
    branch current to its convergence tolerance, which a meter of nA to uA may never meet; that is a guess,
    not tested. The loop bench runs the core without meters; each block's current is still to be measured,
    by meters on the blocks of more than about 30 uA or a run of its own.
+
+Second launch refused at ss
+   The cycles bench at ss (signoff sim of 64443a6 with the bench configured) started the whole deck at the
+   model's lock, and its first paired error was -10 ps. The launch one period after the first was refused:
+   tap 16 rose eight times from the first launch and not at all from the second, the third was accepted, and
+   the bench stopped on a reference edge with no feedback edge. Lap 7's trailing edge came 467 ps before the
+   second launch, and 469 ps before the fourth, which was accepted, so the lap counter's accept after its
+   first laps from the idle start is slower than later. Fix in the bench: the first reference period is
+   250 ps longer, so the second launch comes later against the first launch's lap 7. Open in the product: a
+   launch near the lock vc after the line has idled, as on the return of the reference after HOLD, may meet
+   the same case at ss; that case has not been run.
+
+Settling run at ss
+   The settle bench at ss removed about 2 % of its error a period at first, and its 34 periods went from
+   -112.0 to -33.0 ps (settled 39.8 ps, signoff sim of 64443a6). The LOCKED gear's beta there is 0.035 (model
+   bench), a third of tt's. Fix: 50 periods at ss, where the run settled to 14.4 ps with its last period
+   still moving 1.12 ps (signoff sim of 5ec2bf6, 31.8 CPU minutes); the project's row ``settle_settling``
+   holds that change to 1 ps and is missed at ss. The lasting fix is a LOCKED bandwidth that holds over the
+   corners.
+
+Cycles run cost at ff
+   Open: at ff the cycles bench's six line decks took 25.3 CPU minutes (2.9 to 5.5 a deck, two of them
+   for the large step, since the first, aimed 50 ps past the large step's lock, fell short), its other block decks
+   5.5, and its core deck had not finished when the run reached its 75-minute limit on a
+   machine running ten simulations on eight cores (signoff sim of 64443a6). The large-step deck now aims
+   150 ps past its lock.

@@ -14,10 +14,14 @@ chgtol 1e-17 C, a relative tolerance (trtol) and a ceiling for the idle stretche
      - trtol
      - ceiling
      - note
-   * - line bench; the model and hold benches' line decks
+   * - line bench
      - 0.3
      - 50 ps
      - the model's line decks used trtol 0.1 under 25 ps with the default chgtol, up to 3.2 ps off
+   * - model and hold benches' line decks
+     - 3
+     - 50 ps
+     - the whole core deck's setting, as the cycles and settle benches' line decks
    * - model bench: loop capacitor and capacitance decks
      - 0.3
      - 100 ps
@@ -103,6 +107,13 @@ only roughly comparable between rows.
      - 155; 183; 177; 178
      - every tap 16 rise within 0.52 ps of trtol 1.5 (3,648; 3,749; 4,089; 4,177 points), 128 tD within
        0.37 ps; laps equal. trtol 1.5 cost 8 to 21 % more CPU seconds
+   * - model, whole bench (search deck of four bands, preset and lock decks, tt)
+     - trtol 3, 50 ps
+     - 16,397 in the line decks
+     - 978
+     - against trtol 1.5 (21,073 points, 1,187 CPU s): each band's 128 tD at the search level within 0.51 ps,
+       lock vc within 0.07 mV, LOCKED bandwidth 2.1688 against 2.1686 MHz, lock time 1032 ns in both; the
+       bench took 24.9 against 28.4 CPU minutes beside ten other runs (signoff sim of bc989ed)
    * - settle, settling run from +115 ps (tt, band 3, vc 0.5483 V, the fit of the bench's own line decks),
        four periods
      - trtol 0.3, 10 ps, Sparse 1.3
