@@ -29,10 +29,10 @@ plots: setup
 crossings: setup
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
-# the settling run with the line and lap counter behavioural, at one corner, outside CI (over 30 CPU minutes)
+# the settling run with the line and lap counter behavioural, at one corner
 settle: setup
 	signoff sim $(CONFIG) settle --corner $(CORNER)
 
-# ten periods of the whole transistor deck from lock with two steps, at one corner, outside CI (over 30 CPU minutes)
+# ten periods of the whole transistor deck from lock with two steps, at one corner
 cycles: setup
 	signoff sim $(CONFIG) cycles --corner $(CORNER)
