@@ -589,16 +589,17 @@ Supply meters in the loop deck
    not tested. The loop bench runs the core without meters; each block's current is still to be measured,
    by meters on the blocks of more than about 30 uA or a run of its own.
 
-Second launch refused at ss
-   The cycles bench at ss (signoff sim of 64443a6 with the bench configured) started the whole deck at the
-   model's lock, and its first paired error was -10 ps. The launch one period after the first was refused:
-   tap 16 rose eight times from the first launch and not at all from the second, the third was accepted, and
-   the bench stopped on a reference edge with no feedback edge. Lap 7's trailing edge came 467 ps before the
-   second launch, and 469 ps before the fourth, which was accepted, so the lap counter's accept after its
-   first laps from the idle start is slower than later. Fix in the bench: the first reference period is
-   250 ps longer, so the second launch comes later against the first launch's lap 7. Open in the product: a
-   launch near the lock vc after the line has idled, as on the return of the reference after HOLD, may meet
-   the same case at ss; that case has not been run.
+Launch refused near the lock at ss
+   Open: in the cycles bench at ss (signoff sim of 64443a6 with the bench configured), started at the
+   model's lock with a first paired error of -10 ps, the second launch was refused: tap 16 rose eight times
+   from the first launch and not at all from the second, and the bench stopped on a reference edge with no
+   feedback edge. With the first reference period 250 ps longer (signoff sim of 5ec2bf6) the second launch
+   was accepted and the third refused. Near the lock lap 7 leaves tap 16 only 16 tD less its width before
+   the next launch, 456 to 469 ps at ss, and the lap counter clears L1 about 456 ps after that trailing edge
+   (the settle bench's fit at ss), so accept has no margin: launches with 459 and 467 ps were refused,
+   launches with 456 and 469 ps accepted. The bench's first period is back at T. The fix belongs in the
+   lap counter: a clear of L1 taken from a leading edge, as the plan asks of the lap codes, or a faster
+   clear path at ss.
 
 Settling run at ss
    The settle bench at ss removed about 2 % of its error a period at first, and its 34 periods went from

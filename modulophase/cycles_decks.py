@@ -10,14 +10,11 @@ from modulophase.line_decks import LAPS, PERIOD, TAPS
 # large one. The line launched after the idle start runs faster for three or four launches (at tt 35 ps from the
 # first to the second and about 22 and 11 ps more), so the steps come after it has warmed
 LOCKED_PERIODS = 4
-# the first period is this much longer: at ss the lap counter's accept after the first launch's lap 7 came too late
-# for the second launch, from a start 10 ps early, and the line stayed empty for a period
-FIRST_STEP = 250e-12
 SMALL_STEP = 80e-12
 SMALL_PERIODS = 3
 LARGE_STEP = 1e-9
 LARGE_PERIODS = 3
-STEPS = [FIRST_STEP] + [0.0] * (LOCKED_PERIODS - 1) + [SMALL_STEP] * SMALL_PERIODS + [SMALL_STEP + LARGE_STEP] * LARGE_PERIODS
+STEPS = [0.0] * LOCKED_PERIODS + [SMALL_STEP] * SMALL_PERIODS + [SMALL_STEP + LARGE_STEP] * LARGE_PERIODS
 PERIODS = len(STEPS)
 # the line decks run at the core deck's own step settings (core_decks.TOLERANCE under core_decks.CEILING); a deck
 # at half the tolerance checks them (doc/step_settings.rst)

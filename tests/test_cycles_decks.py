@@ -10,7 +10,7 @@ def test_reference_steps_its_period_twice():
     rises = cycles_decks.reference_times(33e-9)
     assert rises.size == cycles_decks.PERIODS + 1
     periods = np.diff(rises)
-    assert periods[:4] == pytest.approx([8.25e-9] + [8e-9] * 3)
+    assert periods[:4] == pytest.approx([8e-9] * 4)
     assert periods[4:7] == pytest.approx([8.08e-9] * 3)
     assert periods[7:] == pytest.approx([9.08e-9] * 3)
 
