@@ -276,11 +276,11 @@ state of each finding in this version.
      - DNL and INL at the selector's 128 codes from the whole deck's last locked period, wrap included; s
        split into the pump's zero and the difference of the feedback and reference paths; the per-slice
        trim takes it out later.
-     - The cycles bench prints them (``measure.code_edges``, ``measure.offset_split``, with tests) and runs
-       outside CI (make cycles). Its run at tt before this version's loop capacitor gave code DNL 0.865 and
-       INL 0.942 LSB with s = -27.2 ps (pump zero -1.0 ps, paths -31.0 ps) while the line was still speeding
-       up after its idle start, so not a settled lock (pending ``code_dnl``). The loop bench prints
-       ``wrap_step_ps`` from gated_main at tt.
+     - The cycles bench prints them (``measure.code_edges``, ``measure.offset_split``, with tests) in CI at
+       every corner, held by the stretch rows ``code_dnl`` and ``code_inl``. At tt (signoff sim of 64443a6)
+       they gave 0.90 and 0.97 LSB with s = -29.2 ps while the line was still warming after its idle start,
+       so not a settled lock; at ss the bench stops on a refused launch (Design failures, Launch refused
+       near the lock at ss). The loop bench prints ``wrap_step_ps`` from gated_main at tt.
    * - C2
      - A launch that dies in ACQUIRE after arming the phase detector relaunches every 300 ns for ever:
        each relaunch cleared the ACQUIRE timer.
@@ -302,8 +302,9 @@ state of each finding in this version.
        (``model.ChargeTable``, with tests); the loop capacitor has seven units, 8.98 pF on vc, for beta 0.10
        at tt (0.103 in CI's run of 94cc0b2). The gap was the line's warm-up after its idle start and the pump's charge, which is not linear
        in the error (Design failures, Loop gain on transistors). K still comes from single launches in CI.
-     - Model bench in CI (beta and bandwidth in both gears at every corner, README); the cycles bench's
-       agreement on an 80 ps and a 1 ns step runs outside CI (pending ``model_agreement``,
+     - Model bench in CI (beta and bandwidth in both gears at every corner, README); the cycles bench in CI
+       at every corner compares the model with the transistors on an 80 ps and a 1 ns step: within 1.23 %
+       of the step at tt (signoff sim of 64443a6), not measured at ss (pending ``model_agreement``,
        ``line_running_figures``).
    * - C4
      - The line's figures come from one launch after 30 ns of idle at band 0, 0.575 V, where the loop never
@@ -364,7 +365,7 @@ state of each finding in this version.
      - The pump bench's charge tables: errors of 10 ps to 4 ns late and to 3 ns early (the up guard at ff
        stops earlier, Design failures, Up guard at ff), at 0.35, 0.55 and 0.85 V, in both gears; the model
        bench takes its own at the search level and the lock vc.
-     - Pump and model benches in CI at every corner; the cycles bench's 1 ns step (outside CI).
+     - Pump and model benches in CI at every corner; the cycles bench's 1 ns step, in CI at every corner.
    * - G4
      - The gear alone does not make the typical loop cheaper.
      - moderate

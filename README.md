@@ -98,7 +98,9 @@ bench fails when its first error is under 100 ps.
 The model bench measures, at its corner, the loop capacitor's preset and search levels, the lock
 detector's window, each band's 128 tD at the search level and the chosen band's curve to the lock, the
 pump's currents, reset overlap, static offset and charge tables, and the vc node's capacitance, then runs
-the model. At ss the search picks band 0 and beta is 0.035, and the lock time is 1360 ns.
+the model. Its line decks, like those of the hold, cycles and settle benches, run at the whole core deck's
+step settings (trtol 3 under 50 ps). At ss the search picks band 0 and beta is 0.035, and the lock time is
+1360 ns.
 
 The logic bench runs the Icarus reset test and 25 cocotb cases that close dll_ctrl's loops around the
 model, with parameter sets typed from the schematic runs of dae5d1f and the plan's gear ratio of 1.4
@@ -112,12 +114,18 @@ temperature range. The restart bench restarts the whole transistor deck from lin
 the slow end of band 3 and checks that the phase detector pairs each 128th edge with the reference edge
 after its own launch.
 
-The settle bench (`make settle`, benches/settle.py) is the specification's settling run with the line and
-lap counter behavioural, fitted to its own line decks at the corner, and every other block of the core on
-transistors, in the LOCKED gear. The cycles bench (`make cycles`, benches/cycles.py) runs the whole
-transistor deck from the model's lock: four periods at T, then an 80 ps and a 1 ns period step, with the
-model's response on the same run's block figures, and prints DNL and INL at the selector's 128 codes. Both
-run outside CI, since each took over 30 CPU minutes a corner (pending `lock_settle`, `lock_transistors`).
+The settle bench (`benches/settle.py`) is the specification's settling run with the line and lap counter
+behavioural, fitted to its own line decks at the corner, and every other block of the core on transistors,
+in the LOCKED gear, from about 112 ps early: 34 periods at tt and ff, and 50 at ss, where the LOCKED gear
+removes about a third as much of the error a period. The project's row `settle_settling` holds its last
+period's change to 1 ps. The cycles bench (`benches/cycles.py`) runs the whole transistor deck from the
+model's lock: four periods at T, then an 80 ps and a 1 ns period step, with the model's response on the same
+run's block figures, and prints DNL and INL at the selector's 128 codes (stretch rows `code_dnl` and
+`code_inl`). Both run in CI at every corner. In the four periods at T the line still warms after its idle
+start (at tt the paired errors run 1.7, -33.7, -52.9 and -60.7 ps), so the codes' DNL and the step
+responses are not yet those of a settled lock. At ss the cycles bench stops where a launch near the lock is
+refused (Design failures, Launch refused near the lock at ss), and at ff it takes over the 45 CPU minutes
+that a run may take (pending `cycles_run_cost`).
 
 `doc/cold_start.png` is the model's cold start on the logic bench's tt parameter set (`tests/cases/`), vc and
 the 128th edge's error from reset release with the controller's states marked; its generator is
@@ -128,9 +136,8 @@ the 128th edge's error from reset release with the controller's states marked; i
 crossing.
 
 The rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its
-best figure and reason. The line's figures on launches one period apart in CI, the cycles and settle
-benches in CI, DNL at the selector's codes, the selector's retimed lap codes and code-change bench, the
-drawn line, the logic flow and the four planted faults are not built yet.
+best figure and reason. The line's figures on launches one period apart in CI, the selector's retimed lap
+codes and code-change bench, the drawn line, the logic flow and the four planted faults are not built yet.
 
 Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 94cc0b2,
 which starts the loop run first. The loop run is within its 80 CPU minutes by the bench's own count
@@ -161,7 +168,7 @@ packages in `requirements.txt` (cocotb among them), which both commands install.
 | `make test` | the measurement tests (pytest), then `signoff run signoff/modulophase.toml`, whole |
 | `make line-sweep` | the line bench's whole sweep at tt, outside CI, its decks side by side |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
-| `make settle`, `make cycles` | the settling run and the ten periods on transistors at `CORNER` (tt by default), outside CI |
+| `make settle`, `make cycles` | the settling run and the ten periods on transistors at one `CORNER` (tt by default) |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
