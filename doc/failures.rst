@@ -542,6 +542,22 @@ Lap codes retimed on taps 2 and 10
    trailing edge, leaving the tap 2 capture 42 ps at a width near 700 ps (selector deck as above). The
    capture taps must move later (about taps 4 and 12) with the gate groups and targets derived again.
 
+Lap codes retimed on taps 3 and 11
+   Kept out of the product: each lap code bit through two master-slave flip-flops (50 uA master latch open
+   while its tap is low, 100 uA slave, a 100 uA clock follower on each tap), the first copy clocked by tap 3
+   from the counter and the second by tap 11 from the first; set gates on taps 10 to 16 and 1 take the
+   first copy and those on taps 2 to 9 the second, each clear gate the other copy, with the set target
+   gray(u - 1) on taps 10 to 15 and gray(u - 2) elsewhere and the clear target gray(u - 2) on taps 16 and 1
+   and gray(u - 1) elsewhere (u = code[6:4]). In a selector codes deck of one slice, its output buffer and
+   load, with codes held still on launches one period apart, no output edge was wrong and every margin was
+   at least 159 ps: code 12 at tt (0 of 2 wrong, 210.7 ps, 5.8 CPU minutes), codes 4, 8, 12, 15, 28 and
+   124 at ss (0 of 12, 188.5 ps, 28.4) and at ff (0 of 8, 159.3 ps, 59.8 in two runs), lap 8 widths 280 to
+   627 ps (signoff sim of that selector's work). The first cut, with the groups split at taps 8 and 16,
+   left tap 8's set gate 66.4 ps and tap 16's clear 87.1 ps at ss. Open before it can enter the product:
+   the flip-flops add about 0.9 mA by their mirror ratios (not measured) where the cycles bench gives
+   58.1 mW against 60 at tt; the deck costs about 60 CPU minutes at ff; at ff codes 4, 8, 12 and 15
+   powered up with their outputs high, since the selector has no reset; the whole loop has not run with it.
+
 Settle from a stored state
    A coarse settle of the whole deck stored and reloaded with .ic did not start: ngspice reaches no
    device-internal node with .ic, and with every terminal preset and the npn13G2 inner nodes at zero, the
