@@ -376,6 +376,8 @@ state of each finding in this version.
      - The lap code's margin moves with the pulse width.
      - serious
      - Tried: codes retimed by flip-flops on taps 2 and 10; at tt 12 of 24 edges were wrong, and at ss the
-       counter's code comes too late for tap 2 (Design failures, Lap codes retimed on taps 2 and 10). Kept
-       out of the product.
+       counter's code comes too late for tap 2 (Design failures, Lap codes retimed on taps 2 and 10). Then
+       on taps 3 and 11 with the gate groups moved two taps on: no wrong edge at tt (code 12), ss and ff,
+       margins at least 159 ps, but its current against the power row, its deck's cost and a whole-loop run
+       are open (Design failures, Lap codes retimed on taps 3 and 11). Both kept out of the product.
      - Not built (pending ``selector_retimed_codes``).
