@@ -105,7 +105,8 @@ Blocks
      - vcc
      - 2.0 mA
 
-The measured current of each block is not tabulated yet; the loop bench gives the total power.
+The measured current of each block is not tabulated yet; the loop bench and the cycles bench give the total
+power (README).
 
 Control logic
 -------------

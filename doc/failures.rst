@@ -627,7 +627,9 @@ Settling run at ss
 
 Cycles run cost at ff
    Open: at ff the cycles bench's six line decks took 25.3 CPU minutes (2.9 to 5.5 a deck, two of them
-   for the large step, since the first, aimed 50 ps past the large step's lock, fell short), its other block decks
-   5.5, and its core deck had not finished when the run reached its 75-minute limit on a
+   for the large step, since the first, aimed 50 ps past the large step's lock, fell short), its other
+   block decks 5.5, and its core deck had not finished when the run reached its 75-minute limit on a
    machine running ten simulations on eight cores (signoff sim of 64443a6). The large-step deck now aims
-   150 ps past its lock.
+   150 ps past its lock, and one sufficed. In CI's run of 8da6b30 the run took 63.1 CPU minutes: line decks
+   16.9, core deck 40.2 (2,196 points a period at 72 ms a point, against 1,629 at 57 ms at tt), pump and
+   detector decks 4.7, over the 45 that a run may take.

@@ -27,8 +27,8 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of commit 94cc0b2 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
-(18 of 35 items passed, every miss in `signoff/pending`) after 64 minutes of wall time. The commits after
+whole) on a clean clone of commit 8da6b30 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
+(20 of 36 items passed, every miss in `signoff/pending`) after 75 minutes of wall time. The commits after
 it change documents only.
 
 | figure | tt | ss | ff | limit | run |
@@ -48,10 +48,10 @@ it change documents only.
 | pump charge slope at its zero, 0.55 V, LOCKED and acquisition gear | 86.4 and 114.3 uA | 78.5 and 88.3 uA | 107.6 and 147.1 uA | | pump bench (charge tables) |
 | vc step after a missing reference edge, LOCKED and acquisition gear | 28.8 and 39.9 mV | 27.5 and 38.3 mV | 30.2 and 41.5 mV | at most 60 mV | pump bench |
 | PFD up guard | 5.28 ns | 7.11 ns | 3.80 ns | 6 ns planned | pump bench |
-| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 0; 0.458 V; 6.0 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
+| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 0; 0.458 V; 5.9 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
 | capacitance on vc | 8.98 pF | 9.77 pF | 8.17 pF | | model bench |
-| lock time from reset, 128th edge within 31 ps (model) | 1032 ns | 1360 ns | 1008 ns | at most 1500 ns | model bench |
-| loop bandwidth, LOCKED gear (model); beta | 2.17 MHz; 0.103 | 0.72 MHz; 0.035 | 3.55 MHz; 0.163 | at most 6.25 MHz | model bench |
+| lock time from reset, 128th edge within 31 ps (model) | 1032 ns | 1368 ns | 1008 ns | at most 1500 ns | model bench |
+| loop bandwidth, LOCKED gear (model); beta | 2.17 MHz; 0.103 | 0.71 MHz; 0.035 | 3.55 MHz; 0.163 | at most 6.25 MHz | model bench |
 | loop bandwidth, acquisition gear (model); beta | 2.68 MHz; 0.126 | 1.08 MHz; 0.053 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench |
 | first paired 128th-edge error after cp_en rises (band 3, vc held 0.548 V, acquisition gear) | +114.0 ps | | | at least 100 ps | loop bench (whole transistor deck) |
 | 128th-edge error, mean of the last 8 of 32 periods; their wander; last period's change | -1.1 ps; 3.2 ps; 0.07 ps | | | at most 31 ps; change at most 1 ps | loop bench |
@@ -60,7 +60,15 @@ it change documents only.
 | launch gate and dummy launch gate, from launch_main | 28.3 and 33.4 ps | | | | loop bench |
 | vc settled | 0.546 V | | | | loop bench |
 | power, both supplies, settled periods | 58.9 mW | | | at most 60 mW | loop bench |
-| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin | band 3 from either end; 783.2 ps searched at -40 C, 501.8 ps searched at 125 C | | | margin at least 0 | hold bench |
+| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods | 1.5 ps; 34 | 14.4 ps; 50 | 2.6 ps; 34 | at most 31 ps | settle bench |
+| the settling run's last period's change | 0.46 ps | 1.12 ps | 0.04 ps | at most 1 ps (project's row) | settle bench |
+| laps at tap 16 in each of ten periods of the whole transistor deck from the model's lock | 8 | none: a launch refused | 8 | 8 | cycles bench |
+| first period's correction of an 80 ps period step, transistors and model | 8.5 % and 9.8 % | | 7.1 % and 11.6 % | at least 10 % | cycles bench |
+| model against transistors, 80 ps and 1 ns steps, each from its own first error | 1.23 % and 0.91 % | | 4.49 % and 3.05 % | at most 20 % | cycles bench |
+| paired errors of the four periods at T | 1.7, -33.7, -52.9, -60.7 ps | | 4.1, -27.9, -41.2, -46.2 ps | | cycles bench |
+| power, both supplies, one slice output, periods at T and after the small step | 58.1 mW | | | at most 60 mW | cycles bench |
+| DNL and INL at the selector's 128 codes, wrap included, fourth period at T; offset s | 0.90 and 0.97 LSB; -29.2 ps | | 0.73 and 0.80 LSB; -22.8 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench |
+| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin | band 3 from either end; 779.8 ps searched at -40 C, 498.7 ps searched at 125 C | | | margin at least 0 | hold bench |
 | phase detector pairs after a restart with a line 1.7 periods long; wrong pairs | 0 | | | 0 | restart bench (whole transistor deck) |
 | unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 | failed cases of the logic bench | 1 of 25 | | | 0 | logic bench (cocotb on Icarus around the model) |
@@ -100,7 +108,7 @@ detector's window, each band's 128 tD at the search level and the chosen band's 
 pump's currents, reset overlap, static offset and charge tables, and the vc node's capacitance, then runs
 the model. Its line decks, like those of the hold, cycles and settle benches, run at the whole core deck's
 step settings (trtol 3 under 50 ps). At ss the search picks band 0 and beta is 0.035, and the lock time is
-1360 ns.
+1368 ns.
 
 The logic bench runs the Icarus reset test and 25 cocotb cases that close dll_ctrl's loops around the
 model, with parameter sets typed from the schematic runs of dae5d1f and the plan's gear ratio of 1.4
@@ -124,7 +132,7 @@ run's block figures, and prints DNL and INL at the selector's 128 codes (stretch
 `code_inl`). Both run in CI at every corner. In the four periods at T the line still warms after its idle
 start (at tt the paired errors run 1.7, -33.7, -52.9 and -60.7 ps), so the codes' DNL and the step
 responses are not yet those of a settled lock. At ss the cycles bench stops where a launch near the lock is
-refused (Design failures, Launch refused near the lock at ss), and at ff it takes over the 45 CPU minutes
+refused (Design failures, Launch refused near the lock at ss), and at ff it took 63.1 CPU minutes against the 45
 that a run may take (pending `cycles_run_cost`).
 
 `doc/cold_start.png` is the model's cold start on the logic bench's tt parameter set (`tests/cases/`), vc and
@@ -139,19 +147,21 @@ The rows of the specification that are not met or not built yet stand in `signof
 best figure and reason. The line's figures on launches one period apart in CI, the selector's retimed lap
 codes and code-change bench, the drawn line, the logic flow and the four planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 94cc0b2,
-which starts the loop run first. The loop run is within its 80 CPU minutes by the bench's own count
-(ngspice's transient time, printed beside it, read 64.7 minutes on a machine whose eight cores were all
-busy); the model runs at tt and ff are over the 30 CPU minutes that a run may take (pending `model`).
+Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 8da6b30,
+which starts the loop run first; its runs took 543 CPU minutes in all. The loop run is within its 80 CPU
+minutes by the bench's own count; the cycles run at ff is over the 45 that any other run may take (pending
+`cycles_run_cost`), and the cycles run at ss stopped at its refused launch.
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-| loop | tt | 62.1 (55.1 ms a point, 1,916 points a period, 32 periods) | 226 MB |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 9.1, 7.6, 12.1; samples 4.5 to 5.0 | 219 to 256 MB |
-| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 14.0, 13.5, 14.2; samples 1.3 to 1.5 | 133 to 219 MB |
-| model | tt, ss, ff | 30.7, 25.7, 38.2 | 332 to 396 MB |
-| hold | tt at -40 and 125 C | 25.1, 24.0 | 265 and 251 MB |
-| restart | tt | 7.3 | 182 MB |
+| loop | tt | 66.7 (56.8 ms a point, 1,916 points a period, 32 periods) | 227 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 8.8, 7.1, 11.7; samples 4.7 to 5.4 | 220 to 257 MB |
+| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 15.6, 15.0, 16.2; samples 1.5 to 1.9 | 133 to 219 MB |
+| model | tt, ss, ff | 22.9, 20.6, 27.8 | 258 to 272 MB |
+| cycles | tt, ss, ff | 41.0, 32.4 (stopped at the refused launch), 63.1 | 196 and 201 MB (ss not printed) |
+| settle | tt, ss, ff | 25.0, 26.9, 32.1 | 175 to 192 MB |
+| hold | tt at -40 and 125 C | 17.7, 16.5 | 265 and 251 MB |
+| restart | tt | 8.1 | 182 MB |
 | logic | once | 0.1 | 105 MB |
 
 ## Running
