@@ -132,8 +132,8 @@ run's block figures, and prints DNL and INL at the selector's 128 codes (stretch
 `code_inl`). Both run in CI at every corner. In the four periods at T the line still warms after its idle
 start (at tt the paired errors run 1.7, -33.7, -52.9 and -60.7 ps), so the codes' DNL and the step
 responses are not yet those of a settled lock. At ss the cycles bench stops where a launch near the lock is
-refused (Design failures, Launch refused near the lock at ss), and at ff it took 63.1 CPU minutes against the 45
-that a run may take (pending `cycles_run_cost`).
+refused (Design failures, Launch refused near the lock at ss), and at ff it took 63.1 CPU minutes against
+the 45 that a run may take (pending `cycles_run_cost`).
 
 `doc/cold_start.png` is the model's cold start on the logic bench's tt parameter set (`tests/cases/`), vc and
 the 128th edge's error from reset release with the controller's states marked; its generator is
