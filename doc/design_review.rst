@@ -277,7 +277,7 @@ state of each finding in this version.
        split into the pump's zero and the difference of the feedback and reference paths; the per-slice
        trim takes it out later.
      - The cycles bench prints them (``measure.code_edges``, ``measure.offset_split``, with tests) in CI at
-       every corner, held by the stretch rows ``code_dnl`` and ``code_inl``. In CI's run of 8da6b30 they
+       every corner, held by the stretch rows ``code_dnl`` and ``code_inl``. In CI's run of 8da6b30 (schematic) they
        gave 0.90 and 0.97 LSB with s = -29.2 ps at tt and 0.73 and 0.80 LSB with s = -22.8 ps at ff, while
        the line was still warming after its idle start, so not a settled lock; at ss the bench stops on a refused launch (Design failures, Launch refused
        near the lock at ss). The loop bench prints ``wrap_step_ps`` from gated_main at tt.
@@ -304,7 +304,7 @@ state of each finding in this version.
        in the error (Design failures, Loop gain on transistors). K still comes from single launches in CI.
      - Model bench in CI (beta and bandwidth in both gears at every corner, README); the cycles bench in CI
        at every corner compares the model with the transistors on an 80 ps and a 1 ns step: within 1.23 %
-       of the step at tt and 4.49 % at ff (CI's run of 8da6b30), not measured at ss (pending ``model_agreement``,
+       of the step at tt and 4.49 % at ff (CI's run of 8da6b30, schematic), not measured at ss (pending ``model_agreement``,
        ``line_running_figures``).
    * - C4
      - The line's figures come from one launch after 30 ns of idle at band 0, 0.575 V, where the loop never

@@ -557,6 +557,11 @@ Lap codes retimed on taps 3 and 11
    the flip-flops add about 0.9 mA by their mirror ratios (not measured) where the cycles bench gives
    58.1 mW against 60 at tt; the deck costs about 60 CPU minutes at ff; at ff codes 4, 8, 12 and 15
    powered up with their outputs high, since the selector has no reset; the whole loop has not run with it.
+   Two hazards showed on the way: six slices on the same taps (codes 4, 8, 12, 15, 28 and 124 in one
+   deck) lost the first launch at tap 12 at tt and ss with a 413 ps launch, the extra tap loads and the
+   narrow launch not separated, so the decks run one slice each as the product's taps carry; and at ss in
+   band 0 with vc held at 0.49 V 128 tD was about 8.24 ns and every second launch was refused, so the
+   decks hold vc a little fast of the lock at each corner.
 
 Settle from a stored state
    A coarse settle of the whole deck stored and reloaded with .ic did not start: ngspice reaches no
