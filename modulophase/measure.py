@@ -767,3 +767,19 @@ def first_near(instants, anchor, before, after):
     if not inside.size:
         raise ValueError(f"no instant within {before:g} before to {after:g} after {anchor:g}")
     return float(inside[0])
+
+
+def odd_even_difference(errors):
+    """Even periods' error less odd periods', counted from the first given, with a straight trend taken out.
+
+    Fits error = a + b k + h (-1)^k by least squares and returns 2 h, so a pure alternation of +d and -d gives
+    2 d and a drift alone gives zero."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 4:
+        raise ValueError(f"the odd-even difference needs at least four periods' errors, got shape {errors.shape}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("an error is not a finite number")
+    index = np.arange(len(errors))
+    basis = np.column_stack([np.ones(len(errors)), index, (-1.0) ** index])
+    coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
+    return float(2 * coefficients[2])

@@ -51,3 +51,30 @@ def test_time_points_counts_a_window():
 def test_time_points_refuses_garbled_input(time, start, stop):
     with pytest.raises(ValueError):
         measure.time_points(time, start, stop)
+
+
+def test_odd_even_difference_known_answer():
+    index = np.arange(9)
+    errors = (50.0 + 0.3 * index + np.where(index % 2 == 0, 1.1, -1.1)) * 1e-12
+    assert measure.odd_even_difference(errors) == pytest.approx(2.2e-12)
+
+
+def test_odd_even_difference_keeps_its_sign_in_both_orders():
+    index = np.arange(8)
+    errors = (40.0 - 0.5 * index + np.where(index % 2 == 0, 0.4, -0.4)) * 1e-12
+    assert measure.odd_even_difference(errors) == pytest.approx(0.8e-12)
+    # reversed, the first period is odd in the old count
+    assert measure.odd_even_difference(errors[::-1]) == pytest.approx(-0.8e-12)
+    assert measure.odd_even_difference(errors[1:]) == pytest.approx(-0.8e-12)
+
+
+def test_odd_even_difference_of_a_drift_is_zero():
+    errors = (30.0 - 0.7 * np.arange(10)) * 1e-12
+    assert measure.odd_even_difference(errors) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors", [[1e-12, 2e-12, 3e-12], [], [1e-12, 2e-12, float("nan"), 1e-12],
+                                    [[1e-12, 2e-12], [3e-12, 4e-12]]])
+def test_odd_even_difference_refuses_garbled_input(errors):
+    with pytest.raises(ValueError):
+        measure.odd_even_difference(errors)
