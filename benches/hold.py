@@ -7,7 +7,6 @@ from modulophase import block_runs, line_decks, measure, ngspice  # noqa: E402
 
 PERIOD = 8e-9
 LAPS = 8
-BANDS = 4
 ENDS = (-40.0, 125.0)
 # vc's working range; the band search's level sits inside it by the delay's temperature drift
 RANGE = (0.35, 0.85)
