@@ -44,19 +44,21 @@ xm21p dnb qd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.5
 xm22n dn dnb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ drives pump switches
 xm22p dn dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ drives pump switches
 
-* up guard: a long up pulse charges the timer past the inverter threshold
+* up guard: a long up pulse charges the timer to the reference's vbe
+* the time is c vbe / i with i = (vdd - vbe) / r, so vbe's fall with heat offsets the rc corners
 xm23n tin qu vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ timer input
 xm23p tin qu vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ timer input
 xm24n tinx qd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ matches the qu load
 xm24p tinx qd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ matches the qu load
-xr1 vbp vss vss rppd w=0.5u l=125u $ 10 ua bias
-xm25 vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bias diode
-xm26 t1 vbp vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ 5 ua timer current
-xm27 tg tin t1 vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ timer switch
-xm28 tg tin vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ timer discharge
-xc1 tg vss cap_cmim w=4.54u l=4.54u $ sets the guard time
-xm29n trip_b tg vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ threshold
-xm29p trip_b tg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ threshold
+xr1 vdd nb vss rppd w=0.5u l=160u $ 6 ua reference
+xq1 nb nb vss vss npn13G2 Nx=1 $ reference diode
+xq2 pg nb vss vss npn13G2 Nx=1 $ mirrors the reference
+xm25 pg pg vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror diode
+xm26 tg pg vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ timer current, always on
+xm28 tg tin vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the timer empty
+xc1 tg vss cap_cmim w=5u l=5u $ sets the guard time
+xq3 trip_b tg vss vss npn13G2 Nx=1 $ trips at the reference's vbe
+xm29 trip_b pg vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ detector load, same current
 xm30 guard trip_b x5 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ guard latch
 xm31 x5 guard_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ guard latch
 xm32 guard trip_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ guard latch
