@@ -65,6 +65,7 @@ def main():
         "search_level": levels["search"],
         "preset_time_constant": time_constant,
         "missing_reference_step": step,
+        "guard_time": guard,
         "charge": {"vc": tables[0]["vc"], "error": tables[0]["error"], "locked": tables[0]["charge"],
                    "acquire": tables[1]["charge"]},
         "source": SOURCE.format(corner=CORNER),
@@ -76,6 +77,7 @@ def main():
         raise ValueError(f"the model's band search picks band {chosen}, the bench measured band {band}")
 
     figures["lock_time_ns"] = locked.time * 1e9
+    figures["guard_trips"] = locked.guard_trips
     figures["locked_state_ns"] = locked.locked_at * 1e9
     figures["bandwidth_mhz"] = model.bandwidth(parameters, band) / 1e6
     figures["loop_gain_beta"] = model.loop_gain(parameters, band)

@@ -8,18 +8,17 @@ TAPS = 128
 BANDS = 4
 ARM_TAPS = 40
 CLEAR_TAPS = 120
-GUARD_TIME = 6e-9
 SUPPLY = 1.2
 # the plan's acquisition gear, the largest that holds 6.25 MHz at every corner; the typed parameter sets take it,
 # where a measured charge table carries its own
 DESIGN_GEAR_RATIO = 1.4
 SCALARS = (
     "period", "icp_up", "icp_down", "capacitance", "reset_overlap", "static_offset", "window",
-    "preset_level", "search_level", "preset_time_constant", "missing_reference_step",
+    "preset_level", "search_level", "preset_time_constant", "missing_reference_step", "guard_time",
 )
 GEARS = ("locked", "acquire")
 SIGNED = ("static_offset",)
-POSITIVE = ("period", "icp_up", "icp_down", "capacitance", "window", "preset_time_constant")
+POSITIVE = ("period", "icp_up", "icp_down", "capacitance", "window", "preset_time_constant", "guard_time")
 
 
 def _number(mapping, name):
@@ -196,6 +195,8 @@ class Parameters:
     charge is the pump's measured ChargeTable in both gears; without one the pump is the straight form
     below on icp_up, icp_down and reset_overlap, and gear_ratio is the factor on both currents while the
     controller's gear output is high (a typed parameter set gives it; a measured table carries its own).
+    guard_time is the UP pulse length at which the PFD's up guard trips (pump bench, missing reference);
+    a set built without it serves the formulas but not the Loop.
     """
 
     period: float
@@ -210,6 +211,7 @@ class Parameters:
     search_level: float
     preset_time_constant: float
     missing_reference_step: float
+    guard_time: float = None
     gear_ratio: float = None
     charge: ChargeTable = None
     source: str = ""
@@ -241,7 +243,7 @@ class Parameters:
         return cls(bands=curves, source=source, **values)
 
     def to_mapping(self):
-        mapping = {name: getattr(self, name) for name in SCALARS}
+        mapping = {name: getattr(self, name) for name in SCALARS if getattr(self, name) is not None}
         mapping["bands"] = [curve.to_mapping() for curve in self.bands]
         if self.charge is None:
             mapping["gear_ratio"] = self.gear_ratio
@@ -330,8 +332,8 @@ class Loop:
     A launch is refused while the line still holds the last one (120 tD > T, when the lap counter's
     launched flag clears); the PFD is armed 40 tD after an accepted launch (c = 2), takes one 128th edge
     and one reference edge, and is held reset while cp_en is low or line_reset is high. An UP pulse
-    longer than GUARD_TIME moves vc by g missing_reference_step in all and holds the pump off until cp_en
-    rises again. The detector pairs the nearest edges within half a period.
+    longer than guard_time moves vc by g missing_reference_step in all and holds the pump off until cp_en
+    rises again; guard_trips counts these trips. The detector pairs the nearest edges within half a period.
     A launch made with vc under dies_below (None: every launch lives) arms the PFD and dies in the line,
     so its 128th edge never comes.
     After each period, error is 128 tD(vc, band) - T for the launch just made, paired_error the pair the
@@ -339,6 +341,8 @@ class Loop:
     """
 
     def __init__(self, parameters, vc=0.0, band=0, pump_sign=1, dies_below=None):
+        if parameters.guard_time is None:
+            raise ValueError("the loop needs the measured up guard time (guard_time)")
         self.parameters = parameters
         self.pump_sign = pump_sign
         self.dies_below = dies_below
@@ -358,6 +362,7 @@ class Loop:
         self.edge_times = {}
         self.accrued = -math.inf
         self.guard = False
+        self.guard_trips = 0
         self.cp_en = False
         self.gear = False
         self.first = None
@@ -456,7 +461,7 @@ class Loop:
     def _guard_until(self, time):
         if self.up_since is None or self.down_since is not None:
             return 0.0
-        trip = self.up_since + GUARD_TIME
+        trip = self.up_since + self.parameters.guard_time
         if time < trip:
             return 0.0
         charge = self._accrue(trip)
@@ -466,6 +471,7 @@ class Loop:
         self._reset_pfd()
         self.arms.clear()
         self.guard = True
+        self.guard_trips += 1
         return charge
 
     def _pfd(self, time, kind):
@@ -730,6 +736,7 @@ class Record:
     vc: np.ndarray
     state: np.ndarray
     band: np.ndarray
+    guard_trips: int = 0
 
 
 @dataclass
@@ -738,6 +745,7 @@ class LockTime:
     band: object
     locked_at: float
     cal_fail: bool
+    guard_trips: int = 0
 
 
 def cold_start(parameters, duration=4e-6, pump_sign=1, until_state=None):
@@ -767,7 +775,7 @@ def cold_start(parameters, duration=4e-6, pump_sign=1, until_state=None):
         if until_state is not None and outputs.state in until_state:
             break
     columns = list(zip(*rows)) if rows else [[]] * 5
-    return Record(*(np.asarray(column) for column in columns))
+    return Record(*(np.asarray(column) for column in columns), guard_trips=loop.guard_trips)
 
 
 def settled_at(time, error, limit=LOCK_BAND):
@@ -782,7 +790,7 @@ def settled_at(time, error, limit=LOCK_BAND):
 def lock_time(parameters, duration=4e-6, pump_sign=1):
     """Cold start with the controller: time from rst_n release until the 128th edge stays within 31 ps
     of the reference (inf if it does not by the end of the run), the band chosen (None on cal_fail), the
-    time LOCKED is first entered (inf if never) and whether the run ended in cal_fail."""
+    time LOCKED is first entered (inf if never), whether the run ended in cal_fail and the up guard's trips."""
     record = cold_start(parameters, duration, pump_sign)
     locked = np.nonzero(record.state == LOCKED)[0]
     chosen = record.band[np.isin(record.state, (ACQUIRE, LOCKED, HOLD))]
@@ -792,6 +800,7 @@ def lock_time(parameters, duration=4e-6, pump_sign=1):
         band=None if cal_fail or not chosen.size else int(chosen[-1]),
         locked_at=float(record.time[locked[0]]) if locked.size else math.inf,
         cal_fail=cal_fail,
+        guard_trips=record.guard_trips,
     )
 
 

@@ -31,6 +31,7 @@ def mapping(**changes):
         "search_level": 0.40,
         "preset_time_constant": 25e-9,
         "missing_reference_step": 0.055,
+        "guard_time": 6e-9,
         "gear_ratio": 1.4,
     }
     entries.update(changes)
@@ -99,6 +100,7 @@ def test_missing_parameter_raises(name):
      "delay": [7e-9, 8e-9]}]), ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9], "delay": [7e-9, "8n"]}]),
     ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9]}]), ("bands", [line(8e-9)] * 3 + [{"vc": [0.3, 0.9],
      "delay": [7e-9, -8e-9]}]), ("source", 3), ("icp", 50e-6), ("gear_ratio", 0.9), ("gear_ratio", "1.4"),
+    ("guard_time", 0.0), ("guard_time", -6e-9), ("guard_time", "6n"), ("guard_time", None),
 ])
 def test_garbled_parameter_raises(name, value):
     with pytest.raises(ValueError):
@@ -536,3 +538,49 @@ def test_tables_round_trip():
     found = table_parameters(straight_table())
     again = model.Parameters.from_mapping(found.to_mapping())
     assert again.charge.to_mapping() == found.charge.to_mapping()
+
+
+def early_loop(guard_time, early=1e-9):
+    """A loop in band 1 whose 128th edge comes early by early, so each pair's UP pulse lasts that long."""
+    found = parameters(guard_time=guard_time, bands=[line(8e-9)] * 4)
+    vc = found.bands[1].solve(PERIOD - early)
+    return found, model.Loop(found, vc=vc, band=1, pump_sign=0)
+
+
+@pytest.mark.parametrize("guard_time, trips", [(0.7e-9, 2), (1.3e-9, 0)])
+def test_guard_trips_once_per_rise_of_cp_en(guard_time, trips):
+    _, loop = early_loop(guard_time)
+    for enabled in [True] * 5 + [False] + [True] * 5:
+        loop.period(1, False, False, enabled, False)
+    assert loop.guard_trips == trips
+
+
+def test_guard_trip_holds_the_pump_after_the_trip():
+    _, loop = early_loop(0.7e-9)
+    loop.pump_sign = 1
+    for _ in range(3):
+        loop.period(1, False, False, True, False)
+    held = loop.vc
+    for _ in range(3):
+        loop.period(1, False, False, True, False)
+    assert loop.guard_trips == 1 and loop.vc == held
+
+
+def test_cold_start_counts_guard_trips():
+    short = model.lock_time(parameters(guard_time=0.05e-9), duration=3e-6)
+    long = model.lock_time(parameters(guard_time=7.9e-9), duration=3e-6)
+    assert short.guard_trips > 0
+    assert long.guard_trips == 0
+    assert model.cold_start(parameters(guard_time=0.05e-9), duration=3e-6).guard_trips == short.guard_trips
+
+
+def test_loop_without_a_guard_time_fails():
+    found = model.Parameters(**{name: value for name, value in parameters().__dict__.items() if name != "guard_time"})
+    with pytest.raises(ValueError):
+        model.Loop(found)
+
+
+@pytest.mark.parametrize("corner, guard_time", [("tt", 5.3e-9), ("ss", 7.1e-9), ("ff", 3.8e-9)])
+def test_cases_carry_the_generator_guard(corner, guard_time):
+    assert case(corner).guard_time == pytest.approx(guard_time)
+    assert "UP guard time 5.3/7.1/3.8 ns" in case(corner).source

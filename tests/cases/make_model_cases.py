@@ -14,6 +14,7 @@ PUMP = {  # icp up, mismatch, overlap, static error, missing-reference step
     "ff": (62.9e-6, 0.87e-2, 133e-12, 16.1e-12, 56.9e-3),
 }
 WINDOW = {"tt": 70e-12, "ss": 70e-12, "ff": 66e-12}
+GUARD = {"tt": 5.3e-9, "ss": 7.1e-9, "ff": 3.8e-9}
 FAST, SLOW = 0.30, 0.90
 
 
@@ -37,7 +38,7 @@ SOURCE = (
     "106.0/136.7/83.3 ps at tt/ss/ff (line bench); line gain K = 10.9 ns/V at tt (make line-sweep decks); "
     "Icp (up) 48.1/36.4/62.9 uA, up/down mismatch 0.86/7.0/0.87 %, PFD reset overlap 182/253/133 ps, "
     "static phase error (worst over vc 0.35 to 0.85 V) 19.7/15.1/16.1 ps, vc step after a missing reference "
-    "edge 53.6/49.3/56.9 mV (pump bench); loop capacitor 5 pF (architecture). The band curves are straight-line "
+    "edge 53.6/49.3/56.9 mV, UP guard time 5.3/7.1/3.8 ns (pump bench); loop capacitor 5 pF (architecture). The band curves are straight-line "
     "fits, not measured curves: at tt every band is a straight line of slope K = 10.9 ns/V, band 0 through the "
     "fast end and band 3 through the slow end, bands 1 and 2 evenly spaced between them; at ss and ff the tt "
     "lines are scaled about the fast end so that the fast and slow ends are that corner's documented ends "
@@ -72,6 +73,7 @@ def case(corner):
         "search_level": 0.40,
         "preset_time_constant": 25e-9,
         "missing_reference_step": step,
+        "guard_time": GUARD[corner],
         "gear_ratio": DESIGN_GEAR_RATIO,
     }
 
