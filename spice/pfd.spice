@@ -55,6 +55,7 @@ xq1 nb nb vss vss npn13G2 Nx=1 $ reference diode
 xq2 pg nb vss vss npn13G2 Nx=1 $ mirrors the reference
 xm25 pg pg vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror diode
 xm26 tg pg vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ timer current, always on
+xm27 vdd tin vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tin load, keeps reset timing
 xm28 tg tin vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the timer empty
 xc1 tg vss cap_cmim w=4.6u l=4.6u $ sets the guard time, 5 ns at ff
 xq3 trip_b tg vss vss npn13G2 Nx=1 $ trips at the reference's vbe
