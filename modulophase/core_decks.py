@@ -109,12 +109,12 @@ def start_vc(held):
     return start
 
 
-def control_levels(settle=None, band=None, gear=None):
-    """Each control input's waveform: reset until the biases settle, then the pump."""
+def control_levels(settle=None, band=None, gear=None, cp_enable=None):
+    """Each control input's waveform: reset until the biases settle, then the pump from cp_enable."""
     settle = SETTLE if settle is None else settle
     band = BAND if band is None else band
     gear = GEAR if gear is None else gear
-    cp_enable = settle + CP_ENABLE - SETTLE
+    cp_enable = settle + CP_ENABLE - SETTLE if cp_enable is None else cp_enable
     levels = {
         "line_reset": [(0, 1), (settle, 1), (settle + 50e-12, 0)],
         "preset": [(0, 0)],
@@ -170,13 +170,35 @@ def deck(stop, start, probes):
                      saves(probes), analysis(stop))
 
 
-def core_deck(levels, first_reference, period, initial, save, analysis):
+def reference_source(rises, edge=40e-12):
+    """A reference source rising at each of rises and falling halfway to the next, the pulse source's shape;
+    the last pulse is as long as the interval before it."""
+    if len(rises) < 2 or any(later - earlier <= 2 * edge for earlier, later in zip(rises, rises[1:])):
+        raise ValueError("the reference needs two or more rises, each more than two edges after the last")
+    points = ["0 0"]
+    for rise, following in zip(rises, list(rises[1:]) + [2 * rises[-1] - rises[-2]]):
+        fall = rise + (following - rise) / 2
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + edge:.6e} 0"]
+    return f"vreference reference_source 0 pwl({' '.join(points)})"
+
+
+def stepped_deck(stop, held, start, probes, rises, cp_enable):
+    """The whole core with vc preset to hold held, the reference rising at rises and the pump enabled at
+    cp_enable."""
+    return core_deck(control_levels(cp_enable=cp_enable), rises[0], PERIOD, preset_lines(held, start, "xdut."),
+                     saves(probes), analysis(stop), reference_source(rises))
+
+
+def core_deck(levels, first_reference, period, initial, save, analysis, reference=None):
     """The whole core with its bench: reference and controls through kit buffers, slice loads, and the
-    initial conditions, saves and analysis lines given."""
+    initial conditions, saves and analysis lines given; reference replaces the periodic reference source."""
     net = control_nets(levels)
     inputs = " ".join(net[name] for name in ["band0", "band1", "preset", "search", "cp_en", "gear", "line_reset", "flag_clr"])
     codes = " ".join(net[f"code{k}"] for k in range(7))
     fixture = f'.include "{ROOT / FIXTURE}"' if FIXTURE else ""
+    if reference is None:
+        reference = (f"vreference reference_source 0 pulse(0 {{vdd}} {first_reference} 40p 40p "
+                     f"{period / 2 - 40e-12} {period})")
     return f"""
 {fixture}
 .include "{ROOT}/spice/dll_core.spice"
@@ -185,7 +207,7 @@ vdd vdd 0 pwl(0 0 0.5n {{vdd}})
 vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
 
 * reference through a kit buffer
-vreference reference_source 0 pulse(0 {{vdd}} {first_reference} 40p 40p {period / 2 - 40e-12} {period})
+{reference}
 xreference_driver ref_clk reference_source vdd_bench 0 sg13g2_buf_4
 
 {controls(levels)}

@@ -783,3 +783,31 @@ def odd_even_difference(errors):
     basis = np.column_stack([np.ones(len(errors)), index, (-1.0) ** index])
     coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
     return float(2 * coefficients[2])
+
+
+def period_step(rises, instant):
+    """How much longer the first interval of rises that ends after instant is than the median interval of those
+    that end before it: the step of a reference whose period changes there."""
+    (rises,) = _vectors(rises)
+    if np.any(np.diff(rises) <= 0):
+        raise ValueError("rises must rise strictly")
+    intervals, ends = np.diff(rises), rises[1:]
+    before, after = intervals[ends <= instant], intervals[ends > instant]
+    if before.size < 2 or not after.size:
+        raise ValueError(f"{before.size} intervals before the step and {after.size} after it; two and one needed")
+    return float(after[0] - np.median(before))
+
+
+def periods_to_fraction(errors, step, fraction=0.1):
+    """Periods from the step's first error (errors[0]) until every later error lies within fraction of the step;
+    None if the last error is still outside."""
+    (errors,) = _vectors(errors)
+    if not (np.isfinite(step) and step != 0 and 0 < fraction < 1):
+        raise ValueError(f"step {step} and fraction {fraction}: the step must be finite and not zero, the fraction "
+                         "between 0 and 1")
+    outside = np.nonzero(np.abs(errors) > fraction * abs(step))[0]
+    if not outside.size:
+        return 0
+    if outside[-1] == errors.size - 1:
+        return None
+    return int(outside[-1] + 1)

@@ -78,3 +78,52 @@ def test_odd_even_difference_of_a_drift_is_zero():
 def test_odd_even_difference_refuses_garbled_input(errors):
     with pytest.raises(ValueError):
         measure.odd_even_difference(errors)
+
+
+def test_period_step_known_answer_and_sign():
+    warm = 33e-9 + np.arange(6) * 7.89e-9
+    rises = np.concatenate([warm, warm[-1] + np.arange(1, 5) * 8e-9]) + 0.4e-9
+    assert measure.period_step(rises, warm[-1] + 4e-9) == pytest.approx(110e-12, abs=1e-15)
+    shortened = np.concatenate([warm[:1] + np.arange(6) * 8e-9, warm[:1] + 5 * 8e-9 + np.arange(1, 5) * 7.89e-9])
+    assert measure.period_step(shortened, shortened[5] + 4e-9) == pytest.approx(-110e-12, abs=1e-15)
+
+
+def test_period_step_takes_the_first_interval_after_the_instant():
+    rises = np.cumsum([0.0, 8e-9, 8e-9, 8.1e-9, 8.3e-9, 8.3e-9])
+    assert measure.period_step(rises, rises[2] + 1e-9) == pytest.approx(100e-12, abs=1e-15)
+    assert measure.period_step(rises, rises[3] + 1e-9) == pytest.approx(300e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("rises, instant", [
+    ([0.0, 8e-9, 16e-9, 24e-9], 100e-9), ([0.0, 8e-9, 16e-9, 24e-9], 10e-9), ([0.0, 8e-9, 8e-9, 16e-9, 24e-9], 17e-9),
+    ([], 1e-9), ([0.0, 8e-9, float("nan"), 24e-9, 32e-9], 17e-9), ([[0.0, 8e-9, 16e-9, 24e-9]], 17e-9),
+])
+def test_period_step_refuses_garbled_input(rises, instant):
+    with pytest.raises(ValueError):
+        measure.period_step(rises, instant)
+
+
+def test_periods_to_fraction_known_answer():
+    # 0.8 to the 10th is 0.107 and to the 11th 0.086, so the 11th error after the first is the first within a tenth
+    errors = -110e-12 * 0.8 ** np.arange(20)
+    assert measure.periods_to_fraction(errors, 110e-12) == 11
+    assert measure.periods_to_fraction(-errors, -110e-12) == 11
+    assert measure.periods_to_fraction(errors, 110e-12, fraction=0.2) == 8
+    assert measure.periods_to_fraction(errors, 55e-12) == 14
+
+
+def test_periods_to_fraction_waits_for_the_last_excursion():
+    errors = np.array([-110.0, -40.0, -9.0, 12.0, 5.0, 2.0]) * 1e-12
+    assert measure.periods_to_fraction(errors, 110e-12) == 4
+    assert measure.periods_to_fraction(errors[::-1], 110e-12) is None
+    assert measure.periods_to_fraction(np.array([5.0, 2.0]) * 1e-12, 110e-12) == 0
+
+
+@pytest.mark.parametrize("errors, step, fraction", [
+    ([], 110e-12, 0.1), ([1e-12, float("nan")], 110e-12, 0.1), ([[1e-12, 2e-12]], 110e-12, 0.1),
+    ([1e-12, 2e-12], 0.0, 0.1), ([1e-12, 2e-12], float("nan"), 0.1), ([1e-12, 2e-12], 110e-12, 0.0),
+    ([1e-12, 2e-12], 110e-12, 1.5),
+])
+def test_periods_to_fraction_refuses_garbled_input(errors, step, fraction):
+    with pytest.raises(ValueError):
+        measure.periods_to_fraction(errors, step, fraction)
