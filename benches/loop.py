@@ -29,8 +29,9 @@ WARM_VC = float(os.environ.get("LOOP_WARM_VC", "0.5365"))
 # the pump comes on a quarter period after a reference edge, after that edge's pair and before the next launch
 # arms the phase detector at lap 2
 PUMP_ON_DELAY = PERIOD / 4
-# paired periods from the step: in the acquisition gear the error falls by about a tenth a period, so from the
-# step it takes about 20 periods to a tenth of it, and the last 8 give the settled figure
+# paired periods from the step: at tt in the acquisition gear the error went -103.2, -101.1, -89.5, -77.8, -67.8
+# ps, falling by 12 to 22 % of itself a period after the first, was within a tenth of the step after 14 periods
+# and settled near +4 ps; the last 8 give the settled figure
 PERIODS = int(os.environ.get("LOOP_PERIODS", "27"))
 SETTLED_PERIODS = 8
 # the loop must correct at least this much
