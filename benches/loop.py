@@ -31,8 +31,9 @@ WARM_VC = float(os.environ.get("LOOP_WARM_VC", "0.5365"))
 PUMP_ON_DELAY = PERIOD / 4
 # paired periods from the step: at tt in the acquisition gear the error went -103.2, -101.1, -89.5, -77.8, -67.8
 # ps, falling by 12 to 22 % of itself a period after the first, was within a tenth of the step after 14 periods
-# and settled near +4 ps; the last 8 give the settled figure
-PERIODS = int(os.environ.get("LOOP_PERIODS", "27"))
+# and settled near +4 ps; the last 8 give the settled figure. 27 periods took 80.7 CPU minutes on a loaded
+# machine, over the loop run's 80, so the run stops two periods sooner
+PERIODS = int(os.environ.get("LOOP_PERIODS", "25"))
 SETTLED_PERIODS = 8
 # the loop must correct at least this much
 STEP_MIN = 100e-12
