@@ -16,7 +16,9 @@ from modulophase.pump_decks import (DECKS, GEARS, VC_POINTS, charge_tables, miss
 # 0 leaves the tables out, for a run that only needs the rows, such as one across mismatch samples
 TABLES = os.environ.get("PUMP_TABLES", "1") != "0"
 # the errors printed beside the slope
-TABLE_PRINTED = (-3e-9, -1e-9, -100e-12, 100e-12, 1e-9, 4e-9)
+TABLE_PRINTED = (-3e-9, -1e-9, -100e-12, -25e-12, 25e-12, 100e-12, 1e-9, 4e-9)
+# the gear's slope ratio at the pump's zero: the charge a pair at +25 ps less that at -25 ps, in each gear
+SLOPE_ERRORS = (-25e-12, 25e-12)
 
 
 def table_figures(tables):
@@ -35,8 +37,17 @@ def table_figures(tables):
                     raise ValueError(f"the table has no error of {error * 1e12:.0f} ps")
                 sign = "m" if error < 0 else "p"
                 figures[f"charge_gear{gear}_vc{tag}_{sign}{abs(error) * 1e12:.0f}ps_fc"] = row[where[0]] * 1e15
+    ratios = []
     for vc in tables[0]["vc"]:
-        figures[f"gear_ratio_vc{int(round(vc * 1000)):04d}"] = signals.gear_ratio(slopes[1, vc], slopes[0, vc])
+        tag = f"{int(round(vc * 1000)):04d}"
+        figures[f"gear_ratio_vc{tag}"] = signals.gear_ratio(slopes[1, vc], slopes[0, vc])
+        pair = {}
+        for gear, table in tables.items():
+            pair[gear] = signals.pair_slope(table["error"], table["charge"][table["vc"].index(vc)], *SLOPE_ERRORS)
+            figures[f"pair_slope_gear{gear}_vc{tag}_ua"] = pair[gear] * 1e6
+        ratios.append(signals.gear_ratio(pair[1], pair[0]))
+        figures[f"gear_slope_ratio_vc{tag}"] = ratios[-1]
+    figures["gear_slope_ratio_min"], figures["gear_slope_ratio_max"] = signals.least_and_most(ratios)
     return figures
 
 
@@ -65,6 +76,15 @@ def main():
     middle = [row for row in currents if abs(row[0] - 0.6) < 1e-6][0]
     figures["icp_up_ua"] = middle[1] * 1e6
     figures["icp_dn_ua"] = middle[2] * 1e6
+    # the acquisition gear's seven slices; the specification's mismatch row is the LOCKED gear's five
+    geared = mismatch(gear=1)
+    for vc, up, down, percent in geared:
+        figures[f"pump_mismatch_gear1_vc{int(round(vc * 1000)):04d}_pct"] = percent
+    figures["pump_mismatch_gear1_pct"] = signals.worst(np.array([row[3] for row in geared]))
+    middle_geared = [row for row in geared if abs(row[0] - 0.6) < 1e-6][0]
+    figures["icp_up_gear1_ua"] = middle_geared[1] * 1e6
+    figures["icp_dn_gear1_ua"] = middle_geared[2] * 1e6
+    figures["icp_gear_ratio"] = (middle_geared[1] + middle_geared[2]) / (middle[1] + middle[2])
     step, guard, rise, fall = missing_reference()
     geared = missing_reference(gear=1)[0]
     figures["vc_step_missing_ref_gear0_mv"] = step * 1e3

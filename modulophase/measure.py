@@ -636,6 +636,27 @@ def gear_ratio(with_gear, without_gear):
     return with_gear / without_gear
 
 
+def pair_slope(errors, charges, early=-25e-12, late=25e-12):
+    """The charge a pair at the late error less that at the early one, over their span (C/s): the slope at the
+    pump's zero from two of the table's own points, which must each appear exactly once."""
+    errors, charges = _vectors(errors, charges)
+    if not early < late:
+        raise ValueError(f"errors {early:.4g} and {late:.4g} are not in order")
+    picked = []
+    for error in (early, late):
+        where = np.nonzero(np.abs(errors - error) < 1e-15)[0]
+        if where.size != 1:
+            raise ValueError(f"the table holds the error {error:.4g} s {where.size} times, not once")
+        picked.append(charges[where[0]])
+    return float((picked[1] - picked[0]) / (late - early))
+
+
+def least_and_most(values):
+    """The smallest and the largest of the values."""
+    (values,) = _vectors(values)
+    return float(np.min(values)), float(np.max(values))
+
+
 def search_step(band, early, late=False):
     """One band trial of the controller's search (modulophase.model.Controller): the band tried next and
     whether the search has ended there; band 2 first, then 3 when it is early and not late, else 1, and 0

@@ -73,6 +73,12 @@ def control(name, points):
                       f"x{name}_buf {name} {name}_src vdd 0 sg13g2_buf_1"])
 
 
+def steady(name, level):
+    """A CMOS control input held at 0 or 1 from the operating point on, through a kit buffer on vdd."""
+    return "\n".join([f"v{name}_src {name}_src 0 {'{vdd}' if level else 0}",
+                      f"x{name}_buf {name} {name}_src vdd 0 sg13g2_buf_1"])
+
+
 # every deck this bench ran, in order
 DECKS = []
 
@@ -104,8 +110,9 @@ def chain(tag, ref_rises, fb_rises, arm_rises, vc_net, gear_net="gear"):
 
 
 def common_controls(end, gear=0):
-    """cp_en, line_reset and, unless gear is None, the gear through kit buffers."""
-    gears = [] if gear is None else [control("gear", [(0.2e-9, gear)])]
+    """cp_en, line_reset and, unless gear is None, the gear through kit buffers; the gear holds from the
+    operating point on, since it switches the gear slices' current sources, whose bias settles slowly."""
+    gears = [] if gear is None else [steady("gear", gear)]
     return "\n".join([control("cp_en", [(0.2e-9, 1)]), *gears, control("line_reset", [(end + 1e-9, 0)])])
 
 
@@ -197,7 +204,7 @@ def charge_tables(gears, vc_points=TABLE_VC, errors=TABLE_ERRORS):
         arms = [ARM_FIRST, refs[0] + (PERIOD + error) / 2]
         end = refs[1] + error / 2 + PERIOD / 2
         body = [supplies(), common_controls(end, gear=None)]
-        body += [control(f"gear{level}", [(0.2e-9, level)]) for level in gears]
+        body += [steady(f"gear{level}", level) for level in gears]
         for index, (gear, vc) in enumerate(points):
             body.append(chain(index, refs, [rise + error for rise in refs], arms, f"vc{index}", f"gear{gear}"))
             body.append(f"vhold{index} vc{index} 0 {vc}")
@@ -224,16 +231,16 @@ def charge_table(gear, vc_points=TABLE_VC, errors=TABLE_ERRORS):
     return charge_tables((gear,), vc_points, errors)[gear]
 
 
-def mismatch():
-    """Up and down currents in the middle of 2 ns single pulses, vc held at each point."""
+def mismatch(gear=0):
+    """Up and down currents in the middle of 2 ns single pulses, vc held at each point, in one gear."""
     up_start, dn_start, length = 20e-9, 60e-9, 2e-9
-    body = [supplies(), control("cp_en", [(0.2e-9, 1)]), control("gear", [(0.2e-9, 0)]),
+    body = [supplies(), control("cp_en", [(0.2e-9, 1)]), steady("gear", gear),
             control("up", [(up_start, 1), (up_start + length, 0)]),
             control("dn", [(dn_start, 1), (dn_start + length, 0)])]
     for index, vc in enumerate(MISMATCH_POINTS):
         body += [f"xpump{index} up dn cp_en gear vc{index} vdd 0 charge_pump", f"vhold{index} vc{index} 0 {vc}"]
     body.append(analysis(dn_start + 10e-9))
-    run = simulate("mismatch", "\n".join(body), [f"i(vhold{index})" for index in range(len(MISMATCH_POINTS))])
+    run = simulate(f"mismatch_gear{gear}", "\n".join(body), [f"i(vhold{index})" for index in range(len(MISMATCH_POINTS))])
     time = run["time"]
     results = []
     for index, vc in enumerate(MISMATCH_POINTS):

@@ -649,6 +649,36 @@ def test_gear_ratio_is_with_over_without():
         measure.gear_ratio(np.nan, -80e-6)
 
 
+def test_pair_slope_takes_the_charge_at_plus_25_ps_less_that_at_minus_25_ps():
+    errors = [-50e-12, -25e-12, 0.0, 25e-12, 50e-12]
+    charges = [9e-15, 4e-15, 1e-15, -2e-15, -7e-15]
+    assert measure.pair_slope(errors, charges) == pytest.approx(-6e-15 / 50e-12)
+    assert measure.pair_slope(errors[::-1], charges[::-1]) == pytest.approx(-120e-6)
+    assert measure.pair_slope(errors, charges, -50e-12, 50e-12) == pytest.approx(-160e-6)
+
+
+def test_pair_slope_refuses_missing_repeated_or_garbled_points():
+    with pytest.raises(ValueError):
+        measure.pair_slope([-50e-12, -25e-12, 0.0, 50e-12], [9e-15, 4e-15, 1e-15, -7e-15])
+    with pytest.raises(ValueError):
+        measure.pair_slope([-25e-12, -25e-12, 25e-12], [4e-15, 4e-15, -2e-15])
+    with pytest.raises(ValueError):
+        measure.pair_slope([-25e-12, 25e-12], [4e-15, np.nan])
+    with pytest.raises(ValueError):
+        measure.pair_slope([-25e-12, 25e-12], [4e-15])
+    with pytest.raises(ValueError):
+        measure.pair_slope([-25e-12, 25e-12], [4e-15, -2e-15], 25e-12, -25e-12)
+
+
+def test_least_and_most_in_either_order():
+    assert measure.least_and_most([1.41, 1.32, 1.47]) == (1.32, 1.47)
+    assert measure.least_and_most([1.47, 1.32, 1.41]) == (1.32, 1.47)
+    with pytest.raises(ValueError):
+        measure.least_and_most([])
+    with pytest.raises(ValueError):
+        measure.least_and_most([1.4, np.nan])
+
+
 def test_search_step_follows_the_controller():
     assert measure.search_step(2, True) == (3, False)
     assert measure.search_step(2, False) == (1, False)
