@@ -101,12 +101,12 @@ xc2 rep vss cap_cmim w=36.5u l=36.5u $ 2 pf, holds rep during pulses
 .subckt charge_pump_slice vc rep up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss
 xm4 ys vbn vss vss sg13_lv_nmos w=2.15u l=1u ad=0.6235p as=0.6235p pd=4.88u ps=4.88u $ 10 ua
 xm5 xs vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ 10 ua, 1:1 of the up mirror
-xm6 vc up_vp xs vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ up to vc; pmos and nmos widths set the static charge
-xm6b vc up_vn xs vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ up to vc, low vc
+xm6 vc up_vp xs vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ up to vc; pmos and nmos widths set the static charge of seven switching slices
+xm6b vc up_vn xs vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ up to vc, low vc
 xm7 rep up_rp xs vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ up to replica
 xm7b rep up_rn xs vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ up to replica, low vc
-xm8 vc dn_vp ys vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ dn to vc; as the up switch
-xm8b vc dn_vn ys vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ dn to vc, low vc
+xm8 vc dn_vp ys vdd sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u $ dn to vc; as the up switch
+xm8b vc dn_vn ys vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ dn to vc, low vc
 xm9 rep dn_rp ys vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ dn to replica
 xm9b rep dn_rn ys vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ dn to replica, low vc
 xcw1 xs vss cparasitic c=0.2f $ source wire
