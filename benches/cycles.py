@@ -7,9 +7,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from modulophase import block_runs, core_decks, line_decks, measure, model, ngspice, pump_decks  # noqa: E402
 from modulophase.block_runs import early_window  # noqa: E402
-from modulophase.cycles_decks import (LARGE_STEP, LINE_STEPPING, LOCKED_PERIODS, PERIODS,  # noqa: E402
-                                      SMALL_PERIODS, SMALL_STEP, STEPS, band_search, core_periods,
-                                      large_step_points)
+from modulophase.cycles_decks import (LARGE_STEP, LINE_STEPPING, LOCKED_PERIODS, ODD_EVEN_PERIODS,  # noqa: E402
+                                      PERIODS, SMALL_PERIODS, SMALL_STEP, STEPS, band_search, core_periods,
+                                      large_step_points, part_minutes)
 from modulophase.line_decks import CORNER, LAPS, LOG, PERIOD, TAPS  # noqa: E402
 
 # the feedback and reference paths from the line to the PFD take well under this
@@ -140,6 +140,10 @@ def main():
     small_difference, small_period = measure.step_difference(errors[small], modelled[small], SMALL_STEP)
     large_difference, large_period = measure.step_difference(errors[large], modelled[large], LARGE_STEP)
     points_count, seconds = ngspice.statistics("cycles")
+    # the core deck's minutes by its parts, shared by the time points that each part took
+    bounds = [time[0], rises[0], rises[LOCKED_PERIODS], rises[LOCKED_PERIODS + SMALL_PERIODS], time[-1]]
+    core_parts = dict(zip(("start", "warm", "small", "large"), part_minutes(time, bounds, seconds / 60)))
+    core_points = dict(zip(("start", "warm", "small", "large"), part_minutes(time, bounds, time.size)))
     folder = ngspice.work_folder("cycles")
     np.savetxt(folder / "errors.txt", np.column_stack([paired, errors, modelled]),
                header="reference edge (s), transistor error (s), model error (s)")
@@ -156,6 +160,9 @@ def main():
     figures["large_correction_pct"] = 100 * measure.correction_share(errors[large], -LARGE_STEP)
     figures["model_correction_pct"] = 100 * measure.correction_share(modelled[small], -SMALL_STEP)
     figures["model_large_correction_pct"] = 100 * measure.correction_share(modelled[large], -LARGE_STEP)
+    figures["odd_even_ps"] = measure.odd_even_difference(errors[LOCKED_PERIODS - ODD_EVEN_PERIODS:LOCKED_PERIODS]) * 1e12
+    figures["warm_change_ps"] = (errors[LOCKED_PERIODS - 1] - errors[LOCKED_PERIODS - 2]) * 1e12
+    figures["warm_periods"] = LOCKED_PERIODS
     figures["small_step_ps"] = SMALL_STEP * 1e12
     figures["large_step_ps"] = LARGE_STEP * 1e12
     figures["code_dnl_lsb"] = dnl
@@ -195,6 +202,9 @@ def main():
     figures["block_cpu_minutes"] = block_minutes
     for part, minutes in minutes_by_part().items():
         figures[f"cpu_minutes_{part}"] = minutes
+    for part, minutes in core_parts.items():
+        figures[f"cpu_minutes_core_{part}"] = minutes
+        figures[f"core_rows_{part}"] = core_points[part]
     figures["core_points"] = points_count
     figures["ms_per_point"] = seconds / points_count * 1e3
     figures["points_per_period"] = points_count / ((time[-1] - time[0]) / PERIOD)

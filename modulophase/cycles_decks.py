@@ -6,10 +6,13 @@ import numpy as np
 from modulophase import core_decks, line_decks, measure, ngspice
 from modulophase.line_decks import LAPS, PERIOD, TAPS
 
-# ten periods from the model's lock: four at the period, three after a small step of the period, three after a
-# large one. The line launched after the idle start runs faster for three or four launches (at tt 35 ps from the
-# first to the second and about 22 and 11 ps more), so the steps come after it has warmed
-LOCKED_PERIODS = 4
+# twelve periods from the model's lock, the pump on in the LOCKED gear throughout: six at the period while the line
+# warms, three after a small step of the period, three after a large one. The line launched after the idle start
+# runs faster for three or four launches (at tt 35 ps from the first to the second and about 19 and 8 ps more),
+# so the steps come two periods after that
+LOCKED_PERIODS = 6
+# the odd-even difference is taken over the last periods before the step, once the fast warm-up has passed
+ODD_EVEN_PERIODS = 4
 SMALL_STEP = 80e-12
 SMALL_PERIODS = 3
 LARGE_STEP = 1e-9
@@ -101,3 +104,19 @@ def core_periods(band, vc):
     wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
     wave["time"] = data["time"]
     return wave, start, rises
+
+
+def part_minutes(time, bounds, minutes):
+    """A run's CPU minutes shared among the windows between successive bounds by the time points in each;
+    points before the first bound or after the last belong to no window and must not exist."""
+    time, bounds = np.asarray(time, dtype=float), np.asarray(bounds, dtype=float)
+    if time.ndim != 1 or time.size == 0 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ValueError("the time points must be finite and in order")
+    if bounds.ndim != 1 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("the windows need two or more rising bounds")
+    if time[0] < bounds[0] or time[-1] > bounds[-1]:
+        raise ValueError("a time point lies outside the windows")
+    if not np.isfinite(minutes) or minutes < 0:
+        raise ValueError("the minutes must be finite and not negative")
+    counts = np.histogram(time, bins=bounds)[0]
+    return minutes * counts / time.size

@@ -10,9 +10,10 @@ def test_reference_steps_its_period_twice():
     rises = cycles_decks.reference_times(33e-9)
     assert rises.size == cycles_decks.PERIODS + 1
     periods = np.diff(rises)
-    assert periods[:4] == pytest.approx([8e-9] * 4)
-    assert periods[4:7] == pytest.approx([8.08e-9] * 3)
-    assert periods[7:] == pytest.approx([9.08e-9] * 3)
+    assert periods[:6] == pytest.approx([8e-9] * 6)
+    assert periods[6:9] == pytest.approx([8.08e-9] * 3)
+    assert periods[9:] == pytest.approx([9.08e-9] * 3)
+    assert cycles_decks.ODD_EVEN_PERIODS <= cycles_decks.LOCKED_PERIODS
 
 
 def test_reference_source_rises_at_each_edge_and_falls_half_a_period_later():
@@ -24,7 +25,7 @@ def test_reference_source_rises_at_each_edge_and_falls_half_a_period_later():
     up = time[1:][(level[1:] == 1) & (level[:-1] == 0)]
     down = time[1:][(level[1:] == 0) & (level[:-1] == 1)]
     assert up - cycles_decks.REFERENCE_EDGE == pytest.approx(rises)
-    assert down[8] - up[8] == pytest.approx(9.08e-9 / 2)
+    assert down[10] - up[10] == pytest.approx(9.08e-9 / 2)
 
 
 def test_settle_cell_parameters_are_the_fixture_parameters():
@@ -42,3 +43,26 @@ def test_settle_cell_parameters_are_the_fixture_parameters():
     assert "a1=8 " in line and "zero=7.5 " in line and "launch_edge=0.404" in line and "gate_latch=7 " in line
     # accept after lap 7 less the toggle's clock delay (150 - 5 - 33.3 ps), 16 ps of gates and half a ramp
     assert float(dict(re.findall(r"(\w+)=(\S+)", counter))["accept_delay"]) == pytest.approx(300e-12 - 111.667e-12 - 16e-12 - 33.333e-12, abs=1e-15)
+
+
+def test_part_minutes_share_by_points_in_each_window():
+    # 2 points in the first window, 6 in the second: 30 minutes go 7.5 and 22.5, not the other way round
+    time = np.array([0.0, 1.0, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0])
+    assert cycles_decks.part_minutes(time, [0.0, 2.0, 7.0], 30.0) == pytest.approx([7.5, 22.5])
+    assert cycles_decks.part_minutes(time, [0.0, 6.5, 7.0], 30.0) == pytest.approx([26.25, 3.75])
+    # the last point on the last bound belongs to the last window
+    assert cycles_decks.part_minutes(time, [0.0, 1.5, 7.0], 8.0).sum() == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("time, bounds, minutes", [
+    ([], [0.0, 1.0], 1.0),
+    ([0.0, np.nan, 1.0], [0.0, 1.0], 1.0),
+    ([0.0, 2.0, 1.0], [0.0, 2.0], 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 1.5], 1.0),
+    ([0.0, 1.0], [1.0, 0.0], 1.0),
+    ([0.0, 1.0], [0.0], 1.0),
+    ([0.0, 1.0], [0.0, 1.0], -1.0),
+])
+def test_part_minutes_refuse_garbled_input(time, bounds, minutes):
+    with pytest.raises(ValueError):
+        cycles_decks.part_minutes(time, bounds, minutes)
