@@ -9,7 +9,7 @@ from modulophase import block_runs, core_decks, line_decks, measure, model, ngsp
 from modulophase.block_runs import early_window  # noqa: E402
 from modulophase.cycles_decks import (LARGE_STEP, LINE_STEPPING, LOCKED_PERIODS, ODD_EVEN_PERIODS,  # noqa: E402
                                       PERIODS, SMALL_PERIODS, SMALL_STEP, STEPS, band_search, core_periods,
-                                      large_step_points, part_minutes)
+                                      inside_curve, large_step_points, part_minutes)
 from modulophase.line_decks import CORNER, LAPS, LOG, PERIOD, TAPS  # noqa: E402
 
 # the feedback and reference paths from the line to the PFD take well under this
@@ -56,7 +56,7 @@ def main():
     missing_step, _, _, _ = pump_decks.missing_reference()
     static = lambda vc: float(np.interp(vc, pump_decks.VC_POINTS, zeros))
 
-    # the chosen band from the lock to the lock of the small step, then past the large step's lock
+    # the chosen band from the lock to the lock of the small step
     guess = search + (PERIOD - points[band][0][1]) / line_decks.GAIN_GUESS
     offset = static(guess)
     line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
@@ -65,7 +65,6 @@ def main():
     crossing = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD + offset)
     offset = static(crossing)
     line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
-    large_step_points(band, points, PERIOD + offset + SMALL_STEP + LARGE_STEP)
     curve = sorted((vc, delay) for vc, delay, _ in points[band])
     if os.environ.get("CYCLES_STOP") == "lines":
         # a step check of the line decks: their points alone
@@ -95,10 +94,24 @@ def main():
         "charge": model.ChargeTable.from_mapping({"vc": tables[0]["vc"], "error": tables[0]["error"],
                                                   "locked": tables[0]["charge"], "acquire": tables[1]["charge"]}),
     }
-    chosen = model.Curve.from_mapping({"vc": [vc for vc, _ in curve], "delay": [delay for _, delay in curve]}, band)
-    # only the chosen band is measured beyond its trial; the step runs in it alone
-    bands = tuple(chosen if index == band else None for index in range(line_decks.BANDS))
-    parameters = model.Parameters(bands=bands, source=SOURCE.format(corner=CORNER), **mapping)
+
+    def on_curve(curve):
+        chosen = model.Curve.from_mapping({"vc": [vc for vc, _ in curve], "delay": [delay for _, delay in curve]},
+                                          band)
+        # only the chosen band is measured beyond its trial; the step runs in it alone
+        bands = tuple(chosen if index == band else None for index in range(line_decks.BANDS))
+        return model.Parameters(bands=bands, source=SOURCE.format(corner=CORNER), **mapping)
+
+    # the model's periods must stay on the measured curve; past it, a deck beyond the large step's lock
+    parameters = on_curve(curve)
+    modelled = model.period_steps(parameters, band, STEPS)
+    if not inside_curve(modelled + PERIOD + np.array(STEPS), [delay for _, delay in curve]):
+        large_step_points(band, points, PERIOD + offset + SMALL_STEP + LARGE_STEP)
+        curve = sorted((vc, delay) for vc, delay, _ in points[band])
+        parameters = on_curve(curve)
+        modelled = model.period_steps(parameters, band, STEPS)
+        if not inside_curve(modelled + PERIOD + np.array(STEPS), [delay for _, delay in curve]):
+            raise ValueError("the model's periods leave the measured curve")
     lock = model.lock_point(parameters, band)
     block_minutes = ngspice.usage()["bench_cpu_minutes"]
 
@@ -133,8 +146,7 @@ def main():
     vc_locked = float(np.interp(launches[locked], time, wave["vc"]))
     pump_zero = static(vc_locked)
 
-    # the model on the same periods
-    modelled = model.period_steps(parameters, band, STEPS)
+    # the model on the same periods, from its lock
     small = slice(LOCKED_PERIODS, LOCKED_PERIODS + SMALL_PERIODS)
     large = slice(LOCKED_PERIODS + SMALL_PERIODS, PERIODS)
     small_difference, small_period = measure.step_difference(errors[small], modelled[small], SMALL_STEP)
@@ -203,8 +215,8 @@ def main():
     for part, minutes in minutes_by_part().items():
         figures[f"cpu_minutes_{part}"] = minutes
     for part, minutes in core_parts.items():
-        figures[f"cpu_minutes_core_{part}"] = minutes
-        figures[f"core_rows_{part}"] = core_points[part]
+        figures[f"core_deck_minutes_{part}"] = minutes
+        figures[f"core_deck_rows_{part}"] = core_points[part]
     figures["core_points"] = points_count
     figures["ms_per_point"] = seconds / points_count * 1e3
     figures["points_per_period"] = points_count / ((time[-1] - time[0]) / PERIOD)

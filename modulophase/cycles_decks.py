@@ -22,8 +22,10 @@ PERIODS = len(STEPS)
 # the line decks run at the core deck's own step settings (core_decks.TOLERANCE under core_decks.CEILING); a deck
 # at half the tolerance checks them (doc/step_settings.rst)
 LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", core_decks.TOLERANCE)), core_decks.CEILING)
-# the large step's lock lies past the near-lock points; decks aim this far beyond it, since the line's gain falls
-# with vc and at ff a first deck aimed 50 ps beyond fell short
+# in its three periods the large step moves vc only part of the way to its lock (the model's 128 tD reached T +
+# 148 ps at tt and T + 185 ps at ff), mostly inside the near-lock points. A deck past the large step's lock runs
+# only when the model's periods leave the measured curve, and aims this far beyond that lock, since the line's gain
+# falls with vc and at ff a first deck aimed 50 ps beyond fell short
 LARGE_MARGIN = 150e-12
 LARGE_DECKS = 2
 # a reference edge rises and falls in this time, as the core deck's pulse source
@@ -120,3 +122,14 @@ def part_minutes(time, bounds, minutes):
         raise ValueError("the minutes must be finite and not negative")
     counts = np.histogram(time, bins=bounds)[0]
     return minutes * counts / time.size
+
+
+def inside_curve(delays, curve_delays):
+    """Whether every 128 tD that the model's periods pass through lies strictly between the measured curve's
+    least and greatest, where its straight interpolation holds (it is held flat beyond its ends)."""
+    delays, curve_delays = np.asarray(delays, dtype=float), np.asarray(curve_delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or curve_delays.ndim != 1 or curve_delays.size < 2:
+        raise ValueError("the check needs one or more delays and a curve of two or more points")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(curve_delays))):
+        raise ValueError("a delay is not a finite number")
+    return bool(np.all(delays > curve_delays.min()) and np.all(delays < curve_delays.max()))

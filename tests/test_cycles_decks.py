@@ -66,3 +66,26 @@ def test_part_minutes_share_by_points_in_each_window():
 def test_part_minutes_refuse_garbled_input(time, bounds, minutes):
     with pytest.raises(ValueError):
         cycles_decks.part_minutes(time, bounds, minutes)
+
+
+def test_inside_curve_only_strictly_between_its_ends():
+    curve = [6.9e-9, 7.9e-9, 8.25e-9]
+    assert cycles_decks.inside_curve([8.0e-9, 8.03e-9, 8.15e-9], curve)
+    assert cycles_decks.inside_curve([8.15e-9, 8.0e-9], curve[::-1])
+    # the model's curve is flat beyond its ends, so a delay at or past either end is off it
+    assert not cycles_decks.inside_curve([8.0e-9, 8.25e-9], curve)
+    assert not cycles_decks.inside_curve([8.3e-9, 8.0e-9], curve)
+    assert not cycles_decks.inside_curve([8.0e-9, 6.9e-9], curve)
+    assert not cycles_decks.inside_curve([6.8e-9], curve)
+
+
+@pytest.mark.parametrize("delays, curve", [
+    ([], [7e-9, 8e-9]),
+    ([7.5e-9], [7e-9]),
+    ([np.nan], [7e-9, 8e-9]),
+    ([7.5e-9], [7e-9, np.inf]),
+    ([[7.5e-9]], [7e-9, 8e-9]),
+])
+def test_inside_curve_refuses_garbled_input(delays, curve):
+    with pytest.raises(ValueError):
+        cycles_decks.inside_curve(delays, curve)
