@@ -6,10 +6,13 @@ import numpy as np
 from modulophase import core_decks, line_decks, measure, ngspice
 from modulophase.line_decks import LAPS, PERIOD, TAPS
 
-# ten periods from the model's lock: four at the period, three after a small step of the period, three after a
-# large one. The line launched after the idle start runs faster for three or four launches (at tt 35 ps from the
-# first to the second and about 22 and 11 ps more), so the steps come after it has warmed
-LOCKED_PERIODS = 4
+# twelve periods from the model's lock, the pump on in the LOCKED gear throughout: six at the period while the line
+# warms, three after a small step of the period, three after a large one. The line launched after the idle start
+# runs faster for three or four launches (at tt 35 ps from the first to the second and about 19 and 8 ps more),
+# so the steps come two periods after that
+LOCKED_PERIODS = 6
+# the odd-even difference is taken over the last periods before the step, once the fast warm-up has passed
+ODD_EVEN_PERIODS = 4
 SMALL_STEP = 80e-12
 SMALL_PERIODS = 3
 LARGE_STEP = 1e-9
@@ -19,8 +22,10 @@ PERIODS = len(STEPS)
 # the line decks run at the core deck's own step settings (core_decks.TOLERANCE under core_decks.CEILING); a deck
 # at half the tolerance checks them (doc/step_settings.rst)
 LINE_STEPPING = (float(os.environ.get("CYCLES_LINE_TOLERANCE", core_decks.TOLERANCE)), core_decks.CEILING)
-# the large step's lock lies past the near-lock points; decks aim this far beyond it, since the line's gain falls
-# with vc and at ff a first deck aimed 50 ps beyond fell short
+# in its three periods the large step moves vc only part of the way to its lock (the model's 128 tD reached T +
+# 148 ps at tt and T + 185 ps at ff), mostly inside the near-lock points. A deck past the large step's lock runs
+# only when the model's periods leave the measured curve, and aims this far beyond that lock, since the line's gain
+# falls with vc and at ff a first deck aimed 50 ps beyond fell short
 LARGE_MARGIN = 150e-12
 LARGE_DECKS = 2
 # a reference edge rises and falls in this time, as the core deck's pulse source
@@ -101,3 +106,30 @@ def core_periods(band, vc):
     wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
     wave["time"] = data["time"]
     return wave, start, rises
+
+
+def part_minutes(time, bounds, minutes):
+    """A run's CPU minutes shared among the windows between successive bounds by the time points in each;
+    points before the first bound or after the last belong to no window and must not exist."""
+    time, bounds = np.asarray(time, dtype=float), np.asarray(bounds, dtype=float)
+    if time.ndim != 1 or time.size == 0 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ValueError("the time points must be finite and in order")
+    if bounds.ndim != 1 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("the windows need two or more rising bounds")
+    if time[0] < bounds[0] or time[-1] > bounds[-1]:
+        raise ValueError("a time point lies outside the windows")
+    if not np.isfinite(minutes) or minutes < 0:
+        raise ValueError("the minutes must be finite and not negative")
+    counts = np.histogram(time, bins=bounds)[0]
+    return minutes * counts / time.size
+
+
+def inside_curve(delays, curve_delays):
+    """Whether every 128 tD that the model's periods pass through lies strictly between the measured curve's
+    least and greatest, where its straight interpolation holds (it is held flat beyond its ends)."""
+    delays, curve_delays = np.asarray(delays, dtype=float), np.asarray(curve_delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or curve_delays.ndim != 1 or curve_delays.size < 2:
+        raise ValueError("the check needs one or more delays and a curve of two or more points")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(curve_delays))):
+        raise ValueError("a delay is not a finite number")
+    return bool(np.all(delays > curve_delays.min()) and np.all(delays < curve_delays.max()))
