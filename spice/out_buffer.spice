@@ -24,9 +24,13 @@ xrp out_p vcc vss rppd w=4u l=2.3u
 * 167 ohm, 0.3 V swing
 xrn out_n vcc vss rppd w=4u l=2.3u
 * 1.75 mA, near peak ft
-xqp out_n shift_p tail vss npn13G2 Nx=2
+xqp cascode_n shift_p tail vss npn13G2 Nx=2
 * 1.75 mA, near peak ft
-xqn out_p shift_n tail vss npn13G2 Nx=2
+xqn cascode_p shift_n tail vss npn13G2 Nx=2
+* cascode, base at vcc: keeps the pair under 1.6 V
+xqcp out_n vcc cascode_n vss npn13G2 Nx=2
+* cascode, base at vcc: keeps the pair under 1.6 V
+xqcn out_p vcc cascode_p vss npn13G2 Nx=2
 * 1.75 mA tail
 xmt tail vbias vss vss sg13_hv_nmos w=165u l=0.5u ad=47.9p as=47.9p pd=331u ps=331u
 xcwp out_p vss cparasitic c=5f

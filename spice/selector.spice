@@ -92,7 +92,9 @@ xqbp y_n b_p upper vss npn13G2 Nx=1
 xqbn y_p b_n upper vss npn13G2 Nx=1
 * lower pair
 xqap upper a_p tail vss npn13G2 Nx=1
-xqan y_p a_n tail vss npn13G2 Nx=1
+xqan cascode a_n tail vss npn13G2 Nx=1
+* cascode, base at vcc like the upper pair's high input: keeps the lower pair under 1.6 V
+xqcascode y_p vcc cascode vss npn13G2 Nx=1
 * gate tail
 xmt tail vbias vss vss sg13_hv_nmos w={w*1u} l=0.5u ad={w*0.29p} as={w*0.29p} pd={2*(w+0.29)*1u} ps={2*(w+0.29)*1u}
 xcwp y_p vss cparasitic c=2f
@@ -463,7 +465,9 @@ xrsr vref_sr vcc vss rppd w=1u l=7.4u
 * 50 uA reference
 xmsr vref_sr vbias vss vss sg13_hv_nmos w=3.6u l=0.5u ad=1.04p as=1.04p pd=7.78u ps=7.78u
 * clear pair
-xqrp out_p clear_sp srtail vss npn13G2 Nx=1
+xqrp clear_cascode clear_sp srtail vss npn13G2 Nx=1
+* cascode, base at vcc, level with the upper stage: keeps the clear pair under 1.6 V
+xqrcascode out_p vcc clear_cascode vss npn13G2 Nx=1
 xqrn srup clear_sn srtail vss npn13G2 Nx=1
 * set input
 xqset out_n set_p srup vss npn13G2 Nx=1
