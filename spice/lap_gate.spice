@@ -47,7 +47,9 @@ xmf2 q_n nb vss vss sg13_hv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * and gate, in on top for the short path
 xqa1 pass q_p at vss npn13G2 Nx=1
-xqa2 out_p q_n at vss npn13G2 Nx=1
+xqa2 cascode q_n at vss npn13G2 Nx=1
+* cascode, base at vcc like the upper pair's high input: keeps the lower pair under 1.6 V
+xqa5 out_p vcc cascode vss npn13G2 Nx=1
 xqa3 out_n in_p pass vss npn13G2 Nx=1
 xqa4 out_p in_n pass vss npn13G2 Nx=1
 * 300 mV at 150 uA

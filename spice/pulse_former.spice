@@ -24,8 +24,11 @@ xqf2 vcc conv_n cs_n vss npn13G2 Nx=1
 * 20 uA followers
 xmf1 cs_p nb vss vss sg13_hv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmf2 cs_n nb vss vss sg13_hv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xqb1 step_n cs_p bt vss npn13G2 Nx=1
-xqb2 step_p cs_n bt vss npn13G2 Nx=1
+xqb1 step_cascode_n cs_p bt vss npn13G2 Nx=1
+xqb2 step_cascode_p cs_n bt vss npn13G2 Nx=1
+* cascodes, base at vcc: keep the pair under 1.6 V
+xqc1 step_n vcc step_cascode_n vss npn13G2 Nx=1
+xqc2 step_p vcc step_cascode_p vss npn13G2 Nx=1
 * 300 mV at 150 uA
 xrb1 vcc step_p vss rppd w=1u l=7.6u
 xrb2 vcc step_n vss rppd w=1u l=7.6u
