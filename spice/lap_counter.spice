@@ -8,6 +8,16 @@ xcw1 out_p vss cparasitic c=2f
 xcw2 out_n vss cparasitic c=2f
 .ends lap_counter_shift
 
+.subckt lap_counter_light_shift in_p in_n out_p out_n nb vcc vss
+xq1 vcc in_p out_p vss npn13G2 Nx=1
+xq2 vcc in_n out_n vss npn13G2 Nx=1
+* 10 uA, two bases off the short paths
+xm1 out_p nb vss vss sg13_hv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xm2 out_n nb vss vss sg13_hv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xcw1 out_p vss cparasitic c=2f
+xcw2 out_n vss cparasitic c=2f
+.ends lap_counter_light_shift
+
 .subckt lap_counter_clock in_p in_n out_p out_n nb vcc vss
 xq1 vcc in_p out_p vss npn13G2 Nx=1
 xq2 vcc in_n out_n vss npn13G2 Nx=1
@@ -42,7 +52,8 @@ xq4 q_p d_n track vss npn13G2 Nx=1
 xq5 q_n q_p hold vss npn13G2 Nx=1
 xq6 q_p q_n hold vss npn13G2 Nx=1
 * rst at vcc takes the whole tail, q low
-xq7 q_p rst tail vss npn13G2 Nx=1
+* a mos here, since an npn13G2 from q_p to tail would bear two vbe and more
+xm2 q_p rst tail vss sg13_hv_nmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * 300 mV at 100 uA
 xr1 vcc q_p vss rppd w=1u l=11.4u
 xr2 vcc q_n vss rppd w=1u l=11.4u
@@ -70,7 +81,9 @@ xm1 tail nb vss vss sg13_hv_nmos w=20u l=1u ad=5.8p as=5.8p pd=40.58u ps=40.58u
 .subckt lap_counter_and a_p a_n b_p b_n out_p out_n nb vcc vss
 * b one vbe below a
 xq1 pass b_p tail vss npn13G2 Nx=1
-xq2 out_p b_n tail vss npn13G2 Nx=1
+xq2 shunt b_n tail vss npn13G2 Nx=1
+* cascode, so xq2 bears one vbe, not two
+xq5 out_p vcc shunt vss npn13G2 Nx=1
 xq3 out_n a_p pass vss npn13G2 Nx=1
 xq4 out_p a_n pass vss npn13G2 Nx=1
 * 300 mV at 150 uA
@@ -97,8 +110,11 @@ xm1 tail nb vss vss sg13_hv_nmos w=15u l=1u ad=4.35p as=4.35p pd=30.58u ps=30.58
 
 .subckt lap_counter_buffer in_p in_n out_p out_n nb vcc vss
 * in one vbe below vcc
-xq1 out_n in_p tail vss npn13G2 Nx=1
-xq2 out_p in_n tail vss npn13G2 Nx=1
+xq1 cascode_n in_p tail vss npn13G2 Nx=1
+xq2 cascode_p in_n tail vss npn13G2 Nx=1
+* cascodes, so the pair bears one vbe, not two
+xq3 out_n vcc cascode_n vss npn13G2 Nx=1
+xq4 out_p vcc cascode_p vss npn13G2 Nx=1
 * 300 mV at 150 uA
 xr1 vcc out_p vss rppd w=1u l=7.6u
 xr2 vcc out_n vss rppd w=1u l=7.6u
@@ -148,7 +164,7 @@ xrr vcc rst_n vss rppd w=0.5u l=48u
 xmr1 rst_n line_reset vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmr2 rst rst_n vcc vcc sg13_hv_pmos w=2u l=0.45u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmr3 rst rst_n vss vss sg13_hv_nmos w=1u l=0.45u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* runs to all twelve reset latches
+* runs to all eleven reset latches
 xcw1 rst vss cparasitic c=10f
 
 * clocks one vbe down
@@ -178,9 +194,8 @@ xlap2 j3s_p j3s_n lap2_p lap2_n nb vcc vss lap_counter_buffer
 xc7 j3_p j3_n j2s_n j2s_p fb_en_p fb_en_n nb vcc vss lap_counter_and
 xc2 j1_p j1_n j2s_n j2s_p c2_p c2_n nb vcc vss lap_counter_and
 
-* b toggles when j2 falls, the 6 to 7 count
-xmb0 b_n b_p j2s_p j2s_n mb_p mb_n rst nb vcc vss lap_counter_rlatch
-xsb0 mb_p mb_n j2s_n j2s_p b_p b_n rst nb vcc vss lap_counter_rlatch
+* b takes a while j2 is high, counts 3 to 6, so started clears there
+xb a_p a_n j2s_p j2s_n b_p b_n rst nb vcc vss lap_counter_rlatch
 
 * accept for the launch in flight, held while launch_main is high
 xam l1_n l1_p ls_n ls_p accept_p accept_n nb vcc vss lap_counter_fastlatch
@@ -192,9 +207,14 @@ xax a_p a_n ams_p ams_n ax_p ax_n nb vcc vss lap_counter_xor
 xma0 ax_p ax_n lm_p lm_n ma_p ma_n rst nb vcc vss lap_counter_rlatch
 xsa0 ma_p ma_n lm_n lm_p a_p a_n rst nb vcc vss lap_counter_rlatch
 
-* launched flag and recirculate
-xsb b_p b_n bs_p bs_n nb vcc vss lap_counter_shift
-xl1 a_p a_n bs_p bs_n l1_p l1_n nb vcc vss lap_counter_xor
+* launched flag: started, then j2 from count 3 until the 6 to 7 count
+xsb b_p b_n bs_p bs_n nb vcc vss lap_counter_light_shift
+xstarted a_p a_n bs_p bs_n started_p started_n nb vcc vss lap_counter_xor
+xsstarted started_p started_n starteds_p starteds_n nb vcc vss lap_counter_shift
+* j2 or started, j2 on top for the short path after lap 7
+xl1 j2_n j2_p starteds_n starteds_p l1_n l1_p nb vcc vss lap_counter_and
+
+* recirculate
 xsc7 fb_en_p fb_en_n c7s_p c7s_n nb vcc vss lap_counter_shift
 xsel l1_p l1_n c7s_n c7s_p sel_p sel_n nb vcc vss lap_counter_and
 
