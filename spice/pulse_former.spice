@@ -44,7 +44,9 @@ xmw2 ws_n nb vss vss sg13_hv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * pulse = step and not width, step on top for the launch edge
 xqa1 pass ws_n at vss npn13G2 Nx=1
-xqa2 pulse_p ws_p at vss npn13G2 Nx=1
+xqa2 pulse_cascode ws_p at vss npn13G2 Nx=1
+* cascode, base at vcc like the upper pair's high input: keeps the lower pair under 1.6 V
+xqa5 pulse_p vcc pulse_cascode vss npn13G2 Nx=1
 xqa3 pulse_n step_p pass vss npn13G2 Nx=1
 xqa4 pulse_p step_n pass vss npn13G2 Nx=1
 * 300 mV at 150 uA
