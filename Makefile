@@ -33,6 +33,6 @@ crossings: setup
 settle: setup
 	signoff sim $(CONFIG) settle --corner $(CORNER)
 
-# ten periods of the whole transistor deck from lock with two steps, at one corner
+# twelve periods of the whole transistor deck from lock with two steps, at one corner
 cycles: setup
 	signoff sim $(CONFIG) cycles --corner $(CORNER)

@@ -381,3 +381,78 @@ state of each finding in this version.
        margins at least 159 ps, but its current against the power row, its deck's cost and a whole-loop run
        are open (Design failures, Lap codes retimed on taps 3 and 11). Both kept out of the product.
      - Not built (pending ``selector_retimed_codes``).
+
+Findings on the true-gain version
+---------------------------------
+
+The true-gain version was read again with its netlists, benches, model and the pump's charge tables from a
+clean-clone CI run; one run (the loop deck with cp_en held low) tested D1. The table gives the state of
+each finding in this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The loop bench's step was mostly the line's warm-up: with the pump held off its error fell from 114
+       to 42 ps by itself.
+     - serious
+     - The loop bench warms the line near its lock (six periods with the pump off, three on) at the
+       period less 105 ps, then steps the reference to the period T, so vc must move until 128 tD is T
+       again (a phase step alone lengthens one period only; Design failures, Loop bench on a period step).
+       The cycles bench runs six periods at T before its steps.
+     - Loop bench at tt: the measured step (at least 100 ps), each period's error, the periods to a tenth
+       of the step, and a failure when the error never stays within a tenth. The same deck with cp_en held
+       low failed the bench (a patch to a copy, run once; Design failures, Dead pump on the stepped loop
+       bench). The cycles bench prints its warm-up's last change.
+   * - D2
+     - The model's up guard was typed at 6 ns, and the transistors' was 3.80 ns at ff, under the longest
+       normal UP pulse.
+     - serious
+     - The PFD's guard is an npn13G2-referenced current into a cmim capacitor, tripped at the same Vbe,
+       so Vbe's temperature slope offsets the RC corners; the model takes the measured guard and counts its
+       trips.
+     - Pump bench at every corner, the project's row ``up_guard`` (4.5 to 7.5 ns); the model bench prints
+       ``guard_trips`` in its cold start; tests of the trip count.
+   * - D3
+     - The acquisition gear lowered the loop gain at high vc (slope ratio at the zero 0.59 to 1.00).
+     - serious
+     - Tried: seven named slices on one switch drive with the gear at the gear slices' sources, ratio
+       1.41 to 1.43 everywhere, but the idle slices' switch charge pushed the static error at ff to
+       27.9 ps (Design failures, Seven slices on one switch drive). Kept out.
+     - Pump bench prints the slope ratio at the zero at 0.35, 0.55 and 0.85 V; rows
+       ``pump_gear_slope_low`` and ``pump_gear_slope_high`` (1.3 to 1.5), missed and pending.
+   * - D4
+     - npn13G2 over 1.6 V collector-to-emitter in the selector, the output buffer and the lap counter.
+     - serious
+     - A cascode npn13G2 with its base at vcc on each lower pair whose collector sits on a load, in the
+       selector, output buffer, lap counter, lap gate and pulse former; the lap counter's reset device is
+       a hv nmos on the tail.
+     - The line, hold and loop benches print the largest voltage with its device; rows ``line_npn_vce``
+       and ``hold_npn_vce`` (1.6 V).
+   * - D5
+     - m= on the project's own charge_pump_slice.
+     - moderate
+     - Tried with D3; kept out with it.
+     - A test that no instance of a spice/ subcircuit carries m= fails on the product's pump; it stays
+       with the attempt (pending ``pump_slice_multiplier``).
+   * - D6
+     - The LOCKED bandwidth spread 0.72 to 3.55 MHz over the corners.
+     - serious
+     - Tried: loop capacitor units on the band, 1.02 to 3.51 MHz, but the missing-reference step in band 0
+       at ff passes 60 mV with the new up guard (Design failures, LOCKED bandwidth at ss against the
+       missing-reference step). Kept out.
+     - Model bench at every corner, the project's row ``bandwidth_locked`` (1.0 to 4.0 MHz), missed at ss
+       and pending.
+   * - D7
+     - Successive periods alternate, a 62.5 MHz spur on every slice's clock.
+     - moderate
+     - Cause not found; the alternation sits in the ring's 128 tD and the launch gate, not in vc or the
+       reference path (Design failures, Odd-even alternation of the settled loop).
+     - The loop and cycles benches print the odd-even difference of their settled periods with the trend
+       taken out (``measure.odd_even_difference`` with tests); the datasheet gives it.

@@ -92,8 +92,20 @@ Arm follower over 1.6 V
    At ff the lap counter's arm follower (lap_counter_tocmos) had 1.94 V from collector to emitter, with its
    collectors on vcc two vbe above the output. Collectors fed from vcc through an rppd that drops about
    0.5 V took it out of the worst place; the largest vce at ff was then 1.90 V in the selector's set latch,
-   and at tt 1.75 V in the output buffer. The mend is in this version with the line of the entries above;
-   the rule is still open (pending ``npn_vce``).
+   and at tt 1.75 V in the output buffer. The mend is in this version with the line of the entries above.
+
+Lower pairs over 1.6 V
+   A lower-pair device whose base sits one or two vbe down and whose collector sits on a load sees vcc less
+   its base level less Vbe: 1.90 V at ff in the selector's set gate (xselector.xaset.xqan), 1.75 V at tt in
+   the output buffer (xbuffer.xqp), 1.83 V in the hold bench in the lap counter's reset latch
+   (xcounter.xs3.xq7, vc 0.85 V), and once those were mended 1.78 V at ff in the pulse former's step pair
+   (xpulse.xqb1), 1.70 V in the lap gates' xqa2 and 1.73 V in the pulse former's width-side xqa2 (line
+   bench, signoff sim of 0fbde66 and of the merged work before its last cascode). Fix: a cascode npn13G2
+   with its base at vcc on each such device, in the selector, output buffer, lap counter, lap gate and
+   pulse former, which adds no current, and a hv nmos on the tail for the lap counter's reset in place of
+   its npn13G2 (signoff sim of d884cf6: every lap counter device under 1.53 V). In the selector the cascode
+   moved the output edge by +2.5, +4.0 and +7 ps at ff, tt and ss, the same at every code (a hand deck of
+   the selector and output buffer).
 
 Loop cost of the mended line
    The mended line's loop run that passed 100 CPU minutes ran on the loop deck that carried a 0 V meter in
@@ -513,11 +525,34 @@ Gear ratio at the pump's zero
    and 93 uA with the gear, so the acquisition gear's bandwidth there, 1.52 MHz, is under the LOCKED
    gear's 2.73 MHz (CI's run of 587f288).
 
+Seven slices on one switch drive
+   Open, kept out of the product: seven named slices (five on cp_en, two on the gear) on one switch drive
+   with its last stages scaled 1.4 times, the gear switching only the two gear slices' current-source gates
+   between the bias and the rail. The gear then acted as planned: the slope ratio at the pump's zero was
+   1.41 to 1.43 at 0.35, 0.55 and 0.85 V at every corner and the DC current rose 1.400 times (pump bench at
+   tt, ss and ff, signoff sim of a24197d). But in the LOCKED gear the two idle slices' switches still run
+   and each adds its switch charge with no current behind it, about 0.18 fC a pair at tt and 0.35 V (copies
+   of the bench's static deck run by hand): the static error rose from 15.1 to 22.2 ps at tt, from 15.8 to
+   19.0 ps at ss and from 18.7 to 27.9 ps at ff, over its 25 ps, and the mismatch at ss from 3.95 to 4.43 %.
+   Narrowing every vc switch (pmos 0.45 um, nmos 0.3 um) brought the static error at tt to 11.2 ps but the
+   mismatch at tt to 3.0 % at 0.475 V (pump bench at tt, signoff sim of e09179f). The product keeps the
+   pump of five and two slices with m=, and the pump bench now prints the gear's slope ratio at its zero
+   (rows ``pump_gear_slope_low`` and ``pump_gear_slope_high``). Next: cut each slice's own switch charge,
+   for example with dummy switches, rather than trading switch width against the mismatch.
+
 Up guard at ff
-   Open: the PFD's up guard ends an UP pulse after 5.28 ns at tt, 7.11 ns at ss and 3.80 ns at ff (pump
-   bench), against the plan's 6 ns. At ff an UP pulse of 3.63 ns (a 128th edge 3.5 ns early) tripped it, and
-   the next pair then gave no pulse, since the guard holds the pump off until cp_en rises again. A cold
-   start at ff begins with pulses of up to 3.5 ns; the charge tables stop at 3 ns early for this reason.
+   The old guard charged a cmim capacitor with (vdd - Vsg)/R from a pmos bias up to an inverter's
+   threshold, so the supply, the MOS threshold and the RC corners all moved it the same way: 5.28, 7.11 and
+   3.80 ns at tt, ss and ff (pump bench, CI's run of 8da6b30), and at ff a 3.63 ns cold-start UP pulse
+   tripped it. The model took a typed 6 ns. Fix: the timer current is (vdd - Vbe)/R from an npn13G2 diode,
+   mirrored into the capacitor, and a second npn13G2 at the same current trips it, so the guard is
+   R C Vbe/(vdd - Vbe) and Vbe's fall at ss (125 C) and rise at ff (-40 C) offset the RC corners: 5.56, 5.48
+   and 4.98 ns at tt, ss and ff, reset overlap 181.05, 252.56 and 132.38 ps (pump bench without its charge
+   tables, signoff sim of 617dc93). The model takes the measured guard and counts its trips: none in the
+   cold start at any corner (model bench, signoff sim of 1ae1a5d). The first sizing, a 5 um capacitor, gave
+   6.26 ns at tt and 5.63 ns at ff, where a lost reference then moved vc by 62.05 mV in the acquisition gear
+   (pump bench at ff, signoff sim of fbf8671, read from its deck's output since the run was stopped in its
+   charge tables); so at ff the guard must lie between 4.5 and about 5.4 ns, and the capacitor is 4.6 um.
 
 Line figures on launches one period apart over budget
    Open: line decks of launches one period apart cost 3 to 4 CPU minutes a launch at the line decks' step
@@ -611,16 +646,25 @@ Supply meters in the loop deck
    by meters on the blocks of more than about 30 uA or a run of its own.
 
 Launch refused near the lock at ss
-   Open: in the cycles bench at ss (signoff sim of 64443a6 with the bench configured), started at the
-   model's lock with a first paired error of -10 ps, the second launch was refused: tap 16 rose eight times
-   from the first launch and not at all from the second, and the bench stopped on a reference edge with no
-   feedback edge. With the first reference period 250 ps longer (signoff sim of 5ec2bf6) the second launch
-   was accepted and the third refused. Near the lock lap 7 leaves tap 16 only 16 tD less its width before
-   the next launch, 456 to 469 ps at ss, and the lap counter clears L1 about 456 ps after that trailing edge
-   (the settle bench's fit at ss), so accept has no margin: launches with 459 and 467 ps were refused,
-   launches with 456 and 469 ps accepted. The bench's first period is back at T. The fix belongs in the
-   lap counter: a clear of L1 taken from a leading edge, as the plan asks of the lap codes, or a faster
-   clear path at ss.
+   In the cycles bench at ss (signoff sim of 64443a6), started at the model's lock, the second launch was
+   refused, and with the first period 250 ps longer (signoff sim of 5ec2bf6) the third: near the lock lap 7
+   leaves tap 16 only 456 to 469 ps before the next launch, and the lap counter cleared L1 through a toggle
+   of b on j2's fall, its shift and the xor, about 456 ps after lap 7's trailing edge (the settle bench's
+   fit at ss). Fix: b copies a while j2 is high (counts 3 to 6), and L1 is j2 or started, so only the slave
+   latch and one gate lie between the clock and accept. Accept now rises 252 to 255 ps after lap 7 at ss
+   (the cycles bench's line decks at ss, signoff sim of d884cf6), and the cycles bench at ss ran all ten
+   periods with 8 laps each, lap 7 ending 445 to 519 ps before launch_main (34.4 CPU minutes). Restart at tt
+   gave no wrong pair, and the line bench at tt and ss 8 laps and no runt (signoff sim of d884cf6).
+
+Recirculate late after a launch into an empty line at ss
+   Open: with L1 as j2 or started, sel rises 312 to 315 ps after gated_main's fall at ss in single launches
+   into the empty line, about 65 ps later than before, only 45 to 56 ps before tap 15 of lap 1, and lap 1 to
+   2 through cell 1 takes 86 to 91 ps against 63 to 65 ps for later laps (the cycles bench's line decks at
+   ss, signoff sim of d884cf6; at tt sel rises 191 ps after, against 153). In the loop it shows only in the
+   first period, since at lock sel rises on c7's fall. A launch near 650 ps wide at ss may reach tap 16 and
+   cut lap 2; not run. Cause: started passes a shift and the L1 gate before the sel gate. Fix, not tried:
+   started on the L1 gate's top input with j2 through a fast follower below, or more current in started's
+   shift.
 
 Settling run at ss
    The settle bench at ss removed about 2 % of its error a period at first, and its 34 periods went from
@@ -637,4 +681,77 @@ Cycles run cost at ff
    machine running ten simulations on eight cores (signoff sim of 64443a6). The large-step deck now aims
    150 ps past its lock, and one sufficed. In CI's run of 8da6b30 the run took 63.1 CPU minutes: line decks
    16.9, core deck 40.2 (2,196 points a period at 72 ms a point, against 1,629 at 57 ms at tt), pump and
-   detector decks 4.7, over the 45 that a run may take.
+   detector decks 4.7, over the 45 that a run may take. The large-step line deck now runs only when the
+   model's periods leave the near-lock curve, which they did at neither tt nor ff (2.5 and 4.1 CPU minutes
+   saved); with the six periods at T below, the run took 72.3 CPU minutes at ff: core deck 51.0 (start
+   2.3, six periods at T 22.2, small step 11.4, large step 15.2, shared among its parts by saved rows),
+   line decks 14.5, other block decks 5.7 (signoff sim of 391fca5; 39.5 at tt). A core period at ff costs
+   about 3.7 CPU minutes (2,276 points at 78 ms a point) and the block decks 21, so seven core periods
+   already pass 45, and a split repeats the block decks. Open: cheaper points at ff need a step setting
+   checked against its half; trtol 4 was 1.32 ps off and was not taken.
+
+Cycles bench warm-up
+   In the four periods at T the line still warmed after its idle start (1.7, -33.7, -52.9 and -60.7 ps at
+   tt). With six periods at T the paired errors ran 1.7, -33.7, -52.9, -60.7, -63.4 and -63.1 ps at tt and
+   4.1, -27.9, -41.2, -46.2, -46.4 and -41.6 ps at ff, the last change before the step +0.35 and +4.8 ps
+   (signoff sim of 391fca5). vc still rose about 0.5 mV a period, about 5 ps a period of the loop's
+   correction, so the line was not yet fully warm (an estimate from vc 1 ns before each reference edge),
+   and the transistor loop sat 63 ps (tt) and 46 ps (ff) early where the model starts at +3.7 and +2.4 ps.
+   The first period after the 80 ps step then removed 13.6 % of it at tt and 7.7 % at ff against 10 %.
+
+Loop bench on a period step
+   The loop bench's first error of +114 ps was mostly the line warming after its idle start: with cp_en
+   held low the same deck ran 114, 87, 72, 59, 56, 51 ... 42 ps over 32 periods (review of the true-gain
+   version, D1). A step of the reference's phase alone would not do instead: the phase detector pairs each
+   128th edge with the reference edge after its own launch, so a phase step lengthens one period, gives one
+   paired error, and asks no lasting change of vc. The bench now runs nine periods of the reference at
+   T - 105 ps with vc held near the lock there, the pump off for six (the line sped up by 31.9, 19.6, 13.2,
+   6.0 and 5.0 ps a period) and on in the acquisition gear for three, then the period T: every later
+   reference edge comes 105 ps later than the warm-up period would put it, and vc must move until 128 tD is
+   T again. The reference path measured the step as 104.96 ps, and the error went from -103.2 ps to within a
+   tenth of the step in 14 periods, settled 2.4 ps, last change 0.085 ps after 27 periods (loop bench at tt,
+   signoff sim of 0a3aa06, 80.7 CPU minutes on a loaded machine, over the loop run's 80). The bench now stops
+   25 periods after the step: on that run's errors the last change there is 0.14 ps and the settled value
+   +0.8 ps. Its first period after the step moved only 2.2 ps, so the line may still have been warming by a
+   few ps a period; that is not separated.
+
+Dead pump on the stepped loop bench
+   With cp_en held low all run (a patch to a copy of 0a3aa06, signoff sim at tt, 80.6 CPU minutes), the
+   error stayed at -95.5 to -99.7 ps after the 105 ps step, and the bench failed because the error never came
+   within a tenth of the step; its settled error, 99.6 ps, is also over the 31 ps row, while its last change,
+   0.09 ps, is under the 1 ps row.
+
+Odd-even alternation of the settled loop
+   Open: in the stepped loop run at tt (signoff sim of 0a3aa06) the last eight errors alternate by 0.40 ps
+   (even less odd, trend removed) and the approach's steps go +1.40, +0.15, +1.03, +0.14, +0.75, -0.09 ps.
+   Split by path with a script outside the product: the ring's 128 tD alternates by +0.57 ps, the launch
+   gate by -0.19 ps, the select's rise after the launch by +0.22 ps, vc over each flight by 2.4 uV (about
+   0.03 ps), and the launch, dummy, reference and feedback paths by 0.02 ps or less. So it is in the line and
+   its lap control, not in vc or the reference path. The lap counter's a and b, each toggling once a period
+   into L1, are the suspects; not proven. With the pump dead and the line 99 ps early the alternation was
+   -0.03 ps. The cycles bench gave 0.49 ps at tt and -0.06 ps at ff before its step (signoff sim of 391fca5).
+   The loop bench prints the split (odd_even_ring_ps, odd_even_launch_ps, odd_even_select_rise_ps).
+
+LOCKED bandwidth at ss against the missing-reference step
+   Open, kept out of the product: the LOCKED gear's beta is 0.035 at ss (0.71 MHz) against 0.103 at tt,
+   since the search picks band 0 there, where the line gains 5.95 against 10.4 ns/V, and the pump's slope at
+   the zero is 57.8 against 88.8 uA (model bench, CI's run of 8da6b30). The loop capacitor's units were put
+   on the band: four units and a smaller one fixed, one unit switched in by band0 and two by band1 through
+   transmission gates, an unused unit parked on the search tap, so band 0 keeps 0.70 of band 3's
+   capacitance (6.87 against 9.83 pF at ss) in the same cap_cmim area. The model bench then gave 1.02, 2.15
+   and 3.51 MHz at ss, tt and ff (beta 0.050, 0.102, 0.161) and a lock time of 1168 ns at ss (signoff sim
+   of 95cf2c5), and the missing-reference step in band 0 was 55.3, 57.6 and 59.8 mV in the acquisition gear
+   with the old up guard (pump bench without charge tables, same commit). With the new up guard (4.98 ns at
+   ff against 3.80) the band-0 step at ff would be about 78 mV, over its 60 mV. Cause: beta is q K / C and
+   the step is the guarded charge over C, so their ratio does not depend on C; at ss the acquisition gear's
+   step is about 1.1 V times beta, so 60 mV allows beta up to about 0.055. Next: the step judged in the
+   bands that a corner can lock in, a shorter guard at ss, or more pump slope for the same DC current.
+
+Lap codes retimed at lower mirror ratios
+   Kept out of the product (third attempt): the retiming on taps 3 and 11 with the cascoded selector, clock
+   followers cut to 50 uA and slave latches to 75 uA, adds about 0.52 mA at tt (a hand deck of the selector
+   and output buffer, 5.575 against 5.051 mA), against about 0.9 mA before, which would put the cycles
+   bench near 59.4 mW against 60 (an estimate, not run). The selector codes decks gave no wrong edge: ss
+   codes 4, 8, 12, 15, 28 and 124, 0 of 12 with margin 192.3 ps (33.6 CPU minutes), tt code 12, 0 of 2 with
+   214.8 ps (signoff sim of 0ee9fc6). Still open: ff not run (about 60 CPU minutes), the outputs power up
+   high at ff since the slice flip-flop has no clear, and neither power nor the whole loop was run with it.

@@ -81,7 +81,13 @@ early, at 0.35, 0.55 and 0.85 V, in both gears); the charge is not linear in the
 more than the DC current times its width near the zero (`doc/failures.rst`, Loop gain on transistors). The
 model bench takes its own tables at its search level and lock vc, and the model (`modulophase/model.py`,
 ChargeTable) takes each pair's charge from them, so its bandwidth in each gear is the table's slope at the
-zero: at ff the acquisition gear's slope there is below the LOCKED gear's (Gear ratio at the pump's zero).
+zero: at ff the acquisition gear's slope there is below the LOCKED gear's (Gear ratio at the pump's zero). The
+pump bench prints that slope ratio at 0.35, 0.55 and 0.85 V (rows `pump_gear_slope_low` and
+`pump_gear_slope_high`, 1.3 to 1.5): its least is about 0.6 at tt and ss and 1.0 at ff (table above), so
+at high vc the acquisition gear is no stronger than the LOCKED gear; seven slices on one switch drive mended it but raised the static error (Design failures,
+Seven slices on one switch drive). The PFD's up guard is an npn13G2-referenced current into a cmim
+capacitor, tripped at the same Vbe, so its time holds within 4.5 to 7.5 ns over the corners (row
+`up_guard`); the model takes the measured guard and counts its trips.
 
 The line's cells carry switched hv nmos gate-oxide band capacitors, 1.22 um gate-oxide fixed loads and a
 width chain of eight half-current width cells. The line bench in CI launches one pulse into the empty line
@@ -95,13 +101,17 @@ Every transient deck sets ngspice's chgtol to 1e-17 C, so that its truncation-er
 a tolerance and a ceiling for each bench (`doc/step_settings.rst`, with each setting's check against half
 its tolerance).
 
-The loop bench starts the whole transistor deck in band 3 with vc held at 0.548 V in the acquisition gear,
-as the product acquires, so its first 128th edge comes 114 ps late, and runs 32 periods. Edges before the
-first reference are dropped, each 128th edge is paired one to one with the reference edge of the launch
-after its own, and tap 16 rises are counted in each period from launch k + 8 tD. Its paired errors run
-114.0, 82.8, 51.4, 24.0, 8.5, -1.5 ... -13.5 ps in the tenth period, then back to 0.3 ps in the 32nd. Much of
-the first periods' fall is the line's own warm-up after its idle start (Loop gain on transistors). The
-bench fails when its first error is under 100 ps.
+The loop bench runs the whole transistor deck in band 3 at tt in the acquisition gear on a step of the
+reference period. The reference runs at T - 105 ps for nine periods with vc held near the lock there, the
+pump off for six while the line warms after its idle start and on for three, then at T for 25 periods, so
+every later reference edge comes 105 ps later than the warm-up period would put it and vc must move until
+128 tD is T again (a step of phase alone would lengthen one period only; Design failures, Loop bench on a
+period step). Edges before the first reference are dropped, each 128th edge is paired one to one with the
+reference edge of the launch after its own, and tap 16 rises are counted in each period from launch
+k + 8 tD. The bench prints the step as the reference path sees it, each period's error, the periods to a
+tenth of the step and the odd-even difference of the settled periods, and fails when the step is under
+100 ps or the error never stays within a tenth of it. With cp_en held low the same deck failed it (Design
+failures, Dead pump on the stepped loop bench).
 
 The model bench measures, at its corner, the loop capacitor's preset and search levels, the lock
 detector's window, each band's 128 tD at the search level and the chosen band's curve to the lock, the
@@ -127,13 +137,14 @@ behavioural, fitted to its own line decks at the corner, and every other block o
 in the LOCKED gear, from about 112 ps early: 34 periods at tt and ff, and 50 at ss, where the LOCKED gear
 removes about a third as much of the error a period. The project's row `settle_settling` holds its last
 period's change to 1 ps. The cycles bench (`benches/cycles.py`) runs the whole transistor deck from the
-model's lock: four periods at T, then an 80 ps and a 1 ns period step, with the model's response on the same
-run's block figures, and prints DNL and INL at the selector's 128 codes (stretch rows `code_dnl` and
-`code_inl`). Both run in CI at every corner. In the four periods at T the line still warms after its idle
-start (at tt the paired errors run 1.7, -33.7, -52.9 and -60.7 ps), so the codes' DNL and the step
-responses are not yet those of a settled lock. At ss the cycles bench stops where a launch near the lock is
-refused (Design failures, Launch refused near the lock at ss), and at ff it took 63.1 CPU minutes against
-the 45 that a run may take (pending `cycles_run_cost`).
+model's lock: six periods at T while the line warms, then an 80 ps and a 1 ns period step, with the model's
+response on the same run's block figures, and prints DNL and INL at the selector's 128 codes (stretch rows
+`code_dnl` and `code_inl`) and the odd-even difference of the periods before the step. Both run in CI at
+every corner. After six periods at T the paired error still moves a few ps a period and sits tens of ps
+early of the model's lock (Design failures, Cycles bench warm-up), so the codes' DNL and the step responses
+are not yet those of a settled lock. At ff the cycles run takes more than the 45 CPU minutes that a run may
+take (pending `cycles_run_cost`). The lap counter now clears the launched flag two stages after lap 7
+(Design failures, Launch refused near the lock at ss), so the cycles bench runs to its end at ss.
 
 `doc/cold_start.png` is the model's cold start on the logic bench's tt parameter set (`tests/cases/`), vc and
 the 128th edge's error from reset release with the controller's states marked; its generator is
