@@ -49,15 +49,16 @@ def main():
     icp_up = float(np.interp(lock_vc, [row[0] for row in currents], [row[1] for row in currents]))
     icp_down = float(np.interp(lock_vc, [row[0] for row in currents], [row[2] for row in currents]))
 
-    # vc node capacitance at the lock point
-    capacitance = capacitance_run(lock_vc - CAPACITANCE_STEP / 2, lock_vc + CAPACITANCE_STEP / 2)
+    # vc node capacitance at the lock point in every band, since loop_cap's units follow the band
+    capacitances = [capacitance_run(lock_vc - CAPACITANCE_STEP / 2, lock_vc + CAPACITANCE_STEP / 2, index)
+                    for index in range(BANDS)]
 
     mapping = {
         "period": PERIOD,
         "bands": band_curves(points, levels["search"]),
         "icp_up": icp_up,
         "icp_down": icp_down,
-        "capacitance": capacitance,
+        "capacitance": capacitances,
         "reset_overlap": reset_overlap,
         "static_offset": static_offset,
         "window": min(window_found.values()),
@@ -103,7 +104,9 @@ def main():
         figures[f"curve{number}_delay128_ns"] = delay * 1e9
     figures["icp_up_ua"] = icp_up * 1e6
     figures["icp_down_ua"] = icp_down * 1e6
-    figures["capacitance_pf"] = capacitance * 1e12
+    figures["capacitance_pf"] = capacitances[band] * 1e12
+    for index, capacitance in enumerate(capacitances):
+        figures[f"capacitance_band{index}_pf"] = capacitance * 1e12
     figures["reset_overlap_ps"] = reset_overlap * 1e12
     figures["static_offset_ps"] = static_offset * 1e12
     figures["window_early_ps"] = window_found["early"] * 1e12

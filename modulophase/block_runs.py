@@ -22,52 +22,74 @@ SEARCH_ORDER = [3, 2, 1, 0]
 # a point that lands on the lock gets a partner this far to the other side, for the gain there
 PARTNER_STEP = 0.01
 # early offsets of the detector's coarse sweep, as the model bench's
+# loop_cap's preset and search run with the units off and on; their levels agree within this
+PRESET_BANDS = (0, 3)
+LEVEL_SPREAD = 1e-3
 EARLY_OFFSETS = [20e-12, 40e-12, 60e-12, 80e-12, 110e-12, 150e-12, 200e-12, 300e-12, 450e-12]
 
 
-def vc_loads(vc_net="vc"):
+def vc_loads(vc_net="vc", tag=""):
     """What the core hangs on vc besides the loop capacitor: the idle pump, vtoi's gate and the wire."""
-    return "\n".join([f"xpump idle idle cp_en idle {vc_net} vdd 0 charge_pump",
-                      f"xvtoi {vc_net} i_main i_skip vcc vdd 0 vtoi",
-                      f"xwire_vc {vc_net} 0 cparasitic c=5f",
-                      pump_decks.control("idle", [(0.0, 0)]), pump_decks.control("cp_en", [(0.0, 0)])])
+    return "\n".join([f"xpump{tag} idle{tag} idle{tag} cp_en{tag} idle{tag} {vc_net} vdd 0 charge_pump",
+                      f"xvtoi{tag} {vc_net} i_main{tag} i_skip{tag} vcc vdd 0 vtoi",
+                      f"xwire_vc{tag} {vc_net} 0 cparasitic c=5f",
+                      pump_decks.control(f"idle{tag}", [(0.0, 0)]), pump_decks.control(f"cp_en{tag}", [(0.0, 0)])])
+
+
+def band_pins(band):
+    """loop_cap's band0 and band1 pins held at a band."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or band not in range(BANDS):
+        raise ValueError(f"no band {band!r}")
+    return " ".join("vdd" if band >> bit & 1 else "0" for bit in range(2))
 
 
 def loop_cap_run():
-    """Preset from 0 V, then search, then preset again, with the core's loads on vc."""
+    """Preset from 0 V, then search, then preset again, with the core's loads on vc, in band 0 (units off,
+    held at the search level) and band 3 (every unit on vc) side by side; each step's level, which must not
+    differ between them by over LEVEL_SPREAD, and the slower time constant."""
     steps = ((2e-9, "preset"), (152e-9, "search"), (302e-9, "preset"))
     end = 452e-9
     points = {name: [] for name in ("preset", "search")}
     for index, (start, name) in enumerate(steps):
         stop = steps[index + 1][0] if index + 1 < len(steps) else end + 1e-9
         points[name] += [(start, 1), (stop, 0)]
-    body = [pump_decks.supplies(), vc_loads(),
-            pump_decks.control("preset", points["preset"]), pump_decks.control("search", points["search"]),
-            "xcap vc preset search vdd 0 loop_cap",
-            ".ic v(vc)=0",
-            ngspice.stepping(TOLERANCE, SLOW_CEILING, end, first=10e-12, uic=False)]
-    run = ngspice.run("loop_cap", "\n".join(body), ["v(vc)"])
-    time, vc = run["time"], run["v(vc)"]
+    body = [pump_decks.supplies(),
+            pump_decks.control("preset", points["preset"]), pump_decks.control("search", points["search"])]
+    for band in PRESET_BANDS:
+        body += [vc_loads(f"vc{band}", str(band)),
+                 f"xcap{band} vc{band} preset search {band_pins(band)} vdd 0 loop_cap"]
+    body += [".ic " + " ".join(f"v(vc{band})=0" for band in PRESET_BANDS),
+             ngspice.stepping(TOLERANCE, SLOW_CEILING, end, first=10e-12, uic=False)]
+    run = ngspice.run("loop_cap", "\n".join(body), [f"v(vc{band})" for band in PRESET_BANDS])
+    time = run["time"]
     found = {}
     for index, (start, name) in enumerate(steps):
         stop = steps[index + 1][0] if index + 1 < len(steps) else end
-        level = float(np.interp(stop - 1e-9, time, vc))
-        found[f"{name}{index}"] = (level, measure.settling_time_constant(time, vc, start, stop, level))
+        settled = []
+        for band in PRESET_BANDS:
+            vc = run[f"v(vc{band})"]
+            level = float(np.interp(stop - 1e-9, time, vc))
+            settled.append((level, measure.settling_time_constant(time, vc, start, stop, level)))
+        levels = [level for level, _ in settled]
+        if max(levels) - min(levels) > LEVEL_SPREAD:
+            raise ValueError(f"loop_cap {name}{index}: levels {np.round(levels, 4)} V in bands {PRESET_BANDS}")
+        found[f"{name}{index}"] = (float(np.mean(levels)), max(constant for _, constant in settled))
     LOG.append("loop_cap: " + ", ".join(f"{name} {level:.4f} V (time constant {constant * 1e9:.2f} ns)"
                                         for name, (level, constant) in found.items()))
     return found
 
 
-def capacitance_run(low, high):
-    """Charge that moves vc from low to high through a kit resistor, with the core's loads on vc."""
+def capacitance_run(low, high, band=3):
+    """Charge that moves vc from low to high through a kit resistor, with the core's loads on vc, in band
+    (band 3 has every unit on vc)."""
     step, end = 2e-9, 80e-9
     body = [pump_decks.supplies(), vc_loads(),
             pump_decks.control("preset", [(0.0, 0)]), pump_decks.control("search", [(0.0, 0)]),
-            "xcap vc preset search vdd 0 loop_cap",
+            f"xcap vc preset search {band_pins(band)} vdd 0 loop_cap",
             f"vstep feed 0 pwl(0 {low:.4f} {step:.4e} {low:.4f} {step + 50e-12:.4e} {high:.4f})",
             "xfeed feed vc 0 rppd w=1u l=4u",
             ngspice.stepping(TOLERANCE, SLOW_CEILING, end, first=10e-12, uic=False)]
-    run = ngspice.run("capacitance", "\n".join(body), ["v(vc)", "i(vstep)"])
+    run = ngspice.run(f"capacitance_band{band}", "\n".join(body), ["v(vc)", "i(vstep)"])
     return measure.step_capacitance(run["time"], -run["i(vstep)"], run["v(vc)"], step - 1e-9, end)
 
 

@@ -71,7 +71,7 @@ vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
 vsource_idle source_idle 0 0
 xdriver_idle idle source_idle vdd_bench 0 sg13g2_buf_1
 xpump idle idle cp_en {control_nets()['gear']} vc vdd 0 charge_pump
-xcap vc {control_nets()['preset']} {control_nets()['search']} vdd 0 loop_cap
+xcap vc {control_nets()['preset']} {control_nets()['search']} {control_nets()['band0']} {control_nets()['band1']} vdd 0 loop_cap
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
 xwire_vc vc 0 cparasitic c=5f
 {preset_lines(held, start, "")}
@@ -81,17 +81,21 @@ xwire_vc vc 0 cparasitic c=5f
 
 
 def capacitor_units():
-    """The cap_cmim units of loop_cap on vc, by instance name, read from its netlist."""
-    units = re.findall(r"(?m)^(xc\d+) vc vss cap_cmim\b", (ROOT / "spice/loop_cap.spice").read_text())
-    if not units:
+    """The cap_cmim units of loop_cap, by instance name, with the net of each one's top plate: vc, or a band
+    unit's own net, which its switch joins to vc."""
+    units = re.findall(r"(?m)^(xc\d+) (\w+) vss cap_cmim\b", (ROOT / "spice/loop_cap.spice").read_text())
+    if not any(net == "vc" for _, net in units):
         raise ValueError("loop_cap holds no cap_cmim on vc")
     return units
 
 
 def preset_lines(held, start, prefix):
     nodes = {node.removeprefix("xdut."): value for node, value in preset_nodes(held).items()}
-    # every unit's inner plate, or a unit left at zero takes its share of vc's charge
-    inner = " ".join(f"v({prefix}xcap.{unit}.1)={start:.5f}" for unit in capacitor_units())
+    # every unit's inner plate and every band unit's net, or a unit left at zero takes its share of vc's charge
+    # when its switch is on; a unit whose switch is off goes to the search tap and leaves vc alone
+    nets = sorted({net for _, net in capacitor_units() if net != "vc"})
+    inner = " ".join([f"v({prefix}xcap.{unit}.1)={start:.5f}" for unit, _ in capacitor_units()]
+                     + [f"v({prefix}xcap.{net})={start:.5f}" for net in nets])
     return "\n".join([f".ic v(vc)={start:.5f} {inner}",
                       ".ic " + " ".join(f"v({prefix}{node})={value:.5f}" for node, value in nodes.items())])
 

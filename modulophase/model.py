@@ -9,12 +9,15 @@ BANDS = 4
 ARM_TAPS = 40
 CLEAR_TAPS = 120
 GUARD_TIME = 6e-9
+# the band in which the pump bench's missing-reference deck holds loop_cap: its step times that band's C is the
+# charge that the guard lets through
+MISSING_REFERENCE_BAND = 0
 SUPPLY = 1.2
 # the plan's acquisition gear, the largest that holds 6.25 MHz at every corner; the typed parameter sets take it,
 # where a measured charge table carries its own
 DESIGN_GEAR_RATIO = 1.4
 SCALARS = (
-    "period", "icp_up", "icp_down", "capacitance", "reset_overlap", "static_offset", "window",
+    "period", "icp_up", "icp_down", "reset_overlap", "static_offset", "window",
     "preset_level", "search_level", "preset_time_constant", "missing_reference_step",
 )
 GEARS = ("locked", "acquire")
@@ -38,6 +41,19 @@ def _number(mapping, name):
     if name == "gear_ratio" and value < 1:
         raise ValueError("parameter gear_ratio must be 1 or more")
     return value
+
+
+def _capacitance(mapping):
+    """The vc node's capacitance: one number for every band, or one for each band (loop_cap's units follow
+    the band)."""
+    if "capacitance" not in mapping:
+        raise ValueError("parameter capacitance is missing")
+    entries = mapping["capacitance"]
+    if not isinstance(entries, (list, tuple, np.ndarray)):
+        return _number(mapping, "capacitance")
+    if len(entries) != BANDS:
+        raise ValueError(f"capacitance by band must hold {BANDS} numbers")
+    return tuple(_number({"capacitance": entry}, "capacitance") for entry in entries)
 
 
 def _numbers(entries, name, dimensions=1):
@@ -193,6 +209,8 @@ class Parameters:
 
     static_offset is the 128th edge's error at which a PFD pair leaves zero net charge (pump bench),
     reset_overlap the time both pump currents run together, window the detector's early/late window.
+    capacitance is the vc node's, one figure for every band or one for each band, since loop_cap's units
+    follow the band.
     charge is the pump's measured ChargeTable in both gears; without one the pump is the straight form
     below on icp_up, icp_down and reset_overlap, and gear_ratio is the factor on both currents while the
     controller's gear output is high (a typed parameter set gives it; a measured table carries its own).
@@ -202,7 +220,7 @@ class Parameters:
     bands: tuple
     icp_up: float
     icp_down: float
-    capacitance: float
+    capacitance: object
     reset_overlap: float
     static_offset: float
     window: float
@@ -219,10 +237,11 @@ class Parameters:
         """Parameters from a plain mapping (as in tests/cases/model_*.json); ValueError on a bad entry."""
         if not isinstance(mapping, dict):
             raise ValueError("parameters must be a mapping")
-        unknown = set(mapping) - set(SCALARS) - {"bands", "source", "gear_ratio", "charge"}
+        unknown = set(mapping) - set(SCALARS) - {"capacitance", "bands", "source", "gear_ratio", "charge"}
         if unknown:
             raise ValueError(f"unknown parameters {sorted(unknown)}")
         values = {name: _number(mapping, name) for name in SCALARS}
+        values["capacitance"] = _capacitance(mapping)
         if "bands" not in mapping:
             raise ValueError("parameter bands is missing")
         bands = mapping["bands"]
@@ -242,6 +261,7 @@ class Parameters:
 
     def to_mapping(self):
         mapping = {name: getattr(self, name) for name in SCALARS}
+        mapping["capacitance"] = list(self.capacitance) if isinstance(self.capacitance, tuple) else self.capacitance
         mapping["bands"] = [curve.to_mapping() for curve in self.bands]
         if self.charge is None:
             mapping["gear_ratio"] = self.gear_ratio
@@ -250,6 +270,11 @@ class Parameters:
         if self.source:
             mapping["source"] = self.source
         return mapping
+
+    def capacitance_of(self, band):
+        """C on vc in band (F): the band's own, or the one figure given for every band."""
+        band = _band(band)
+        return self.capacitance[band] if isinstance(self.capacitance, tuple) else self.capacitance
 
     def delay(self, vc, band):
         """128 tD (s)."""
@@ -322,7 +347,7 @@ class Loop:
     DN (set by the reference) lowers it; both run reset_overlap past the later edge. The PFD sees the
     128th edge shifted by pump_skew(), so a pair leaves zero charge at e = static_offset:
         Q_k = g (icp_up (max(-e', 0) + overlap) - icp_down (max(e', 0) + overlap)),  e' = e_k + skew
-        vc_k = vc_k-1 + Q_k / C, then level + (vc_k - level) exp(-T / tau) under preset or search.
+        vc_k = vc_k-1 + Q_k / C(band), then level + (vc_k - level) exp(-T / tau) under preset or search.
     g is gear_ratio while the controller's gear is high and 1 otherwise. With a measured charge table a
     completed pair's charge is the table's Q(e_k, vc) in the gear instead, and an open pulse runs on the
     table's DC currents until its pair completes.
@@ -330,8 +355,8 @@ class Loop:
     A launch is refused while the line still holds the last one (120 tD > T, when the lap counter's
     launched flag clears); the PFD is armed 40 tD after an accepted launch (c = 2), takes one 128th edge
     and one reference edge, and is held reset while cp_en is low or line_reset is high. An UP pulse
-    longer than GUARD_TIME moves vc by g missing_reference_step in all and holds the pump off until cp_en
-    rises again. The detector pairs the nearest edges within half a period.
+    longer than GUARD_TIME puts g missing_reference_step C(MISSING_REFERENCE_BAND) on vc in all and holds the
+    pump off until cp_en rises again. The detector pairs the nearest edges within half a period.
     A launch made with vc under dies_below (None: every launch lives) arms the PFD and dies in the line,
     so its 128th edge never comes.
     After each period, error is 128 tD(vc, band) - T for the launch just made, paired_error the pair the
@@ -408,7 +433,7 @@ class Loop:
         charge += self._accrue(end)
         if self.first is not None and end - self.first[1] > period / 2:
             self.first = None
-        self.vc += self.pump_sign * charge / parameters.capacitance
+        self.vc += self.pump_sign * charge / parameters.capacitance_of(self.band)
         if preset or search:
             level = parameters.preset_level if preset else parameters.search_level
             self.vc = level + (self.vc - level) * math.exp(-period / parameters.preset_time_constant)
@@ -462,7 +487,7 @@ class Loop:
         charge = self._accrue(trip)
         parameters = self.parameters
         charge += (parameters.gear_factor(self.gear, self.vc) * parameters.missing_reference_step
-                   * parameters.capacitance - self.up_charge)
+                   * parameters.capacitance_of(MISSING_REFERENCE_BAND) - self.up_charge)
         self._reset_pfd()
         self.arms.clear()
         self.guard = True
@@ -824,7 +849,7 @@ def loop_gain(parameters, band=None, gear=False):
     if band is None:
         raise ValueError("no band fits")
     vc = lock_point(parameters, band, gear)
-    return parameters.gain(vc, band) * parameters.pump_slope(gear, vc) / parameters.capacitance
+    return parameters.gain(vc, band) * parameters.pump_slope(gear, vc) / parameters.capacitance_of(band)
 
 
 def response(beta, frequency, period):
@@ -897,7 +922,7 @@ def period_step(parameters, band, step, periods, vc=None, gear=False):
     for _ in range(periods):
         error = parameters.delay(vc, band) - (parameters.period + step)
         errors.append(error)
-        vc = min(max(vc + parameters.pump_charge(error, gear, vc) / parameters.capacitance, 0.0), SUPPLY)
+        vc = min(max(vc + parameters.pump_charge(error, gear, vc) / parameters.capacitance_of(band), 0.0), SUPPLY)
     return np.asarray(errors)
 
 
@@ -917,5 +942,5 @@ def period_steps(parameters, band, steps, vc=None, gear=False):
     for step in steps:
         error = parameters.delay(vc, band) - (parameters.period + step)
         errors.append(error)
-        vc = min(max(vc + parameters.pump_charge(error, gear) / parameters.capacitance, 0.0), SUPPLY)
+        vc = min(max(vc + parameters.pump_charge(error, gear) / parameters.capacitance_of(band), 0.0), SUPPLY)
     return np.asarray(errors)

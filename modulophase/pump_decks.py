@@ -253,7 +253,7 @@ def missing_reference(gear=0):
     end = refs[2] + PERIOD + 1e-9
     body = [supplies(), common_controls(end, gear), control("preset", [(end + 1e-9, 0)]),
             chain("", refs[:2], fbs, arms, "vc"),
-            "xloop vc preset 0 vdd 0 loop_cap",
+            "xloop vc preset 0 0 0 vdd 0 loop_cap",
             f".ic v(vc)={VC_START}",
             analysis(end + 0.2e-9)]
     probes = ["v(vc)", "v(up)", "v(dn)", "v(ref_p)-v(ref_n)", "v(ref)"]
