@@ -783,3 +783,83 @@ def odd_even_difference(errors):
     basis = np.column_stack([np.ones(len(errors)), index, (-1.0) ** index])
     coefficients = np.linalg.lstsq(basis, errors, rcond=None)[0]
     return float(2 * coefficients[2])
+
+
+def code_edge(zero, following, taps, code, laps=8):
+    """The edge of one code in the launch at zero: code n is the edge n LSB after it, tap n mod 16 in lap
+    n div 16 + 1 for n from 1 to 127, and code 0 is its 128th edge (tap 16 in lap 8).
+
+    The code's tap must rise laps times from 8 tD before its first lap to 8 tD before its lap after lap 8,
+    with tD the launch's share of the time to the following launch."""
+    cells = len(taps)
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < cells * laps:
+        raise ValueError(f"code {code!r} is not 0 to {cells * laps - 1}")
+    if not (np.isfinite(zero) and np.isfinite(following) and following > zero):
+        raise ValueError("a code's edge needs a following launch after its own")
+    edge = code if code else cells * laps
+    tap, lap = (edge - 1) % cells + 1, (edge - 1) // cells
+    rises = np.asarray(taps[tap - 1], dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)):
+        raise ValueError(f"tap {tap}'s rises must be a list of numbers")
+    delay = (following - zero) / (cells * laps)
+    inside = np.sort(rises[(rises > zero + (tap - cells / 2) * delay)
+                           & (rises < zero + (tap + cells * laps - cells / 2) * delay)])
+    if inside.size != laps:
+        raise ValueError(f"tap {tap} rises {inside.size} times in the launch, not {laps}")
+    return float(inside[lap])
+
+
+def common_delay(selected, rises, reach):
+    """The median delay from each selected edge to the first output rise after it within reach; selected edges
+    with no rise there are left out, and if none has one the delay is unknown (ValueError)."""
+    (selected,), (rises,) = _vectors(selected), _vectors(np.atleast_1d(rises))
+    if not reach > 0:
+        raise ValueError("the reach must be positive")
+    delays = []
+    for edge in selected:
+        after = rises[(rises > edge) & (rises <= edge + reach)]
+        if after.size:
+            delays.append(float(np.min(after) - edge))
+    if not delays:
+        raise ValueError(f"no output rise within {reach * 1e12:.0f} ps after any selected edge")
+    return float(np.median(delays))
+
+
+def pair_outputs(selected, rises, start, stop, delay, tolerance):
+    """Output rises against the selected edges, each rise delay after its edge within tolerance.
+
+    Returns the paired offsets (rise minus edge minus delay), the selected edges with no rise of their own
+    (missing) and the rises in [start, stop) that pair with no edge (extra). A pulse a lap early or late is
+    one of each."""
+    (selected,) = _vectors(selected)
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)):
+        raise ValueError("output rises must be a list of numbers")
+    if not (tolerance > 0 and np.isfinite(delay) and start < stop):
+        raise ValueError("pairing needs a positive tolerance, a finite delay and a window")
+    if np.any(np.diff(selected) <= 0):
+        raise ValueError("selected edges must rise in order")
+    used = np.zeros(rises.size, dtype=bool)
+    offsets, missing = [], 0
+    for edge in selected:
+        near = np.nonzero(~used & (np.abs(rises - edge - delay) <= tolerance))[0]
+        if near.size != 1:
+            missing += 1
+            continue
+        used[near[0]] = True
+        offsets.append(float(rises[near[0]] - edge - delay))
+    inside = (rises >= start) & (rises < stop)
+    return np.array(offsets), missing, int(np.count_nonzero(inside & ~used))
+
+
+def change_margins(changes, clocks):
+    """For each clock instant, the time since the last change before it (setup) and until the first change after
+    it (hold); a clock with no change on one side gives nothing on that side."""
+    changes, clocks = np.sort(np.asarray(changes, dtype=float)), np.asarray(clocks, dtype=float)
+    if changes.ndim != 1 or clocks.ndim != 1 or not clocks.size:
+        raise ValueError("changes and clocks must be lists, with one clock or more")
+    if not (np.all(np.isfinite(changes)) and np.all(np.isfinite(clocks))):
+        raise ValueError("changes and clocks must be finite")
+    setup = [clock - changes[changes <= clock][-1] for clock in clocks if np.any(changes <= clock)]
+    hold = [changes[changes > clock][0] - clock for clock in clocks if np.any(changes > clock)]
+    return np.array(setup), np.array(hold)

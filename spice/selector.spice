@@ -129,14 +129,8 @@ xdhi0 code3_b code2_b hi0_b vdd vss selector_nand2
 xdhi1 code3_b code2 hi1_b vdd vss selector_nand2
 xdhi2 code3 code2_b hi2_b vdd vss selector_nand2
 xdhi3 code3 code2 hi3_b vdd vss selector_nand2
-xihi0 hi0_b hi0 vdd vss selector_inv
-xihi3 hi3_b hi3 vdd vss selector_inv
 
-* taps 4 to 11 use the retimed lap code, the others the lap code itself
-xgrp code2 code2_b code3_b code3 set_late vdd vss selector_mux2
-xigrp set_late set_early vdd vss selector_inv
-
-* gray code of the lap, g, and of the lap before it, m
+* gray code of the lap, g, of the lap before it, m, and of the lap two before, earlier
 xg1 code5 code5_b code6_b code6 g1 vdd vss selector_mux2
 xg0 code4 code4_b code5_b code5 g0 vdd vss selector_mux2
 xnor54 code5 code4 nor54 vdd vss selector_nor2
@@ -145,19 +139,32 @@ xm2 nor54 or54 code6_b code6 m2 vdd vss selector_mux2
 xnand54 code5 code4 nand54 vdd vss selector_nand2
 xand54 nand54 and54 vdd vss selector_inv
 xm1 and54 nand54 code6_b code6 m1 vdd vss selector_mux2
+xearlier2 g1 earlier2 vdd vss selector_inv
+xearlier0 g0 earlier0 vdd vss selector_inv
 
-* set target: g for taps 12 to 15, else m; clear target: m for taps 16 to 3, else g
-xts2 hi3 hi3_b code6 m2 set2 vdd vss selector_mux2
+* copy groups: set gates on taps 10 to 16 and 1 take first, on taps 2 to 9 second; each clear gate, eight
+* taps on, takes the other copy
+xnor21 code2 code1 low21 vdd vss selector_nor2
+xilow21 low21 low21_b vdd vss selector_inv
+xgroup low21 low21_b code3_b code3 set_first vdd vss selector_mux2
+xigroup set_first set_first_b vdd vss selector_inv
+
+* set target: m for taps 10 to 15, else earlier; clear target: earlier for taps 16 and 1, else m
+xlate code3_b low21 set_late vdd vss selector_nor2
+xilate set_late set_late_b vdd vss selector_inv
+xwrap code3 low21_b clear_early vdd vss selector_nor2
+xiwrap clear_early clear_early_b vdd vss selector_inv
+xts2 set_late set_late_b m2 earlier2 set2 vdd vss selector_mux2
 xits2 set2 set2_b vdd vss selector_inv
-xtc2 hi0 hi0_b m2 code6 clear2 vdd vss selector_mux2
-xitc2 clear2 clear2_b vdd vss selector_inv
-xts1 hi3 hi3_b g1 m1 set1 vdd vss selector_mux2
+xts1 set_late set_late_b m1 code6 set1 vdd vss selector_mux2
 xits1 set1 set1_b vdd vss selector_inv
-xtc1 hi0 hi0_b m1 g1 clear1 vdd vss selector_mux2
-xitc1 clear1 clear1_b vdd vss selector_inv
-xts0 hi3 hi3_b g0 code5 set0 vdd vss selector_mux2
+xts0 set_late set_late_b code5 earlier0 set0 vdd vss selector_mux2
 xits0 set0 set0_b vdd vss selector_inv
-xtc0 hi0 hi0_b code5 g0 clear0 vdd vss selector_mux2
+xtc2 clear_early clear_early_b earlier2 m2 clear2 vdd vss selector_mux2
+xitc2 clear2 clear2_b vdd vss selector_inv
+xtc1 clear_early clear_early_b code6 m1 clear1 vdd vss selector_mux2
+xitc1 clear1 clear1_b vdd vss selector_inv
+xtc0 clear_early clear_early_b earlier0 code5 clear0 vdd vss selector_mux2
 xitc0 clear0 clear0_b vdd vss selector_inv
 
 * set and clear tap multiplexers, one pair a tap each, one tail on
@@ -322,11 +329,51 @@ xqln vcc launch_main_n el vss npn13G2 Nx=1
 * mirror held off
 xml el vss vss vss sg13_hv_nmos w=21.8u l=0.5u ad=6.32p as=6.32p pd=44.2u ps=44.2u
 
-* retimed lap code: taken while tap 15 is high, so it moves at 15 tD into each lap
-xf15 tap15_p tap15_n t15_p t15_n vbias vcc vss selector_follower w=3.6
-xlb0 lap0_p lap0_n t15_p t15_n late0_p late0_n vbias vcc vss selector_latch w=7.3 l=11.3
-xlb1 lap1_p lap1_n t15_p t15_n late1_p late1_n vbias vcc vss selector_latch w=7.3 l=11.3
-xlb2 lap2_p lap2_n t15_p t15_n late2_p late2_n vbias vcc vss selector_latch w=7.3 l=11.3
+* lap code retimed on leading edges, so its timing no longer moves with the pulse width: first is taken at
+* tap 3 from the counter, second at tap 11 from first
+* 50 uA, twelve clock bases
+xf3 tap3_p tap3_n t3_p t3_n vbias vcc vss selector_follower w=3.6
+* 50 uA, twelve clock bases
+xf11 tap11_p tap11_n t11_p t11_n vbias vcc vss selector_follower w=3.6
+* bit 0
+* 50 uA, open while the tap is low
+xfirst_master0 lap0_p lap0_n t3_n t3_p first_held0_p first_held0_n vbias vcc vss selector_latch w=3.6 l=22.6
+* 75 uA, five bases
+xfirst_slave0 first_held0_p first_held0_n t3_p t3_n first0_p first0_n vbias vcc vss selector_latch w=5.45 l=15.1
+* 50 uA, open while the tap is low
+xsecond_master0 first0_p first0_n t11_n t11_p second_held0_p second_held0_n vbias vcc vss selector_latch w=3.6 l=22.6
+* 75 uA, four bases
+xsecond_slave0 second_held0_p second_held0_n t11_p t11_n second0_p second0_n vbias vcc vss selector_latch w=5.45 l=15.1
+xcwf0p first0_p vss cparasitic c=5f
+xcwf0n first0_n vss cparasitic c=5f
+xcws0p second0_p vss cparasitic c=5f
+xcws0n second0_n vss cparasitic c=5f
+* bit 1
+* 50 uA, open while the tap is low
+xfirst_master1 lap1_p lap1_n t3_n t3_p first_held1_p first_held1_n vbias vcc vss selector_latch w=3.6 l=22.6
+* 75 uA, five bases
+xfirst_slave1 first_held1_p first_held1_n t3_p t3_n first1_p first1_n vbias vcc vss selector_latch w=5.45 l=15.1
+* 50 uA, open while the tap is low
+xsecond_master1 first1_p first1_n t11_n t11_p second_held1_p second_held1_n vbias vcc vss selector_latch w=3.6 l=22.6
+* 75 uA, four bases
+xsecond_slave1 second_held1_p second_held1_n t11_p t11_n second1_p second1_n vbias vcc vss selector_latch w=5.45 l=15.1
+xcwf1p first1_p vss cparasitic c=5f
+xcwf1n first1_n vss cparasitic c=5f
+xcws1p second1_p vss cparasitic c=5f
+xcws1n second1_n vss cparasitic c=5f
+* bit 2
+* 50 uA, open while the tap is low
+xfirst_master2 lap2_p lap2_n t3_n t3_p first_held2_p first_held2_n vbias vcc vss selector_latch w=3.6 l=22.6
+* 75 uA, five bases
+xfirst_slave2 first_held2_p first_held2_n t3_p t3_n first2_p first2_n vbias vcc vss selector_latch w=5.45 l=15.1
+* 50 uA, open while the tap is low
+xsecond_master2 first2_p first2_n t11_n t11_p second_held2_p second_held2_n vbias vcc vss selector_latch w=3.6 l=22.6
+* 75 uA, four bases
+xsecond_slave2 second_held2_p second_held2_n t11_p t11_n second2_p second2_n vbias vcc vss selector_latch w=5.45 l=15.1
+xcwf2p first2_p vss cparasitic c=5f
+xcwf2n first2_n vss cparasitic c=5f
+xcws2p second2_p vss cparasitic c=5f
+xcws2n second2_n vss cparasitic c=5f
 
 * lap match: every mismatching bit pulls the match node down 0.15 V
 * 0.15 V a mismatched bit
@@ -339,101 +386,101 @@ xmref vref_match vbias vss vss sg13_hv_nmos w=3.6u l=0.5u ad=1.04p as=1.04p pd=7
 xcwms match_set vss cparasitic c=3f
 xcwmc match_clear vss cparasitic c=3f
 * bit 0 is one
-xqslap0a match_set lap0_p eslap0a vss npn13G2 Nx=1
-xqslap0b vcc lap0_n eslap0a vss npn13G2 Nx=1
-xtslap0a eslap0a set_late set0 vbias vdd vss selector_tail w=7.3
+xqsfirst0a match_set first0_p esfirst0a vss npn13G2 Nx=1
+xqsfirst0b vcc first0_n esfirst0a vss npn13G2 Nx=1
+xtsfirst0a esfirst0a set_first_b set0 vbias vdd vss selector_tail w=7.3
 * bit 0 is zero
-xqslap0c match_set lap0_n eslap0c vss npn13G2 Nx=1
-xqslap0d vcc lap0_p eslap0c vss npn13G2 Nx=1
-xtslap0c eslap0c set_late set0_b vbias vdd vss selector_tail w=7.3
+xqsfirst0c match_set first0_n esfirst0c vss npn13G2 Nx=1
+xqsfirst0d vcc first0_p esfirst0c vss npn13G2 Nx=1
+xtsfirst0c esfirst0c set_first_b set0_b vbias vdd vss selector_tail w=7.3
 * bit 0 is one
-xqslate0a match_set late0_p eslate0a vss npn13G2 Nx=1
-xqslate0b vcc late0_n eslate0a vss npn13G2 Nx=1
-xtslate0a eslate0a set_early set0 vbias vdd vss selector_tail w=7.3
+xqssecond0a match_set second0_p essecond0a vss npn13G2 Nx=1
+xqssecond0b vcc second0_n essecond0a vss npn13G2 Nx=1
+xtssecond0a essecond0a set_first set0 vbias vdd vss selector_tail w=7.3
 * bit 0 is zero
-xqslate0c match_set late0_n eslate0c vss npn13G2 Nx=1
-xqslate0d vcc late0_p eslate0c vss npn13G2 Nx=1
-xtslate0c eslate0c set_early set0_b vbias vdd vss selector_tail w=7.3
+xqssecond0c match_set second0_n essecond0c vss npn13G2 Nx=1
+xqssecond0d vcc second0_p essecond0c vss npn13G2 Nx=1
+xtssecond0c essecond0c set_first set0_b vbias vdd vss selector_tail w=7.3
 * bit 1 is one
-xqslap1a match_set lap1_p eslap1a vss npn13G2 Nx=1
-xqslap1b vcc lap1_n eslap1a vss npn13G2 Nx=1
-xtslap1a eslap1a set_late set1 vbias vdd vss selector_tail w=7.3
+xqsfirst1a match_set first1_p esfirst1a vss npn13G2 Nx=1
+xqsfirst1b vcc first1_n esfirst1a vss npn13G2 Nx=1
+xtsfirst1a esfirst1a set_first_b set1 vbias vdd vss selector_tail w=7.3
 * bit 1 is zero
-xqslap1c match_set lap1_n eslap1c vss npn13G2 Nx=1
-xqslap1d vcc lap1_p eslap1c vss npn13G2 Nx=1
-xtslap1c eslap1c set_late set1_b vbias vdd vss selector_tail w=7.3
+xqsfirst1c match_set first1_n esfirst1c vss npn13G2 Nx=1
+xqsfirst1d vcc first1_p esfirst1c vss npn13G2 Nx=1
+xtsfirst1c esfirst1c set_first_b set1_b vbias vdd vss selector_tail w=7.3
 * bit 1 is one
-xqslate1a match_set late1_p eslate1a vss npn13G2 Nx=1
-xqslate1b vcc late1_n eslate1a vss npn13G2 Nx=1
-xtslate1a eslate1a set_early set1 vbias vdd vss selector_tail w=7.3
+xqssecond1a match_set second1_p essecond1a vss npn13G2 Nx=1
+xqssecond1b vcc second1_n essecond1a vss npn13G2 Nx=1
+xtssecond1a essecond1a set_first set1 vbias vdd vss selector_tail w=7.3
 * bit 1 is zero
-xqslate1c match_set late1_n eslate1c vss npn13G2 Nx=1
-xqslate1d vcc late1_p eslate1c vss npn13G2 Nx=1
-xtslate1c eslate1c set_early set1_b vbias vdd vss selector_tail w=7.3
+xqssecond1c match_set second1_n essecond1c vss npn13G2 Nx=1
+xqssecond1d vcc second1_p essecond1c vss npn13G2 Nx=1
+xtssecond1c essecond1c set_first set1_b vbias vdd vss selector_tail w=7.3
 * bit 2 is one
-xqslap2a match_set lap2_p eslap2a vss npn13G2 Nx=1
-xqslap2b vcc lap2_n eslap2a vss npn13G2 Nx=1
-xtslap2a eslap2a set_late set2 vbias vdd vss selector_tail w=7.3
+xqsfirst2a match_set first2_p esfirst2a vss npn13G2 Nx=1
+xqsfirst2b vcc first2_n esfirst2a vss npn13G2 Nx=1
+xtsfirst2a esfirst2a set_first_b set2 vbias vdd vss selector_tail w=7.3
 * bit 2 is zero
-xqslap2c match_set lap2_n eslap2c vss npn13G2 Nx=1
-xqslap2d vcc lap2_p eslap2c vss npn13G2 Nx=1
-xtslap2c eslap2c set_late set2_b vbias vdd vss selector_tail w=7.3
+xqsfirst2c match_set first2_n esfirst2c vss npn13G2 Nx=1
+xqsfirst2d vcc first2_p esfirst2c vss npn13G2 Nx=1
+xtsfirst2c esfirst2c set_first_b set2_b vbias vdd vss selector_tail w=7.3
 * bit 2 is one
-xqslate2a match_set late2_p eslate2a vss npn13G2 Nx=1
-xqslate2b vcc late2_n eslate2a vss npn13G2 Nx=1
-xtslate2a eslate2a set_early set2 vbias vdd vss selector_tail w=7.3
+xqssecond2a match_set second2_p essecond2a vss npn13G2 Nx=1
+xqssecond2b vcc second2_n essecond2a vss npn13G2 Nx=1
+xtssecond2a essecond2a set_first set2 vbias vdd vss selector_tail w=7.3
 * bit 2 is zero
-xqslate2c match_set late2_n eslate2c vss npn13G2 Nx=1
-xqslate2d vcc late2_p eslate2c vss npn13G2 Nx=1
-xtslate2c eslate2c set_early set2_b vbias vdd vss selector_tail w=7.3
+xqssecond2c match_set second2_n essecond2c vss npn13G2 Nx=1
+xqssecond2d vcc second2_p essecond2c vss npn13G2 Nx=1
+xtssecond2c essecond2c set_first set2_b vbias vdd vss selector_tail w=7.3
 * bit 0 is one
-xqclap0a match_clear lap0_p eclap0a vss npn13G2 Nx=1
-xqclap0b vcc lap0_n eclap0a vss npn13G2 Nx=1
-xtclap0a eclap0a set_early clear0 vbias vdd vss selector_tail w=7.3
+xqcfirst0a match_clear first0_p ecfirst0a vss npn13G2 Nx=1
+xqcfirst0b vcc first0_n ecfirst0a vss npn13G2 Nx=1
+xtcfirst0a ecfirst0a set_first clear0 vbias vdd vss selector_tail w=7.3
 * bit 0 is zero
-xqclap0c match_clear lap0_n eclap0c vss npn13G2 Nx=1
-xqclap0d vcc lap0_p eclap0c vss npn13G2 Nx=1
-xtclap0c eclap0c set_early clear0_b vbias vdd vss selector_tail w=7.3
+xqcfirst0c match_clear first0_n ecfirst0c vss npn13G2 Nx=1
+xqcfirst0d vcc first0_p ecfirst0c vss npn13G2 Nx=1
+xtcfirst0c ecfirst0c set_first clear0_b vbias vdd vss selector_tail w=7.3
 * bit 0 is one
-xqclate0a match_clear late0_p eclate0a vss npn13G2 Nx=1
-xqclate0b vcc late0_n eclate0a vss npn13G2 Nx=1
-xtclate0a eclate0a set_late clear0 vbias vdd vss selector_tail w=7.3
+xqcsecond0a match_clear second0_p ecsecond0a vss npn13G2 Nx=1
+xqcsecond0b vcc second0_n ecsecond0a vss npn13G2 Nx=1
+xtcsecond0a ecsecond0a set_first_b clear0 vbias vdd vss selector_tail w=7.3
 * bit 0 is zero
-xqclate0c match_clear late0_n eclate0c vss npn13G2 Nx=1
-xqclate0d vcc late0_p eclate0c vss npn13G2 Nx=1
-xtclate0c eclate0c set_late clear0_b vbias vdd vss selector_tail w=7.3
+xqcsecond0c match_clear second0_n ecsecond0c vss npn13G2 Nx=1
+xqcsecond0d vcc second0_p ecsecond0c vss npn13G2 Nx=1
+xtcsecond0c ecsecond0c set_first_b clear0_b vbias vdd vss selector_tail w=7.3
 * bit 1 is one
-xqclap1a match_clear lap1_p eclap1a vss npn13G2 Nx=1
-xqclap1b vcc lap1_n eclap1a vss npn13G2 Nx=1
-xtclap1a eclap1a set_early clear1 vbias vdd vss selector_tail w=7.3
+xqcfirst1a match_clear first1_p ecfirst1a vss npn13G2 Nx=1
+xqcfirst1b vcc first1_n ecfirst1a vss npn13G2 Nx=1
+xtcfirst1a ecfirst1a set_first clear1 vbias vdd vss selector_tail w=7.3
 * bit 1 is zero
-xqclap1c match_clear lap1_n eclap1c vss npn13G2 Nx=1
-xqclap1d vcc lap1_p eclap1c vss npn13G2 Nx=1
-xtclap1c eclap1c set_early clear1_b vbias vdd vss selector_tail w=7.3
+xqcfirst1c match_clear first1_n ecfirst1c vss npn13G2 Nx=1
+xqcfirst1d vcc first1_p ecfirst1c vss npn13G2 Nx=1
+xtcfirst1c ecfirst1c set_first clear1_b vbias vdd vss selector_tail w=7.3
 * bit 1 is one
-xqclate1a match_clear late1_p eclate1a vss npn13G2 Nx=1
-xqclate1b vcc late1_n eclate1a vss npn13G2 Nx=1
-xtclate1a eclate1a set_late clear1 vbias vdd vss selector_tail w=7.3
+xqcsecond1a match_clear second1_p ecsecond1a vss npn13G2 Nx=1
+xqcsecond1b vcc second1_n ecsecond1a vss npn13G2 Nx=1
+xtcsecond1a ecsecond1a set_first_b clear1 vbias vdd vss selector_tail w=7.3
 * bit 1 is zero
-xqclate1c match_clear late1_n eclate1c vss npn13G2 Nx=1
-xqclate1d vcc late1_p eclate1c vss npn13G2 Nx=1
-xtclate1c eclate1c set_late clear1_b vbias vdd vss selector_tail w=7.3
+xqcsecond1c match_clear second1_n ecsecond1c vss npn13G2 Nx=1
+xqcsecond1d vcc second1_p ecsecond1c vss npn13G2 Nx=1
+xtcsecond1c ecsecond1c set_first_b clear1_b vbias vdd vss selector_tail w=7.3
 * bit 2 is one
-xqclap2a match_clear lap2_p eclap2a vss npn13G2 Nx=1
-xqclap2b vcc lap2_n eclap2a vss npn13G2 Nx=1
-xtclap2a eclap2a set_early clear2 vbias vdd vss selector_tail w=7.3
+xqcfirst2a match_clear first2_p ecfirst2a vss npn13G2 Nx=1
+xqcfirst2b vcc first2_n ecfirst2a vss npn13G2 Nx=1
+xtcfirst2a ecfirst2a set_first clear2 vbias vdd vss selector_tail w=7.3
 * bit 2 is zero
-xqclap2c match_clear lap2_n eclap2c vss npn13G2 Nx=1
-xqclap2d vcc lap2_p eclap2c vss npn13G2 Nx=1
-xtclap2c eclap2c set_early clear2_b vbias vdd vss selector_tail w=7.3
+xqcfirst2c match_clear first2_n ecfirst2c vss npn13G2 Nx=1
+xqcfirst2d vcc first2_p ecfirst2c vss npn13G2 Nx=1
+xtcfirst2c ecfirst2c set_first clear2_b vbias vdd vss selector_tail w=7.3
 * bit 2 is one
-xqclate2a match_clear late2_p eclate2a vss npn13G2 Nx=1
-xqclate2b vcc late2_n eclate2a vss npn13G2 Nx=1
-xtclate2a eclate2a set_late clear2 vbias vdd vss selector_tail w=7.3
+xqcsecond2a match_clear second2_p ecsecond2a vss npn13G2 Nx=1
+xqcsecond2b vcc second2_n ecsecond2a vss npn13G2 Nx=1
+xtcsecond2a ecsecond2a set_first_b clear2 vbias vdd vss selector_tail w=7.3
 * bit 2 is zero
-xqclate2c match_clear late2_n eclate2c vss npn13G2 Nx=1
-xqclate2d vcc late2_p eclate2c vss npn13G2 Nx=1
-xtclate2c eclate2c set_late clear2_b vbias vdd vss selector_tail w=7.3
+xqcsecond2c match_clear second2_n ecsecond2c vss npn13G2 Nx=1
+xqcsecond2d vcc second2_p ecsecond2c vss npn13G2 Nx=1
+xtcsecond2c ecsecond2c set_first_b clear2_b vbias vdd vss selector_tail w=7.3
 
 * lap-match gates: the match is latched while the tap is low, so a pulse passes whole or not at all
 xfset mset_p mset_n mset_sp mset_sn vbias vcc vss selector_follower w=3.6
