@@ -69,21 +69,18 @@ def main():
     figures["static_error_ps"] = signals.worst(np.array(errors)) * 1e12
     figures["reset_overlap_ps"] = signals.worst(np.array(overlaps)) * 1e12
     figures["reset_overlap_min_ps"] = float(np.min(overlaps)) * 1e12
-    currents = mismatch()
-    for vc, up, down, percent in currents:
-        figures[f"pump_mismatch_vc{int(round(vc * 1000)):04d}_pct"] = percent
-    figures["pump_mismatch_pct"] = signals.worst(np.array([row[3] for row in currents]))
-    middle = [row for row in currents if abs(row[0] - 0.6) < 1e-6][0]
-    figures["icp_up_ua"] = middle[1] * 1e6
-    figures["icp_dn_ua"] = middle[2] * 1e6
-    # the acquisition gear's seven slices; the specification's mismatch row is the LOCKED gear's five
-    geared = mismatch(gear=1)
-    for vc, up, down, percent in geared:
-        figures[f"pump_mismatch_gear1_vc{int(round(vc * 1000)):04d}_pct"] = percent
-    figures["pump_mismatch_gear1_pct"] = signals.worst(np.array([row[3] for row in geared]))
-    middle_geared = [row for row in geared if abs(row[0] - 0.6) < 1e-6][0]
-    figures["icp_up_gear1_ua"] = middle_geared[1] * 1e6
-    figures["icp_dn_gear1_ua"] = middle_geared[2] * 1e6
+    # the specification's mismatch row is the LOCKED gear's five slices; the acquisition gear's seven as well
+    middles = []
+    for gear, suffix in ((0, ""), (1, "_gear1")):
+        currents = mismatch(gear=gear)
+        for vc, up, down, percent in currents:
+            figures[f"pump_mismatch{suffix}_vc{int(round(vc * 1000)):04d}_pct"] = percent
+        figures[f"pump_mismatch{suffix}_pct"] = signals.worst(np.array([row[3] for row in currents]))
+        middle = [row for row in currents if abs(row[0] - 0.6) < 1e-6][0]
+        figures[f"icp_up{suffix}_ua"] = middle[1] * 1e6
+        figures[f"icp_dn{suffix}_ua"] = middle[2] * 1e6
+        middles.append(middle)
+    middle, middle_geared = middles
     figures["icp_gear_ratio"] = (middle_geared[1] + middle_geared[2]) / (middle[1] + middle[2])
     step, guard, rise, fall = missing_reference()
     geared = missing_reference(gear=1)[0]
