@@ -192,3 +192,22 @@ Results
 -------
 
 The results, each with the bench, corner and kind of netlist that made it, are tabulated in the README.
+
+Successive periods alternate: the odd-even difference of the paired 128th-edge error, with the trend taken
+out, puts a spur at 62.5 MHz on every slice's clock. Its cause is not found (Design failures, Odd-even
+alternation of the settled loop).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - periods
+     - odd-even difference
+   * - loop bench, tt, after the reference step
+     - last 8 of 25
+     - 0.10 ps
+   * - cycles bench, tt, ss, ff
+     - periods 2 to 5 at T
+     - 0.59, 1.11, 0.44 ps
+
+Both rows are schematic, from CI's run of 6c64d20.

@@ -124,6 +124,10 @@ Launch spacing
 
 Lap 8 width
    Open: the lap 8 pulse at tap 16 is 344 ps wide at the lock point at tt, below the plan's 350 ps.
+   Open: in CI's run of 6c64d20, with the mended lap counter and the cascodes, the line bench's ten samples
+   at band 2, 0.584 V gave lap 8 widths of 240 to 533 ps, against 343 to 626 ps in CI's run of 8da6b30 and
+   the plan's 350 to 650 ps; every launch still made 8 laps with no runt. The cause is not yet separated
+   between the pulse former's cascodes and the lap counter.
 
 Slow follow of vc
    After a vc step i_main and i_skip settle with a time constant of about 8 ns (vtoi and the line's
@@ -713,7 +717,10 @@ Loop bench on a period step
    signoff sim of 0a3aa06, 80.7 CPU minutes on a loaded machine, over the loop run's 80). The bench now stops
    25 periods after the step: on that run's errors the last change there is 0.14 ps and the settled value
    +0.8 ps. Its first period after the step moved only 2.2 ps, so the line may still have been warming by a
-   few ps a period; that is not separated.
+   few ps a period; that is not separated. In CI's run of 6c64d20, with the mended lap counter and the cascodes,
+   the step was 105.7 ps, the first error after it -133.0 ps, the error within a tenth of the step after 22
+   periods, settled -11.2 ps with a last change of 0.09 ps, in 82.3 CPU minutes, over the loop run's 80
+   (pending ``run_budget``).
 
 Dead pump on the stepped loop bench
    With cp_en held low all run (a patch to a copy of 0a3aa06, signoff sim at tt, 80.6 CPU minutes), the
@@ -730,7 +737,10 @@ Odd-even alternation of the settled loop
    its lap control, not in vc or the reference path. The lap counter's a and b, each toggling once a period
    into L1, are the suspects; not proven. With the pump dead and the line 99 ps early the alternation was
    -0.03 ps. The cycles bench gave 0.49 ps at tt and -0.06 ps at ff before its step (signoff sim of 391fca5).
-   The loop bench prints the split (odd_even_ring_ps, odd_even_launch_ps, odd_even_select_rise_ps).
+   The loop bench prints the split (odd_even_ring_ps, odd_even_launch_ps, odd_even_select_rise_ps). In
+   CI's run of 6c64d20, with the mended lap counter and the cascodes, the loop's settled periods alternated
+   by 0.10 ps (ring 0.08 ps, launch gate 0.00 ps) and the cycles bench's periods at T by 0.59, 1.11 and
+   0.44 ps at tt, ss and ff; the cause is still not found.
 
 LOCKED bandwidth at ss against the missing-reference step
    Open, kept out of the product: the LOCKED gear's beta is 0.035 at ss (0.71 MHz) against 0.103 at tt,

@@ -27,48 +27,48 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of commit 8da6b30 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
-(20 of 36 items passed, every miss in `signoff/pending`) after 75 minutes of wall time. The commits after
-it change documents only.
+whole) on a clean clone of commit 6c64d20 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
+(25 of 42 rows passed, every miss in `signoff/pending`) after 85 minutes of wall time. The commits after
+it change documents and `signoff/pending`'s reasons and own rows only.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | cell delay, band 0 at vc 0.30 V (fast end) | 41.1 ps | 55.5 ps | 31.9 ps | at most 56.8 ps | line bench |
 | cell delay, band 3 at vc 0.90 V (slow end) | 92.0 ps | 116.1 ps | 74.4 ps | 71.0 to 120 ps | line bench |
 | laps at tap 16, launch into the empty line at both ends; runts; pulses after lap 8 | 8; 0; 0 | 8; 0; 0 | 8; 0; 0 | 8; 0; 0 | line bench |
-| largest npn13G2 collector-to-emitter voltage | 1.75 V | 1.56 V | 1.90 V | 1.6 V (plan) | line bench |
-| DNL, 10 mismatch samples at band 2, vc 0.584 V | 0.073 to 0.132 LSB | | | at most 0.25 LSB | line bench |
-| INL, the same samples | 0.152 to 0.302 LSB | | | at most 0.5 LSB | line bench |
-| launch spacing error; lap 8 width at tap 16, the same samples | 4.4 to 11.2 ps; 343 to 626 ps | | | 350 to 650 ps planned | line bench |
-| static phase error, worst over vc 0.35 to 0.85 V | 15.1 ps | 15.8 ps | 18.7 ps | at most 25 ps | pump bench |
-| static phase error, 10 mismatch samples | 12.2 to 45.2 ps, 4 over 25 ps | | | at most 25 ps | pump bench |
-| PFD reset overlap | 181.2 ps | 252.8 ps | 132.5 ps | 120 to 200 ps | pump bench |
-| pump up/down mismatch | 0.41 % | 3.95 % | 0.50 % | at most 2 % | pump bench |
-| Icp (up), LOCKED gear | 47.2 uA | 35.3 uA | 62.1 uA | 50 uA planned | pump bench |
-| pump charge slope at its zero, 0.55 V, LOCKED and acquisition gear | 86.4 and 114.3 uA | 78.5 and 88.3 uA | 107.6 and 147.1 uA | | pump bench (charge tables) |
-| vc step after a missing reference edge, LOCKED and acquisition gear | 28.8 and 39.9 mV | 27.5 and 38.3 mV | 30.2 and 41.5 mV | at most 60 mV | pump bench |
-| PFD up guard | 5.28 ns | 7.11 ns | 3.80 ns | 6 ns planned | pump bench |
-| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 0; 0.458 V; 5.9 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
+| largest npn13G2 collector-to-emitter voltage | 1.37 V | 1.15 V | 1.52 V | at most 1.6 V (project's row) | line bench |
+| DNL, 10 mismatch samples at band 2, vc 0.584 V | 0.084 to 0.152 LSB | | | at most 0.25 LSB | line bench |
+| INL, the same samples | 0.108 to 0.202 LSB | | | at most 0.5 LSB | line bench |
+| launch spacing error; lap 8 width at tap 16, the same samples | 5.7 to 12.0 ps; 240 to 533 ps | | | 350 to 650 ps planned | line bench |
+| static phase error, worst over vc 0.35 to 0.85 V | 15.1 ps | 15.7 ps | 18.7 ps | at most 25 ps | pump bench |
+| static phase error, 10 mismatch samples | 6.8 to 34.4 ps, 4 over 25 ps | | | at most 25 ps | pump bench |
+| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench |
+| pump up/down mismatch, LOCKED and acquisition gear | 0.41 % and 0.69 % | 3.95 % and 4.90 % | 0.50 % and 0.73 % | at most 2 % (LOCKED gear) | pump bench |
+| Icp (up), LOCKED and acquisition gear | 47.2 and 65.9 uA | 35.3 and 49.0 uA | 62.1 and 86.5 uA | 50 uA planned | pump bench |
+| gear's charge slope ratio at the pump's zero, least and most of 0.35, 0.55 and 0.85 V | 0.60 and 1.25 | 0.59 and 1.34 | 1.01 and 1.34 | 1.3 to 1.5 (project's rows) | pump bench (charge tables) |
+| vc step after a missing reference edge, LOCKED and acquisition gear | 30.3 and 42.0 mV | 21.1 and 29.5 mV | 39.9 and 54.7 mV | at most 60 mV | pump bench |
+| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench |
+| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 0; 0.455 V; 6.3 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
 | capacitance on vc | 8.98 pF | 9.77 pF | 8.17 pF | | model bench |
-| lock time from reset, 128th edge within 31 ps (model) | 1032 ns | 1368 ns | 1008 ns | at most 1500 ns | model bench |
-| loop bandwidth, LOCKED gear (model); beta | 2.17 MHz; 0.103 | 0.71 MHz; 0.035 | 3.55 MHz; 0.163 | at most 6.25 MHz | model bench |
-| loop bandwidth, acquisition gear (model); beta | 2.68 MHz; 0.126 | 1.08 MHz; 0.053 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench |
-| first paired 128th-edge error after cp_en rises (band 3, vc held 0.548 V, acquisition gear) | +114.0 ps | | | at least 100 ps | loop bench (whole transistor deck) |
-| 128th-edge error, mean of the last 8 of 32 periods; their wander; last period's change | -1.1 ps; 3.2 ps; 0.07 ps | | | at most 31 ps; change at most 1 ps | loop bench |
+| lock time from reset, 128th edge within 31 ps (model); up guard trips in it | 1032 ns; 0 | 1344 ns; 0 | 1008 ns; 0 | at most 1500 ns | model bench |
+| loop bandwidth, LOCKED gear (model); beta | 2.14 MHz; 0.102 | 0.76 MHz; 0.037 | 3.54 MHz; 0.163 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench |
+| loop bandwidth, acquisition gear (model); beta | 2.64 MHz; 0.124 | 1.14 MHz; 0.056 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench |
+| reference period step after the warm-up, at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.7 ps; -133.0 ps; 22 | | | step at least 100 ps | loop bench (whole transistor deck) |
+| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -11.2 ps; 4.8 ps; 0.09 ps; 0.10 ps | | | at most 31 ps; change at most 1 ps | loop bench |
 | laps at tap 16 in every settled period | 8 | | | 8 | loop bench |
-| wrap step; DNL and INL of the last settled period from gated_main | 64.4 ps; 0.095 and 0.127 LSB | | | | loop bench |
-| launch gate and dummy launch gate, from launch_main | 28.3 and 33.4 ps | | | | loop bench |
-| vc settled | 0.546 V | | | | loop bench |
-| power, both supplies, settled periods | 58.9 mW | | | at most 60 mW | loop bench |
-| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods | 1.5 ps; 34 | 14.4 ps; 50 | 2.6 ps; 34 | at most 31 ps | settle bench |
-| the settling run's last period's change | 0.46 ps | 1.12 ps | 0.04 ps | at most 1 ps (project's row) | settle bench |
-| laps at tap 16 in each of ten periods of the whole transistor deck from the model's lock | 8 | none: a launch refused | 8 | 8 | cycles bench |
-| first period's correction of an 80 ps period step, transistors and model | 8.5 % and 9.8 % | | 7.1 % and 11.6 % | at least 10 % | cycles bench |
-| model against transistors, 80 ps and 1 ns steps, each from its own first error | 1.23 % and 0.91 % | | 4.49 % and 3.05 % | at most 20 % | cycles bench |
-| paired errors of the four periods at T | 1.7, -33.7, -52.9, -60.7 ps | | 4.1, -27.9, -41.2, -46.2 ps | | cycles bench |
-| power, both supplies, one slice output, periods at T and after the small step | 58.1 mW | | | at most 60 mW | cycles bench |
-| DNL and INL at the selector's 128 codes, wrap included, fourth period at T; offset s | 0.90 and 0.97 LSB; -29.2 ps | | 0.73 and 0.80 LSB; -22.8 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench |
-| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin | band 3 from either end; 779.8 ps searched at -40 C, 498.7 ps searched at 125 C | | | margin at least 0 | hold bench |
+| wrap step; DNL and INL of the last settled period from gated_main | 75.6 ps; 0.210 and 0.252 LSB | | | | loop bench |
+| launch gate and dummy launch gate, from launch_main | 31.1 and 33.8 ps | | | | loop bench |
+| vc settled; largest npn13G2 collector-to-emitter voltage | 0.547 V; 1.52 V | | | | loop bench |
+| power, both supplies, settled periods | 59.1 mW | | | at most 60 mW | loop bench |
+| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods; band | 1.4 ps; 34; 3 | 16.2 ps; 50; 1 | 2.8 ps; 34; 3 | at most 31 ps | settle bench |
+| the settling run's last period's change | 0.43 ps | 1.14 ps | 0.05 ps | at most 1 ps (project's row) | settle bench |
+| laps at tap 16 in each of twelve periods of the whole transistor deck from the model's lock | 8 | 8 | 8 | 8 | cycles bench |
+| first period's correction of an 80 ps period step, transistors and model | 11.8 % and 9.8 % | 31.1 % and 4.4 % | 8.6 % and 11.6 % | at least 10 % | cycles bench |
+| model against transistors, 80 ps and 1 ns steps, each from its own first error | 5.02 % and 0.75 % | 32.4 % and 3.37 % | 3.01 % and 3.35 % | at most 20 % | cycles bench |
+| paired errors of the six periods at T; odd-even difference of the last four | 1.8, -34.2, -52.5, -60.9, -63.7, -63.4 ps; 0.59 ps | -11.3, -83.3, -119.8, -139.0, -148.8, -153.7 ps; 1.11 ps | 5.0, -27.8, -40.0, -43.0, -42.1, -39.1 ps; 0.44 ps | | cycles bench |
+| power, both supplies, one slice output, periods at T and after the small step | 58.5 mW | | | at most 60 mW | cycles bench |
+| DNL and INL at the selector's 128 codes, wrap included, sixth period at T; offset s | 0.95 and 1.02 LSB; -31.7 ps | 2.05 and 2.14 LSB; -108.2 ps | 0.62 and 0.70 LSB; -15.4 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench |
+| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench |
 | phase detector pairs after a restart with a line 1.7 periods long; wrong pairs | 0 | | | 0 | restart bench (whole transistor deck) |
 | unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 | failed cases of the logic bench | 1 of 25 | | | 0 | logic bench (cocotb on Icarus around the model) |
@@ -158,22 +158,22 @@ The rows of the specification that are not met or not built yet stand in `signof
 best figure and reason. The line's figures on launches one period apart in CI, the selector's retimed lap
 codes and code-change bench, the drawn line, the logic flow and the four planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 8da6b30,
-which starts the loop run first; its runs took 543 CPU minutes in all. The loop run is within its 80 CPU
-minutes by the bench's own count; the cycles run at ff is over the 45 that any other run may take (pending
-`cycles_run_cost`), and the cycles run at ss stopped at its refused launch.
+Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 6c64d20,
+which starts the loop run first; its runs took 616 CPU minutes in all, over the 600 planned, and the loop
+run took 82.3 against its 80 (pending `run_budget`). The cycles runs at tt and ff are over the 45 that any
+other run may take (pending `cycles_run_cost`).
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-| loop | tt | 66.7 (56.8 ms a point, 1,916 points a period, 32 periods) | 227 MB |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 8.8, 7.1, 11.7; samples 4.7 to 5.4 | 220 to 257 MB |
-| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 15.6, 15.0, 16.2; samples 1.5 to 1.9 | 133 to 219 MB |
-| model | tt, ss, ff | 22.9, 20.6, 27.8 | 258 to 272 MB |
-| cycles | tt, ss, ff | 41.0, 32.4 (stopped at the refused launch), 63.1 | 196 and 201 MB (ss not printed) |
-| settle | tt, ss, ff | 25.0, 26.9, 32.1 | 175 to 192 MB |
-| hold | tt at -40 and 125 C | 17.7, 16.5 | 265 and 251 MB |
-| restart | tt | 8.1 | 182 MB |
-| logic | once | 0.1 | 105 MB |
+| loop | tt | 82.3 (60.6 ms a point, 2,107 points a period, 9 warm-up and 25 stepped periods) | 1029 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 9.9, 7.8, 13.6; samples 4.9 to 6.5 | 225 to 262 MB |
+| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 16.7, 15.8, 17.0; samples 1.8 to 2.2 | 134 to 220 MB |
+| model | tt, ss, ff | 26.1, 23.8, 32.3 | 260 to 276 MB |
+| cycles | tt, ss, ff | 46.6, 37.6, 70.9 | 196 to 207 MB |
+| settle | tt, ss, ff | 28.2, 29.6, 35.8 | 177 to 196 MB |
+| hold | tt at -40 and 125 C | 19.9, 19.3 | 268 and 253 MB |
+| restart | tt | 9.7 | 183 MB |
+| logic | once | 0.2 | 105 MB |
 
 ## Running
 
@@ -189,7 +189,7 @@ packages in `requirements.txt` (cocotb among them), which both commands install.
 | `make test` | the measurement tests (pytest), then `signoff run signoff/modulophase.toml`, whole |
 | `make line-sweep` | the line bench's whole sweep at tt, outside CI, its decks side by side |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
-| `make settle`, `make cycles` | the settling run and the ten periods on transistors at one `CORNER` (tt by default) |
+| `make settle`, `make cycles` | the settling run and the twelve periods on transistors at one `CORNER` (tt by default) |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
