@@ -8,9 +8,15 @@ xm3 vbn vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $
 * identical slices: five on cp_en, two more with gear; while gear is low the gear slices steer their
 * current to the replica node as an off pump does, so the bias and the replica carry the same load in
 * both gears
-xbase vc rep xs ys up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss charge_pump_slice m=5 $ 50 ua locked
-xgear vc rep xs_gear ys_gear gear_up_vp gear_up_vn gear_up_rp gear_up_rn gear_dn_vp gear_dn_vn gear_dn_rp gear_dn_rn
-+ vbp vbn vdd vss charge_pump_slice m=2 $ gear ratio 1.4
+xbase1 vc rep xs ys up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss charge_pump_slice $ five slices, 50 ua locked
+xbase2 vc rep xs ys up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss charge_pump_slice
+xbase3 vc rep xs ys up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss charge_pump_slice
+xbase4 vc rep xs ys up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss charge_pump_slice
+xbase5 vc rep xs ys up_vp up_vn up_rp up_rn dn_vp dn_vn dn_rp dn_rn vbp vbn vdd vss charge_pump_slice
+xgear1 vc rep xs_gear ys_gear gear_up_vp gear_up_vn gear_up_rp gear_up_rn gear_dn_vp gear_dn_vn gear_dn_rp gear_dn_rn
++ vbp vbn vdd vss charge_pump_slice $ two slices, gear ratio 1.4
+xgear2 vc rep xs_gear ys_gear gear_up_vp gear_up_vn gear_up_rp gear_up_rn gear_dn_vp gear_dn_vn gear_dn_rp gear_dn_rn
++ vbp vbn vdd vss charge_pump_slice
 xcw1 xs vss cparasitic c=1f
 xcw2 ys vss cparasitic c=1f
 xcw4 xs_gear vss cparasitic c=0.4f $ two fifths of the base wires
