@@ -9,7 +9,7 @@ from modulophase import block_runs, core_decks, line_decks, measure, model, ngsp
 from modulophase.block_runs import early_window  # noqa: E402
 from modulophase.cycles_decks import (LARGE_STEP, LINE_STEPPING, LOCKED_PERIODS, ODD_EVEN_PERIODS,  # noqa: E402
                                       PERIODS, SMALL_PERIODS, SMALL_STEP, STEPS, band_search, core_periods,
-                                      inside_curve, large_step_points, part_minutes)
+                                      large_step_points)
 from modulophase.line_decks import CORNER, LAPS, LOG, PERIOD, TAPS  # noqa: E402
 
 # the feedback and reference paths from the line to the PFD take well under this
@@ -105,12 +105,12 @@ def main():
     # the model's periods must stay on the measured curve; past it, a deck beyond the large step's lock
     parameters = on_curve(curve)
     modelled = model.period_steps(parameters, band, STEPS)
-    if not inside_curve(modelled + PERIOD + np.array(STEPS), [delay for _, delay in curve]):
+    if not measure.inside_curve(modelled + PERIOD + np.array(STEPS), [delay for _, delay in curve]):
         large_step_points(band, points, PERIOD + offset + SMALL_STEP + LARGE_STEP)
         curve = sorted((vc, delay) for vc, delay, _ in points[band])
         parameters = on_curve(curve)
         modelled = model.period_steps(parameters, band, STEPS)
-        if not inside_curve(modelled + PERIOD + np.array(STEPS), [delay for _, delay in curve]):
+        if not measure.inside_curve(modelled + PERIOD + np.array(STEPS), [delay for _, delay in curve]):
             raise ValueError("the model's periods leave the measured curve")
     lock = model.lock_point(parameters, band)
     block_minutes = ngspice.usage()["bench_cpu_minutes"]
@@ -154,8 +154,8 @@ def main():
     points_count, seconds = ngspice.statistics("cycles")
     # the core deck's minutes by its parts, shared by the time points that each part took
     bounds = [time[0], rises[0], rises[LOCKED_PERIODS], rises[LOCKED_PERIODS + SMALL_PERIODS], time[-1]]
-    core_parts = dict(zip(("start", "warm", "small", "large"), part_minutes(time, bounds, seconds / 60)))
-    core_points = dict(zip(("start", "warm", "small", "large"), part_minutes(time, bounds, time.size)))
+    core_parts = dict(zip(("start", "warm", "small", "large"), measure.part_minutes(time, bounds, seconds / 60)))
+    core_points = dict(zip(("start", "warm", "small", "large"), measure.part_minutes(time, bounds, time.size)))
     folder = ngspice.work_folder("cycles")
     np.savetxt(folder / "errors.txt", np.column_stack([paired, errors, modelled]),
                header="reference edge (s), transistor error (s), model error (s)")

@@ -832,3 +832,30 @@ def periods_to_fraction(errors, step, fraction=0.1):
     if outside[-1] == errors.size - 1:
         return None
     return int(outside[-1] + 1)
+
+
+def part_minutes(time, bounds, minutes):
+    """A run's CPU minutes shared among the windows between successive bounds by the time points in each;
+    points before the first bound or after the last belong to no window and must not exist."""
+    time, bounds = np.asarray(time, dtype=float), np.asarray(bounds, dtype=float)
+    if time.ndim != 1 or time.size == 0 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ValueError("the time points must be finite and in order")
+    if bounds.ndim != 1 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("the windows need two or more rising bounds")
+    if time[0] < bounds[0] or time[-1] > bounds[-1]:
+        raise ValueError("a time point lies outside the windows")
+    if not np.isfinite(minutes) or minutes < 0:
+        raise ValueError("the minutes must be finite and not negative")
+    counts = np.histogram(time, bins=bounds)[0]
+    return minutes * counts / time.size
+
+
+def inside_curve(delays, curve_delays):
+    """Whether every 128 tD that the model's periods pass through lies strictly between the measured curve's
+    least and greatest, where its straight interpolation holds (it is held flat beyond its ends)."""
+    delays, curve_delays = np.asarray(delays, dtype=float), np.asarray(curve_delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or curve_delays.ndim != 1 or curve_delays.size < 2:
+        raise ValueError("the check needs one or more delays and a curve of two or more points")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(curve_delays))):
+        raise ValueError("a delay is not a finite number")
+    return bool(np.all(delays > curve_delays.min()) and np.all(delays < curve_delays.max()))

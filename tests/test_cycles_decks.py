@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from modulophase import cycles_decks, settle_decks
+from modulophase import cycles_decks, measure, settle_decks
 
 
 def test_reference_steps_its_period_twice():
@@ -48,10 +48,10 @@ def test_settle_cell_parameters_are_the_fixture_parameters():
 def test_part_minutes_share_by_points_in_each_window():
     # 2 points in the first window, 6 in the second: 30 minutes go 7.5 and 22.5, not the other way round
     time = np.array([0.0, 1.0, 2.5, 3.0, 4.0, 5.0, 6.0, 7.0])
-    assert cycles_decks.part_minutes(time, [0.0, 2.0, 7.0], 30.0) == pytest.approx([7.5, 22.5])
-    assert cycles_decks.part_minutes(time, [0.0, 6.5, 7.0], 30.0) == pytest.approx([26.25, 3.75])
+    assert measure.part_minutes(time, [0.0, 2.0, 7.0], 30.0) == pytest.approx([7.5, 22.5])
+    assert measure.part_minutes(time, [0.0, 6.5, 7.0], 30.0) == pytest.approx([26.25, 3.75])
     # the last point on the last bound belongs to the last window
-    assert cycles_decks.part_minutes(time, [0.0, 1.5, 7.0], 8.0).sum() == pytest.approx(8.0)
+    assert measure.part_minutes(time, [0.0, 1.5, 7.0], 8.0).sum() == pytest.approx(8.0)
 
 
 @pytest.mark.parametrize("time, bounds, minutes", [
@@ -65,18 +65,18 @@ def test_part_minutes_share_by_points_in_each_window():
 ])
 def test_part_minutes_refuse_garbled_input(time, bounds, minutes):
     with pytest.raises(ValueError):
-        cycles_decks.part_minutes(time, bounds, minutes)
+        measure.part_minutes(time, bounds, minutes)
 
 
 def test_inside_curve_only_strictly_between_its_ends():
     curve = [6.9e-9, 7.9e-9, 8.25e-9]
-    assert cycles_decks.inside_curve([8.0e-9, 8.03e-9, 8.15e-9], curve)
-    assert cycles_decks.inside_curve([8.15e-9, 8.0e-9], curve[::-1])
+    assert measure.inside_curve([8.0e-9, 8.03e-9, 8.15e-9], curve)
+    assert measure.inside_curve([8.15e-9, 8.0e-9], curve[::-1])
     # the model's curve is flat beyond its ends, so a delay at or past either end is off it
-    assert not cycles_decks.inside_curve([8.0e-9, 8.25e-9], curve)
-    assert not cycles_decks.inside_curve([8.3e-9, 8.0e-9], curve)
-    assert not cycles_decks.inside_curve([8.0e-9, 6.9e-9], curve)
-    assert not cycles_decks.inside_curve([6.8e-9], curve)
+    assert not measure.inside_curve([8.0e-9, 8.25e-9], curve)
+    assert not measure.inside_curve([8.3e-9, 8.0e-9], curve)
+    assert not measure.inside_curve([8.0e-9, 6.9e-9], curve)
+    assert not measure.inside_curve([6.8e-9], curve)
 
 
 @pytest.mark.parametrize("delays, curve", [
@@ -88,4 +88,4 @@ def test_inside_curve_only_strictly_between_its_ends():
 ])
 def test_inside_curve_refuses_garbled_input(delays, curve):
     with pytest.raises(ValueError):
-        cycles_decks.inside_curve(delays, curve)
+        measure.inside_curve(delays, curve)
