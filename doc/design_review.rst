@@ -379,7 +379,9 @@ state of each finding in this version.
        counter's code comes too late for tap 2 (Design failures, Lap codes retimed on taps 2 and 10). Then
        on taps 3 and 11 with the gate groups moved two taps on: no wrong edge at tt (code 12), ss and ff,
        margins at least 159 ps, but its current against the power row, its deck's cost and a whole-loop run
-       are open (Design failures, Lap codes retimed on taps 3 and 11). Both kept out of the product.
+       are open (Design failures, Lap codes retimed on taps 3 and 11). A third, at lower mirror ratios on
+       the cascoded selector, adds about 0.52 mA; ff and the power-up are open (Design failures, Lap codes
+       retimed at lower mirror ratios). All three kept out of the product.
      - Not built (pending ``selector_retimed_codes``).
 
 Findings on the true-gain version
@@ -438,9 +440,9 @@ each finding in this version.
    * - D5
      - m= on the project's own charge_pump_slice.
      - moderate
-     - Tried with D3; kept out with it.
-     - A test that no instance of a spice/ subcircuit carries m= fails on the product's pump; it stays
-       with the attempt (pending ``pump_slice_multiplier``).
+     - Five and two repeated slice instances on the same nets in place of m=5 and m=2; the seven slices
+       on one drive (D3) stay out.
+     - ``tests/test_spice_instances.py`` fails on any instance of a spice/ subcircuit that carries m=.
    * - D6
      - The LOCKED bandwidth spread 0.72 to 3.55 MHz over the corners.
      - serious

@@ -540,7 +540,8 @@ Seven slices on one switch drive
    19.0 ps at ss and from 18.7 to 27.9 ps at ff, over its 25 ps, and the mismatch at ss from 3.95 to 4.43 %.
    Narrowing every vc switch (pmos 0.45 um, nmos 0.3 um) brought the static error at tt to 11.2 ps but the
    mismatch at tt to 3.0 % at 0.475 V (pump bench at tt, signoff sim of e09179f). The product keeps the
-   pump of five and two slices with m=, and the pump bench now prints the gear's slope ratio at its zero
+   pump of five and two slices, each its own instance in place of m=5 and m=2 on the same nets, with the
+   gear slices' own drive, and the pump bench now prints the gear's slope ratio at its zero
    (rows ``pump_gear_slope_low`` and ``pump_gear_slope_high``). Next: cut each slice's own switch charge,
    for example with dummy switches, rather than trading switch width against the mismatch.
 

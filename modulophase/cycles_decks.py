@@ -77,16 +77,6 @@ def reference_times(first):
     return first + np.concatenate([[0.0], np.cumsum(PERIOD + np.array(STEPS))])
 
 
-def reference_source(rises):
-    """The core deck's reference source with its periods stepped, the pulse source's edges and levels."""
-    points = ["0 0"]
-    for rise, following in zip(rises, list(rises[1:]) + [rises[-1] + PERIOD + STEPS[-1]]):
-        fall = rise + (following - rise) / 2
-        points += [f"{rise:.6e} 0", f"{rise + REFERENCE_EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}",
-                   f"{fall + REFERENCE_EDGE:.6e} 0"]
-    return f"vreference reference_source 0 pwl({' '.join(points)})"
-
-
 def core_periods(band, vc):
     """The whole deck as core_decks.py builds it, in band with vc preset at vc, and the reference stepped as
     STEPS; returns the waveforms by probe, the vc preset and the reference's rising edges."""
@@ -99,7 +89,8 @@ def core_periods(band, vc):
     text = core_decks.core_deck(core_decks.control_levels(band=band, gear=0), first, PERIOD,
                                 core_decks.preset_lines(vc, start, "xdut."), core_decks.saves(CORE_PROBES.values()),
                                 core_decks.analysis(stop))
-    text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", reference_source(rises), text)
+    source = core_decks.reference_source(rises, REFERENCE_EDGE)
+    text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", source, text)
     if count != 1:
         raise ValueError("the core deck's reference source is not as expected")
     data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=60, vce=False)

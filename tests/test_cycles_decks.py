@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from modulophase import cycles_decks, measure, settle_decks
+from modulophase import core_decks, cycles_decks, measure, settle_decks
 
 
 def test_reference_steps_its_period_twice():
@@ -18,7 +18,7 @@ def test_reference_steps_its_period_twice():
 
 def test_reference_source_rises_at_each_edge_and_falls_half_a_period_later():
     rises = cycles_decks.reference_times(33e-9)
-    text = cycles_decks.reference_source(rises)
+    text = core_decks.reference_source(rises, cycles_decks.REFERENCE_EDGE)
     values = re.search(r"pwl\((.*)\)", text)[1].replace("{vdd}", "1").split()
     time, level = np.array(values[0::2], dtype=float), np.array(values[1::2], dtype=float)
     assert np.all(np.diff(time) > 0)
