@@ -1,5 +1,4 @@
 import os
-import re
 
 import numpy as np
 
@@ -88,11 +87,7 @@ def core_periods(band, vc):
     stop = rises[-1] + np.median(np.diff(rises)) / 2 + 1e-9
     text = core_decks.core_deck(core_decks.control_levels(band=band, gear=0), first, PERIOD,
                                 core_decks.preset_lines(vc, start, "xdut."), core_decks.saves(CORE_PROBES.values()),
-                                core_decks.analysis(stop))
-    source = core_decks.reference_source(rises, REFERENCE_EDGE)
-    text, count = re.subn(r"(?m)^vreference reference_source 0 pulse\(.*\)$", source, text)
-    if count != 1:
-        raise ValueError("the core deck's reference source is not as expected")
+                                core_decks.analysis(stop), core_decks.reference_source(rises, REFERENCE_EDGE))
     data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=60, vce=False)
     wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
     wave["time"] = data["time"]
