@@ -29,7 +29,10 @@ extracted yet. The run is named as bench and corner (tt, ss, ff as in the specif
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
 whole) on a clean clone of commit 6c64d20 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
 (25 of 42 rows passed, every miss in `signoff/pending`) after 85 minutes of wall time. The commits after
-it change documents and `signoff/pending`'s reasons and own rows only.
+it change documents and `signoff/pending`'s reasons and own rows, and two things that CI has not run whole:
+the charge pump's five and two slices as repeated instances in place of m=5 and m=2 on the same nets
+(pump bench on 284f986 at tt, ss and ff: every row met or missed as in CI, static error 15.11, 15.72 and 18.74 ps, mismatch 0.40, 3.94 and 0.51 %, vc step and guard within 0.01 of CI's; the loop, cycles, model and settle benches were not rerun), and the cycles bench's stepped reference built by the
+core deck's own source, whose deck text compared equal to the one CI ran.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
