@@ -703,6 +703,16 @@ Cycles bench warm-up
    correction, so the line was not yet fully warm (an estimate from vc 1 ns before each reference edge),
    and the transistor loop sat 63 ps (tt) and 46 ps (ff) early where the model starts at +3.7 and +2.4 ps.
    The first period after the 80 ps step then removed 13.6 % of it at tt and 7.7 % at ff against 10 %.
+   Line decks outside the product (the line deck builder of b2b54e2 at tt, band 3, vc 0.545 V from an ideal
+   source, 20 launches 8 ns apart) put the drift in the transistors' self-heating, not in the bias nets: 128 tD
+   fell 42.9, 23.6, 15.8, 11.3, 7.4, 4.8, 3.2 and 1.8 ps from launch to launch and then by 0.5 ps or less
+   (8.081 to 7.967 ns in all); with i_main and i_skip held by ideal sources it fell 33.5, 24.0, 16.2, 11.0, 8.1,
+   4.9 and 3.2 ps, the same within about 1 ps from the second launch on. The thermal nodes rise on the same
+   scale (a ring cell's output device 0.20, 0.46, 0.68 K in the first three periods, 0.77 K by the ninth,
+   0.78 K at the end), as does the lap counter's nb (0.987 to 1.062 V by the ninth period, not sized). So
+   the product's line also warms over about ten periods after an idle start. Open: a warm start for the
+   benches (thermal nodes preset from the same run's own warm-up, with line_reset released soon after,
+   since the idle line cools again) is not built, and the preset's effect on the drift is not yet shown.
 
 Loop bench on a period step
    The loop bench's first error of +114 ps was mostly the line warming after its idle start: with cp_en
