@@ -752,6 +752,16 @@ Odd-even alternation of the settled loop
    CI's run of 6c64d20, with the mended lap counter and the cascodes, the loop's settled periods alternated
    by 0.10 ps (ring 0.08 ps, launch gate 0.00 ps) and the cycles bench's periods at T by 0.59, 1.11 and
    0.44 ps at tt, ss and ff; the cause is still not found.
+   A line deck outside the product (the line deck builder of b2b54e2 with the selector and output buffer, tt,
+   band 3, vc 0.545 V from an ideal source, 16 launches 8 ns apart, trtol 0.3 under 50 ps) showed no
+   alternation: signed second differences over launches 6 to 14 gave 0.05 +- 0.10 ps in 128 tD, 0.02 ps or
+   less in each lap and -0.008 ps in the launch gate, while the lap counter's a crossed 0.36 ps apart on
+   its rising and falling periods. On the same non-alternating sequence measure.odd_even_difference read
+   0.58 ps over launches 6 to 14 and 1.31 ps over 4 to 14, since a straight trend does not remove a decaying
+   one (sliding windows of eight: 3.77 down to 0.13 ps). So part of the printed figures may be the line's
+   warm-up, not alternation; the loop's approach steps (+1.40, +0.15, +1.03, +0.14 ps) alternate beyond
+   that. Open: an estimator that removes the decaying trend, and a probe with vc moving by a loop-sized
+   step each launch or with the pump and detector in.
 
 LOCKED bandwidth at ss against the missing-reference step
    Open, kept out of the product: the LOCKED gear's beta is 0.035 at ss (0.71 MHz) against 0.103 at tt,
