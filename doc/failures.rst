@@ -560,7 +560,10 @@ Seven slices on one switch drive
    1.351 to 1.379 and 1.345 to 1.371; missing-reference step 30.1 and 41.7, 21.1 and 29.3, 39.4 and 54.5
    mV in the LOCKED and acquisition gears; guard 5.56, 5.48 and 4.98 ns; reset overlap 181.1, 252.6 and
    132.4 ps. Model bench, same run: LOCKED bandwidth 1.89, 0.79 and 2.91 MHz, acquisition 2.89, 1.09 and
-   4.12 MHz, lock time 1016, 1320 and 1000 ns. The mismatch samples and the loop bench were not run.
+   4.12 MHz, lock time 1016, 1320 and 1000 ns. The mismatch samples and the loop bench were not run. Open, kept
+   out of the product for now: the LOCKED gear's slope at tt fell with the idle charge (bandwidth 2.12 to
+   1.89 MHz), and the cycles bench's first-period correction at tt, 11.8 % against its 10 % row, stands on
+   that slope, so the pump waits for the loop, cycles and settle benches to run on it.
 
 Up guard at ff
    The old guard charged a cmim capacitor with (vdd - Vsg)/R from a pmos bias up to an inverter's
