@@ -545,6 +545,23 @@ Seven slices on one switch drive
    (rows ``pump_gear_slope_low`` and ``pump_gear_slope_high``). Next: cut each slice's own switch charge,
    for example with dummy switches, rather than trading switch width against the mismatch.
 
+   Third attempt: the two idle slices' charge was the cause. With the gear slices left out of a24197d's
+   pump the static error at ff fell from 27.95 to 18.49 ps at 0.35 V, and at zero error their charge was
+   +0.56 fC a pair there (the pump bench's static, mismatch and 25 ps table decks run by hand outside
+   signoff). A dummy switch with both ends on vc cannot cancel it, since its charge over a period is zero.
+   The idle charge also rises with the error, so it cut the LOCKED gear's slope at the zero (tt, 0.35 V:
+   3.90 fC for 50 ps with them, 4.17 without), and a24197d's ratio of 1.41 came partly from that. Fix: the
+   gear slices' vc side goes to vc through a gear switch (pmos 16 um, nmos 8 um, two fingers each) and to
+   rep while gear is low. A 2 um switch gave a ratio of 1.29, since its resistance lowers the gear slices'
+   share. rep's capacitor is 4 pF: at 2 pF rep moved with seven slices running and each slice's slope
+   fell (1.32 at 16 um, 1.35 at 4 pF). The same switch, always on, in every slice brought the mismatch at
+   tt to 4.3 %, so it was not kept. Pump bench at tt, ss and ff (signoff sim of 2e94929, schematic):
+   static error 14.6, 16.7 and 18.1 ps; mismatch 0.89, 4.01 and 0.26 %; slope ratio 1.347 to 1.376,
+   1.351 to 1.379 and 1.345 to 1.371; missing-reference step 30.1 and 41.7, 21.1 and 29.3, 39.4 and 54.5
+   mV in the LOCKED and acquisition gears; guard 5.56, 5.48 and 4.98 ns; reset overlap 181.1, 252.6 and
+   132.4 ps. Model bench, same run: LOCKED bandwidth 1.89, 0.79 and 2.91 MHz, acquisition 2.89, 1.09 and
+   4.12 MHz, lock time 1016, 1320 and 1000 ns. The mismatch samples and the loop bench were not run.
+
 Up guard at ff
    The old guard charged a cmim capacitor with (vdd - Vsg)/R from a pmos bias up to an inverter's
    threshold, so the supply, the MOS threshold and the RC corners all moved it the same way: 5.28, 7.11 and
