@@ -77,7 +77,8 @@ def main():
         return
 
     # the pump's charge a pair at the lock, and the vc node there
-    tables = pump_decks.charge_tables(pump_decks.GEARS, (round(crossing, 4),), block_runs.TABLE_ERRORS)
+    # the LOCKED gear alone, since the whole run and the model's periods stay in it
+    tables = pump_decks.charge_tables((0,), (round(crossing, 4),), block_runs.TABLE_ERRORS)
     mapping = {
         "period": PERIOD,
         "icp_up": float(np.interp(crossing, currents[:, 0], currents[:, 1])),
@@ -91,8 +92,8 @@ def main():
         "search_level": search,
         "preset_time_constant": max(value[1] for value in presets.values()),
         "missing_reference_step": missing_step,
-        "charge": model.ChargeTable.from_mapping({"vc": tables[0]["vc"], "error": tables[0]["error"],
-                                                  "locked": tables[0]["charge"], "acquire": tables[1]["charge"]}),
+        "charge": model.ChargeTable.locked_only({"vc": tables[0]["vc"], "error": tables[0]["error"],
+                                                 "locked": tables[0]["charge"]}),
     }
 
     def on_curve(curve):

@@ -87,11 +87,22 @@ class ChargeTable:
             rows[gear] = charge
         return cls(vc, error, rows["locked"], rows["acquire"])
 
+    @classmethod
+    def locked_only(cls, mapping):
+        """A table of the LOCKED gear alone (vc, error and locked), for a run whose loop stays in that gear;
+        every figure of the acquisition gear then fails."""
+        if not isinstance(mapping, dict) or set(mapping) != {"vc", "error", "locked"}:
+            raise ValueError("a LOCKED gear table must hold exactly vc, error and locked")
+        full = cls.from_mapping(mapping | {"acquire": mapping["locked"]})
+        return cls(full.vc, full.error, full.locked, None)
+
     def to_mapping(self):
         return {"vc": self.vc.tolist(), "error": self.error.tolist(),
-                **{gear: getattr(self, gear).tolist() for gear in GEARS}}
+                **{gear: getattr(self, gear).tolist() for gear in GEARS if getattr(self, gear) is not None}}
 
     def _row(self, vc, gear):
+        if gear and self.acquire is None:
+            raise ValueError("the charge table holds the LOCKED gear alone")
         charge = self.acquire if gear else self.locked
         if self.vc.size == 1:
             return charge[0]
@@ -192,7 +203,7 @@ class Parameters:
 
     static_offset is the 128th edge's error at which a PFD pair leaves zero net charge (pump bench),
     reset_overlap the time both pump currents run together, window the detector's early/late window.
-    charge is the pump's measured ChargeTable in both gears; without one the pump is the straight form
+    charge is the pump's measured ChargeTable in both gears, or in the LOCKED gear alone; without one the pump is the straight form
     below on icp_up, icp_down and reset_overlap, and gear_ratio is the factor on both currents while the
     controller's gear output is high (a typed parameter set gives it; a measured table carries its own).
     guard_time is the UP pulse length at which the PFD's up guard trips (pump bench, missing reference);

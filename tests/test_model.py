@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -514,6 +515,36 @@ def test_garbled_tables_fail(change):
     change(table)
     with pytest.raises(ValueError):
         table_parameters(table)
+
+
+def test_a_locked_gear_table_serves_that_gear_alone():
+    table = straight_table(52e-6, 48e-6, offset=12e-12)
+    both = table_parameters(table, static_offset=12e-12)
+    del table["acquire"]
+    locked = both.charge.locked_only(table)
+    alone = table_parameters({**table, "acquire": table["locked"]}, static_offset=12e-12)
+    alone = dataclasses.replace(alone, charge=locked)
+    assert model.step_response(alone, 60e-12, 10, band=1) == pytest.approx(
+        model.step_response(both, 60e-12, 10, band=1), abs=1e-15)
+    assert alone.currents(False, 0.5) == pytest.approx((52e-6, 48e-6))
+    assert "acquire" not in locked.to_mapping()
+    with pytest.raises(ValueError):
+        alone.currents(True, 0.5)
+    with pytest.raises(ValueError):
+        model.loop_gain(alone, 1, gear=True)
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table.update(acquire=table["locked"]),
+    lambda table: table.pop("locked"),
+    lambda table: table.update(locked=[[-q for q in row] for row in table["locked"]]),
+])
+def test_garbled_locked_gear_tables_fail(change):
+    table = straight_table()
+    del table["acquire"]
+    change(table)
+    with pytest.raises(ValueError):
+        model.ChargeTable.locked_only(table)
 
 
 def test_a_row_that_crosses_zero_twice_fails():
