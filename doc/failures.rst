@@ -694,6 +694,14 @@ Cycles run cost at ff
    about 3.7 CPU minutes (2,276 points at 78 ms a point) and the block decks 21, so seven core periods
    already pass 45, and a split repeats the block decks. Open: cheaper points at ff need a step setting
    checked against its half; trtol 4 was 1.32 ps off and was not taken.
+   The cycles bench now takes the pump's charge table in the LOCKED gear alone: the run then took 63.9 CPU
+   minutes at ff (core deck 43.7 at 2,383 points a period and 64 ms a point, line decks 14.5, pump 2.8,
+   detector 1.4) and 45.0 at tt (core deck 29.6, line decks 10.1, pump 2.7), every transistor and model
+   figure as in CI's run of 6c64d20 to the printed digits but for model_correction_pct at tt, 9.70 against
+   9.8 (signoff sim of d5aaec3, ff and tt side by side with about ten other simulations). The core deck,
+   unchanged, took 43.7 against 50.3 minutes, so the machine's load moves a run by that much. At ff the core
+   deck alone is near the 45 minutes, and no step setting tried cut its points without moving the 128th
+   edge (Step settings, settings tried on the cycles bench's core deck). Open.
 
 Cycles bench warm-up
    In the four periods at T the line still warmed after its idle start (1.7, -33.7, -52.9 and -60.7 ps at

@@ -138,6 +138,27 @@ only roughly comparable between rows.
        missing-reference step unchanged, against trtol 0.5. The earlier mismatch deck (10 ps first
        step, no ceiling) read 0.91 % at tt where the resolved value is 0.56 %
 
+Settings tried on the cycles bench's core deck and not taken, each on the bench's own deck (start and two
+periods at T in band 3, vc held at 0.546 V, tt) run by hand outside ``signoff sim`` on the schematic of
+b2b54e2, with the bench's header and netlist for that corner; CPU seconds are from a machine running about
+ten simulations on eight cores, where the same deck run twice took 404 and 450 s:
+
+- trtol 3 and chgtol 1e-17 (the bench's setting): 6,956 time points, 1,873 of them rejected, 24,296 Newton
+  iterations, 404 s. At ff (band 3, vc 0.712 V) the same deck took 8,917 points, 2,415 rejected, 37,835
+  iterations (4.2 a point against 3.5 at tt), 622 s.
+- chgtol 1e-16: 4,320 points (38 % fewer), but every lap of tap 16 came about 1.3 ps longer and the paired
+  128th edge 9.7 ps later, so the charge floor still sets steps that matter.
+- abstol 1e-10 and vntol 1e-5: 7 % fewer Newton iterations, 2 % fewer points, tap edges within 0.31 ps, and
+  no fewer CPU seconds (441 s).
+- itl4 40: the same iterations and points to the last one, so no step is rejected for want of Newton
+  convergence; every rejection is the truncation-error test's.
+
+After each corner of the reference source the step starts again near 0.02 ps and doubles for about eight
+steps; at four corners a period that is about 2 % of the deck's points, and much of the density near the
+reference edges is the reference path switching. The npn13G2 junction saves that a line deck carries for its
+largest vce cost about 1 % of its CPU seconds (the ff near-lock deck at 0.7053 V: 230 s with them, 227 s
+without, the same 4,284 points).
+
 The error control saves the idle starts: 910 points for the loop deck's 30 ns start against 6,028 at the
 5 ps ceiling, and 1,038 for a line deck's. While the line runs it takes about as many points as the 5 ps
 ceiling (193 a ns against 202 in the loop deck), and each accepted point costs more, so the whole loop run
