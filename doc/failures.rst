@@ -696,10 +696,13 @@ Cycles run cost at ff
    checked against its half; trtol 4 was 1.32 ps off and was not taken.
    The cycles bench now takes the pump's charge table in the LOCKED gear alone: the run then took 63.9 CPU
    minutes at ff (core deck 43.7 at 2,383 points a period and 64 ms a point, line decks 14.5, pump 2.8,
-   detector 1.4) and 45.0 at tt (core deck 29.6, line decks 10.1, pump 2.7), every transistor and model
-   figure as in CI's run of 6c64d20 to the printed digits but for model_correction_pct at tt, 9.70 against
-   9.8 (signoff sim of d5aaec3, ff and tt side by side with about ten other simulations). The core deck,
-   unchanged, took 43.7 against 50.3 minutes, so the machine's load moves a run by that much. At ff the core
+   detector 1.4) and 45.0 at tt (core deck 29.6, line decks 10.1, pump 2.7) (signoff sim of d5aaec3, ff and
+   tt side by side with about ten other simulations). Against CI's run of 6c64d20 the model's first-period
+   correction at tt read 9.70 against 9.8 % and the 80 ps step's model difference 5.11 against 5.02 %, the
+   odd-even difference 0.38 against 0.59 ps (tt) and 0.57 against 0.44 ps (ff), and the paired errors at T
+   moved by 0.2 ps or less, since the model's lock, where the core deck starts, comes from the new table.
+   The core deck's own settings are unchanged, yet it took 43.7 against 50.3 minutes at ff, so the
+   machine's load moves a run by that much. At ff the core
    deck alone is near the 45 minutes, and no step setting tried cut its points without moving the 128th
    edge (Step settings, settings tried on the cycles bench's core deck). Open.
 
