@@ -161,22 +161,23 @@ The rows of the specification that are not met or not built yet stand in `signof
 best figure and reason. The line's figures on launches one period apart in CI, the selector's retimed lap
 codes and code-change bench, the drawn line, the logic flow and the four planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. The table comes from the same CI run of 6c64d20,
-which starts the loop run first; its runs took 616 CPU minutes in all, over the 600 planned, and the loop
-run took 82.3 against its 80 (pending `run_budget`). The cycles runs at tt and ff are over the 45 that any
-other run may take (pending `cycles_run_cost`).
+Each bench prints its own CPU minutes and largest memory. The table comes from CI's run of 9e91ee8 (a clean
+clone run as CI runs it: SIGNOFF OPEN, 87.6 minutes of wall time), which starts the loop run first; the loop
+run took 81.5 CPU minutes against its 80 (pending `run_budget`). The cycles runs at tt and ff (50.0 and 71.4)
+are over the 45 that any other run may take (pending `cycles_run_cost`). The results table above still
+gives the figures of CI's run of 6c64d20; the block circuits did not change after it.
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
-| loop | tt | 82.3 (60.6 ms a point, 2,107 points a period, 9 warm-up and 25 stepped periods) | 1029 MB |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 9.9, 7.8, 13.6; samples 4.9 to 6.5 | 225 to 262 MB |
-| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 16.7, 15.8, 17.0; samples 1.8 to 2.2 | 134 to 220 MB |
-| model | tt, ss, ff | 26.1, 23.8, 32.3 | 260 to 276 MB |
-| cycles | tt, ss, ff | 46.6, 37.6, 70.9 | 196 to 207 MB |
-| settle | tt, ss, ff | 28.2, 29.6, 35.8 | 177 to 196 MB |
-| hold | tt at -40 and 125 C | 19.9, 19.3 | 268 and 253 MB |
-| restart | tt | 9.7 | 183 MB |
-| logic | once | 0.2 | 105 MB |
+| loop | tt | 81.5 (9 warm-up and 25 stepped periods) | 1032 MB |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 12.2, 8.7, 13.8; samples 5.0 to 5.8 | 225 to 263 MB |
+| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 17.0, 16.8, 17.3; samples 1.9 to 2.4 | 154 to 263 MB |
+| model | tt, ss, ff | 24.0, 21.3, 28.5 | 260 to 276 MB |
+| cycles | tt, ss, ff | 50.0, 41.9, 71.4 | not printed in this run's logs |
+| settle | tt, ss, ff | 33.8, 34.8, 43.2 | 177 to 196 MB |
+| hold | tt at -40 and 125 C | 17.2, 16.4 | 253 and 268 MB |
+| restart | tt | 7.8 | 187 MB |
+| logic | once | 0.1 | 105 MB |
 
 ## Running
 
