@@ -162,10 +162,12 @@ best figure and reason. The line's figures on launches one period apart in CI, t
 codes and code-change bench, the drawn line, the logic flow and the four planted faults are not built yet.
 
 Each bench prints its own CPU minutes and largest memory. The table comes from CI's run of 9e91ee8 (a clean
-clone run as CI runs it: SIGNOFF OPEN, 87.6 minutes of wall time), which starts the loop run first; the loop
-run took 81.5 CPU minutes against its 80 (pending `run_budget`). The cycles runs at tt and ff (50.0 and 71.4)
+clone run as CI runs it: SIGNOFF OPEN, 87.6 minutes of wall time), which starts the loop run first; its runs took 634 CPU minutes in all,
+over the 600 planned, and the loop run 81.5 against its 80 (pending `run_budget`). The cycles runs at tt and ff (50.0 and 71.4)
 are over the 45 that any other run may take (pending `cycles_run_cost`). The results table above still
-gives the figures of CI's run of 6c64d20; the block circuits did not change after it.
+gives the figures of CI's run of 6c64d20; after it only the pump's slices changed, from m= to repeated
+instances, and the pump bench on that change (signoff sim of 284f986, schematic) kept every verdict with
+its figures within 0.04 ps and 0.01 %.
 
 | bench | runs | CPU minutes a run | memory a run |
 |---|---|---|---|
@@ -173,7 +175,7 @@ gives the figures of CI's run of 6c64d20; the block circuits did not change afte
 | line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 12.2, 8.7, 13.8; samples 5.0 to 5.8 | 225 to 263 MB |
 | pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 17.0, 16.8, 17.3; samples 1.9 to 2.4 | 154 to 263 MB |
 | model | tt, ss, ff | 24.0, 21.3, 28.5 | 260 to 276 MB |
-| cycles | tt, ss, ff | 50.0, 41.9, 71.4 | not printed in this run's logs |
+| cycles | tt, ss, ff | 50.0, 41.9, 71.4 | 201 to 211 MB |
 | settle | tt, ss, ff | 33.8, 34.8, 43.2 | 177 to 196 MB |
 | hold | tt at -40 and 125 C | 17.2, 16.4 | 253 and 268 MB |
 | restart | tt | 7.8 | 187 MB |
