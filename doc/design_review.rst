@@ -426,7 +426,9 @@ each finding in this version.
      - serious
      - Tried: seven named slices on one switch drive with the gear at the gear slices' sources, ratio
        1.41 to 1.43 everywhere, but the idle slices' switch charge pushed the static error at ff to
-       27.9 ps (Design failures, Seven slices on one switch drive). Kept out.
+       27.9 ps (Design failures, Seven slices on one switch drive). Kept out. A third attempt switches
+       the gear slices' vc side, 1.345 to 1.379 with the met pump rows held (signoff sim of 2e94929,
+       schematic), but lowers the LOCKED bandwidth at tt to 1.89 MHz and is not run in the whole loop. Kept out.
      - Pump bench prints the slope ratio at the zero at 0.35, 0.55 and 0.85 V; rows
        ``pump_gear_slope_low`` and ``pump_gear_slope_high`` (1.3 to 1.5), missed and pending.
    * - D4
@@ -455,6 +457,7 @@ each finding in this version.
      - Successive periods alternate, a 62.5 MHz spur on every slice's clock.
      - moderate
      - Cause not found; the alternation sits in the ring's 128 tD and the launch gate, not in vc or the
-       reference path (Design failures, Odd-even alternation of the settled loop).
+       reference path (Design failures, Odd-even alternation of the settled loop). Line decks with vc held
+       showed none, and the estimator reads part of a decaying warm-up as alternation (same entry).
      - The loop and cycles benches print the odd-even difference of their settled periods with the trend
        taken out (``measure.odd_even_difference`` with tests); the datasheet gives it.

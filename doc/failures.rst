@@ -734,7 +734,7 @@ Cycles bench warm-up
    correction, so the line was not yet fully warm (an estimate from vc 1 ns before each reference edge),
    and the transistor loop sat 63 ps (tt) and 46 ps (ff) early where the model starts at +3.7 and +2.4 ps.
    The first period after the 80 ps step then removed 13.6 % of it at tt and 7.7 % at ff against 10 %.
-   Line decks outside the product (the line deck builder of b2b54e2 at tt, band 3, vc 0.545 V from an ideal
+   Schematic line decks outside the product (the line deck builder of b2b54e2 at tt, band 3, vc 0.545 V from an ideal
    source, 20 launches 8 ns apart) put the drift in the transistors' self-heating, not in the bias nets: 128 tD
    fell 42.9, 23.6, 15.8, 11.3, 7.4, 4.8, 3.2 and 1.8 ps from launch to launch and then by 0.5 ps or less
    (8.081 to 7.967 ns in all); with i_main and i_skip held by ideal sources it fell 33.5, 24.0, 16.2, 11.0, 8.1,
@@ -783,7 +783,7 @@ Odd-even alternation of the settled loop
    CI's run of 6c64d20, with the mended lap counter and the cascodes, the loop's settled periods alternated
    by 0.10 ps (ring 0.08 ps, launch gate 0.00 ps) and the cycles bench's periods at T by 0.59, 1.11 and
    0.44 ps at tt, ss and ff; the cause is still not found.
-   A line deck outside the product (the line deck builder of b2b54e2 with the selector and output buffer, tt,
+   A schematic line deck outside the product (the line deck builder of b2b54e2 with the selector and output buffer, tt,
    band 3, vc 0.545 V from an ideal source, 16 launches 8 ns apart, trtol 0.3 under 50 ps) showed no
    alternation: signed second differences over launches 6 to 14 gave 0.05 +- 0.10 ps in 128 tD, 0.02 ps or
    less in each lap and -0.008 ps in the launch gate, while the lap counter's a crossed 0.36 ps apart on
