@@ -27,7 +27,8 @@ SOURCE = ("laps, power_mw, the codes and the transistor errors come from the who
 def minutes_by_part():
     """CPU minutes of this bench's transients by part, from each run's log."""
     parts = {"lines": ("line_",), "detector": ("window",), "pump": ("static", "mismatch", "missing", "charge_table"),
-             "vc_node": ("loop_cap", "capacitance"), "core_start": ("loop_start",), "core": ("cycles",)}
+             "vc_node": ("loop_cap", "capacitance"), "core_start": ("loop_start", "counter_bias"),
+             "core_thermal": ("cycles_thermal",), "core": ("cycles",)}
     found = {part: 0.0 for part in parts}
     for name, _, seconds in block_runs.run_table():
         part = next((part for part, prefixes in parts.items() if name.startswith(prefixes)), None)
@@ -56,15 +57,17 @@ def main():
     missing_step, _, _, _ = pump_decks.missing_reference()
     static = lambda vc: float(np.interp(vc, pump_decks.VC_POINTS, zeros))
 
-    # the chosen band from the lock to the lock of the small step
+    # the chosen band from the lock to the lock of the small step, each deck from a warm line: every thermal
+    # node at its running rise near the lock and the lap counter's bias preset; the trials stay cold
     guess = search + (PERIOD - points[band][0][1]) / line_decks.GAIN_GUESS
     offset = static(guess)
-    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
+    warm = line_decks.warm_line("line_thermal", round(guess, 4), band, LINE_STEPPING)
+    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING, warm)
     curve = [(vc, delay) for vc, delay, _ in points[band]]
     low, high = measure.bracket(curve, PERIOD + offset)
     crossing = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD + offset)
     offset = static(crossing)
-    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING)
+    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING, warm)
     curve = sorted((vc, delay) for vc, delay, _ in points[band])
     if os.environ.get("CYCLES_STOP") == "lines":
         # a step check of the line decks: their points alone
@@ -107,7 +110,7 @@ def main():
     parameters = on_curve(curve)
     modelled = model.period_steps(parameters, band, STEPS)
     if not measure.inside_curve(modelled + PERIOD + np.array(STEPS), [delay for _, delay in curve]):
-        large_step_points(band, points, PERIOD + offset + SMALL_STEP + LARGE_STEP)
+        large_step_points(band, points, PERIOD + offset + SMALL_STEP + LARGE_STEP, warm)
         curve = sorted((vc, delay) for vc, delay, _ in points[band])
         parameters = on_curve(curve)
         modelled = model.period_steps(parameters, band, STEPS)
@@ -176,6 +179,10 @@ def main():
     figures["odd_even_ps"] = measure.odd_even_difference(errors[LOCKED_PERIODS - ODD_EVEN_PERIODS:LOCKED_PERIODS]) * 1e12
     figures["warm_change_ps"] = (errors[LOCKED_PERIODS - 1] - errors[LOCKED_PERIODS - 2]) * 1e12
     figures["warm_periods"] = LOCKED_PERIODS
+    # the largest change a period over the periods at T after the first two, whose launches follow the idle line
+    figures["warm_change_max_ps"] = measure.worst(np.diff(errors[2:LOCKED_PERIODS])) * 1e12
+    figures["thermal_rise_max_k"] = float(np.max(wave["thermal_rises"]))
+    figures["thermal_rise_mean_k"] = float(np.mean(wave["thermal_rises"]))
     figures["small_step_ps"] = SMALL_STEP * 1e12
     figures["large_step_ps"] = LARGE_STEP * 1e12
     figures["code_dnl_lsb"] = dnl

@@ -7,7 +7,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from modulophase import measure, ngspice  # noqa: E402
 from modulophase.core_decks import (CEILING, FIRST_REFERENCE, PERIOD, PROBES, SETTLE, TOLERANCE,  # noqa: E402
-                                    edges, start_vc, stepped_deck)
+                                    control_levels, edges, preset_lines, reference_source, start_vc, stepped_deck,
+                                    warm_holds)
 
 DELAY = PERIOD / 128
 # the reference period lengthens by the step after the warm-up, so every later reference edge comes the step
@@ -17,12 +18,13 @@ DELAY = PERIOD / 128
 STEP = 105e-12
 WARM_PERIOD = PERIOD - STEP
 # warm-up: the line runs at the warm-up period with vc held near its lock there and the pump off, as while the
-# controller searches, then with the pump on in the acquisition gear. Launched after its idle start at 7.89 ns
-# and 0.5335 V the line sped up by 38, 21, 13, 8 and 5 ps in its first periods with the pump off and by about
-# 3 ps a period in the next four, so after six periods it is within about 15 ps of warm and the pump takes up
-# the rest
-PUMP_OFF_PERIODS = 6
-WARM_PERIODS = 9
+# controller searches, then with the pump on in the acquisition gear. Every thermal node starts at its running
+# rise and the lap counter's bias at its operating point; so started at 0.545 V and T with the pump off the
+# line's paired errors moved by -37.5 ps from the first period to the second, the first launch having no
+# predecessor, then by -11.3, -6.3 and -3.9 ps, where from the cold start they moved by -41.7, -22.0, -14.0 and
+# -9.6 ps (decks outside the product at tt); the pump takes up the rest
+PUMP_OFF_PERIODS = 2
+WARM_PERIODS = 4
 # vc held here puts the line near its lock at the warm-up period after the warm-up, in band 3 at tt: at 0.5335 V
 # the error was -19 ps after six periods with the pump off and still falling, and the line gains about 10.4 ns/V
 WARM_VC = float(os.environ.get("LOOP_WARM_VC", "0.5365"))
@@ -53,7 +55,11 @@ def main():
     # the last pair's window closes half a period after its reference edge
     end = rises[-1] + PERIOD / 2 + 1e-9
     cp_enable = rises[PUMP_OFF_PERIODS] + PUMP_ON_DELAY
-    text = stepped_deck(end, WARM_VC, preset_vc, LOOP_PROBES.values(), rises, cp_enable)
+    # every thermal node starts at its running rise, from the same deck's first period
+    holds, nodes, heat = warm_holds("loop", control_levels(cp_enable=cp_enable), rises[0], PERIOD,
+                                    preset_lines(WARM_VC, preset_vc, "xdut.", True), reference_source(rises),
+                                    rises[1] - rises[0])
+    text = stepped_deck(end, WARM_VC, preset_vc, LOOP_PROBES.values(), rises, cp_enable) + "\n" + holds
     data = ngspice.run("loop", text, list(LOOP_PROBES.values()), minutes=100)
     time = data["time"]
     wave = dict(zip(LOOP_PROBES, list(data.values())[1:]))
@@ -70,6 +76,10 @@ def main():
     points, seconds = ngspice.statistics("loop")
     start_points, _ = measure.time_points(time, time[0], SETTLE)
     _, running_density = measure.time_points(time, FIRST_REFERENCE, time[-1])
+    print(f"thermal_nodes = {len(nodes)}")
+    print(f"thermal_rise_max_k = {heat.max():.4f}")
+    print(f"thermal_rise_mean_k = {heat.mean():.4f}")
+    print(f"thermal_cpu_minutes = {ngspice.statistics('loop_thermal')[1] / 60:.2f}")
     print(f"trtol = {TOLERANCE:g}")
     print(f"step_ceiling_ps = {CEILING * 1e12:g}")
     print(f"points = {points}")

@@ -3,7 +3,7 @@ import os
 import re
 from pathlib import Path
 
-from modulophase import measure, ngspice
+from modulophase import measure, ngspice, thermal
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 8e-9
@@ -61,6 +61,26 @@ xpump idle idle idle idle vc vdd 0 charge_pump
     return found
 
 
+@functools.lru_cache
+def counter_bias():
+    """The lap counter's bias net, from an operating point of the counter alone with its inputs idle.
+
+    Its 125 um resistor charges the mirror gates of every latch over about 100 ns, so from zero it was still
+    rising 60 mV over the first five periods after a 30 ns settle, and the counter's currents with it."""
+    found = ngspice.node_voltages("counter_bias", """
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vhigh high 0 {vcc}
+vlow low 0 {vcc-0.3}
+vreset line_reset 0 {vdd}
+xcounter low high low high low high line_reset
++ sel_p sel_n accept_p accept_n fb_en_p fb_en_n lap0_p lap0_n lap1_p lap1_n lap2_p lap2_n arm vcc vdd 0 lap_counter
+""", r"xcounter\.nb")
+    if "xcounter.nb" not in found:
+        raise ngspice.SimulationError("the lap counter's operating point lacks its bias net")
+    return found
+
+
 def vc_blocks(held, start, stop):
     """Pump, loop capacitor and vtoi from the preset nets, with the bench's supply ramp."""
     return f"""
@@ -88,10 +108,12 @@ def capacitor_units():
     return units
 
 
-def preset_lines(held, start, prefix):
+def preset_lines(held, start, prefix, counter=False):
     nodes = {node.removeprefix("xdut."): value for node, value in preset_nodes(held).items()}
     # every unit's inner plate, or a unit left at zero takes its share of vc's charge
     inner = " ".join(f"v({prefix}xcap.{unit}.1)={start:.5f}" for unit in capacitor_units())
+    # the lap counter on transistors
+    nodes |= counter_bias() if counter else {}
     return "\n".join([f".ic v(vc)={start:.5f} {inner}",
                       ".ic " + " ".join(f"v({prefix}{node})={value:.5f}" for node, value in nodes.items())])
 
@@ -166,7 +188,7 @@ def analysis(stop):
 
 
 def deck(stop, start, probes):
-    return core_deck(control_levels(), FIRST_REFERENCE, PERIOD, preset_lines(VC_HELD, start, "xdut."),
+    return core_deck(control_levels(), FIRST_REFERENCE, PERIOD, preset_lines(VC_HELD, start, "xdut.", True),
                      saves(probes), analysis(stop))
 
 
@@ -185,7 +207,7 @@ def reference_source(rises, edge=40e-12):
 def stepped_deck(stop, held, start, probes, rises, cp_enable):
     """The whole core with vc preset to hold held, the reference rising at rises and the pump enabled at
     cp_enable."""
-    return core_deck(control_levels(cp_enable=cp_enable), rises[0], PERIOD, preset_lines(held, start, "xdut."),
+    return core_deck(control_levels(cp_enable=cp_enable), rises[0], PERIOD, preset_lines(held, start, "xdut.", True),
                      saves(probes), analysis(stop), reference_source(rises))
 
 
@@ -224,6 +246,20 @@ xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
 {save}
 {analysis}
 """
+
+
+def warm_holds(name, levels, first_reference, period, initial, reference=None, first_period=None):
+    """Holds that start every npn13G2's thermal node of the whole deck at its running rise, let go at the
+    first reference edge; returns them with the nodes and rises (K).
+
+    The rises come from the same deck run through its settle and its first period (first_period, the period
+    when None) with every thermal node held at zero: rth times each device's mean power over that period.
+    Started cold, each node warms over about ten periods, the line's 128 tD falling over 100 ps."""
+    stop = first_reference + (first_period or period)
+    build = lambda save: core_deck(levels, first_reference, period, initial, save, analysis(stop + 0.2e-9),
+                                   reference)
+    nodes, rises = thermal.warm_targets(f"{name}_thermal", build, first_reference, stop)
+    return thermal.hold_lines(nodes, rises, release=first_reference), nodes, rises
 
 
 def edges(time, signal, start):

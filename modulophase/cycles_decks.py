@@ -52,7 +52,7 @@ def band_search(search, window):
     return band, points
 
 
-def large_step_points(band, points, target):
+def large_step_points(band, points, target, warm=None):
     """Decks in the chosen band until a point lies past target, so the model's curve spans the large step."""
     for attempt in range(LARGE_DECKS + 1):
         curve = sorted((vc, delay) for vc, delay, _ in points[band])
@@ -64,7 +64,7 @@ def large_step_points(band, points, target):
         if any(abs(vc - point[0]) < 1e-4 for point in curve):
             break
         name = f"line_large{attempt}"
-        found, _, _ = line_decks.line_deck(name, vc, [band], LINE_STEPPING)
+        found, _, _ = line_decks.line_deck(name, vc, [band], LINE_STEPPING, warm)
         if found[0]["laps"] < LAPS:
             raise ValueError(f"{name}: the launch in band {band} at {vc:.4f} V made {found[0]['laps']} laps at tap 16")
         points[band].append((vc, found[0]["edge128"], found[0]))
@@ -85,11 +85,16 @@ def core_periods(band, vc):
     # the last pair's window closes half the median period after its reference edge, which reaches the PFD's
     # input path a few hundred ps after the source's
     stop = rises[-1] + np.median(np.diff(rises)) / 2 + 1e-9
-    text = core_decks.core_deck(core_decks.control_levels(band=band, gear=0), first, PERIOD,
-                                core_decks.preset_lines(vc, start, "xdut."), core_decks.saves(CORE_PROBES.values()),
-                                core_decks.analysis(stop), core_decks.reference_source(rises, REFERENCE_EDGE))
-    data = ngspice.run("cycles", text, list(CORE_PROBES.values()), minutes=60, vce=False)
+    levels = core_decks.control_levels(band=band, gear=0)
+    initial = core_decks.preset_lines(vc, start, "xdut.", True)
+    reference = core_decks.reference_source(rises, REFERENCE_EDGE)
+    # every thermal node starts at its running rise, from the same deck's first period
+    holds, nodes, heat = core_decks.warm_holds("cycles", levels, first, PERIOD, initial, reference)
+    text = core_decks.core_deck(levels, first, PERIOD, initial, core_decks.saves(CORE_PROBES.values()),
+                                core_decks.analysis(stop), reference)
+    data = ngspice.run("cycles", text + "\n" + holds, list(CORE_PROBES.values()), minutes=60, vce=False)
     wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
     wave["time"] = data["time"]
+    wave["thermal_rises"] = heat
     return wave, start, rises
 

@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from modulophase import measure, ngspice
+from modulophase import core_decks, measure, ngspice, thermal
 
 TAPS = 16
 BANDS = 4
@@ -131,8 +131,9 @@ def guess(band, vc):
     return scale * (52e-12 + 9e-12 * band) * (1 + 0.45 * (vc - FAST_VC) / (SLOW_VC - FAST_VC))
 
 
-def deck(schedule, stop, preset, tolerance=TOLERANCE, ceiling=CEILING):
+def deck(schedule, stop, preset, tolerance=TOLERANCE, ceiling=CEILING, save=None):
     codes = " ".join(f"code{k}" for k in range(7))
+    save = f".save {saved()}" if save is None else save
     return f"""
 vcc vcc 0 pwl(0 0 {RAMP} {{vcc}})
 vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
@@ -169,7 +170,7 @@ xload_n slice_n 0 cap_cmim w=8.2u l=8.2u
 {wires()}
 
 .ic {" ".join(f"v({node})={value:.5f}" for node, value in preset.items())}
-.save {saved()}
+{save}
 {ngspice.stepping(tolerance, ceiling, stop)}
 """
 
@@ -299,11 +300,33 @@ class Launches(Schedule):
                                    "band1": [(time, band >> 1 & 1) for time, band in bands]}
 
 
-def line_deck(name, vc, bands, stepping=MODEL_STEPPING):
+def warm_preset(name, vc):
+    """vtoi's nets and the lap counter's bias net at this vc."""
+    return vtoi_preset(name, vc) | core_decks.counter_bias()
+
+
+def warm_line(name, vc, band, stepping=MODEL_STEPPING):
+    """The running rise of every npn13G2 of a line deck: one launch at this band and vc with the lap counter's
+    bias preset and every thermal node held at zero, rth times each device's mean power over the period from
+    the launch. Returns the nodes and rises, for line_deck's warm start."""
+    schedule = Launches(vc, [band])
+    start = schedule.launches[0]["reference"]
+    build = lambda save: deck(schedule, start + PERIOD + 0.2e-9, warm_preset(name, vc), *stepping, save=save)
+    nodes, rises = thermal.warm_targets(name, build, start, start + PERIOD)
+    LOG.append(f"{name}: {len(nodes)} thermal nodes at vc {vc:.4f} V in band {band}, largest rise {rises.max():.3f} K")
+    return nodes, rises
+
+
+def line_deck(name, vc, bands, stepping=MODEL_STEPPING, warm=None):
     """One line deck under stepping (tolerance, ceiling); returns per launch its band, 128th edge against
-    gated_main (s) and tap 16 rises."""
+    gated_main (s) and tap 16 rises. With warm (nodes and rises from warm_line) the lap counter's bias is
+    preset and every thermal node starts at its rise, let go at the first launch."""
     schedule = Launches(vc, bands)
-    text = deck(schedule, schedule.time, vtoi_preset(name, vc), *stepping)
+    if warm is None:
+        text = deck(schedule, schedule.time, vtoi_preset(name, vc), *stepping)
+    else:
+        text = deck(schedule, schedule.time, warm_preset(name, vc), *stepping) + "\n" + thermal.hold_lines(
+            *warm, release=schedule.launches[0]["reference"])
     data = simulated(name, text)
     points, seconds = ngspice.statistics(name)
     run = dict(zip(PROBES, [data[key] for key in data if key != "time"]))
@@ -332,7 +355,7 @@ def line_deck(name, vc, bands, stepping=MODEL_STEPPING):
     return found, points, seconds
 
 
-def near_lock(band, points, low, high, stepping=MODEL_STEPPING):
+def near_lock(band, points, low, high, stepping=MODEL_STEPPING, warm=None):
     """Decks in the chosen band until two points, at most LOCK_SPAN apart, bracket 128 tD from low to high."""
     for attempt in range(NEAR_LOCK_DECKS + 1):
         curve = sorted((vc, delay) for vc, delay, _ in points[band])
@@ -354,7 +377,7 @@ def near_lock(band, points, low, high, stepping=MODEL_STEPPING):
         if any(abs(vc - point[0]) < 1e-4 for point in curve):
             break
         name = f"line_near{len(curve)}"
-        found, _, _ = line_deck(name, vc, [band], stepping)
+        found, _, _ = line_deck(name, vc, [band], stepping, warm)
         if found[0]["laps"] < LAPS:
             raise ValueError(f"{name}: the launch in the chosen band {band} at {vc:.4f} V made {found[0]['laps']} "
                              f"laps at tap 16, so the loop has no 128th edge there")

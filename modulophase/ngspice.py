@@ -99,7 +99,7 @@ def npn_devices(body, library):
     return found
 
 
-def _library(body):
+def library(body):
     """The cells' netlist and every project file the body includes."""
     _, netlist = environment_files()
     texts = [netlist.read_text()]
@@ -143,9 +143,10 @@ def stepping(tolerance, ceiling, stop, first=0.5e-12, uic=True, solver="klu"):
                       f".tran {first:.4g} {stop:.6e} 0 {ceiling:.4g}" + (" uic" if uic else "")])
 
 
-def deck(title, body, probes, data="data.txt", devices=()):
+def deck(title, body, probes, data="data.txt", devices=(), extra=()):
     header, netlist = environment_files()
     saves, commands = vce_lines(devices)
+    commands += list(extra)
     if saves and not re.search(r"(?im)^\s*\.save\b", body):
         saves.insert(0, ".save all")
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
@@ -183,16 +184,17 @@ def node_voltages(name, body, nets):
     return {net: float(value) for net, value in re.findall(rf"(?m)^({nets}) = (\S+)$", log)}
 
 
-def run(name, body, probes, title=None, minutes=30, vce=True):
+def run(name, body, probes, title=None, minutes=30, vce=True, commands=()):
     """Run one transient deck in its own folder and return its vectors by name, with 'time' as the scale.
 
-    With vce, the run also finds the largest collector-to-emitter voltage of every npn13G2 in the deck.
+    With vce, the run also finds the largest collector-to-emitter voltage of every npn13G2 in the deck;
+    commands follow the run in its control section.
     """
     folder = work_folder(name)
     data = folder / "data.txt"
     data.unlink(missing_ok=True)
-    devices = npn_devices(body, _library(body)) if vce else []
-    log = _simulate(folder, deck(title or f"{name} bench", body, probes, devices=devices), minutes)
+    devices = npn_devices(body, library(body)) if vce else []
+    log = _simulate(folder, deck(title or f"{name} bench", body, probes, devices=devices, extra=commands), minutes)
     if not data.exists():
         raise SimulationError(f"{folder}: ngspice wrote no data")
     if devices:
