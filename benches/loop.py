@@ -19,10 +19,9 @@ STEP = 105e-12
 WARM_PERIOD = PERIOD - STEP
 # warm-up: the line runs at the warm-up period with vc held near its lock there and the pump off, as while the
 # controller searches, then with the pump on in the acquisition gear. Every thermal node starts at its running
-# rise and the lap counter's bias at its operating point; so started at 0.545 V and T with the pump off the
-# line's paired errors moved by -37.5 ps from the first period to the second, the first launch having no
-# predecessor, then by -11.3, -6.3 and -3.9 ps, where from the cold start they moved by -41.7, -22.0, -14.0 and
-# -9.6 ps (decks outside the product at tt); the pump takes up the rest
+# rise and the lap counter's bias at its operating point. With cp_en held low all run the paired errors went
+# 55.4, 9.8, -5.7 and -14.2 ps in the four warm-up periods and stayed within 1 ps of -100 from the third
+# period after the step (a patch to a copy, tt); the first launch has no pulse ahead of it in the ring
 PUMP_OFF_PERIODS = 2
 WARM_PERIODS = 4
 # vc held here puts the line near its lock at the warm-up period after the warm-up, in band 3 at tt: at 0.5335 V

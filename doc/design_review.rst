@@ -461,3 +461,77 @@ each finding in this version.
        showed none, and the estimator reads part of a decaying warm-up as alternation (same entry).
      - The loop and cycles benches print the odd-even difference of their settled periods with the trend
        taken out (``measure.odd_even_difference`` with tests); the datasheet gives it.
+
+Findings on the budgets before the line is drawn
+------------------------------------------------
+
+The budgets were worked by hand against the work still to come (the drawn line, the jitter estimate, the
+selector's code changes, the logic flow and the four faults), with a few runs: a line deck with more tap load
+(E1), a DC sweep of vtoi (E2), a small thermal-node deck (E6) and the loop bench with the pump held off (E7).
+The table gives the state of each finding in this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The fast end at ss has about 1.3 ps to spare (55.5 against 56.8 ps) and a tap node gains about 0.6 ps
+       of cell delay a fF, so the extracted line would miss it, and current to mend it breaks power.
+     - serious
+     - Not built: wire loads from the planned placement, the fixed gate-oxide loads traded against them, the
+       width chain loaded like a tap.
+     - The line bench's delay rows at every corner on the new estimates, then on the extracted line; the power
+       row.
+   * - E2
+     - At ss the lock sits on the flat end of vtoi (K 6.3 ns/V against 10.4 at tt), and a slower extracted line
+       pushes it further, toward the lock time's limit.
+     - serious
+     - Not built: the fast-end margin of E1, the pump's charge slope at the zero made to follow its DC
+       current, or a steeper w(vc) at high w.
+     - The line bench's K and w at each corner's lock; the model bench's LOCKED bandwidth (1.0 to 4.0 MHz)
+       and lock time at every corner.
+   * - E3
+     - The retimed lap codes and the code registers need 1.7 to 3.0 mA more than the 0.36 mA left under 60 mW
+       at tt.
+     - serious
+     - Not built: each block's current measured and cut outside the ring, a budget a block summing to at most
+       57 mW.
+     - The power row at tt with the retimed codes and the code registers in; each block's current in the
+       datasheet (pending ``block_currents``).
+   * - E4
+     - The line's thermal jitter alone may nearly fill 1.5 ps (about 0.93 ps from the loads by hand, 1.3 to
+       1.6 ps with the devices).
+     - serious
+     - JITTER_FIX
+     - JITTER_TEST
+   * - E5
+     - CI has no room for the line's analog configuration, the four faults, the selector bench and the jitter
+       decks (about 300 CPU minutes on 634).
+     - serious
+     - The README keeps CI's table of runs, measured and planned, with the plan for fitting them.
+     - CI's own run: wall time, CPU minutes a run and in all (pending ``run_budget`` and
+       ``cycles_run_cost`` while over).
+   * - E6
+     - The cycles bench compared the model with a line still warming after its idle start, and the loop bench
+       spent 9 of its 34 periods warming.
+     - serious
+     - Every whole deck starts warm: each npn13G2 thermal node held at its running rise (rth times its mean
+       power over one period of a pre-run) until the first launch, the lap counter's bias at its operating
+       point (Design failures, Cycles bench warm-up; Lap counter bias at the launch). The loop bench warms for
+       four periods. At ss the warm deck showed the pulse widening from lap to lap until lap 8 beat fb_en
+       (Design failures, Pulse widening at ss); open.
+     - Cycles bench at every corner: the largest change of the periods at T from the third on
+       (``warm_change_max_ps``), 2.29 ps at tt and 2.40 ps at ff, ss stopped before the step (signoff sim of
+       3a16fe7). The loop bench's dead-pump case failed it again (Design failures, Dead pump on the stepped
+       loop bench).
+   * - E7
+     - 128 tD depends on the previous period's error, which the model leaves out: the first error after the
+       step comes and goes by about 36 ps with no pump.
+     - serious
+     - MEMORY_FIX
+     - MEMORY_TEST

@@ -741,9 +741,18 @@ Cycles bench warm-up
    4.9 and 3.2 ps, the same within about 1 ps from the second launch on. The thermal nodes rise on the same
    scale (a ring cell's output device 0.20, 0.46, 0.68 K in the first three periods, 0.77 K by the ninth,
    0.78 K at the end), as does the lap counter's nb (0.987 to 1.062 V by the ninth period, not sized). So
-   the product's line also warms over about ten periods after an idle start. Open: a warm start for the
-   benches (thermal nodes preset from the same run's own warm-up, with line_reset released soon after,
-   since the idle line cools again) is not built, and the preset's effect on the drift is not yet shown.
+   the product's line also warms over about ten periods after an idle start. In the idle line each pair's
+   on device carries the whole tail current, so the idle thermal state is far from the running one.
+   Fix: every whole deck now starts warm. A pre-run of the same deck (settle and one period, about 3.8 CPU
+   minutes for the 995 npn13G2 of the loop deck) gives each device's mean power over that period, and rth
+   (read with showmod) times it gives its running rise (largest 5.7 K, mean 0.24 K at tt); each thermal node
+   is held there by a behavioural current until the first launch and then released over 50 ps, and the lap
+   counter's bias starts at its own operating point (Lap counter bias at the launch). The holds cost about
+   7 % more a point. With it the cycles bench's periods at T ran 2.3, -28.2, -37.0, -39.3, -39.3 and -38.3
+   ps at tt (signoff sim of 3a16fe7): from the third period on they moved by 2.3 ps or less, against 8 to
+   18 ps from the cold start, but the first period still moves by about 30 ps, since the first launch has no
+   pulse ahead of it in the ring (review of the budgets, E7). At ss the warm deck broke the bench (Pulse
+   widening at ss).
 
 Loop bench on a period step
    The loop bench's first error of +114 ps was mostly the line warming after its idle start: with cp_en
@@ -769,6 +778,32 @@ Dead pump on the stepped loop bench
    error stayed at -95.5 to -99.7 ps after the 105 ps step, and the bench failed because the error never came
    within a tenth of the step; its settled error, 99.6 ps, is also over the 31 ps row, while its last change,
    0.09 ps, is under the 1 ps row.
+   On the warm deck with four warm-up periods (a patch to a copy of 3a16fe7 that holds cp_en low in the core
+   deck's control levels, signoff sim at tt, 82.8 CPU minutes) the bench failed again as it must: the
+   warm-up errors ran 55.4, 9.8, -5.7 and -14.2 ps, and after the 105.6 ps step -127.9, -104.1, -100.5 and
+   -99.3 ps, then drifted by about 0.05 ps a period to -100.3 ps at the end, outside a tenth of the step.
+   From the cold start the drift after 32 periods was still 0.3 ps a period.
+
+Lap counter bias at the launch
+   The lap counter's bias nb comes through 125 um of rppd into its mirror gates, and in the thermal trial
+   decks (tt, band 3, vc 0.545 V) it rose from 0.971 V at the first launch to 1.058 V five periods later,
+   while every other bias net had settled within 1 mV; the counter's clock devices' thermal nodes followed
+   it. Fix: the whole decks start nb at the lap counter's own operating point (1.062 V at tt), taken from an
+   operating point of the lap counter alone, and so do the warm line decks, though a single launch into the
+   line moved by only 0.18 ps with it.
+
+Pulse widening at ss
+   Open: at ss on the warm deck (cycles bench, signoff sim of 3a16fe7) the pulse at tap 16 widened from lap
+   to lap, and more each period: lap 8 was 544 ps wide in the first period after the release and 627, 670,
+   696, 719 and 752 ps in the next five, so the gap between lap 7's trailing edge and lap 8's leading edge
+   fell from 454 to 251 ps. fb_en rises 230 to 250 ps after lap 7's trailing edge, since the counter steps on
+   the trailing edge, so it opened 186, 89, 70, 51 and 23 ps before lap 8, and in the seventh period, lap 8
+   145 ps after lap 7, 99 ps after it: the feedback gate passed no edge and the bench stopped (0 feedback
+   edges against the reference edge at 89.8 ns). At tt the same bench's lap 8 widths stayed 605 to 620 ps
+   (gap about 390 ps) over twelve periods. The widening grows while the thermal nodes run free, so the
+   likely cause is the pulse's duty heating each pair's on side more than its off side; not proven. The
+   cold deck of CI's run of 6c64d20 passed at ss, with the line still warming. Next: the width held by its
+   chain against the warm line, or fb_en taken from lap 7's leading edge.
 
 Odd-even alternation of the settled loop
    Open: in the stepped loop run at tt (signoff sim of 0a3aa06) the last eight errors alternate by 0.40 ps

@@ -105,8 +105,10 @@ a tolerance and a ceiling for each bench (`doc/step_settings.rst`, with each set
 its tolerance).
 
 The loop bench runs the whole transistor deck in band 3 at tt in the acquisition gear on a step of the
-reference period. The reference runs at T - 105 ps for nine periods with vc held near the lock there, the
-pump off for six while the line warms after its idle start and on for three, then at T for 25 periods, so
+reference period. The deck starts warm: every npn13G2 thermal node is held at its running rise (rth times its
+mean power over one period of a pre-run of the same deck) until the first launch, and the lap counter's bias
+at its operating point (Design failures, Cycles bench warm-up). The reference runs at T - 105 ps for four
+periods with vc held near the lock there, the pump off for two and on for two, then at T for 25 periods, so
 every later reference edge comes 105 ps later than the warm-up period would put it and vc must move until
 128 tD is T again (a step of phase alone would lengthen one period only; Design failures, Loop bench on a
 period step). Edges before the first reference are dropped, each 128th edge is paired one to one with the
@@ -140,13 +142,16 @@ behavioural, fitted to its own line decks at the corner, and every other block o
 in the LOCKED gear, from about 112 ps early: 34 periods at tt and ff, and 50 at ss, where the LOCKED gear
 removes about a third as much of the error a period. The project's row `settle_settling` holds its last
 period's change to 1 ps. The cycles bench (`benches/cycles.py`) runs the whole transistor deck from the
-model's lock: six periods at T while the line warms, then an 80 ps and a 1 ns period step, with the model's
+model's lock, warm as the loop bench: six periods at T, then an 80 ps and a 1 ns period step, with the model's
 response on the same run's block figures, and prints DNL and INL at the selector's 128 codes (stretch rows
 `code_dnl` and `code_inl`) and the odd-even difference of the periods before the step. Both run in CI at
-every corner. After six periods at T the paired error still moves a few ps a period and sits tens of ps
-early of the model's lock (Design failures, Cycles bench warm-up), so the codes' DNL and the step responses
-are not yet those of a settled lock. At ff the cycles run takes more than the 45 CPU minutes that a run may
-take (pending `cycles_run_cost`). The lap counter now clears the launched flag two stages after lap 7
+every corner. From the warm start the periods at T move by about 30 ps (tt) and 18 ps (ff) from the first to
+the second, since the first launch has no pulse ahead of it in the ring, and by 2.4 ps or less from the third
+on; the transistor loop's paired error then sits at -38 ps (tt) and -16 ps (ff), where the model's sits at
++2.9 and +2.6 ps (signoff sim of 3a16fe7). At ss the pulse widens
+from lap to lap on the warm deck until lap 8 comes before fb_en in the seventh period, and the bench stops
+there (Design failures, Pulse widening at ss; pending `lock_transistors`). The cycles runs take more than the
+45 CPU minutes that a run may take (pending `cycles_run_cost`). The lap counter now clears the launched flag two stages after lap 7
 (Design failures, Launch refused near the lock at ss), so the cycles bench runs to its end at ss.
 
 `doc/cold_start.png` is the model's cold start on the logic bench's tt parameter set (`tests/cases/`), vc and
