@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from modulophase import measure, model, ngspice, pump_decks  # noqa: E402
+from modulophase import measure, model, ngspice, noise_decks, pump_decks  # noqa: E402
 from modulophase.block_runs import (CAPACITANCE_STEP, TABLE_ERRORS, capacitance_run, line_points,  # noqa: E402
                                     loop_cap_run, run_table, window)
-from modulophase.line_decks import BANDS, LOG, PERIOD  # noqa: E402
+from modulophase.line_decks import BANDS, LOG, PERIOD, vtoi_preset  # noqa: E402
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 SINGLE_SPAN = 1e-3
@@ -116,6 +116,14 @@ def main():
         figures[f"time_constant_{name}_ns"] = constant * 1e9
     figures["missing_reference_step_mv"] = step * 1e3
     figures["guard_ns"] = guard * 1e9
+    # random jitter estimate at the measured lock, LOCKED gear
+    beta = figures["loop_gain_beta"]
+    estimated, record, jitter_seconds = noise_decks.estimate(CORNER, band, lock_vc, parameters.gain(lock_vc, band),
+                                                             beta, vtoi_preset("jitter_preset", lock_vc))
+    figures |= estimated
+    figures["jitter_cpu_minutes"] = jitter_seconds / 60
+    jitter_source = noise_decks.SOURCE.format(corner=CORNER, first=noise_decks.FIRST_CELL,
+                                              second=noise_decks.SECOND_CELL, band=band, vc=lock_vc, beta=beta)
     figures["line_points"] = sum(deck[3] for deck in decks)
     figures["line_cpu_minutes"] = sum(deck[4] for deck in decks) / 60
     vce, where = ngspice.vce_figures()
@@ -127,7 +135,9 @@ def main():
     (folder / "parameters.json").write_text(json.dumps(parameters.to_mapping(), indent=2) + "\n")
     table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes" for name, count, seconds in run_table()]
     (folder / "model_runs.log").write_text("\n".join(LOG + table + [where]) + "\n")
+    (folder / "jitter.json").write_text(json.dumps(record | {"source": jitter_source}, default=float) + "\n")
     print(f"source: {mapping['source']}")
+    print(f"source (jitter figures): {jitter_source}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from modulophase import noise_decks
+from modulophase.line_decks import LAPS, TAPS
+
+DELAY = 60e-12
+
+
+def plain_edges(zero=31e-9):
+    return [np.array([zero + ((lap - 1) * TAPS + tap) * DELAY for lap in range(1, LAPS + 1)])
+            for tap in range(1, TAPS + 1)]
+
+
+def kicked_edges(plan, gammas):
+    """Every edge after a kick's cell, in ring order, moves by Gamma q."""
+    edges = [tap.copy() for tap in plain_edges()]
+    for (node, cell, lap, offset, instant, charge), gamma in zip(plan, gammas):
+        for tap in range(1, TAPS + 1):
+            for later in range(1, LAPS + 1):
+                if (later, tap) > (lap, cell):
+                    edges[tap - 1][later - 1] += gamma * charge
+    return edges
+
+
+@pytest.mark.parametrize("name", list(noise_decks.KICK_DECKS))
+def test_kick_plan_places_each_kick_at_its_cells_edge(name):
+    plain = plain_edges()
+    plan = noise_decks.kick_plan(name, plain, DELAY)
+    assert len(plan) == 2 * LAPS - 1
+    for node, cell, lap, offset, instant, charge in plan:
+        assert instant == pytest.approx(plain[cell - 1][lap - 1] + offset)
+        assert charge == noise_decks.CHARGES[node]
+    for node in {kick[0] for kick in plan}:
+        offsets = [kick[3] for kick in plan if kick[0] == node]
+        assert len(set(offsets)) == len(offsets)
+
+
+def test_kick_sensitivities_recover_each_gamma_in_both_orders():
+    plan = noise_decks.kick_plan("jitter_kick_mid", plain_edges(), DELAY)
+    for gammas in (np.linspace(-3e3, 5e3, len(plan)), np.linspace(5e3, -3e3, len(plan))):
+        found, shifts = noise_decks.kick_sensitivities(plan, kicked_edges(plan, gammas), plain_edges())
+        assert [gamma for *_, gamma in found] == pytest.approx(list(gammas), rel=1e-6)
+        # the 128th edge carries every kick's shift
+        total = sum(gamma * kick[5] for kick, gamma in zip(plan, gammas))
+        assert shifts[TAPS - 1][LAPS - 1] == pytest.approx(total, rel=1e-9)
+
+
+def test_kick_sensitivities_refuse_a_missing_edge():
+    plan = noise_decks.kick_plan("jitter_kick_out", plain_edges(), DELAY)
+    kicked = kicked_edges(plan, np.ones(len(plan)))
+    kicked[3] = kicked[3][:-1]
+    with pytest.raises(ValueError):
+        noise_decks.kick_sensitivities(plan, kicked, plain_edges())
+
+
+def test_kick_sources_inject_into_the_named_node():
+    assert noise_decks.kick_source(0, "mid", 6, 1e-9, 1.5e-15).startswith("ikick0 xline.xcell6.mid_n xline.xcell6.mid_p")
+    assert noise_decks.kick_source(1, "out", 13, 1e-9, 1.5e-15).startswith("ikick1 tap13_n tap13_p")
+    assert noise_decks.kick_source(2, "tail_main", 6, 1e-9, 3e-15).startswith("ikick2 0 xline.xcell6.tail_main")
+    # the triangle's area is the charge
+    words = noise_decks.kick_source(3, "buffer", 13, 1e-9, 3e-15).split("pwl(")[1].rstrip(")").split()
+    peak = float(words[5])
+    assert peak * noise_decks.KICK_RISE == pytest.approx(3e-15)
+    with pytest.raises(ValueError):
+        noise_decks.kick_source(4, "base", 6, 1e-9, 1e-15)
+
+
+def test_node_state_reads_the_swing():
+    run = {"time": np.array([0.0, 1.0, 2.0]), "probe": np.array([-0.3, 0.0, 0.3])}
+    assert noise_decks.node_state(run, "probe", 0.0, -0.3) == "idle"
+    assert noise_decks.node_state(run, "probe", 1.0, -0.3) == "balanced"
+    assert noise_decks.node_state(run, "probe", 2.0, -0.3) == "pulse"
