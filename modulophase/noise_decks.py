@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from modulophase import jitter, measure, ngspice
-from modulophase.line_decks import LAPS, LOG, MODEL_STEPPING, PERIOD, PROBES, TAPS, Launches, deck, examine
+from modulophase.line_decks import CODE, LAPS, LOG, MODEL_STEPPING, PERIOD, PROBES, TAPS, Launches, deck, examine
 
 # two ring cells of the same kind, far from the mux cells and from each other, so that a kick's shift has
 # settled five cells on, at the tap where the next kick's shift is read from
@@ -34,13 +34,16 @@ SOURCE = ("estimate from simulated sensitivities and device noise on the schemat
           "has no periodic noise analysis and its devices are silent in a transient): impulse sensitivity of "
           "the line's 128th edge from charge kicks on ring cells {first} and {second} (mid and tap nodes "
           "differential, main and output tails), one launch into the line after its idle settle, band {band} at "
-          "the lock vc {vc:.4f} V; each node's equivalent noise current from .noise of one delay cell with "
-          "noiseless bias at its switched and balanced points, which lumps at each node every device seen there "
-          "(so the sum leans high); every ring and launch cell taken as the kicked ones; thermal fresh each "
-          "passage, flicker coherent over a cell's passages, both tracked by the loop's 1 - H at beta "
-          "{beta:.3f}; the vc path is vtoi's devices referred to vc times the line's gain; the selector and "
-          "buffer share is out_buffer's output noise over its edge's slope (the selector's own stages are not "
-          "in it); the pump, loop capacitor and feedback path are not in it")
+          "the lock vc {vc:.4f} V; noise from .noise of one delay cell with noiseless bias at its switched and "
+          "balanced points: at the mid and tap nodes the equivalent current of every device seen there (the "
+          "tap's less the amplified mid share), at the tails their own transistors' drain noise, so the tails "
+          "count twice in the switched states and the sum leans high; every ring and launch cell taken as the "
+          "kicked ones; thermal fresh each passage, flicker coherent over a cell's passages, both tracked by "
+          "the loop's 1 - H at beta {beta:.3f}; the slice edge's line share from the same sensitivities over "
+          "its code's passages; the vc path is vtoi's devices referred to vc (the larger of i_main's and "
+          "i_skip's) times the line's gain; the selector and buffer share is out_buffer's output noise over its "
+          "edge's slope (the selector's own stages are not in it); the pump, loop capacitor and feedback path "
+          "are not in it")
 
 
 def tap_node(cell, side):
@@ -251,13 +254,12 @@ def fitted(frequency, density):
 
 
 def vtoi_noise(name, vc):
-    """vtoi's devices referred to vc (V^2/Hz against frequency), the larger of its two bias nets'."""
+    """vtoi's devices referred to vc (V^2/Hz against frequency) through i_main and through i_skip."""
     body = f"""{supplies()}
 vvc vc 0 dc {vc:.4f} ac 0
 xvtoi vc i_main i_skip vcc vdd 0 vtoi"""
     spectra, _ = noise_log(name, body, [("v(i_main)", "vvc"), ("v(i_skip)", "vvc")])
-    frequency = spectra[0][0]
-    return frequency, np.maximum(spectra[0][1] ** 2, spectra[1][1] ** 2)
+    return spectra[0][0], spectra[0][1] ** 2, spectra[1][1] ** 2
 
 
 def buffer_noise(name, common):
@@ -291,7 +293,7 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
     idle_time = plain["zero"] - IDLE_READ
     samples = {node: [] for node in NODES}
     slice_plain = slice_rise(plain_run, plain)
-    slice_shifts, floors, sums = [], [], []
+    floors, sums = [], []
     for name in KICK_DECKS:
         plan = kick_plan(name, unkicked, delay)
         kicked, kicked_run, cost = line_run(name, schedule, preset, plan, stepping)
@@ -301,7 +303,6 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
         floors.append(abs(shifts[BEFORE_TAP - 1][0]))
         increments = sum(gamma * kick[5] for kick, (_, _, _, _, gamma) in zip(plan, found))
         sums.append(abs(shifts[TAPS - 1][LAPS - 1] - shifts[BEFORE_TAP - 1][0] - increments))
-        slice_shifts.append(slice_rise(kicked_run, kicked) - slice_plain)
         for (node, cell, lap, offset, gamma), kick in zip(found, plan):
             probe = f"{node}{cell}"
             idle = float(np.interp(idle_time, plain_run["time"], plain_run[probe]))
@@ -328,9 +329,13 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
     thermal, flicker = jitter.line_variances(nodes, passages, beta, PERIOD)
 
     # vc path through vtoi
-    frequency, referred = vtoi_noise("jitter_vtoi", vc)
-    white, slow = fitted(frequency, referred)
-    vc_path = jitter.tracked_variance(gain ** 2 * white, gain ** 2 * slow, beta, PERIOD)
+    frequency, main, skip = vtoi_noise("jitter_vtoi", vc)
+    paths = {}
+    for net, referred in (("main", main), ("skip", skip)):
+        white, slow = fitted(frequency, referred)
+        paths[net] = (jitter.tracked_variance(gain ** 2 * white, gain ** 2 * slow, beta, PERIOD), white, slow)
+    # the two nets' referred noise is mostly one source's, so the larger stands for both
+    vc_path, white, slow = max(paths.values())
 
     # out_buffer on the slice's edge
     common = (float(np.interp(idle_time, plain_run["time"], plain_run["select_p"])) +
@@ -349,7 +354,9 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
         "jitter_cell_delay_ps": delay * 1e12,
         "jitter_kick_floor_ps": max(floors) * 1e12,
         "jitter_kick_sum_error_ps": max(sums) * 1e12,
-        "jitter_slice_shift_ps": max(abs(value) for value in slice_shifts) * 1e12,
+        "jitter_vc_path_main_ps": np.sqrt(paths["main"][0]) * 1e12,
+        "jitter_vc_path_skip_ps": np.sqrt(paths["skip"][0]) * 1e12,
+        "jitter_slice_line_thermal_ps": np.sqrt(selected_thermal(nodes, beta)) * 1e12,
         "jitter_passage_thermal_fs": np.sqrt(sum(node.white_variance() for node in nodes)) * 1e15,
         "jitter_buffer_edge_fs": np.sqrt(edge) * 1e15,
         "jitter_slice_slope_v_per_ns": slope * 1e-9,
@@ -365,6 +372,19 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
               "vc_referred": [white, slow], "buffer_voltage_variance": voltage, "slice_slope": slope,
               "spectra": spectra}
     return figures, record, seconds
+
+
+def selected_thermal(nodes, beta, code=CODE):
+    """Line thermal variance of the edge of a code (1 to 127): its own passages, fresh each period, plus its
+    share code / 128 of the 128th edge's noise that the loop feeds back through H."""
+    if not 0 < code < LAPS * TAPS:
+        raise ValueError(f"code {code} selects no edge before the 128th")
+    per_passage = sum(node.white_variance() for node in nodes)
+    own = jitter.band_variance(jitter.band_grid(), np.full(jitter.BAND_POINTS, jitter.period_density(
+        (code + LAUNCH_CELLS) * per_passage, PERIOD)))
+    fed = jitter.reference_variance(jitter.period_density((LAPS * TAPS + LAUNCH_CELLS) * per_passage, PERIOD), 0.0,
+                                    beta, PERIOD)
+    return own + (code / (LAPS * TAPS)) ** 2 * fed
 
 
 def spectra_for_plot(nodes, passages, beta, gain, white, slow, edge):
