@@ -1,5 +1,5 @@
+import argparse
 import json
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -16,7 +16,8 @@ CARRIER = 125e6
 
 
 def phase_noise(density):
-    """Single-sideband phase noise (dBc/Hz) of a 125 MHz edge from its timing-error density (s^2/Hz)."""
+    """Single-sideband phase noise (dBc/Hz) of a 125 MHz edge from its one-sided timing-error density
+    (s^2/Hz)."""
     return 10 * np.log10((2 * np.pi * CARRIER) ** 2 * np.asarray(density) / 2)
 
 
@@ -26,17 +27,20 @@ def plot(record_path, output, label):
     if not spectra or "frequency" not in spectra or any(name not in spectra for name in SOURCES):
         raise SystemExit(f"{record_path}: no spectra by source")
     frequency = np.asarray(spectra["frequency"])
+    code = spectra["edge"] % 128
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
     total = np.zeros_like(frequency)
     for name, title in SOURCES.items():
         density = np.asarray(spectra[name])
+        if density.shape != frequency.shape or np.any(density < 0):
+            raise SystemExit(f"{record_path}: {name} is not a density over the frequencies")
         total += density
         axes.semilogx(frequency, phase_noise(np.maximum(density, 1e-60)), label=title, linewidth=1)
     axes.semilogx(frequency, phase_noise(total), color="black", linewidth=1.2, label="all")
-    axes.set_ylim(max(phase_noise(total).max() - 60, -200), phase_noise(total).max() + 10)
+    axes.set_ylim(phase_noise(total).max() - 60, phase_noise(total).max() + 10)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at 125 MHz (dBc/Hz)")
-    axes.set_title(f"Phase noise of the 128th edge by source, estimate, {label}", fontsize=8)
+    axes.set_title(f"Phase noise of code {code}, the worst selected edge, by source; {label}", fontsize=7)
     axes.legend(fontsize=7)
     axes.grid(True, which="major", linewidth=0.3)
     figure.tight_layout()
@@ -44,5 +48,11 @@ def plot(record_path, output, label):
 
 
 if __name__ == "__main__":
-    path = Path(sys.argv[1]) if len(sys.argv) > 1 else RECORD
-    plot(path, ROOT / "doc/jitter.png", sys.argv[2] if len(sys.argv) > 2 else "model bench, tt, schematic")
+    parser = argparse.ArgumentParser(description="Draw doc/jitter.png from the model bench's jitter record: run "
+                                     "`signoff sim signoff/modulophase.toml model --corner tt`, then "
+                                     "`python3 doc/jitter_plot.py [RECORD] [LABEL]`.")
+    parser.add_argument("record", nargs="?", default=RECORD, help="jitter.json of a model run (default: tt's)")
+    parser.add_argument("label", nargs="?", default="model bench, tt, schematic",
+                        help="the run that made the record, for the title")
+    arguments = parser.parse_args()
+    plot(arguments.record, ROOT / "doc/jitter.png", arguments.label)

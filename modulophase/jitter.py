@@ -205,3 +205,71 @@ def line_variances(nodes, passages, beta, period, band=BAND):
     coherent = sum(count ** 2 for count in passages)
     flicker = tracked_variance(0.0, coherent * sum(node.flicker_gain() ** 2 for node in nodes), beta, period, band)
     return thermal, flicker
+
+
+def edge_passages(edge, taps=16, laps=8, launch_cells=6):
+    """Passages of a launch's edge (1 to taps * laps, the rise at tap (edge - 1) % taps + 1) through each cell:
+    the ring cells, tap 1's first, then the launch cells, which every edge passes once."""
+    if not 1 <= edge <= taps * laps or edge != int(edge):
+        raise ValueError(f"edge {edge} is not one of 1 to {taps * laps}")
+    lap, tap = divmod(int(edge) - 1, taps)
+    return np.array([lap + (1 if cell <= tap else 0) for cell in range(taps)] + [1] * launch_cells, dtype=float)
+
+
+def selected_edges(passage_variance, passage_flicker, vc_density, edge_variance, beta, period, taps=16, laps=8,
+                   launch_cells=6, band=BAND, points=BAND_POINTS):
+    """Band variance (s^2) of each edge of a launch by source, and each source's density at each edge.
+
+    The loop steers every cell's delay from the last edge's error, so edge e of N = taps * laps moves by e / N
+    of the correction: x_e = n_e - (e / N) H n_N for the line's noise n and (e / N) (1 - H) v for the vc path's
+    timing error v at edge N. passage_variance (s^2) is one passage's thermal variance, fresh each passage;
+    passage_flicker (s^2) the coefficient of one passage's slow density (s^2/Hz = passage_flicker / f), the
+    same for every passage of a cell in a period; vc_density the vc path's density at edge N, as (white,
+    flicker) or as values at the band's points; edge_variance (s^2) the selector and buffer's, fresh each edge.
+    Returns {source: variances by edge 1 to N} and {source: densities (edges by frequencies)} with the
+    frequencies."""
+    for value, name in ((passage_variance, "passage variance"), (passage_flicker, "passage flicker"),
+                        (edge_variance, "edge variance")):
+        _positive(value, name, allow_zero=True)
+    count = taps * laps
+    frequencies = band_grid(band, points)
+    vc_density = _vector(vc_density, "vc path density")
+    if vc_density.size == 2:
+        white, slow = vc_density
+        vc_density = white + slow / frequencies
+    if vc_density.size != frequencies.size or np.any(vc_density < 0):
+        raise ValueError("the vc path density must be (white, flicker) or values at the band's points, not negative")
+    loop = loop_transfer(beta, frequencies, period)
+    share = np.arange(1, count + 1)[:, None] / count
+    passages = np.array([edge_passages(edge, taps, laps, launch_cells) for edge in range(1, count + 1)])
+    last = passages[-1]
+    fresh = period_density(passage_variance, period)
+    own = passages.sum(axis=1)[:, None]
+    # the edge's own passages, less its share of their correction, and the later passages' correction alone
+    thermal = fresh * (own * np.abs(1 - share * loop) ** 2 + (last.sum() - own) * np.abs(share * loop) ** 2)
+    # per cell, the edge's passages less its share of the correction of the last edge's passages there
+    coherent = ((passages ** 2).sum(axis=1)[:, None] - 2 * share * loop.real * (passages @ last)[:, None]
+                + share ** 2 * np.abs(loop) ** 2 * (last ** 2).sum())
+    flicker = passage_flicker / frequencies * coherent
+    vc_path = share ** 2 * np.abs(1 - loop) ** 2 * vc_density
+    selector = np.full((count, frequencies.size), period_density(edge_variance, period))
+    densities = {"line_thermal": thermal, "line_flicker": flicker, "vc_path": vc_path, "selector": selector}
+    variances = {name: np.array([band_variance(frequencies, row) for row in density])
+                 for name, density in densities.items()}
+    return variances, densities, frequencies
+
+
+def worst_edge(variances):
+    """The edge (1 to N) whose variances by source sum the highest, and its variance by source."""
+    if not variances:
+        raise ValueError("no jitter source given")
+    totals = sum(np.asarray(values, dtype=float) for values in variances.values())
+    if totals.ndim != 1 or totals.size == 0 or not np.all(np.isfinite(totals)):
+        raise ValueError("the sources' variances must be finite vectors of one length")
+    edge = int(np.argmax(totals)) + 1
+    return edge, {name: float(values[edge - 1]) for name, values in variances.items()}
+
+
+def code_of_edge(edge, count=128):
+    """The selector code of a launch's edge: code n selects edge n, code 0 the previous launch's last edge."""
+    return int(edge) % count

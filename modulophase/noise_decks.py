@@ -16,13 +16,15 @@ KICK_DECKS = {"jitter_kick_mid": (("mid", FIRST_CELL), ("mid", SECOND_CELL)),
               "jitter_kick_tail": (("tail_main", FIRST_CELL), ("buffer", SECOND_CELL))}
 NODES = ("mid", "out", "tail_main", "buffer")
 # kick offsets from the cell's own output rise, in cell delays; at tt the mid nodes' swing runs from about
-# 2 tD before the tap's rise to 1 tD after it, so a passage's sensitivity spans several cell delays
-SPANS = {"mid": (-3.0, 1.5), "out": (-2.0, 2.0), "tail_main": (-3.5, 1.0), "buffer": (-3.0, 1.5)}
+# 2 tD before the tap's rise to 1 tD after it, and a kick on an idle node decays with its load's time constant
+# (about 1.4 tD on a mid node), so a passage's sensitivity spans several cell delays
+SPANS = {"mid": (-5.0, 1.0), "out": (-4.0, 2.0), "tail_main": (-4.5, 1.0), "buffer": (-4.0, 1.5)}
 # about 50 mV on a mid node (1.5 fC gave 80 mV and 7 ps), well above the two runs' grid difference
 CHARGES = {"mid": 1e-15, "out": 1e-15, "tail_main": 2e-15, "buffer": 2e-15}
+# a tap kicked against its own rise crosses zero again, so the tap kicks all advance their edge
+SIGNS = {"mid": (1, -1), "out": (1, 1), "tail_main": (1, -1), "buffer": (1, -1)}
 KICK_RISE = 3e-12
-# the line's 128th edge passes each ring cell once a lap and each launch cell once
-RING_PASSAGES = [LAPS] * TAPS
+# every edge passes each launch cell once
 LAUNCH_CELLS = 6
 # a node whose controlling swing is under this share of its idle swing is at the balanced point
 BALANCED_SHARE = 0.5
@@ -30,20 +32,23 @@ BALANCED_SHARE = 0.5
 NOISE_START, NOISE_FIT_STOP, NOISE_STOP = 1e3, 100e6, 100e9
 NOISE_POINTS_A_DECADE = 5
 IDLE_READ = 1e-9
-SOURCE = ("estimate from simulated sensitivities and device noise on the schematic at corner {corner} (ngspice "
-          "has no periodic noise analysis and its devices are silent in a transient): impulse sensitivity of "
-          "the line's 128th edge from charge kicks on ring cells {first} and {second} (mid and tap nodes "
-          "differential, main and output tails), one launch into the line after its idle settle, band {band} at "
-          "the lock vc {vc:.4f} V; noise from .noise of one delay cell with noiseless bias at its switched and "
-          "balanced points: at the mid and tap nodes the equivalent current of every device seen there (the "
-          "tap's less the amplified mid share), at the tails their own transistors' drain noise, so the tails "
-          "count twice in the switched states and the sum leans high; every ring and launch cell taken as the "
-          "kicked ones; thermal fresh each passage, flicker coherent over a cell's passages, both tracked by "
-          "the loop's 1 - H at beta {beta:.3f}; the slice edge's line share from the same sensitivities over "
-          "its code's passages; the vc path is vtoi's devices referred to vc (the larger of i_main's and "
-          "i_skip's) times the line's gain; the selector and buffer share is out_buffer's output noise over its "
-          "edge's slope (the selector's own stages are not in it); the pump, loop capacitor and feedback path "
-          "are not in it")
+PLOT_STRIDE = 20
+# gates on each of i_main and i_skip: 20 delay cells (launch and ring), 2 mux cells, 8 width cells
+LINE_GATES = {"tail": (30, 2 * 20 + 2 * 2), "tail_width": (15, 2 * 8), "select": (4, 20 + 8), "select_mux": (2, 2 * 2)}
+SOURCE = ("estimate from simulated sensitivities and device noise on the schematic at corner {corner} (ngspice has "
+          "no periodic noise analysis and its devices are silent in a transient), for the worst selected edge, code"
+          " {code}: impulse sensitivity of the line's edges from charge kicks on ring cells {first} and {second} "
+          "(mid and tap nodes differential, main and output tails) in one-launch line decks read against the "
+          "model's line deck {deck}, band {band} at vc {vc:.4f} V, the nearest the lock; noise from .noise of one "
+          "delay cell with noiseless bias at its switched and balanced points: at the mid and tap nodes the "
+          "equivalent current of every device seen there (the tap's less the amplified mid share), at the tails "
+          "their own transistors' drain noise, so the tails count twice in the switched states and the sum leans "
+          "high; every ring and launch cell taken as the kicked ones; thermal fresh each passage, flicker coherent "
+          "over a cell's passages; the loop at beta {beta:.3f} moves edge e by e/128 of its correction of the 128th"
+          " edge, so each edge keeps its own passages less that share; the vc path is vtoi's devices referred to vc"
+          " (the larger of i_main's and i_skip's) times the line's gain; the selector and buffer share is "
+          "out_buffer's output noise over its edge's slope (the selector's own stages are not in it); the pulse "
+          "former, pump, loop capacitor and feedback path are not in it")
 
 
 def tap_node(cell, side):
@@ -86,7 +91,9 @@ def extra_probes():
 
 def kick_plan(name, unkicked, delay):
     """Kicks of a deck: (node, cell, lap, offset, instant, charge); the first cell in every lap, the second in
-    laps 1 to 7, since its shift is read at the next lap's tap 4."""
+    laps 1 to 7, since its shift is read at the next lap's tap 4. The two cells' kicks take opposite signs
+    where they can, so that their shifts mostly cancel and the kicked line keeps close to the unkicked one's
+    timing."""
     nodes = KICK_DECKS[name]
     laps = {FIRST_CELL: range(1, LAPS + 1), SECOND_CELL: range(1, LAPS)}
     offsets = {}
@@ -101,7 +108,7 @@ def kick_plan(name, unkicked, delay):
     for node, cell in nodes:
         for lap, offset in zip(laps[cell], offsets[cell]):
             instant = unkicked[cell - 1][lap - 1] + offset * delay
-            plan.append((node, cell, lap, offset * delay, instant, CHARGES[node]))
+            plan.append((node, cell, lap, offset * delay, instant, SIGNS[node][cell != FIRST_CELL] * CHARGES[node]))
     return plan
 
 
@@ -112,16 +119,10 @@ def line_run(name, schedule, preset, kicks=(), stepping=MODEL_STEPPING):
     nets = sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(extra.values()))))
     text += "\n" + "\n".join([f".save {' '.join(nets)}"] +
                              [kick_source(index, *kick[:2], *kick[4:]) for index, kick in enumerate(kicks)]) + "\n"
-    # two names may share one expression, which ngspice writes once
     probes = {**PROBES, **extra}
     expressions = list(dict.fromkeys(probes.values()))
-    data = ngspice.run(name, text, expressions, minutes=30)
-    columns = [data[key] for key in data if key != "time"]
-    if len(columns) != len(expressions):
-        raise ngspice.SimulationError(f"{name}: {len(columns)} vectors written for {len(expressions)} probes")
-    by_expression = dict(zip(expressions, columns))
-    run = {probe: by_expression[expression] for probe, expression in probes.items()}
-    run["time"] = data["time"]
+    # the largest npn13G2 voltage is the model's line decks' own, which a kick would move
+    run = probe_columns(ngspice.run(name, text, expressions, minutes=30, vce=False), probes, name)
     points, seconds = ngspice.statistics(name)
     LOG.append(f"{name}: {len(kicks)} kicks, {points} points, {seconds / 60:.2f} CPU minutes")
     entries = [entry for entry in examine(run, schedule) if entry["accepted"]]
@@ -133,6 +134,20 @@ def line_run(name, schedule, preset, kicks=(), stepping=MODEL_STEPPING):
     return entry, run, (points, seconds)
 
 
+def probe_columns(data, probes, name):
+    """A run's vectors by probe name; ngspice names each written vector by its expression, and writes an
+    expression that two probes share once."""
+    if "time" not in data:
+        raise ngspice.SimulationError(f"{name}: no time vector")
+    found = {}
+    for probe, expression in probes.items():
+        column = expression.lower().replace(" ", "")
+        if column not in data:
+            raise ngspice.SimulationError(f"{name}: no vector {expression} for probe {probe}")
+        found[probe] = data[column]
+    return found | {"time": data["time"]}
+
+
 def slice_rise(run, entry):
     rises = measure.crossings(run["time"], run["slice"], 0.0, +1)
     rises = rises[rises > entry["zero"]]
@@ -142,7 +157,8 @@ def slice_rise(run, entry):
 
 
 def kick_sensitivities(plan, kicked, unkicked):
-    """Gamma (s/C) of each kick, read from the tap before it to the tap where its shift has settled."""
+    """Gamma (s/C) of each kick, read from the tap before it to the tap where its shift has settled, at its
+    offset from the cell's own edge in the kicked run: the planned offset less the earlier kicks' shift."""
     shifts = [jitter.edge_shift(kicked[tap], unkicked[tap]) for tap in range(TAPS)]
     found = []
     for node, cell, lap, offset, instant, charge in plan:
@@ -150,7 +166,7 @@ def kick_sensitivities(plan, kicked, unkicked):
             before, after = shifts[BEFORE_TAP - 1][lap - 1], shifts[MIDDLE_TAP - 1][lap - 1]
         else:
             before, after = shifts[MIDDLE_TAP - 1][lap - 1], shifts[BEFORE_TAP - 1][lap]
-        found.append((node, cell, lap, offset, float(jitter.sensitivity([after], [before], charge)[0])))
+        found.append((node, cell, lap, offset - before, float(jitter.sensitivity([after], [before], charge)[0])))
     return found, shifts
 
 
@@ -253,13 +269,29 @@ def fitted(frequency, density):
     return jitter.split_density(frequency[inside], density[inside])
 
 
+def bias_loads():
+    """The line's gates on each bias net: (width in um, count) of its tail and select transistors, l = 1 um,
+    drains held at the tails' and select nets' levels."""
+    lines = ["vtail_level tail_level 0 1.0", "vselect_level select_level 0 0.3"]
+    for net in ("i_main", "i_skip"):
+        for kind, (width, count) in LINE_GATES.items():
+            drain = "tail_level" if kind.startswith("tail") else "select_level"
+            lines += [f"xload_{net}_{kind}_{index} {drain} {net} 0 0 sg13_hv_nmos w={width}u l=1u"
+                      for index in range(count)]
+    return "\n".join(lines)
+
+
 def vtoi_noise(name, vc):
-    """vtoi's devices referred to vc (V^2/Hz against frequency) through i_main and through i_skip."""
+    """vtoi's devices referred to vc (V^2/Hz against frequency) through i_main and through i_skip: each net's
+    output noise over its gain from vc at the sweep's start, so that the line's gates on the net, which set
+    its noise bandwidth, filter the noise and not the gain."""
     body = f"""{supplies()}
 vvc vc 0 dc {vc:.4f} ac 0
-xvtoi vc i_main i_skip vcc vdd 0 vtoi"""
+xvtoi vc i_main i_skip vcc vdd 0 vtoi
+{bias_loads()}"""
     spectra, _ = noise_log(name, body, [("v(i_main)", "vvc"), ("v(i_skip)", "vvc")])
-    return spectra[0][0], spectra[0][1] ** 2, spectra[1][1] ** 2
+    referred = [(output * referred[0] / output[0]) ** 2 for _, referred, output in spectra]
+    return spectra[0][0], referred[0], referred[1]
 
 
 def buffer_noise(name, common):
@@ -274,7 +306,7 @@ xload_n slice_n 0 cap_cmim w=8.2u l=8.2u"""
     ((frequency, _, output),), _ = noise_log(name, body, [("v(slice_p,slice_n)", "vin_p")])
     if output[-1] ** 2 > 1e-3 * np.max(output ** 2):
         raise ValueError(f"{name}: the output noise has not rolled off by {NOISE_STOP:g} Hz")
-    return jitter.band_variance(frequency, output ** 2), frequency, output ** 2
+    return jitter.band_variance(frequency, output ** 2)
 
 
 def slope_at(run, instant, probe="slice", span=5e-12):
@@ -282,35 +314,43 @@ def slope_at(run, instant, probe="slice", span=5e-12):
     return float((np.interp(instant + span, time, signal) - np.interp(instant - span, time, signal)) / (2 * span))
 
 
-def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
-    """The random jitter estimate of the 128th edge at this band and vc; returns figures (ps and counts),
-    the spectra for the plot and the runs' CPU seconds."""
+def estimate(corner, unkicked_deck, gain, beta, preset, stepping=MODEL_STEPPING):
+    """The random jitter estimate of the worst selected edge; returns figures (ps and counts) and a record
+    with each source's density at that edge for the plot.
+
+    unkicked_deck is a line deck of the model's own at one band and vc (line_deck's record of its launch),
+    whose edges the kicked decks are read against; preset is vtoi's nets at its vc."""
+    band, vc, zero = unkicked_deck["band"], unkicked_deck["vc"], unkicked_deck["zero"]
+    if not unkicked_deck["whole"]:
+        raise ValueError(f"the unkicked deck at {vc:.4f} V is not whole: taps rose {unkicked_deck['counts']} times")
     schedule = Launches(vc, [band])
-    plain, plain_run, cost = line_run("jitter_plain", schedule, preset, stepping=stepping)
-    seconds = cost[1]
-    unkicked = [np.asarray(edges, dtype=float) for edges in plain["edges"]]
-    delay = (unkicked[TAPS - 1][LAPS - 1] - plain["zero"]) / (LAPS * TAPS)
-    idle_time = plain["zero"] - IDLE_READ
+    unkicked = [np.asarray(edges, dtype=float) for edges in unkicked_deck["edges"]]
+    delay = (unkicked[TAPS - 1][LAPS - 1] - zero) / (LAPS * TAPS)
+    idle_time = zero - IDLE_READ
     samples = {node: [] for node in NODES}
-    slice_plain = slice_rise(plain_run, plain)
-    floors, sums = [], []
+    floors, sums, runs = [], [], []
     for name in KICK_DECKS:
         plan = kick_plan(name, unkicked, delay)
-        kicked, kicked_run, cost = line_run(name, schedule, preset, plan, stepping)
-        seconds += cost[1]
+        kicked, run, _ = line_run(name, schedule, preset, plan, stepping)
+        runs.append((kicked, run))
         found, shifts = kick_sensitivities(plan, [np.asarray(edges, dtype=float) for edges in kicked["edges"]],
                                            unkicked)
         floors.append(abs(shifts[BEFORE_TAP - 1][0]))
         increments = sum(gamma * kick[5] for kick, (_, _, _, _, gamma) in zip(plan, found))
         sums.append(abs(shifts[TAPS - 1][LAPS - 1] - shifts[BEFORE_TAP - 1][0] - increments))
+        # a kick's own run is untouched until the kick's instant
         for (node, cell, lap, offset, gamma), kick in zip(found, plan):
             probe = f"{node}{cell}"
-            idle = float(np.interp(idle_time, plain_run["time"], plain_run[probe]))
-            samples[node].append((offset, gamma, node_state(plain_run, probe, kick[4], idle)))
+            idle = float(np.interp(idle_time, run["time"], run[probe]))
+            samples[node].append((offset, gamma, node_state(run, probe, kick[4], idle)))
+    # levels before the first kick
+    kicked, run = runs[0]
+    slice_edge = slice_rise(run, kicked)
+    level = {net: float(np.interp(idle_time, run["time"], run[net]))
+             for net in ("tap5_p", "tap5_n", "select_p", "select_n")}
 
     # device noise at the cell's bias points
-    high = float(np.interp(idle_time, plain_run["time"], plain_run["tap5_p"]))
-    low = float(np.interp(idle_time, plain_run["time"], plain_run["tap5_n"]))
+    high, low = level["tap5_p"], level["tap5_n"]
     middle = (high + low) / 2
     states = {"idle": (high, low), "pulse": (low, high), "balanced": (middle, middle)}
     noise = {state: cell_noise(f"jitter_cell_{state}", band, preset, *levels) for state, levels in states.items()}
@@ -325,76 +365,54 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
         nodes.append(jitter.Node(node, offsets, [gamma for _, gamma, _ in found],
                                  [levels[state][node][0] for _, _, state in found],
                                  [levels[state][node][1] for _, _, state in found]))
-    passages = RING_PASSAGES + [1] * LAUNCH_CELLS
-    thermal, flicker = jitter.line_variances(nodes, passages, beta, PERIOD)
+    per_passage = sum(node.white_variance() for node in nodes)
+    per_passage_flicker = sum(node.flicker_gain() ** 2 for node in nodes)
 
     # vc path through vtoi
     frequency, main, skip = vtoi_noise("jitter_vtoi", vc)
-    paths = {}
-    for net, referred in (("main", main), ("skip", skip)):
-        white, slow = fitted(frequency, referred)
-        paths[net] = (jitter.tracked_variance(gain ** 2 * white, gain ** 2 * slow, beta, PERIOD), white, slow)
-    # the two nets' referred noise is mostly one source's, so the larger stands for both
-    vc_path, white, slow = max(paths.values())
+    grid = jitter.band_grid()
+    paths = {net: gain ** 2 * np.exp(np.interp(np.log(grid), np.log(frequency), np.log(referred)))
+             for net, referred in (("main", main), ("skip", skip))}
+    # each net's noise referred to vc times the whole gain bounds that net's share when the two are independent
+    # and move the delay the same way, so the larger net stands for both
+    vc_density = max(paths.values(), key=lambda density: jitter.band_variance(grid, density))
 
     # out_buffer on the slice's edge
-    common = (float(np.interp(idle_time, plain_run["time"], plain_run["select_p"])) +
-              float(np.interp(idle_time, plain_run["time"], plain_run["select_n"]))) / 2
-    voltage, buffer_frequency, buffer_density = buffer_noise("jitter_buffer", common)
-    slope = slope_at(plain_run, slice_plain)
+    voltage = buffer_noise("jitter_buffer", (level["select_p"] + level["select_n"]) / 2)
+    slope = slope_at(run, slice_edge)
     edge = jitter.crossing_variance(voltage, slope)
-    buffer = jitter.band_variance(jitter.band_grid(),
-                                  np.full(jitter.BAND_POINTS, jitter.period_density(edge, PERIOD)))
 
-    total, shares = jitter.combine({"line_thermal": thermal, "line_flicker": flicker, "vc_path": vc_path,
-                                    "selector": buffer})
+    variances, densities, frequencies = jitter.selected_edges(
+        per_passage, per_passage_flicker, vc_density, edge, beta, PERIOD,
+        launch_cells=LAUNCH_CELLS)
+    worst, at_worst = jitter.worst_edge(variances)
+    total, shares = jitter.combine(at_worst)
+    last_total, _ = jitter.combine({name: values[-1] for name, values in variances.items()})
     figures = {"jitter_rms_ps": total * 1e12} | {f"jitter_{name}_ps": value * 1e12 for name, value in shares.items()}
     figures |= {
+        "jitter_worst_code": jitter.code_of_edge(worst, LAPS * TAPS),
+        "jitter_code0_ps": last_total * 1e12,
         "jitter_kicks": sum(len(found) for found in samples.values()),
         "jitter_cell_delay_ps": delay * 1e12,
         "jitter_kick_floor_ps": max(floors) * 1e12,
         "jitter_kick_sum_error_ps": max(sums) * 1e12,
-        "jitter_vc_path_main_ps": np.sqrt(paths["main"][0]) * 1e12,
-        "jitter_vc_path_skip_ps": np.sqrt(paths["skip"][0]) * 1e12,
-        "jitter_slice_line_thermal_ps": np.sqrt(selected_thermal(nodes, beta)) * 1e12,
-        "jitter_passage_thermal_fs": np.sqrt(sum(node.white_variance() for node in nodes)) * 1e15,
+        "jitter_vc_open_loop_main_ps": np.sqrt(jitter.band_variance(grid, paths["main"])) * 1e12,
+        "jitter_vc_open_loop_skip_ps": np.sqrt(jitter.band_variance(grid, paths["skip"])) * 1e12,
+        "jitter_passage_thermal_fs": np.sqrt(per_passage) * 1e15,
         "jitter_buffer_edge_fs": np.sqrt(edge) * 1e15,
         "jitter_slice_slope_v_per_ns": slope * 1e-9,
     }
     for node in nodes:
         figures[f"jitter_gamma_{node.name}_peak"] = float(np.max(np.abs(node.gamma)))
         figures[f"jitter_passage_{node.name}_fs"] = np.sqrt(node.white_variance()) * 1e15
-    spectra = spectra_for_plot(nodes, passages, beta, gain, white, slow, edge)
+    # every twentieth point is enough for the plot
+    spectra = {"frequency": frequencies[::PLOT_STRIDE].tolist(), "edge": worst,
+               **{name: density[worst - 1, ::PLOT_STRIDE].tolist() for name, density in densities.items()}}
     record = {"corner": corner, "band": band, "vc": vc, "beta": beta, "gain": gain, "delay": delay,
               "samples": {node: found for node, found in samples.items()},
               "levels": {state: {node: list(value) for node, value in by_node.items()}
                          for state, by_node in levels.items()},
-              "vc_referred": [white, slow], "buffer_voltage_variance": voltage, "slice_slope": slope,
+              "buffer_voltage_variance": voltage, "slice_slope": slope,
               "spectra": spectra}
-    return figures, record, seconds
+    return figures, record
 
-
-def selected_thermal(nodes, beta, code=CODE):
-    """Line thermal variance of the edge of a code (1 to 127): its own passages, fresh each period, plus its
-    share code / 128 of the 128th edge's noise that the loop feeds back through H."""
-    if not 0 < code < LAPS * TAPS:
-        raise ValueError(f"code {code} selects no edge before the 128th")
-    per_passage = sum(node.white_variance() for node in nodes)
-    own = jitter.band_variance(jitter.band_grid(), np.full(jitter.BAND_POINTS, jitter.period_density(
-        (code + LAUNCH_CELLS) * per_passage, PERIOD)))
-    fed = jitter.reference_variance(jitter.period_density((LAPS * TAPS + LAUNCH_CELLS) * per_passage, PERIOD), 0.0,
-                                    beta, PERIOD)
-    return own + (code / (LAPS * TAPS)) ** 2 * fed
-
-
-def spectra_for_plot(nodes, passages, beta, gain, white, slow, edge):
-    """Each source's timing-error density (s^2/Hz) at the edge over the band, after the loop."""
-    frequencies = jitter.band_grid(points=200)
-    high_pass = np.abs(1 - jitter.loop_transfer(beta, frequencies, PERIOD)) ** 2
-    per_passage = sum(node.white_variance() for node in nodes)
-    coherent = sum(count ** 2 for count in passages) * sum(node.flicker_gain() ** 2 for node in nodes)
-    return {"frequency": frequencies.tolist(),
-            "line_thermal": (jitter.period_density(sum(passages) * per_passage, PERIOD) * high_pass).tolist(),
-            "line_flicker": (coherent / frequencies * high_pass).tolist(),
-            "vc_path": (gain ** 2 * (white + slow / frequencies) * high_pass).tolist(),
-            "selector": np.full(frequencies.size, jitter.period_density(edge, PERIOD)).tolist()}

@@ -154,3 +154,91 @@ def test_crossing_variance_and_resistor_noise():
     with pytest.raises(ValueError):
         jitter.crossing_variance(1e-6, 0.0)
     assert jitter.resistor_density(1e3, 300) == pytest.approx(4 * 1.380649e-23 * 300 / 1e3)
+
+
+def test_edge_passages_count_laps_and_launch_cells():
+    assert list(jitter.edge_passages(1)) == [1] + [0] * 15 + [1] * 6
+    assert list(jitter.edge_passages(17)) == [2] + [1] * 15 + [1] * 6
+    assert list(jitter.edge_passages(128)) == [8] * 16 + [1] * 6
+    for bad in (0, 129, 2.5):
+        with pytest.raises(ValueError):
+            jitter.edge_passages(bad)
+
+
+def whole_band(beta, period):
+    return (1.0, 0.5 / period)
+
+
+def test_selected_edges_thermal_over_the_whole_band():
+    # over 0 to 1 / (2T), H averages to zero and |H|^2 to g = beta / (2 - beta):
+    # sigma_e^2 = s^2 ((e + L) + (e / N)^2 g (N + L))
+    beta, period, sigma = 0.1, 8e-9, 0.1e-12
+    g = beta / (2 - beta)
+    variances, _, _ = jitter.selected_edges(sigma ** 2, 0.0, (0.0, 0.0), 0.0, beta, period,
+                                            band=whole_band(beta, period), points=20000)
+    for edge in (1, 8, 64, 128):
+        expected = sigma ** 2 * ((edge + 6) + (edge / 128) ** 2 * g * (128 + 6))
+        assert variances["line_thermal"][edge - 1] == pytest.approx(expected, rel=2e-3)
+    doubled, _, _ = jitter.selected_edges(2 * sigma ** 2, 0.0, (0.0, 0.0), 0.0, beta, period,
+                                          band=whole_band(beta, period), points=20000)
+    assert doubled["line_thermal"][63] == pytest.approx(2 * variances["line_thermal"][63], rel=1e-9)
+
+
+def test_selected_edges_last_edge_is_the_loops_own():
+    offsets = np.linspace(-50e-12, 50e-12, 11)
+    node = jitter.Node("mid", offsets, np.full(11, 1e4), 1e-23, 1e-17)
+    thermal, flicker = jitter.line_variances([node], [8] * 16 + [1] * 6, 0.1, 8e-9)
+    variances, _, _ = jitter.selected_edges(node.white_variance(), node.flicker_gain() ** 2, (0.0, 0.0), 0.0,
+                                            0.1, 8e-9)
+    assert variances["line_thermal"][-1] == pytest.approx(thermal, rel=1e-9)
+    assert variances["line_flicker"][-1] == pytest.approx(flicker, rel=1e-9)
+
+
+def test_selected_edges_keep_a_cells_flicker_that_the_loop_cannot_see():
+    # at low f, H is 1: edge 8 passed cells 1 to 8 once and the loop takes 8/128 of 8 passages of every cell
+    # off it, so it keeps 8 (1/2)^2 + 8 (1/2)^2 of the ring and 6 (15/16)^2 of the launch cells
+    _, densities, frequencies = jitter.selected_edges(0.0, 1e-30, (0.0, 0.0), 0.0, 0.1, 8e-9)
+    coherent = densities["line_flicker"][:, 0] * frequencies[0] / 1e-30
+    assert coherent[7] == pytest.approx(4 + 6 * (15 / 16) ** 2, rel=2e-2)
+    # edge 16 passed every ring cell once, which the loop's 16/128 of 8 passages takes off whole
+    assert coherent[15] == pytest.approx(6 * (7 / 8) ** 2, rel=2e-2)
+    # the last edge's flicker the loop takes off but for |1 - H|^2, about (2 pi f T / beta)^2 at low f
+    assert coherent[127] == pytest.approx((2 * math.pi * 10e3 * 8e-9 / 0.1) ** 2 * (16 * 64 + 6), rel=2e-2)
+
+
+def test_selected_edges_vc_path_and_selector():
+    variances, _, _ = jitter.selected_edges(0.0, 0.0, (1e-30, 1e-24), 1e-26, 0.1, 8e-9)
+    vc_path = variances["vc_path"]
+    assert vc_path[63] == pytest.approx(vc_path[127] / 4, rel=1e-9)
+    assert vc_path[127] == pytest.approx(jitter.tracked_variance(1e-30, 1e-24, 0.1, 8e-9), rel=1e-9)
+    assert variances["selector"] == pytest.approx(np.full(128, variances["selector"][0]))
+    with pytest.raises(ValueError):
+        jitter.selected_edges(-1e-28, 0.0, (0.0, 0.0), 0.0, 0.1, 8e-9)
+    with pytest.raises(ValueError):
+        jitter.selected_edges(1e-28, 0.0, (float("nan"), 0.0), 0.0, 0.1, 8e-9)
+    with pytest.raises(ValueError):
+        jitter.selected_edges(1e-28, 0.0, (0.0, 0.0), 0.0, 2.5, 8e-9)
+
+
+def test_worst_edge_either_order():
+    rising, falling = np.linspace(1.0, 2.0, 128), np.linspace(2.5, 1.0, 128)
+    assert jitter.worst_edge({"a": rising, "b": 0 * rising})[0] == 128
+    assert jitter.worst_edge({"a": falling, "b": 0 * rising})[0] == 1
+    edge, shares = jitter.worst_edge({"a": rising, "b": falling[::-1] * 0 + np.where(np.arange(128) == 40, 5, 0)})
+    assert edge == 41 and shares["b"] == 5
+    assert jitter.code_of_edge(128) == 0 and jitter.code_of_edge(37) == 37
+    with pytest.raises(ValueError):
+        jitter.worst_edge({})
+    with pytest.raises(ValueError):
+        jitter.worst_edge({"a": np.array([1.0, np.nan])})
+
+
+def test_selected_edges_take_the_vc_path_as_values():
+    frequencies = jitter.band_grid()
+    pair, _, _ = jitter.selected_edges(0.0, 0.0, (1e-30, 1e-24), 0.0, 0.1, 8e-9)
+    values, _, _ = jitter.selected_edges(0.0, 0.0, 1e-30 + 1e-24 / frequencies, 0.0, 0.1, 8e-9)
+    assert values["vc_path"] == pytest.approx(pair["vc_path"], rel=1e-9)
+    with pytest.raises(ValueError):
+        jitter.selected_edges(0.0, 0.0, np.full(10, 1e-30), 0.0, 0.1, 8e-9)
+    with pytest.raises(ValueError):
+        jitter.selected_edges(0.0, 0.0, -np.ones(frequencies.size), 0.0, 0.1, 8e-9)

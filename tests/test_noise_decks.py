@@ -30,7 +30,9 @@ def test_kick_plan_places_each_kick_at_its_cells_edge(name):
     assert len(plan) == 2 * LAPS - 1
     for node, cell, lap, offset, instant, charge in plan:
         assert instant == pytest.approx(plain[cell - 1][lap - 1] + offset)
-        assert charge == noise_decks.CHARGES[node]
+        assert abs(charge) == noise_decks.CHARGES[node]
+        # a tap kick never pulls its tap back across zero
+        assert charge > 0 or node != "out"
     for node in {kick[0] for kick in plan}:
         offsets = [kick[3] for kick in plan if kick[0] == node]
         assert len(set(offsets)) == len(offsets)
@@ -41,6 +43,10 @@ def test_kick_sensitivities_recover_each_gamma_in_both_orders():
     for gammas in (np.linspace(-3e3, 5e3, len(plan)), np.linspace(5e3, -3e3, len(plan))):
         found, shifts = noise_decks.kick_sensitivities(plan, kicked_edges(plan, gammas), plain_edges())
         assert [gamma for *_, gamma in found] == pytest.approx(list(gammas), rel=1e-6)
+        # each offset is taken from the cell's edge as the earlier kicks left it
+        for (node, cell, lap, offset, gamma), kick in zip(found, plan):
+            earlier = sum(g * other[5] for g, other in zip(gammas, plan) if (other[2], other[1]) < (lap, cell))
+            assert offset == pytest.approx(kick[3] - earlier, abs=1e-18)
         # the 128th edge carries every kick's shift
         total = sum(gamma * kick[5] for kick, gamma in zip(plan, gammas))
         assert shifts[TAPS - 1][LAPS - 1] == pytest.approx(total, rel=1e-9)
@@ -71,3 +77,17 @@ def test_node_state_reads_the_swing():
     assert noise_decks.node_state(run, "probe", 0.0, -0.3) == "idle"
     assert noise_decks.node_state(run, "probe", 1.0, -0.3) == "balanced"
     assert noise_decks.node_state(run, "probe", 2.0, -0.3) == "pulse"
+
+
+def test_probe_columns_follow_the_written_names():
+    probes = {"tap5": "v(tap5_p)-v(tap5_n)", "tail_main6": "v(tap5_p)-v(tap5_n)", "vc": "v(vc)"}
+    time = np.array([0.0, 1.0])
+    for order in (("v(tap5_p)-v(tap5_n)", "v(vc)"), ("v(vc)", "v(tap5_p)-v(tap5_n)")):
+        data = {"time": time} | {name: np.array([index, index + 1.0]) for index, name in enumerate(order, start=1)}
+        run = noise_decks.probe_columns(data, probes, "deck")
+        assert list(run["vc"]) == list(data["v(vc)"])
+        assert list(run["tail_main6"]) == list(run["tap5"]) == list(data["v(tap5_p)-v(tap5_n)"])
+    with pytest.raises(noise_decks.ngspice.SimulationError):
+        noise_decks.probe_columns({"time": time, "v(vc)": time}, probes, "deck")
+    with pytest.raises(noise_decks.ngspice.SimulationError):
+        noise_decks.probe_columns({"v(vc)": time, "v(tap5_p)-v(tap5_n)": time}, probes, "deck")
