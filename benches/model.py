@@ -117,22 +117,17 @@ def main():
         figures[f"time_constant_{name}_ns"] = constant * 1e9
     figures["missing_reference_step_mv"] = step * 1e3
     figures["guard_ns"] = guard * 1e9
-    # random jitter estimate, LOCKED gear, against the one-launch line deck nearest the lock
+    # random jitter estimate at the measured lock, LOCKED gear
     beta = figures["loop_gain_beta"]
-    single = [entry for _, _, entry in points[band] if entry["launches"] == 1]
-    if not single:
-        raise ValueError(f"band {band} has no one-launch line deck for the jitter decks")
-    unkicked = min(single, key=lambda entry: abs(entry["vc"] - lock_vc))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    estimated, record = noise_decks.estimate(CORNER, unkicked, parameters.gain(lock_vc, band), beta,
-                                             vtoi_preset("jitter_preset", unkicked["vc"]))
+    estimated, record = noise_decks.estimate(CORNER, band, lock_vc, parameters.gain(lock_vc, band), beta,
+                                             vtoi_preset("jitter_preset", lock_vc))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures |= estimated
     figures["jitter_cpu_minutes"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    figures["jitter_vc_v"] = unkicked["vc"]
     jitter_source = noise_decks.SOURCE.format(corner=CORNER, code=estimated["jitter_worst_code"],
-                                              first=noise_decks.FIRST_CELL, second=noise_decks.SECOND_CELL,
-                                              band=band, vc=unkicked["vc"], deck=unkicked["deck"], beta=beta)
+                                              cells=", ".join(map(str, noise_decks.KICKED_CELLS)),
+                                              laps=noise_decks.KICK_LAPS, band=band, vc=lock_vc, beta=beta)
     figures["line_points"] = sum(deck[3] for deck in decks)
     figures["line_cpu_minutes"] = sum(deck[4] for deck in decks) / 60
     vce, where = ngspice.vce_figures()

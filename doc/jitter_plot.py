@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "build/signoff/modulophase.sim.model/spec/model/tt/jitter.json"
 SOURCES = {"line_thermal": "line, thermal", "line_flicker": "line, flicker", "vc_path": "vc path (vtoi)",
-           "selector": "out_buffer"}
+           "selector": "selector and buffer"}
 CARRIER = 125e6
 
 

@@ -319,9 +319,8 @@ def warm_line(name, vc, band, stepping=MODEL_STEPPING):
 
 def line_deck(name, vc, bands, stepping=MODEL_STEPPING, warm=None):
     """One line deck under stepping (tolerance, ceiling); returns per launch its band, 128th edge against
-    gated_main (s), tap 16 rises, every tap's rises, the deck's name and its launches. With warm (nodes and
-    rises from warm_line) the lap counter's bias is preset and every thermal node starts at its rise, let go
-    at the first launch."""
+    gated_main (s) and tap 16 rises. With warm (nodes and rises from warm_line) the lap counter's bias is
+    preset and every thermal node starts at its rise, let go at the first launch."""
     schedule = Launches(vc, bands)
     if warm is None:
         text = deck(schedule, schedule.time, vtoi_preset(name, vc), *stepping)
@@ -339,8 +338,7 @@ def line_deck(name, vc, bands, stepping=MODEL_STEPPING, warm=None):
             raise ValueError(f"{name}: the launch in band {entry['band']} was refused")
         rises = np.array(entry["edges"][TAPS - 1])
         record = {"band": entry["band"], "vc": vc, "zero": entry["zero"], "tap16": rises, "laps": entry["laps"],
-                  "counts": entry["counts"], "whole": entry["whole"], "edges": entry["edges"], "deck": name,
-                  "launches": len(bands)}
+                  "counts": entry["counts"], "whole": entry["whole"]}
         if entry["laps"] >= LAPS:
             record["edge128"] = measure.lap_edge(entry["zero"], rises)
         else:

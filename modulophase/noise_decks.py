@@ -3,17 +3,17 @@ import re
 import numpy as np
 
 from modulophase import jitter, measure, ngspice
-from modulophase.line_decks import CODE, LAPS, LOG, MODEL_STEPPING, PERIOD, PROBES, TAPS, Launches, deck, examine
+from modulophase.line_decks import LAPS, LOG, MODEL_STEPPING, PERIOD, PROBES, TAPS, Launches, deck, examine
 
-# two ring cells of the same kind, far from the mux cells and from each other, so that a kick's shift has
-# settled five cells on, at the tap where the next kick's shift is read from
-FIRST_CELL, SECOND_CELL = 6, 13
-# taps that read a kick's shift: before the first cell's, between the two, after the second's (next lap)
-BEFORE_TAP, MIDDLE_TAP = 4, 11
-# kicked nodes of each deck: (node, cell)
-KICK_DECKS = {"jitter_kick_mid": (("mid", FIRST_CELL), ("mid", SECOND_CELL)),
-              "jitter_kick_out": (("out", FIRST_CELL), ("out", SECOND_CELL)),
-              "jitter_kick_tail": (("tail_main", FIRST_CELL), ("buffer", SECOND_CELL))}
+# four ring delay cells a lap, four apart, so that a kick's shift has settled three cells on, at the tap before
+# the next kicked cell, where that cell's kick is read from
+KICKED_CELLS = (4, 8, 12, 16)
+# kicks in the first laps alone, so that the decks stop in lap 5, after the last kick's shift is read
+KICK_LAPS = 4
+# the kicked node of each cell, by deck
+KICK_DECKS = {"jitter_kick_mid": ("mid", "mid", "mid", "mid"),
+              "jitter_kick_out": ("out", "out", "out", "out"),
+              "jitter_kick_tail": ("tail_main", "buffer", "tail_main", "buffer")}
 NODES = ("mid", "out", "tail_main", "buffer")
 # kick offsets from the cell's own output rise, in cell delays; at tt the mid nodes' swing runs from about
 # 2 tD before the tap's rise to 1 tD after it, and a kick on an idle node decays with its load's time constant
@@ -21,8 +21,13 @@ NODES = ("mid", "out", "tail_main", "buffer")
 SPANS = {"mid": (-5.0, 1.0), "out": (-4.0, 2.0), "tail_main": (-4.5, 1.0), "buffer": (-4.0, 1.5)}
 # about 50 mV on a mid node (1.5 fC gave 80 mV and 7 ps), well above the two runs' grid difference
 CHARGES = {"mid": 1e-15, "out": 1e-15, "tail_main": 2e-15, "buffer": 2e-15}
-# a tap kicked against its own rise crosses zero again, so the tap kicks all advance their edge
-SIGNS = {"mid": (1, -1), "out": (1, 1), "tail_main": (1, -1), "buffer": (1, -1)}
+# kicks before this offset (tD) delay the edge, later ones advance it, so that the shifts partly cancel; a tap
+# kicked against its own rise near zero crosses zero again
+AGAINST_BEFORE = -1.0
+# the decks run to this many cell delays after the time zero, at the lock's 62.5 ps with a tenth to spare
+DECK_CELLS = 7 + KICK_LAPS * TAPS + 3 + 8
+# the pulse former's delay from the reference edge, before the launch cells
+PULSE_LEAD = 0.2e-9
 KICK_RISE = 3e-12
 # every edge passes each launch cell once
 LAUNCH_CELLS = 6
@@ -37,18 +42,18 @@ PLOT_STRIDE = 20
 LINE_GATES = {"tail": (30, 2 * 20 + 2 * 2), "tail_width": (15, 2 * 8), "select": (4, 20 + 8), "select_mux": (2, 2 * 2)}
 SOURCE = ("estimate from simulated sensitivities and device noise on the schematic at corner {corner} (ngspice has "
           "no periodic noise analysis and its devices are silent in a transient), for the worst selected edge, code"
-          " {code}: impulse sensitivity of the line's edges from charge kicks on ring cells {first} and {second} "
-          "(mid and tap nodes differential, main and output tails) in one-launch line decks read against the "
-          "model's line deck {deck}, band {band} at vc {vc:.4f} V, the nearest the lock; noise from .noise of one "
-          "delay cell with noiseless bias at its switched and balanced points: at the mid and tap nodes the "
-          "equivalent current of every device seen there (the tap's less the amplified mid share), at the tails "
-          "their own transistors' drain noise, so the tails count twice in the switched states and the sum leans "
-          "high; every ring and launch cell taken as the kicked ones; thermal fresh each passage, flicker coherent "
-          "over a cell's passages; the loop at beta {beta:.3f} moves edge e by e/128 of its correction of the 128th"
-          " edge, so each edge keeps its own passages less that share; the vc path is vtoi's devices referred to vc"
-          " (the larger of i_main's and i_skip's) times the line's gain; the selector and buffer share is "
-          "out_buffer's output noise over its edge's slope (the selector's own stages are not in it); the pulse "
-          "former, pump, loop capacitor and feedback path are not in it")
+          " {code}: impulse sensitivity of the line's edges from charge kicks on ring cells {cells} (mid and tap "
+          "nodes differential, main and output tails) in laps 1 to {laps} of one launch into the line after its "
+          "idle settle, band {band} at the lock vc {vc:.4f} V, read against the same deck unkicked; noise from "
+          ".noise of one delay cell with noiseless bias at its switched and balanced points: at the mid and tap "
+          "nodes the equivalent current of every device seen there (the tap's less the amplified mid share), at the"
+          " tails their own transistors' drain noise, so the tails count twice in the switched states and the sum "
+          "leans high; every ring and launch cell taken as the kicked ones; thermal fresh each passage, flicker "
+          "coherent over a cell's passages; the loop at beta {beta:.3f} moves edge e by e/128 of its correction of "
+          "the 128th edge, so each edge keeps its own passages less that share; the vc path is vtoi's devices "
+          "referred to vc (the larger of i_main's and i_skip's) times the line's gain; the selector and buffer "
+          "share is out_buffer's output noise over its edge's slope (the selector's own stages are not in it); the "
+          "pulse former, pump, loop capacitor and feedback path are not in it")
 
 
 def tap_node(cell, side):
@@ -83,39 +88,46 @@ def state_probes(cell):
 
 def extra_probes():
     probes = {}
-    for cell in (FIRST_CELL, SECOND_CELL):
+    for cell in KICKED_CELLS:
         probes |= {f"{node}{cell}": text for node, text in state_probes(cell).items()}
     probes |= {name: f"v({name})" for name in ("tap5_p", "tap5_n", "select_p", "select_n")}
     return probes
 
 
 def kick_plan(name, unkicked, delay):
-    """Kicks of a deck: (node, cell, lap, offset, instant, charge); the first cell in every lap, the second in
-    laps 1 to 7, since its shift is read at the next lap's tap 4. The two cells' kicks take opposite signs
-    where they can, so that their shifts mostly cancel and the kicked line keeps close to the unkicked one's
-    timing."""
-    nodes = KICK_DECKS[name]
-    laps = {FIRST_CELL: range(1, LAPS + 1), SECOND_CELL: range(1, LAPS)}
-    offsets = {}
-    if nodes[0][0] == nodes[1][0]:
-        low, high = SPANS[nodes[0][0]]
-        grid = np.linspace(low, high, 2 * LAPS - 1)
-        offsets[FIRST_CELL], offsets[SECOND_CELL] = grid[0::2], grid[1::2]
-    else:
-        for node, cell in nodes:
-            offsets[cell] = np.linspace(*SPANS[node], len(laps[cell]))
+    """Kicks of a deck: (node, cell, lap, offset, instant, charge), on each kicked cell in each of the first
+    KICK_LAPS laps; each node's kicks take its span's offsets in turn, early ones against the edge."""
+    nodes = dict(zip(KICKED_CELLS, KICK_DECKS[name]))
+    order = [(lap, cell) for lap in range(1, KICK_LAPS + 1) for cell in KICKED_CELLS]
+    grids = {node: iter(np.linspace(*SPANS[node], sum(nodes[cell] == node for _, cell in order)))
+             for node in set(nodes.values())}
     plan = []
-    for node, cell in nodes:
-        for lap, offset in zip(laps[cell], offsets[cell]):
-            instant = unkicked[cell - 1][lap - 1] + offset * delay
-            plan.append((node, cell, lap, offset * delay, instant, SIGNS[node][cell != FIRST_CELL] * CHARGES[node]))
+    for lap, cell in order:
+        node = nodes[cell]
+        offset = float(next(grids[node]))
+        sign = -1 if offset < AGAINST_BEFORE else 1
+        plan.append((node, cell, lap, offset * delay, unkicked[cell - 1][lap - 1] + offset * delay,
+                     sign * CHARGES[node]))
     return plan
 
 
+def read_taps(cell, lap):
+    """(tap, lap) of the edge before a kicked cell, and of the edge where its kick's shift is read: the tap
+    before the next kicked cell."""
+    after = cell + KICKED_CELLS[1] - KICKED_CELLS[0] - 1
+    return (cell - 1, lap), ((after - 1) % TAPS + 1, lap + (after - 1) // TAPS)
+
+
+def deck_stop(schedule):
+    """The decks' stop: DECK_CELLS cell delays at the lock, with a tenth to spare, after the launch's zero."""
+    return schedule.launches[0]["reference"] + PULSE_LEAD + DECK_CELLS * 1.1 * PERIOD / (LAPS * TAPS)
+
+
 def line_run(name, schedule, preset, kicks=(), stepping=MODEL_STEPPING):
-    """One launch into the idle line with these kicks; returns the launch's entry, the run and its cost."""
+    """One launch into the idle line with these kicks, to lap 5; returns the launch's entry, the run and its
+    cost."""
     extra = extra_probes()
-    text = deck(schedule, schedule.time, preset, *stepping)
+    text = deck(schedule, deck_stop(schedule), preset, *stepping)
     nets = sorted(set(re.findall(r"v\(([\w.]+)\)", " ".join(extra.values()))))
     text += "\n" + "\n".join([f".save {' '.join(nets)}"] +
                              [kick_source(index, *kick[:2], *kick[4:]) for index, kick in enumerate(kicks)]) + "\n"
@@ -129,8 +141,11 @@ def line_run(name, schedule, preset, kicks=(), stepping=MODEL_STEPPING):
     if len(entries) != 1:
         raise ValueError(f"{name}: {len(entries)} accepted launches, not one")
     entry = entries[0]
-    if not entry["whole"]:
-        raise ValueError(f"{name}: taps rose {entry['counts']} times, not {LAPS} each")
+    last = read_taps(KICKED_CELLS[-1], KICK_LAPS)[1]
+    short = [tap for tap, count in enumerate(entry["counts"], start=1)
+             if count < (last[1] if tap <= last[0] else last[1] - 1)]
+    if short:
+        raise ValueError(f"{name}: taps {short} rose {entry['counts']} times, too few for the kicks' reads")
     return entry, run, (points, seconds)
 
 
@@ -157,15 +172,25 @@ def slice_rise(run, entry):
 
 
 def kick_sensitivities(plan, kicked, unkicked):
-    """Gamma (s/C) of each kick, read from the tap before it to the tap where its shift has settled, at its
-    offset from the cell's own edge in the kicked run: the planned offset less the earlier kicks' shift."""
-    shifts = [jitter.edge_shift(kicked[tap], unkicked[tap]) for tap in range(TAPS)]
+    """Gamma (s/C) of each kick, read from the edge before its cell to the edge where its shift has settled, at
+    its offset from the cell's own edge in the kicked run: the planned offset less the earlier kicks' shift.
+    Returns the kicks' (node, cell, lap, offset, Gamma) and each tap's shifts over the laps that both runs have."""
+    if len(kicked) != TAPS or len(unkicked) != TAPS:
+        raise ValueError(f"edges of {len(kicked)} and {len(unkicked)} taps, not {TAPS}")
+    shifts = []
+    for tap in range(TAPS):
+        laps = min(len(kicked[tap]), len(unkicked[tap]))
+        shifts.append(jitter.edge_shift(kicked[tap][:laps], unkicked[tap][:laps]))
+
+    def shift(tap, lap):
+        if lap > shifts[tap - 1].size:
+            raise ValueError(f"tap {tap} has no edge in lap {lap} in both runs")
+        return shifts[tap - 1][lap - 1]
+
     found = []
     for node, cell, lap, offset, instant, charge in plan:
-        if cell == FIRST_CELL:
-            before, after = shifts[BEFORE_TAP - 1][lap - 1], shifts[MIDDLE_TAP - 1][lap - 1]
-        else:
-            before, after = shifts[MIDDLE_TAP - 1][lap - 1], shifts[BEFORE_TAP - 1][lap]
+        (before_tap, before_lap), (after_tap, after_lap) = read_taps(cell, lap)
+        before, after = shift(before_tap, before_lap), shift(after_tap, after_lap)
         found.append((node, cell, lap, offset - before, float(jitter.sensitivity([after], [before], charge)[0])))
     return found, shifts
 
@@ -314,39 +339,33 @@ def slope_at(run, instant, probe="slice", span=5e-12):
     return float((np.interp(instant + span, time, signal) - np.interp(instant - span, time, signal)) / (2 * span))
 
 
-def estimate(corner, unkicked_deck, gain, beta, preset, stepping=MODEL_STEPPING):
-    """The random jitter estimate of the worst selected edge; returns figures (ps and counts) and a record
-    with each source's density at that edge for the plot.
-
-    unkicked_deck is a line deck of the model's own at one band and vc (line_deck's record of its launch),
-    whose edges the kicked decks are read against; preset is vtoi's nets at its vc."""
-    band, vc, zero = unkicked_deck["band"], unkicked_deck["vc"], unkicked_deck["zero"]
-    if not unkicked_deck["whole"]:
-        raise ValueError(f"the unkicked deck at {vc:.4f} V is not whole: taps rose {unkicked_deck['counts']} times")
+def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
+    """The random jitter estimate of the worst selected edge at this band and vc; returns figures (ps and
+    counts) and a record with each source's density at that edge for the plot."""
     schedule = Launches(vc, [band])
-    unkicked = [np.asarray(edges, dtype=float) for edges in unkicked_deck["edges"]]
-    delay = (unkicked[TAPS - 1][LAPS - 1] - zero) / (LAPS * TAPS)
-    idle_time = zero - IDLE_READ
+    plain, plain_run, _ = line_run("jitter_plain", schedule, preset, stepping=stepping)
+    unkicked = [np.asarray(edges, dtype=float) for edges in plain["edges"]]
+    delay = plain["delay"]
+    idle_time = plain["zero"] - IDLE_READ
     samples = {node: [] for node in NODES}
-    floors, sums, runs = [], [], []
+    floors, sums = [], []
     for name in KICK_DECKS:
         plan = kick_plan(name, unkicked, delay)
         kicked, run, _ = line_run(name, schedule, preset, plan, stepping)
-        runs.append((kicked, run))
         found, shifts = kick_sensitivities(plan, [np.asarray(edges, dtype=float) for edges in kicked["edges"]],
                                            unkicked)
-        floors.append(abs(shifts[BEFORE_TAP - 1][0]))
+        first, last = read_taps(KICKED_CELLS[0], 1)[0], read_taps(KICKED_CELLS[-1], KICK_LAPS)[1]
+        floor = shifts[first[0] - 1][first[1] - 1]
+        floors.append(abs(floor))
         increments = sum(gamma * kick[5] for kick, (_, _, _, _, gamma) in zip(plan, found))
-        sums.append(abs(shifts[TAPS - 1][LAPS - 1] - shifts[BEFORE_TAP - 1][0] - increments))
+        sums.append(abs(shifts[last[0] - 1][last[1] - 1] - floor - increments))
         # a kick's own run is untouched until the kick's instant
         for (node, cell, lap, offset, gamma), kick in zip(found, plan):
             probe = f"{node}{cell}"
             idle = float(np.interp(idle_time, run["time"], run[probe]))
             samples[node].append((offset, gamma, node_state(run, probe, kick[4], idle)))
-    # levels before the first kick
-    kicked, run = runs[0]
-    slice_edge = slice_rise(run, kicked)
-    level = {net: float(np.interp(idle_time, run["time"], run[net]))
+    slice_edge = slice_rise(plain_run, plain)
+    level = {net: float(np.interp(idle_time, plain_run["time"], plain_run[net]))
              for net in ("tap5_p", "tap5_n", "select_p", "select_n")}
 
     # device noise at the cell's bias points
@@ -379,7 +398,7 @@ def estimate(corner, unkicked_deck, gain, beta, preset, stepping=MODEL_STEPPING)
 
     # out_buffer on the slice's edge
     voltage = buffer_noise("jitter_buffer", (level["select_p"] + level["select_n"]) / 2)
-    slope = slope_at(run, slice_edge)
+    slope = slope_at(plain_run, slice_edge)
     edge = jitter.crossing_variance(voltage, slope)
 
     variances, densities, frequencies = jitter.selected_edges(

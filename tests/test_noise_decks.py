@@ -27,15 +27,23 @@ def kicked_edges(plan, gammas):
 def test_kick_plan_places_each_kick_at_its_cells_edge(name):
     plain = plain_edges()
     plan = noise_decks.kick_plan(name, plain, DELAY)
-    assert len(plan) == 2 * LAPS - 1
+    assert len(plan) == noise_decks.KICK_LAPS * len(noise_decks.KICKED_CELLS)
     for node, cell, lap, offset, instant, charge in plan:
         assert instant == pytest.approx(plain[cell - 1][lap - 1] + offset)
         assert abs(charge) == noise_decks.CHARGES[node]
-        # a tap kick never pulls its tap back across zero
-        assert charge > 0 or node != "out"
+        # only a kick well before the edge delays it, so no tap is pulled back across zero
+        assert (charge < 0) == (offset < noise_decks.AGAINST_BEFORE * DELAY)
     for node in {kick[0] for kick in plan}:
         offsets = [kick[3] for kick in plan if kick[0] == node]
         assert len(set(offsets)) == len(offsets)
+        low, high = noise_decks.SPANS[node]
+        assert min(offsets) == pytest.approx(low * DELAY) and max(offsets) == pytest.approx(high * DELAY)
+
+
+def test_read_taps_stay_between_kicked_cells():
+    assert noise_decks.read_taps(4, 1) == ((3, 1), (7, 1))
+    assert noise_decks.read_taps(8, 2) == ((7, 2), (11, 2))
+    assert noise_decks.read_taps(16, 4) == ((15, 4), (3, 5))
 
 
 def test_kick_sensitivities_recover_each_gamma_in_both_orders():
@@ -47,17 +55,26 @@ def test_kick_sensitivities_recover_each_gamma_in_both_orders():
         for (node, cell, lap, offset, gamma), kick in zip(found, plan):
             earlier = sum(g * other[5] for g, other in zip(gammas, plan) if (other[2], other[1]) < (lap, cell))
             assert offset == pytest.approx(kick[3] - earlier, abs=1e-18)
-        # the 128th edge carries every kick's shift
+        # the last read carries every kick's shift
         total = sum(gamma * kick[5] for kick, gamma in zip(plan, gammas))
-        assert shifts[TAPS - 1][LAPS - 1] == pytest.approx(total, rel=1e-9)
+        tap, lap = noise_decks.read_taps(noise_decks.KICKED_CELLS[-1], noise_decks.KICK_LAPS)[1]
+        assert shifts[tap - 1][lap - 1] == pytest.approx(total, rel=1e-9)
 
 
-def test_kick_sensitivities_refuse_a_missing_edge():
+def test_kick_sensitivities_refuse_a_missing_or_garbled_edge():
     plan = noise_decks.kick_plan("jitter_kick_out", plain_edges(), DELAY)
     kicked = kicked_edges(plan, np.ones(len(plan)))
-    kicked[3] = kicked[3][:-1]
+    # the last kick is read at tap 3 in lap 5
+    short = [edges.copy() for edges in kicked]
+    short[2] = short[2][:noise_decks.KICK_LAPS]
     with pytest.raises(ValueError):
-        noise_decks.kick_sensitivities(plan, kicked, plain_edges())
+        noise_decks.kick_sensitivities(plan, short, plain_edges())
+    garbled = [edges.copy() for edges in kicked]
+    garbled[6][0] = np.nan
+    with pytest.raises(ValueError):
+        noise_decks.kick_sensitivities(plan, garbled, plain_edges())
+    with pytest.raises(ValueError):
+        noise_decks.kick_sensitivities(plan, kicked[:-1], plain_edges())
 
 
 def test_kick_sources_inject_into_the_named_node():
