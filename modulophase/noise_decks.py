@@ -26,6 +26,8 @@ CHARGES = {"mid": 1e-15, "out": 1e-15, "tail_main": 2e-15, "buffer": 2e-15}
 AGAINST_BEFORE = -1.0
 # the decks run to this many cell delays after the time zero, at the lock's 62.5 ps with a tenth to spare
 DECK_CELLS = 7 + KICK_LAPS * TAPS + 3 + 8
+# cells past the last kick's read where its shift is read again, to check that it had settled
+SETTLE_CHECK = 4
 # the pulse former's delay from the reference edge, before the launch cells
 PULSE_LEAD = 0.2e-9
 KICK_RISE = 3e-12
@@ -143,7 +145,7 @@ def line_run(name, schedule, preset, kicks=(), stepping=MODEL_STEPPING):
     entry = entries[0]
     last = read_taps(KICKED_CELLS[-1], KICK_LAPS)[1]
     short = [tap for tap, count in enumerate(entry["counts"], start=1)
-             if count < (last[1] if tap <= last[0] else last[1] - 1)]
+             if count < (last[1] if tap <= last[0] + SETTLE_CHECK else last[1] - 1)]
     if short:
         raise ValueError(f"{name}: taps {short} rose {entry['counts']} times, too few for the kicks' reads")
     return entry, run, (points, seconds)
@@ -348,17 +350,16 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
     delay = plain["delay"]
     idle_time = plain["zero"] - IDLE_READ
     samples = {node: [] for node in NODES}
-    floors, sums = [], []
+    floors, settles = [], []
     for name in KICK_DECKS:
         plan = kick_plan(name, unkicked, delay)
         kicked, run, _ = line_run(name, schedule, preset, plan, stepping)
         found, shifts = kick_sensitivities(plan, [np.asarray(edges, dtype=float) for edges in kicked["edges"]],
                                            unkicked)
+        # the grid's own difference before any kick, and the last kick's shift moving on after its read
         first, last = read_taps(KICKED_CELLS[0], 1)[0], read_taps(KICKED_CELLS[-1], KICK_LAPS)[1]
-        floor = shifts[first[0] - 1][first[1] - 1]
-        floors.append(abs(floor))
-        increments = sum(gamma * kick[5] for kick, (_, _, _, _, gamma) in zip(plan, found))
-        sums.append(abs(shifts[last[0] - 1][last[1] - 1] - floor - increments))
+        floors.append(abs(shifts[first[0] - 1][first[1] - 1]))
+        settles.append(abs(shifts[last[0] + SETTLE_CHECK - 1][last[1] - 1] - shifts[last[0] - 1][last[1] - 1]))
         # a kick's own run is untouched until the kick's instant
         for (node, cell, lap, offset, gamma), kick in zip(found, plan):
             probe = f"{node}{cell}"
@@ -414,7 +415,7 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
         "jitter_kicks": sum(len(found) for found in samples.values()),
         "jitter_cell_delay_ps": delay * 1e12,
         "jitter_kick_floor_ps": max(floors) * 1e12,
-        "jitter_kick_sum_error_ps": max(sums) * 1e12,
+        "jitter_kick_settle_ps": max(settles) * 1e12,
         "jitter_vc_open_loop_main_ps": np.sqrt(jitter.band_variance(grid, paths["main"])) * 1e12,
         "jitter_vc_open_loop_skip_ps": np.sqrt(jitter.band_variance(grid, paths["skip"])) * 1e12,
         "jitter_passage_thermal_fs": np.sqrt(per_passage) * 1e15,
