@@ -40,7 +40,7 @@ def plot(record_path, output, label):
     axes.set_ylim(phase_noise(total).max() - 60, phase_noise(total).max() + 10)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at 125 MHz (dBc/Hz)")
-    axes.set_title(f"Phase noise of code {code}, the worst selected edge, by source; {label}", fontsize=7)
+    axes.set_title(f"Phase noise of code {code}, the worst selected edge, by source\n{label}", fontsize=7)
     axes.legend(fontsize=7)
     axes.grid(True, which="major", linewidth=0.3)
     figure.tight_layout()
