@@ -165,12 +165,14 @@ def probe_columns(data, probes, name):
     return found | {"time": data["time"]}
 
 
-def slice_rise(run, entry):
-    rises = measure.crossings(run["time"], run["slice"], 0.0, +1)
-    rises = rises[rises > entry["zero"]]
-    if not rises.size:
-        raise ValueError("the slice output never rose after the launch")
-    return float(rises[0])
+def slice_edge(run, entry):
+    """The slice's first edge after the launch's zero, either way: out_buffer's edge, for its slope. At ff the
+    selector comes up set, so the launch's selected edge does not show and the clear's fall is the first."""
+    edges = np.concatenate([measure.crossings(run["time"], run["slice"], 0.0, sign) for sign in (+1, -1)])
+    edges = edges[edges > entry["zero"]]
+    if not edges.size:
+        raise ValueError("the slice output never crossed zero after the launch")
+    return float(edges.min())
 
 
 def kick_sensitivities(plan, kicked, unkicked):
@@ -365,7 +367,7 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
             probe = f"{node}{cell}"
             idle = float(np.interp(idle_time, run["time"], run[probe]))
             samples[node].append((offset, gamma, node_state(run, probe, kick[4], idle)))
-    slice_edge = slice_rise(plain_run, plain)
+    edge_time = slice_edge(plain_run, plain)
     level = {net: float(np.interp(idle_time, plain_run["time"], plain_run[net]))
              for net in ("tap5_p", "tap5_n", "select_p", "select_n")}
 
@@ -399,7 +401,7 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
 
     # out_buffer on the slice's edge
     voltage = buffer_noise("jitter_buffer", (level["select_p"] + level["select_n"]) / 2)
-    slope = slope_at(plain_run, slice_edge)
+    slope = slope_at(plain_run, edge_time)
     edge = jitter.crossing_variance(voltage, slope)
 
     variances, densities, frequencies = jitter.selected_edges(
@@ -420,7 +422,7 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
         "jitter_vc_open_loop_skip_ps": np.sqrt(jitter.band_variance(grid, paths["skip"])) * 1e12,
         "jitter_passage_thermal_fs": np.sqrt(per_passage) * 1e15,
         "jitter_buffer_edge_fs": np.sqrt(edge) * 1e15,
-        "jitter_slice_slope_v_per_ns": slope * 1e-9,
+        "jitter_slice_slope_v_per_ns": abs(slope) * 1e-9,
     }
     for node in nodes:
         figures[f"jitter_gamma_{node.name}_peak"] = float(np.max(np.abs(node.gamma)))

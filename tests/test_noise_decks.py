@@ -108,3 +108,13 @@ def test_probe_columns_follow_the_written_names():
         noise_decks.probe_columns({"time": time, "v(vc)": time}, probes, "deck")
     with pytest.raises(noise_decks.ngspice.SimulationError):
         noise_decks.probe_columns({"v(vc)": time, "v(tap5_p)-v(tap5_n)": time}, probes, "deck")
+
+
+def test_slice_edge_takes_the_first_crossing_either_way():
+    time = np.linspace(0.0, 10e-9, 1001)
+    falling = {"time": time, "slice": np.where(time < 6e-9, 0.3, -0.3)}
+    rising = {"time": time, "slice": np.where(time < 7e-9, -0.3, 0.3)}
+    assert noise_decks.slice_edge(falling, {"zero": 2e-9}) == pytest.approx(6e-9, abs=2e-11)
+    assert noise_decks.slice_edge(rising, {"zero": 2e-9}) == pytest.approx(7e-9, abs=2e-11)
+    with pytest.raises(ValueError):
+        noise_decks.slice_edge(falling, {"zero": 8e-9})
