@@ -211,3 +211,38 @@ alternation of the settled loop).
      - 0.59, 1.11, 0.44 ps
 
 Both rows are schematic, from CI's run of 6c64d20.
+
+Random jitter is an estimate, not a simulation of noise: ngspice has no periodic noise analysis and its
+devices are silent in a transient. The model bench kicks small charges into the nodes of four ring cells in
+one-launch line decks at the lock (impulse sensitivity of the edge), takes each node's noise from ``.noise``
+of one delay cell at its switched and balanced bias points, vtoi's noise through the line's gate load and
+out_buffer's output noise over its edge's slope, and combines them through the loop's transfer over 10 kHz to
+62.5 MHz (``modulophase/jitter.py``, ``modulophase/noise_decks.py``). The pulse former, the selector's own
+stages, the pump, the loop capacitor and the feedback path are not in it. The worst selected edge is code 0,
+the 128th edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - tt
+     - ss
+   * - line, thermal
+     - 2.20 ps
+     - 2.22 ps
+   * - vc path through vtoi
+     - 1.34 ps
+     - 0.96 ps
+   * - line, flicker
+     - 0.06 ps
+     - 0.07 ps
+   * - selector and buffer (out_buffer alone)
+     - 0.10 ps
+     - 0.16 ps
+   * - all, rms
+     - 2.57 ps
+     - 2.42 ps
+
+Model bench estimates on the schematic (signoff sim of c9733c8), against at most 1.5 ps; the line's thermal
+noise, 185 to 190 fs a cell passage over 134 passages, fills it alone (pending ``jitter``). ``doc/jitter.png``
+is the phase noise by source at tt, drawn by ``doc/jitter_plot.py``.
