@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/modulophase.toml
 CORNER ?= tt
 
-.PHONY: setup loop test unit signoff plots line-sweep crossings settle cycles
+.PHONY: setup loop test unit signoff plots line-sweep crossings settle cycles memory
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -36,3 +36,7 @@ settle: setup
 # twelve periods of the whole transistor deck from lock with two steps, at one corner
 cycles: setup
 	signoff sim $(CONFIG) cycles --corner $(CORNER)
+
+# the line's memory of the prior error on launches one period apart, at one CORNER's lock, outside CI
+memory: setup
+	signoff sim signoff/memory.toml memory --corner $(CORNER)

@@ -56,6 +56,12 @@ GAIN_GUESS = 8e-9
 # widest vc span of the two points that bracket the response; the model interpolates straight between them
 LOCK_SPAN = 0.04
 NEAR_LOCK_DECKS = 4
+# memory decks: the spacing of launches one period apart steps once each way and holds for two launches, so
+# that each launch's prior error (the 128th edge of the launch before against its own time zero) changes while
+# vc stays put, and the second launch at each spacing tells a lasting term from a passing one
+MEMORY_STEP = 40e-12
+MEMORY_SPACINGS = (PERIOD, PERIOD, PERIOD + MEMORY_STEP, PERIOD + MEMORY_STEP, PERIOD - MEMORY_STEP,
+                   PERIOD - MEMORY_STEP)
 
 
 def vtoi_preset(name, vc):
@@ -317,11 +323,10 @@ def warm_line(name, vc, band, stepping=MODEL_STEPPING):
     return nodes, rises
 
 
-def line_deck(name, vc, bands, stepping=MODEL_STEPPING, warm=None):
-    """One line deck under stepping (tolerance, ceiling); returns per launch its band, 128th edge against
-    gated_main (s) and tap 16 rises. With warm (nodes and rises from warm_line) the lap counter's bias is
-    preset and every thermal node starts at its rise, let go at the first launch."""
-    schedule = Launches(vc, bands)
+def launched(name, schedule, stepping=MODEL_STEPPING, warm=None):
+    """Run a schedule's deck under stepping, from a warm start with warm (nodes and rises from warm_line); returns
+    the waveforms by probe, the time points and the CPU seconds."""
+    vc = schedule.vc
     if warm is None:
         text = deck(schedule, schedule.time, vtoi_preset(name, vc), *stepping)
     else:
@@ -331,6 +336,15 @@ def line_deck(name, vc, bands, stepping=MODEL_STEPPING, warm=None):
     points, seconds = ngspice.statistics(name)
     run = dict(zip(PROBES, [data[key] for key in data if key != "time"]))
     run["time"] = data["time"]
+    return run, points, seconds
+
+
+def line_deck(name, vc, bands, stepping=MODEL_STEPPING, warm=None):
+    """One line deck under stepping (tolerance, ceiling); returns per launch its band, 128th edge against
+    gated_main (s) and tap 16 rises. With warm (nodes and rises from warm_line) the lap counter's bias is
+    preset and every thermal node starts at its rise, let go at the first launch."""
+    schedule = Launches(vc, bands)
+    run, points, seconds = launched(name, schedule, stepping, warm)
     LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} CPU minutes")
     found = []
     for entry in examine(run, schedule):
@@ -384,3 +398,45 @@ def near_lock(band, points, low, high, stepping=MODEL_STEPPING, warm=None):
         points[band].append((vc, found[0]["edge128"], found[0]))
     raise ValueError(f"band {band}: no two points within {LOCK_SPAN * 1e3:.0f} mV bracket 128 tD from "
                      f"{low * 1e9:.4f} to {high * 1e9:.4f} ns after {NEAR_LOCK_DECKS} decks")
+
+
+class Spaced(Launches):
+    """Launches one period apart at one band and vc: the first into the empty line, each later one its spacing
+    after the one before."""
+
+    def __init__(self, vc, band, spacings, settle=LINE_SETTLE):
+        super().__init__(vc, [band], settle)
+        if not len(spacings):
+            raise ValueError("a spaced deck needs one or more spacings")
+        for spacing in spacings:
+            if not ACCEPT_SPACING < spacing < 2 * PERIOD:
+                raise ValueError(f"a spacing of {spacing * 1e9:.4f} ns would be refused or leave the line empty")
+            end = self.launch("running", spacing)
+        self.finish(end)
+
+
+def spaced_deck(name, vc, band, spacings, stepping=MODEL_STEPPING, warm=None):
+    """One deck of launches one period apart (Spaced); returns per launch its reference edge, time zero, 128th
+    edge against its time zero and tap 16 pulse widths lap by lap (s), then the time points and CPU seconds. Every launch must be accepted
+    and make every lap at tap 16."""
+    schedule = Spaced(vc, band, spacings)
+    run, points, seconds = launched(name, schedule, stepping, warm)
+    LOG.append(f"{name}: vc {vc:.4f} V, band {band}, {len(schedule.launches)} launches, {points} points, "
+               f"{seconds / 60:.2f} CPU minutes")
+    return spaced_records(name, run, schedule), points, seconds
+
+
+def spaced_records(name, run, schedule):
+    """spaced_deck's records of each launch from a run's waveforms."""
+    found = []
+    for index, entry in enumerate(examine(run, schedule)):
+        if not entry["accepted"]:
+            raise ValueError(f"{name}: launch {index} at {entry['reference'] * 1e9:.3f} ns was refused")
+        if entry["laps"] != LAPS:
+            raise ValueError(f"{name}: launch {index} made {entry['laps']} laps at tap 16, not {LAPS}")
+        edge = measure.lap_edge(entry["zero"], entry["edges"][TAPS - 1])
+        widths = [width for tap, _, width in entry["widths"] if tap == TAP_NAMES[-1]]
+        found.append({"reference": entry["reference"], "zero": entry["zero"], "edge128": edge,
+                      "whole": entry["whole"], "tap16_widths": widths})
+        LOG.append(f"{name}: launch {index}: time zero {entry['zero'] * 1e9:.4f} ns, 128 tD {edge * 1e9:.4f} ns")
+    return found

@@ -859,3 +859,50 @@ def inside_curve(delays, curve_delays):
     if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(curve_delays))):
         raise ValueError("a delay is not a finite number")
     return bool(np.all(delays > curve_delays.min()) and np.all(delays < curve_delays.max()))
+
+
+def prior_errors(zeros, edges128):
+    """Each launch's prior error: the 128th edge of the launch before it less its own time zero, positive when
+    that edge comes late, paired by pair_edges. zeros are the launches' time zeros and edges128 their 128th edges
+    against them (s). Returns the index of each paired launch and its prior error; the first launch has none."""
+    zeros, edges128 = _vectors(zeros, edges128)
+    if np.any(edges128 <= 0):
+        raise ValueError("a 128th edge must come after its own launch")
+    paired, errors = pair_edges(zeros, zeros + edges128)
+    indices = np.searchsorted(zeros, paired)
+    if np.any(zeros[indices] != paired):
+        raise ValueError("a paired reference is not a launch's time zero")
+    return indices, errors
+
+
+def memory_fit(priors, delays, earlier=None, carried=None, least_spread=10e-12):
+    """Least-squares fit of each launch's 128 tD against its prior error e_k (paired as prior_errors):
+        128 tD_k = D0 + m e_k  (+ m2 e_k-1 with earlier, the prior error of the launch before)
+                               (+ c (128 tD_k-1 - D0) with carried, the 128 tD of the launch before)
+    so D0 is 128 tD with the last 128th edge on the launch, where it has settled. Returns D0, m, m2 and c (None
+    where not fitted), the residuals and their root mean square and largest magnitude (s). Each term must
+    spread by least_spread."""
+    given = [term for term in (earlier, carried) if term is not None]
+    found = _vectors(priors, delays, *given)
+    priors, delays = found[0], found[1]
+    terms = [np.ones(priors.size), priors] + found[2:]
+    if priors.size < len(terms) + 1:
+        raise ValueError(f"{priors.size} launches fit {len(terms)} terms with none to spare")
+    for term in terms[1:]:
+        if np.ptp(term) < least_spread:
+            raise ValueError(f"a term spreads by {np.ptp(term) * 1e12:.2f} ps, under {least_spread * 1e12:.1f} ps")
+    basis = np.column_stack(terms)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, delays, rcond=None)
+    if rank < len(terms):
+        raise ValueError("the terms are not independent")
+    residuals = delays - basis @ coefficients
+    named = dict(zip(["constant", "memory"] + (["second"] if earlier is not None else [])
+                     + (["carry"] if carried is not None else []), coefficients))
+    carry = named.get("carry")
+    if carry is not None and not abs(1 - carry) > 1e-9:
+        raise ValueError("a carry of 1 leaves no settled 128 tD")
+    delay0 = named["constant"] / (1 - carry) if carry is not None else named["constant"]
+    return {"delay0": float(delay0), "memory": float(named["memory"]),
+            "second": None if earlier is None else float(named["second"]),
+            "carry": None if carry is None else float(carry), "residuals": residuals,
+            "rms": float(np.sqrt(np.mean(residuals ** 2))), "worst": float(np.max(np.abs(residuals)))}

@@ -17,7 +17,7 @@ SCALARS = (
     "preset_level", "search_level", "preset_time_constant", "missing_reference_step", "guard_time",
 )
 GEARS = ("locked", "acquire")
-SIGNED = ("static_offset",)
+SIGNED = ("static_offset", "memory")
 POSITIVE = ("period", "icp_up", "icp_down", "capacitance", "window", "preset_time_constant", "guard_time")
 
 
@@ -36,6 +36,8 @@ def _number(mapping, name):
         raise ValueError(f"parameter {name} must not be negative")
     if name == "gear_ratio" and value < 1:
         raise ValueError("parameter gear_ratio must be 1 or more")
+    if name == "memory" and not -1 < value < 1:
+        raise ValueError("parameter memory must lie between -1 and 1")
     return value
 
 
@@ -208,6 +210,9 @@ class Parameters:
     controller's gear output is high (a typed parameter set gives it; a measured table carries its own).
     guard_time is the UP pulse length at which the PFD's up guard trips (pump bench, missing reference);
     a set built without it serves the formulas but not the Loop.
+    memory is the line's memory of the prior error m: a launch's 128 tD is the band's curve at vc plus m times
+    the 128th edge of the launch before against this launch's reference edge (positive late), as line decks of
+    launches one period apart measure it; 0 leaves the line a curve of vc alone.
     """
 
     period: float
@@ -226,13 +231,14 @@ class Parameters:
     gear_ratio: float = None
     charge: ChargeTable = None
     source: str = ""
+    memory: float = 0.0
 
     @classmethod
     def from_mapping(cls, mapping):
         """Parameters from a plain mapping (as in tests/cases/model_*.json); ValueError on a bad entry."""
         if not isinstance(mapping, dict):
             raise ValueError("parameters must be a mapping")
-        unknown = set(mapping) - set(SCALARS) - {"bands", "source", "gear_ratio", "charge"}
+        unknown = set(mapping) - set(SCALARS) - {"bands", "source", "gear_ratio", "charge", "memory"}
         if unknown:
             raise ValueError(f"unknown parameters {sorted(unknown)}")
         values = {name: _number(mapping, name) for name in SCALARS}
@@ -250,6 +256,8 @@ class Parameters:
             values["charge"] = ChargeTable.from_mapping(mapping["charge"])
         else:
             values["gear_ratio"] = _number(mapping, "gear_ratio")
+        if "memory" in mapping:
+            values["memory"] = _number(mapping, "memory")
         curves = tuple(Curve.from_mapping(band, index) for index, band in enumerate(bands))
         return cls(bands=curves, source=source, **values)
 
@@ -262,11 +270,17 @@ class Parameters:
             mapping["charge"] = self.charge.to_mapping()
         if self.source:
             mapping["source"] = self.source
+        if self.memory:
+            mapping["memory"] = self.memory
         return mapping
 
-    def delay(self, vc, band):
-        """128 tD (s)."""
-        return self.bands[band].at(vc)
+    def delay(self, vc, band, prior=0.0):
+        """128 tD (s) of a launch whose prior error (the 128th edge before it against its reference) is prior."""
+        return self.bands[band].at(vc) + self.memory * prior
+
+    def steady_error(self, vc, band, period):
+        """The error that launches period apart settle to at a held vc: e = 128 tD(vc, band, e) - period."""
+        return (self.bands[band].at(vc) - period) / (1 - self.memory)
 
     def gain(self, vc, band):
         """K = d(128 tD)/d(vc) (s/V)."""
@@ -347,11 +361,13 @@ class Loop:
     rises again; guard_trips counts these trips. The detector pairs the nearest edges within half a period.
     A launch made with vc under dies_below (None: every launch lives) arms the PFD and dies in the line,
     so its 128th edge never comes.
-    After each period, error is 128 tD(vc, band) - T for the launch just made, paired_error the pair the
+    A launch's 128 tD takes the line's memory times the pair the detector saw in its period; the first
+    period's launch takes prior_error when it has no pair, and any other launch without a pair takes none.
+    After each period, error is 128 tD - T for the launch just made, paired_error the pair the
     detector saw in the period (nan if none).
     """
 
-    def __init__(self, parameters, vc=0.0, band=0, pump_sign=1, dies_below=None):
+    def __init__(self, parameters, vc=0.0, band=0, pump_sign=1, dies_below=None, prior_error=math.nan):
         if parameters.guard_time is None:
             raise ValueError("the loop needs the measured up guard time (guard_time)")
         self.parameters = parameters
@@ -378,6 +394,7 @@ class Loop:
         self.gear = False
         self.first = None
         self.paired_error = math.nan
+        self.prior_error = float(prior_error)
         self.error = parameters.delay(self.vc, self.band) - parameters.period
 
     def period(self, band, preset, search, cp_en, line_reset, reference=True, feedback=True, phase_step=0.0,
@@ -429,8 +446,10 @@ class Loop:
             level = parameters.preset_level if preset else parameters.search_level
             self.vc = level + (self.vc - level) * math.exp(-period / parameters.preset_time_constant)
         self.vc = min(max(self.vc, 0.0), SUPPLY)
+        prior = self.paired_error if math.isfinite(self.paired_error) else (
+            self.prior_error if self.index == 0 and math.isfinite(self.prior_error) else 0.0)
         if reference and not line_reset and reference_time >= self.busy_until:
-            delay = parameters.delay(self.vc, self.band)
+            delay = parameters.delay(self.vc, self.band, prior)
             if self.dies_below is None or self.vc >= self.dies_below:
                 self.edges.append(reference_time + delay)
             self.busy_until = reference_time + delay * CLEAR_TAPS / TAPS
@@ -440,7 +459,7 @@ class Loop:
                     self.armed = True
                 else:
                     self.arms.append(arm)
-        self.error = parameters.delay(self.vc, self.band) - period
+        self.error = parameters.delay(self.vc, self.band, prior) - period
         self.window_end = end
         self.index += 1
         return flags
@@ -826,12 +845,18 @@ def chosen_band(parameters):
 LOCK_POINT_PASSES = 3
 
 
+def _settling_at(parameters, error):
+    """The curve's 128 tD at which launches one period apart settle to error, with the line's memory."""
+    return parameters.period + error - parameters.memory * error
+
+
 def lock_point(parameters, band, gear=False):
-    """vc at which 128 tD - T equals the pump's zero in band (the zero at that vc, for a measured table)."""
+    """vc at which launches one period apart settle with 128 tD - T at the pump's zero in band (the zero at that
+    vc, for a measured table)."""
     curve = parameters.bands[band]
-    vc = curve.solve(parameters.period + parameters.pump_zero(parameters.search_level, gear))
+    vc = curve.solve(_settling_at(parameters, parameters.pump_zero(parameters.search_level, gear)))
     for _ in range(LOCK_POINT_PASSES if parameters.charge is not None else 0):
-        vc = None if vc is None else curve.solve(parameters.period + parameters.pump_zero(vc, gear))
+        vc = None if vc is None else curve.solve(_settling_at(parameters, parameters.pump_zero(vc, gear)))
     if vc is None:
         raise ValueError(f"band {band} does not reach the lock point")
     return vc
@@ -876,18 +901,19 @@ def step_response(parameters, step, periods, band=None, kind="delay", gear=False
 
     kind "delay": the line starts step off its lock point (vc moved as the loop bench's preset error),
     so errors[0] = static_offset + step. kind "phase": the reference phase steps by step in period 0.
+    With the line's memory the start is where launches one period apart settle, so errors[0] is the same.
     """
     band = chosen_band(parameters) if band is None else band
     if band is None:
         raise ValueError("no band fits")
-    target = parameters.period + parameters.pump_zero(lock_point(parameters, band, gear), gear) + (
-        step if kind == "delay" else 0.0)
+    zero, shift = parameters.pump_zero(lock_point(parameters, band, gear), gear), step if kind == "delay" else 0.0
+    start = zero + shift
     if kind not in ("delay", "phase"):
         raise ValueError("kind is delay or phase")
-    vc = parameters.bands[band].solve(target)
+    vc = parameters.bands[band].solve(parameters.period + zero + shift - parameters.memory * start)
     if vc is None:
         raise ValueError("the step leaves the band")
-    loop = Loop(parameters, vc=vc, band=band)
+    loop = Loop(parameters, vc=vc, band=band, prior_error=start)
     loop.cp_en = True
     loop.period(band, False, False, True, False, gear=gear)
     errors = []
@@ -901,9 +927,10 @@ def step_response(parameters, step, periods, band=None, kind="delay", gear=False
 def period_step(parameters, band, step, periods, vc=None, gear=False):
     """Error of the 128th edge (s) over periods after the reference period steps from T to T + step, from vc
     (the lock point when None) with the pump on:
-        e_k = 128 tD(vc_k, band) - (T + step)
+        e_k = 128 tD(vc_k, band) + m e_k-1 - (T + step)
         vc_k+1 = vc_k + Q(e_k) / C
-    where Q is the PFD pair's net charge (pump_charge at vc_k, in the acquisition gear with gear). From the
+    where Q is the PFD pair's net charge (pump_charge at vc_k, in the acquisition gear with gear) and m the
+    line's memory; e_-1 is the error that launches T apart settle to at the start vc (steady_error). From the
     lock point e_0 = the pump's zero - step."""
     band = _band(band)
     if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
@@ -914,8 +941,9 @@ def period_step(parameters, band, step, periods, vc=None, gear=False):
     if not math.isfinite(vc) or not 0 <= vc <= SUPPLY:
         raise ValueError("the start vc must lie between the rails")
     errors = []
+    error = parameters.steady_error(vc, band, parameters.period)
     for _ in range(periods):
-        error = parameters.delay(vc, band) - (parameters.period + step)
+        error = parameters.delay(vc, band, error) - (parameters.period + step)
         errors.append(error)
         vc = min(max(vc + parameters.pump_charge(error, gear, vc) / parameters.capacitance, 0.0), SUPPLY)
     return np.asarray(errors)
@@ -923,7 +951,7 @@ def period_step(parameters, band, step, periods, vc=None, gear=False):
 
 def period_steps(parameters, band, steps, vc=None, gear=False):
     """period_step with the reference period of period k at T + steps[k], from vc (the lock point when
-    None); a constant list gives period_step's errors."""
+    None); a constant list gives period_step's errors, the line's memory included."""
     band = _band(band)
     steps = np.asarray(steps, dtype=float)
     if steps.ndim != 1 or steps.size < 1:
@@ -934,8 +962,9 @@ def period_steps(parameters, band, steps, vc=None, gear=False):
     if not math.isfinite(vc) or not 0 <= vc <= SUPPLY:
         raise ValueError("the start vc must lie between the rails")
     errors = []
+    error = parameters.steady_error(vc, band, parameters.period)
     for step in steps:
-        error = parameters.delay(vc, band) - (parameters.period + step)
+        error = parameters.delay(vc, band, error) - (parameters.period + step)
         errors.append(error)
         vc = min(max(vc + parameters.pump_charge(error, gear) / parameters.capacitance, 0.0), SUPPLY)
     return np.asarray(errors)
