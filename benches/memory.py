@@ -6,11 +6,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from modulophase import line_decks, measure, ngspice  # noqa: E402
-from modulophase.line_decks import CORNER, LOG, MEMORY_SPACINGS, MODEL_STEPPING  # noqa: E402
+from modulophase.line_decks import CORNER, LOG, MODEL_STEPPING  # noqa: E402
 
 # where each corner locks: the band chosen and the lock vc of single launches in the model bench's output of
 # CI's runs; MEMORY_BAND and MEMORY_VC move the deck
 LOCKS = {"tt": (3, 0.546), "ss": (0, 0.455), "ff": (3, 0.718)}
+# MEMORY_DECK picks the spacings: "steps" one step each way, "early" the early side alone
+DECKS = {"steps": line_decks.MEMORY_SPACINGS, "early": line_decks.MEMORY_EARLY_SPACINGS}
 SOURCE = ("schematic line decks (loaded as in the core) at corner {corner}, band {band}, vc {vc:.4f} V from an "
           "ideal source through the core's resistor, every thermal node warm at the first launch: launches one "
           "period apart with the spacing stepped, each launch's 128 tD fitted against its prior error")
@@ -27,9 +29,12 @@ def operating_point():
 
 def main():
     band, vc = operating_point()
+    kind = os.environ.get("MEMORY_DECK", "steps")
+    if kind not in DECKS:
+        raise ValueError(f"MEMORY_DECK is one of {', '.join(DECKS)}, not {kind}")
     warm = line_decks.warm_line("memory_thermal", vc, band, MODEL_STEPPING)
-    launches, points, seconds = line_decks.spaced_deck("memory_line", vc, band, MEMORY_SPACINGS, MODEL_STEPPING,
-                                                       warm)
+    launches, points, seconds = line_decks.spaced_deck("memory_line", vc, band, DECKS[kind], MODEL_STEPPING, warm)
+    print(f"deck: {kind}, spacings (ns) " + ", ".join(f"{spacing * 1e9:.4f}" for spacing in DECKS[kind]))
     figures = reduced(launches, band, vc)
     figures |= {"memory_line_cpu_minutes": seconds / 60, "memory_line_points": points}
     figures |= ngspice.usage()
@@ -47,6 +52,8 @@ def reduced(launches, band, vc):
     later = indices[1:]
     second = measure.memory_fit(priors[1:], delays[later], priors[:-1])
     carried = measure.memory_fit(priors, delays[indices], carried=delays[indices - 1])
+    # the first launch enters the empty line and leaves a narrower pulse than the later ones
+    settled = measure.memory_fit(priors[1:], delays[later])
     print(f"source: {SOURCE.format(corner=CORNER, band=band, vc=vc)}")
     print("launch, spacing before it (ns), prior error (ps), 128 tD (ns), first-order residual (ps), "
           "tap 16 width at lap 1 and lap 8 (ps)")
@@ -63,7 +70,9 @@ def reduced(launches, band, vc):
                "memory_two_first": second["memory"], "memory_two_second": second["second"],
                "memory_two_residual_rms_ps": second["rms"] * 1e12,
                "memory_carried_memory": carried["memory"], "memory_carry": carried["carry"],
-               "memory_carried_residual_rms_ps": carried["rms"] * 1e12}
+               "memory_carried_residual_rms_ps": carried["rms"] * 1e12,
+               "memory_after_second": settled["memory"], "memory_after_second_residual_rms_ps": settled["rms"] * 1e12,
+               "memory_after_second_residual_max_ps": settled["worst"] * 1e12}
     return figures
 
 

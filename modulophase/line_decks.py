@@ -62,6 +62,10 @@ NEAR_LOCK_DECKS = 4
 MEMORY_STEP = 40e-12
 MEMORY_SPACINGS = (PERIOD, PERIOD, PERIOD + MEMORY_STEP, PERIOD + MEMORY_STEP, PERIOD - MEMORY_STEP,
                    PERIOD - MEMORY_STEP)
+# the early side alone, where a period step of the reference puts the error: the spacing steps up twice and
+# comes back, so that a drift shows against the first launches at the period
+MEMORY_EARLY_SPACINGS = (PERIOD, PERIOD + MEMORY_STEP, PERIOD + MEMORY_STEP, PERIOD + 2 * MEMORY_STEP,
+                         PERIOD + 2 * MEMORY_STEP, PERIOD)
 
 
 def vtoi_preset(name, vc):
@@ -417,8 +421,8 @@ class Spaced(Launches):
 
 def spaced_deck(name, vc, band, spacings, stepping=MODEL_STEPPING, warm=None):
     """One deck of launches one period apart (Spaced); returns per launch its reference edge, time zero, 128th
-    edge against its time zero and tap 16 pulse widths lap by lap (s), then the time points and CPU seconds. Every launch must be accepted
-    and make every lap at tap 16."""
+    edge against its time zero and tap 16 pulse widths lap by lap (s), then the time points and CPU seconds.
+    Every launch must be accepted and make every lap at tap 16."""
     schedule = Spaced(vc, band, spacings)
     run, points, seconds = launched(name, schedule, stepping, warm)
     LOG.append(f"{name}: vc {vc:.4f} V, band {band}, {len(schedule.launches)} launches, {points} points, "
