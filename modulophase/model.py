@@ -353,7 +353,8 @@ class Loop:
     g is gear_ratio while the controller's gear is high and 1 otherwise. With a measured charge table a
     completed pair's charge is the table's Q(e_k, vc) in the gear instead, and an open pulse runs on the
     table's DC currents until its pair completes.
-    Linearised, e_k+1 = (1 - beta) e_k with beta = K q / C, q the pump's slope at its zero.
+    Linearised, e_k+1 = (1 - beta) e_k with beta = K q / C, q the pump's slope at its zero, and with the
+    line's memory m e_k+1 = (1 - beta + m) e_k - m e_k-1.
     A launch is refused while the line still holds the last one (120 tD > T, when the lap counter's
     launched flag clears); the PFD is armed 40 tD after an accepted launch (c = 2), takes one 128th edge
     and one reference edge, and is held reset while cp_en is low or line_reset is high. An UP pulse
@@ -864,7 +865,7 @@ def lock_point(parameters, band, gear=False):
 
 def loop_gain(parameters, band=None, gear=False):
     """beta = K q / C per period at the lock point; q is the pump's slope at its zero there (pump_slope) in
-    the gear."""
+    the gear. The line's memory is left out."""
     band = chosen_band(parameters) if band is None else band
     if band is None:
         raise ValueError("no band fits")
