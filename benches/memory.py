@@ -32,9 +32,12 @@ def main():
     kind = os.environ.get("MEMORY_DECK", "steps")
     if kind not in DECKS:
         raise ValueError(f"MEMORY_DECK is one of {', '.join(DECKS)}, not {kind}")
+    # the first launch enters the empty line and runs slower than the later ones; where it comes late of the
+    # period the next launch is refused, so MEMORY_LEAD (ps) lengthens the first spacing alone
+    spacings = (DECKS[kind][0] + float(os.environ.get("MEMORY_LEAD", "0")) * 1e-12,) + DECKS[kind][1:]
     warm = line_decks.warm_line("memory_thermal", vc, band, MODEL_STEPPING)
-    launches, points, seconds = line_decks.spaced_deck("memory_line", vc, band, DECKS[kind], MODEL_STEPPING, warm)
-    print(f"deck: {kind}, spacings (ns) " + ", ".join(f"{spacing * 1e9:.4f}" for spacing in DECKS[kind]))
+    launches, points, seconds = line_decks.spaced_deck("memory_line", vc, band, spacings, MODEL_STEPPING, warm)
+    print(f"deck: {kind}, spacings (ns) " + ", ".join(f"{spacing * 1e9:.4f}" for spacing in spacings))
     figures = reduced(launches, band, vc)
     figures |= {"memory_line_cpu_minutes": seconds / 60, "memory_line_points": points}
     figures |= ngspice.usage()

@@ -129,6 +129,61 @@ Lap 8 width
    the plan's 350 to 650 ps; every launch still made 8 laps with no runt. The cause is not yet separated
    between the pulse former's cascodes and the lap counter.
 
+Line memory of the prior error
+   Open: the memory bench (``make memory``, outside CI) runs one line deck of seven launches one period
+   apart at a corner's lock vc of single launches, from a warm start, with the spacing stepped, and fits
+   each launch's 128 tD against its prior error, the 128th edge of the launch before less its own time zero
+   (gated_main), positive late, paired by the loop benches' pairing. Figures: signoff sim, schematic; tt
+   and ss one step each way (+40 then -40 ps, the deck of e921c89), tt and ff the early side (+40, +80 ps
+   and back, 5002f01).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner, band, vc, deck
+        - prior errors (ps)
+        - m, all launches (rms, largest residual)
+        - m from the second launch (rms)
+        - m and carry c (rms)
+        - CPU minutes (deck, bench)
+      * - tt, 3, 0.546 V, steps
+        - -47 to +56
+        - -0.040 (34.7, 63.4 ps)
+        - -0.48 (31.0 ps)
+        - -0.68, 1.33 (5.1 ps)
+        - 17.4, 20.8
+      * - tt, 3, 0.546 V, early
+        - -79 to +56
+        - -0.032 (7.7, 16.0 ps)
+        - -0.21 (4.7 ps)
+        - -0.25, 0.66 (3.5 ps)
+        - 13.5, 16.6
+      * - ss, 0, 0.455 V, steps
+        - -219 to -80
+        - +0.151 (8.6, 12.0 ps)
+        - -0.029 (4.3 ps)
+        - -0.040, 0.34 (0.45 ps)
+        - 10.3, 13.1
+      * - ff, 3, 0.718 V, early
+        - -68 to +42
+        - +0.042 (2.7, 5.3 ps)
+        - -0.015 (1.7 ps)
+        - -0.033, 0.38 (0.73 ps)
+        - 25.2, 29.4
+
+   The carry fit is 128 tD_k = D0 + m e_k + c (128 tD_k-1 - D0). The first-order form fails at tt and fits
+   ss and ff only to several ps. On the early side the prior error moves 128 tD little (-0.04 a ps at tt
+   from -33 to -79 ps, under 0.05 at ss and ff); as it nears zero or comes late the line speeds up and the
+   pulse widens lap by lap: at tt a launch with its prior at +6 ps ran 21 ps faster than one at -76 ps,
+   and at +40 ps 54 ps faster, its tap 16 width growing from 585 to 687 ps over 8 laps and the next
+   launch's from 591 to 721 ps, 32 ps faster again. So the state that carries from launch to launch is the
+   pulse width that the launch before leaves, and the prior error sets how close its tail runs to the new
+   launch. The first launch into the empty line runs slower than the next: 46, 72 and 21 ps at tt, ss and
+   ff, so the single launches of the model's curve are not the running line, and at ss the lock vc of
+   single launches puts running launches 150 to 220 ps early. At ss, 0.484 V, the first launch's 128 tD
+   was 8.171 ns and the next launch, a period later, was refused. The model's ``memory`` term (m times the
+   prior error) takes none of this yet: on these figures it is between -0.02 and -0.05 on the early side.
+
 Slow follow of vc
    After a vc step i_main and i_skip settle with a time constant of about 8 ns (vtoi and the line's
    tails), so a deck cannot step vc between launches in less than about 25 ns. The line bench runs one

@@ -196,6 +196,7 @@ packages in `requirements.txt` (cocotb among them), which both commands install.
 | `make line-sweep` | the line bench's whole sweep at tt, outside CI, its decks side by side |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make settle`, `make cycles` | the settling run and the twelve periods on transistors at one `CORNER` (tt by default) |
+| `make memory` | the line's memory of the prior error on launches one period apart at one `CORNER`'s lock (`MEMORY_DECK=early` for the early side), outside CI (`signoff/memory.toml`) |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
 
