@@ -181,8 +181,13 @@ Line memory of the prior error
    launch. The first launch into the empty line runs slower than the next: 46, 72 and 21 ps at tt, ss and
    ff, so the single launches of the model's curve are not the running line, and at ss the lock vc of
    single launches puts running launches 150 to 220 ps early. At ss, 0.484 V, the first launch's 128 tD
-   was 8.171 ns and the next launch, a period later, was refused. The model's ``memory`` term (m times the
-   prior error) takes none of this yet: on these figures it is between -0.02 and -0.05 on the early side.
+   was 8.171 ns and the next launch, a period later, was refused. With that spacing 200 ps longer
+   (75abf48, MEMORY_LEAD=200) four more launches ran with prior errors of -26, +68, +151 and +63 ps and
+   128 tD of 8.109, 8.145, 8.103 and 8.090 ns: late prior errors slowed the line there, where they speed it
+   at tt. The launch at +68 ps came 42 ps late of its reference's spacing, since its time zero waits for the
+   line, and the launch after the 40 ps shorter spacing was refused, so no fit. The model's ``memory`` term
+   (m times the prior error) takes none of this yet: on these figures it is between -0.02 and -0.05 on the
+   early side, and the late side is neither linear nor the same sign at every corner.
 
 Slow follow of vc
    After a vc step i_main and i_skip settle with a time constant of about 8 ns (vtoi and the line's
