@@ -134,8 +134,8 @@ Line memory of the prior error
    apart at a corner's lock vc of single launches, from a warm start, with the spacing stepped, and fits
    each launch's 128 tD against its prior error, the 128th edge of the launch before less its own time zero
    (gated_main), positive late, paired by the loop benches' pairing. Figures: signoff sim, schematic; tt
-   and ss one step each way (+40 then -40 ps, the deck of e921c89), tt and ff the early side (+40, +80 ps
-   and back, 5002f01).
+   and ss one step each way (+40 then -40 ps, the deck of e921c89; ff the same on 41c2858), tt and ff the
+   early side (+40, +80 ps and back, 5002f01).
 
    .. list-table::
       :header-rows: 1
@@ -170,6 +170,12 @@ Line memory of the prior error
         - -0.015 (1.7 ps)
         - -0.033, 0.38 (0.73 ps)
         - 25.2, 29.4
+      * - ff, 3, 0.718 V, steps
+        - -27 to +54
+        - -0.010 (4.2, 8.1 ps)
+        - -0.047 (2.0 ps)
+        - -0.044, 0.41 (0.88 ps)
+        - 22.7, 26.9
 
    The carry fit is 128 tD_k = D0 + m e_k + c (128 tD_k-1 - D0). The first-order form fails at tt and fits
    ss and ff only to several ps. On the early side the prior error moves 128 tD little (-0.04 a ps at tt
