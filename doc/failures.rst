@@ -134,7 +134,7 @@ Line memory of the prior error
    apart at a corner's lock vc of single launches, from a warm start, with the spacing stepped, and fits
    each launch's 128 tD against its prior error, the 128th edge of the launch before less its own time zero
    (gated_main), positive late, paired by the loop benches' pairing. Figures: signoff sim, schematic; tt
-   and ss one step each way (+40 then -40 ps, the deck of e921c89; ff the same on 41c2858), tt and ff the
+   and ss one step each way (+40 then -40 ps, the deck of e921c89; ff the same on 75abf48), tt and ff the
    early side (+40, +80 ps and back, 5002f01).
 
    .. list-table::
