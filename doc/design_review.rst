@@ -507,8 +507,13 @@ The table gives the state of each finding in this version.
      - The line's thermal jitter alone may nearly fill 1.5 ps (about 0.93 ps from the loads by hand, 1.3 to
        1.6 ps with the devices).
      - serious
-     - JITTER_FIX
-     - JITTER_TEST
+     - The estimate is built on the schematic line: impulse sensitivities from charge kicks on four ring
+       cells, each node's noise from ``.noise`` at the cell's bias points, vtoi through vc and out_buffer,
+       combined through the loop's transfer. It gives 2.57 ps at tt and 2.42 ps at ss, the line's thermal
+       noise 2.2 ps of it (datasheet, Results). Not mended: the cell's tails are not degenerated and the
+       1.5 ps is not divided again (pending ``jitter``).
+     - The model bench's ``jitter_rms_ps`` with each source's share at every corner; the method's
+       known-answer tests (``tests/test_jitter.py``, ``tests/test_noise_decks.py``); ``doc/jitter.png``.
    * - E5
      - CI has no room for the line's analog configuration, the four faults, the selector bench and the jitter
        decks (about 300 CPU minutes on 634).
@@ -533,5 +538,10 @@ The table gives the state of each finding in this version.
      - 128 tD depends on the previous period's error, which the model leaves out: the first error after the
        step comes and goes by about 36 ps with no pump.
      - serious
-     - MEMORY_FIX
-     - MEMORY_TEST
+     - Measured, not yet in the model's CI line: line decks of launches one period apart with the spacing
+       stepped, each 128 tD fitted against its prior error (Design failures, Line memory of the prior
+       error). The first-order term does not fit at tt (35 ps rms), and what carries is the width that the
+       pulse before leaves; the model has the term (``memory``, default 0) with tests. Not reduced in the
+       circuit.
+     - The memory bench at tt, ss and ff (``make memory``, outside CI, 13 to 29 CPU minutes a corner);
+       pending ``line_memory``.
