@@ -123,7 +123,15 @@ detector's window, each band's 128 tD at the search level and the chosen band's 
 pump's currents, reset overlap, static offset and charge tables, and the vc node's capacitance, then runs
 the model. Its line decks, like those of the hold, cycles and settle benches, run at the whole core deck's
 step settings (trtol 3 under 50 ps). At ss the search picks band 0 and beta is 0.035, and the lock time is
-1368 ns.
+1368 ns. It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
+estimate from simulated sensitivities (charge kicks on four ring cells in one-launch line decks) and device
+noise (`.noise` at the cell's bias points, vtoi and out_buffer), through the loop's transfer over 10 kHz to
+62.5 MHz, with each source's share; `doc/jitter.png` is its phase noise by source at tt
+(`doc/jitter_plot.py`). The line's thermal noise alone passes 1.5 ps (pending `jitter`).
+
+`make memory` runs the line's memory of the previous period's error outside CI: launches one period apart
+at a corner's lock with the spacing stepped, each 128 tD fitted against its prior error (Design failures,
+Line memory of the prior error). The model has the term, held at 0 in CI (pending `line_memory`).
 
 The logic bench runs the Icarus reset test and 25 cocotb cases that close dll_ctrl's loops around the
 model, with parameter sets typed from the schematic runs of dae5d1f and the plan's gear ratio of 1.4
@@ -163,8 +171,9 @@ the 128th edge's error from reset release with the controller's states marked; i
 crossing.
 
 The rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its
-best figure and reason. The line's figures on launches one period apart in CI, the selector's retimed lap
-codes and code-change bench, the drawn line, the logic flow and the four planted faults are not built yet.
+best figure and reason. The line's figures on launches one period apart in CI, the line's memory in the
+model's CI runs, the selector's retimed lap codes and code-change bench, the drawn line, the logic flow and
+the four planted faults are not built yet.
 
 Each bench prints its own CPU minutes and largest memory. The table comes from CI's run of 9e91ee8 (a clean
 clone run as CI runs it: SIGNOFF OPEN, 87.6 minutes of wall time), which starts the loop run first; its runs took 634 CPU minutes in all,
