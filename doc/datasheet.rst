@@ -227,22 +227,28 @@ the 128th edge.
    * - source
      - tt
      - ss
+     - ff
    * - line, thermal
      - 2.20 ps
      - 2.22 ps
+     - 1.80 ps
    * - vc path through vtoi
      - 1.34 ps
      - 0.96 ps
+     - 0.94 ps
    * - line, flicker
      - 0.06 ps
      - 0.07 ps
+     - 0.06 ps
    * - selector and buffer (out_buffer alone)
      - 0.10 ps
      - 0.16 ps
+     - 0.07 ps
    * - all, rms
      - 2.57 ps
      - 2.42 ps
+     - 2.03 ps
 
-Model bench estimates on the schematic (signoff sim of c9733c8), against at most 1.5 ps; the line's thermal
-noise, 185 to 190 fs a cell passage over 134 passages, fills it alone (pending ``jitter``). ``doc/jitter.png``
+Model bench estimates on the schematic (CI's run of 71dc852), against at most 1.5 ps; the line's thermal
+noise, 185 to 190 fs a cell passage over 134 passages at tt and ss, fills it alone (pending ``jitter``). ``doc/jitter.png``
 is the phase noise by source at tt, drawn by ``doc/jitter_plot.py``.

@@ -27,12 +27,9 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of commit 6c64d20 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
-(25 of 42 rows passed, every miss in `signoff/pending`) after 85 minutes of wall time. The commits after
-it change documents and `signoff/pending`'s reasons and own rows, and two things that CI has not run whole:
-the charge pump's five and two slices as repeated instances in place of m=5 and m=2 on the same nets
-(pump bench on 284f986 at tt, ss and ff: every row met or missed as in CI, static error 15.11, 15.72 and 18.74 ps, mismatch 0.40, 3.94 and 0.51 %, vc step and guard within 0.01 of CI's; the loop, cycles, model and settle benches were not rerun), and the cycles bench's stepped reference built by the
-core deck's own source, whose deck text compared equal to the one CI ran.
+whole) on a clean clone of commit 71dc852 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
+(24 of 42 rows passed, every miss in `signoff/pending`) after 116 minutes of wall time. The commits after it change
+documents and `signoff/pending`'s reasons alone.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -44,7 +41,7 @@ core deck's own source, whose deck text compared equal to the one CI ran.
 | INL, the same samples | 0.108 to 0.202 LSB | | | at most 0.5 LSB | line bench |
 | launch spacing error; lap 8 width at tap 16, the same samples | 5.7 to 12.0 ps; 240 to 533 ps | | | 350 to 650 ps planned | line bench |
 | static phase error, worst over vc 0.35 to 0.85 V | 15.1 ps | 15.7 ps | 18.7 ps | at most 25 ps | pump bench |
-| static phase error, 10 mismatch samples | 6.8 to 34.4 ps, 4 over 25 ps | | | at most 25 ps | pump bench |
+| static phase error, 10 mismatch samples | 8.5 to 41.2 ps, 2 over 25 ps | | | at most 25 ps | pump bench |
 | PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench |
 | pump up/down mismatch, LOCKED and acquisition gear | 0.41 % and 0.69 % | 3.95 % and 4.90 % | 0.50 % and 0.73 % | at most 2 % (LOCKED gear) | pump bench |
 | Icp (up), LOCKED and acquisition gear | 47.2 and 65.9 uA | 35.3 and 49.0 uA | 62.1 and 86.5 uA | 50 uA planned | pump bench |
@@ -54,23 +51,24 @@ core deck's own source, whose deck text compared equal to the one CI ran.
 | band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 0; 0.455 V; 6.3 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
 | capacitance on vc | 8.98 pF | 9.77 pF | 8.17 pF | | model bench |
 | lock time from reset, 128th edge within 31 ps (model); up guard trips in it | 1032 ns; 0 | 1344 ns; 0 | 1008 ns; 0 | at most 1500 ns | model bench |
-| loop bandwidth, LOCKED gear (model); beta | 2.14 MHz; 0.102 | 0.76 MHz; 0.037 | 3.54 MHz; 0.163 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench |
-| loop bandwidth, acquisition gear (model); beta | 2.64 MHz; 0.124 | 1.14 MHz; 0.056 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench |
-| reference period step after the warm-up, at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.7 ps; -133.0 ps; 22 | | | step at least 100 ps | loop bench (whole transistor deck) |
-| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -11.2 ps; 4.8 ps; 0.09 ps; 0.10 ps | | | at most 31 ps; change at most 1 ps | loop bench |
+| loop bandwidth, LOCKED gear (model); beta | 2.12 MHz; 0.101 | 0.76 MHz; 0.037 | 3.54 MHz; 0.163 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench |
+| loop bandwidth, acquisition gear (model); beta | 2.69 MHz; 0.126 | 1.14 MHz; 0.056 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench |
+| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.57 ps; 2.20, 1.34, 0.06, 0.10 ps | 2.42 ps; 2.22, 0.96, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.06, 0.07 ps | at most 1.5 ps | model bench |
+| reference period step after the four warm-up periods (warm start), at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.6 ps; -127.8 ps; 24 | | | step at least 100 ps | loop bench (whole transistor deck) |
+| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -13.1 ps; 6.1 ps; 0.37 ps; 0.00 ps | | | at most 31 ps; change at most 1 ps | loop bench |
 | laps at tap 16 in every settled period | 8 | | | 8 | loop bench |
-| wrap step; DNL and INL of the last settled period from gated_main | 75.6 ps; 0.210 and 0.252 LSB | | | | loop bench |
+| wrap step; DNL and INL of the last settled period from gated_main | 76.7 ps; 0.227 and 0.265 LSB | | | | loop bench |
 | launch gate and dummy launch gate, from launch_main | 31.1 and 33.8 ps | | | | loop bench |
 | vc settled; largest npn13G2 collector-to-emitter voltage | 0.547 V; 1.52 V | | | | loop bench |
 | power, both supplies, settled periods | 59.1 mW | | | at most 60 mW | loop bench |
 | settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods; band | 1.4 ps; 34; 3 | 16.2 ps; 50; 1 | 2.8 ps; 34; 3 | at most 31 ps | settle bench |
-| the settling run's last period's change | 0.43 ps | 1.14 ps | 0.05 ps | at most 1 ps (project's row) | settle bench |
-| laps at tap 16 in each of twelve periods of the whole transistor deck from the model's lock | 8 | 8 | 8 | 8 | cycles bench |
-| first period's correction of an 80 ps period step, transistors and model | 11.8 % and 9.8 % | 31.1 % and 4.4 % | 8.6 % and 11.6 % | at least 10 % | cycles bench |
-| model against transistors, 80 ps and 1 ns steps, each from its own first error | 5.02 % and 0.75 % | 32.4 % and 3.37 % | 3.01 % and 3.35 % | at most 20 % | cycles bench |
-| paired errors of the six periods at T; odd-even difference of the last four | 1.8, -34.2, -52.5, -60.9, -63.7, -63.4 ps; 0.59 ps | -11.3, -83.3, -119.8, -139.0, -148.8, -153.7 ps; 1.11 ps | 5.0, -27.8, -40.0, -43.0, -42.1, -39.1 ps; 0.44 ps | | cycles bench |
+| the settling run's last period's change | 0.47 ps | 1.10 ps | 0.03 ps | at most 1 ps (project's row) | settle bench |
+| laps at tap 16 in each of twelve periods of the whole transistor deck from the model's lock, warm start | 8 | stopped in period 7: lap 8 before fb_en | 8 | 8 | cycles bench |
+| first period's correction of an 80 ps period step, transistors and model | 15.6 % and 9.8 % | not reached | 6.8 % and 11.5 % | at least 10 % | cycles bench |
+| model against transistors, 80 ps and 1 ns steps, each from its own first error | 8.29 % and 0.90 % | not reached | 4.75 % and 3.61 % | at most 20 % | cycles bench |
+| paired errors of the six periods at T; largest change from the third on; odd-even difference of the last four | 2.3, -28.2, -37.0, -39.3, -39.3, -38.3 ps; 2.29 ps; 0.37 ps | about -7, -86, -132, -135, -143, -139 ps (read from its waveforms; the bench stopped) | 4.2, -13.7, -19.0, -19.4, -18.0, -15.6 ps; 2.40 ps; 0.18 ps | | cycles bench |
 | power, both supplies, one slice output, periods at T and after the small step | 58.5 mW | | | at most 60 mW | cycles bench |
-| DNL and INL at the selector's 128 codes, wrap included, sixth period at T; offset s | 0.95 and 1.02 LSB; -31.7 ps | 2.05 and 2.14 LSB; -108.2 ps | 0.62 and 0.70 LSB; -15.4 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench |
+| DNL and INL at the selector's 128 codes, wrap included, sixth period at T; offset s | 0.55 and 0.64 LSB; -6.7 ps | not reached | 0.25 and 0.33 LSB; 8.1 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench |
 | band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench |
 | phase detector pairs after a restart with a line 1.7 periods long; wrong pairs | 0 | | | 0 | restart bench (whole transistor deck) |
 | unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
@@ -122,8 +120,8 @@ The model bench measures, at its corner, the loop capacitor's preset and search 
 detector's window, each band's 128 tD at the search level and the chosen band's curve to the lock, the
 pump's currents, reset overlap, static offset and charge tables, and the vc node's capacitance, then runs
 the model. Its line decks, like those of the hold, cycles and settle benches, run at the whole core deck's
-step settings (trtol 3 under 50 ps). At ss the search picks band 0 and beta is 0.035, and the lock time is
-1368 ns. It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
+step settings (trtol 3 under 50 ps). At ss the search picks band 0 and beta is 0.037, and the lock time is
+1344 ns. It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
 estimate from simulated sensitivities (charge kicks on four ring cells in one-launch line decks) and device
 noise (`.noise` at the cell's bias points, vtoi and out_buffer), through the loop's transfer over 10 kHz to
 62.5 MHz, with each source's share; `doc/jitter.png` is its phase noise by source at tt
@@ -175,25 +173,52 @@ best figure and reason. The line's figures on launches one period apart in CI, t
 model's CI runs, the selector's retimed lap codes and code-change bench, the drawn line, the logic flow and
 the four planted faults are not built yet.
 
-Each bench prints its own CPU minutes and largest memory. The table comes from CI's run of 9e91ee8 (a clean
-clone run as CI runs it: SIGNOFF OPEN, 87.6 minutes of wall time), which starts the loop run first; its runs took 634 CPU minutes in all,
-over the 600 planned, and the loop run 81.5 against its 80 (pending `run_budget`). The cycles runs at tt and ff (50.0 and 71.4)
-are over the 45 that any other run may take (pending `cycles_run_cost`). The results table above still
-gives the figures of CI's run of 6c64d20; after it only the pump's slices changed, from m= to repeated
-instances, and the pump bench on that change (signoff sim of 284f986, schematic) kept every verdict with
-its figures within 0.04 ps and 0.01 %.
+## CI's runs
 
-| bench | runs | CPU minutes a run | memory a run |
-|---|---|---|---|
-| loop | tt | 81.5 (9 warm-up and 25 stepped periods) | 1032 MB |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 12.2, 8.7, 13.8; samples 5.0 to 5.8 | 225 to 263 MB |
-| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 17.0, 16.8, 17.3; samples 1.9 to 2.4 | 154 to 263 MB |
-| model | tt, ss, ff | 24.0, 21.3, 28.5 | 260 to 276 MB |
-| cycles | tt, ss, ff | 50.0, 41.9, 71.4 | 201 to 211 MB |
-| settle | tt, ss, ff | 33.8, 34.8, 43.2 | 177 to 196 MB |
-| hold | tt at -40 and 125 C | 17.2, 16.4 | 253 and 268 MB |
-| restart | tt | 7.8 | 187 MB |
-| logic | once | 0.1 | 105 MB |
+Each bench prints its own CPU minutes and largest memory. The built runs come from CI's run of 71dc852 (a
+clean clone run as CI runs it: `SIGNOFF OPEN`, 116 minutes of wall time on 8 cores, with one more simulation on the
+machine for its first 40 minutes): 727.5 CPU minutes in all against the 600 planned, the loop run 81.0
+against its 80, and the cycles runs and the model run at ff over the 45 that any other run may take
+(pending `run_budget` and `cycles_run_cost`). signoff started the runs in this order: loop, cycles and
+settle, line, pump, model, logic, hold, restart, which is the order in which the specification's rows first
+name the benches, not the configuration's; so the model runs started 67 minutes in. The planned runs are estimates (review of the budgets, E5, and the runs
+named).
+
+| run | corners | CPU minutes a run | memory a run | state |
+|---|---|---|---|---|
+| loop | tt | 81.0 (four warm-up and 25 stepped periods; thermal pre-run 4.4) | 916 MB | built |
+| cycles | tt, ss, ff | 58.3, 41.6 (stopped in its seventh period), 86.9; core deck 35.4 and 53.9, line decks 16.5 and 23.2, thermal pre-run 4.1 and 7.1 at tt and ff | 245 and 255 MB | built |
+| settle | tt, ss, ff | 34.5, 36.4, 43.0; settling run 24.1, 29.1, 26.9; line decks 9.7, 7.4, 14.5 | 177 to 196 MB | built |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 11.0, 9.5, 14.7; samples 5.2 to 6.2 | 225 to 261 MB | built |
+| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 19.5, 19.4, 21.0; samples 2.2 to 3.1 | 154 to 263 MB | built |
+| model | tt, ss, ff | 38.4, 33.9, 46.8; jitter decks 9.1, 8.0, 11.6; line decks 15.6, 12.5, 20.8 | 260 to 276 MB | built |
+| hold | tt at -40 and 125 C | 20.4, 19.2 | 268 and 253 MB | built |
+| restart | tt | 9.7 | 187 MB | built |
+| logic | once | 0.2 | 107 MB | built |
+| line's analog configuration: DRC, LVS, tuning range of the extracted line | tt, ss, ff | about 35 in all | | planned |
+| fault on a model row (a pump mirror or loop capacitor slip), which reruns the model bench | tt, ss, ff | as the model bench, about 115 in all, about 75 without its jitter decks | | planned |
+| fault on a second circuit slip (mux cells' select polarity), the line bench's end decks | tt, ss, ff | about 35 in all | | planned |
+| fault in the logic, the logic bench | once | about 0.2 | | planned |
+| fault in the drawn line, LVS | once | a few | | planned |
+| selector bench with code changes, taps from sources with the line's edge shape, lap counter on transistors | tt, ss, ff | about 30 in all (about 100 with the transistor line) | | planned |
+| memory bench (`make memory`) | tt, ss, ff | 13 to 29 | | outside CI |
+
+The planned runs add about 250 CPU minutes to 727.5, so about 980 against 600. The model, cycles and
+settle benches each measure the same blocks at their corner: the cycles run's block decks take 20.7 and 26.8
+CPU minutes at tt and ff, the settle run's line decks 7.4 to 14.5. The settling run following the model in
+one bench would measure the blocks once, but at ff that bench would take about 74 CPU minutes (the
+model run and the settling run), over the 45 a run, so cheaper block decks fit better:
+
+| step | saves, CPU minutes (estimate) |
+|---|---|
+| cycles bench: four periods at T in place of six, since from the warm start the periods move by 2.4 ps or less from the third on | about 15 |
+| cycles and settle benches: one near-lock line deck and the band trials at the model bench's deck length, in place of three near-lock decks and the line's thermal pre-run | about 40 |
+| model bench: the jitter decks on two kicked cells in place of four, and without the unkicked tail deck | about 15 |
+
+These leave the plan far over 600; the room has to come from the line's figures on launches one period
+apart measured once a corner for the model, cycles and settle benches together, which CI's independent
+runs do not allow yet, and from cheaper points in the whole decks (loop and cycles, about 60 and 70 ms a
+point). Not built.
 
 ## Running
 
