@@ -154,6 +154,14 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(values, grid))
 
 
+def window_mean(time, values, start, stop):
+    """Time average of values (rows by time) over [start, stop], trapezoidal on the run's own points."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape[0] != np.size(time):
+        raise ValueError("the values do not follow the time points")
+    return np.array([charge(time, column, start, stop) for column in values.T]) / (stop - start)
+
+
 def supply_power(time, supplies, start, stop):
     """Mean power that the sources deliver over [start, stop]; each supply is (current, volts).
 

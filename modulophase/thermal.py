@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from modulophase import ngspice
+from modulophase import measure, ngspice
 
 # hold conductance on a thermal node: about 10 ps on its capacitance, under 0.01 K off at a mW
 HOLD = 0.1
@@ -74,20 +74,6 @@ def read_rth(log, devices):
     return np.array(values)
 
 
-def window_mean(time, values, start, stop):
-    """Time average of values (rows by time) from start to stop, by the trapezoid rule on the run's own points."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or values.shape[0] != time.size or time.size < 2:
-        raise ValueError("the values do not follow the time points")
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    rows = np.array([np.interp(grid, time, column) for column in np.atleast_2d(values.T)])
-    return np.sum((rows[:, 1:] + rows[:, :-1]) / 2 * np.diff(grid), axis=1) / (stop - start)
-
-
 def running_rise(held, rth, power):
     """A thermal node's running rise (K): where the node was held plus rth times the mean current that the
     hold took from it, the device's power above what held already drains through rth."""
@@ -116,5 +102,5 @@ def warm_targets(name, build, start, stop, minutes=30):
     log = (ngspice.work_folder(name) / "ngspice.log").read_text()
     rth = read_rth(log, found)
     columns = np.column_stack([data[probe.lower()] for probe in probes])
-    power = window_mean(data["time"], columns, start, stop)
+    power = measure.window_mean(data["time"], columns, start, stop)
     return nodes, running_rise(np.zeros(len(nodes)), rth, power)

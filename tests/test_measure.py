@@ -738,3 +738,23 @@ def test_straddle_gives_the_crossing_and_gain():
         measure.straddle([(0.540, 8.01e-9), (0.550, 8.05e-9)], 8e-9)
     with pytest.raises(ValueError):
         measure.straddle([(0.540, 7.95e-9)], 8e-9)
+
+
+def test_window_mean_known_answer():
+    time = np.linspace(0.0, 1e-9, 11)
+    values = np.column_stack([time / 1e-9, 2 * time / 1e-9, np.where(time < 0.5e-9, 1.0, 0.0)])
+    mean = measure.window_mean(time, values, 0.25e-9, 0.75e-9)
+    assert mean[:2] == pytest.approx([0.5, 1.0])
+    # 1 to 0.4 ns, then straight down to 0 at 0.5 ns
+    assert mean[2] == pytest.approx((0.15 + 0.05) / 0.5)
+
+
+@pytest.mark.parametrize("time, values, start, stop", [
+    (np.linspace(0, 1, 5), np.ones((4, 1)), 0.1, 0.9),
+    (np.linspace(0, 1, 5), np.ones((5, 1)), 0.5, 1.5),
+    (np.linspace(0, 1, 5), np.ones((5, 1)), 0.6, 0.4),
+    (np.array([0.0]), np.ones((1, 1)), 0.0, 0.0),
+])
+def test_window_mean_refuses_a_bad_window(time, values, start, stop):
+    with pytest.raises(ValueError):
+        measure.window_mean(time, values, start, stop)

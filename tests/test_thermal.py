@@ -58,26 +58,6 @@ def test_read_rth_missing_garbled_swapped_or_off_fails(log):
         thermal.read_rth(LOG, DEVICES[::-1])
 
 
-def test_window_mean_known_answer():
-    time = np.linspace(0.0, 1e-9, 11)
-    values = np.column_stack([time / 1e-9, 2 * time / 1e-9, np.where(time < 0.5e-9, 1.0, 0.0)])
-    mean = thermal.window_mean(time, values, 0.25e-9, 0.75e-9)
-    assert mean[:2] == pytest.approx([0.5, 1.0])
-    # 1 to 0.4 ns, then straight down to 0 at 0.5 ns
-    assert mean[2] == pytest.approx((0.15 + 0.05) / 0.5)
-
-
-@pytest.mark.parametrize("time, values, start, stop", [
-    (np.linspace(0, 1, 5), np.ones((4, 1)), 0.1, 0.9),
-    (np.linspace(0, 1, 5), np.ones((5, 1)), 0.5, 1.5),
-    (np.linspace(0, 1, 5), np.ones((5, 1)), 0.6, 0.4),
-    (np.array([0.0]), np.ones((1, 1)), 0.0, 0.0),
-])
-def test_window_mean_refuses_a_bad_window(time, values, start, stop):
-    with pytest.raises(ValueError):
-        thermal.window_mean(time, values, start, stop)
-
-
 def test_running_rise_from_the_hold_current():
     # a device of 0.46 mW held at zero rises by rth times its power; held at 2 K, the hold takes its power
     # less the 2 K / rth that rth already drains
