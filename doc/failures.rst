@@ -871,6 +871,13 @@ Pulse widening at ss
    cold deck of CI's run of 6c64d20 passed at ss, with the line still warming. Next: the width held by its
    chain against the warm line, or fb_en taken from lap 7's leading edge.
 
+Jitter decks at ff
+   The model bench's first run with the jitter estimate at ff stopped after its jitter decks: the estimate
+   took out_buffer's slope at the launch's selected edge, and at ff the selector comes up set, so that edge
+   never rose in the one-launch deck (signoff sim of c9733c8). Fix: the slope is taken at the slice's first
+   edge either way (a1df75c); the model bench at ff then ran to its end with 2.03 ps (signoff sim of
+   af56b46 and CI's run of 71dc852).
+
 Odd-even alternation of the settled loop
    Open: in the stepped loop run at tt (signoff sim of 0a3aa06) the last eight errors alternate by 0.40 ps
    (even less odd, trend removed) and the approach's steps go +1.40, +0.15, +1.03, +0.14, +0.75, -0.09 ps.

@@ -29,7 +29,8 @@ extracted yet. The run is named as bench and corner (tt, ss, ff as in the specif
 Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
 whole) on a clean clone of commit 71dc852 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
 (24 of 42 rows passed, every miss in `signoff/pending`) after 116 minutes of wall time. The commits after it change
-documents and `signoff/pending`'s reasons alone.
+documents and `signoff/pending`'s reasons, and move the thermal pre-run's window mean into
+`modulophase/measure.py` (the same arithmetic, equal to the last bit on the loop bench's pre-run of that CI run).
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -66,7 +67,7 @@ documents and `signoff/pending`'s reasons alone.
 | laps at tap 16 in each of twelve periods of the whole transistor deck from the model's lock, warm start | 8 | stopped in period 7: lap 8 before fb_en | 8 | 8 | cycles bench |
 | first period's correction of an 80 ps period step, transistors and model | 15.6 % and 9.8 % | not reached | 6.8 % and 11.5 % | at least 10 % | cycles bench |
 | model against transistors, 80 ps and 1 ns steps, each from its own first error | 8.29 % and 0.90 % | not reached | 4.75 % and 3.61 % | at most 20 % | cycles bench |
-| paired errors of the six periods at T; largest change from the third on; odd-even difference of the last four | 2.3, -28.2, -37.0, -39.3, -39.3, -38.3 ps; 2.29 ps; 0.37 ps | about -7, -86, -132, -135, -143, -139 ps (read from its waveforms; the bench stopped) | 4.2, -13.7, -19.0, -19.4, -18.0, -15.6 ps; 2.40 ps; 0.18 ps | | cycles bench |
+| paired errors of the six periods at T; largest change from the third on; odd-even difference of the last four | 2.3, -28.2, -37.0, -39.3, -39.3, -38.3 ps; 2.29 ps; 0.37 ps | about -7, -86, -132, -135, -143, -139 ps (read from the waveforms of the same deck in the signoff sim of 3a16fe7, schematic; the bench stopped) | 4.2, -13.7, -19.0, -19.4, -18.0, -15.6 ps; 2.40 ps; 0.18 ps | | cycles bench |
 | power, both supplies, one slice output, periods at T and after the small step | 58.5 mW | | | at most 60 mW | cycles bench |
 | DNL and INL at the selector's 128 codes, wrap included, sixth period at T; offset s | 0.55 and 0.64 LSB; -6.7 ps | not reached | 0.25 and 0.33 LSB; 8.1 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench |
 | band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench |
