@@ -33,7 +33,7 @@ crossings: setup
 settle: setup
 	signoff sim $(CONFIG) settle --corner $(CORNER)
 
-# twelve periods of the whole transistor deck from lock with two steps, at one corner
+# ten periods of the whole transistor deck from lock with two steps, at one corner
 cycles: setup
 	signoff sim $(CONFIG) cycles --corner $(CORNER)
 

@@ -7,13 +7,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from modulophase import block_runs, core_decks, line_decks, measure, model, ngspice, pump_decks  # noqa: E402
 from modulophase.block_runs import early_window  # noqa: E402
-from modulophase.cycles_decks import (LARGE_STEP, LINE_STEPPING, LOCKED_PERIODS, ODD_EVEN_PERIODS,  # noqa: E402
+from modulophase.cycles_decks import (LARGE_STEP, LINE_STEPPING, LOCKED_PERIODS,  # noqa: E402
                                       PERIODS, SMALL_PERIODS, SMALL_STEP, STEPS, band_search, core_periods,
                                       large_step_points)
 from modulophase.line_decks import CORNER, LAPS, LOG, PERIOD, TAPS  # noqa: E402
 
 # the feedback and reference paths from the line to the PFD take well under this
 PATH_REACH = 1e-9
+# block decks of this run at once
+WORKERS = 3
 SOURCE = ("laps, power_mw, the codes and the transistor errors come from the whole core on schematic transistors "
           "(dll_core, corner {corner}); the model errors come from the phase-domain model "
           "(modulophase/model.py, period_steps) on parameters that this run measured from schematic block "
@@ -22,6 +24,13 @@ SOURCE = ("laps, power_mw, the codes and the transistor errors come from the who
           "(its charge a pair from its measured table in the LOCKED gear), the vc node's capacitance; "
           "correction_pct is the transistors' own on the small step, step_error_pct the worse of the two steps, "
           "each response taken from its own first error")
+
+
+def trials(search):
+    """The detector's early threshold, then the controller's band trials on it: the threshold, the chosen band
+    and each trial's point by band."""
+    window = early_window()
+    return (window, *band_search(search, window))
 
 
 def minutes_by_part():
@@ -41,20 +50,20 @@ def minutes_by_part():
 def main():
     figures = {}
     vdd = pump_decks.vdd()
+    # the cycles run at ff is among CI's longest, so its block decks that wait on none of each other run side
+    # by side, at most three at once, while the machine still holds the other runs
+    ngspice.allow(WORKERS)
 
     # search and preset levels, detector window
     presets = block_runs.loop_cap_run()
     levels = {"preset": presets["preset2"][0], "search": presets["search1"][0]}
-    window = early_window()
 
-    # the controller's band trials at the search level
+    # the detector's window and the controller's band trials at the search level, beside the pump over the
+    # range, read at the lock
     search = levels["search"]
-    band, points = band_search(search, window)
-
-    # the pump over the range, read at the lock
-    zeros, overlaps, _ = pump_decks.static_points()
-    currents = np.array(pump_decks.mismatch())
-    missing_step, _, _, _ = pump_decks.missing_reference()
+    (window, band, points), (zeros, overlaps, _), currents, (missing_step, _, _, _) = ngspice.parallel([
+        lambda: trials(search), pump_decks.static_points, pump_decks.mismatch, pump_decks.missing_reference])
+    currents = np.array(currents)
     static = lambda vc: float(np.interp(vc, pump_decks.VC_POINTS, zeros))
 
     # the chosen band from the lock to the lock of the small step, each deck from a warm line: every thermal
@@ -81,13 +90,15 @@ def main():
 
     # the pump's charge a pair at the lock, and the vc node there
     # the LOCKED gear alone, since the whole run and the model's periods stay in it
-    tables = pump_decks.charge_tables((0,), (round(crossing, 4),), block_runs.TABLE_ERRORS)
+    tables, capacitance = ngspice.parallel([
+        lambda: pump_decks.charge_tables((0,), (round(crossing, 4),), block_runs.TABLE_ERRORS),
+        lambda: block_runs.capacitance_run(crossing - block_runs.CAPACITANCE_STEP / 2,
+                                           crossing + block_runs.CAPACITANCE_STEP / 2)])
     mapping = {
         "period": PERIOD,
         "icp_up": float(np.interp(crossing, currents[:, 0], currents[:, 1])),
         "icp_down": float(np.interp(crossing, currents[:, 0], currents[:, 2])),
-        "capacitance": block_runs.capacitance_run(crossing - block_runs.CAPACITANCE_STEP / 2,
-                                              crossing + block_runs.CAPACITANCE_STEP / 2),
+        "capacitance": capacitance,
         "reset_overlap": float(np.interp(crossing, pump_decks.VC_POINTS, overlaps)),
         "static_offset": offset,
         "window": window,
@@ -176,7 +187,6 @@ def main():
     figures["large_correction_pct"] = 100 * measure.correction_share(errors[large], -LARGE_STEP)
     figures["model_correction_pct"] = 100 * measure.correction_share(modelled[small], -SMALL_STEP)
     figures["model_large_correction_pct"] = 100 * measure.correction_share(modelled[large], -LARGE_STEP)
-    figures["odd_even_ps"] = measure.odd_even_difference(errors[LOCKED_PERIODS - ODD_EVEN_PERIODS:LOCKED_PERIODS]) * 1e12
     figures["warm_change_ps"] = (errors[LOCKED_PERIODS - 1] - errors[LOCKED_PERIODS - 2]) * 1e12
     figures["warm_periods"] = LOCKED_PERIODS
     # the largest change a period over the periods at T after the first two, whose launches follow the idle line

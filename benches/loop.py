@@ -59,7 +59,7 @@ def main():
                                     preset_lines(WARM_VC, preset_vc, "xdut.", True), reference_source(rises),
                                     rises[1] - rises[0])
     text = stepped_deck(end, WARM_VC, preset_vc, LOOP_PROBES.values(), rises, cp_enable) + "\n" + holds
-    data = ngspice.run("loop", text, list(LOOP_PROBES.values()), minutes=100)
+    data = ngspice.run("loop", text, list(LOOP_PROBES.values()), minutes=170)
     time = data["time"]
     wave = dict(zip(LOOP_PROBES, list(data.values())[1:]))
 

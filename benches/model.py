@@ -1,7 +1,8 @@
+import dataclasses
 import json
 import os
-import resource
 import sys
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,38 +21,65 @@ SOURCE = ("phase-domain model (modulophase/model.py) on parameters that this run
           "block simulations at corner {corner}: line (loaded as in the core), pump and PFD, loop_cap, lock "
           "detector; bands other than the chosen one are measured at the search level only and held flat; the "
           "pump's charge a pair is its measured table in both gears at the search level and the lock vc, held "
-          "beyond them")
+          "beyond them, and on the first pairs after a preset the share of it that a cold start's ACQUIRE pairs "
+          "gave with every 128th edge 1 ns early")
+# the cold start's drive: every 128th edge this early, about the line's fast end at ss against the reference
+COLD_ERROR = -1e-9
+# pairs of the cold start printed one by one
+COLD_PRINTED = 8
+# the model's runs start last in CI's run, so its decks that wait on none of each other run side by side: the
+# four search decks with the window and the cold start, then the pump's decks with the jitter's
+WORKERS = 6
 
 
 def main():
-    figures = {}
+    ngspice.allow(WORKERS)
+    loop_gain = Future()
+    with ThreadPoolExecutor(WORKERS) as beside:
+        try:
+            measured(beside, loop_gain)
+        finally:
+            # a failure before the loop gain is known must not leave the jitter decks waiting on it
+            if not loop_gain.done():
+                loop_gain.set_exception(RuntimeError("the model bench stopped before the loop gain was known"))
 
+
+def measured(beside, loop_gain):
+    """Every figure of the bench; decks that wait on none of each other go to beside, and the jitter's
+    combination waits on loop_gain, which this sets."""
+    figures = {}
     # loop capacitor presets
     presets = loop_cap_run()
     levels = {"preset": presets["preset2"][0], "search": presets["search1"][0]}
     time_constant = max(value[1] for value in presets.values())
 
-    # lock detector window
-    window_found = window()
-
-    # line: every band at the search level, the chosen band from the preset level to the lock
-    points, band, decks = line_points(levels, window_found)
+    # line: every band at the search level, the chosen band from the preset level to the lock; the lock
+    # detector's window, which the band choice waits on, the cold start and the pump decks that need no lock
+    # run beside the line decks
+    window_job = beside.submit(window)
+    cold_job = beside.submit(pump_decks.cold_start, COLD_ERROR)
+    points, band, decks = line_points(levels, window_job.result)
+    pump_jobs = [beside.submit(call) for call in (pump_decks.static_points, pump_decks.mismatch,
+                                                  pump_decks.missing_reference)]
     lock_curve = [(vc, delay) for vc, delay, _ in points[band]]
     low, high = measure.bracket(lock_curve, PERIOD)
     lock_vc = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD)
+    # random jitter estimate at the measured lock, LOCKED gear: its decks need the lock and the line's gain
+    # there, and the loop gain only once they have run
+    gain = model.Curve.from_mapping(band_curves(points, levels["search"])[band], band).gain(lock_vc)
+    jitter_job = beside.submit(jitter_figures, band, lock_vc, gain, loop_gain.result)
 
-    # pump at the lock point, and its charge a pair in both gears
-    tables = pump_decks.charge_tables(pump_decks.GEARS, table_points(levels["search"], lock_vc), TABLE_ERRORS)
-    zeros, overlaps, _ = pump_decks.static_points()
-    currents = pump_decks.mismatch()
-    step, guard, _, _ = pump_decks.missing_reference()
+    # pump at the lock point, its charge a pair in both gears, and the vc node's capacitance there
+    tables, capacitance = ngspice.parallel([
+        lambda: pump_decks.charge_tables(pump_decks.GEARS, table_points(levels["search"], lock_vc), TABLE_ERRORS),
+        lambda: capacitance_run(lock_vc - CAPACITANCE_STEP / 2, lock_vc + CAPACITANCE_STEP / 2)])
+    (zeros, overlaps, _), currents, (step, guard, _, _) = [job.result() for job in pump_jobs]
+    window_found = window_job.result()
+    cold_run = cold_job.result()
     static_offset = float(np.interp(lock_vc, pump_decks.VC_POINTS, zeros))
     reset_overlap = float(np.interp(lock_vc, pump_decks.VC_POINTS, overlaps))
     icp_up = float(np.interp(lock_vc, [row[0] for row in currents], [row[1] for row in currents]))
     icp_down = float(np.interp(lock_vc, [row[0] for row in currents], [row[2] for row in currents]))
-
-    # vc node capacitance at the lock point
-    capacitance = capacitance_run(lock_vc - CAPACITANCE_STEP / 2, lock_vc + CAPACITANCE_STEP / 2)
 
     mapping = {
         "period": PERIOD,
@@ -72,12 +100,31 @@ def main():
         "source": SOURCE.format(corner=CORNER),
     }
     parameters = model.Parameters.from_mapping(mapping)
+    tabled = model.lock_time(parameters)
+
+    # the pump as a cold start leaves it: each ACQUIRE pair's charge as a share of the table's
+    cold = pump_decks.cold_figures(*cold_run, COLD_ERROR)
+    expected = [parameters.pump_charge(COLD_ERROR, True, vc) for vc in cold["pair_vc"]]
+    shares = measure.charge_shares(cold["charges"], expected)
+    parameters = dataclasses.replace(parameters, start_share=tuple(shares))
     locked = model.lock_time(parameters)
     chosen = model.chosen_band(parameters)
     if chosen != band:
         raise ValueError(f"the model's band search picks band {chosen}, the bench measured band {band}")
 
     figures["lock_time_ns"] = locked.time * 1e9
+    figures["lock_time_table_ns"] = tabled.time * 1e9
+    figures["cold_replica_offset_signed_mv"] = cold["replica_offset"] * 1e3
+    figures["cold_replica_offset_mv"] = abs(cold["replica_offset"]) * 1e3
+    figures["cold_vc_entry_v"] = cold["vc_entry"]
+    figures["cold_vc_move_mv"] = cold["vc_move"] * 1e3
+    figures[f"cold_vc_{pump_decks.COLD_STOP * 1e9:.0f}ns_v"] = cold["vc_end"]
+    for number, charge in enumerate(cold["charges"][:COLD_PRINTED], 1):
+        figures[f"cold_pair{number}_fc"] = charge * 1e15
+    figures["start_share_least"] = min(shares)
+    figures["start_pairs"] = len(shares)
+    for number, share in enumerate(shares[:8], 1):
+        figures[f"start_share_pair{number}"] = share
     figures["guard_trips"] = locked.guard_trips
     figures["locked_state_ns"] = locked.locked_at * 1e9
     figures["bandwidth_mhz"] = model.bandwidth(parameters, band) / 1e6
@@ -117,14 +164,11 @@ def main():
         figures[f"time_constant_{name}_ns"] = constant * 1e9
     figures["missing_reference_step_mv"] = step * 1e3
     figures["guard_ns"] = guard * 1e9
-    # random jitter estimate at the measured lock, LOCKED gear
     beta = figures["loop_gain_beta"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    estimated, record = noise_decks.estimate(CORNER, band, lock_vc, parameters.gain(lock_vc, band), beta,
-                                             vtoi_preset("jitter_preset", lock_vc))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    loop_gain.set_result(beta)
+    estimated, record, jitter_seconds = jitter_job.result()
     figures |= estimated
-    figures["jitter_cpu_minutes"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    figures["jitter_cpu_minutes"] = jitter_seconds / 60
     jitter_source = noise_decks.SOURCE.format(corner=CORNER, code=estimated["jitter_worst_code"],
                                               cells=", ".join(map(str, noise_decks.KICKED_CELLS)),
                                               laps=noise_decks.KICK_LAPS, band=band, vc=lock_vc, beta=beta)
@@ -144,6 +188,13 @@ def main():
     print(f"source (jitter figures): {jitter_source}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def jitter_figures(band, lock_vc, gain, beta_of):
+    """The jitter estimate's figures and record, and the CPU seconds of its decks from their logs."""
+    estimated, record = noise_decks.estimate(CORNER, band, lock_vc, gain, beta_of, vtoi_preset("jitter_preset", lock_vc))
+    seconds = sum(ngspice.statistics(name)[1] for name in ("jitter_plain", *noise_decks.KICK_DECKS))
+    return estimated, record, seconds
 
 
 def table_points(search_level, lock_vc):

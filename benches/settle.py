@@ -64,7 +64,7 @@ def main():
     end = SETTLE_FIRST_REFERENCE + SETTLE_PERIODS * PERIOD + PERIOD / 2 + 1e-9
     parameters = cell_parameters(coefficients, (low_vc, high_vc), timing, vcc, vdd)
     data = ngspice.run("settle", settle_deck(parameters, band, held, start, end), list(SETTLE_PROBES.values()),
-                       minutes=60, vce=False)
+                       minutes=90, vce=False)
     time = data["time"]
     wave = dict(zip(SETTLE_PROBES, list(data.values())[1:]))
     references = core_decks.edges(time, wave["reference"], SETTLE_FIRST_REFERENCE)

@@ -26,7 +26,8 @@ Ports of dll_core
    * - preset
      - in
      - CMOS, vdd
-     - high takes vc to 0.30 V
+     - high takes vc to 0.30 V and presets the pump's replica loop: the replica node tied to vc, the trim
+       gate and compensation net to a copy of the trim at its running current
    * - search
      - in
      - CMOS, vdd
@@ -206,11 +207,8 @@ alternation of the settled loop).
    * - loop bench, tt, after the reference step
      - last 8 of 25
      - 0.10 ps
-   * - cycles bench, tt, ss, ff
-     - periods 2 to 5 at T
-     - 0.59, 1.11, 0.44 ps
 
-Both rows are schematic, from CI's run of 6c64d20.
+The row is schematic, from CI's run of 6c64d20.
 
 Random jitter is an estimate, not a simulation of noise: ngspice has no periodic noise analysis and its
 devices are silent in a transient. The model bench kicks small charges into the nodes of four ring cells in
@@ -230,11 +228,11 @@ the 128th edge.
      - ff
    * - line, thermal
      - 2.20 ps
-     - 2.22 ps
+     - 2.02 ps
      - 1.80 ps
    * - vc path through vtoi
      - 1.34 ps
-     - 0.96 ps
+     - 1.13 ps
      - 0.94 ps
    * - line, flicker
      - 0.06 ps
@@ -246,9 +244,9 @@ the 128th edge.
      - 0.07 ps
    * - all, rms
      - 2.57 ps
-     - 2.42 ps
+     - 2.32 ps
      - 2.03 ps
 
-Model bench estimates on the schematic (CI's run of 71dc852), against at most 1.5 ps; the line's thermal
-noise, 185 to 190 fs a cell passage over 134 passages at tt and ss, fills it alone (pending ``jitter``). ``doc/jitter.png``
+Model bench estimates on the schematic (the clean-clone run of 6f22917, band 1 at ss), against at most 1.5 ps; the line's thermal
+noise, 185 and 173 fs a cell passage over 134 passages at tt and ss, fills it alone (pending ``jitter``). ``doc/jitter.png``
 is the phase noise by source at tt, drawn by ``doc/jitter_plot.py``.

@@ -407,7 +407,7 @@ each finding in this version.
      - The loop bench warms the line near its lock (six periods with the pump off, three on) at the
        period less 105 ps, then steps the reference to the period T, so vc must move until 128 tD is T
        again (a phase step alone lengthens one period only; Design failures, Loop bench on a period step).
-       The cycles bench runs six periods at T before its steps.
+       The cycles bench runs four periods at T before its steps, ten periods in all.
      - Loop bench at tt: the measured step (at least 100 ps), each period's error, the periods to a tenth
        of the step, and a failure when the error never stays within a tenth. The same deck with cp_en held
        low failed the bench (a patch to a copy, run once; Design failures, Dead pump on the stepped loop
@@ -459,8 +459,8 @@ each finding in this version.
      - Cause not found; the alternation sits in the ring's 128 tD and the launch gate, not in vc or the
        reference path (Design failures, Odd-even alternation of the settled loop). Line decks with vc held
        showed none, and the estimator reads part of a decaying warm-up as alternation (same entry).
-     - The loop and cycles benches print the odd-even difference of their settled periods with the trend
-       taken out (``measure.odd_even_difference`` with tests); the datasheet gives it.
+     - The loop bench prints the odd-even difference of its settled periods with the trend taken out
+       (``measure.odd_even_difference`` with tests); the datasheet gives it.
 
 Findings on the budgets before the line is drawn
 ------------------------------------------------
@@ -545,3 +545,8 @@ The table gives the state of each finding in this version.
        circuit.
      - The memory bench at tt, ss and ff (``make memory``, outside CI, 13 to 29 CPU minutes a corner);
        pending ``line_memory``.
+   * - E8
+     - From power-up the replica loop settled in over 1 us, so at ss early pairs lowered vc.
+     - serious
+     - Replica loop preset with vc. Sag under long up pulses open.
+     - Rows ``cold_start_replica``, ``cold_start_rise``; model bench start shares; pending ``replica_sag``.

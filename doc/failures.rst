@@ -355,6 +355,65 @@ Static error follows the replica offset
    lands on vc: about 3.5 ps of static error a mV of offset at ss. The replica amplifier's offset mismatch
    spreads the mismatch samples for the same reason. Less source-node capacitance or offset would help both.
 
+Replica loop at a cold start
+   From power-up under dll_ctrl's sequence (preset 150 ns, search 400 ns, preset 100 ns, then ACQUIRE) the
+   replica node sat 162 mV below vc at the ACQUIRE entry at ss and 135 mV at tt, and with every 128th edge 1
+   ns early the pump lowered vc by 62 mV at ss over the next 850 ns (first pairs -54 to -31 fC). The
+   amplifier's 0.5 uA output had to bring the trim gate from 0 V to about 0.6 V through its 1.5 pF
+   compensation net, over a microsecond, and at the preset level the nmos pair is off. The benches missed it
+   because the whole decks preset the replica node and the compensation net from an operating point, the pump
+   bench starts from one and the model took the settled tables. The pump now takes preset: while it is high,
+   the replica node is tied to vc and the trim gate and compensation net to a diode of eight trim devices fed
+   from the bias at eight times the trim's current. At the entry the node sits within 2 mV of vc at tt, ss and
+   ff and the first pair raises vc (44 fC at ss, 55 fC at tt; vc up 396 mV at ss and 776 mV at tt by 1.5 us,
+   trial decks; 402.9 mV at ss in the pump bench of a clean-clone run of 6dd0868, which ran the deck to 1.5 us). The
+   rows ``cold_start_replica`` and ``cold_start_rise`` keep it on the model bench's deck, to 0.8 us at every
+   corner.
+
+Replica sag under one-sided pumping
+   Open: with the preset mended, every pair 1 ns early still lets the replica node fall up to 80 mV under vc
+   at ss, because each long up pulse takes its current off the replica node for a nanosecond a period, and the
+   pairs' charge falls from 44 to 17 fC against about 49 fC on the table, still 20 fC at the 20th pair. At tt
+   it dips from 55 to 36 fC and is back at 56 fC by the 20th pair (trial decks of the pump bench's cold
+   start). The model takes the first 17 pairs after a preset as measured shares of its table and the table
+   after them, so at ss its lock time leans short. Attempts, kept out of the product: the replica amplifier at
+   sixteen times its size at the same current densities with a 4 pF replica capacitor dipped only to 44.5 fC
+   at ss, but the faster loop raised the up current inside the guard's 5 ns pulse and the missing-reference
+   step at ff to 63.9 mV against 60 (pump bench at ff in a signoff sim on the circuit of 6925514), and its
+   static error at ff to 21.7 ps from 18.7; eight times with 4 pF dipped to 31 fC at ss (trial deck) and was
+   not run through the pump bench at ss and ff; four times the tail current alone dipped to 27 fC, and sixteen
+   times with the loads and pairs unscaled put the replica node 35 mV (tt) and 80 mV (ss) under vc at 0.85 V.
+   A replica node held at vc by a buffer, not by the trim loop, would not sag.
+
+Capacitance deck at ff
+   With the preset devices in the pump, the capacitance deck at ff stopped on a time step too small at 71 ns,
+   at the pump's bias node, with vc long settled, and the model and cycles benches failed with it (clean-clone
+   run of 6dd0868). A reltol of 1e-4 let the model bench's deck run (signoff sim of b4cb72d) but not the
+   cycles bench's, 3 mV lower (clean-clone run of 3767bea). Hand runs of that deck with one preset device at a
+   time tied to the rails found the cause: the transmission gate from rep to vc, whose two devices sit off
+   with rep and vc a few mV apart; either device alone runs. It is an nmos alone now, since vc sits near 0.3
+   V under preset, and the deck runs at tt, ss and ff in about 840 time points, where it took 5000 to 6500
+   with the gate; the capacitance moves by 0.2 % at tt and ss and by 0.01 % at ff. The deck keeps the
+   reltol of 1e-4.
+
+CI past its 120 minutes
+   CI's run of 6dd0868 did not end within its 120 minutes. The pump bench's 1.5 us cold start at ss took 855
+   CPU seconds more (clean-clone run of 6dd0868), and the model bench's cold start lengthened the runs that end
+   last: the model runs start behind 33 other runs (67 minutes in, CI's run of 71dc852) and ran their decks one
+   at a time. The pump bench no longer runs the cold start, since the model bench's deck holds both of its
+   rows at every corner, and the model bench runs its decks that wait on none of each other in three ngspice
+   processes, since cores are free at the end of CI's run. The whole decks' own time-outs (loop 100 and cycles 60 minutes) stopped the cycles
+   bench at tt in a clean-clone run of 3767bea on a machine 1.9 times as slow a CPU minute; they are 170, 120
+   and, for the settling run, 90 minutes now, as the bench time-outs leave room for a machine twice as slow.
+   CI's run of 98bf187 did not end within its 120 minutes either; CI printed nothing past the lock check, so
+   which run ended last is not known. This machine now runs a CPU minute 1.4 times as slow as in the
+   clean-clone run of 71dc852 when idle (line bench at tt 15.4 CPU minutes against 11.0) and 1.6 times under
+   a full load (17.6); the loop run, which starts first, took 145.1 CPU minutes against 81.0 and ended after
+   162 minutes (clean-clone run of 6f22917, 172 minutes in all). The runs of
+   one signoff job now share decks of the same text, the model bench runs its four search decks and its
+   jitter decks beside its other decks, the cycles bench its trials and pump decks, and the cycles bench runs
+   the specification's ten periods in place of twelve.
+
 Missing reference edge beyond the run
    The pump bench found no up pulse after the missing reference edge at ss, because the guard takes 7.1 ns
    there (5.3 ns at tt, 3.8 ns at ff) and the run stopped 7 ns after the edge. The run is 2 ns longer. The
@@ -538,7 +597,8 @@ Pump replica loop not preset
    In a 14-period run from a late start the loop pulled vc through the lock point to the fast end, and up
    pulses lowered vc. The pump's replica node and compensation net had started from zero, so the replica
    node sat far from vc and each switching event shared charge between them. Both are now preset from the
-   pump's operating point at the start vc.
+   pump's operating point at the start vc. The product's own preset of the replica loop (Replica loop at a cold
+   start) acts only while preset is high, which these decks never raise.
 
 Model against the transistors
    Open: in the cycles bench at tt (band 2, an 80 ps reference period step from the model's lock point at
@@ -868,8 +928,11 @@ Pulse widening at ss
    edges against the reference edge at 89.8 ns). At tt the same bench's lap 8 widths stayed 605 to 620 ps
    (gap about 390 ps) over twelve periods. The widening grows while the thermal nodes run free, so the
    likely cause is the pulse's duty heating each pair's on side more than its off side; not proven. The
-   cold deck of CI's run of 6c64d20 passed at ss, with the line still warming. Next: the width held by its
-   chain against the warm line, or fb_en taken from lap 7's leading edge.
+   cold deck of CI's run of 6c64d20 passed at ss, with the line still warming. The cycles bench now runs the
+   specification's ten periods, four at T, and at ss it held 8 laps in each (clean-clone run of 6f22917); its
+   seventh period is the first after the 1 ns step, 1.08 ns longer, and the lap 8 widths of that run were not
+   read, so the widening is still open. Next: the width held by its chain against the warm line, or fb_en
+   taken from lap 7's leading edge.
 
 Jitter decks at ff
    The model bench's first run with the jitter estimate at ff stopped after its jitter decks: the estimate

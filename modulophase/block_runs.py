@@ -12,13 +12,14 @@ TOLERANCE = 0.3
 SLOW_CEILING = 100e-12
 DETECTOR_CEILING = 50e-12
 CAPACITANCE_STEP = 0.05
+# tighter than ngspice's 1e-3; against it the capacitance moved by 0.003 % at tt and ss (transmission-gate
+# preset switch, hand runs), and the nmos switch's hand runs at tt, ss and ff were made with it
+CAPACITANCE_RELTOL = 1e-4
 # the model's charge tables: vc at the search level and the lock, 128th edge errors from 3 ns early to 4 ns
 # late and small ones for the slope at the zero
 TABLE_ERRORS = tuple(sign * value * 1e-12 for value in (1000, 200, 50, 25, 10) for sign in (-1, 1)) + (-3e-9, 4e-9)
 # near-lock decks after the preset-level one; the first always runs, the others until two points bracket the lock
 LOCK_ATTEMPTS = 3
-# the fastest band last, since a launch that dies before lap 8 leaves the lap counter at c = 7
-SEARCH_ORDER = [3, 2, 1, 0]
 # a point that lands on the lock gets a partner this far to the other side, for the gain there
 PARTNER_STEP = 0.01
 # early offsets of the detector's coarse sweep, as the model bench's
@@ -27,7 +28,7 @@ EARLY_OFFSETS = [20e-12, 40e-12, 60e-12, 80e-12, 110e-12, 150e-12, 200e-12, 300e
 
 def vc_loads(vc_net="vc"):
     """What the core hangs on vc besides the loop capacitor: the idle pump, vtoi's gate and the wire."""
-    return "\n".join([f"xpump idle idle cp_en idle {vc_net} vdd 0 charge_pump",
+    return "\n".join([f"xpump idle idle cp_en idle preset {vc_net} vdd 0 charge_pump",
                       f"xvtoi {vc_net} i_main i_skip vcc vdd 0 vtoi",
                       f"xwire_vc {vc_net} 0 cparasitic c=5f",
                       pump_decks.control("idle", [(0.0, 0)]), pump_decks.control("cp_en", [(0.0, 0)])])
@@ -66,6 +67,7 @@ def capacitance_run(low, high):
             "xcap vc preset search vdd 0 loop_cap",
             f"vstep feed 0 pwl(0 {low:.4f} {step:.4e} {low:.4f} {step + 50e-12:.4e} {high:.4f})",
             "xfeed feed vc 0 rppd w=1u l=4u",
+            f".option reltol={CAPACITANCE_RELTOL:g}",
             ngspice.stepping(TOLERANCE, SLOW_CEILING, end, first=10e-12, uic=False)]
     run = ngspice.run("capacitance", "\n".join(body), ["v(vc)", "i(vstep)"])
     return measure.step_capacitance(run["time"], -run["i(vstep)"], run["v(vc)"], step - 1e-9, end)
@@ -148,27 +150,33 @@ def early_window():
     return threshold
 
 
-def searched_band(search, window_found):
-    """Every band's 128 tD at the search level in one deck and the band that the search keeps; returns the
-    points by band, the band, and the deck's points and CPU seconds."""
+def searched_band(search, window_of):
+    """Every band's 128 tD at the search level, a deck each from the idle line as the controller's trials, and
+    the band that the search keeps; returns the points by band, the band, and each deck's log entry. The decks
+    run side by side where the bench allows; window_of gives the lock detector's window, and may wait for decks
+    that run beside these."""
     points = {band: [] for band in range(BANDS)}
-    found, count, seconds = line_deck("line_search", search, SEARCH_ORDER)
-    for entry in found:
-        points[entry["band"]].append((search, entry["edge128"], entry))
+    runs = ngspice.parallel([lambda band=band: line_deck(f"line_search{band}", search, [band])
+                             for band in range(BANDS)])
+    window_found = window_of()
+    decks = []
+    for band, ((entry,), count, seconds) in enumerate(runs):
+        points[band].append((search, entry["edge128"], entry))
+        decks.append((f"line_search{band}", search, [band], count, seconds))
     at_search = [points[band][0][1] for band in range(BANDS)]
     whole = [points[band][0][2]["laps"] >= LAPS for band in range(BANDS)]
     band = measure.search_band(at_search, PERIOD, min(window_found.values()), whole)
     if band is None:
         raise ValueError(f"no band is early at the search level: 128 tD {np.round(np.array(at_search) * 1e9, 4)} ns")
-    return points, band, count, seconds
+    return points, band, decks
 
 
-def line_points(levels, window_found):
+def line_points(levels, window_of):
     """128 tD of every band at the search level, then of the chosen band at the preset level and around
-    the lock crossing; returns the points by band, the chosen band and the deck log."""
+    the lock crossing; returns the points by band, the chosen band and the deck log. window_of gives the
+    lock detector's window (see searched_band)."""
     search, preset = levels["search"], levels["preset"]
-    points, band, count, seconds = searched_band(search, window_found)
-    decks = [("line_search", search, SEARCH_ORDER, count, seconds)]
+    points, band, decks = searched_band(search, window_of)
     for attempt in range(LOCK_ATTEMPTS + 1):
         curve = [(vc, delay) for vc, delay, _ in points[band]]
         if attempt == 0:

@@ -54,7 +54,7 @@ vdd vdd 0 {{vdd}}
 vvc vc 0 {vc}
 vidle idle 0 0
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
-xpump idle idle idle idle vc vdd 0 charge_pump
+xpump idle idle idle idle idle vc vdd 0 charge_pump
 """, r"(?:xvtoi|xpump)\.[\w.]+|i_main|i_skip").items()}
     if not {"xdut.i_main", "xdut.i_skip", "xdut.xpump.rep", "xdut.xpump.cz"} <= set(found):
         raise SystemExit("loop: the preset operating point lacks vtoi's or the pump's nets")
@@ -90,7 +90,7 @@ vdd_bench vdd_bench 0 pwl(0 0 0.5n {{vdd}})
 {controls()}
 vsource_idle source_idle 0 0
 xdriver_idle idle source_idle vdd_bench 0 sg13g2_buf_1
-xpump idle idle cp_en {control_nets()['gear']} vc vdd 0 charge_pump
+xpump idle idle cp_en {control_nets()['gear']} {control_nets()['preset']} vc vdd 0 charge_pump
 xcap vc {control_nets()['preset']} {control_nets()['search']} vdd 0 loop_cap
 xvtoi vc i_main i_skip vcc vdd 0 vtoi
 xwire_vc vc 0 cparasitic c=5f

@@ -5,13 +5,11 @@ import numpy as np
 from modulophase import core_decks, line_decks, measure, ngspice
 from modulophase.line_decks import LAPS, PERIOD, TAPS
 
-# twelve periods from the model's lock, the pump on in the LOCKED gear throughout: six at the period while the line
-# warms, three after a small step of the period, three after a large one. The line launched after the idle start
-# runs faster for three or four launches (at tt 35 ps from the first to the second and about 19 and 8 ps more),
-# so the steps come two periods after that
-LOCKED_PERIODS = 6
-# the odd-even difference is taken over the last periods before the step, once the fast warm-up has passed
-ODD_EVEN_PERIODS = 4
+# the specification's ten periods from the model's lock, the pump on in the LOCKED gear throughout: four at the
+# period, three after a small step of the period, three after a large one. From the warm start the first period
+# moves by about 30 ps, since no pulse runs ahead of the first launch, and the periods from the third on by 2.4 ps
+# or less (CI's run of 71dc852, six periods at T), so the steps come after the fourth
+LOCKED_PERIODS = 4
 SMALL_STEP = 80e-12
 SMALL_PERIODS = 3
 LARGE_STEP = 1e-9
@@ -92,7 +90,7 @@ def core_periods(band, vc):
     holds, nodes, heat = core_decks.warm_holds("cycles", levels, first, PERIOD, initial, reference)
     text = core_decks.core_deck(levels, first, PERIOD, initial, core_decks.saves(CORE_PROBES.values()),
                                 core_decks.analysis(stop), reference)
-    data = ngspice.run("cycles", text + "\n" + holds, list(CORE_PROBES.values()), minutes=60, vce=False)
+    data = ngspice.run("cycles", text + "\n" + holds, list(CORE_PROBES.values()), minutes=120, vce=False)
     wave = dict(zip(CORE_PROBES, list(data.values())[1:]))
     wave["time"] = data["time"]
     wave["thermal_rises"] = heat

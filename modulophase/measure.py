@@ -914,3 +914,29 @@ def memory_fit(priors, delays, earlier=None, carried=None, least_spread=10e-12):
             "second": None if earlier is None else float(named["second"]),
             "carry": None if carry is None else float(carry), "residuals": residuals,
             "rms": float(np.sqrt(np.mean(residuals ** 2))), "worst": float(np.max(np.abs(residuals)))}
+
+
+def acquire_pairs(references, error, entry, stop, period):
+    """The reference edges whose pair, its 128th edge error later, and whose one-period window centred on the
+    pair lie after entry and before stop, in order."""
+    if not np.isfinite(error) or not abs(error) < period / 2:
+        raise ValueError(f"error {error} is not inside half a period {period}")
+    if not entry < stop:
+        raise ValueError("the pairs' span must end after it starts")
+    references = np.asarray(references, dtype=float)
+    if references.ndim != 1 or np.any(np.diff(references) <= 0):
+        raise ValueError("reference edges must rise strictly")
+    middle = references + error / 2
+    inside = (np.minimum(references, references + error) > entry) & (middle - period / 2 >= entry) & \
+        (middle + period / 2 <= stop)
+    return references[inside].tolist()
+
+
+def charge_shares(measured, expected):
+    """Each measured charge as a share of the expected charge for the same pair."""
+    measured, expected = _vectors(measured, expected)
+    if measured.size == 0:
+        raise ValueError("no charges to compare")
+    if np.any(expected == 0):
+        raise ValueError("an expected charge of zero has no share")
+    return (measured / expected).tolist()

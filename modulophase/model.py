@@ -210,6 +210,8 @@ class Parameters:
     controller's gear output is high (a typed parameter set gives it; a measured table carries its own).
     guard_time is the UP pulse length at which the PFD's up guard trips (pump bench, missing reference);
     a set built without it serves the formulas but not the Loop.
+    start_share holds, for each of the first pairs after a preset in order, the share of its table charge
+    that the pump gives, as a cold start's first ACQUIRE pairs measure it; empty takes the table alone.
     memory is the line's memory of the prior error m: a launch's 128 tD is the band's curve at vc plus m times
     the 128th edge of the launch before against this launch's reference edge (positive late), as line decks of
     launches one period apart measure it; 0 leaves the line a curve of vc alone.
@@ -232,13 +234,14 @@ class Parameters:
     charge: ChargeTable = None
     source: str = ""
     memory: float = 0.0
+    start_share: tuple = ()
 
     @classmethod
     def from_mapping(cls, mapping):
         """Parameters from a plain mapping (as in tests/cases/model_*.json); ValueError on a bad entry."""
         if not isinstance(mapping, dict):
             raise ValueError("parameters must be a mapping")
-        unknown = set(mapping) - set(SCALARS) - {"bands", "source", "gear_ratio", "charge", "memory"}
+        unknown = set(mapping) - set(SCALARS) - {"bands", "source", "gear_ratio", "charge", "memory", "start_share"}
         if unknown:
             raise ValueError(f"unknown parameters {sorted(unknown)}")
         values = {name: _number(mapping, name) for name in SCALARS}
@@ -258,6 +261,8 @@ class Parameters:
             values["gear_ratio"] = _number(mapping, "gear_ratio")
         if "memory" in mapping:
             values["memory"] = _number(mapping, "memory")
+        if "start_share" in mapping:
+            values["start_share"] = tuple(_numbers(mapping["start_share"], "start_share").tolist())
         curves = tuple(Curve.from_mapping(band, index) for index, band in enumerate(bands))
         return cls(bands=curves, source=source, **values)
 
@@ -272,6 +277,8 @@ class Parameters:
             mapping["source"] = self.source
         if self.memory:
             mapping["memory"] = self.memory
+        if self.start_share:
+            mapping["start_share"] = list(self.start_share)
         return mapping
 
     def delay(self, vc, band, prior=0.0):
@@ -352,7 +359,8 @@ class Loop:
         vc_k = vc_k-1 + Q_k / C, then level + (vc_k - level) exp(-T / tau) under preset or search.
     g is gear_ratio while the controller's gear is high and 1 otherwise. With a measured charge table a
     completed pair's charge is the table's Q(e_k, vc) in the gear instead, and an open pulse runs on the
-    table's DC currents until its pair completes.
+    table's DC currents until its pair completes. The n-th completed pair after a preset takes
+    start_share[n] of that charge.
     Linearised, e_k+1 = (1 - beta) e_k with beta = K q / C, q the pump's slope at its zero, and with the
     line's memory m e_k+1 = (1 - beta + m) e_k - m e_k-1.
     A launch is refused while the line still holds the last one (120 tD > T, when the lap counter's
@@ -396,6 +404,7 @@ class Loop:
         self.first = None
         self.paired_error = math.nan
         self.prior_error = float(prior_error)
+        self.start_pairs = len(parameters.start_share)
         self.error = parameters.delay(self.vc, self.band) - parameters.period
 
     def period(self, band, preset, search, cp_en, line_reset, reference=True, feedback=True, phase_step=0.0,
@@ -443,6 +452,8 @@ class Loop:
         if self.first is not None and end - self.first[1] > period / 2:
             self.first = None
         self.vc += self.pump_sign * charge / parameters.capacitance
+        if preset:
+            self.start_pairs = 0
         if preset or search:
             level = parameters.preset_level if preset else parameters.search_level
             self.vc = level + (self.vc - level) * math.exp(-period / parameters.preset_time_constant)
@@ -530,7 +541,11 @@ class Loop:
             if parameters.charge is not None:
                 # a measured pair's charge replaces what its DC currents accrued
                 error = self.edge_times["fb"] - self.edge_times["ref"]
-                charge += parameters.pump_charge(error, self.gear, self.vc) - self.pair_charge
+                share = 1.0
+                if self.start_pairs < len(parameters.start_share):
+                    share = parameters.start_share[self.start_pairs]
+                    self.start_pairs += 1
+                charge += share * parameters.pump_charge(error, self.gear, self.vc) - self.pair_charge
             self._reset_pfd()
         return charge
 

@@ -1,8 +1,13 @@
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +23,10 @@ NPN = "npn13g2"
 CHARGE_TOLERANCE = 1e-17
 # the largest collector-to-emitter voltage of any npn13G2 over this process's runs: (volts, device, run)
 largest_vce = [float("-inf"), "", ""]
+_vce_lock = threading.Lock()
+# a bench run's ngspice processes at once, each on one thread; one unless the bench allows more
+_workers = 1
+_slots = threading.BoundedSemaphore(1)
 
 
 class SimulationError(RuntimeError):
@@ -128,8 +137,9 @@ def read_vce(log, devices, run):
     except ValueError as garbled:
         raise SimulationError(f"{run}: {garbled}") from None
     device = max(volts, key=volts.get)
-    if volts[device] > largest_vce[0]:
-        largest_vce[:] = [volts[device], device, run]
+    with _vce_lock:
+        if volts[device] > largest_vce[0]:
+            largest_vce[:] = [volts[device], device, run]
     return volts[device], device
 
 
@@ -155,11 +165,75 @@ def deck(title, body, probes, data="data.txt", devices=(), extra=()):
                       ".control", *control, ".endc", ".end", ""])
 
 
+def shared_decks():
+    """The folder where the runs of one signoff job share the results of decks with the same text, or None
+    outside such a run: signoff gives each run a folder <job>/spec/<bench>/<point>."""
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run:
+        return None
+    for parent in Path(run).resolve().parents:
+        if parent.name == "spec":
+            return parent.parent / "shared_decks"
+    return None
+
+
+def deck_key(text, job):
+    """A digest of what a deck simulates: its text, with each file that it includes from the job's folder
+    (the corner's header, the cells' netlist) replaced by that file's statements, since those files sit in
+    each run's own folder and name their bench in a comment."""
+    def included(match):
+        path = Path(match[2])
+        try:
+            inside = path.resolve().is_relative_to(job.resolve())
+        except OSError:
+            inside = False
+        if not inside:
+            return match[0]
+        if not path.is_file():
+            raise SimulationError(f"the deck includes {path}, which does not exist")
+        return match[1] + hashlib.sha256("\n".join(statements(path.read_text())).encode()).hexdigest()
+    normalised = re.sub(r'(?im)^(\s*\.include\s+)"?([^"\s]+)"?', included, text)
+    return hashlib.sha256(normalised.encode()).hexdigest()
+
+
 def _simulate(folder, text, minutes):
+    """Run a deck in its folder and return ngspice's log. Within a signoff job, a deck whose text another run
+    has simulated already takes that run's results, copied into its folder, and a deck that another run is
+    simulating waits for it."""
+    shared = shared_decks()
+    if shared is None:
+        return _simulate_here(folder, text, minutes)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = deck_key(text, shared.parent)
+    entry = shared / key
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "source.txt").exists():
+            (folder / "deck.sp").write_text(text)
+            for path in entry.iterdir():
+                if path.name != "source.txt":
+                    shutil.copyfile(path, folder / path.name)
+            (folder / "shared.txt").write_text(f"results of {(entry / 'source.txt').read_text().strip()}\n")
+            return (folder / "ngspice.log").read_text()
+        log = _simulate_here(folder, text, minutes)
+        partial = shared / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for path in folder.iterdir():
+            if path.is_file() and path.name not in ("deck.sp", "shared.txt"):
+                shutil.copyfile(path, partial / path.name)
+        (partial / "source.txt").write_text(f"{folder}\n")
+        partial.rename(entry)
+        return log
+
+
+def _simulate_here(folder, text, minutes):
+    (folder / "shared.txt").unlink(missing_ok=True)
     (folder / "deck.sp").write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        with _slots:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                  timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
@@ -168,6 +242,25 @@ def _simulate(folder, text, minutes):
         found = FATAL.search(log)
         raise SimulationError(f"{folder}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'})")
     return log
+
+
+def allow(workers):
+    """Let this bench run's decks that wait on none of each other run side by side, this many at once."""
+    global _workers, _slots
+    if workers < 1:
+        raise ValueError(f"{workers} workers")
+    _workers, _slots = workers, threading.BoundedSemaphore(workers)
+
+
+def parallel(calls):
+    """Results of zero-argument calls, in their order. Where the bench allows more than one worker, they run
+    on threads whose decks share its slots, and once every call has ended, the failure of the first that
+    failed in that order is raised; otherwise they run one after another."""
+    if _workers == 1 or len(calls) < 2:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def run_log(name, body, commands, minutes=10):

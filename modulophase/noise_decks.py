@@ -343,9 +343,10 @@ def slope_at(run, instant, probe="slice", span=5e-12):
     return float((np.interp(instant + span, time, signal) - np.interp(instant - span, time, signal)) / (2 * span))
 
 
-def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
+def estimate(corner, band, vc, gain, beta_of, preset, stepping=MODEL_STEPPING):
     """The random jitter estimate of the worst selected edge at this band and vc; returns figures (ps and
-    counts) and a record with each source's density at that edge for the plot."""
+    counts) and a record with each source's density at that edge for the plot. beta_of gives the loop gain,
+    and is called once every deck has run, so that the decks may run while the pump's are measured."""
     schedule = Launches(vc, [band])
     plain, plain_run, _ = line_run("jitter_plain", schedule, preset, stepping=stepping)
     unkicked = [np.asarray(edges, dtype=float) for edges in plain["edges"]]
@@ -353,9 +354,12 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
     idle_time = plain["zero"] - IDLE_READ
     samples = {node: [] for node in NODES}
     floors, settles = [], []
-    for name in KICK_DECKS:
-        plan = kick_plan(name, unkicked, delay)
-        kicked, run, _ = line_run(name, schedule, preset, plan, stepping)
+    plans = {name: kick_plan(name, unkicked, delay) for name in KICK_DECKS}
+    # the kicked decks wait only on the plain one
+    kicked_runs = ngspice.parallel([lambda name=name: line_run(name, schedule, preset, plans[name], stepping)
+                                    for name in KICK_DECKS])
+    for name, (kicked, run, _) in zip(KICK_DECKS, kicked_runs):
+        plan = plans[name]
         found, shifts = kick_sensitivities(plan, [np.asarray(edges, dtype=float) for edges in kicked["edges"]],
                                            unkicked)
         # the grid's own difference before any kick, and the last kick's shift moving on after its read
@@ -404,6 +408,7 @@ def estimate(corner, band, vc, gain, beta, preset, stepping=MODEL_STEPPING):
     slope = slope_at(plain_run, edge_time)
     edge = jitter.crossing_variance(voltage, slope)
 
+    beta = beta_of()
     variances, densities, frequencies = jitter.selected_edges(
         per_passage, per_passage_flicker, vc_density, edge, beta, PERIOD,
         launch_cells=LAUNCH_CELLS)

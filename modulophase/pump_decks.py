@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -97,14 +98,14 @@ def supplies():
     return "\n".join([f'.include "{STDCELL}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}"])
 
 
-def chain(tag, ref_rises, fb_rises, arm_rises, vc_net, gear_net="gear"):
+def chain(tag, ref_rises, fb_rises, arm_rises, vc_net, gear_net="gear", preset_net="pump_preset"):
     """Both converters, the PFD and the pump; the caller closes vc."""
     lines = [cml(f"ref{tag}", ref_rises), cml(f"fb{tag}", fb_rises),
              control(f"arm{tag}", pulse_train(arm_rises, ARM_WIDTH)),
              f"xrefc{tag} ref{tag}_p ref{tag}_n ref{tag} vcc vdd 0 cml2cmos",
              f"xfbc{tag} fb{tag}_p fb{tag}_n fb{tag} vcc vdd 0 cml2cmos",
              f"xpfd{tag} ref{tag} fb{tag} arm{tag} cp_en line_reset up{tag} dn{tag} vdd 0 pfd",
-             f"xpump{tag} up{tag} dn{tag} cp_en {gear_net} {vc_net} vdd 0 charge_pump"]
+             f"xpump{tag} up{tag} dn{tag} cp_en {gear_net} {preset_net} {vc_net} vdd 0 charge_pump"]
     lines += [f"xcw{net}{tag} {net}{tag} 0 cparasitic c=3f" for net in ("ref", "fb", "up", "dn")]
     return "\n".join(lines)
 
@@ -113,7 +114,8 @@ def common_controls(end, gear=0):
     """cp_en, line_reset and, unless gear is None, the gear through kit buffers; the gear holds from the
     operating point on, since it switches the gear slices' current sources, whose bias settles slowly."""
     gears = [] if gear is None else [steady("gear", gear)]
-    return "\n".join([control("cp_en", [(0.2e-9, 1)]), *gears, control("line_reset", [(end + 1e-9, 0)])])
+    return "\n".join([control("cp_en", [(0.2e-9, 1)]), *gears, control("line_reset", [(end + 1e-9, 0)]),
+                      steady("pump_preset", 0)])
 
 
 def static_run(name, points):
@@ -198,8 +200,8 @@ def charge_tables(gears, vc_points=TABLE_VC, errors=TABLE_ERRORS):
     {"vc": [V], "error": [s], "charge": [[C] for each vc]}; a positive charge raises vc."""
     errors = sorted(errors)
     points = [(gear, vc) for gear in gears for vc in vc_points]
-    found = {point: [] for point in points}
-    for error in errors:
+
+    def deck(error):
         refs = [TABLE_LEAD + max(0.0, -error) + k * PERIOD for k in range(2)]
         arms = [ARM_FIRST, refs[0] + (PERIOD + error) / 2]
         end = refs[1] + error / 2 + PERIOD / 2
@@ -215,13 +217,19 @@ def charge_tables(gears, vc_points=TABLE_VC, errors=TABLE_ERRORS):
         time = run["time"]
         level = vdd() / 2
         start = refs[1] + error / 2 - PERIOD / 2
+        charges = []
         for index, point in enumerate(points):
             counts = [len([pulse for pulse in signals.pulses(time, run[f"v({net}{index})"], level)
                            if pulse[0] > start]) for net in ("up", "dn")]
             if counts != [1, 1]:
                 raise ValueError(f"gear {point[0]}, vc {point[1]}, error {error * 1e12:.0f} ps: {counts[0]} up and "
                                  f"{counts[1]} dn pulses, not one each")
-            found[point].append(signals.pair_charge(time, run[f"i(vhold{index})"], refs[1], error, PERIOD))
+            charges.append(signals.pair_charge(time, run[f"i(vhold{index})"], refs[1], error, PERIOD))
+        return charges
+
+    # one deck an error, each on its own
+    by_error = ngspice.parallel([lambda error=error: deck(error) for error in errors])
+    found = {point: [charges[index] for charges in by_error] for index, point in enumerate(points)}
     return {gear: {"vc": list(vc_points), "error": errors, "charge": [found[gear, vc] for vc in vc_points]}
             for gear in gears}
 
@@ -234,11 +242,11 @@ def charge_table(gear, vc_points=TABLE_VC, errors=TABLE_ERRORS):
 def mismatch(gear=0):
     """Up and down currents in the middle of 2 ns single pulses, vc held at each point, in one gear."""
     up_start, dn_start, length = 20e-9, 60e-9, 2e-9
-    body = [supplies(), control("cp_en", [(0.2e-9, 1)]), steady("gear", gear),
+    body = [supplies(), control("cp_en", [(0.2e-9, 1)]), steady("gear", gear), steady("pump_preset", 0),
             control("up", [(up_start, 1), (up_start + length, 0)]),
             control("dn", [(dn_start, 1), (dn_start + length, 0)])]
     for index, vc in enumerate(MISMATCH_POINTS):
-        body += [f"xpump{index} up dn cp_en gear vc{index} vdd 0 charge_pump", f"vhold{index} vc{index} 0 {vc}"]
+        body += [f"xpump{index} up dn cp_en gear pump_preset vc{index} vdd 0 charge_pump", f"vhold{index} vc{index} 0 {vc}"]
     body.append(analysis(dn_start + 10e-9))
     run = simulate(f"mismatch_gear{gear}", "\n".join(body), [f"i(vhold{index})" for index in range(len(MISMATCH_POINTS))])
     time = run["time"]
@@ -259,7 +267,7 @@ def missing_reference(gear=0):
     arms = [rise + ARM_DELAY for rise in refs[:2]]
     end = refs[2] + PERIOD + 1e-9
     body = [supplies(), common_controls(end, gear), control("preset", [(end + 1e-9, 0)]),
-            chain("", refs[:2], fbs, arms, "vc"),
+            chain("", refs[:2], fbs, arms, "vc", preset_net="preset"),
             "xloop vc preset 0 vdd 0 loop_cap",
             f".ic v(vc)={VC_START}",
             analysis(end + 0.2e-9)]
@@ -278,3 +286,91 @@ def missing_reference(gear=0):
     delay = outputs[0] - inputs[0]
     falls = signals.crossings(time, run["v(ref)"], level, -1) - signals.crossings(time, differential, 0.0, -1)[:1]
     return after - before, up[0][1] - up[0][0], delay, falls[0]
+
+
+# cold start: dll_ctrl's steps from rst_n release, on its 50 ns clock (RESET, band search, preset, ACQUIRE)
+COLD_STEPS = (("preset", 0.0), ("search", 150e-9), ("preset", 550e-9), ("acquire", 650e-9))
+# 17 pairs of ACQUIRE, over which the replica loop settles
+COLD_STOP = 0.8e-6
+COLD_RAMP = 2e-9
+COLD_CONTROL_EDGE = 200e-12
+# the PFD is held until ACQUIRE, so the converters' edges start at its entry
+COLD_FIRST_REFERENCE = 6e-9
+COLD_ARM_LEAD = 5e-9
+# the edges set the step; a 250 ps ceiling in the quiet stretches
+COLD_CEILING = 250e-12
+COLD_PROBES = ("v(vc)", "v(xpump.rep)", "i(vmeter)")
+
+
+def driven(name, points, edge=COLD_CONTROL_EDGE):
+    """A control input as dll_ctrl drives it: an ideal waveform with edges of edge through 1 kohm."""
+    text, level = ["0 0"], 0
+    for instant, new in points:
+        if new != level and instant <= 0:
+            text, level = [f"0 {{vdd*{new}}}"], new
+        elif new != level:
+            text += [f"{instant:.6e} {{vdd*{level}}}", f"{instant + edge:.6e} {{vdd*{new}}}"]
+            level = new
+    return "\n".join([f"v{name}_src {name}_src 0 pwl({' '.join(text)})",
+                      f"x{name}_r {name}_src {name} 0 rppd w=1u l=4u"])
+
+
+def ramped(sources):
+    """CML sources that rise from 0 V with the supplies."""
+    return re.sub(r"pwl\(0 (\S+)", rf"pwl(0 0 {COLD_RAMP:.3e} \1", sources)
+
+
+def cold_controls(steps=COLD_STEPS):
+    """Each control's (instant, level) points over the steps; the first step starts at rst_n release."""
+    levels = {"preset": [], "search": [], "cp_en": [], "gear": [], "line_reset": []}
+    for step, start in steps:
+        high = {"preset": step == "preset", "search": step == "search", "cp_en": step == "acquire",
+                "gear": step == "acquire", "line_reset": step in ("preset", "search")}
+        for name, value in high.items():
+            levels[name].append((max(start, 0.0), int(value)))
+    return levels
+
+
+def cold_start(error, name="cold_start", steps=COLD_STEPS, stop=COLD_STOP):
+    """Converters, PFD, pump, loop capacitor and vtoi from power-up with no initial condition, the controls
+    in dll_ctrl's order and every 128th edge error late (negative: early), open loop.
+
+    Returns the run, the reference edges and the ACQUIRE entry."""
+    entry = next(start for step, start in steps if step == "acquire")
+    first = entry + COLD_FIRST_REFERENCE
+    refs = [first + k * PERIOD for k in range(int((stop - first) / PERIOD))]
+    arms = [rise - COLD_ARM_LEAD for rise in refs]
+    body = [f'.include "{STDCELL}"',
+            f"vcc vcc 0 pwl(0 0 {COLD_RAMP:.3e} {{vcc}})",
+            f"vdd vdd 0 pwl(0 0 {COLD_RAMP:.3e} {{vdd}})",
+            ramped(cml("ref", refs)), ramped(cml("fb", [rise + error for rise in refs])),
+            control("arm", pulse_train(arms, ARM_WIDTH)),
+            *[driven(net, points) for net, points in cold_controls(steps).items()],
+            "xrefc ref_p ref_n ref vcc vdd 0 cml2cmos",
+            "xfbc fb_p fb_n fb vcc vdd 0 cml2cmos",
+            "xpfd ref fb arm cp_en line_reset up dn vdd 0 pfd",
+            "xpump up dn cp_en gear preset pump_vc vdd 0 charge_pump",
+            "* the pump's charge into vc",
+            "vmeter pump_vc vc 0",
+            "xcap vc preset search vdd 0 loop_cap",
+            "xvtoi vc i_main i_skip vcc vdd 0 vtoi",
+            *[f"xcw{net} {net} 0 cparasitic c={value}" for net, value in
+              (("ref", "5f"), ("fb", "5f"), ("up", "5f"), ("dn", "5f"), ("arm", "5f"), ("vc", "5f"))],
+            ngspice.stepping(TABLE_TOLERANCE, COLD_CEILING, stop + 0.2e-9)]
+    run = simulate(name, "\n".join(body), list(COLD_PROBES))
+    return run, refs, entry
+
+
+def cold_figures(run, refs, entry, error, stop=COLD_STOP):
+    """Replica offset at the ACQUIRE entry, vc's move over ACQUIRE and at the stop, and the net charge of
+    each pair in ACQUIRE (C, positive raises vc) with vc at its reference edge."""
+    time = run["time"]
+    at = lambda vector, instant: float(np.interp(instant, time, run[vector]))
+    pairs = signals.acquire_pairs(refs, error, entry, min(stop, time[-1]), PERIOD)
+    if not pairs:
+        raise ValueError("no pair falls inside ACQUIRE")
+    charges = [signals.pair_charge(time, run["i(vmeter)"], rise, error, PERIOD) for rise in pairs]
+    return {"replica_offset": at("v(xpump.rep)", entry) - at("v(vc)", entry),
+            "vc_entry": at("v(vc)", entry), "vc_move": at("v(vc)", stop) - at("v(vc)", entry),
+            "vc_end": at("v(vc)", stop), "pairs": pairs, "charges": charges,
+            "pair_vc": [at("v(vc)", rise) for rise in pairs]}

@@ -123,7 +123,9 @@ def settle_points(search_level, window):
         band, done = measure.band_trial(trials, PERIOD, window)
         if done:
             break
-        (entry,) = settle_line_deck(f"line_trial{band}", search_level, [band])
+        # the cycles bench's own trial deck, so that the two runs at a corner share it
+        (found,), _, _ = line_decks.line_deck(f"line_trial{band}", search_level, [band], LINE_STEPPING)
+        entry = {key: found[key] for key in ("band", "vc", "laps", "edge128")} | {"deck": f"line_trial{band}"}
         at_search[band] = entry
         trials[band] = (entry["edge128"], entry["laps"] >= LAPS)
     if band is None:

@@ -1,4 +1,4 @@
-.subckt charge_pump up dn cp_en gear vc vdd vss
+.subckt charge_pump up dn cp_en gear preset vc vdd vss
 * bias
 xr1 vbp0 vss vss rppd w=0.5u l=125u $ about 12 ua bias
 xm1 vbp0 vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bias diode
@@ -125,6 +125,21 @@ xm25 ctl pa vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.5
 xr2 ctl cz vss rppd w=0.5u l=100u $ sets the loop zero
 xc1 cz vss cap_cmim w=31.6u l=31.6u $ 1.5 pf, dominant pole
 xc2 rep vss cap_cmim w=36.5u l=36.5u $ 2 pf, holds rep during pulses
+
+* replica loop preset: while the loop capacitor presets vc, rep is tied to vc and the compensation net
+* to a trim copy at the trim's running current, so the loop leaves each preset near its balance; from
+* zero the amplifier's 1 ua output took over a microsecond to bring the trim gate up
+xm40n preset_b preset vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ preset inverter
+xm40p preset_b preset vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ preset inverter
+xm41 ctl_ref vbp0 vdd vdd sg13_lv_pmos w=5.2u l=1u ad=1.508p as=1.508p pd=10.98u ps=10.98u $ eight times the trim's 2.7 ua at tt
+xm42 ctl_ref ctl_ref vss vss sg13_lv_nmos w=4.4u l=5u ng=8 ad=1.276p as=1.276p pd=10.58u ps=10.58u $ eight trim devices, fingers as wide as the trim
+* rep to vc: an nmos alone, since vc sits near 0.3 V under preset; with a pmos beside it the capacitance
+* deck at ff stopped on a time step too small with the switch off
+xm43 rep preset vc vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ rep to vc
+xm48n ctl preset ctl_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ trim gate to its copy
+xm48p ctl preset_b ctl_ref vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ trim gate to its copy
+xm49n cz preset ctl_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ compensation net to the copy
+xm49p cz preset_b ctl_ref vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ compensation net to the copy
 .ends charge_pump
 
 * one slice: a 10 ua source pair and its four steering switches; off-state current goes to the

@@ -17,7 +17,7 @@ xreference_gate dummy_p dummy_n vcc enable_low reference_p reference_n vcc vss l
 xfeedback_converter feedback_p feedback_n fb vcc vdd vss cml2cmos
 xreference_converter reference_p reference_n ref vcc vdd vss cml2cmos
 xpfd ref fb arm cp_en line_reset up dn vdd vss pfd
-xpump up dn cp_en gear vc vdd vss charge_pump
+xpump up dn cp_en gear preset vc vdd vss charge_pump
 xcap vc preset search vdd vss loop_cap
 xvtoi vc i_main i_skip vcc vdd vss vtoi
 xdetector ref fb flag_clr early late ref_seen fb_seen vdd vss lock_detector

@@ -10,10 +10,10 @@ def test_reference_steps_its_period_twice():
     rises = cycles_decks.reference_times(33e-9)
     assert rises.size == cycles_decks.PERIODS + 1
     periods = np.diff(rises)
-    assert periods[:6] == pytest.approx([8e-9] * 6)
-    assert periods[6:9] == pytest.approx([8.08e-9] * 3)
-    assert periods[9:] == pytest.approx([9.08e-9] * 3)
-    assert cycles_decks.ODD_EVEN_PERIODS <= cycles_decks.LOCKED_PERIODS
+    assert periods[:4] == pytest.approx([8e-9] * 4)
+    assert periods[4:7] == pytest.approx([8.08e-9] * 3)
+    assert periods[7:] == pytest.approx([9.08e-9] * 3)
+    assert cycles_decks.PERIODS == 10
 
 
 def test_reference_source_rises_at_each_edge_and_falls_half_a_period_later():

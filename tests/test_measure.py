@@ -758,3 +758,37 @@ def test_window_mean_known_answer():
 def test_window_mean_refuses_a_bad_window(time, values, start, stop):
     with pytest.raises(ValueError):
         measure.window_mean(time, values, start, stop)
+
+
+def test_acquire_pairs_keeps_the_pairs_inside_the_span():
+    references = [600e-9, 608e-9, 656e-9, 664e-9, 672e-9, 680e-9]
+    # early: the 128th edge 1 ns before each reference; the window of the 680 ns pair ends at 683.5 ns
+    assert measure.acquire_pairs(references, -1e-9, 650e-9, 684e-9, 8e-9) == pytest.approx([656e-9, 664e-9, 672e-9, 680e-9])
+    assert measure.acquire_pairs(references, -1e-9, 650e-9, 683e-9, 8e-9) == pytest.approx([656e-9, 664e-9, 672e-9])
+    # late: the 128th edge 3 ns after, so the window of the 656 ns pair starts at 653.5 ns
+    assert measure.acquire_pairs(references, 3e-9, 654e-9, 700e-9, 8e-9) == pytest.approx([664e-9, 672e-9, 680e-9])
+    assert measure.acquire_pairs(references, 3e-9, 653e-9, 700e-9, 8e-9) == pytest.approx([656e-9, 664e-9, 672e-9, 680e-9])
+
+
+@pytest.mark.parametrize("references, error, entry, stop", [
+    ([656e-9, 664e-9], 5e-9, 650e-9, 700e-9),
+    ([656e-9, 664e-9], float("nan"), 650e-9, 700e-9),
+    ([664e-9, 656e-9], -1e-9, 650e-9, 700e-9),
+    ([656e-9, 664e-9], -1e-9, 700e-9, 650e-9),
+])
+def test_acquire_pairs_refuses_garbled_input(references, error, entry, stop):
+    with pytest.raises(ValueError):
+        measure.acquire_pairs(references, error, entry, stop, 8e-9)
+
+
+def test_charge_shares_known_answer():
+    assert measure.charge_shares([44e-15, -20e-15, 25e-15], [49e-15, 40e-15, 50e-15]) == \
+        pytest.approx([44 / 49, -0.5, 0.5])
+
+
+@pytest.mark.parametrize("measured, expected", [
+    ([], []), ([1e-15], [0.0]), ([1e-15, 2e-15], [1e-15]), ([float("nan")], [1e-15]),
+])
+def test_charge_shares_refuses_garbled_input(measured, expected):
+    with pytest.raises(ValueError):
+        measure.charge_shares(measured, expected)

@@ -615,3 +615,54 @@ def test_loop_without_a_guard_time_fails():
 def test_cases_carry_the_generator_guard(corner, guard_time):
     assert case(corner).guard_time == pytest.approx(guard_time)
     assert "UP guard time 5.3/7.1/3.8 ns" in case(corner).source
+
+
+def start_loop(shares, early=1e-9):
+    """A loop on a table in band 1, its 128th edge early by early, after one period of preset and the
+    first launch, whose pair completes in the next period."""
+    found = table_parameters(straight_table(), bands=[line(8e-9)] * 4, start_share=shares)
+    loop = model.Loop(found, vc=found.bands[1].solve(PERIOD - early), band=1)
+    loop.period(1, True, False, False, True)
+    loop.vc = found.bands[1].solve(PERIOD - early)
+    loop.period(1, False, False, True, False, gear=True)
+    return found, loop
+
+
+def moves(loop, periods):
+    found = []
+    for _ in range(periods):
+        before = loop.vc
+        loop.period(1, False, False, True, False, gear=True)
+        found.append(loop.vc - before)
+    return found
+
+
+def test_start_shares_scale_the_first_pairs_after_a_preset():
+    plain = moves(start_loop(())[1], 3)
+    scaled = moves(start_loop((0.5, -0.25))[1], 3)
+    assert plain[0] > 1e-3
+    assert scaled[0] == pytest.approx(0.5 * plain[0], rel=1e-6)
+    assert scaled[1] < 0
+    # the third pair takes its whole table charge, at its own error
+    _, loop = start_loop((0.5, -0.25))
+    moves(loop, 2)
+    error = loop.error
+    expected = loop.parameters.pump_charge(error, True, loop.vc) / loop.parameters.capacitance
+    assert moves(loop, 1)[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_start_shares_start_again_at_each_preset():
+    _, loop = start_loop((0.0,))
+    assert moves(loop, 2)[0] == 0 and loop.vc > 0.31
+    loop.period(1, True, False, False, True)
+    loop.vc = 0.32
+    loop.period(1, False, False, True, False, gear=True)
+    assert moves(loop, 2)[0] == 0
+
+
+def test_start_shares_round_trip_and_garbled_shares_fail():
+    found = table_parameters(straight_table(), start_share=[0.9, 0.5])
+    assert model.Parameters.from_mapping(found.to_mapping()).start_share == (0.9, 0.5)
+    for garbled in ("0.5", [0.5, "x"], [float("nan")], [[0.5]]):
+        with pytest.raises(ValueError):
+            table_parameters(straight_table(), start_share=garbled)

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from modulophase import ngspice
@@ -122,3 +124,170 @@ def test_bench_main_lets_other_errors_through():
         raise KeyError("SIGNOFF_HEADER")
     with pytest.raises(KeyError):
         ngspice.bench_main("line", main, [])
+
+
+def test_parallel_keeps_the_order_of_the_calls():
+    import threading
+    import time
+
+    ngspice.allow(3)
+    try:
+        # the first call ends last, so its result must still come first
+        started = []
+        lock = threading.Lock()
+
+        def call(value, pause):
+            with lock:
+                started.append(value)
+            time.sleep(pause)
+            return value * 10
+
+        assert ngspice.parallel([lambda: call(1, 0.2), lambda: call(2, 0.0), lambda: call(3, 0.1)]) == [10, 20, 30]
+        assert sorted(started) == [1, 2, 3]
+    finally:
+        ngspice.allow(1)
+
+
+def test_parallel_raises_the_first_failure_in_call_order():
+    ngspice.allow(2)
+    try:
+        ended = []
+
+        def fails(message, pause):
+            import time
+            time.sleep(pause)
+            ended.append(message)
+            raise ValueError(message)
+
+        # the second call fails first in time, the first call's failure is the one raised
+        with pytest.raises(ValueError, match="first"):
+            ngspice.parallel([lambda: fails("first", 0.2), lambda: fails("second", 0.0)])
+        assert sorted(ended) == ["first", "second"]
+    finally:
+        ngspice.allow(1)
+
+
+def test_parallel_runs_one_after_another_with_one_worker():
+    order = []
+    assert ngspice.parallel([lambda: order.append(1) or "a", lambda: order.append(2) or "b"]) == ["a", "b"]
+    assert order == [1, 2]
+
+
+def test_allow_refuses_no_workers():
+    with pytest.raises(ValueError):
+        ngspice.allow(0)
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# counts its runs in $RUNS and writes a data file and a log as ngspice's batch mode would
+echo run >> "$RUNS"
+grep -q "fail here" deck.sp && { echo "Error: simulation aborted"; exit 1; }
+printf 'time v(a)\\n0 1\\n1e-9 2\\n' > data.txt
+echo "Transient timepoints = 7"
+echo "Transient analysis time = 2.5"
+"""
+
+
+@pytest.fixture
+def job(tmp_path, monkeypatch):
+    """A signoff job's folder with a fake ngspice on the PATH; returns a function that points SIGNOFF_DIR at a
+    run of a bench and writes that run's header and cells with its own comment line."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("RUNS", str(tmp_path / "runs.txt"))
+    root = tmp_path / "build" / "signoff" / "modulophase"
+
+    def point(bench, corner="tt", cells=".subckt cell a b\nr1 a b 1k\n.ends cell\n", seed=1):
+        folder = root / "spec" / bench / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(f"* {corner}\n.lib /kit/cornerMOSlv.lib mos_{corner.split('_')[0]}\n"
+                                             f".option seed={seed}\n.temp 27\n")
+        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{cells}")
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+        return folder
+
+    point.runs = lambda: len((tmp_path / "runs.txt").read_text().split()) if (tmp_path / "runs.txt").exists() else 0
+    return point
+
+
+def run_a(body="xcell a b cell\nva a 0 1\n"):
+    return ngspice.run("shared", body, ["v(a)"], vce=False)
+
+
+def test_a_second_run_of_the_same_deck_takes_the_first_runs_results(job):
+    job("cycles")
+    first = run_a()
+    assert job.runs() == 1
+    folder = job("settle")
+    second = run_a()
+    assert job.runs() == 1
+    assert second["v(a)"] == pytest.approx(first["v(a)"])
+    assert "spec/cycles/tt/shared" in (folder / "shared" / "shared.txt").read_text()
+    assert ngspice.statistics("shared") == (7, 2.5)
+
+
+def test_a_deck_on_other_cells_other_models_or_another_sample_runs_again(job):
+    job("cycles")
+    run_a()
+    job("pump", cells=".subckt cell a b\nr1 a b 2k\n.ends cell\n")
+    run_a()
+    assert job.runs() == 2
+    job("model", corner="ss")
+    run_a()
+    assert job.runs() == 3
+    job("line", corner="tt_sample_1", seed=2)
+    run_a()
+    assert job.runs() == 4
+    job("hold")
+    run_a("xcell a b cell\nva a 0 2\n")
+    assert job.runs() == 5
+
+
+def test_a_failed_deck_leaves_nothing_to_share(job):
+    job("cycles")
+    with pytest.raises(ngspice.SimulationError):
+        run_a("xcell a b cell\n* fail here\nva a 0 1\n")
+    job("settle")
+    with pytest.raises(ngspice.SimulationError):
+        run_a("xcell a b cell\n* fail here\nva a 0 1\n")
+    assert job.runs() == 2
+
+
+def test_runs_outside_a_signoff_job_share_nothing(job, tmp_path, monkeypatch):
+    folder = job("cycles")
+    run_a()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "benches"))
+    assert ngspice.shared_decks() is None
+    run_a()
+    assert job.runs() == 2
+    assert (folder.parents[2] / "shared_decks").is_dir()
+
+
+def test_deck_key_refuses_a_missing_include_from_the_job(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.deck_key(f'title\n.include "{tmp_path}/gone.spice"\n', tmp_path)
+
+
+def test_a_deck_that_another_run_is_simulating_waits_for_its_results(job, tmp_path, monkeypatch):
+    script = tmp_path / "tools" / "ngspice"
+    script.write_text(FAKE_NGSPICE.replace('echo run >> "$RUNS"', 'echo run >> "$RUNS"; sleep 0.5'))
+    folders = [job("cycles"), job("settle")]
+
+    def simulate(folder):
+        ngspice._simulate(folder / "shared", "title\nva a 0 1\n.end\n", 1)
+        return (folder / "shared" / "data.txt").read_text()
+
+    for folder in folders:
+        (folder / "shared").mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folders[0]))
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        texts = list(pool.map(simulate, folders))
+    assert job.runs() == 1
+    assert texts[0] == texts[1]
+    assert sum((folder / "shared" / "shared.txt").exists() for folder in folders) == 1

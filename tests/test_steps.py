@@ -31,15 +31,17 @@ def captured(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
 
 
-@pytest.mark.parametrize("call, ceiling, first", [
-    (lambda: block_runs.loop_cap_run(), "1e-10", "1e-11"),
-    (lambda: block_runs.capacitance_run(0.45, 0.5), "1e-10", "1e-11"),
-    (lambda: block_runs.detector_run("window", [-20e-12, 20e-12]), "5e-11", "5e-12"),
+@pytest.mark.parametrize("call, ceiling, first, extra", [
+    (lambda: block_runs.loop_cap_run(), "1e-10", "1e-11", []),
+    (lambda: block_runs.capacitance_run(0.45, 0.5), "1e-10", "1e-11", [".option reltol=0.0001"]),
+    (lambda: block_runs.detector_run("window", [-20e-12, 20e-12]), "5e-11", "5e-12", []),
 ])
-def test_model_decks_step_under_the_charge_tolerance(captured, call, ceiling, first):
+def test_model_decks_step_under_the_charge_tolerance(captured, call, ceiling, first, extra):
     with pytest.raises(Deck) as deck:
         call()
     lines = analysis(str(deck.value))
+    assert lines[:len(extra)] == extra
+    lines = lines[len(extra):]
     assert len(lines) == 2
     assert lines[0] == ".option klu chgtol=1e-17 trtol=0.3"
     words = lines[1].split()

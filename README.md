@@ -26,11 +26,14 @@ not a listed cell.
 
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
-Unless a row says otherwise, all come from CI's run of `.ci/run` (`signoff run signoff/modulophase.toml`,
-whole) on a clean clone of commit 71dc852 (CI=true, empty HOME, 8 cores), whose verdict was `SIGNOFF OPEN`
-(24 of 42 rows passed, every miss in `signoff/pending`) after 116 minutes of wall time. The commits after it change
-documents and `signoff/pending`'s reasons, and move the thermal pre-run's window mean into
-`modulophase/measure.py` (the same arithmetic, equal to the last bit on the loop bench's pre-run of that CI run).
+Unless a row says otherwise, all come from a clean-clone run of `.ci/run` (`signoff run
+signoff/modulophase.toml`, whole) of commit 6f22917 on this machine (CI=true, empty HOME, 8 cores), the pump
+with the preset of its replica loop through an nmos alone (Design failures, Replica loop at a cold start, and
+Capacitance deck at ff). Its verdict was `SIGNOFF FAIL` (exit 2) after 172 minutes of wall time, for one item
+alone: the pending row of `lock_transistors`, under which nothing failed any more, since the ten-period
+cycles deck holds 8 laps at ss; every other miss was in `signoff/pending`. The commit after it removes that
+row and changes documents and `signoff/pending`'s reasons only. The line bench's rows read the same in CI's
+run of 71dc852.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -41,36 +44,37 @@ documents and `signoff/pending`'s reasons, and move the thermal pre-run's window
 | DNL, 10 mismatch samples at band 2, vc 0.584 V | 0.084 to 0.152 LSB | | | at most 0.25 LSB | line bench |
 | INL, the same samples | 0.108 to 0.202 LSB | | | at most 0.5 LSB | line bench |
 | launch spacing error; lap 8 width at tap 16, the same samples | 5.7 to 12.0 ps; 240 to 533 ps | | | 350 to 650 ps planned | line bench |
-| static phase error, worst over vc 0.35 to 0.85 V | 15.1 ps | 15.7 ps | 18.7 ps | at most 25 ps | pump bench |
-| static phase error, 10 mismatch samples | 8.5 to 41.2 ps, 2 over 25 ps | | | at most 25 ps | pump bench |
-| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench |
-| pump up/down mismatch, LOCKED and acquisition gear | 0.41 % and 0.69 % | 3.95 % and 4.90 % | 0.50 % and 0.73 % | at most 2 % (LOCKED gear) | pump bench |
-| Icp (up), LOCKED and acquisition gear | 47.2 and 65.9 uA | 35.3 and 49.0 uA | 62.1 and 86.5 uA | 50 uA planned | pump bench |
-| gear's charge slope ratio at the pump's zero, least and most of 0.35, 0.55 and 0.85 V | 0.60 and 1.25 | 0.59 and 1.34 | 1.01 and 1.34 | 1.3 to 1.5 (project's rows) | pump bench (charge tables) |
-| vc step after a missing reference edge, LOCKED and acquisition gear | 30.3 and 42.0 mV | 21.1 and 29.5 mV | 39.9 and 54.7 mV | at most 60 mV | pump bench |
-| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench |
-| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 0; 0.455 V; 6.3 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
-| capacitance on vc | 8.98 pF | 9.77 pF | 8.17 pF | | model bench |
-| lock time from reset, 128th edge within 31 ps (model); up guard trips in it | 1032 ns; 0 | 1344 ns; 0 | 1008 ns; 0 | at most 1500 ns | model bench |
-| loop bandwidth, LOCKED gear (model); beta | 2.12 MHz; 0.101 | 0.76 MHz; 0.037 | 3.54 MHz; 0.163 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench |
-| loop bandwidth, acquisition gear (model); beta | 2.69 MHz; 0.126 | 1.14 MHz; 0.056 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench |
-| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.57 ps; 2.20, 1.34, 0.06, 0.10 ps | 2.42 ps; 2.22, 0.96, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.06, 0.07 ps | at most 1.5 ps | model bench |
-| reference period step after the four warm-up periods (warm start), at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.6 ps; -127.8 ps; 24 | | | step at least 100 ps | loop bench (whole transistor deck) |
-| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -13.1 ps; 6.1 ps; 0.37 ps; 0.00 ps | | | at most 31 ps; change at most 1 ps | loop bench |
+| static phase error, worst over vc 0.35 to 0.85 V | 15.1 ps | 15.7 ps | 18.7 ps | at most 25 ps | pump bench (clean-clone run of 6f22917) |
+| static phase error, 10 mismatch samples | 15.8 to 37.2 ps, 6 over 25 ps (the preset's devices changed the draws; pending `static_phase_error_mismatch`) | | | at most 25 ps | pump bench (clean-clone run of 6f22917) |
+| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench (clean-clone run of 6f22917) |
+| pump up/down mismatch, LOCKED and acquisition gear | 0.39 % and 0.69 % | 3.94 % and 4.90 % | 0.52 % and 0.70 % | at most 2 % (LOCKED gear) | pump bench (clean-clone run of 6f22917) |
+| Icp (up), LOCKED and acquisition gear | 47.2 and 65.9 uA | 35.3 and 49.0 uA | 62.1 and 86.5 uA | 50 uA planned | pump bench (clean-clone run of 6f22917) |
+| gear's charge slope ratio at the pump's zero, least and most of 0.35, 0.55 and 0.85 V | 0.60 and 1.26 | 0.59 and 1.34 | 1.01 and 1.34 | 1.3 to 1.5 (project's rows) | pump bench (charge tables; clean-clone run of 6f22917) |
+| vc step after a missing reference edge, LOCKED and acquisition gear | 30.3 and 42.0 mV | 21.1 and 29.4 mV | 39.9 and 54.7 mV | at most 60 mV | pump bench (clean-clone run of 6f22917) |
+| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench (clean-clone run of 6f22917) |
+| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 1; 0.402 V; 6.5 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
+| capacitance on vc | 9.00 pF | 9.75 pF | 8.17 pF | | model bench |
+| lock time from reset, 128th edge within 31 ps (model), with the cold start's shares on the first 17 pairs; on the settled table alone; up guard trips | 1120 ns; 1032 ns; 0 | 1384 ns; 1312 ns; 0 | 1008 ns; 1008 ns; 0 | at most 1500 ns | model bench (clean-clone run of 6f22917) |
+| cold start, every 128th edge 1 ns early: replica node against vc at the ACQUIRE entry; vc's move to 0.8 us; least share of the table in the first 17 pairs | 0.3 mV; +81 mV; 0.61 | 1.2 mV; +36 mV; 0.38 | 1.7 mV; +163 mV; 0.82 | at most 10 mV; at least 0 (project's rows) | model bench (clean-clone run of 6f22917) |
+| loop bandwidth, LOCKED gear (model); beta | 2.13 MHz; 0.101 | 0.81 MHz; 0.040 (band 1) | 3.54 MHz; 0.163 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench (clean-clone run of 6f22917) |
+| loop bandwidth, acquisition gear (model); beta | 2.68 MHz; 0.126 | 1.24 MHz; 0.060 | 1.97 MHz; 0.094 | at most 6.25 MHz | model bench (clean-clone run of 6f22917) |
+| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.57 ps; 2.20, 1.34, 0.06, 0.10 ps | 2.32 ps; 2.02, 1.13, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.06, 0.07 ps | at most 1.5 ps | model bench (clean-clone run of 6f22917) |
+| reference period step after the four warm-up periods (warm start), at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.6 ps; -127.9 ps; 24 | | | step at least 100 ps | loop bench (whole transistor deck, clean-clone run of 6f22917) |
+| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -13.4 ps; 6.2 ps; 0.50 ps; 0.02 ps | | | at most 31 ps; change at most 1 ps | loop bench (clean-clone run of 6f22917) |
 | laps at tap 16 in every settled period | 8 | | | 8 | loop bench |
-| wrap step; DNL and INL of the last settled period from gated_main | 76.7 ps; 0.227 and 0.265 LSB | | | | loop bench |
+| wrap step; DNL and INL of the last settled period from gated_main | 76.9 ps; 0.230 and 0.268 LSB | | | | loop bench (clean-clone run of 6f22917) |
 | launch gate and dummy launch gate, from launch_main | 31.1 and 33.8 ps | | | | loop bench |
-| vc settled; largest npn13G2 collector-to-emitter voltage | 0.547 V; 1.52 V | | | | loop bench |
-| power, both supplies, settled periods | 59.1 mW | | | at most 60 mW | loop bench |
-| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods; band | 1.4 ps; 34; 3 | 16.2 ps; 50; 1 | 2.8 ps; 34; 3 | at most 31 ps | settle bench |
-| the settling run's last period's change | 0.47 ps | 1.10 ps | 0.03 ps | at most 1 ps (project's row) | settle bench |
-| laps at tap 16 in each of twelve periods of the whole transistor deck from the model's lock, warm start | 8 | stopped in period 7: lap 8 before fb_en | 8 | 8 | cycles bench |
-| first period's correction of an 80 ps period step, transistors and model | 15.6 % and 9.8 % | not reached | 6.8 % and 11.5 % | at least 10 % | cycles bench |
-| model against transistors, 80 ps and 1 ns steps, each from its own first error | 8.29 % and 0.90 % | not reached | 4.75 % and 3.61 % | at most 20 % | cycles bench |
-| paired errors of the six periods at T; largest change from the third on; odd-even difference of the last four | 2.3, -28.2, -37.0, -39.3, -39.3, -38.3 ps; 2.29 ps; 0.37 ps | about -7, -86, -132, -135, -143, -139 ps (read from the waveforms of the same deck in the signoff sim of 3a16fe7, schematic; the bench stopped) | 4.2, -13.7, -19.0, -19.4, -18.0, -15.6 ps; 2.40 ps; 0.18 ps | | cycles bench |
-| power, both supplies, one slice output, periods at T and after the small step | 58.5 mW | | | at most 60 mW | cycles bench |
-| DNL and INL at the selector's 128 codes, wrap included, sixth period at T; offset s | 0.55 and 0.64 LSB; -6.7 ps | not reached | 0.25 and 0.33 LSB; 8.1 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench |
-| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench |
+| vc settled; largest npn13G2 collector-to-emitter voltage | 0.547 V; 1.52 V | | | | loop bench (clean-clone run of 6f22917) |
+| power, both supplies, settled periods | 59.2 mW | | | at most 60 mW | loop bench (clean-clone run of 6f22917) |
+| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods; band | 1.7 ps; 34; 3 | 17.1 ps; 50; 1 | 2.7 ps; 34; 3 | at most 31 ps | settle bench (clean-clone run of 6f22917) |
+| the settling run's last period's change | 0.46 ps | 1.14 ps | 0.06 ps | at most 1 ps (project's row) | settle bench (clean-clone run of 6f22917) |
+| laps at tap 16 in each of the ten periods of the whole transistor deck from the model's lock, warm start | 8 | 8 | 8 | 8 | cycles bench (clean-clone run of 6f22917) |
+| first period's correction of an 80 ps period step, transistors and model | 12.4 % and 9.8 % | 28.0 % and 4.4 % | 5.9 % and 11.5 % | at least 10 % | cycles bench (clean-clone run of 6f22917) |
+| model against transistors, 80 ps and 1 ns steps, each from its own first error | 4.27 % and 1.04 % | 33.7 % and 3.50 % | 5.63 % and 3.57 % | at most 20 % | cycles bench (clean-clone run of 6f22917) |
+| paired errors of the four periods at T; largest change from the third on | 2.0, -28.4, -37.1, -39.3 ps; 2.17 ps | -11.4, -89.3, -128.6, -138.0 ps; 9.45 ps | 4.0, -13.8, -19.4, -19.9 ps; 0.45 ps | | cycles bench (clean-clone run of 6f22917) |
+| power, both supplies, one slice output, periods at T and after the small step | 58.4 mW | | | at most 60 mW | cycles bench (clean-clone run of 6f22917) |
+| DNL and INL at the selector's 128 codes, wrap included, fourth period at T; offset s | 0.57 and 0.66 LSB; -7.6 ps | 1.85 and 1.95 LSB; -103.8 ps | 0.32 and 0.40 LSB; 3.8 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench (clean-clone run of 6f22917) |
+| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench (clean-clone run of 6f22917) |
 | phase detector pairs after a restart with a line 1.7 periods long; wrong pairs | 0 | | | 0 | restart bench (whole transistor deck) |
 | unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 | failed cases of the logic bench | 1 of 25 | | | 0 | logic bench (cocotb on Icarus around the model) |
@@ -90,6 +94,18 @@ at high vc the acquisition gear is no stronger than the LOCKED gear; seven slice
 Seven slices on one switch drive). The PFD's up guard is an npn13G2-referenced current into a cmim
 capacitor, tripped at the same Vbe, so its time holds within 4.5 to 7.5 ns over the corners (row
 `up_guard`); the model takes the measured guard and counts its trips.
+
+The pump's replica loop holds its replica node at vc by trimming the up current. While preset is high the
+pump ties the replica node to vc and the trim gate and compensation net to a copy of the trim at its running
+current, so after each preset the loop starts near its balance; from zero it took over a microsecond at ss,
+and the first ACQUIRE pairs of a cold start lowered vc (Design failures, Replica loop at a cold start). A long
+up pulse takes its current off the replica node, so in acquisition the node sags below vc and the pairs give
+less than the table, down to about 35 % of it at ss (pending `replica_sag`). The model bench runs the
+converters, PFD, pump, loop_cap and vtoi from power-up under dll_ctrl's sequence at its corner, every 128th
+edge 1 ns early, to 0.8 us, 17 ACQUIRE pairs (rows `cold_start_replica` and `cold_start_rise`). It takes each
+pair's charge there as a share of its table for the first 17 pairs after a preset (`start_share`) and the
+table after them, and prints the lock time on the table alone beside it; at ss the pairs after the 17th
+still give less than the table, so the model's lock time there leans short.
 
 The line's cells carry switched hv nmos gate-oxide band capacitors, 1.22 um gate-oxide fixed loads and a
 width chain of eight half-current width cells. The line bench in CI launches one pulse into the empty line
@@ -118,11 +134,19 @@ tenth of the step and the odd-even difference of the settled periods, and fails 
 failures, Dead pump on the stepped loop bench).
 
 The model bench measures, at its corner, the loop capacitor's preset and search levels, the lock
-detector's window, each band's 128 tD at the search level and the chosen band's curve to the lock, the
+detector's window, each band's 128 tD at the search level (a deck a band from the idle line, as the
+controller's trials in the cycles, settle and hold benches) and the chosen band's curve to the lock, the
 pump's currents, reset overlap, static offset and charge tables, and the vc node's capacitance, then runs
 the model. Its line decks, like those of the hold, cycles and settle benches, run at the whole core deck's
-step settings (trtol 3 under 50 ps). At ss the search picks band 0 and beta is 0.037, and the lock time is
-1344 ns. It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
+step settings (trtol 3 under 50 ps). Its decks that wait on none of each other run side by side in up to six
+ngspice processes of one thread each (the four search decks with the lock detector's window and the cold
+start; the pump's static, mismatch and missing-reference decks beside the preset and lock decks; the charge
+tables and the capacitance deck beside the jitter decks, whose sum waits on the loop gain), since its runs
+are the last to start in CI's run. The cycles bench runs its trials beside the pump's decks and its charge
+table beside the capacitance deck, in up to three processes; every other bench runs one deck at a time. At ss the search picks band 1 (159 ps early at the search level; the
+one deck of all four bands, band 1's launch after those of bands 3 and 2, read it 118 ps early and the search
+picked band 0) and beta is 0.040, and the lock time is 1384 ns with the cold start's shares (1312 ns on the
+settled table). It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
 estimate from simulated sensitivities (charge kicks on four ring cells in one-launch line decks) and device
 noise (`.noise` at the cell's bias points, vtoi and out_buffer), through the loop's transfer over 10 kHz to
 62.5 MHz, with each source's share; `doc/jitter.png` is its phase noise by source at tt
@@ -149,15 +173,16 @@ behavioural, fitted to its own line decks at the corner, and every other block o
 in the LOCKED gear, from about 112 ps early: 34 periods at tt and ff, and 50 at ss, where the LOCKED gear
 removes about a third as much of the error a period. The project's row `settle_settling` holds its last
 period's change to 1 ps. The cycles bench (`benches/cycles.py`) runs the whole transistor deck from the
-model's lock, warm as the loop bench: six periods at T, then an 80 ps and a 1 ns period step, with the model's
-response on the same run's block figures, and prints DNL and INL at the selector's 128 codes (stretch rows
-`code_dnl` and `code_inl`) and the odd-even difference of the periods before the step. Both run in CI at
-every corner. From the warm start the periods at T move by about 30 ps (tt) and 18 ps (ff) from the first to
-the second, since the first launch has no pulse ahead of it in the ring, and by 2.4 ps or less from the third
-on; the transistor loop's paired error then sits at -38 ps (tt) and -16 ps (ff), where the model's sits at
-+2.9 and +2.6 ps (signoff sim of 3a16fe7). At ss the pulse widens
-from lap to lap on the warm deck until lap 8 comes before fb_en in the seventh period, and the bench stops
-there (Design failures, Pulse widening at ss; pending `lock_transistors`). The cycles runs take more than the
+model's lock, warm as the loop bench: four periods at T, then an 80 ps and a 1 ns period step, ten periods
+as the specification's row names, with the model's response on the same run's block figures, and prints DNL
+and INL at the selector's 128 codes (stretch rows `code_dnl` and `code_inl`). Both run in CI at every
+corner. From the warm start the periods at T moved by about 30 ps (tt) and 18 ps (ff) from the first to the
+second, since the first launch has no pulse ahead of it in the ring, and by 2.4 ps or less from the third
+on; the transistor loop's paired error then sat at -38 ps (tt) and -16 ps (ff), where the model's sat at
++2.9 and +2.6 ps (signoff sim of 3a16fe7, six periods at T). At ss the pulse widened
+from lap to lap on the twelve-period warm deck until lap 8 came before fb_en in the seventh period, and the
+bench stopped there (Design failures, Pulse widening at ss); the ten-period deck holds 8 laps at ss in every
+period, its seventh being the first after the 1 ns step. The cycles runs take more than the
 45 CPU minutes that a run may take (pending `cycles_run_cost`). The lap counter now clears the launched flag two stages after lap 7
 (Design failures, Launch refused near the lock at ss), so the cycles bench runs to its end at ss.
 
@@ -176,50 +201,51 @@ the four planted faults are not built yet.
 
 ## CI's runs
 
-Each bench prints its own CPU minutes and largest memory. The built runs come from CI's run of 71dc852 (a
-clean clone run as CI runs it: `SIGNOFF OPEN`, 116 minutes of wall time on 8 cores, with one more simulation on the
-machine for its first 40 minutes): 727.5 CPU minutes in all against the 600 planned, the loop run 81.0
-against its 80, and the cycles runs and the model run at ff over the 45 that any other run may take
-(pending `run_budget` and `cycles_run_cost`). signoff started the runs in this order: loop, cycles and
-settle, line, pump, model, logic, hold, restart, which is the order in which the specification's rows first
-name the benches, not the configuration's; so the model runs started 67 minutes in. The planned runs are estimates (review of the budgets, E5, and the runs
-named).
+Each bench prints its own CPU minutes and largest memory. The built runs below come from the clean-clone run
+of 6f22917 on this machine (`SIGNOFF FAIL` for one stale pending row, 172 minutes of wall time on 8 cores,
+about 1,264 CPU minutes), beside those of CI's run of 71dc852 (a clean clone run as CI runs it, 116 minutes
+of wall time, 107 on CI, 727.5 CPU minutes). This machine ran a CPU minute about 1.4 times as slow as in the
+run of 71dc852 when idle (line bench at tt 15.4 CPU minutes against 11.0) and about 1.6 times under a full
+load (17.6), so both columns are over the 600 planned and the loop run over its 80 (pending `run_budget` and
+`cycles_run_cost`). signoff starts the runs in the order in which the specification's rows first name the
+benches: loop, settle, cycles, line, pump, model, logic, hold, restart, so the model runs start last. The
+planned runs are estimates (review of the budgets, E5, and the runs named).
 
-| run | corners | CPU minutes a run | memory a run | state |
-|---|---|---|---|---|
-| loop | tt | 81.0 (four warm-up and 25 stepped periods; thermal pre-run 4.4) | 916 MB | built |
-| cycles | tt, ss, ff | 58.3, 41.6 (stopped in its seventh period), 86.9; core deck 35.4 and 53.9, line decks 16.5 and 23.2, thermal pre-run 4.1 and 7.1 at tt and ff | 245 and 255 MB | built |
-| settle | tt, ss, ff | 34.5, 36.4, 43.0; settling run 24.1, 29.1, 26.9; line decks 9.7, 7.4, 14.5 | 177 to 196 MB | built |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 11.0, 9.5, 14.7; samples 5.2 to 6.2 | 225 to 261 MB | built |
-| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 19.5, 19.4, 21.0; samples 2.2 to 3.1 | 154 to 263 MB | built |
-| model | tt, ss, ff | 38.4, 33.9, 46.8; jitter decks 9.1, 8.0, 11.6; line decks 15.6, 12.5, 20.8 | 260 to 276 MB | built |
-| hold | tt at -40 and 125 C | 20.4, 19.2 | 268 and 253 MB | built |
-| restart | tt | 9.7 | 187 MB | built |
-| logic | once | 0.2 | 107 MB | built |
-| line's analog configuration: DRC, LVS, tuning range of the extracted line | tt, ss, ff | about 35 in all | | planned |
-| fault on a model row (a pump mirror or loop capacitor slip), which reruns the model bench | tt, ss, ff | as the model bench, about 115 in all, about 75 without its jitter decks | | planned |
-| fault on a second circuit slip (mux cells' select polarity), the line bench's end decks | tt, ss, ff | about 35 in all | | planned |
-| fault in the logic, the logic bench | once | about 0.2 | | planned |
-| fault in the drawn line, LVS | once | a few | | planned |
-| selector bench with code changes, taps from sources with the line's edge shape, lap counter on transistors | tt, ss, ff | about 30 in all (about 100 with the transistor line) | | planned |
-| memory bench (`make memory`) | tt, ss, ff | 13 to 29 | | outside CI |
+| run | corners | CPU minutes a run, run of 6f22917 (this machine) | CPU minutes a run, CI's run of 71dc852 | memory a run | state |
+|---|---|---|---|---|---|
+| loop | tt | 145.1 (four warm-up and 25 stepped periods; thermal pre-run 6.4) | 81.0 | 917 MB | built |
+| cycles | tt, ss, ff | 87.7, 67.4, 137.2 (ten periods; core deck 51.3, 37.3, 96.0) | 58.3, 41.6 (stopped in its seventh of twelve periods), 86.9 | 223 to 261 MB | built |
+| settle | tt, ss, ff | 57.1, 66.0, 68.0 (settling run 40.1, 48.5 at tt and ss) | 34.5, 36.4, 43.0 | 177 to 196 MB | built |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 17.6, 15.7, 25.5; samples 9.7 to 11.6 | 11.0, 9.5, 14.7; samples 5.2 to 6.2 | 225 to 262 MB | built |
+| pump | tt, ss, ff and 10 samples (no charge tables in the samples) | 38.1, 36.9, 37.8; samples 5.1 to 6.3 | 19.5, 19.4, 21.0; samples 2.2 to 3.1 | 157 to 268 MB | built |
+| model | tt, ss, ff | 72.4, 61.7, 87.6 (jitter decks 23.1, 18.7, 20.2) | 38.4, 33.9, 46.8 | 259 to 274 MB | built |
+| hold | tt at -40 and 125 C | 35.0, 32.1 | 20.4, 19.2 | 252 and 267 MB | built |
+| restart | tt | 15.4 | 9.7 | 187 MB | built |
+| logic | once | 0.2 | 0.2 | 105 MB | built |
+| line's analog configuration: DRC, LVS, tuning range of the extracted line | tt, ss, ff | | about 35 in all | | planned |
+| fault on a model row (a pump mirror or loop capacitor slip), which reruns the model bench | tt, ss, ff | | as the model bench, about 115 in all, about 75 without its jitter decks | | planned |
+| fault on a second circuit slip (mux cells' select polarity), the line bench's end decks | tt, ss, ff | | about 35 in all | | planned |
+| fault in the logic, the logic bench | once | | about 0.2 | | planned |
+| fault in the drawn line, LVS | once | | a few | | planned |
+| selector bench with code changes, taps from sources with the line's edge shape, lap counter on transistors | tt, ss, ff | | about 30 in all (about 100 with the transistor line) | | planned |
+| memory bench (`make memory`) | tt, ss, ff | | 13 to 29 | | outside CI |
 
-The planned runs add about 250 CPU minutes to 727.5, so about 980 against 600. The model, cycles and
-settle benches each measure the same blocks at their corner: the cycles run's block decks take 20.7 and 26.8
-CPU minutes at tt and ff, the settle run's line decks 7.4 to 14.5. The settling run following the model in
-one bench would measure the blocks once, but at ff that bench would take about 74 CPU minutes (the
-model run and the settling run), over the 45 a run, so cheaper block decks fit better:
+The runs of one signoff job share decks: a deck whose text, with the corner's header and the cells' netlist
+taken by their statements, another run has simulated takes that run's results, and one that another run is
+simulating waits for it (`ngspice.shared_decks`, with tests). The settle and cycles runs at a corner share
+the detector's early window, the band trials and the loop capacitor deck, and the model and cycles runs the
+pump's static, mismatch and missing-reference decks; a run's own CPU minutes leave out the decks it took
+from another. The model runs, which start last, run their decks that wait on none of each other in up to
+six processes and the cycles runs in up to three, and the cycles runs take the specification's ten periods
+in place of twelve. CI's runs of 6dd0868 and 98bf187 did not end within CI's 120 minutes (Design failures, CI
+past its 120 minutes). On this machine the loop run, which starts first, ended after 162 minutes and sets the
+wall time; on CI's machine of 71dc852 it took 81 CPU minutes.
 
-| step | saves, CPU minutes (estimate) |
-|---|---|
-| cycles bench: four periods at T in place of six, since from the warm start the periods move by 2.4 ps or less from the third on | about 15 |
-| cycles and settle benches: one near-lock line deck and the band trials at the model bench's deck length, in place of three near-lock decks and the line's thermal pre-run | about 40 |
-| model bench: the jitter decks on two kicked cells in place of four, and without the unkicked tail deck | about 15 |
-
-These leave the plan far over 600; the room has to come from the line's figures on launches one period
-apart measured once a corner for the model, cycles and settle benches together, which CI's independent
-runs do not allow yet, and from cheaper points in the whole decks (loop and cycles, about 60 and 70 ms a
-point). Not built.
+The planned runs add about 250 CPU minutes to the 727.5 of CI's run of 71dc852, so about 980 against 600.
+The room has to come from the line's figures on launches one period apart measured once a corner for the
+model, cycles and settle benches together, from one near-lock line deck in place of three in the cycles and
+settle benches, and from cheaper points in the whole decks (loop and cycles, about 60 and 70 ms a point on
+CI's machine of 71dc852). Not built.
 
 ## Running
 
@@ -235,7 +261,7 @@ packages in `requirements.txt` (cocotb among them), which both commands install.
 | `make test` | the measurement tests (pytest), then `signoff run signoff/modulophase.toml`, whole |
 | `make line-sweep` | the line bench's whole sweep at tt, outside CI, its decks side by side |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
-| `make settle`, `make cycles` | the settling run and the twelve periods on transistors at one `CORNER` (tt by default) |
+| `make settle`, `make cycles` | the settling run and the ten periods on transistors at one `CORNER` (tt by default) |
 | `make memory` | the line's memory of the prior error on launches one period apart at one `CORNER`'s lock (`MEMORY_DECK=early` for the early side), outside CI (`signoff/memory.toml`) |
 
 `.ci/run` runs `make test` and prints `signoff/pending`.
