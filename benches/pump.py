@@ -57,18 +57,10 @@ def mismatch_sample():
     return "_mismatch" in header.read_text().lower()
 
 
-def main():
+def corner_figures():
+    """The rows that hold at the corners: mismatch and currents in both gears, the missing-reference step and the
+    up guard, and the charge tables."""
     figures = {}
-    errors, overlaps, found = static_points()
-    for vc, zero, overlap in zip(VC_POINTS, errors, overlaps):
-        tag = f"{int(round(vc * 1000)):04d}"
-        figures[f"static_error_vc{tag}_ps"] = zero * 1e12
-        figures[f"reset_overlap_vc{tag}_ps"] = overlap * 1e12
-        log = "; ".join(f"{offset * 1e12:+.2f} ps {charge * 1e15:+.3f} fC" for offset, charge in found[vc])
-        ngspice.work_folder("static_zero").joinpath(f"charges_vc{tag}.txt").write_text(log + "\n")
-    figures["static_error_ps"] = signals.worst(np.array(errors)) * 1e12
-    figures["reset_overlap_ps"] = signals.worst(np.array(overlaps)) * 1e12
-    figures["reset_overlap_min_ps"] = float(np.min(overlaps)) * 1e12
     # the specification's mismatch row is the LOCKED gear's five slices; the acquisition gear's seven as well
     middles = []
     for gear, suffix in ((0, ""), (1, "_gear1")):
@@ -91,10 +83,7 @@ def main():
     figures["guard_ns"] = guard * 1e9
     figures["converter_delay_ps"] = rise * 1e12
     figures["converter_fall_delay_ps"] = fall * 1e12
-    if mismatch_sample():
-        # each sample would take the tables' 20 to 30 CPU minutes again; the rows on samples read the static error
-        print("charge tables: not run on a mismatch sample")
-    elif not TABLES:
+    if not TABLES:
         print("charge tables: not run, PUMP_TABLES=0")
     else:
         tables = charge_tables(GEARS)
@@ -103,6 +92,27 @@ def main():
             | {"units": {"vc": "V", "error": "s", "charge": "C"},
                "sign": "error > 0: the 128th edge late, DN; charge > 0 raises vc"}, indent=1) + "\n")
         figures |= table_figures(tables)
+    return figures
+
+
+def main():
+    figures = {}
+    errors, overlaps, found = static_points()
+    for vc, zero, overlap in zip(VC_POINTS, errors, overlaps):
+        tag = f"{int(round(vc * 1000)):04d}"
+        figures[f"static_error_vc{tag}_ps"] = zero * 1e12
+        figures[f"reset_overlap_vc{tag}_ps"] = overlap * 1e12
+        log = "; ".join(f"{offset * 1e12:+.2f} ps {charge * 1e15:+.3f} fC" for offset, charge in found[vc])
+        ngspice.work_folder("static_zero").joinpath(f"charges_vc{tag}.txt").write_text(log + "\n")
+    figures["static_error_ps"] = signals.worst(np.array(errors)) * 1e12
+    figures["reset_overlap_ps"] = signals.worst(np.array(overlaps)) * 1e12
+    figures["reset_overlap_min_ps"] = float(np.min(overlaps)) * 1e12
+    if mismatch_sample():
+        # the rows on samples read the static error alone, and the others hold at the corners; the charge tables
+        # alone would take 20 to 30 CPU minutes a sample
+        print("mismatch, missing-reference and charge-table decks: not run on a mismatch sample")
+    else:
+        figures |= corner_figures()
     vce, where = ngspice.vce_figures()
     figures |= vce
     figures |= ngspice.usage()

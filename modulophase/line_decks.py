@@ -26,14 +26,13 @@ FIRST_LAUNCH = SETTLE + 1e-9
 REFERENCE_HIGH = 1e-9
 EDGE = 40e-12
 CODE = 37
-# the truncation-error control sets the step, under a ceiling for the idle start; on the fast-end deck at tt half
-# the tolerance moved no tap 16 rise by more than 0.26 ps, for 21 % more points
-TOLERANCE = 0.3
+# the truncation-error control sets the step, under a ceiling for the idle start, at the whole core deck's
+# settings in every bench; on the cycles bench's line decks at tt half the tolerance moved no tap 16 rise by more
+# than 0.52 ps. Against trtol 0.3 two mismatch samples at the lock point moved DNL and INL by at most 0.0015 LSB
+# and the lock delay by 0.006 ps, in 0.58 times the CPU minutes
+TOLERANCE = float(os.environ.get("LINE_TOLERANCE", "3"))
 CEILING = 50e-12
-# the model and hold benches' line decks take the whole core deck's settings, as the cycles and settle benches'
-# (at the line bench's own they took two thirds of the model bench's CPU minutes); on the cycles bench's line
-# decks at tt half the tolerance moved no tap 16 rise by more than 0.52 ps
-MODEL_STEPPING = (float(os.environ.get("MODEL_LINE_TOLERANCE", "3")), 50e-12)
+MODEL_STEPPING = (float(os.environ.get("MODEL_LINE_TOLERANCE", str(TOLERANCE))), CEILING)
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 TAP_NAMES = [f"tap{k}" for k in range(1, TAPS + 1)]
 VTOI_NETS = ["i_main", "i_skip", "xvtoi.bias", "xvtoi.center", "xvtoi.source_main", "xvtoi.source_skip"]

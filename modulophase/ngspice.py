@@ -33,6 +33,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+# the whole decks that keep the normal priority, by run folder, and the niceness of every other deck
+LEADING = frozenset({"loop", "loop_thermal", "cycles", "cycles_thermal"})
+NICE = 10
+
+
 def environment_files():
     """The corner's model header and the cells' netlist, as signoff hands them to a command bench."""
     try:
@@ -227,12 +232,19 @@ def _simulate(folder, text, minutes):
         return log
 
 
+def command(name):
+    """The command line of a deck by its run folder's name: the whole decks of the loop and cycles runs, the
+    job's longest chains, keep the normal priority, and every other deck runs niced, so that where the runs of
+    a signoff job outnumber the cores those chains lose the least time."""
+    return (["ngspice"] if name in LEADING else ["nice", "-n", str(NICE), "ngspice"]) + ["-b", "deck.sp"]
+
+
 def _simulate_here(folder, text, minutes):
     (folder / "shared.txt").unlink(missing_ok=True)
     (folder / "deck.sp").write_text(text)
     try:
         with _slots:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+            done = subprocess.run(command(folder.name), cwd=folder, capture_output=True, text=True,
                                   timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder}: ngspice ran past {minutes} minutes") from None

@@ -291,3 +291,13 @@ def test_a_deck_that_another_run_is_simulating_waits_for_its_results(job, tmp_pa
     assert job.runs() == 1
     assert texts[0] == texts[1]
     assert sum((folder / "shared" / "shared.txt").exists() for folder in folders) == 1
+
+
+@pytest.mark.parametrize("name", ["loop", "loop_thermal", "cycles", "cycles_thermal"])
+def test_the_whole_decks_keep_the_normal_priority(name):
+    assert ngspice.command(name) == ["ngspice", "-b", "deck.sp"]
+
+
+@pytest.mark.parametrize("name", ["loop_cap", "loop_start0", "cycles_runs", "line_search2", "settle", "restart"])
+def test_every_other_deck_runs_niced(name):
+    assert ngspice.command(name) == ["nice", "-n", "10", "ngspice", "-b", "deck.sp"]

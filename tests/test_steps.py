@@ -13,7 +13,7 @@ def analysis(text):
 def test_line_deck_steps_under_the_charge_tolerance():
     schedule = line_decks.single_deck(0, line_decks.FAST_VC)
     text = line_decks.deck(schedule, 40e-9, {"vc": line_decks.FAST_VC})
-    assert analysis(text) == [".option klu chgtol=1e-17 trtol=0.3", ".tran 5e-13 4.000000e-08 0 5e-11 uic"]
+    assert analysis(text) == [".option klu chgtol=1e-17 trtol=3", ".tran 5e-13 4.000000e-08 0 5e-11 uic"]
     tighter = line_decks.deck(schedule, 40e-9, {"vc": line_decks.FAST_VC}, 0.15, 25e-12)
     assert analysis(tighter) == [".option klu chgtol=1e-17 trtol=0.15", ".tran 5e-13 4.000000e-08 0 2.5e-11 uic"]
 
