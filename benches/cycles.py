@@ -76,10 +76,17 @@ def main():
     low, high = measure.bracket(curve, PERIOD + offset)
     crossing = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD + offset)
     offset = static(crossing)
-    line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING, warm)
+    # the second round of near-lock decks, beside the pump's charge a pair at the first round's crossing and the
+    # vc node there; the LOCKED gear alone, since the whole run and the model's periods stay in it
+    _, tables, capacitance = ngspice.parallel([
+        lambda: line_decks.near_lock(band, points, PERIOD + offset, PERIOD + SMALL_STEP + offset, LINE_STEPPING,
+                                     warm),
+        lambda: pump_decks.charge_tables((0,), (round(crossing, 4),), block_runs.TABLE_ERRORS),
+        lambda: block_runs.capacitance_run(crossing - block_runs.CAPACITANCE_STEP / 2,
+                                           crossing + block_runs.CAPACITANCE_STEP / 2)])
     curve = sorted((vc, delay) for vc, delay, _ in points[band])
     if os.environ.get("CYCLES_STOP") == "lines":
-        # a step check of the line decks: their points alone
+        # a step check of the line decks: their points alone, though the pump's table has run beside them
         for name, value in ngspice.usage().items():
             print(f"{name} = {value:.4g}")
         for vc, delay, entry in sorted(points[band], key=lambda point: point[0]):
@@ -88,12 +95,6 @@ def main():
         print("\n".join(LOG))
         return
 
-    # the pump's charge a pair at the lock, and the vc node there
-    # the LOCKED gear alone, since the whole run and the model's periods stay in it
-    tables, capacitance = ngspice.parallel([
-        lambda: pump_decks.charge_tables((0,), (round(crossing, 4),), block_runs.TABLE_ERRORS),
-        lambda: block_runs.capacitance_run(crossing - block_runs.CAPACITANCE_STEP / 2,
-                                           crossing + block_runs.CAPACITANCE_STEP / 2)])
     mapping = {
         "period": PERIOD,
         "icp_up": float(np.interp(crossing, currents[:, 0], currents[:, 1])),

@@ -332,8 +332,8 @@ state of each finding in this version.
        sets every step.
      - serious
      - Every transient deck takes chgtol 1e-17 C with a trtol and a ceiling from ``ngspice.stepping``
-       (Step settings): trtol 0.3 under 50 ps for the line bench, 3 under 50 ps for the whole core and the
-       other benches' line decks, 1 under 50 ps for the pump.
+       (Step settings): 3 under 50 ps for the whole core and every bench's line decks (the line bench's
+       own took 0.3 before), 1 under 50 ps for the pump.
      - ``tests/test_steps.py`` and ``tests/test_ngspice.py`` hold the decks' analysis lines; each setting
        was run once beside half its tolerance (Step settings, with the figures).
    * - C8

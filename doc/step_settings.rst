@@ -15,9 +15,9 @@ chgtol 1e-17 C, a relative tolerance (trtol) and a ceiling for the idle stretche
      - ceiling
      - note
    * - line bench
-     - 0.3
+     - 3
      - 50 ps
-     - the model's line decks used trtol 0.1 under 25 ps with the default chgtol, up to 3.2 ps off
+     - the whole core deck's setting, as every other bench's line decks; trtol 0.3 before (below)
    * - model and hold benches' line decks
      - 3
      - 50 ps
@@ -130,6 +130,15 @@ only roughly comparable between rows.
        of the steps (0.15, 0.3 and 0.6 took 16,820, 14,254 and 12,270 rows), so the run's cost is mostly
        its 10 ps ceiling and the transistor blocks' edges. Both settle rows ran outside ``signoff sim``, on
        the bench's deck functions with the header and netlist of its tt run
+   * - line bench at tt: both ends and two mismatch samples at the lock point (band 2, vc 0.584 V)
+     - trtol 3, 50 ps
+     - 2,807 and 4,175; 3,760 and 3,556
+     - 144 and 218; 190 and 191
+     - against trtol 0.3 (5,645 and 8,591; 7,671 and 7,128 points; 253 and 382; 337 and 324 CPU s): cell
+       delay at the ends 41.153 and 91.988 ps against 41.139 and 91.966, lock delay within 0.006 ps, DNL
+       and INL within 0.0015 LSB (0.1178 and 0.1510 LSB against 0.1191 and 0.1507; 0.0921 and 0.1090
+       against 0.0936 and 0.1077), lap 8 width within 1.6 ps, laps and runts equal; the four runs side by
+       side (signoff sim of 47da439 and of a copy with the change)
    * - pump, whole bench
      - trtol 1, 50 ps
      - 1,792 to 2,445 a deck
@@ -164,8 +173,8 @@ The error control saves the idle starts: 910 points for the loop deck's 30 ns st
 ceiling (193 a ns against 202 in the loop deck), and each accepted point costs more, so the whole loop run
 of 17 periods on the line of d986c30 took 33.9 CPU minutes against 29.8 for the 5 ps ceiling, side by
 side on the same machine.
-The line bench took 7 to 10 CPU minutes a corner and 4.0 to 4.7 a mismatch sample beside two other runs,
-where CI's run of the earlier settings took 21 to 25 and 10 to 11 beside seven.
+At trtol 0.3 the line bench took 7 to 10 CPU minutes a corner and 4.0 to 4.7 a mismatch sample beside two
+other runs, where CI's run of the earlier settings took 21 to 25 and 10 to 11 beside seven.
 
 The settling run of the settle bench, on the line and lap counter of the fixture with the fit of its tt run,
 stopped at its first step (5 fs: the temperature limiting function received NaN, then a time step too small in
