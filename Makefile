@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/modulophase.toml
 CORNER ?= tt
 
-.PHONY: setup loop test unit signoff plots line-sweep crossings settle cycles memory
+.PHONY: setup loop test unit signoff plots line-sweep crossings settle cycles memory pump-table
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -32,6 +32,10 @@ crossings: setup
 # the settling run with the line and lap counter behavioural, at one corner
 settle: setup
 	signoff sim $(CONFIG) settle --corner $(CORNER)
+
+# the pump's whole charge table, 3 ns early to 4 ns late, at one corner; CI's run takes the errors near the zero
+pump-table: setup
+	PUMP_TABLE=whole signoff sim $(CONFIG) pump --corner $(CORNER)
 
 # ten periods of the whole transistor deck from lock with two steps, at one corner
 cycles: setup

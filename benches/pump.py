@@ -10,13 +10,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from modulophase import measure as signals  # noqa: E402
 from modulophase import ngspice  # noqa: E402
-from modulophase.pump_decks import (DECKS, GEARS, VC_POINTS, charge_tables, missing_reference,  # noqa: E402
-                                    mismatch, static_points)
+from modulophase.pump_decks import (DECKS, GEARS, TABLE_ERRORS, VC_POINTS, charge_tables,  # noqa: E402
+                                    missing_reference, mismatch, static_points)
 
 # 0 leaves the tables out, for a run that only needs the rows, such as one across mismatch samples
 TABLES = os.environ.get("PUMP_TABLES", "1") != "0"
-# the errors printed beside the slope
+# the errors printed beside the slope, those that the table holds
 TABLE_PRINTED = (-3e-9, -1e-9, -100e-12, -25e-12, 25e-12, 100e-12, 1e-9, 4e-9)
+# the table's errors that the rows and the zero's fit read: the slope ratio at -25 and +25 ps, the fit within
+# 60 ps of a zero inside 40 ps. The whole table, 3 ns early to 4 ns late, runs in the make target pump-table
+# (PUMP_TABLE=whole); its eleven far errors took 10 of the 20 CPU minutes of the typical corner's run
+NEAR_ERRORS = tuple(value * 1e-12 for value in (-50, -25, -10, 0, 10, 25, 50))
+WHOLE_TABLE = os.environ.get("PUMP_TABLE") == "whole"
 # the gear's slope ratio at the pump's zero: the charge a pair at +25 ps less that at -25 ps, in each gear
 SLOPE_ERRORS = (-25e-12, 25e-12)
 
@@ -33,8 +38,10 @@ def table_figures(tables):
             figures[f"charge_slope_gear{gear}_vc{tag}_ua"] = slopes[gear, vc] * 1e6
             for error in TABLE_PRINTED:
                 where = [index for index, value in enumerate(table["error"]) if abs(value - error) < 1e-15]
+                if not where:
+                    continue
                 if len(where) != 1:
-                    raise ValueError(f"the table has no error of {error * 1e12:.0f} ps")
+                    raise ValueError(f"the table holds the error {error * 1e12:.0f} ps {len(where)} times")
                 sign = "m" if error < 0 else "p"
                 figures[f"charge_gear{gear}_vc{tag}_{sign}{abs(error) * 1e12:.0f}ps_fc"] = row[where[0]] * 1e15
     ratios = []
@@ -86,7 +93,7 @@ def corner_figures():
     if not TABLES:
         print("charge tables: not run, PUMP_TABLES=0")
     else:
-        tables = charge_tables(GEARS)
+        tables = charge_tables(GEARS, errors=TABLE_ERRORS if WHOLE_TABLE else NEAR_ERRORS)
         Path(os.environ.get("SIGNOFF_DIR", "build/benches")).joinpath("charge_table.json").write_text(json.dumps(
             {f"gear{gear}": table for gear, table in tables.items()}
             | {"units": {"vc": "V", "error": "s", "charge": "C"},
