@@ -34,7 +34,7 @@ def trials(search):
 
 
 def minutes_by_part():
-    """CPU minutes of this bench's transients by part, from each run's log."""
+    """Transient minutes of this bench's runs by part, from each run's log (ngspice.statistics)."""
     parts = {"lines": ("line_",), "detector": ("window",), "pump": ("static", "mismatch", "missing", "charge_table"),
              "vc_node": ("loop_cap", "capacitance"), "core_start": ("loop_start", "counter_bias"),
              "core_thermal": ("cycles_thermal",), "core": ("cycles",)}
@@ -232,7 +232,7 @@ def main():
     figures["static_offset_ps"] = parameters.static_offset * 1e12
     figures["block_cpu_minutes"] = block_minutes
     for part, minutes in minutes_by_part().items():
-        figures[f"cpu_minutes_{part}"] = minutes
+        figures[f"transient_minutes_{part}"] = minutes
     for part, minutes in core_parts.items():
         figures[f"core_deck_minutes_{part}"] = minutes
         figures[f"core_deck_rows_{part}"] = core_points[part]
@@ -243,7 +243,7 @@ def main():
     figures["cpu_minutes"] = usage["bench_cpu_minutes"]
     figures["memory_mb"] = usage["bench_memory_mb"]
 
-    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes"
+    table = [f"{name}: {count} points, {seconds / 60:.2f} transient minutes"
              for name, count, seconds in block_runs.run_table()]
     (Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / "cycles_runs.log").write_text("\n".join(LOG + table) + "\n")
     print(f"source: {SOURCE.format(corner=CORNER)}")

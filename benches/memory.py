@@ -39,7 +39,7 @@ def main():
     launches, points, seconds = line_decks.spaced_deck("memory_line", vc, band, spacings, MODEL_STEPPING, warm)
     print(f"deck: {kind}, spacings (ns) " + ", ".join(f"{spacing * 1e9:.4f}" for spacing in spacings))
     figures = reduced(launches, band, vc)
-    figures |= {"memory_line_cpu_minutes": seconds / 60, "memory_line_points": points}
+    figures |= {"memory_line_transient_minutes": seconds / 60, "memory_line_points": points}
     figures |= ngspice.usage()
     print("\n".join(LOG))
     for name, value in figures.items():

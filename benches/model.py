@@ -168,12 +168,12 @@ def measured(beside, loop_gain):
     loop_gain.set_result(beta)
     estimated, record, jitter_seconds = jitter_job.result()
     figures |= estimated
-    figures["jitter_cpu_minutes"] = jitter_seconds / 60
+    figures["jitter_transient_minutes"] = jitter_seconds / 60
     jitter_source = noise_decks.SOURCE.format(corner=CORNER, code=estimated["jitter_worst_code"],
                                               cells=", ".join(map(str, noise_decks.KICKED_CELLS)),
                                               laps=noise_decks.KICK_LAPS, band=band, vc=lock_vc, beta=beta)
     figures["line_points"] = sum(deck[3] for deck in decks)
-    figures["line_cpu_minutes"] = sum(deck[4] for deck in decks) / 60
+    figures["line_transient_minutes"] = sum(deck[4] for deck in decks) / 60
     vce, where = ngspice.vce_figures()
     figures |= vce
     figures |= ngspice.usage()
@@ -181,7 +181,7 @@ def measured(beside, loop_gain):
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "parameters.json").write_text(json.dumps(parameters.to_mapping(), indent=2) + "\n")
-    table = [f"{name}: {count} points, {seconds / 60:.2f} CPU minutes" for name, count, seconds in run_table()]
+    table = [f"{name}: {count} points, {seconds / 60:.2f} transient minutes" for name, count, seconds in run_table()]
     (folder / "model_runs.log").write_text("\n".join(LOG + table + [where]) + "\n")
     (folder / "jitter.json").write_text(json.dumps(record | {"source": jitter_source}, default=float) + "\n")
     print(f"source: {mapping['source']}")
@@ -191,7 +191,7 @@ def measured(beside, loop_gain):
 
 
 def jitter_figures(band, lock_vc, gain, beta_of):
-    """The jitter estimate's figures and record, and the CPU seconds of its decks from their logs."""
+    """The jitter estimate's figures and record, and the transient seconds of its decks from their logs."""
     estimated, record = noise_decks.estimate(CORNER, band, lock_vc, gain, beta_of, vtoi_preset("jitter_preset", lock_vc))
     seconds = sum(ngspice.statistics(name)[1] for name in ("jitter_plain", *noise_decks.KICK_DECKS))
     return estimated, record, seconds

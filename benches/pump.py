@@ -128,7 +128,7 @@ def main():
     print(where)
     for name in DECKS:
         points, seconds = ngspice.statistics(name)
-        print(f"deck {name}: {points} time points, {seconds:.2f} CPU seconds")
+        print(f"deck {name}: {points} time points, {seconds:.2f} transient seconds")
 
 
 if __name__ == "__main__":

@@ -48,7 +48,7 @@ def main():
     print(f"trtol = {core_decks.TOLERANCE:g}")
     print(f"step_ceiling_ps = {core_decks.CEILING * 1e12:g}")
     print(f"points = {points}")
-    print(f"cpu_minutes = {seconds / 60:.2f}")
+    print(f"transient_minutes = {seconds / 60:.2f}")
     print(f"ms_per_point = {seconds / points * 1e3:.3f}")
     for name, value in ngspice.usage().items():
         print(f"{name} = {value:.2f}")

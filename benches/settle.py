@@ -116,9 +116,9 @@ def main():
     figures["trtol"] = SETTLE_TOLERANCE
     figures["step_ceiling_ps"] = SETTLE_STEP * 1e12
     figures["points"] = points_run
-    figures["cpu_minutes"] = seconds / 60
+    figures["transient_minutes"] = seconds / 60
     figures["points_per_period"] = points_run / ((time[-1] - time[0]) / PERIOD)
-    figures["line_cpu_minutes"] = line_seconds / 60
+    figures["line_transient_minutes"] = line_seconds / 60
     figures |= ngspice.usage()
     (Path(os.environ.get("SIGNOFF_DIR", "build/benches")) / "settle_runs.log").write_text("\n".join(LOG) + "\n")
     print(f"source: {SETTLE_SOURCE.format(corner=CORNER)}")

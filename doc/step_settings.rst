@@ -55,8 +55,10 @@ Checks against half the tolerance
 ---------------------------------
 
 Each setting was run once beside the same deck at half the tolerance, at tt, through ``signoff sim`` on the
-schematic. Points are ngspice's transient time points; CPU seconds were taken on a shared machine and are
-only roughly comparable between rows.
+schematic. Points are ngspice's transient time points; CPU seconds are ngspice's transient analysis time,
+taken on a shared machine and only roughly comparable between rows. ngspice times its analyses by the clock,
+not by the process's CPU time: twelve copies of one whole-core deck side by side on eight cores each gave
+169 to 180 s of analysis time for 119 to 124 s of user time, where one alone gave 111 s for 116 s.
 
 .. list-table::
    :header-rows: 1

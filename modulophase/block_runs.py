@@ -203,7 +203,7 @@ def line_points(levels, window_of):
 
 
 def run_table():
-    """Points and CPU seconds of every transient this bench ran, by run folder."""
+    """Points and transient seconds (ngspice.statistics) of every transient this bench ran, by run folder."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/benches"))
     rows = []
     for log in sorted(folder.glob("*/ngspice.log")):

@@ -328,7 +328,7 @@ def warm_line(name, vc, band, stepping=MODEL_STEPPING):
 
 def launched(name, schedule, stepping=MODEL_STEPPING, warm=None):
     """Run a schedule's deck under stepping, from a warm start with warm (nodes and rises from warm_line); returns
-    the waveforms by probe, the time points and the CPU seconds."""
+    the waveforms by probe, the time points and the transient seconds."""
     vc = schedule.vc
     if warm is None:
         text = deck(schedule, schedule.time, vtoi_preset(name, vc), *stepping)
@@ -348,7 +348,7 @@ def line_deck(name, vc, bands, stepping=MODEL_STEPPING, warm=None):
     preset and every thermal node starts at its rise, let go at the first launch."""
     schedule = Launches(vc, bands)
     run, points, seconds = launched(name, schedule, stepping, warm)
-    LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} CPU minutes")
+    LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} transient minutes")
     found = []
     for entry in examine(run, schedule):
         if not entry["accepted"]:
@@ -420,12 +420,12 @@ class Spaced(Launches):
 
 def spaced_deck(name, vc, band, spacings, stepping=MODEL_STEPPING, warm=None):
     """One deck of launches one period apart (Spaced); returns per launch its reference edge, time zero, 128th
-    edge against its time zero and tap 16 pulse widths lap by lap (s), then the time points and CPU seconds.
+    edge against its time zero and tap 16 pulse widths lap by lap (s), then the time points and transient seconds.
     Every launch must be accepted and make every lap at tap 16."""
     schedule = Spaced(vc, band, spacings)
     run, points, seconds = launched(name, schedule, stepping, warm)
     LOG.append(f"{name}: vc {vc:.4f} V, band {band}, {len(schedule.launches)} launches, {points} points, "
-               f"{seconds / 60:.2f} CPU minutes")
+               f"{seconds / 60:.2f} transient minutes")
     return spaced_records(name, run, schedule), points, seconds
 
 

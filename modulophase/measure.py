@@ -843,7 +843,7 @@ def periods_to_fraction(errors, step, fraction=0.1):
 
 
 def part_minutes(time, bounds, minutes):
-    """A run's CPU minutes shared among the windows between successive bounds by the time points in each;
+    """A run's minutes shared among the windows between successive bounds by the time points in each;
     points before the first bound or after the last belong to no window and must not exist."""
     time, bounds = np.asarray(time, dtype=float), np.asarray(bounds, dtype=float)
     if time.ndim != 1 or time.size == 0 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):

@@ -325,7 +325,8 @@ def read_data(path):
 
 
 def statistics(name):
-    """Time points and CPU seconds of the transient in a run's log."""
+    """Time points and seconds of the transient in a run's log. ngspice times its analyses by the clock, so
+    these seconds grow while the run waits for a core; the bench's own CPU time is usage()'s."""
     log = (work_folder(name) / "ngspice.log").read_text()
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
     seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", log)

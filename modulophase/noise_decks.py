@@ -138,7 +138,7 @@ def line_run(name, schedule, preset, kicks=(), stepping=MODEL_STEPPING):
     # the largest npn13G2 voltage is the model's line decks' own, which a kick would move
     run = probe_columns(ngspice.run(name, text, expressions, minutes=30, vce=False), probes, name)
     points, seconds = ngspice.statistics(name)
-    LOG.append(f"{name}: {len(kicks)} kicks, {points} points, {seconds / 60:.2f} CPU minutes")
+    LOG.append(f"{name}: {len(kicks)} kicks, {points} points, {seconds / 60:.2f} transient minutes")
     entries = [entry for entry in examine(run, schedule) if entry["accepted"]]
     if len(entries) != 1:
         raise ValueError(f"{name}: {len(entries)} accepted launches, not one")

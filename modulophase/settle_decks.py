@@ -56,7 +56,7 @@ def settle_line_deck(name, vc, bands, timed=False):
     points, seconds = ngspice.statistics(name)
     run = dict(zip(probes, [data[key] for key in data if key != "time"]))
     run["time"] = data["time"]
-    LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} CPU minutes")
+    LOG.append(f"{name}: vc {vc:.4f} V, bands {list(bands)}, {points} points, {seconds / 60:.2f} transient minutes")
     found = []
     for entry in line_decks.examine(run, schedule):
         if not entry["accepted"]:
