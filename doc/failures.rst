@@ -413,6 +413,17 @@ CI past its 120 minutes
    one signoff job now share decks of the same text, the model bench runs its four search decks and its
    jitter decks beside its other decks, the cycles bench its trials and pump decks, and the cycles bench runs
    the specification's ten periods in place of twelve.
+   CI's run of b849635, with those changes, did not end within its 120 minutes either. The decks of that
+   commit give the same figures on a machine whose line bench at tt took 10.8 CPU minutes (signoff sim of
+   47da439), so the machines' CPU minutes differ by about 1.4 times between sessions, and ngspice's analysis
+   times, which the benches had printed as CPU minutes, are clock times: twelve copies of one whole-core deck
+   on eight cores each took 169 to 180 s by ngspice's clock for 119 to 124 s of user time. Fix: the line
+   bench's decks take the whole deck's step settings (0.58 times the CPU minutes; Step settings), the pump's
+   samples run its static decks alone and its corners the seven charge-table errors that the rows read (the
+   whole table is make pump-table), the cycles bench runs the pump's table beside its second round of
+   near-lock decks, every deck but the loop's and cycles' whole decks runs under nice 10, the benches name
+   ngspice's times transient minutes, and .ci/run prints the bench runs under way every ten minutes. The
+   clean-clone run of 5fe9822 ended after 79 minutes and 584 CPU minutes, the loop run after 76 with 76.3.
 
 Missing reference edge beyond the run
    The pump bench found no up pulse after the missing reference edge at ss, because the guard takes 7.1 ns
