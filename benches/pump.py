@@ -19,7 +19,7 @@ TABLES = os.environ.get("PUMP_TABLES", "1") != "0"
 TABLE_PRINTED = (-3e-9, -1e-9, -100e-12, -25e-12, 25e-12, 100e-12, 1e-9, 4e-9)
 # the table's errors that the rows and the zero's fit read: the slope ratio at -25 and +25 ps, the fit within
 # 60 ps of a zero inside 40 ps. The whole table, 3 ns early to 4 ns late, runs in the make target pump-table
-# (PUMP_TABLE=whole); its eleven far errors took 10 of the 20 CPU minutes of the typical corner's run
+# (PUMP_TABLE=whole); its eleven far errors took about 10 of the 20 minutes of the typical corner's run (signoff sim of 47da439)
 NEAR_ERRORS = tuple(value * 1e-12 for value in (-50, -25, -10, 0, 10, 25, 50))
 WHOLE_TABLE = os.environ.get("PUMP_TABLE") == "whole"
 # the gear's slope ratio at the pump's zero: the charge a pair at +25 ps less that at -25 ps, in each gear

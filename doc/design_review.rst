@@ -333,7 +333,8 @@ state of each finding in this version.
      - serious
      - Every transient deck takes chgtol 1e-17 C with a trtol and a ceiling from ``ngspice.stepping``
        (Step settings): 3 under 50 ps for the whole core and every bench's line decks (the line bench's
-       own took 0.3 before), 1 under 50 ps for the pump.
+       own took 0.3 before, and was run beside it at tt on both ends and two samples), 1 under 50 ps for
+       the pump.
      - ``tests/test_steps.py`` and ``tests/test_ngspice.py`` hold the decks' analysis lines; each setting
        was run once beside half its tolerance (Step settings, with the figures).
    * - C8
@@ -520,7 +521,8 @@ The table gives the state of each finding in this version.
      - serious
      - The README keeps CI's table of runs, measured and planned, with the plan for fitting them.
      - CI's own run: wall time, CPU minutes a run and in all (pending ``run_budget`` and
-       ``cycles_run_cost`` while over).
+       ``cycles_run_cost`` while over); the clean-clone run of e00ba73 took 76 minutes and 560 CPU minutes,
+       the cycles run at ff 66.5 (README, CI's runs).
    * - E6
      - The cycles bench compared the model with a line still warming after its idle start, and the loop bench
        spent 9 of its 34 periods warming.

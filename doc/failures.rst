@@ -417,13 +417,15 @@ CI past its 120 minutes
    commit give the same figures on a machine whose line bench at tt took 10.8 CPU minutes (signoff sim of
    47da439), so the machines' CPU minutes differ by about 1.4 times between sessions, and ngspice's analysis
    times, which the benches had printed as CPU minutes, are clock times: twelve copies of one whole-core deck
-   on eight cores each took 169 to 180 s by ngspice's clock for 119 to 124 s of user time. Fix: the line
+   on eight cores each took 169 to 180 s by ngspice's clock for 119 to 124 s of user time (hand runs of the
+   restart bench's schematic deck of 47da439 at tt to 36 ns). Fix: the line
    bench's decks take the whole deck's step settings (0.58 times the CPU minutes; Step settings), the pump's
    samples run its static decks alone and its corners the seven charge-table errors that the rows read (the
    whole table is make pump-table), the cycles bench runs the pump's table beside its second round of
    near-lock decks, every deck but the loop's and cycles' whole decks runs under nice 10, the benches name
    ngspice's times transient minutes, and .ci/run prints the bench runs under way every ten minutes. The
-   clean-clone run of 5fe9822 ended after 79 minutes and 584 CPU minutes, the loop run after 76 with 76.3.
+   clean-clone run of 5fe9822 ended after 79 minutes and 584 CPU minutes, the loop run after 76 with 76.3,
+   and that of e00ba73 after 76 minutes and 560 CPU minutes, the loop run after 75 with 75.4.
 
 Missing reference edge beyond the run
    The pump bench found no up pulse after the missing reference edge at ss, because the guard takes 7.1 ns

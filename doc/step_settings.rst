@@ -58,7 +58,8 @@ Each setting was run once beside the same deck at half the tolerance, at tt, thr
 schematic. Points are ngspice's transient time points; CPU seconds are ngspice's transient analysis time,
 taken on a shared machine and only roughly comparable between rows. ngspice times its analyses by the clock,
 not by the process's CPU time: twelve copies of one whole-core deck side by side on eight cores each gave
-169 to 180 s of analysis time for 119 to 124 s of user time, where one alone gave 111 s for 116 s.
+169 to 180 s of analysis time for 119 to 124 s of user time, where one alone gave 111 s for 116 s (hand runs
+of the restart bench's schematic deck of 47da439 at tt to 36 ns).
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +141,7 @@ not by the process's CPU time: twelve copies of one whole-core deck side by side
        delay at the ends 41.153 and 91.988 ps against 41.139 and 91.966, lock delay within 0.006 ps, DNL
        and INL within 0.0015 LSB (0.1178 and 0.1510 LSB against 0.1191 and 0.1507; 0.0921 and 0.1090
        against 0.0936 and 0.1077), lap 8 width within 1.6 ps, laps and runts equal; the four runs side by
-       side (signoff sim of 47da439 and of a copy with the change)
+       side on the schematic (signoff sim of 47da439 and of a copy with the change)
    * - pump, whole bench
      - trtol 1, 50 ps
      - 1,792 to 2,445 a deck

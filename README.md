@@ -27,11 +27,12 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from a clean-clone run of `.ci/run` (`signoff run
-signoff/modulophase.toml`, whole) of commit 5fe9822 on this machine (CI=true, empty HOME, 8 cores), the pump
+signoff/modulophase.toml`, whole) of commit e00ba73 on this machine (CI=true, empty HOME, 8 cores), the pump
 with the preset of its replica loop through an nmos alone (Design failures, Replica loop at a cold start, and
-Capacitance deck at ff). Its verdict was `SIGNOFF OPEN` (exit 0) after 79 minutes of wall time, every miss in
-`signoff/pending`. Every figure of the table is the same as in the clean-clone run of 6f22917 but the line
-bench's, whose decks now take the whole deck's step settings (Step settings).
+Capacitance deck at ff). Its verdict was `SIGNOFF OPEN` (exit 0) after 76 minutes of wall time, every miss in
+`signoff/pending`. The clean-clone run of 5fe9822 printed the same figures, and every figure of the table is the
+same as in the clean-clone run of 6f22917 but the line bench's, whose decks now take the whole deck's step
+settings (Step settings).
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -42,37 +43,37 @@ bench's, whose decks now take the whole deck's step settings (Step settings).
 | DNL, 10 mismatch samples at band 2, vc 0.584 V | 0.085 to 0.152 LSB | | | at most 0.25 LSB | line bench |
 | INL, the same samples | 0.109 to 0.205 LSB | | | at most 0.5 LSB | line bench |
 | launch spacing error; lap 8 width at tap 16, the same samples | 5.7 to 11.9 ps; 241 to 533 ps | | | 350 to 650 ps planned | line bench |
-| static phase error, worst over vc 0.35 to 0.85 V | 15.1 ps | 15.7 ps | 18.7 ps | at most 25 ps | pump bench (clean-clone run of 5fe9822) |
-| static phase error, 10 mismatch samples | 15.8 to 37.2 ps, 6 over 25 ps (the preset's devices changed the draws; pending `static_phase_error_mismatch`) | | | at most 25 ps | pump bench (clean-clone run of 5fe9822) |
-| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench (clean-clone run of 5fe9822) |
-| pump up/down mismatch, LOCKED and acquisition gear | 0.39 % and 0.69 % | 3.94 % and 4.90 % | 0.52 % and 0.70 % | at most 2 % (LOCKED gear) | pump bench (clean-clone run of 5fe9822) |
-| Icp (up), LOCKED and acquisition gear | 47.2 and 65.9 uA | 35.3 and 49.0 uA | 62.1 and 86.5 uA | 50 uA planned | pump bench (clean-clone run of 5fe9822) |
+| static phase error, worst over vc 0.35 to 0.85 V | 15.1 ps | 15.7 ps | 18.7 ps | at most 25 ps | pump bench (clean-clone run of e00ba73) |
+| static phase error, 10 mismatch samples | 15.8 to 37.2 ps, 6 over 25 ps (the preset's devices changed the draws; pending `static_phase_error_mismatch`) | | | at most 25 ps | pump bench (clean-clone run of e00ba73) |
+| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench (clean-clone run of e00ba73) |
+| pump up/down mismatch, LOCKED and acquisition gear | 0.39 % and 0.69 % | 3.94 % and 4.90 % | 0.52 % and 0.70 % | at most 2 % (LOCKED gear) | pump bench (clean-clone run of e00ba73) |
+| Icp (up), LOCKED and acquisition gear | 47.2 and 65.9 uA | 35.3 and 49.0 uA | 62.1 and 86.5 uA | 50 uA planned | pump bench (clean-clone run of e00ba73) |
 | gear's charge slope ratio at the pump's zero, least and most of 0.35, 0.55 and 0.85 V | 0.60 and 1.26 | 0.59 and 1.34 | 1.01 and 1.34 | 1.3 to 1.5 (project's rows) | pump bench (charge tables; clean-clone run of 6f22917) |
-| vc step after a missing reference edge, LOCKED and acquisition gear | 30.3 and 42.0 mV | 21.1 and 29.4 mV | 39.9 and 54.7 mV | at most 60 mV | pump bench (clean-clone run of 5fe9822) |
-| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench (clean-clone run of 5fe9822) |
+| vc step after a missing reference edge, LOCKED and acquisition gear | 30.3 and 42.0 mV | 21.1 and 29.4 mV | 39.9 and 54.7 mV | at most 60 mV | pump bench (clean-clone run of e00ba73) |
+| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench (clean-clone run of e00ba73) |
 | band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 1; 0.402 V; 6.5 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
 | capacitance on vc | 9.00 pF | 9.75 pF | 8.17 pF | | model bench |
-| lock time from reset, 128th edge within 31 ps (model), with the cold start's shares on the first 17 pairs; on the settled table alone; up guard trips | 1120 ns; 1032 ns; 0 | 1384 ns; 1312 ns; 0 | 1008 ns; 1008 ns; 0 | at most 1500 ns | model bench (clean-clone run of 5fe9822) |
-| cold start, every 128th edge 1 ns early: replica node against vc at the ACQUIRE entry; vc's move to 0.8 us; least share of the table in the first 17 pairs | 0.3 mV; +81 mV; 0.61 | 1.2 mV; +36 mV; 0.38 | 1.7 mV; +163 mV; 0.82 | at most 10 mV; at least 0 (project's rows) | model bench (clean-clone run of 5fe9822) |
-| loop bandwidth, LOCKED gear (model); beta | 2.13 MHz; 0.101 | 0.81 MHz; 0.040 (band 1) | 3.54 MHz; 0.163 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench (clean-clone run of 5fe9822) |
-| loop bandwidth, acquisition gear (model); beta | 2.68 MHz; 0.126 | 1.24 MHz; 0.060 | 1.97 MHz; 0.094 | at most 6.25 MHz | model bench (clean-clone run of 5fe9822) |
-| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.57 ps; 2.20, 1.34, 0.06, 0.10 ps | 2.32 ps; 2.02, 1.13, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.06, 0.07 ps | at most 1.5 ps | model bench (clean-clone run of 5fe9822) |
+| lock time from reset, 128th edge within 31 ps (model), with the cold start's shares on the first 17 pairs; on the settled table alone; up guard trips | 1120 ns; 1032 ns; 0 | 1384 ns; 1312 ns; 0 | 1008 ns; 1008 ns; 0 | at most 1500 ns | model bench (clean-clone run of e00ba73) |
+| cold start, every 128th edge 1 ns early: replica node against vc at the ACQUIRE entry; vc's move to 0.8 us; least share of the table in the first 17 pairs | 0.3 mV; +81 mV; 0.61 | 1.2 mV; +36 mV; 0.38 | 1.7 mV; +163 mV; 0.82 | at most 10 mV; at least 0 (project's rows) | model bench (clean-clone run of e00ba73) |
+| loop bandwidth, LOCKED gear (model); beta | 2.13 MHz; 0.101 | 0.81 MHz; 0.040 (band 1) | 3.54 MHz; 0.163 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench (clean-clone run of e00ba73) |
+| loop bandwidth, acquisition gear (model); beta | 2.68 MHz; 0.126 | 1.24 MHz; 0.060 | 1.97 MHz; 0.094 | at most 6.25 MHz | model bench (clean-clone run of e00ba73) |
+| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.57 ps; 2.20, 1.34, 0.06, 0.10 ps | 2.32 ps; 2.02, 1.13, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.06, 0.07 ps | at most 1.5 ps | model bench (clean-clone run of e00ba73) |
 | reference period step after the four warm-up periods (warm start), at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.6 ps; -127.9 ps; 24 | | | step at least 100 ps | loop bench (whole transistor deck, clean-clone run of 6f22917) |
-| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -13.4 ps; 6.2 ps; 0.50 ps; 0.02 ps | | | at most 31 ps; change at most 1 ps | loop bench (clean-clone run of 5fe9822) |
+| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -13.4 ps; 6.2 ps; 0.50 ps; 0.02 ps | | | at most 31 ps; change at most 1 ps | loop bench (clean-clone run of e00ba73) |
 | laps at tap 16 in every settled period | 8 | | | 8 | loop bench |
-| wrap step; DNL and INL of the last settled period from gated_main | 76.9 ps; 0.230 and 0.268 LSB | | | | loop bench (clean-clone run of 5fe9822) |
+| wrap step; DNL and INL of the last settled period from gated_main | 76.9 ps; 0.230 and 0.268 LSB | | | | loop bench (clean-clone run of e00ba73) |
 | launch gate and dummy launch gate, from launch_main | 31.1 and 33.8 ps | | | | loop bench |
-| vc settled; largest npn13G2 collector-to-emitter voltage | 0.547 V; 1.52 V | | | | loop bench (clean-clone run of 5fe9822) |
-| power, both supplies, settled periods | 59.2 mW | | | at most 60 mW | loop bench (clean-clone run of 5fe9822) |
-| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods; band | 1.7 ps; 34; 3 | 17.1 ps; 50; 1 | 2.7 ps; 34; 3 | at most 31 ps | settle bench (clean-clone run of 5fe9822) |
-| the settling run's last period's change | 0.46 ps | 1.14 ps | 0.06 ps | at most 1 ps (project's row) | settle bench (clean-clone run of 5fe9822) |
-| laps at tap 16 in each of the ten periods of the whole transistor deck from the model's lock, warm start | 8 | 8 | 8 | 8 | cycles bench (clean-clone run of 5fe9822) |
-| first period's correction of an 80 ps period step, transistors and model | 12.4 % and 9.8 % | 28.0 % and 4.4 % | 5.9 % and 11.5 % | at least 10 % | cycles bench (clean-clone run of 5fe9822) |
-| model against transistors, 80 ps and 1 ns steps, each from its own first error | 4.27 % and 1.04 % | 33.7 % and 3.50 % | 5.63 % and 3.57 % | at most 20 % | cycles bench (clean-clone run of 5fe9822) |
-| paired errors of the four periods at T; largest change from the third on | 2.0, -28.4, -37.1, -39.3 ps; 2.17 ps | -11.4, -89.3, -128.6, -138.0 ps; 9.45 ps | 4.0, -13.8, -19.4, -19.9 ps; 0.45 ps | | cycles bench (clean-clone run of 5fe9822) |
-| power, both supplies, one slice output, periods at T and after the small step | 58.4 mW | | | at most 60 mW | cycles bench (clean-clone run of 5fe9822) |
-| DNL and INL at the selector's 128 codes, wrap included, fourth period at T; offset s | 0.57 and 0.66 LSB; -7.6 ps | 1.85 and 1.95 LSB; -103.8 ps | 0.32 and 0.40 LSB; 3.8 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench (clean-clone run of 5fe9822) |
-| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench (clean-clone run of 5fe9822) |
+| vc settled; largest npn13G2 collector-to-emitter voltage | 0.547 V; 1.52 V | | | | loop bench (clean-clone run of e00ba73) |
+| power, both supplies, settled periods | 59.2 mW | | | at most 60 mW | loop bench (clean-clone run of e00ba73) |
+| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods; band | 1.7 ps; 34; 3 | 17.1 ps; 50; 1 | 2.7 ps; 34; 3 | at most 31 ps | settle bench (clean-clone run of e00ba73) |
+| the settling run's last period's change | 0.46 ps | 1.14 ps | 0.06 ps | at most 1 ps (project's row) | settle bench (clean-clone run of e00ba73) |
+| laps at tap 16 in each of the ten periods of the whole transistor deck from the model's lock, warm start | 8 | 8 | 8 | 8 | cycles bench (clean-clone run of e00ba73) |
+| first period's correction of an 80 ps period step, transistors and model | 12.4 % and 9.8 % | 28.0 % and 4.4 % | 5.9 % and 11.5 % | at least 10 % | cycles bench (clean-clone run of e00ba73) |
+| model against transistors, 80 ps and 1 ns steps, each from its own first error | 4.27 % and 1.04 % | 33.7 % and 3.50 % | 5.63 % and 3.57 % | at most 20 % | cycles bench (clean-clone run of e00ba73) |
+| paired errors of the four periods at T; largest change from the third on | 2.0, -28.4, -37.1, -39.3 ps; 2.17 ps | -11.4, -89.3, -128.6, -138.0 ps; 9.45 ps | 4.0, -13.8, -19.4, -19.9 ps; 0.45 ps | | cycles bench (clean-clone run of e00ba73) |
+| power, both supplies, one slice output, periods at T and after the small step | 58.4 mW | | | at most 60 mW | cycles bench (clean-clone run of e00ba73) |
+| DNL and INL at the selector's 128 codes, wrap included, fourth period at T; offset s | 0.57 and 0.66 LSB; -7.6 ps | 1.85 and 1.95 LSB; -103.8 ps | 0.32 and 0.40 LSB; 3.8 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench (clean-clone run of e00ba73) |
+| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench (clean-clone run of e00ba73) |
 | phase detector pairs after a restart with a line 1.7 periods long; wrong pairs | 0 | | | 0 | restart bench (whole transistor deck) |
 | unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 | failed cases of the logic bench | 1 of 25 | | | 0 | logic bench (cocotb on Icarus around the model) |
@@ -200,34 +201,35 @@ the four planted faults are not built yet.
 ## CI's runs
 
 Each bench prints its own CPU minutes (getrusage of the bench and its ngspice runs) and largest memory. The
-built runs below come from the clean-clone run of 5fe9822 on this machine (`SIGNOFF OPEN`, 79 minutes of
-wall time on 8 cores, 584 CPU minutes in all), beside CI's run of 71dc852 (727.5 CPU minutes, 107 minutes on
-CI). The loop run took 76.3 CPU minutes and the whole job 584, under the 80 and 600 planned; the cycles runs
-at tt and ff and the model run at ff took more than the 45 that any other run may take (pending
+built runs below come from the clean-clone run of e00ba73 on this machine (`SIGNOFF OPEN`, 76 minutes of
+wall time on 8 cores, 560 CPU minutes in all), beside the clean-clone run of 5fe9822 (79 minutes, 584 CPU
+minutes) and CI's run of 71dc852 (727.5 CPU minutes, 107 minutes on CI). The loop run took 75.4 CPU minutes
+and the whole job 560, under the 80 and 600 planned; the cycles run at ff took more than the 45 that any other
+run may take, and in the run of 5fe9822 the cycles run at tt and the model run at ff did too (pending
 `cycles_run_cost` and `run_budget`). signoff starts the runs in the order in which the specification's rows
 first name the benches: loop, settle, cycles, line, pump, model, logic, hold, restart; the model runs started
-about 49 minutes in. The last column gives when each run ended, in minutes from the job's start, from its log. The
-planned runs are estimates (review of the budgets, E5, and the runs named).
+about 46 minutes in. The column 'ended after' gives when each run ended, in minutes from the job's start, from
+its log. The planned runs are estimates (review of the budgets, E5, and the runs named).
 
-| run | corners | CPU minutes a run, clean-clone run of 5fe9822 | ended after | CPU minutes a run, CI's run of 71dc852 | memory a run | state |
-|---|---|---|---|---|---|---|
-| loop | tt | 76.3 (four warm-up and 25 stepped periods; its thermal pre-run's transient 3.8 minutes) | 76 | 81.0 | 917 MB | built |
-| cycles | tt, ss, ff | 49.9, 40.4, 69.9 (ten periods; the core deck's transient 27.6, 20.0, 43.0 minutes) | 48, 38, 72 | 58.3, 41.6 (stopped in its seventh of twelve periods), 86.9 | 223 to 260 MB | built |
-| settle | tt, ss, ff | 28.6, 31.6, 37.9 | 34, 37, 42 | 34.5, 36.4, 43.0 | 177 to 196 MB | built |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 5.8, 5.1, 8.2; samples 2.8 to 3.4 | 5, 10, 19; samples by 41 | 11.0, 9.5, 14.7; samples 5.2 to 6.2 | 187 to 201 MB | built |
-| pump | tt, ss, ff (charge tables within 50 ps) and 10 samples (static decks alone) | 8.8, 9.0, 9.1; samples 1.1 to 1.6 | 47, 53, 54; samples by 52 | 19.5, 19.4, 21.0; samples 2.2 to 3.1 | 158 to 254 MB | built |
-| model | tt, ss, ff | 36.9, 31.4, 45.8 | 71, 69, 77 | 38.4, 33.9, 46.8 | 259 to 275 MB | built |
-| hold | tt at -40 and 125 C | 18.9, 17.5 | 78, 77 | 20.4, 19.2 | 252 and 267 MB | built |
-| restart | tt | 8.5 | 67 | 9.7 | 187 MB | built |
-| logic | once | 0.1 | 52 | 0.2 | 105 MB | built |
-| line's analog configuration: DRC, LVS, tuning range of the extracted line | tt, ss, ff | | | about 35 in all | | planned |
-| fault on a model row (a pump mirror or loop capacitor slip), which reruns the model bench | tt, ss, ff | | | as the model bench, about 115 in all, about 75 without its jitter decks | | planned |
-| fault on a second circuit slip (mux cells' select polarity), the line bench's end decks | tt, ss, ff | | | about 35 in all | | planned |
-| fault in the logic, the logic bench | once | | | about 0.2 | | planned |
-| fault in the drawn line, LVS | once | | | a few | | planned |
-| selector bench with code changes, taps from sources with the line's edge shape, lap counter on transistors | tt, ss, ff | | | about 30 in all (about 100 with the transistor line) | | planned |
-| memory bench (`make memory`) | tt, ss, ff | | | 13 to 29 | | outside CI |
-| pump bench's whole charge table (`make pump-table`) | one corner | | | about 20 | | outside CI |
+| run | corners | CPU minutes a run, clean-clone run of e00ba73 | ended after | CPU minutes a run, clean-clone run of 5fe9822 | CPU minutes a run, CI's run of 71dc852 | memory a run | state |
+|---|---|---|---|---|---|---|---|
+| loop | tt | 75.4 (four warm-up and 25 stepped periods; its thermal pre-run's transient 3.5 minutes) | 75 | 76.3 | 81.0 | 917 MB | built |
+| cycles | tt, ss, ff | 42.1, 34.0, 66.5 (ten periods; the core deck's transient 26.0, 19.1, 41.1 minutes) | 47, 38, 70 | 49.9, 40.4, 69.9 | 58.3, 41.6 (stopped in its seventh of twelve periods), 86.9 | 230 to 261 MB | built |
+| settle | tt, ss, ff | 31.8, 34.0, 36.0 | 33, 35, 41 | 28.6, 31.6, 37.9 | 34.5, 36.4, 43.0 | 177 to 197 MB | built |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 5.8, 4.9, 7.8; samples 2.8 to 3.2 | 6, 11, 19; samples by 40 | 5.8, 5.1, 8.2; samples 2.8 to 3.4 | 11.0, 9.5, 14.7; samples 5.2 to 6.2 | 187 to 201 MB | built |
+| pump | tt, ss, ff (charge tables within 50 ps) and 10 samples (static decks alone) | 8.3, 8.3, 8.3; samples 1.0 to 1.5 | 46, 48, 50; samples by 48 | 8.8, 9.0, 9.1; samples 1.1 to 1.6 | 19.5, 19.4, 21.0; samples 2.2 to 3.1 | 158 to 254 MB | built |
+| model | tt, ss, ff | 36.0, 30.4, 43.7 | 69, 66, 74 | 36.9, 31.4, 45.8 | 38.4, 33.9, 46.8 | 260 to 274 MB | built |
+| hold | tt at -40 and 125 C | 18.6, 18.0 | 75, 74 | 18.9, 17.5 | 20.4, 19.2 | 252 and 267 MB | built |
+| restart | tt | 8.3 | 63 | 8.5 | 9.7 | 187 MB | built |
+| logic | once | 0.1 | 48 | 0.1 | 0.2 | 105 MB | built |
+| line's analog configuration: DRC, LVS, tuning range of the extracted line | tt, ss, ff | | | | about 35 in all | | planned |
+| fault on a model row (a pump mirror or loop capacitor slip), which reruns the model bench | tt, ss, ff | | | | as the model bench, about 115 in all, about 75 without its jitter decks | | planned |
+| fault on a second circuit slip (mux cells' select polarity), the line bench's end decks | tt, ss, ff | | | | about 35 in all | | planned |
+| fault in the logic, the logic bench | once | | | | about 0.2 | | planned |
+| fault in the drawn line, LVS | once | | | | a few | | planned |
+| selector bench with code changes, taps from sources with the line's edge shape, lap counter on transistors | tt, ss, ff | | | | about 30 in all (about 100 with the transistor line) | | planned |
+| memory bench (`make memory`) | tt, ss, ff | | | | 13 to 29 | | outside CI |
+| pump bench's whole charge table (`make pump-table`) | one corner | | | | about 20 | | outside CI |
 
 The runs of one signoff job share decks: a deck whose text, with the corner's header and the cells' netlist
 taken by their statements, another run has simulated takes that run's results, and one that another run is
@@ -241,17 +243,17 @@ two chains, the longest, keep theirs. The line bench's decks take the whole deck
 mismatch samples run its static decks alone and its corners the seven charge-table errors that the rows
 read, and the cycles runs take the pump's table beside their second round of near-lock decks.
 
-The CPU minute of the machine varies between sessions: the clean-clone run of 6f22917 here took 1,264 CPU
+The CPU minute of the machine varies between sessions: the clean-clone run of 6f22917, on an earlier session's machine, took 1,264 CPU
 minutes and 172 minutes of wall time on decks that give the same figures, on a machine whose line bench at tt
 took 15.4 CPU minutes against 10.8 on this one at the same settings (signoff sim of 47da439; Design failures,
 CI past its 120 minutes). ngspice's own
 analysis times, which the benches print as transient minutes, are clock times and grow while a run waits for
 a core.
 
-The planned runs add about 250 CPU minutes to the 584 of the clean-clone run of 5fe9822, so about 830
+The planned runs add about 250 CPU minutes to the 560 of the clean-clone run of e00ba73, so about 810
 against 600. The room has to come from the line's figures on launches one period apart measured once a
 corner for the model, cycles and settle benches together, from one near-lock line deck in place of three in
-the cycles and settle benches, and from cheaper points in the whole decks (loop and cycles, about 62 ms a
+the cycles and settle benches, and from cheaper points in the whole decks (loop and cycles, about 61 and 58 to 71 ms a
 point in that run). Not built.
 
 ## Running
