@@ -66,7 +66,8 @@ def measured(beside, loop_gain):
     lock_vc = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD)
     # random jitter estimate at the measured lock, LOCKED gear: its decks need the lock and the line's gain
     # there, and the loop gain only once they have run
-    gain = model.Curve.from_mapping(band_curves(points, levels["search"])[band], band).gain(lock_vc)
+    curves = band_curves(points, levels["search"])
+    gain = model.Curve.from_mapping(curves[band], band).gain(lock_vc)
     jitter_job = beside.submit(jitter_figures, band, lock_vc, gain, loop_gain.result)
 
     # pump at the lock point, its charge a pair in both gears, and the vc node's capacitance there
@@ -83,7 +84,7 @@ def measured(beside, loop_gain):
 
     mapping = {
         "period": PERIOD,
-        "bands": band_curves(points, levels["search"]),
+        "bands": curves,
         "icp_up": icp_up,
         "icp_down": icp_down,
         "capacitance": capacitance,

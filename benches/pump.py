@@ -13,17 +13,24 @@ from modulophase import ngspice  # noqa: E402
 from modulophase.pump_decks import (DECKS, GEARS, TABLE_ERRORS, VC_POINTS, charge_tables,  # noqa: E402
                                     missing_reference, mismatch, static_points)
 
-# 0 leaves the tables out, for a run that only needs the rows, such as one across mismatch samples
-TABLES = os.environ.get("PUMP_TABLES", "1") != "0"
 # the errors printed beside the slope, those that the table holds
 TABLE_PRINTED = (-3e-9, -1e-9, -100e-12, -25e-12, 25e-12, 100e-12, 1e-9, 4e-9)
-# the table's errors that the rows and the zero's fit read: the slope ratio at -25 and +25 ps, the fit within
-# 60 ps of a zero inside 40 ps. The whole table, 3 ns early to 4 ns late, runs in the make target pump-table
-# (PUMP_TABLE=whole); its eleven far errors took about 10 of the 20 minutes of the typical corner's run (signoff sim of 47da439)
+# the charge table's errors by PUMP_TABLE: near (CI's runs), the seven that the rows and the zero's fit read, the
+# slope ratio at -25 and +25 ps and the fit within 60 ps of a zero inside 40 ps; whole (make pump-table), 3 ns
+# early to 4 ns late, whose ten far errors took 9.6 transient minutes in a typical corner's run of 20.1 CPU
+# minutes (signoff sim of 47da439); none leaves the table out, for a run that only needs the rows
 NEAR_ERRORS = tuple(value * 1e-12 for value in (-50, -25, -10, 0, 10, 25, 50))
-WHOLE_TABLE = os.environ.get("PUMP_TABLE") == "whole"
+TABLE_CHOICES = {"near": NEAR_ERRORS, "whole": TABLE_ERRORS, "none": ()}
 # the gear's slope ratio at the pump's zero: the charge a pair at +25 ps less that at -25 ps, in each gear
 SLOPE_ERRORS = (-25e-12, 25e-12)
+
+
+def table_errors():
+    """The charge table's errors that PUMP_TABLE names (near when unset)."""
+    choice = os.environ.get("PUMP_TABLE", "near")
+    if choice not in TABLE_CHOICES:
+        raise ValueError(f"PUMP_TABLE is {choice!r}, not one of {', '.join(TABLE_CHOICES)}")
+    return TABLE_CHOICES[choice]
 
 
 def table_figures(tables):
@@ -90,10 +97,11 @@ def corner_figures():
     figures["guard_ns"] = guard * 1e9
     figures["converter_delay_ps"] = rise * 1e12
     figures["converter_fall_delay_ps"] = fall * 1e12
-    if not TABLES:
-        print("charge tables: not run, PUMP_TABLES=0")
+    errors = table_errors()
+    if not errors:
+        print("charge tables: not run, PUMP_TABLE=none")
     else:
-        tables = charge_tables(GEARS, errors=TABLE_ERRORS if WHOLE_TABLE else NEAR_ERRORS)
+        tables = charge_tables(GEARS, errors=errors)
         Path(os.environ.get("SIGNOFF_DIR", "build/benches")).joinpath("charge_table.json").write_text(json.dumps(
             {f"gear{gear}": table for gear, table in tables.items()}
             | {"units": {"vc": "V", "error": "s", "charge": "C"},

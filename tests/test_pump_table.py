@@ -60,3 +60,18 @@ def test_a_garbled_charge_fails(bench):
     tables[0]["charge"][0][3] = np.nan
     with pytest.raises(ValueError):
         bench.table_figures(tables)
+
+
+@pytest.mark.parametrize("choice, count", [(None, 7), ("near", 7), ("whole", 17), ("none", 0)])
+def test_the_table_takes_the_errors_that_pump_table_names(bench, monkeypatch, choice, count):
+    if choice is None:
+        monkeypatch.delenv("PUMP_TABLE", raising=False)
+    else:
+        monkeypatch.setenv("PUMP_TABLE", choice)
+    assert len(bench.table_errors()) == count
+
+
+def test_an_unknown_table_choice_fails(bench, monkeypatch):
+    monkeypatch.setenv("PUMP_TABLE", "nokit")
+    with pytest.raises(ValueError):
+        bench.table_errors()
