@@ -165,6 +165,21 @@ ten simulations on eight cores, where the same deck run twice took 404 and 450 s
 - itl4 40: the same iterations and points to the last one, so no step is rejected for want of Newton
   convergence; every rejection is the truncation-error test's.
 
+Settings tried by hand on the restart bench's whole-core deck of 47da439 (tt, schematic, to 42 ns: the 30 ns
+start and 12 ns of running) and not taken; the deck's own setting took 3,620 points, 837 rejected, 12,516
+Newton iterations and 214 s, four fifths of it in the devices' load:
+
+- reltol 2e-3: 22 % fewer seconds, but tap 16 edges up to 1.7 ps off.
+- trtol 5: 17 % fewer seconds and tap 16 edges within 0.7 ps here, but trtol 5 stopped the loop deck (above).
+- method gear: 44 % more seconds and tap 16 edges up to 6.9 ps off; with trtol 5, 19 % more and up to 11 ps.
+
+The variants ran four at once on eight cores, the deck's own setting alone; the seconds are ngspice's clock.
+
+Also tried and not taken, at tt on the schematic (signoff sim of 47da439): a 25 ps ceiling on the settling
+run, 77,599 points against 83,269 and 19.3 against 19.9 transient minutes, settled error 1.668 against 1.667
+ps and last change 0.461 against 0.457 ps; a 200 ps ceiling on a line bench sample deck, 3,321 points against
+3,760 and 172 against 190 s, every tap edge within 0.19 ps. Neither saves enough to move every bench's deck.
+
 After each corner of the reference source the step starts again near 0.02 ps and doubles for about eight
 steps; at four corners a period that is about 2 % of the deck's points, and much of the density near the
 reference edges is the reference path switching. The npn13G2 junction saves that a line deck carries for its
