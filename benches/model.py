@@ -21,14 +21,18 @@ SOURCE = ("phase-domain model (modulophase/model.py) on parameters that this run
           "block simulations at corner {corner}: line (loaded as in the core), pump and PFD, loop_cap, lock "
           "detector; bands other than the chosen one are measured at the search level only and held flat; the "
           "pump's charge a pair is its measured table in both gears at the search level and the lock vc, held "
-          "beyond them, and on the first pairs after a preset the share of it that a cold start's ACQUIRE pairs "
-          "gave with every 128th edge 1 ns early")
-# the cold start's drive: every 128th edge this early, about the line's fast end at ss against the reference
-COLD_ERROR = -1e-9
+          "beyond them, and on the first pairs after a preset the share of it that the same pairs gave in a "
+          "cold-start deck of the converters, PFD, pump, loop_cap and vtoi closed through the chosen band's "
+          "measured curve")
 # pairs of the cold start printed one by one
 COLD_PRINTED = 8
+# the cold start's pairs give shares while their 128th edge is this far or further from the reference: nearer,
+# the table's charge is too small to divide by
+SHARE_LEAST_ERROR = 100e-12
+# vc's rise over the cold start is read at this time after rst_n release
+COLD_RISE_AT = 0.8e-6
 # the model's runs start last in CI's run, so its decks that wait on none of each other run side by side: the
-# four search decks with the window and the cold start, then the pump's decks with the jitter's
+# four search decks with the window, then the cold start, the pump's decks and the jitter's
 WORKERS = 6
 
 
@@ -54,14 +58,15 @@ def measured(beside, loop_gain):
     time_constant = max(value[1] for value in presets.values())
 
     # line: every band at the search level, the chosen band from the preset level to the lock; the lock
-    # detector's window, which the band choice waits on, the cold start and the pump decks that need no lock
-    # run beside the line decks
+    # detector's window, which the band choice waits on, runs beside the line decks
     window_job = beside.submit(window)
-    cold_job = beside.submit(pump_decks.cold_start, COLD_ERROR)
     points, band, decks = line_points(levels, window_job.result)
+    lock_curve = [(vc, delay) for vc, delay, _ in points[band]]
+    # the cold start, the longest deck, closes its loop through the chosen band's curve
+    cycles = model.early_controls(pump_decks.COLD_STOP + model.CYCLE)
+    cold_job = beside.submit(pump_decks.cold_start, lock_curve, cycles)
     pump_jobs = [beside.submit(call) for call in (pump_decks.static_points, pump_decks.mismatch,
                                                   pump_decks.missing_reference)]
-    lock_curve = [(vc, delay) for vc, delay, _ in points[band]]
     low, high = measure.bracket(lock_curve, PERIOD)
     lock_vc = measure.level_crossing([low[0], high[0]], [low[1], high[1]], PERIOD)
     # random jitter estimate at the measured lock, LOCKED gear: its decks need the lock and the line's gain
@@ -103,11 +108,15 @@ def measured(beside, loop_gain):
     parameters = model.Parameters.from_mapping(mapping)
     tabled = model.lock_time(parameters)
 
-    # the pump as a cold start leaves it: each ACQUIRE pair's charge as a share of the table's
-    cold = pump_decks.cold_figures(*cold_run, COLD_ERROR)
-    expected = [parameters.pump_charge(COLD_ERROR, True, vc) for vc in cold["pair_vc"]]
-    shares = measure.charge_shares(cold["charges"], expected)
+    # the pump as a cold start leaves it: each ACQUIRE pair's charge as a share of the table's at its own
+    # error and vc, up to the first pair near the reference
+    cold = pump_decks.cold_figures(*cold_run, cycles, lock_curve)
+    far = measure.far_lead(cold["pair_errors"], SHARE_LEAST_ERROR)
+    expected = [parameters.pump_charge(error, True, vc)
+                for error, vc in zip(cold["pair_errors"][:far], cold["pair_vc"][:far])]
+    shares = measure.charge_shares(cold["charges"][:far], expected) if far else []
     parameters = dataclasses.replace(parameters, start_share=tuple(shares))
+    cold_lock = model.settled_at(np.array(cold["references"]), np.array(cold["errors"]))
     locked = model.lock_time(parameters)
     chosen = model.chosen_band(parameters)
     if chosen != band:
@@ -115,14 +124,21 @@ def measured(beside, loop_gain):
 
     figures["lock_time_ns"] = locked.time * 1e9
     figures["lock_time_table_ns"] = tabled.time * 1e9
+    # a deck that does not settle by its stop gives the stop, which lies over the limit
+    figures["cold_lock_ns"] = (cold_lock if np.isfinite(cold_lock) else pump_decks.COLD_STOP) * 1e9
+    figures["cold_lock_settled"] = int(np.isfinite(cold_lock))
     figures["cold_replica_offset_signed_mv"] = cold["replica_offset"] * 1e3
     figures["cold_replica_offset_mv"] = abs(cold["replica_offset"]) * 1e3
+    figures["cold_replica_sag_mv"] = max(cold["replica_below"][:max(far, 1)]) * 1e3
     figures["cold_vc_entry_v"] = cold["vc_entry"]
-    figures["cold_vc_move_mv"] = cold["vc_move"] * 1e3
-    figures[f"cold_vc_{pump_decks.COLD_STOP * 1e9:.0f}ns_v"] = cold["vc_end"]
+    rise = measure.nearest_value(cold["references"], cold["vc"], COLD_RISE_AT)
+    figures["cold_vc_move_mv"] = (rise - cold["vc_entry"]) * 1e3
+    figures[f"cold_vc_{COLD_RISE_AT * 1e9:.0f}ns_v"] = rise
+    figures["cold_first_error_ps"] = cold["pair_errors"][0] * 1e12
     for number, charge in enumerate(cold["charges"][:COLD_PRINTED], 1):
         figures[f"cold_pair{number}_fc"] = charge * 1e15
-    figures["start_share_least"] = min(shares)
+    if shares:
+        figures["start_share_least"] = min(shares)
     figures["start_pairs"] = len(shares)
     for number, share in enumerate(shares[:8], 1):
         figures[f"start_share_pair{number}"] = share

@@ -106,6 +106,27 @@ def pair_edges(references, feedbacks, end=None):
     return np.array(paired), np.array(errors)
 
 
+def nearest_pairs(references, feedbacks, end=None):
+    """Each reference edge against the one feedback edge within half a period either side of it, the period
+    being the references' median spacing; references whose window the end cuts are left out.
+    Returns the paired reference times and the errors, feedback minus reference."""
+    (references,), (feedbacks,) = _vectors(references), _vectors(feedbacks)
+    if references.size < 2 or np.any(np.diff(references) <= 0) or np.any(np.diff(feedbacks) < 0):
+        raise ValueError("pairing needs two or more rising reference edges and feedback edges in order")
+    half = np.median(np.diff(references)) / 2
+    end = np.inf if end is None else end
+    paired, errors = [], []
+    for reference in references[references + half <= end]:
+        inside = feedbacks[(feedbacks > reference - half) & (feedbacks <= reference + half)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} feedback edges against the reference edge at {reference * 1e9:.3f} ns")
+        paired.append(reference)
+        errors.append(inside[0] - reference)
+    if not paired:
+        raise ValueError("no reference edge has a whole window before the end")
+    return np.array(paired), np.array(errors)
+
+
 def settled_error(errors, periods=8):
     """Mean error and its wander (largest minus smallest) over the last periods paired errors."""
     (errors,) = _vectors(errors)
@@ -916,20 +937,34 @@ def memory_fit(priors, delays, earlier=None, carried=None, least_spread=10e-12):
             "rms": float(np.sqrt(np.mean(residuals ** 2))), "worst": float(np.max(np.abs(residuals)))}
 
 
-def acquire_pairs(references, error, entry, stop, period):
-    """The reference edges whose pair, its 128th edge error later, and whose one-period window centred on the
-    pair lie after entry and before stop, in order."""
-    if not np.isfinite(error) or not abs(error) < period / 2:
-        raise ValueError(f"error {error} is not inside half a period {period}")
-    if not entry < stop:
-        raise ValueError("the pairs' span must end after it starts")
-    references = np.asarray(references, dtype=float)
-    if references.ndim != 1 or np.any(np.diff(references) <= 0):
-        raise ValueError("reference edges must rise strictly")
-    middle = references + error / 2
-    inside = (np.minimum(references, references + error) > entry) & (middle - period / 2 >= entry) & \
-        (middle + period / 2 <= stop)
-    return references[inside].tolist()
+def inside_span(spans, start, stop):
+    """Whether start to stop lies inside one of the (begin, end) spans."""
+    if not start <= stop:
+        raise ValueError("a stretch must end after it starts")
+    for begin, end in spans:
+        if not begin < end:
+            raise ValueError("a span must end after it begins")
+        if begin <= start and stop <= end:
+            return True
+    return False
+
+
+def far_lead(errors, least):
+    """How many of the first errors lie least or further from zero, up to the first that does not."""
+    for count, error in enumerate(errors):
+        if not np.isfinite(error):
+            raise ValueError("an error is not a number")
+        if abs(error) < least:
+            return count
+    return len(errors)
+
+
+def nearest_value(instants, values, instant):
+    """The value at the instant nearest instant, which must lie within the instants' span."""
+    instants, values = _vectors(instants, values)
+    if instants.size == 0 or not instants[0] <= instant <= instants[-1]:
+        raise ValueError(f"{instant:.4g} s lies outside the instants")
+    return float(values[int(np.argmin(np.abs(instants - instant)))])
 
 
 def charge_shares(measured, expected):

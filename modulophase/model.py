@@ -824,6 +824,18 @@ def cold_start(parameters, duration=4e-6, pump_sign=1, until_state=None):
     return Record(*(np.asarray(column) for column in columns), guard_trips=loop.guard_trips)
 
 
+def early_controls(duration):
+    """dll_ctrl's outputs for each cycle from rst_n release, as (start, Outputs), with its lock detector
+    flagging early at every edge and both edges seen: the sequence it drives while a cold start's 128th edge
+    is early. Up to the ACQUIRE entry the steps' timing does not hang on the flags."""
+    controller = Controller()
+    rows = []
+    for cycle in range(int(round(duration / CYCLE))):
+        rows.append((cycle * CYCLE, controller.outputs))
+        controller.clock(True, False, True, True)
+    return rows
+
+
 def settled_at(time, error, limit=LOCK_BAND):
     """Time of the last entry into |error| <= limit after which the error stays inside, or inf."""
     inside = np.abs(np.nan_to_num(np.asarray(error, dtype=float), nan=np.inf)) <= limit

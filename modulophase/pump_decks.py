@@ -288,10 +288,17 @@ def missing_reference(gear=0):
     return after - before, up[0][1] - up[0][0], delay, falls[0]
 
 
-# cold start: dll_ctrl's steps from rst_n release, on its 50 ns clock (RESET, band search, preset, ACQUIRE)
-COLD_STEPS = (("preset", 0.0), ("search", 150e-9), ("preset", 550e-9), ("acquire", 650e-9))
-# 17 pairs of ACQUIRE, over which the replica loop settles
-COLD_STOP = 0.8e-6
+# cold start: the loop from rst_n release, its 128th edge made from the line's measured curve at vc
+COLD_STOP = 1.8e-6
+# vc is read for this stretch, this long after each reference edge, when that pair's pulses are over
+COLD_READ = 4e-9
+COLD_READ_WIDTH = 0.5e-9
+COLD_PHASE_RESET = 10e-12
+# the grid of time steps where a 128th edge can rise: on it the edge's crossing came within 0.6 ps of the
+# lead, 0.1 ps on a 10 ps grid, which costs about four time points a corner
+COLD_GRID = 20e-12
+COLD_GRID_MARGIN = 40e-12
+COLD_GRID_LATE = 0.3e-9
 COLD_RAMP = 2e-9
 COLD_CONTROL_EDGE = 200e-12
 # the PFD is held until ACQUIRE, so the converters' edges start at its entry
@@ -299,7 +306,10 @@ COLD_FIRST_REFERENCE = 6e-9
 COLD_ARM_LEAD = 5e-9
 # the edges set the step; a 250 ps ceiling in the quiet stretches
 COLD_CEILING = 250e-12
-COLD_PROBES = ("v(vc)", "v(xpump.rep)", "i(vmeter)")
+# a pair counts only with cp_en high from this long before its arm to this long after its last edge
+COLD_PAIR_MARGIN = 1e-9
+COLD_PROBES = ("v(vc)", "v(xpump.rep)", "i(vmeter)", "v(ref_p)-v(ref_n)", "v(fb_p)-v(fb_n)")
+CONTROLS = ("preset", "search", "cp_en", "gear", "line_reset")
 
 
 def driven(name, points, edge=COLD_CONTROL_EDGE):
@@ -320,32 +330,106 @@ def ramped(sources):
     return re.sub(r"pwl\(0 (\S+)", rf"pwl(0 0 {COLD_RAMP:.3e} \1", sources)
 
 
-def cold_controls(steps=COLD_STEPS):
-    """Each control's (instant, level) points over the steps; the first step starts at rst_n release."""
-    levels = {"preset": [], "search": [], "cp_en": [], "gear": [], "line_reset": []}
-    for step, start in steps:
-        high = {"preset": step == "preset", "search": step == "search", "cp_en": step == "acquire",
-                "gear": step == "acquire", "line_reset": step in ("preset", "search")}
-        for name, value in high.items():
-            levels[name].append((max(start, 0.0), int(value)))
-    return levels
+def cold_controls(cycles):
+    """Each control's (instant, level) points from dll_ctrl's outputs, given as (start, outputs) a cycle."""
+    if not cycles:
+        raise ValueError("no control cycles")
+    return {name: [(start, int(getattr(outputs, name))) for start, outputs in cycles] for name in CONTROLS}
 
 
-def cold_start(error, name="cold_start", steps=COLD_STEPS, stop=COLD_STOP):
+def acquire_entry(cycles):
+    """Start of the first cycle in ACQUIRE: cp_en and gear high, no preset or search."""
+    for start, outputs in cycles:
+        if outputs.cp_en and outputs.gear and not (outputs.preset or outputs.search):
+            return start
+    raise ValueError("the controls never enter ACQUIRE")
+
+
+def enabled_spans(cycles):
+    """(start, end) of each stretch with cp_en high and line_reset low, the PFD free."""
+    spans, start = [], None
+    for (begin, outputs), end in zip(cycles, [begin for begin, _ in cycles[1:]] + [np.inf]):
+        free = bool(outputs.cp_en) and not outputs.line_reset
+        if free and start is None:
+            start = begin
+        if not free and start is not None:
+            spans.append((start, begin))
+            start = None
+    if start is not None:
+        spans.append((start, np.inf))
+    return spans
+
+
+def curve_source(curve, period=PERIOD):
+    """A behavioural lead of the 128th edge on its reference edge, 128 tD - T in ns, from vc's read level;
+    held flat beyond the curve's ends, as the model holds a curve."""
+    ordered = sorted(curve)
+    if len(ordered) < 2 or len({vc for vc, _ in ordered}) != len(ordered):
+        raise ValueError("the line's curve needs two or more points at distinct vc")
+    points = [(ordered[0][0] - 1, ordered[0][1])] + ordered + [(ordered[-1][0] + 1, ordered[-1][1])]
+    table = ", ".join(f"{vc:.6g}, {(delay - period) * 1e9:.6g}" for vc, delay in points)
+    return f"blead lead 0 v = pwl(v(vc_read), {table})"
+
+
+def edge_maker(first, period=PERIOD):
+    """The 128th edge as CML, through 1 kohm on each side as the reference: vc is read COLD_READ after each
+    reference edge, and the next 128th edge rises at its reference edge plus the lead at that level. The
+    phase node ramps 1 V a ns from half a period before each reference edge, so the edge rises where the
+    phase reaches half a period plus the lead, with EDGE, and falls WIDTH later."""
+    ramp = period - COLD_PHASE_RESET
+    reads = f"pulse(0 1 {first - period + COLD_READ:.6e} 20p 20p {COLD_READ_WIDTH - 20e-12:.4e} {period:.6e})"
+    middle = period / 2 * 1e9
+    rise = f"min(max((v(phase) - {middle:g} - v(lead)) / {EDGE * 1e9:g} + 0.5, 0), 1)"
+    fall = f"min(max(({middle + WIDTH * 1e9:g} + v(lead) - v(phase)) / {EDGE * 1e9:g} + 0.5, 0), 1)"
+    swing = "0.3 * v(vcc) / {vcc}"
+    return "\n".join([
+        "evc_copy vc_copy 0 vc 0 1",
+        f"vread read 0 {reads}",
+        "sread vc_copy vc_read read 0 reader",
+        ".model reader sw vt=0.5 vh=0.1 ron=100 roff=1e15",
+        "cread vc_read 0 1p",
+        f"vphase phase 0 pulse(0 {ramp * 1e9:g} {first - period / 2:.6e} {ramp:.6e} {COLD_PHASE_RESET:.3g} 0 "
+        f"{period:.6e})",
+        f"bfb_ps fb_ps 0 v = v(vcc) - {swing} * (1 - {rise} * {fall})",
+        f"bfb_ns fb_ns 0 v = v(vcc) - {swing} * {rise} * {fall}",
+        "xfb_pr fb_ps fb_p 0 rppd w=1u l=4u",
+        "xfb_nr fb_ns fb_n 0 rppd w=1u l=4u"])
+
+
+def grid_span(curve, period=PERIOD):
+    """Leads (s) between which a 128th edge's crossing lands on the grid: the curve's least lead to its most,
+    held to COLD_GRID_LATE, since the loop meets no lead far past the pump's zero."""
+    leads = [delay - period for _, delay in curve]
+    return min(leads) - COLD_GRID_MARGIN, min(max(leads), COLD_GRID_LATE) + COLD_GRID_MARGIN
+
+
+def edge_grid(refs, curve, period=PERIOD):
+    """A source whose corners fall every COLD_GRID over the grid's span on each reference edge: the
+    behavioural edge sets no time step of its own, and on coarser steps its crossing moved by up to 15 ps."""
+    low, high = grid_span(curve, period)
+    corners = np.arange(0.0, high - low, COLD_GRID)
+    points = [f"{reference + low + corner:.6e} {index % 2}" for reference in refs
+              for index, corner in enumerate(corners)]
+    lines = [" ".join(points[start:start + 12]) for start in range(0, len(points), 12)]
+    return "\n".join(["vgrid grid 0 pwl(0 0", *[f"+ {line}" for line in lines], "+ )", "rgrid grid 0 1meg"])
+
+
+def cold_start(curve, cycles, name="cold_start", stop=COLD_STOP):
     """Converters, PFD, pump, loop capacitor and vtoi from power-up with no initial condition, the controls
-    in dll_ctrl's order and every 128th edge error late (negative: early), open loop.
+    as dll_ctrl drives them (cycles, from rst_n release) and the loop closed through the line's measured
+    curve (vc, 128 tD): each 128th edge leads its reference edge by 128 tD - T at vc as read once a period.
 
     Returns the run, the reference edges and the ACQUIRE entry."""
-    entry = next(start for step, start in steps if step == "acquire")
+    entry = acquire_entry(cycles)
     first = entry + COLD_FIRST_REFERENCE
     refs = [first + k * PERIOD for k in range(int((stop - first) / PERIOD))]
     arms = [rise - COLD_ARM_LEAD for rise in refs]
     body = [f'.include "{STDCELL}"',
             f"vcc vcc 0 pwl(0 0 {COLD_RAMP:.3e} {{vcc}})",
             f"vdd vdd 0 pwl(0 0 {COLD_RAMP:.3e} {{vdd}})",
-            ramped(cml("ref", refs)), ramped(cml("fb", [rise + error for rise in refs])),
+            ramped(cml("ref", refs)), curve_source(curve), edge_maker(first), edge_grid(refs, curve),
             control("arm", pulse_train(arms, ARM_WIDTH)),
-            *[driven(net, points) for net, points in cold_controls(steps).items()],
+            *[driven(net, points) for net, points in cold_controls(cycles).items()],
             "xrefc ref_p ref_n ref vcc vdd 0 cml2cmos",
             "xfbc fb_p fb_n fb vcc vdd 0 cml2cmos",
             "xpfd ref fb arm cp_en line_reset up dn vdd 0 pfd",
@@ -356,21 +440,43 @@ def cold_start(error, name="cold_start", steps=COLD_STEPS, stop=COLD_STOP):
             "xvtoi vc i_main i_skip vcc vdd 0 vtoi",
             *[f"xcw{net} {net} 0 cparasitic c={value}" for net, value in
               (("ref", "5f"), ("fb", "5f"), ("up", "5f"), ("dn", "5f"), ("arm", "5f"), ("vc", "5f"))],
+            # the probes alone: with every node kept, a cold start at tt held 3 GB
+            ".save " + " ".join(sorted({net for probe in COLD_PROBES for net in re.findall(r"[vi]\([\w.]+\)", probe)})),
             ngspice.stepping(TABLE_TOLERANCE, COLD_CEILING, stop + 0.2e-9)]
     run = simulate(name, "\n".join(body), list(COLD_PROBES))
     return run, refs, entry
 
 
-def cold_figures(run, refs, entry, error, stop=COLD_STOP):
-    """Replica offset at the ACQUIRE entry, vc's move over ACQUIRE and at the stop, and the net charge of
-    each pair in ACQUIRE (C, positive raises vc) with vc at its reference edge."""
+def cold_figures(run, refs, entry, cycles, curve=None, stop=COLD_STOP):
+    """Replica offset at the ACQUIRE entry; each paired 128th edge's error (from the CML inputs' crossings)
+    and vc at its reference edge; and, for the pairs that the PFD takes whole with cp_en high from their arm,
+    their net charge (C, positive raises vc), error, vc and the replica node's drop under vc, in order.
+    Given the curve, an edge off its time-step grid fails."""
     time = run["time"]
     at = lambda vector, instant: float(np.interp(instant, time, run[vector]))
-    pairs = signals.acquire_pairs(refs, error, entry, min(stop, time[-1]), PERIOD)
-    if not pairs:
-        raise ValueError("no pair falls inside ACQUIRE")
-    charges = [signals.pair_charge(time, run["i(vmeter)"], rise, error, PERIOD) for rise in pairs]
+    references = signals.crossings(time, run["v(ref_p)-v(ref_n)"], 0.0, +1)
+    feedbacks = signals.crossings(time, run["v(fb_p)-v(fb_n)"], 0.0, +1)
+    if references.size != len(refs) or np.max(np.abs(references - np.asarray(refs))) > EDGE:
+        raise ValueError(f"{references.size} reference crossings against {len(refs)} reference edges")
+    paired, errors = signals.nearest_pairs(references, feedbacks, end=min(stop, time[-1]))
+    if curve is not None:
+        low, high = grid_span(curve)
+        off = [error for error in errors if not low + COLD_GRID_MARGIN / 2 <= error <= high - COLD_GRID_MARGIN / 2]
+        if off:
+            raise ValueError(f"{len(off)} 128th edges off the time-step grid, the first {off[0] * 1e12:.0f} ps")
+    spans = enabled_spans(cycles)
+    # the PFD takes a pair only if cp_en is high from its arm on
+    whole = [(reference, error) for reference, error in zip(paired, errors)
+             if signals.inside_span(spans, min(reference - COLD_ARM_LEAD, reference + error) - COLD_PAIR_MARGIN,
+                                    max(reference, reference + error) + COLD_PAIR_MARGIN)]
+    if not whole:
+        raise ValueError("no pair falls whole inside ACQUIRE")
     return {"replica_offset": at("v(xpump.rep)", entry) - at("v(vc)", entry),
-            "vc_entry": at("v(vc)", entry), "vc_move": at("v(vc)", stop) - at("v(vc)", entry),
-            "vc_end": at("v(vc)", stop), "pairs": pairs, "charges": charges,
-            "pair_vc": [at("v(vc)", rise) for rise in pairs]}
+            "vc_entry": at("v(vc)", entry), "references": paired.tolist(), "errors": errors.tolist(),
+            "vc": [at("v(vc)", reference) for reference in paired],
+            "pair_references": [reference for reference, _ in whole],
+            "pair_errors": [error for _, error in whole],
+            "pair_vc": [at("v(vc)", reference) for reference, _ in whole],
+            "charges": [signals.pair_charge(time, run["i(vmeter)"], reference, error, PERIOD)
+                        for reference, error in whole],
+            "replica_below": [at("v(vc)", reference) - at("v(xpump.rep)", reference) for reference, _ in whole]}

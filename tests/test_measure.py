@@ -760,25 +760,66 @@ def test_window_mean_refuses_a_bad_window(time, values, start, stop):
         measure.window_mean(time, values, start, stop)
 
 
-def test_acquire_pairs_keeps_the_pairs_inside_the_span():
-    references = [600e-9, 608e-9, 656e-9, 664e-9, 672e-9, 680e-9]
-    # early: the 128th edge 1 ns before each reference; the window of the 680 ns pair ends at 683.5 ns
-    assert measure.acquire_pairs(references, -1e-9, 650e-9, 684e-9, 8e-9) == pytest.approx([656e-9, 664e-9, 672e-9, 680e-9])
-    assert measure.acquire_pairs(references, -1e-9, 650e-9, 683e-9, 8e-9) == pytest.approx([656e-9, 664e-9, 672e-9])
-    # late: the 128th edge 3 ns after, so the window of the 656 ns pair starts at 653.5 ns
-    assert measure.acquire_pairs(references, 3e-9, 654e-9, 700e-9, 8e-9) == pytest.approx([664e-9, 672e-9, 680e-9])
-    assert measure.acquire_pairs(references, 3e-9, 653e-9, 700e-9, 8e-9) == pytest.approx([656e-9, 664e-9, 672e-9, 680e-9])
+def test_inside_span_needs_the_whole_stretch_inside_one_span():
+    spans = [(650e-9, 1050e-9), (1100e-9, 1350e-9)]
+    assert measure.inside_span(spans, 700e-9, 702e-9)
+    assert measure.inside_span(spans, 1100e-9, 1350e-9)
+    assert not measure.inside_span(spans, 1049e-9, 1051e-9)
+    assert not measure.inside_span(spans, 1040e-9, 1110e-9)
+    assert not measure.inside_span(spans, 600e-9, 660e-9)
+    assert not measure.inside_span([], 700e-9, 702e-9)
 
 
-@pytest.mark.parametrize("references, error, entry, stop", [
-    ([656e-9, 664e-9], 5e-9, 650e-9, 700e-9),
-    ([656e-9, 664e-9], float("nan"), 650e-9, 700e-9),
-    ([664e-9, 656e-9], -1e-9, 650e-9, 700e-9),
-    ([656e-9, 664e-9], -1e-9, 700e-9, 650e-9),
+@pytest.mark.parametrize("spans, start, stop", [
+    ([(650e-9, 1050e-9)], 702e-9, 700e-9),
+    ([(1050e-9, 650e-9)], 700e-9, 702e-9),
+    ([(650e-9, 1050e-9)], float("nan"), 702e-9),
 ])
-def test_acquire_pairs_refuses_garbled_input(references, error, entry, stop):
+def test_inside_span_refuses_garbled_input(spans, start, stop):
     with pytest.raises(ValueError):
-        measure.acquire_pairs(references, error, entry, stop, 8e-9)
+        measure.inside_span(spans, start, stop)
+
+
+def test_nearest_pairs_takes_the_edge_either_side_of_each_reference():
+    references = [656e-9, 664e-9, 672e-9, 680e-9]
+    feedbacks = [655e-9, 664.3e-9, 671.5e-9, 683.9e-9]
+    paired, errors = measure.nearest_pairs(references, feedbacks)
+    assert paired == pytest.approx(references)
+    assert errors == pytest.approx([-1e-9, 0.3e-9, -0.5e-9, 3.9e-9])
+    # the last window ends at 684 ns
+    paired, errors = measure.nearest_pairs(references, feedbacks, end=683.9e-9)
+    assert paired == pytest.approx(references[:3])
+
+
+@pytest.mark.parametrize("references, feedbacks", [
+    ([656e-9, 664e-9, 672e-9], [655e-9, 671e-9]),
+    ([656e-9, 664e-9, 672e-9], [655e-9, 663e-9, 665e-9, 671e-9]),
+    ([664e-9, 656e-9], [655e-9, 663e-9]),
+    ([656e-9], [655e-9]),
+    ([656e-9, 664e-9], [655e-9, float("nan")]),
+])
+def test_nearest_pairs_refuses_a_missing_doubled_or_garbled_edge(references, feedbacks):
+    with pytest.raises(ValueError):
+        measure.nearest_pairs(references, feedbacks)
+
+
+def test_far_lead_counts_up_to_the_first_near_error():
+    assert measure.far_lead([-650e-12, -400e-12, 150e-12, -80e-12, -300e-12], 100e-12) == 3
+    assert measure.far_lead([-80e-12, -650e-12], 100e-12) == 0
+    assert measure.far_lead([-650e-12, 120e-12], 100e-12) == 2
+    assert measure.far_lead([], 100e-12) == 0
+    with pytest.raises(ValueError):
+        measure.far_lead([-650e-12, float("nan")], 100e-12)
+
+
+def test_nearest_value_takes_the_nearest_instant():
+    assert measure.nearest_value([1e-9, 2e-9, 3e-9], [0.1, 0.2, 0.3], 2.4e-9) == 0.2
+    assert measure.nearest_value([1e-9, 2e-9, 3e-9], [0.1, 0.2, 0.3], 2.6e-9) == 0.3
+    for instant in (0.5e-9, 3.5e-9):
+        with pytest.raises(ValueError):
+            measure.nearest_value([1e-9, 2e-9, 3e-9], [0.1, 0.2, 0.3], instant)
+    with pytest.raises(ValueError):
+        measure.nearest_value([1e-9, 2e-9], [0.1], 1.5e-9)
 
 
 def test_charge_shares_known_answer():
