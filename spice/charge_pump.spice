@@ -107,28 +107,74 @@ xm47h gear_dn_rn gear vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.116p as=0.116p pd
 xm47a gear_dn_rp gear_dn_rn vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ pmos half of replica path, two fifths
 xm47b gear_dn_rp gear_dn_rn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ad=0.232p as=0.232p pd=2.18u ps=2.18u $ pmos half of replica path, two fifths
 
-* replica loop: a trim current into the up mirror moves until rep sits at vc;
-* an nmos and a pmos pair in parallel cover vc from 0.35 to 0.85 v
+* replica loop: a trim current into the up mirror moves until the always-on replica branch's node
+* balance sits at vc, where one slice's up and dn currents match; an nmos and a pmos pair in parallel
+* cover vc from 0.35 to 0.85 v. It watches balance, not rep, which the buffer below holds at vc, so
+* one-sided pulses leave the trim alone
 xm26 vbp vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ up mirror, 1:1 of each slice
 xm27 vbp vbn vss vss sg13_lv_nmos w=1.25u l=1u ad=0.3625p as=0.3625p pd=3.08u ps=3.08u $ fixed sink of the up mirror
 xm28 vbp ctl vss vss sg13_lv_nmos w=0.55u l=5u ad=0.1595p as=0.1595p pd=1.68u ps=1.68u $ trim part
 xm16 tn vbn vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tail, trim gain at low vc
 xm17 na vc tn vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ input pair
-xm18 ctl rep tn vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ input pair
+xm18 ctl balance tn vss sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ input pair
 xm19 na na vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load
 xm20 ctl na vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ mirror load
 xm21 tp vbp0 vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ tail, trim gain at low vc
 xm22 pa vc tp vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
-xm23 ctl rep tp vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
+xm23 ctl balance tp vdd sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ input pair
 xm24 pa pa vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ mirror load
 xm25 ctl pa vss vss sg13_lv_nmos w=0.5u l=4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ mirror load
 xr2 ctl cz vss rppd w=0.5u l=100u $ sets the loop zero
 xc1 cz vss cap_cmim w=31.6u l=31.6u $ 1.5 pf, dominant pole
 xc2 rep vss cap_cmim w=36.5u l=36.5u $ 2 pf, holds rep during pulses
 
-* replica loop preset: while the loop capacitor presets vc, rep is tied to vc and the compensation net
-* to a trim copy at the trim's running current, so the loop leaves each preset near its balance; from
-* zero the amplifier's 1 ua output took over a microsecond to bring the trim gate up
+* always-on replica branch: one slice's up source and dn sink in series through on switches like the
+* slices', so balance sits at vc when the up and dn currents match
+xm50 balance_up vbp vdd vdd sg13_lv_pmos w=4.8u l=0.5u ad=1.392p as=1.392p pd=10.18u ps=10.18u $ 1:1 slice up source
+xm51 balance vss balance_up vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ on switch, as xm6
+xm51b balance vdd balance_up vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ on switch, as xm6b
+xm52 balance vss balance_dn vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ on switch, as xm8
+xm52b balance vdd balance_dn vss sg13_lv_nmos w=0.4u l=0.13u ad=0.116p as=0.116p pd=1.38u ps=1.38u $ on switch, as xm8b
+xm53 balance_dn vbn vss vss sg13_lv_nmos w=2.15u l=1u ad=0.6235p as=0.6235p pd=4.88u ps=4.88u $ 1:1 slice dn sink
+xc3 balance vss cap_cmim w=13.9u l=13.9u $ 0.29 pf, 2 pf over seven slices: the trim loop's pole as on rep
+
+* dump node buffer: rep follows vc through a two-stage amplifier, so the off-state currents' imbalance
+* during a one-sided pulse (about 9 ua average at 1 ns a period in acquisition) comes from the buffer
+* and not from vc through the overlapping switches; an nmos and a pmos pair in parallel cover vc from
+* 0.28 to 0.85 v and sum on drive, and the gain keeps rep within about 2 mv of vc at every corner;
+* the loads are long and their drains sit near drive's level, which sets the systematic offset
+xm60 main_nmos_tail vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ tail, as the bias
+xm61 drive vc main_nmos_tail vss sg13_lv_nmos w=8u l=4u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair, low offset
+xm62 main_nmos_mirror rep main_nmos_tail vss sg13_lv_nmos w=8u l=4u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair, low offset
+xm63 main_nmos_mirror main_nmos_mirror vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ mirror load, low offset
+xm64 drive main_nmos_mirror vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ mirror load, low offset
+xm65 main_pmos_tail vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ tail, as the bias
+xm66 drive vc main_pmos_tail vdd sg13_lv_pmos w=16u l=2u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ input pair, low offset
+xm67 main_pmos_mirror rep main_pmos_tail vdd sg13_lv_pmos w=16u l=2u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ input pair, low offset
+xm68 main_pmos_mirror main_pmos_mirror vss vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror load, near drive's level
+xm69 drive main_pmos_mirror vss vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror load, near drive's level
+xm70 rep drive vdd vdd sg13_lv_pmos w=32u l=2u ad=9.28p as=9.28p pd=64.58u ps=64.58u $ output source, sources freely
+xm71 rep vbn vss vss sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ output sink, about twice bias
+
+* fast helper beside the buffer: a one-stage amplifier with an nmos and a pmos half, whose larger
+* transconductance returns rep to vc between pulses; its offset current is the buffer's to carry
+xm72 helper_nmos_tail vbn vss vss sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ tail, four times bias
+xm73 helper_nmos_mirror vc helper_nmos_tail vss sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair
+xm74 rep rep helper_nmos_tail vss sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair
+xm75 helper_nmos_mirror helper_nmos_mirror vdd vdd sg13_lv_pmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ mirror load, low density
+xm76 rep helper_nmos_mirror vdd vdd sg13_lv_pmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ mirror load, low density
+xm77 helper_pmos_tail vbp0 vdd vdd sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ tail, four times bias
+xm78 helper_pmos_mirror vc helper_pmos_tail vdd sg13_lv_pmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ input pair
+xm79 rep rep helper_pmos_tail vdd sg13_lv_pmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ input pair
+xm80 helper_pmos_mirror helper_pmos_mirror vss vss sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ mirror load, low density
+xm81 rep helper_pmos_mirror vss vss sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ mirror load, low density
+* the main amplifier's compensation
+xc4 drive drive_zero cap_cmim w=31.6u l=31.6u $ 1.5 pf miller, slow main loop
+xr3 drive_zero rep vss rppd w=1u l=8u $ about 2 kohm, zero
+
+* replica loop preset: while the loop capacitor presets vc, rep and balance are tied to vc and the
+* compensation net to a trim copy at the trim's running current, so the loop leaves each preset near its
+* balance; from zero the amplifier's 1 ua output took over a microsecond to bring the trim gate up
 xm40n preset_b preset vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ preset inverter
 xm40p preset_b preset vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ preset inverter
 xm41 ctl_ref vbp0 vdd vdd sg13_lv_pmos w=5.2u l=1u ad=1.508p as=1.508p pd=10.98u ps=10.98u $ eight times the trim's 2.7 ua at tt
@@ -136,6 +182,7 @@ xm42 ctl_ref ctl_ref vss vss sg13_lv_nmos w=4.4u l=5u ng=8 ad=1.276p as=1.276p p
 * rep to vc: an nmos alone, since vc sits near 0.3 V under preset; with a pmos beside it the capacitance
 * deck at ff stopped on a time step too small with the switch off
 xm43 rep preset vc vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ rep to vc
+xm43b balance preset vc vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ balance to vc
 xm48n ctl preset ctl_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ trim gate to its copy
 xm48p ctl preset_b ctl_ref vdd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ trim gate to its copy
 xm49n cz preset ctl_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ compensation net to the copy
