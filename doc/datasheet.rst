@@ -26,8 +26,8 @@ Ports of dll_core
    * - preset
      - in
      - CMOS, vdd
-     - high takes vc to 0.30 V and presets the pump's replica loop: the replica node tied to vc, the trim
-       gate and compensation net to a copy of the trim at its running current
+     - high takes vc to 0.30 V and presets the pump's replica loop: the replica node and the replica
+       branch tied to vc, the trim gate and compensation net to a copy of the trim at its running current
    * - search
      - in
      - CMOS, vdd
@@ -95,7 +95,9 @@ Blocks
      - 0.2 mA
    * - pfd, charge_pump, loop_cap, lock_detector
      - vdd
-     - Icp 50 uA planned in five slices, seven with gear; 8.98 pF on vc at tt, seven units (model bench, schematic, CI's run of 94cc0b2)
+     - Icp 50 uA planned in five slices, seven with gear; the pump 0.21 to 0.23 mA at tt over vc 0.35
+       to 0.85 V, about 0.1 mA of it the replica branch and buffer (operating points, schematic trial
+       decks); 8.98 pF on vc at tt, seven units (model bench, schematic, CI's run of 94cc0b2)
    * - vtoi
      - vdd, vcc
      - 0.6 mA
@@ -227,26 +229,26 @@ the 128th edge.
      - ss
      - ff
    * - line, thermal
-     - 2.20 ps
+     - 2.18 ps
      - 2.02 ps
      - 1.80 ps
    * - vc path through vtoi
-     - 1.34 ps
+     - 1.33 ps
      - 1.13 ps
      - 0.94 ps
    * - line, flicker
      - 0.06 ps
      - 0.07 ps
-     - 0.06 ps
+     - 0.07 ps
    * - selector and buffer (out_buffer alone)
      - 0.10 ps
      - 0.16 ps
      - 0.07 ps
    * - all, rms
-     - 2.57 ps
+     - 2.56 ps
      - 2.32 ps
      - 2.03 ps
 
-Model bench estimates on the schematic (the clean-clone run of 6f22917, band 1 at ss), against at most 1.5 ps; the line's thermal
+Model bench estimates on the schematic (signoff sims of 2fc1cf6, band 1 at ss), against at most 1.5 ps; the line's thermal
 noise, 185 and 173 fs a cell passage over 134 passages at tt and ss, fills it alone (pending ``jitter``). ``doc/jitter.png``
 is the phase noise by source at tt, drawn by ``doc/jitter_plot.py``.

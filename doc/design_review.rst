@@ -550,5 +550,7 @@ The table gives the state of each finding in this version.
    * - E8
      - From power-up the replica loop settled in over 1 us, so at ss early pairs lowered vc.
      - serious
-     - Replica loop preset with vc. Sag under long up pulses open.
-     - Rows ``cold_start_replica``, ``cold_start_rise``; model bench start shares; pending ``replica_sag``.
+     - Replica loop preset with vc. Under long up pulses the replica node sagged; the trim now watches a
+       replica branch, and a buffer holds the node at vc.
+     - Rows ``cold_start_replica``, ``cold_start_rise``, ``cold_start_lock``: the model bench's cold start,
+       closed through the line's measured curve, gives the model its shares.

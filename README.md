@@ -32,7 +32,9 @@ with the preset of its replica loop through an nmos alone (Design failures, Repl
 Capacitance deck at ff). Its verdict was `SIGNOFF OPEN` (exit 0) after 76 minutes of wall time, every miss in
 `signoff/pending`. The clean-clone run of 5fe9822 printed the same figures, and every figure of the table is the
 same as in the clean-clone run of 6f22917 but the line bench's, whose decks now take the whole deck's step
-settings (Step settings).
+settings (Step settings). The pump's and the model's rows come from signoff sims of 2fc1cf6, whose pump holds
+its replica node at vc with a buffer (Design failures, Replica sag under one-sided pumping); the loop, settle,
+cycles, hold and restart rows are from the run of e00ba73, on the pump before that buffer.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -43,21 +45,21 @@ settings (Step settings).
 | DNL, 10 mismatch samples at band 2, vc 0.584 V | 0.085 to 0.152 LSB | | | at most 0.25 LSB | line bench |
 | INL, the same samples | 0.109 to 0.205 LSB | | | at most 0.5 LSB | line bench |
 | launch spacing error; lap 8 width at tap 16, the same samples | 5.7 to 11.9 ps; 241 to 533 ps | | | 350 to 650 ps planned | line bench |
-| static phase error, worst over vc 0.35 to 0.85 V | 15.1 ps | 15.7 ps | 18.7 ps | at most 25 ps | pump bench (clean-clone run of e00ba73) |
-| static phase error, 10 mismatch samples | 15.8 to 37.2 ps, 6 over 25 ps (the preset's devices changed the draws; pending `static_phase_error_mismatch`) | | | at most 25 ps | pump bench (clean-clone run of e00ba73) |
-| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench (clean-clone run of e00ba73) |
-| pump up/down mismatch, LOCKED and acquisition gear | 0.39 % and 0.69 % | 3.94 % and 4.90 % | 0.52 % and 0.70 % | at most 2 % (LOCKED gear) | pump bench (clean-clone run of e00ba73) |
-| Icp (up), LOCKED and acquisition gear | 47.2 and 65.9 uA | 35.3 and 49.0 uA | 62.1 and 86.5 uA | 50 uA planned | pump bench (clean-clone run of e00ba73) |
-| gear's charge slope ratio at the pump's zero, least and most of 0.35, 0.55 and 0.85 V | 0.60 and 1.26 | 0.59 and 1.34 | 1.01 and 1.34 | 1.3 to 1.5 (project's rows) | pump bench (charge tables; clean-clone run of 6f22917) |
-| vc step after a missing reference edge, LOCKED and acquisition gear | 30.3 and 42.0 mV | 21.1 and 29.4 mV | 39.9 and 54.7 mV | at most 60 mV | pump bench (clean-clone run of e00ba73) |
-| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench (clean-clone run of e00ba73) |
-| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 1; 0.402 V; 6.5 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
-| capacitance on vc | 9.00 pF | 9.75 pF | 8.17 pF | | model bench |
-| lock time from reset, 128th edge within 31 ps (model), with the cold start's shares on the first 17 pairs; on the settled table alone; up guard trips | 1120 ns; 1032 ns; 0 | 1384 ns; 1312 ns; 0 | 1008 ns; 1008 ns; 0 | at most 1500 ns | model bench (clean-clone run of e00ba73) |
-| cold start, every 128th edge 1 ns early: replica node against vc at the ACQUIRE entry; vc's move to 0.8 us; least share of the table in the first 17 pairs | 0.3 mV; +81 mV; 0.61 | 1.2 mV; +36 mV; 0.38 | 1.7 mV; +163 mV; 0.82 | at most 10 mV; at least 0 (project's rows) | model bench (clean-clone run of e00ba73) |
-| loop bandwidth, LOCKED gear (model); beta | 2.13 MHz; 0.101 | 0.81 MHz; 0.040 (band 1) | 3.54 MHz; 0.163 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench (clean-clone run of e00ba73) |
-| loop bandwidth, acquisition gear (model); beta | 2.68 MHz; 0.126 | 1.24 MHz; 0.060 | 1.97 MHz; 0.094 | at most 6.25 MHz | model bench (clean-clone run of e00ba73) |
-| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.57 ps; 2.20, 1.34, 0.06, 0.10 ps | 2.32 ps; 2.02, 1.13, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.06, 0.07 ps | at most 1.5 ps | model bench (clean-clone run of e00ba73) |
+| static phase error, worst over vc 0.35 to 0.85 V | 16.5 ps | 18.1 ps | 17.7 ps | at most 25 ps | pump bench (signoff sims of 2fc1cf6) |
+| static phase error, 10 mismatch samples | 16.4 to 39.6 ps, 4 over 25 ps (pending `static_phase_error_mismatch`) | | | at most 25 ps | pump bench (signoff sim of 2fc1cf6) |
+| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench (signoff sims of 2fc1cf6, as in the clean-clone run of e00ba73) |
+| pump up/down mismatch, LOCKED and acquisition gear | 0.74 % and 1.14 % | 3.86 % and 3.67 % | 0.39 % and 0.96 % | at most 2 % (LOCKED gear) | pump bench (signoff sims of 2fc1cf6) |
+| Icp (up), LOCKED and acquisition gear | 43.8 and 61.2 uA | 33.2 and 46.1 uA | 57.1 and 79.6 uA | 50 uA planned | pump bench (signoff sims of 2fc1cf6) |
+| gear's charge slope ratio at the pump's zero, least and most of 0.35, 0.55 and 0.85 V | 0.61 and 1.31 | 0.60 and 1.39 | 1.02 and 1.36 | 1.3 to 1.5 (project's rows) | pump bench (charge tables within 50 ps; signoff sims of 2fc1cf6) |
+| vc step after a missing reference edge, LOCKED and acquisition gear | 28.3 and 39.4 mV | 19.8 and 27.6 mV | 37.3 and 51.8 mV | at most 60 mV | pump bench (signoff sims of 2fc1cf6) |
+| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench (signoff sims of 2fc1cf6) |
+| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 1; 0.402 V; 6.5 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench (signoff sims of 2fc1cf6) |
+| capacitance on vc | 9.24 pF | 10.02 pF | 8.45 pF | | model bench (signoff sims of 2fc1cf6; the replica buffer's inputs add about 0.25 pF) |
+| lock time from reset, 128th edge within 31 ps (model), with the cold start's shares up to its first pair within 100 ps; on the settled table alone; up guard trips | 1008 ns; 1008 ns; 0 | 1224 ns; 1216 ns; 0 | 1008 ns; 1008 ns; 0 | at most 1500 ns | model bench (signoff sims of 2fc1cf6; at ss 1648 ns and 1312 ns before the replica buffer, signoff sim of ed8660f) |
+| cold start, closed through the chosen band's curve: replica node against vc at the ACQUIRE entry; vc's move to 0.8 us; least share of the table; 128th edge settled within 31 ps | 5.5 mV; +145 mV; 0.88; 984 ns | 7.0 mV; +45 mV; 0.92; 1208 ns | 4.7 mV; +312 mV; 0.86; 992 ns | at most 10 mV; at least 0; at most 1500 ns (project's rows) | model bench (signoff sims of 2fc1cf6; at ss 1656 ns before the replica buffer, signoff sim of ed8660f) |
+| loop bandwidth, LOCKED gear (model); beta | 1.70 MHz; 0.082 | 0.81 MHz; 0.040 (band 1) | 3.51 MHz; 0.161 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench (signoff sims of 2fc1cf6; 2.13 MHz at tt before the replica buffer, clean-clone run of e00ba73) |
+| loop bandwidth, acquisition gear (model); beta | 2.72 MHz; 0.128 | 1.14 MHz; 0.056 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench (signoff sims of 2fc1cf6) |
+| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.56 ps; 2.18, 1.33, 0.06, 0.10 ps | 2.32 ps; 2.02, 1.13, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.07, 0.07 ps | at most 1.5 ps | model bench (signoff sims of 2fc1cf6) |
 | reference period step after the four warm-up periods (warm start), at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.6 ps; -127.9 ps; 24 | | | step at least 100 ps | loop bench (whole transistor deck, clean-clone run of 6f22917) |
 | 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -13.4 ps; 6.2 ps; 0.50 ps; 0.02 ps | | | at most 31 ps; change at most 1 ps | loop bench (clean-clone run of e00ba73) |
 | laps at tap 16 in every settled period | 8 | | | 8 | loop bench |
@@ -79,8 +81,10 @@ settings (Step settings).
 | failed cases of the logic bench | 1 of 25 | | | 0 | logic bench (cocotb on Icarus around the model) |
 
 The charge pump is five identical slices on cp_en and two more on the gear input, which dll_ctrl raises in
-ACQUIRE. The loop capacitor has seven cap_cmim units, 8.98 pF on vc at tt, for beta 0.10 at tt on the
-pump's charge slope and the model bench's 10.4 ns/V (Design failures, Loop capacitor sized on a raised gain). The pump
+ACQUIRE. The loop capacitor has seven cap_cmim units, 8.98 pF on vc at tt, sized for beta 0.10 at tt on the
+pump's charge slope and the model bench's 10.4 ns/V (Design failures, Loop capacitor sized on a raised gain); with
+the replica buffer the LOCKED gear's slope at the zero at tt fell from 87 to 73 uA and beta to 0.082 (model bench,
+signoff sim of 2fc1cf6), while ss and ff moved by 1 % or less. The pump
 bench measures the charge a PFD pair leaves against the 128th edge's error (within 50 ps in CI's run, 3 ns
 early to 4 ns late in `make pump-table`, at 0.35, 0.55 and 0.85 V, in both gears); the charge is not linear in the error, about 3 fC a pulse
 more than the DC current times its width near the zero (`doc/failures.rst`, Loop gain on transistors). The
@@ -94,17 +98,21 @@ Seven slices on one switch drive). The PFD's up guard is an npn13G2-referenced c
 capacitor, tripped at the same Vbe, so its time holds within 4.5 to 7.5 ns over the corners (row
 `up_guard`); the model takes the measured guard and counts its trips.
 
-The pump's replica loop holds its replica node at vc by trimming the up current. While preset is high the
-pump ties the replica node to vc and the trim gate and compensation net to a copy of the trim at its running
-current, so after each preset the loop starts near its balance; from zero it took over a microsecond at ss,
-and the first ACQUIRE pairs of a cold start lowered vc (Design failures, Replica loop at a cold start). A long
-up pulse takes its current off the replica node, so in acquisition the node sags below vc and the pairs give
-less than the table, down to about 35 % of it at ss (pending `replica_sag`). The model bench runs the
-converters, PFD, pump, loop_cap and vtoi from power-up under dll_ctrl's sequence at its corner, every 128th
-edge 1 ns early, to 0.8 us, 17 ACQUIRE pairs (rows `cold_start_replica` and `cold_start_rise`). It takes each
-pair's charge there as a share of its table for the first 17 pairs after a preset (`start_share`) and the
-table after them, and prints the lock time on the table alone beside it; at ss the pairs after the 17th
-still give less than the table, so the model's lock time there leans short.
+The pump's replica loop trims the up current until an always-on replica branch, one slice's up source and dn
+sink in series, sits at vc, so the up and dn currents match there. A two-stage buffer with a one-stage helper
+beside it holds the replica node, where the slices' currents go while they are off, at vc: a long up pulse
+takes its current off that node, and with the trim loop holding it the node sagged up to 70 mV under vc in
+acquisition and the pairs lost charge to it (Design failures, Replica sag under one-sided pumping). While
+preset is high the pump ties the replica node and the replica branch to vc and the trim gate and
+compensation net to a copy of the trim at its running current, so after each preset the loop starts near
+its balance (Design failures, Replica loop at a cold start). The model bench runs a cold start of the
+converters, PFD, pump, loop_cap and vtoi from power-up to 1.8 us under dll_ctrl's sequence while its lock
+detector flags early (the model's controller, rearm gaps included), each 128th edge made from vc: vc is read
+4 ns after each reference edge, and the next 128th edge comes 128 tD - T after its reference edge on the
+chosen band's measured curve at that level (rows `cold_start_replica`, `cold_start_rise` and
+`cold_start_lock`). The model takes each ACQUIRE pair's charge there as a share of its table at the pair's
+own error and vc, up to the first pair within 100 ps of the reference, and the table after it, and prints
+the lock time on the table alone beside it.
 
 The line's cells carry switched hv nmos gate-oxide band capacitors, 1.22 um gate-oxide fixed loads and a
 width chain of eight half-current width cells. The line bench in CI launches one pulse into the empty line
@@ -138,14 +146,14 @@ controller's trials in the cycles, settle and hold benches) and the chosen band'
 pump's currents, reset overlap, static offset and charge tables, and the vc node's capacitance, then runs
 the model. Its line decks, like those of the hold, cycles and settle benches, run at the whole core deck's
 step settings (trtol 3 under 50 ps). Its decks that wait on none of each other run side by side in up to six
-ngspice processes of one thread each (the four search decks with the lock detector's window and the cold
-start; the pump's static, mismatch and missing-reference decks beside the preset and lock decks; the charge
-tables and the capacitance deck beside the jitter decks, whose sum waits on the loop gain), since its runs
-are the last to start in CI's run. The cycles bench runs its trials beside the pump's decks and its charge
+ngspice processes of one thread each (the search, preset and lock decks with the lock detector's window;
+then the cold start, which waits on the chosen band's curve, beside the pump's static, mismatch and
+missing-reference decks, the charge tables, the capacitance deck and the jitter decks, whose sum waits on the
+loop gain), since its runs are the last to start in CI's run. The cycles bench runs its trials beside the pump's decks and its charge
 table beside the capacitance deck, in up to three processes; every other bench runs one deck at a time. At ss the search picks band 1 (159 ps early at the search level; the
 one deck of all four bands, band 1's launch after those of bands 3 and 2, read it 118 ps early and the search
-picked band 0) and beta is 0.040, and the lock time is 1384 ns with the cold start's shares (1312 ns on the
-settled table). It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
+picked band 0) and beta is 0.040, and the lock time is 1224 ns with the cold start's shares (1216 ns on the
+settled table; signoff sim of 2fc1cf6). It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
 estimate from simulated sensitivities (charge kicks on four ring cells in one-launch line decks) and device
 noise (`.noise` at the cell's bias points, vtoi and out_buffer), through the loop's transfer over 10 kHz to
 62.5 MHz, with each source's share; `doc/jitter.png` is its phase noise by source at tt
