@@ -372,27 +372,27 @@ Replica loop at a cold start
 
 Replica sag under one-sided pumping
    In acquisition each long up pulse took its current off the replica node while the dn sinks kept drawing
-   from it, so the node fell 40 to 70 mV under vc at ss, and the make-before-break overlaps let vc feed it.
-   0 V sources in one base and one gear slice of a trial deck at ss, every 128th edge 1 ns early, put the
-   whole loss in those overlaps: a slice's up charge into vc fell from 8.6 to 6.8 fC and its dn charge from
-   vc rose from 2.2 to 4.3 fC, and the pairs gave 17 fC against about 49 fC on the table. The model took
-   measured shares for 17 pairs at that fixed error and the table after them, so its lock time at ss, 1384
-   ns, passed the 1.5 us row (clean-clone run of e00ba73). The model bench's cold start, closed through band
-   1's measured curve, showed the fault: the replica node 46 mV under vc, the pairs at 32 to 58 % of the
-   table until the first rearm gap, the deck settled at 1656 ns and the model on its shares at 1648 ns
-   (signoff sim of ed8660f at ss). Attempts before, kept out of the product: the replica amplifier at
-   sixteen times its size with a 4 pF replica capacitor dipped only to 44.5 fC at ss, but the faster loop
-   raised the missing-reference step at ff to 63.9 mV against 60 (pump bench at ff, signoff sim on the
-   circuit of 6925514); eight times with 4 pF dipped to 31 fC at ss; four times the tail current alone to
-   27 fC. Fix: the trim loop compares vc with an always-on replica branch of one slice's up source and dn
-   sink, and a two-stage buffer with a one-stage helper at four times the bias holds the replica node at vc.
-   A two-stage buffer alone dipped to 41.6 fC at ss, and one-stage buffers alone had offsets of 7 to 120 mV
-   at the ends of vc's range (trial decks). At ss the cold start's pairs now give 92 to 100 % of the table,
-   the node stays within 2.3 mV of vc, and the deck settles at 1208 ns (signoff sim of 2fc1cf6). The pump
-   draws about 100 uA more at tt, and the LOCKED gear's charge slope at the zero at tt fell from 87 to 73 uA,
-   so the LOCKED bandwidth there fell from 2.13 to 1.70 MHz (model bench, same sims; ss and ff within 1 %),
-   for a cause not yet found; its static error at ss rose from 15.7 to 18.1 ps, and the worst of ten
-   mismatch samples at ss from 43.3 to 49.3 ps, 8 over 25 ps where 5 were (pump bench at ss, signoff sims
+   from it, so the node fell 40 to 70 mV under vc at ss, and the make-before-break overlaps let vc feed it. 0
+   V sources in one base and one gear slice of a trial deck at ss, every 128th edge 1 ns early, put the whole
+   loss in those overlaps: a slice's up charge into vc fell from 8.6 to 6.8 fC and its dn charge from vc rose
+   from 2.2 to 4.3 fC, and the pairs gave 17 fC against about 49 fC on the table. The model took measured
+   shares for 17 pairs at that fixed error and the table after them, so its lock time at ss, 1384 ns, passed
+   the 1.5 us row (clean-clone run of e00ba73). The model bench's cold start, closed through band 1's measured
+   curve, showed the fault: the replica node up to 46 mV under vc at the pairs' reference edges, the pairs at
+   32 to 58 % of the table until the first rearm gap, the deck settled at 1656 ns and the model on its shares
+   at 1648 ns (signoff sim of ed8660f at ss). Attempts before, kept out of the product: the replica amplifier
+   at sixteen times its size with a 4 pF replica capacitor dipped only to 44.5 fC at ss, but the faster loop
+   raised the missing-reference step at ff to 63.9 mV against 60 (pump bench at ff, signoff sim on the circuit
+   of 6925514); eight times with 4 pF dipped to 31 fC at ss; four times the tail current alone to 27 fC. Fix:
+   the trim loop compares vc with an always-on replica branch of one slice's up source and dn sink, and a
+   two-stage buffer with a one-stage helper at four times the bias holds the replica node at vc. A two-stage
+   buffer alone dipped to 41.6 fC at ss, and one-stage buffers alone had offsets of 7 to 120 mV at the ends of
+   vc's range (trial decks). At ss the cold start's pairs now give 92 to 100 % of the table, the node sits at
+   most 2.3 mV under vc at their reference edges, and the deck settles at 1208 ns (signoff sim of 2fc1cf6).
+   The pump draws about 100 uA more at tt, and the LOCKED gear's charge slope at the zero at tt fell from 87
+   to 73 uA, so the LOCKED bandwidth there fell from 2.13 to 1.70 MHz (model bench, same sims; ss and ff
+   within 1 %), for a cause not yet found; its static error at ss rose from 15.7 to 18.1 ps, and the worst of
+   ten mismatch samples at ss from 43.3 to 49.3 ps, 8 over 25 ps where 5 were (pump bench at ss, signoff sims
    of both netlists; CI runs the samples at tt, where they gave 16.4 to 39.6 ps, 4 over).
 
 Capacitance deck at ff
