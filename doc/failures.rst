@@ -372,10 +372,10 @@ Replica loop at a cold start
 
 Replica sag under one-sided pumping
    In acquisition each long up pulse took its current off the replica node while the dn sinks kept drawing
-   from it, so the node fell 40 to 70 mV under vc at ss, and the make-before-break overlaps let vc feed it. 0
-   V sources in one base and one gear slice of a trial deck at ss, every 128th edge 1 ns early, put the whole
-   loss in those overlaps: a slice's up charge into vc fell from 8.6 to 6.8 fC and its dn charge from vc rose
-   from 2.2 to 4.3 fC, and the pairs gave 17 fC against about 49 fC on the table. The model took measured
+   from it, so the node fell 40 to 70 mV under vc at ss, and the make-before-break overlaps let vc feed it.
+   Current meters in one base and one gear slice of a trial deck at ss, every 128th edge 1 ns early, put the
+   whole loss in those overlaps: a slice's up charge into vc fell from 8.6 to 6.8 fC and its dn charge from vc
+   rose from 2.2 to 4.3 fC, and the pairs gave 17 fC against about 49 fC on the table. The model took measured
    shares for 17 pairs at that fixed error and the table after them, so its lock time at ss, 1384 ns, passed
    the 1.5 us row (clean-clone run of e00ba73). The model bench's cold start, closed through band 1's measured
    curve, showed the fault: the replica node up to 46 mV under vc at the pairs' reference edges, the pairs at
