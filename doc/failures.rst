@@ -845,8 +845,10 @@ Settling run at ss
    -112.0 to -33.0 ps (settled 39.8 ps, signoff sim of 64443a6). The LOCKED gear's beta there is 0.035 (model
    bench), a third of tt's. Fix: 50 periods at ss, where the run settled to 14.4 ps with its last period
    still moving 1.12 ps (signoff sim of 5ec2bf6, 31.8 CPU minutes); the project's row ``settle_settling``
-   holds that change to 1 ps and is missed at ss. The lasting fix is a LOCKED bandwidth that holds over the
-   corners.
+   holds that change to 1 ps and was missed at ss, 1.14 ps. With the pump's replica buffer (Replica sag
+   under one-sided pumping) the run at ss settles to 3.1 ps and moves 0.97 ps in its last period
+   (clean-clone run of 2fc1cf6), though the LOCKED gear's beta there is unchanged; the lasting fix is still a
+   LOCKED bandwidth that holds over the corners.
 
 Cycles run cost at ff
    Open: at ff the cycles bench's six line decks took 25.3 CPU minutes (2.9 to 5.5 a deck, two of them
