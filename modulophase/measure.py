@@ -78,6 +78,28 @@ def worst(values):
     return float(np.max(np.abs(values)))
 
 
+def _pair_in_windows(references, feedbacks, lows, end):
+    """Each reference edge against the one feedback edge in its window, from its low (exclusive) to half a
+    period after it, the period being the references' median spacing; windows that end cuts are left out."""
+    (references,), (feedbacks,) = _vectors(references), _vectors(feedbacks)
+    if references.size < 2 or np.any(np.diff(references) <= 0) or np.any(np.diff(feedbacks) < 0):
+        raise ValueError("pairing needs two or more rising reference edges and feedback edges in order")
+    half = np.median(np.diff(references)) / 2
+    end = np.inf if end is None else end
+    paired, errors = [], []
+    for low, reference in lows(references, half):
+        if reference + half > end:
+            break
+        inside = feedbacks[(feedbacks > low) & (feedbacks <= reference + half)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} feedback edges against the reference edge at {reference * 1e9:.3f} ns")
+        paired.append(reference)
+        errors.append(inside[0] - reference)
+    if not paired:
+        raise ValueError("no reference edge has a whole window before the end")
+    return np.array(paired), np.array(errors)
+
+
 def pair_edges(references, feedbacks, end=None):
     """Each 128th edge against the reference edge of the launch after the one that made it.
 
@@ -86,45 +108,37 @@ def pair_edges(references, feedbacks, end=None):
     Feedback edges before the first reference are left out, and so are windows that the run's end cuts.
     Returns the paired reference times and the errors, feedback minus reference.
     """
-    (references,), (feedbacks,) = _vectors(references), _vectors(feedbacks)
-    if references.size < 2 or np.any(np.diff(references) <= 0) or np.any(np.diff(feedbacks) < 0):
-        raise ValueError("pairing needs two or more rising reference edges and feedback edges in order")
-    half = np.median(np.diff(references)) / 2
-    end = np.inf if end is None else end
-    feedbacks = feedbacks[feedbacks > references[0]]
-    paired, errors = [], []
-    for before, reference in zip(references[:-1], references[1:]):
-        if reference + half > end:
-            break
-        inside = feedbacks[(feedbacks > before + half) & (feedbacks <= reference + half)]
-        if inside.size != 1:
-            raise ValueError(f"{inside.size} feedback edges against the reference edge at {reference * 1e9:.3f} ns")
-        paired.append(reference)
-        errors.append(inside[0] - reference)
-    if not paired:
-        raise ValueError("no reference edge has a whole window before the end")
-    return np.array(paired), np.array(errors)
+    return _pair_in_windows(references, feedbacks,
+                            lambda edges, half: zip(edges[:-1] + half, edges[1:]), end)
 
 
 def nearest_pairs(references, feedbacks, end=None):
     """Each reference edge against the one feedback edge within half a period either side of it, the period
     being the references' median spacing; references whose window the end cuts are left out.
     Returns the paired reference times and the errors, feedback minus reference."""
-    (references,), (feedbacks,) = _vectors(references), _vectors(feedbacks)
-    if references.size < 2 or np.any(np.diff(references) <= 0) or np.any(np.diff(feedbacks) < 0):
-        raise ValueError("pairing needs two or more rising reference edges and feedback edges in order")
-    half = np.median(np.diff(references)) / 2
-    end = np.inf if end is None else end
-    paired, errors = [], []
-    for reference in references[references + half <= end]:
-        inside = feedbacks[(feedbacks > reference - half) & (feedbacks <= reference + half)]
-        if inside.size != 1:
-            raise ValueError(f"{inside.size} feedback edges against the reference edge at {reference * 1e9:.3f} ns")
-        paired.append(reference)
-        errors.append(inside[0] - reference)
-    if not paired:
-        raise ValueError("no reference edge has a whole window before the end")
-    return np.array(paired), np.array(errors)
+    return _pair_in_windows(references, feedbacks, lambda edges, half: zip(edges - half, edges), end)
+
+
+def free_spans(starts, free):
+    """(start, end) of each stretch of consecutive cycles that are free, given each cycle's start and whether
+    it is free; the last stretch runs on without end."""
+    if len(starts) != len(free) or any(later <= earlier for earlier, later in zip(starts, starts[1:])):
+        raise ValueError("cycle starts must rise, one a cycle")
+    spans, begin = [], None
+    for start, now in zip(starts, free):
+        if now and begin is None:
+            begin = start
+        if not now and begin is not None:
+            spans.append((begin, start))
+            begin = None
+    if begin is not None:
+        spans.append((begin, np.inf))
+    return spans
+
+
+def outside_span(values, low, high):
+    """The values that lie below low or above high."""
+    return [value for value in values if not low <= value <= high]
 
 
 def settled_error(errors, periods=8):

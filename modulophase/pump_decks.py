@@ -347,17 +347,8 @@ def acquire_entry(cycles):
 
 def enabled_spans(cycles):
     """(start, end) of each stretch with cp_en high and line_reset low, the PFD free."""
-    spans, start = [], None
-    for (begin, outputs), end in zip(cycles, [begin for begin, _ in cycles[1:]] + [np.inf]):
-        free = bool(outputs.cp_en) and not outputs.line_reset
-        if free and start is None:
-            start = begin
-        if not free and start is not None:
-            spans.append((start, begin))
-            start = None
-    if start is not None:
-        spans.append((start, np.inf))
-    return spans
+    return signals.free_spans([start for start, _ in cycles],
+                              [bool(outputs.cp_en) and not outputs.line_reset for _, outputs in cycles])
 
 
 def curve_source(curve, period=PERIOD):
@@ -461,7 +452,7 @@ def cold_figures(run, refs, entry, cycles, curve=None, stop=COLD_STOP):
     paired, errors = signals.nearest_pairs(references, feedbacks, end=min(stop, time[-1]))
     if curve is not None:
         low, high = grid_span(curve)
-        off = [error for error in errors if not low + COLD_GRID_MARGIN / 2 <= error <= high - COLD_GRID_MARGIN / 2]
+        off = signals.outside_span(errors, low + COLD_GRID_MARGIN / 2, high - COLD_GRID_MARGIN / 2)
         if off:
             raise ValueError(f"{len(off)} 128th edges off the time-step grid, the first {off[0] * 1e12:.0f} ps")
     spans = enabled_spans(cycles)

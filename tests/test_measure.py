@@ -833,3 +833,17 @@ def test_charge_shares_known_answer():
 def test_charge_shares_refuses_garbled_input(measured, expected):
     with pytest.raises(ValueError):
         measure.charge_shares(measured, expected)
+
+
+def test_free_spans_join_free_cycles_and_leave_the_last_open():
+    assert measure.free_spans([0.0, 50e-9, 100e-9, 150e-9, 200e-9], [False, True, True, False, True]) == \
+        [(50e-9, 150e-9), (200e-9, np.inf)]
+    assert measure.free_spans([0.0, 50e-9], [False, False]) == []
+    for starts, free in (([0.0, 50e-9], [True]), ([50e-9, 0.0], [True, True])):
+        with pytest.raises(ValueError):
+            measure.free_spans(starts, free)
+
+
+def test_outside_span_keeps_values_past_either_end():
+    assert measure.outside_span([-0.6e-9, -0.5e-9, 0.0, 0.31e-9], -0.5e-9, 0.3e-9) == [-0.6e-9, 0.31e-9]
+    assert measure.outside_span([0.31e-9, -0.6e-9], -0.5e-9, 0.3e-9) == [0.31e-9, -0.6e-9]
