@@ -395,6 +395,15 @@ Replica sag under one-sided pumping
    ten mismatch samples at ss from 43.3 to 49.3 ps, 8 over 25 ps where 5 were (pump bench at ss, signoff sims
    of both netlists; CI runs the samples at tt, where they gave 16.4 to 39.6 ps, 4 over).
 
+Behavioural 128th edge between time steps
+   The cold start's 128th edge is a behavioural source whose crossing hangs on vc, so it sets no time step of
+   its own: with every edge 1 ns early its crossing at the converter's input came 11 to 15 ps late, the same
+   in every period, and in a deck of the edge alone it moved by up to 80 ps under a 250 ps step ceiling
+   (trial decks; an ideal switch and an XSPICE one-shot moved it by up to 10 ps). Fix: a source of no load
+   puts a corner every 20 ps over the leads that the band's curve spans, which brought the crossing within
+   0.6 ps of its lead (0.1 ps on a 10 ps grid, at about four time points a corner); an edge off that grid
+   fails the bench.
+
 Capacitance deck at ff
    With the preset devices in the pump, the capacitance deck at ff stopped on a time step too small at 71 ns,
    at the pump's bias node, with vc long settled, and the model and cycles benches failed with it (clean-clone
