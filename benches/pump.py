@@ -110,7 +110,7 @@ def corner_figures():
     return figures
 
 
-def main():
+def main(rows):
     figures = {}
     errors, overlaps, found = static_points()
     for vc, zero, overlap in zip(VC_POINTS, errors, overlaps):
@@ -122,7 +122,9 @@ def main():
     figures["static_error_ps"] = signals.worst(np.array(errors)) * 1e12
     figures["reset_overlap_ps"] = signals.worst(np.array(overlaps)) * 1e12
     figures["reset_overlap_min_ps"] = float(np.min(overlaps)) * 1e12
-    if mismatch_sample():
+    if rows == "static":
+        print("mismatch, missing-reference and charge-table decks: not run, the static error alone was asked")
+    elif mismatch_sample():
         # the rows on samples read the static error alone, and the others hold at the corners; the charge tables
         # alone would take 20 to 30 CPU minutes a sample
         print("mismatch, missing-reference and charge-table decks: not run on a mismatch sample")
@@ -139,9 +141,20 @@ def main():
         print(f"deck {name}: {points} time points, {seconds:.2f} transient seconds")
 
 
+# "static": the static error alone, for the rows at the crossings of the specification's ranges
+ROWS = ("all", "static")
+
+
+def rows_asked(arguments):
+    """The rows that the command line asks for: none given is all of them."""
+    if len(arguments) > 1 or (arguments and arguments[0] not in ROWS):
+        raise ValueError(f"arguments {arguments}: at most one, of {', '.join(ROWS)}")
+    return arguments[0] if arguments else "all"
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(rows_asked(sys.argv[1:]))
     except (ngspice.SimulationError, ValueError, IndexError) as failure:
         sys.stderr.write(f"pump bench: {failure}\n")
         sys.exit(1)

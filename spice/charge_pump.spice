@@ -141,20 +141,31 @@ xc3 balance vss cap_cmim w=13.9u l=13.9u $ 0.29 pf, 2 pf over seven slices: the 
 * dump node buffer: rep follows vc through a two-stage amplifier, so the off-state currents' imbalance
 * during a one-sided pulse (about 9 ua average at 1 ns a period in acquisition) comes from the buffer
 * and not from vc through the overlapping switches; an nmos and a pmos pair in parallel cover vc from
-* 0.28 to 0.85 v and sum on drive, and the gain keeps rep within about 2 mv of vc at every corner;
-* the loads are long and their drains sit near drive's level, which sets the systematic offset
+* 0.28 to 0.85 v and sum on drive. The nmos pair folds into pmos cascodes: a pmos mirror load put its
+* drains one pmos vsg under vdd, in triode at vc 0.85 v with vdd 1.14 v. drive feeds an nmos sink at
+* the fold mirror's current density, so drive sits at the mirror's level and the fold adds no offset
 xm60 main_nmos_tail vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ tail, as the bias
-xm61 drive vc main_nmos_tail vss sg13_lv_nmos w=8u l=4u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair, low offset
-xm62 main_nmos_mirror rep main_nmos_tail vss sg13_lv_nmos w=8u l=4u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair, low offset
-xm63 main_nmos_mirror main_nmos_mirror vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ mirror load, low offset
-xm64 drive main_nmos_mirror vdd vdd sg13_lv_pmos w=4u l=4u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ mirror load, low offset
+xm61 fold_vc vc main_nmos_tail vss sg13_lv_nmos w=8u l=4u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair, low offset
+xm62 fold_rep rep main_nmos_tail vss sg13_lv_nmos w=8u l=4u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair, low offset
+xm88 fold_bias fold_bias vdd vdd sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ fold bias, low density
+xm89 fold_bias vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ fold bias sink, as the bias
+xm63 fold_rep fold_bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=4.64p as=4.64p pd=17.16u ps=17.16u $ fold source, about twice the tail
+xm64 fold_vc fold_bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=4.64p as=4.64p pd=17.16u ps=17.16u $ fold source, about twice the tail
+xm86 cascode_bias cascode_bias vdd vdd sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ cascode bias, fold sources in saturation
+xm87 cascode_bias vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ cascode bias sink, as the bias
+xm82 fold_mirror cascode_bias fold_rep vdd sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ fold cascode
+xm83 drive cascode_bias fold_vc vdd sg13_lv_pmos w=8u l=0.5u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ fold cascode
+xm84 fold_mirror fold_mirror vss vss sg13_lv_nmos w=6u l=4u ad=1.74p as=1.74p pd=12.58u ps=12.58u $ fold mirror
+xm85 drive fold_mirror vss vss sg13_lv_nmos w=6u l=4u ad=1.74p as=1.74p pd=12.58u ps=12.58u $ fold mirror
 xm65 main_pmos_tail vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ tail, as the bias
 xm66 drive vc main_pmos_tail vdd sg13_lv_pmos w=16u l=2u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ input pair, low offset
 xm67 main_pmos_mirror rep main_pmos_tail vdd sg13_lv_pmos w=16u l=2u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ input pair, low offset
 xm68 main_pmos_mirror main_pmos_mirror vss vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror load, near drive's level
 xm69 drive main_pmos_mirror vss vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror load, near drive's level
-xm70 rep drive vdd vdd sg13_lv_pmos w=32u l=2u ad=9.28p as=9.28p pd=64.58u ps=64.58u $ output source, sources freely
-xm71 rep vbn vss vss sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ output sink, about twice bias
+* in fingers: a single pmos finger over about 16 um takes a higher threshold in the kit's model (0.47 v
+* at 32 um against 0.35 v at 8 um, tt)
+xm70 rep fold_bias vdd vdd sg13_lv_pmos w=32u l=1u ng=4 ad=9.28p as=9.28p pd=34.32u ps=34.32u $ output source, about 40 ua
+xm71 rep drive vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=4.64p as=4.64p pd=17.16u ps=17.16u $ output sink, the fold mirror's density at 40 ua
 
 * fast helper beside the buffer: a one-stage amplifier with an nmos and a pmos half, whose larger
 * transconductance returns rep to vc between pulses; its offset current is the buffer's to carry

@@ -75,3 +75,11 @@ def test_an_unknown_table_choice_fails(bench, monkeypatch):
     monkeypatch.setenv("PUMP_TABLE", "nokit")
     with pytest.raises(ValueError):
         bench.table_errors()
+
+
+def test_the_command_line_asks_for_all_rows_or_the_static_error_alone(bench):
+    assert bench.rows_asked([]) == "all"
+    assert bench.rows_asked(["static"]) == "static"
+    for arguments in (["statik"], ["static", "all"], [""]):
+        with pytest.raises(ValueError):
+            bench.rows_asked(arguments)
