@@ -44,9 +44,11 @@ would. Results land in ``build/crossings/results.txt``.
 Pump bench
 ----------
 
-``make crossings BENCHES=pump``, worst over vc 0.35, 0.60 and 0.85 V; the rows' limits are those of the
-sign-off corners. The first run was on the schematic of 972eb0b; the second on the mended pump of this
-version.
+``make crossings BENCHES=pump`` on the schematic of 9bc022e, worst over vc 0.35, 0.60 and 0.85 V; the
+rows' limits are those of the sign-off corners. At slow_cold the bench stopped in its missing-reference
+deck, so its static error there comes from the pump bench's static decks at that crossing (the row
+``static_error_slow_cold``, signoff sim of 9bc022e) and its mismatch from the bench's mismatch decks run
+alone (trial run of those decks).
 
 .. list-table::
    :header-rows: 1
@@ -56,75 +58,48 @@ version.
      - reset overlap (ps)
      - pump mismatch (%)
      - Icp up, down (uA)
-     - missing-reference step (mV)
+     - missing-reference step, LOCKED and acquisition gear (mV)
+     - up guard (ns)
      - largest npn13G2 vce (V)
-   * - slow_cold, 972eb0b
-     - 29.6
-     - 243.0
-     - 5.9
-     - 40.0, 39.3
-     - 63.0
-     - 1.13
    * - slow_cold
-     - 31.7
-     - 243.0
-     - 5.1
-     - 40.2, 39.4
-     - 57.3
-     - 1.13
-   * - fast_hot_low_supply, 972eb0b
-     - 592.2 (vc 0.85 V)
-     - 168.8
-     - 20.4 (vc 0.85 V)
-     - 48.6, 48.7
-     - 44.6
-     - 0.95
+     - 28.6 (vc 0.60 V)
+     - 242.4
+     - 3.9
+     - 31.5, 32.4
+     - not measured: no guard within 8.4 ns
+     - over 8.4
+     - 1.14
    * - fast_hot_low_supply
-     - 22.5
-     - 168.8
+     - 10.8
+     - 168.0
      - 0.6
-     - 48.6, 48.9
-     - 43.6
-     - 0.95
-   * - slow_passives_fast_devices, 972eb0b
-     - 173.9 (vc 0.85 V)
-     - 151.4
-     - 4.9
-     - 48.3, 48.2
-     - 50.8
-     - 1.05
+     - 48.7, 48.7
+     - 21.9 and 30.5
+     - 3.54
+     - 1.15
    * - slow_passives_fast_devices
-     - 32.0
-     - 151.4
-     - 0.3
-     - 48.3, 48.3
-     - 47.6
-     - 1.05
-   * - fast_passives_slow_devices, 972eb0b
-     - -19.9
-     - 215.7
-     - 5.5
-     - 48.1, 46.8
-     - 57.3
-     - 1.07
+     - 15.1
+     - 150.6
+     - 0.2
+     - 45.8, 45.9
+     - 29.5 and 41.0
+     - 6.13
+     - 1.20
    * - fast_passives_slow_devices
-     - 24.5
-     - 215.7
-     - 4.9
-     - 48.4, 46.8
-     - 54.7
-     - 1.07
+     - 18.7
+     - 215.1
+     - 4.1
+     - 41.8, 41.8
+     - 27.6 and 38.6
+     - 5.05
+     - 1.21
 
-In the first run the pump's replica loop jammed at the top of the range when vdd was low or the devices
-fast. At vc 0.85 V and vdd 1.14 V the replica amplifier's output sat on the tail of its nmos pair while the
-trim device still sank 18 uA, so the replica node rose 105 mV above vc and the up source went into triode.
-In a pulse its source fell to vc and the up current rose 20 % above the down current, which moved the static
-error to 592 ps. The up source was also drawn as one 24 um finger, which the kit's model treats as about
-10 um, so the 1:5 mirror ran near 1:2.1. The mended pump draws it as four fingers and rescales the trim and
-the amplifier's pairs (see Design failures). What still misses: static error at slow_cold (31.7 ps) and
-slow_passives_fast_devices (32.0 ps), reset overlap at slow_cold and fast_passives_slow_devices (as at ss),
-and mismatch at slow_cold and fast_passives_slow_devices (as at ss). These cases are listed in
-``signoff/pending`` under ``crossings``.
+What misses: at slow_cold the static error (28.6 ps against 25), the reset overlap and the mismatch (as at
+ss), and the up guard, which had not ended the up pulse 8.4 ns after the missing reference edge when the
+deck stopped, against at most 7.5 ns; at fast_hot_low_supply the up guard, 3.54 ns against at least 4.5 ns;
+at fast_passives_slow_devices the reset overlap and the mismatch (as at ss). The up guard at slow_cold is
+the same on the pump of 4222193 and that of fcf1002 (missing-reference decks alone), so it is the PFD's.
+These cases are listed in ``signoff/pending`` under ``crossings`` and ``static_error_slow_cold``.
 
 Line bench
 ----------

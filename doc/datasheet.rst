@@ -95,8 +95,8 @@ Blocks
      - 0.2 mA
    * - pfd, charge_pump, loop_cap, lock_detector
      - vdd
-     - Icp 50 uA planned in five slices, seven with gear; the pump 0.21 to 0.23 mA at tt over vc 0.35
-       to 0.85 V, about 0.1 mA of it the replica branch and buffer (operating points, schematic trial
+     - Icp 50 uA planned in five slices, seven with gear; the pump 0.27 to 0.29 mA at tt over vc 0.35
+       to 0.85 V, about 0.16 mA of it the replica branch and buffer (operating points, schematic trial
        decks); 8.98 pF on vc at tt, seven units (model bench, schematic, CI's run of 94cc0b2)
    * - vtoi
      - vdd, vcc

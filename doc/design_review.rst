@@ -554,3 +554,9 @@ The table gives the state of each finding in this version.
        replica branch, and a buffer holds the node at vc.
      - Rows ``cold_start_replica``, ``cold_start_rise``, ``cold_start_lock``: the model bench's cold start,
        closed through the line's measured curve, gives the model its shares.
+   * - E9
+     - At vc 0.85 V and vdd 1.14 V the replica buffer's nmos pair ran in triode.
+     - serious
+     - The pair folds into pmos cascodes.
+     - Rows ``static_error_fast_hot_low_supply`` and ``static_error_slow_cold``, the pump bench at those
+       crossings; slow and cold misses, pending.

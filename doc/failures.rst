@@ -404,6 +404,26 @@ Behavioural 128th edge between time steps
    0.6 ps of its lead (0.1 ps on a 10 ps grid, at about four time points a corner); an edge off that grid
    fails the bench.
 
+Replica buffer at the top of vc's range
+   The replica buffer's nmos pair took a pmos mirror load, which put its drains one pmos vsg under vdd,
+   0.45 to 0.61 V, while its gates sat at vc; at vc 0.85 V it ran in triode at every corner (vds 0.03 to
+   0.06 V) and the pmos pair's tail was off. The helper then carried the output stage's imbalance, so the
+   replica node sat 14.8 mV above vc fast and hot at low supply and 26.1 mV below it slow and cold (the pump
+   alone, vc held), within 1.3 mV at tt, ss and ff. The output source, one 32 um pmos finger, ran at a 0.43 V
+   threshold where 8 um fingers have 0.35 V, since the kit's model raises the threshold of a single pmos
+   finger over about 16 um. The static error at vc 0.85 V was 40.6 ps fast and hot at low supply and -52.8
+   ps slow and cold (pump bench at those crossings, signoff sims of fcf1002), where the pump before the
+   buffer gave 2.4 and -19.6 ps. CI's pump bench runs at the corners alone. Fix: the nmos pair folds into
+   pmos cascodes over fold sources of their own low-density bias, onto an nmos mirror; drive feeds an nmos
+   output sink at that mirror's current density, so drive sits at the mirror's level, and the output source
+   is a fixed 40 uA in fingers. The node now sits within 1.4 mV of vc over vc 0.35 to 0.85 V at the three
+   corners and both crossings (trial decks), and the rows ``static_error_fast_hot_low_supply`` and
+   ``static_error_slow_cold`` hold the pump bench's static error there: 10.8 ps fast and hot at low supply,
+   and 28.6 ps slow and cold, where the miss at vc 0.35 and 0.60 V is that of the pump before the buffer
+   (signoff sims of 9bc022e). At tt, ss and ff the static error is 13.5, 15.7 and 12.9 ps, the cold start at
+   ss settles at 1216 ns, and the LOCKED bandwidth at tt is 2.13 MHz again (signoff sims of 9bc022e). The
+   pump draws about 60 uA more.
+
 Capacitance deck at ff
    With the preset devices in the pump, the capacitance deck at ff stopped on a time step too small at 71 ns,
    at the pump's bias node, with vc long settled, and the model and cycles benches failed with it (clean-clone

@@ -101,7 +101,9 @@ The pump's replica loop trims the up current until an always-on replica branch, 
 sink in series, sits at vc, so the up and dn currents match there. A two-stage buffer with a one-stage helper
 beside it holds the replica node, where the slices' currents go while they are off, at vc: a long up pulse
 takes its current off that node, and with the trim loop holding it the node sagged up to 70 mV under vc in
-acquisition and the pairs lost charge to it (Design failures, Replica sag under one-sided pumping). While
+acquisition and the pairs lost charge to it (Design failures, Replica sag under one-sided pumping). The
+buffer's nmos pair folds into pmos cascodes, so it keeps its gain at vc 0.85 V with vdd at 1.14 V (Design
+failures, Replica buffer at the top of vc's range). While
 preset is high the pump ties the replica node and the replica branch to vc and the trim gate and
 compensation net to a copy of the trim at its running current, so after each preset the loop starts near
 its balance (Design failures, Replica loop at a cold start). The model bench runs a cold start of the
@@ -198,8 +200,10 @@ the 128th edge's error from reset release with the controller's states marked; i
 `doc/plots.py`.
 
 `make crossings` runs the pump bench at the four crossings of the ranges that the corners leave out
-(`doc/crossings.rst`); it ran on the single-slice pump and misses at slow and cold and at each passive
-crossing.
+(`doc/crossings.rst`); on the pump of 9bc022e it misses at slow and cold (static error, reset overlap,
+mismatch, up guard), fast and hot at low supply (up guard) and fast passives with slow devices (reset
+overlap, mismatch). In CI the rows `static_error_fast_hot_low_supply` and `static_error_slow_cold` run the
+pump bench's static decks (`pump_static`) at the first two.
 
 The rows of the specification that are not met or not built yet stand in `signoff/pending`, each with its
 best figure and reason. The line's figures on launches one period apart in CI, the line's memory in the
