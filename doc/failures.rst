@@ -421,8 +421,9 @@ Replica buffer at the top of vc's range
    ``static_error_slow_cold`` hold the pump bench's static error there: 10.8 ps fast and hot at low supply,
    and 28.6 ps slow and cold, where the miss at vc 0.35 and 0.60 V is that of the pump before the buffer
    (signoff sims of 9bc022e). At tt, ss and ff the static error is 13.5, 15.7 and 12.9 ps, the cold start at
-   ss settles at 1216 ns, and the LOCKED bandwidth at tt is 2.13 MHz again (signoff sims of 9bc022e). The
-   pump draws about 60 uA more.
+   ss settles at 1216 ns, and the LOCKED bandwidth at tt is 2.13 MHz again, where the buffer before its fold
+   gave 1.70 MHz; the model's step response at ss differs from the transistors' by 33.4 % against 28.7 %
+   before the fold, still listed (clean-clone run of b2a9020). The pump draws about 60 uA more.
 
 Capacitance deck at ff
    With the preset devices in the pump, the capacitance deck at ff stopped on a time step too small at 71 ns,

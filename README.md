@@ -27,63 +27,61 @@ not a listed cell.
 Every figure below comes from a schematic simulation with estimated wire loads; nothing is drawn or
 extracted yet. The run is named as bench and corner (tt, ss, ff as in the specification's corners table).
 Unless a row says otherwise, all come from a clean-clone run of `.ci/run` (`signoff run
-signoff/modulophase.toml`, whole) of commit 2fc1cf6 on this machine (CI=true, empty HOME, 8 cores), the pump
-with its replica buffer (Design failures, Replica sag under one-sided pumping). Its verdict was `SIGNOFF
-FAIL` after 107 minutes, on one item alone: the pending row of `settle_settling`, whose row that run met at
-every corner, had nothing under it, and is removed since; every other miss stood in `signoff/pending`.
-Rows that name the clean-clone run of e00ba73 (76 minutes, `SIGNOFF OPEN`) were not rerun since or are
-figures of the pump before its replica buffer. The line rows name no run: the line bench's decks hold no
-pump, and its fast-end delays, 41.2, 55.5 and 31.9 ps, are the same in both runs.
+signoff/modulophase.toml`, whole) of commit b2a9020 on this machine (CI=true, empty HOME, 8 cores), the pump
+with its folded replica buffer (Design failures, Replica buffer at the top of vc's range). Its verdict was
+`SIGNOFF OPEN` after 95 minutes: every miss stood in `signoff/pending`. A figure in brackets that names
+another run is an earlier version's, for comparison. The line bench's decks hold no pump, and its figures
+are those of the runs before the fold.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| cell delay, band 0 at vc 0.30 V (fast end) | 41.1 ps | 55.5 ps | 31.9 ps | at most 56.8 ps | line bench |
+| cell delay, band 0 at vc 0.30 V (fast end) | 41.2 ps | 55.5 ps | 31.9 ps | at most 56.8 ps | line bench |
 | cell delay, band 3 at vc 0.90 V (slow end) | 92.0 ps | 116.1 ps | 74.4 ps | 71.0 to 120 ps | line bench |
 | laps at tap 16, launch into the empty line at both ends; runts; pulses after lap 8 | 8; 0; 0 | 8; 0; 0 | 8; 0; 0 | 8; 0; 0 | line bench |
 | largest npn13G2 collector-to-emitter voltage | 1.37 V | 1.15 V | 1.52 V | at most 1.6 V (project's row) | line bench |
 | DNL, 10 mismatch samples at band 2, vc 0.584 V | 0.085 to 0.152 LSB | | | at most 0.25 LSB | line bench |
 | INL, the same samples | 0.109 to 0.205 LSB | | | at most 0.5 LSB | line bench |
 | launch spacing error; lap 8 width at tap 16, the same samples | 5.7 to 11.9 ps; 241 to 533 ps | | | 350 to 650 ps planned | line bench |
-| static phase error, worst over vc 0.35 to 0.85 V | 16.5 ps | 18.1 ps | 17.7 ps | at most 25 ps | pump bench (clean-clone run of 2fc1cf6) |
-| static phase error, 10 mismatch samples | 16.4 to 39.6 ps, 4 over 25 ps (pending `static_phase_error_mismatch`) | | | at most 25 ps | pump bench (clean-clone run of 2fc1cf6) |
-| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench (clean-clone run of 2fc1cf6, as in the clean-clone run of e00ba73) |
-| pump up/down mismatch, LOCKED and acquisition gear | 0.74 % and 1.14 % | 3.86 % and 3.67 % | 0.39 % and 0.96 % | at most 2 % (LOCKED gear) | pump bench (clean-clone run of 2fc1cf6) |
-| Icp (up), LOCKED and acquisition gear | 43.8 and 61.2 uA | 33.2 and 46.1 uA | 57.1 and 79.6 uA | 50 uA planned | pump bench (clean-clone run of 2fc1cf6) |
-| gear's charge slope ratio at the pump's zero, least and most of 0.35, 0.55 and 0.85 V | 0.61 and 1.31 | 0.60 and 1.39 | 1.02 and 1.36 | 1.3 to 1.5 (project's rows) | pump bench (charge tables within 50 ps; clean-clone run of 2fc1cf6) |
-| vc step after a missing reference edge, LOCKED and acquisition gear | 28.3 and 39.4 mV | 19.8 and 27.6 mV | 37.3 and 51.8 mV | at most 60 mV | pump bench (clean-clone run of 2fc1cf6) |
-| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench (clean-clone run of 2fc1cf6) |
-| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 1; 0.402 V; 6.5 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench (clean-clone run of 2fc1cf6) |
-| capacitance on vc | 9.24 pF | 10.02 pF | 8.45 pF | | model bench (clean-clone run of 2fc1cf6; the replica buffer's inputs add about 0.25 pF) |
-| lock time from reset, 128th edge within 31 ps (model), with the cold start's shares up to its first pair within 100 ps; on the settled table alone; up guard trips | 1008 ns; 1008 ns; 0 | 1224 ns; 1216 ns; 0 | 1008 ns; 1008 ns; 0 | at most 1500 ns | model bench (clean-clone run of 2fc1cf6; at ss 1648 ns and 1312 ns before the replica buffer, signoff sim of ed8660f) |
-| cold start, closed through the chosen band's curve: replica node against vc at the ACQUIRE entry; vc's move to 0.8 us; least share of the table; 128th edge settled within 31 ps | 5.5 mV; +145 mV; 0.88; 984 ns | 7.0 mV; +45 mV; 0.92; 1208 ns | 4.7 mV; +312 mV; 0.86; 992 ns | at most 10 mV; at least 0; at most 1500 ns (project's rows) | model bench (clean-clone run of 2fc1cf6; at ss 1656 ns before the replica buffer, signoff sim of ed8660f) |
-| loop bandwidth, LOCKED gear (model); beta | 1.70 MHz; 0.082 | 0.81 MHz; 0.040 (band 1) | 3.51 MHz; 0.161 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench (clean-clone run of 2fc1cf6; 2.13 MHz at tt before the replica buffer, clean-clone run of e00ba73) |
-| loop bandwidth, acquisition gear (model); beta | 2.72 MHz; 0.128 | 1.14 MHz; 0.056 | 1.96 MHz; 0.094 | at most 6.25 MHz | model bench (clean-clone run of 2fc1cf6) |
-| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.56 ps; 2.18, 1.33, 0.06, 0.10 ps | 2.32 ps; 2.02, 1.13, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.07, 0.07 ps | at most 1.5 ps | model bench (clean-clone run of 2fc1cf6) |
-| reference period step after the four warm-up periods (warm start), at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.6 ps; -125.3 ps; 19 | | | step at least 100 ps | loop bench (whole transistor deck, clean-clone run of 2fc1cf6) |
-| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -9.8 ps; 3.1 ps; 0.07 ps; 0.05 ps | | | at most 31 ps; change at most 1 ps | loop bench (clean-clone run of 2fc1cf6) |
-| laps at tap 16 in every settled period | 8 | | | 8 | loop bench (clean-clone run of 2fc1cf6) |
-| wrap step; DNL and INL of the last settled period from gated_main | 75.2 ps; 0.203 and 0.264 LSB | | | | loop bench (clean-clone run of 2fc1cf6) |
-| launch gate and dummy launch gate, from launch_main | 31.1 and 33.8 ps | | | | loop bench (clean-clone run of 2fc1cf6) |
-| vc settled; largest npn13G2 collector-to-emitter voltage | 0.547 V; 1.52 V | | | | loop bench (clean-clone run of 2fc1cf6) |
-| power, both supplies, settled periods | 59.3 mW | | | at most 60 mW | loop bench (clean-clone run of 2fc1cf6; 59.2 mW before the replica buffer) |
-| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods; band | 0.5 ps; 34; 3 | 3.1 ps; 50; 1 | 2.1 ps; 34; 3 | at most 31 ps | settle bench (clean-clone run of 2fc1cf6) |
-| the settling run's last period's change | 0.31 ps | 0.97 ps | 0.02 ps | at most 1 ps (project's row) | settle bench (clean-clone run of 2fc1cf6; 1.14 ps at ss before the replica buffer, clean-clone run of e00ba73) |
-| laps at tap 16 in each of the ten periods of the whole transistor deck from the model's lock, warm start | 8 | 8 | 8 | 8 | cycles bench (clean-clone run of 2fc1cf6) |
-| first period's correction of an 80 ps period step, transistors and model | 14.6 % and 9.8 % | 25.5 % and 4.6 % | 6.4 % and 11.3 % | at least 10 % | cycles bench (clean-clone run of 2fc1cf6) |
-| model against transistors, 80 ps and 1 ns steps, each from its own first error | 8.36 % and 0.90 % | 28.7 % and 3.15 % | 4.86 % and 3.37 % | at most 20 % | cycles bench (clean-clone run of 2fc1cf6) |
-| paired errors of the four periods at T | 2.2, -28.3, -37.2, -39.2 ps | -0.2, -82.4, -129.1, -141.1 ps | 1.6, -12.8, -15.8, -14.4 ps | | cycles bench (clean-clone run of 2fc1cf6) |
-| power, both supplies, one slice output, periods at T and after the small step | 58.5 mW | | | at most 60 mW | cycles bench (clean-clone run of 2fc1cf6) |
-| DNL and INL at the selector's 128 codes, wrap included, fourth period at T; offset s | 0.57 and 0.65 LSB; -7.5 ps | 1.97 and 2.06 LSB; -111.5 ps | 0.23 and 0.31 LSB; 9.2 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench (clean-clone run of 2fc1cf6) |
-| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench (clean-clone run of e00ba73) |
+| static phase error, worst over vc 0.35 to 0.85 V | 13.5 ps | 15.7 ps | 12.9 ps | at most 25 ps | pump bench (16.5, 18.1 and 17.7 ps before the fold, clean-clone run of 2fc1cf6) |
+| static phase error at the crossings fast and hot at low supply (ff models, 125 C, vdd 1.14 V) and slow and cold (ss models, -40 C), worst over vc 0.35 to 0.85 V | | 28.6 ps, slow and cold (pending `static_error_slow_cold`) | 10.8 ps, fast and hot at low supply | at most 25 ps (project's rows) | pump bench's static decks (`pump_static`; 40.6 and 52.8 ps before the fold, signoff sims of fcf1002) |
+| static phase error, 10 mismatch samples | 7.3 to 35.6 ps, 2 over 25 ps (pending `static_phase_error_mismatch`) | | | at most 25 ps | pump bench |
+| PFD reset overlap | 181.1 ps | 252.6 ps | 132.4 ps | 120 to 200 ps | pump bench |
+| pump up/down mismatch, LOCKED and acquisition gear | 0.79 % and 1.18 % | 3.45 % and 3.80 % | 0.50 % and 1.05 % | at most 2 % (LOCKED gear) | pump bench |
+| Icp (up), LOCKED and acquisition gear | 43.9 and 61.3 uA | 33.3 and 46.1 uA | 57.2 and 79.7 uA | 50 uA planned | pump bench |
+| gear's charge slope ratio at the pump's zero, least and most of 0.35, 0.55 and 0.85 V | 0.61 and 1.32 | 0.60 and 1.40 | 1.03 and 1.37 | 1.3 to 1.5 (project's rows) | pump bench (charge tables within 50 ps) |
+| vc step after a missing reference edge, LOCKED and acquisition gear | 28.4 and 39.5 mV | 19.9 and 27.7 mV | 37.5 and 52.0 mV | at most 60 mV | pump bench |
+| PFD up guard | 5.56 ns | 5.48 ns | 4.98 ns | 4.5 to 7.5 ns (project's row) | pump bench |
+| band chosen; lock vc of single launches; K there | 3; 0.514 V; 10.4 ns/V | 1; 0.403 V; 6.5 ns/V | 3; 0.718 V; 8.2 ns/V | | model bench |
+| capacitance on vc | 9.24 pF | 10.02 pF | 8.45 pF | | model bench (the replica buffer's inputs add about 0.25 pF) |
+| lock time from reset, 128th edge within 31 ps (model), with the cold start's shares up to its first pair within 100 ps; on the settled table alone; up guard trips | 1016 ns; 1008 ns; 0 | 1232 ns; 1224 ns; 0 | 1016 ns; 1008 ns; 0 | at most 1500 ns | model bench (at ss 1648 ns and 1312 ns before the replica buffer, signoff sim of ed8660f) |
+| cold start, closed through the chosen band's curve: replica node against vc at the ACQUIRE entry; vc's move to 0.8 us; least share of the table; 128th edge settled within 31 ps | 5.3 mV; +144 mV; 0.87; 992 ns | 7.2 mV; +45 mV; 0.92; 1216 ns | 3.2 mV; +313 mV; 0.85; 992 ns | at most 10 mV; at least 0; at most 1500 ns (project's rows) | model bench (at ss 1656 ns before the replica buffer, signoff sim of ed8660f) |
+| loop bandwidth, LOCKED gear (model); beta | 2.13 MHz; 0.102 | 0.81 MHz; 0.040 (band 1) | 3.53 MHz; 0.162 | at most 6.25 MHz; 1.0 to 4.0 MHz (project's row) | model bench (1.70 MHz at tt before the fold, clean-clone run of 2fc1cf6) |
+| loop bandwidth, acquisition gear (model); beta | 2.72 MHz; 0.128 | 1.28 MHz; 0.062 | 1.98 MHz; 0.095 | at most 6.25 MHz | model bench |
+| random jitter of the worst selected edge (code 0), 10 kHz to 62.5 MHz, estimate from simulated sensitivities and device noise; line thermal, vc path, line flicker, out_buffer | 2.57 ps; 2.19, 1.33, 0.06, 0.10 ps | 2.32 ps; 2.02, 1.12, 0.07, 0.16 ps | 2.03 ps; 1.80, 0.94, 0.07, 0.07 ps | at most 1.5 ps | model bench |
+| reference period step after the four warm-up periods (warm start), at the reference path; first paired error after it; periods to a tenth of the step (band 3, acquisition gear) | 105.6 ps; -125.0 ps; 20 | | | step at least 100 ps | loop bench (whole transistor deck) |
+| 128th-edge error, mean of the last 8 of 25 periods after the step; their wander; last period's change; odd-even difference | -10.3 ps; 3.6 ps; 0.28 ps; -0.10 ps | | | at most 31 ps; change at most 1 ps | loop bench |
+| laps at tap 16 in every settled period | 8 | | | 8 | loop bench |
+| wrap step; DNL and INL of the last settled period from gated_main | 75.3 ps; 0.205 and 0.258 LSB | | | | loop bench |
+| launch gate and dummy launch gate, from launch_main | 31.1 and 33.8 ps | | | | loop bench |
+| vc settled; largest npn13G2 collector-to-emitter voltage | 0.547 V; 1.52 V | | | | loop bench |
+| power, both supplies, settled periods | 59.4 mW | | | at most 60 mW | loop bench (59.3 mW before the fold, clean-clone run of 2fc1cf6) |
+| settled 128th-edge error, settling run (line and lap counter behavioural, fitted), LOCKED gear, from about 112 ps early; periods; band | 0.2 ps; 34; 3 | 1.8 ps; 50; 1 | 1.2 ps; 34; 3 | at most 31 ps | settle bench |
+| the settling run's last period's change | 0.29 ps | 0.73 ps | 0.03 ps | at most 1 ps (project's row) | settle bench (1.14 ps at ss before the replica buffer, clean-clone run of e00ba73) |
+| laps at tap 16 in each of the ten periods of the whole transistor deck from the model's lock, warm start | 8 | 8 | 8 | 8 | cycles bench |
+| first period's correction of an 80 ps period step, transistors and model | 15.1 % and 9.7 % | 23.8 % and 4.6 % | 6.5 % and 11.2 % | at least 10 % | cycles bench |
+| model against transistors, 80 ps and 1 ns steps, each from its own first error | 8.91 % and 0.93 % | 33.4 % and 3.99 % | 4.70 % and 3.40 % | at most 20 % | cycles bench (28.7 % at ss before the fold, clean-clone run of 2fc1cf6) |
+| paired errors of the four periods at T | 0.7, -28.3, -35.7, -37.1 ps | -3.3, -82.0, -124.9, -134.1 ps | 0.0, -15.6, -18.9, -17.8 ps | | cycles bench |
+| power, both supplies, one slice output, periods at T and after the small step | 58.6 mW | | | at most 60 mW | cycles bench |
+| DNL and INL at the selector's 128 codes, wrap included, fourth period at T; offset s | 0.53 and 0.62 LSB; -5.4 ps | 1.85 and 1.94 LSB; -107.5 ps | 0.28 and 0.36 LSB; 5.9 ps | 0.25 and 0.5 LSB (stretch rows) | cycles bench |
+| band chosen at one end of -40 to 125 C, held at the other; 128th-edge margin; largest npn13G2 collector-to-emitter voltage | band 3 from either end; 790.8 ps searched at -40 C, 505.3 ps searched at 125 C; 1.52 V | | | margin at least 0; 1.6 V (project's row) | hold bench |
 | phase detector pairs after a restart with a line 1.7 periods long; wrong pairs | 0 | | | 0 | restart bench (whole transistor deck) |
 | unknown outputs after reset | 0 | | | 0 | logic bench (Icarus) |
 | failed cases of the logic bench | 1 of 25 | | | 0 | logic bench (cocotb on Icarus around the model) |
 
 The charge pump is five identical slices on cp_en and two more on the gear input, which dll_ctrl raises in
 ACQUIRE. The loop capacitor has seven cap_cmim units, 8.98 pF on vc at tt, sized for beta 0.10 at tt on the
-pump's charge slope and the model bench's 10.4 ns/V (Design failures, Loop capacitor sized on a raised gain); with
-the replica buffer the LOCKED gear's slope at the zero at tt fell from 87 to 73 uA and beta to 0.082 (model bench,
-clean-clone run of 2fc1cf6), while ss and ff moved by 1 % or less. The pump
+pump's charge slope and the model bench's 10.4 ns/V (Design failures, Loop capacitor sized on a raised gain); the
+LOCKED gear's slope at the zero at tt is 90 uA and beta 0.102 (model bench). The pump
 bench measures the charge a PFD pair leaves against the 128th edge's error (within 50 ps in CI's run, 3 ns
 early to 4 ns late in `make pump-table`, at 0.35, 0.55 and 0.85 V, in both gears); the charge is not linear in the error, about 3 fC a pulse
 more than the DC current times its width near the zero (`doc/failures.rst`, Loop gain on transistors). The
@@ -153,8 +151,8 @@ missing-reference decks, the charge tables, the capacitance deck and the jitter 
 loop gain), since its runs are the last to start in CI's run. The cycles bench runs its trials beside the pump's decks and its charge
 table beside the capacitance deck, in up to three processes; every other bench runs one deck at a time. At ss the search picks band 1 (159 ps early at the search level; the
 one deck of all four bands, band 1's launch after those of bands 3 and 2, read it 118 ps early and the search
-picked band 0) and beta is 0.040, and the lock time is 1224 ns with the cold start's shares (1216 ns on the
-settled table; clean-clone run of 2fc1cf6). It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
+picked band 0) and beta is 0.040, and the lock time is 1232 ns with the cold start's shares (1224 ns on the
+settled table). It then estimates the random jitter of the worst selected edge at the lock (datasheet, Results): an
 estimate from simulated sensitivities (charge kicks on four ring cells in one-launch line decks) and device
 noise (`.noise` at the cell's bias points, vtoi and out_buffer), through the loop's transfer over 10 kHz to
 62.5 MHz, with each source's share; `doc/jitter.png` is its phase noise by source at tt
@@ -180,8 +178,8 @@ The settle bench (`benches/settle.py`) is the specification's settling run with 
 behavioural, fitted to its own line decks at the corner, and every other block of the core on transistors,
 in the LOCKED gear, from about 112 ps early: 34 periods at tt and ff, and 50 at ss, where the LOCKED gear
 removes about a third as much of the error a period. The project's row `settle_settling` holds its last
-period's change to 1 ps; at ss it missed with 1.14 ps until the replica buffer, with which the run settles
-to 3.1 ps and moves 0.97 ps in its last period (clean-clone run of 2fc1cf6). The cycles bench (`benches/cycles.py`) runs the whole transistor deck from the
+period's change to 1 ps; at ss it missed with 1.14 ps until the replica buffer; the run now settles
+to 1.8 ps there and moves 0.73 ps in its last period. The cycles bench (`benches/cycles.py`) runs the whole transistor deck from the
 model's lock, warm as the loop bench: four periods at T, then an 80 ps and a 1 ns period step, ten periods
 as the specification's row names, with the model's response on the same run's block figures, and prints DNL
 and INL at the selector's 128 codes (stretch rows `code_dnl` and `code_inl`). Both run in CI at every
@@ -213,30 +211,29 @@ the four planted faults are not built yet.
 ## CI's runs
 
 Each bench prints its own CPU minutes (getrusage of the bench and its ngspice runs) and largest memory. The
-built runs below come from the clean-clone run of 2fc1cf6 on this machine (107 minutes of wall time on 8
-cores, 787 CPU minutes in all), beside the clean-clone run of e00ba73 (76 minutes, 560 CPU minutes, the pump
-before its replica buffer) and CI's run of 71dc852 (727.5 CPU minutes, 107 minutes on CI). The run of
-2fc1cf6 ended in `SIGNOFF FAIL` on one item alone, the pending row of `settle_settling`, which the row now
-met at every corner left with nothing under it; the row is removed since. The replica buffer made every deck
-with the pump dearer: the loop run took 98.8 CPU minutes against the 80 planned, the cycles, settle and
-model runs at most corners more than the 45 that any other run may take, and the whole job 787 against 600
-and 107 minutes against 100 (pending `run_budget` and `cycles_run_cost`). signoff starts the runs in the
-order in which the specification's rows first name the benches: loop, settle, cycles, line, pump, model,
-logic, hold, restart; the model runs started about 60 minutes in. The column 'ended after' gives when each
-run ended, in minutes from the job's start, from its log. The planned runs are estimates (review of the
-budgets, E5, and the runs named).
+built runs below come from the clean-clone run of b2a9020 on this machine (95 minutes of wall time on 8
+cores, 687 CPU minutes in all, `SIGNOFF OPEN`), beside the clean-clone run of 2fc1cf6 (107 minutes, 787 CPU
+minutes, the replica buffer before its fold) and CI's run of 71dc852 (727.5 CPU minutes, 107 minutes on CI).
+The folded buffer made the decks with the pump cheaper than the buffer before it; the loop run still takes
+84.0 CPU minutes against the 80 planned, the cycles runs at tt and ff and the model runs at tt and ff more
+than the 45 that any other run may take, and the whole job 687 against 600 (pending `run_budget` and
+`cycles_run_cost`). signoff starts the runs in the order in which the specification's rows first name the
+benches: loop, settle, cycles, line, pump, model, pump_static, logic, hold, restart; the model runs started
+about 55 minutes in. The column 'ended after' gives when each run ended, in minutes from the job's start,
+from its log's time. The planned runs are estimates (review of the budgets, E5, and the runs named).
 
-| run | corners | CPU minutes a run, clean-clone run of 2fc1cf6 | ended after | CPU minutes a run, clean-clone run of e00ba73 | CPU minutes a run, CI's run of 71dc852 | memory a run | state |
+| run | corners | CPU minutes a run, clean-clone run of b2a9020 | ended after | CPU minutes a run, clean-clone run of 2fc1cf6 | CPU minutes a run, CI's run of 71dc852 | memory a run | state |
 |---|---|---|---|---|---|---|---|
-| loop | tt | 98.8 (four warm-up and 25 stepped periods) | 99 | 75.4 | 81.0 | 920 MB | built |
-| cycles | tt, ss, ff | 58.0, 48.6, 82.8 (ten periods) | 60, 48, 91 | 42.1, 34.0, 66.5 | 58.3, 41.6 (stopped in its seventh of twelve periods), 86.9 | 229 to 260 MB | built |
-| settle | tt, ss, ff | 39.0, 40.1, 52.8 | 44, 47, 54 | 31.8, 34.0, 36.0 | 34.5, 36.4, 43.0 | 177 to 196 MB | built |
-| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 7.2, 5.9, 10.2; samples 3.4 to 4.2 | 8, 14, 25; samples by 51 | 5.8, 4.9, 7.8; samples 2.8 to 3.2 | 11.0, 9.5, 14.7; samples 5.2 to 6.2 | 187 to 201 MB | built |
-| pump | tt, ss, ff (charge tables within 50 ps) and 10 samples (static decks alone) | 12.7, 11.9, 13.5; samples 1.4 to 2.1 | 61, 67, 72; samples by 66 | 8.3, 8.3, 8.3; samples 1.0 to 1.5 | 19.5, 19.4, 21.0; samples 2.2 to 3.1 | 172 to 276 MB | built |
-| model | tt, ss, ff (the cold start closed through the line's curve, to 1.8 us) | 61.1, 53.6, 76.2 | 102, 98, 107 | 36.0, 30.4, 43.7 | 38.4, 33.9, 46.8 | 260 to 274 MB | built |
-| hold | tt at -40 and 125 C | 25.1, 23.5 | 103, 102 | 18.6, 18.0 | 20.4, 19.2 | 252 and 267 MB | built |
-| restart | tt | 11.5 | 89 | 8.3 | 9.7 | 189 MB | built |
-| logic | once | 0.2 | 66 | 0.1 | 0.2 | 105 MB | built |
+| loop | tt | 84.0 (four warm-up and 25 stepped periods) | 85 | 98.8 | 81.0 | 921 MB | built |
+| cycles | tt, ss, ff | 49.1, 42.1, 76.9 (ten periods) | 54, 44, 81 | 58.0, 48.6, 82.8 | 58.3, 41.6 (stopped in its seventh of twelve periods), 86.9 | 226 to 262 MB | built |
+| settle | tt, ss, ff | 37.3, 38.5, 43.4 | 39, 42, 49 | 39.0, 40.1, 52.8 | 34.5, 36.4, 43.0 | 177 to 196 MB | built |
+| line | tt, ss, ff (two decks each) and 10 samples (one deck each) | 5.7, 5.7, 9.2; samples 3.0 to 3.5 | 6, 12, 22; samples by 46 | 7.2, 5.9, 10.2; samples 3.4 to 4.2 | 11.0, 9.5, 14.7; samples 5.2 to 6.2 | 187 to 201 MB | built |
+| pump | tt, ss, ff (charge tables within 50 ps) and 10 samples (static decks alone) | 10.7, 10.5, 10.7; samples 1.3 to 1.6 | 55, 61, 61; samples by 56 | 12.7, 11.9, 13.5; samples 1.4 to 2.1 | 19.5, 19.4, 21.0; samples 2.2 to 3.1 | 174 to 282 MB | built |
+| pump_static | ff at 125 C, vdd 1.14 V, vcc 2.375 V; ss at -40 C (static decks alone) | 1.3, 1.7 | 60, 63 | | | 163 and 176 MB | built |
+| model | tt, ss, ff (the cold start closed through the line's curve, to 1.8 us) | 52.7, 44.4, 63.9 | 89, 86, 94 | 61.1, 53.6, 76.2 | 38.4, 33.9, 46.8 | 259 to 275 MB | built |
+| hold | tt at -40 and 125 C | 21.6, 20.3 | 91, 90 | 25.1, 23.5 | 20.4, 19.2 | 252 and 268 MB | built |
+| restart | tt | 10.0 | 79 | 11.5 | 9.7 | 190 MB | built |
+| logic | once | 0.1 | 56 | 0.2 | 0.2 | 106 MB | built |
 | line's analog configuration: DRC, LVS, tuning range of the extracted line | tt, ss, ff | | | | about 35 in all | | planned |
 | fault on a model row (a pump mirror or loop capacitor slip), which reruns the model bench | tt, ss, ff | | | | as the model bench, about 115 in all, about 75 without its jitter decks | | planned |
 | fault on a second circuit slip (mux cells' select polarity), the line bench's end decks | tt, ss, ff | | | | about 35 in all | | planned |
@@ -265,10 +262,10 @@ CI past its 120 minutes). ngspice's own
 analysis times, which the benches print as transient minutes, are clock times and grow while a run waits for
 a core.
 
-The planned runs add about 250 CPU minutes to the 560 of the clean-clone run of e00ba73, so about 810
+The planned runs add about 250 CPU minutes to the 687 of the clean-clone run of b2a9020, so about 940
 against 600. The room has to come from the line's figures on launches one period apart measured once a
 corner for the model, cycles and settle benches together, from one near-lock line deck in place of three in
-the cycles and settle benches, and from cheaper points in the whole decks (loop and cycles, about 61 and 58 to 71 ms a
+the cycles and settle benches, and from cheaper points in the whole decks (loop and cycles, about 69 and 66 to 83 ms a
 point in that run). Not built.
 
 ## Running
