@@ -417,7 +417,7 @@ Replica buffer at the top of vc's range
    pmos cascodes over fold sources of their own low-density bias, onto an nmos mirror; drive feeds an nmos
    output sink at that mirror's current density, so drive sits at the mirror's level, and the output source
    is a fixed 40 uA in fingers. The node now sits within 1.4 mV of vc over vc 0.35 to 0.85 V at the three
-   corners and both crossings (trial decks), and the rows ``static_error_fast_hot_low_supply`` and
+   corners and the four crossings (trial decks), and the rows ``static_error_fast_hot_low_supply`` and
    ``static_error_slow_cold`` hold the pump bench's static error there: 10.8 ps fast and hot at low supply,
    and 28.6 ps slow and cold, where the miss at vc 0.35 and 0.60 V is that of the pump before the buffer
    (signoff sims of 9bc022e). At tt, ss and ff the static error is 13.5, 15.7 and 12.9 ps, the cold start at
