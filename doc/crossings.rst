@@ -48,7 +48,7 @@ Pump bench
 rows' limits are those of the sign-off corners. At slow_cold the bench stopped in its missing-reference
 deck, so its static error there comes from the pump bench's static decks at that crossing (the row
 ``static_error_slow_cold``, signoff sim of 9bc022e) and its mismatch from the bench's mismatch decks run
-alone (trial run of those decks).
+alone (trial run of those decks, schematic).
 
 .. list-table::
    :header-rows: 1

@@ -412,8 +412,8 @@ Replica buffer at the top of vc's range
    alone, vc held), within 1.3 mV at tt, ss and ff. The output source, one 32 um pmos finger, ran at a 0.43 V
    threshold where 8 um fingers have 0.35 V, since the kit's model raises the threshold of a single pmos
    finger over about 16 um. The static error at vc 0.85 V was 40.6 ps fast and hot at low supply and -52.8
-   ps slow and cold (pump bench at those crossings, signoff sims of fcf1002), where the pump before the
-   buffer gave 2.4 and -19.6 ps. CI's pump bench runs at the corners alone. Fix: the nmos pair folds into
+   ps slow and cold (pump bench at those crossings, signoff sims of fcf1002, schematic), where the pump
+   before the buffer gave 2.4 and -19.6 ps. CI's pump bench runs at the corners alone. Fix: the nmos pair folds into
    pmos cascodes over fold sources of their own low-density bias, onto an nmos mirror; drive feeds an nmos
    output sink at that mirror's current density, so drive sits at the mirror's level, and the output source
    is a fixed 40 uA in fingers. The node now sits within 1.4 mV of vc over vc 0.35 to 0.85 V at the three
@@ -757,6 +757,14 @@ Up guard at ff
    6.26 ns at tt and 5.63 ns at ff, where a lost reference then moved vc by 62.05 mV in the acquisition gear
    (pump bench at ff, signoff sim of fbf8671, read from its deck's output since the run was stopped in its
    charge tables); so at ff the guard must lie between 4.5 and about 5.4 ns, and the capacitor is 4.6 um.
+
+Up guard at the crossings
+   Open: at slow_cold the missing-reference deck's up pulse had not ended 8.4 ns after the missing reference
+   edge when the deck stopped, against at most 7.5 ns, so the bench stopped there; at fast_hot_low_supply the
+   guard is 3.54 ns against at least 4.5 ns (make crossings on the schematic of 9bc022e; the slow_cold deck
+   alone stopped alike on the pumps of 4222193 and fcf1002). The guard is R C Vbe/(vdd - Vbe), whose Vbe
+   term offsets the RC corners only as the sign-off corners pair them (slow with hot, fast with cold); at
+   these crossings Vbe and RC move the same way and vdd is low. Not mended; listed under ``crossings``.
 
 Line figures on launches one period apart over budget
    Open: line decks of launches one period apart cost 3 to 4 CPU minutes a launch at the line decks' step
