@@ -122,12 +122,12 @@ def main(rows):
     figures["static_error_ps"] = signals.worst(np.array(errors)) * 1e12
     figures["reset_overlap_ps"] = signals.worst(np.array(overlaps)) * 1e12
     figures["reset_overlap_min_ps"] = float(np.min(overlaps)) * 1e12
-    if rows == "static":
-        print("mismatch, missing-reference and charge-table decks: not run, the static error alone was asked")
-    elif mismatch_sample():
-        # the rows on samples read the static error alone, and the others hold at the corners; the charge tables
-        # alone would take 20 to 30 CPU minutes a sample
-        print("mismatch, missing-reference and charge-table decks: not run on a mismatch sample")
+    # the rows on samples and at the crossings read the static error alone, and the others hold at the corners;
+    # the charge tables alone would take 20 to 30 CPU minutes a sample
+    sample = mismatch_sample()
+    if rows == "static" or sample:
+        reason = "on a mismatch sample" if sample else "the static error alone was asked"
+        print(f"mismatch, missing-reference and charge-table decks: not run, {reason}")
     else:
         figures |= corner_figures()
     vce, where = ngspice.vce_figures()

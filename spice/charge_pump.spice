@@ -141,8 +141,8 @@ xc3 balance vss cap_cmim w=13.9u l=13.9u $ 0.29 pf, 2 pf over seven slices: the 
 * dump node buffer: rep follows vc through a two-stage amplifier, so the off-state currents' imbalance
 * during a one-sided pulse (about 9 ua average at 1 ns a period in acquisition) comes from the buffer
 * and not from vc through the overlapping switches; an nmos and a pmos pair in parallel cover vc from
-* 0.28 to 0.85 v and sum on drive. The nmos pair folds into pmos cascodes: a pmos mirror load put its
-* drains one pmos vsg under vdd, in triode at vc 0.85 v with vdd 1.14 v. drive feeds an nmos sink at
+* 0.28 to 0.85 v and sum on drive. The nmos pair folds into pmos cascodes: a pmos mirror load would hold
+* its drains one pmos vsg under vdd, in triode at vc 0.85 v with vdd 1.14 v. drive feeds an nmos sink at
 * the fold mirror's current density, so drive sits at the mirror's level and the fold adds no offset
 xm60 main_nmos_tail vbn vss vss sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ tail, as the bias
 xm61 fold_vc vc main_nmos_tail vss sg13_lv_nmos w=8u l=4u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ input pair, low offset
