@@ -29,7 +29,9 @@ extracted yet. The run is named as bench and corner (tt, ss, ff as in the specif
 Unless a row says otherwise, all come from a clean-clone run of `.ci/run` (`signoff run
 signoff/modulophase.toml`, whole) of commit b2a9020 on this machine (CI=true, empty HOME, 8 cores), the pump
 with its folded replica buffer (Design failures, Replica buffer at the top of vc's range). Its verdict was
-`SIGNOFF OPEN` after 95 minutes: every miss stood in `signoff/pending`. A figure in brackets that names
+`SIGNOFF OPEN` after 95 minutes: every miss stood in `signoff/pending`. A clean-clone run of d40d538, whose
+changes after b2a9020 are documents, pending text and one bench refactor, gave every row the same figure
+(`SIGNOFF OPEN`, 96 minutes). A figure in brackets that names
 another run is an earlier version's, for comparison. The line bench's decks hold no pump, and its figures
 are those of the runs before the fold.
 
